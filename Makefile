@@ -1,0 +1,33 @@
+CORNER ?= tt
+N ?=
+PYTHON ?= python3
+JOBS ?= 4
+BLOCKS := dco bias prescaler counter bbpd
+
+.PHONY: all tools test blocks loop signoff clean
+
+all: tools cosim
+
+tools:
+	cmake -S . -B build/cpp -DCMAKE_BUILD_TYPE=Release
+	cmake --build build/cpp -j$(JOBS)
+
+include rtl/build.mk
+
+test: tools rtl-test
+	ctest --test-dir build/cpp --output-on-failure
+
+blocks: tools
+	@for block in $(BLOCKS); do \
+	    echo "== $$block at $(CORNER)"; \
+	    $(PYTHON) bench/run.py $$block --corner $(CORNER) || exit 1; \
+	done
+
+loop: tools cosim
+	$(PYTHON) bench/run.py loop --corner $(CORNER) $(if $(N),--n $(N))
+
+signoff: all
+	signoff run signoff/dart_spine.toml
+
+clean:
+	rm -rf build

@@ -1,0 +1,31 @@
+#!/usr/bin/env python3
+"""Run one bench: python3 bench/run.py NAME [--corner CORNER]."""
+
+import argparse
+import importlib
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from common import BenchError  # noqa: E402
+
+BENCHES = ("dco", "bias", "prescaler", "counter", "bbpd", "loop")
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("name", choices=BENCHES)
+    parser.add_argument("--corner", help="run by hand at this corner (default: signoff's, else tt)")
+    parser.add_argument("--workers", type=int, help="parallel ngspice runs (default 2)")
+    arguments, rest = parser.parse_known_args()
+    module = importlib.import_module(arguments.name)
+    try:
+        module.main(corner=arguments.corner, workers=arguments.workers, argv=rest)
+    except BenchError as error:
+        print(f"{arguments.name}: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
