@@ -228,9 +228,9 @@ def main(corner=None, workers=None, argv=()):
     phase = bench.measure("phase", wave, "--ref", "v(ref)", "--div", "v(div)", "--level", bench.vdd / 2,
                           "--from", reference_edge - REFERENCE_PERIOD / 4, "--last", LAST,
                           "--series", folder / "phase.csv")
-    lock_falls = bench.measure("edges", wave, "--signal", "v(lock)", "--level", bench.vdd / 2,
+    lock_falls = bench.measure("count", wave, "--signal", "v(lock)", "--level", bench.vdd / 2,
                                "--edge", "fall", "--from", window_start)
-    lock_rises = bench.measure("edges", wave, "--signal", "v(lock)", "--level", bench.vdd / 2,
+    lock_rises = bench.measure("count", wave, "--signal", "v(lock)", "--level", bench.vdd / 2,
                                "--edge", "rise", "--to", window_start)
     lock_held = lock_rises["count"] >= 1 and lock_falls["count"] == 0
     error = phase["phase_error_s"]
