@@ -17,7 +17,7 @@ PROCESS_FILE = {"tt": "7nm_TT.pm", "ss": "7nm_SS.pm", "ff": "7nm_FF.pm"}
 # log lines that void a run even when ngspice exits 0
 FATAL = re.compile(r"(?im)^.*\b(error|aborted|timestep too small|singular matrix|"
                    r"simulation interrupted|no such vector|could not find|cannot open|failed)\b.*$")
-BENIGN = re.compile(r"(?i)(model issue on line|warning:)")
+BENIGN = re.compile(r"(?i)(model issue on line|warning:(?!.*singular))")
 
 
 class BenchError(RuntimeError):
@@ -60,7 +60,7 @@ class Bench:
         self.corner, self.process = corner, entry["process"]
         self.vdd, self.temp = float(entry["vdd"]), float(entry["temp"])
         self.params = {key: float(value) for key, value in entry.get("params", {}).items()}
-        self.dir = ROOT / "build" / "bench" / self.name / corner
+        self.dir = Path(os.environ.get("BENCH_FOLDER", ROOT / "build" / "bench" / self.name / corner))
         if self.dir.exists():
             shutil.rmtree(self.dir)
         self.dir.mkdir(parents=True)

@@ -2,6 +2,7 @@
 
 import argparse
 import re
+from pathlib import Path
 
 from common import ROOT, Bench, fail, figure, note
 
@@ -15,21 +16,28 @@ COSIM = ROOT / "build" / "cosim" / "pll_logic_cosim.so"
 
 # bench preset of the loop
 START_GEAR = 3
-GEAR_MIN_CYCLES = 8
+GEAR_MIN_CYCLES = 10
 SHIFT_THRESHOLD = 4
 LOCK_WINDOW = 16
 LOCK_THRESHOLD = 4
-GEAR5_KP_SELECT = 0
+GEAR5_KP_SELECT = 1
+
+# integral step of each gear, as log2 of word LSBs (1/1024 u): 2, 1/2, 1/64, 1/64 and 1/256 u. Gears 3 to 5
+# differ from the architecture's starting table so that the 60-cycle run reaches lock; see the design notes.
+KI_CODES = {1: 11, 2: 9, 3: 4, 4: 4, 5: 2}
 PHASE_ERROR = 25e-12
 CYCLES = 60
 LAST = 20
 RELEASE = 6e-9
+START_PULSE = 10e-12
+DECISION_EDGE = 4
 LOCK_ERROR_LIMIT = 20e-12
 
-# din bits 30 down to 0, then din_cfg bits 26 down to 0
+# din bits 30 down to 0, then din_cfg bits 26 down to 0, then din_gain bits 19 down to 0
 FIELDS = [("n_sel", 2), ("gear5_kp_select", 1), ("start_gear", 3), ("preset_fine", 16), ("preset_band", 5),
           ("early", 1), ("rst_n", 1), ("div4_clk", 1), ("ref_clk", 1),
-          ("lock_threshold", 7), ("lock_window", 7), ("shift_threshold", 5), ("gear_min_cycles", 8)]
+          ("lock_threshold", 7), ("lock_window", 7), ("shift_threshold", 5), ("gear_min_cycles", 8),
+          ("ki_codes", 20)]
 OUTPUTS = (["nsel1", "nsel0", "gear2", "gear1", "gear0", "lock", "dither"]
            + [f"fine{bit}" for bit in range(9, -1, -1)] + [f"band{bit}" for bit in range(4, -1, -1)])
 SIGNALS = {"ref_clk": "dref", "div4_clk": "ddiv4", "rst_n": "drst", "early": "dearly"}
@@ -101,13 +109,30 @@ def behavioural_preset(parameters, target):
     return best[0], best[1], {}
 
 
-def deck_body(bench, options, preset, reference_delay, stop, divide):
+def reference_points(first_decision, stop):
+    """Reference edges: a pulse at the start that loads the presets, then, when first_decision is given,
+    edges whose fourth after the reset release is first_decision."""
+    half = REFERENCE_PERIOD / 2
+    points = [(0, 0), (START_PULSE, 0), (START_PULSE + EDGE, "vdd"), (START_PULSE + half, "vdd"),
+              (START_PULSE + half + EDGE, 0)]
+    if first_decision is not None:
+        rise = first_decision - (DECISION_EDGE - 1) * REFERENCE_PERIOD - EDGE / 2
+        if rise - half <= points[-1][0] or rise <= RELEASE:
+            fail(f"the first reference edge at {rise * 1e9:.3f} ns comes too early")
+        while rise < stop:
+            points += [(rise - half, 0), (rise, 0), (rise + EDGE, "vdd"), (rise + half - EDGE, "vdd")]
+            rise += REFERENCE_PERIOD
+    return " ".join(f"{time:.6e} {value if value == 0 else '{vdd}'}" for time, value in points)
+
+
+def deck_body(bench, options, preset, first_decision, stop, divide):
     band, fine, initial = preset
     models = options.models
     registers = {
-        "n_sel": N_SELECT[divide], "gear5_kp_select": GEAR5_KP_SELECT, "start_gear": START_GEAR,
+        "n_sel": N_SELECT[divide], "gear5_kp_select": options.gear5_kp, "start_gear": START_GEAR,
         "preset_fine": round(fine * 1024), "preset_band": band, "lock_threshold": LOCK_THRESHOLD,
-        "lock_window": LOCK_WINDOW, "shift_threshold": SHIFT_THRESHOLD, "gear_min_cycles": GEAR_MIN_CYCLES,
+        "lock_window": LOCK_WINDOW, "shift_threshold": SHIFT_THRESHOLD, "gear_min_cycles": options.gear_cycles,
+        "ki_codes": sum(code << 4 * (gear - 1) for gear, code in KI_CODES.items()),
     }
     dco_parameters = model_parameters(bench)
     band_nodes = " ".join(f"band{bit}" for bit in range(4, -1, -1))
@@ -121,8 +146,7 @@ def deck_body(bench, options, preset, reference_delay, stop, divide):
         "ven en 0 {vdd}",
         "",
         "* reference through its source impedance",
-        f"vreference reference_source 0 pulse(0 {{vdd}} {reference_delay:.6e} {EDGE:g} {EDGE:g} "
-        f"{REFERENCE_PERIOD / 2 - EDGE:.6e} {REFERENCE_PERIOD:.6e})",
+        "vreference reference_source 0 pwl(" + reference_points(first_decision, stop) + ")",
         "rreference reference_source ref {500*rscale}",
         f"vreset reset_source 0 pwl(0 0 {RELEASE:.6e} 0 {RELEASE + EDGE:.6e} {{vdd}})",
         "",
@@ -147,7 +171,7 @@ def deck_body(bench, options, preset, reference_delay, stop, divide):
         ".model logic_low d_pulldown(load=1f)",
         "alogic [ " + " ".join(logic_ports(registers)) + " ]",
         "+ [ " + " ".join(f"d{port}" for port in OUTPUTS) + " ] logic",
-        f'.model logic d_cosim(simulation="{COSIM}" delay=5p)',
+        f'.model logic d_cosim(simulation="{options.cosim}" delay=5p)',
         "aoutputs [ " + " ".join(f"d{port}" for port in OUTPUTS) + " ]",
         "+ [ " + " ".join(OUTPUTS) + " ] logic_out",
         ".model logic_out dac_bridge(out_low=0 out_high={vdd} input_load=1f t_rise=5p t_fall=5p)",
@@ -164,7 +188,7 @@ def deck_body(bench, options, preset, reference_delay, stop, divide):
         f".tran 1p {stop:.6e} 0 1p",
         ".control",
         "run",
-        "wrdata wave.txt v(ref) v(div) v(div4) v(lock) v(fine_units) v(gear) v(dither) i(vsupply)",
+        "wrdata wave.txt v(ref) v(div) v(div4) v(lock) v(fine_units) v(gear) v(dither) i(vsupply) v(early)",
         ".endc",
     ]
     return "\n".join(lines)
@@ -175,6 +199,9 @@ def parse(argv):
     parser.add_argument("--n", type=int, default=None)
     parser.add_argument("--models", default="", help="blocks replaced by behavioural models, e.g. dco,counter")
     parser.add_argument("--cycles", type=int, default=CYCLES)
+    parser.add_argument("--gear-cycles", type=int, default=GEAR_MIN_CYCLES)
+    parser.add_argument("--gear5-kp", type=int, default=GEAR5_KP_SELECT, choices=(0, 1))
+    parser.add_argument("--cosim", default=str(COSIM), help="logic library, for trials of other builds")
     options = parser.parse_args(argv)
     options.models = {name for name in options.models.split(",") if name}
     unknown = options.models - set(CELLS)
@@ -191,8 +218,8 @@ def main(corner=None, workers=None, argv=()):
     divide = options.n if options.n is not None else DIVIDE.get(bench.corner, 20)
     if divide not in N_SELECT:
         fail(f"N = {divide} is not a ratio of the counter (16, 20 or 24)")
-    if not COSIM.is_file():
-        fail(f"{COSIM} is missing: build it with 'make cosim'")
+    if not Path(options.cosim).is_file():
+        fail(f"{options.cosim} is missing: build it with 'make cosim'")
     target = divide * REFERENCE_HZ
     note(f"loop at {bench.corner}: N = {divide}, {target / 1e9:.2f} GHz, models: {sorted(options.models) or 'none'}")
 
@@ -203,30 +230,28 @@ def main(corner=None, workers=None, argv=()):
         preset = dco.loop_preset(bench, target)
     note(f"preset band {preset[0]}, fine {preset[1]:.3f}")
 
-    # a first run in reset finds the divider edge that the reference must lead
-    probe_stop = RELEASE + 2 * REFERENCE_PERIOD
-    deck = bench.deck("dart-spine loop, divider phase in reset",
-                      deck_body(bench, options, preset, 1e-9, probe_stop, divide).replace(
-                          f"pwl(0 0 {RELEASE:.6e} 0 {RELEASE + EDGE:.6e} {{vdd}})", "pwl(0 0 1 0)"))
+    # the divider phase without reference edges: the logic stays held, so the codes are the presets
+    # up to the first decision of the real run
+    probe_stop = RELEASE + DECISION_EDGE * REFERENCE_PERIOD + 1e-9
+    deck = bench.deck("dart-spine loop, divider phase before the first decision",
+                      deck_body(bench, options, preset, None, probe_stop, divide))
     probe = bench.run_points([("probe", deck, ["wave.txt"])])[0]
     edges = bench.measure("edges", probe / "wave.txt", "--signal", "v(div)", "--level", bench.vdd / 2,
-                          "--edge", "rise", "--from", RELEASE + 0.5e-9)
-    if edges.get("count", 0) < 1:
-        fail("the divider gave no rising edge after the reset release")
-    first_division = edges["edge_0"]
-    reference_edge = first_division - PHASE_ERROR
-    reference_delay = (reference_edge - EDGE / 2) % REFERENCE_PERIOD
-    stop = reference_edge + options.cycles * REFERENCE_PERIOD + 0.5e-9
-    note(f"first divider edge {first_division * 1e9:.4f} ns; loop runs to {stop * 1e9:.1f} ns")
+                          "--edge", "rise", "--from", RELEASE + (DECISION_EDGE - 1) * REFERENCE_PERIOD + 0.3e-9)
+    division = edges["edge_0"]
+    first_decision = division - PHASE_ERROR
+    stop = first_decision + options.cycles * REFERENCE_PERIOD + 0.5e-9
+    note(f"divider edge {division * 1e9:.4f} ns, first decision {first_decision * 1e9:.4f} ns, "
+         f"run to {stop * 1e9:.1f} ns")
 
     deck = bench.deck(f"dart-spine loop at N = {divide}",
-                      deck_body(bench, options, preset, reference_delay, stop, divide))
+                      deck_body(bench, options, preset, first_decision, stop, divide))
     folder = bench.run_points([("loop", deck, ["wave.txt"])])[0]
     wave = folder / "wave.txt"
 
-    window_start = reference_edge + (options.cycles - LAST) * REFERENCE_PERIOD - REFERENCE_PERIOD / 2
+    window_start = first_decision + (options.cycles - LAST) * REFERENCE_PERIOD - REFERENCE_PERIOD / 2
     phase = bench.measure("phase", wave, "--ref", "v(ref)", "--div", "v(div)", "--level", bench.vdd / 2,
-                          "--from", reference_edge - REFERENCE_PERIOD / 4, "--last", LAST,
+                          "--from", first_decision - REFERENCE_PERIOD / 4, "--last", LAST,
                           "--series", folder / "phase.csv")
     lock_falls = bench.measure("count", wave, "--signal", "v(lock)", "--level", bench.vdd / 2,
                                "--edge", "fall", "--from", window_start)

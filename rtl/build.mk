@@ -1,0 +1,57 @@
+RTL_SOURCES := \
+  rtl/pll_pkg.sv \
+  rtl/pll_sync_fall.sv \
+  rtl/pll_reset_sync.sv \
+  rtl/pll_decision_history.sv \
+  rtl/pll_gear_ctrl.sv \
+  rtl/pll_pi_filter.sv \
+  rtl/pll_lock_detect.sv \
+  rtl/pll_word_cdc.sv \
+  rtl/pll_fine_encoder.sv \
+  rtl/pll_sigma_delta.sv \
+  rtl/pll_logic.sv
+
+RTL_TESTS := tb_gear_shift tb_integral_mean tb_pi_filter tb_fine_encoder tb_word_cdc tb_lock
+RTL_TEST_BUILD := build/rtl-test
+RTL_JOBS ?= 2
+VERILATOR ?= verilator
+
+COSIM_BUILD := build/cosim
+COSIM_WRAPPER := bench/cosim/pll_logic_cosim.sv
+
+.PHONY: rtl-lint rtl-test cosim
+
+rtl-lint:
+	$(VERILATOR) --lint-only -Wall --top-module pll_logic $(RTL_SOURCES)
+
+$(RTL_TEST_BUILD)/%/run: tests/rtl/%.sv $(wildcard tests/rtl/*.svh) $(RTL_SOURCES)
+	mkdir -p $(RTL_TEST_BUILD)
+	$(VERILATOR) --binary -j $(RTL_JOBS) --timescale 1ps/1ps -Wno-WIDTH -Wno-ZERODLY --Mdir $(RTL_TEST_BUILD)/$* --top-module $* \
+	  -Itests/rtl -o run $(RTL_SOURCES) $<
+
+# every test runs even when an earlier one fails; the simulator's own
+# $finish notice is dropped so that each log ends with its count
+rtl-test: $(foreach test,$(RTL_TESTS),$(RTL_TEST_BUILD)/$(test)/run)
+	@status=0; \
+	for test in $(RTL_TESTS); do \
+	  echo "$$test"; \
+	  $(RTL_TEST_BUILD)/$$test/run +verilator+quiet > $(RTL_TEST_BUILD)/$$test/log 2>&1 || status=1; \
+	  grep -v 'Verilog \$$finish$$' $(RTL_TEST_BUILD)/$$test/log; \
+	done; \
+	exit $$status
+
+# vlnggen names its library after a .v source and finds none here, so it
+# comes out as .so and is renamed. ngspice exits 0 when the build fails, and
+# d_cosim numbers the bits in the order of the generated headers, so both
+# headers are compared with the bit map of the wrapper.
+COSIM_PORTS := VL_DATA(,din,30,0) VL_DATA(,din_cfg,26,0) VL_DATA(,din_gain,19,0) VL_DATA(,dout,21,0)
+
+cosim: $(COSIM_BUILD)/pll_logic_cosim.so
+
+$(COSIM_BUILD)/pll_logic_cosim.so: $(RTL_SOURCES) $(COSIM_WRAPPER)
+	rm -rf $(COSIM_BUILD)/_obj_dir $(COSIM_BUILD)/.so $@
+	mkdir -p $(COSIM_BUILD)
+	cd $(COSIM_BUILD) && ngspice vlnggen $(abspath $(RTL_SOURCES) $(COSIM_WRAPPER)) > vlnggen.log 2>&1
+	test -f $(COSIM_BUILD)/.so || { tail -n 20 $(COSIM_BUILD)/vlnggen.log; exit 1; }
+	test "$$(cat $(addprefix $(COSIM_BUILD)/_obj_dir/,inputs.h outputs.h) | grep '^VL_DATA' | tr '\n' ' ')" = "$(COSIM_PORTS) "
+	mv $(COSIM_BUILD)/.so $@
