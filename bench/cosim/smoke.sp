@@ -18,7 +18,7 @@ apulldown lo tie_low
 .model tie_high d_pullup(load=1f)
 .model tie_low d_pulldown(load=1f)
 
-* din bits 30 to 0, then din_cfg bits 26 to 0
+* din bits 30 to 0, then din_cfg bits 26 to 0, then din_gain bits 19 to 0
 alogic [
 * n_sel 1 (N = 20)
 + lo hi
@@ -38,7 +38,9 @@ alogic [
 * shift threshold 4
 + lo lo hi lo lo
 * minimum cycles per gear 8
-+ lo lo lo lo hi lo lo lo ]
++ lo lo lo lo hi lo lo lo
+* integral gain codes of gears 5 to 1: 1, 3, 5, 9, 11
++ lo lo lo hi lo lo hi hi lo hi lo hi hi lo lo hi hi lo hi hi ]
 * dout is listed from bit 21 down to bit 0
 + [ dnsel1 dnsel0 dgear2 dgear1 dgear0 dlock ddither
 + dfine9 dfine8 dfine7 dfine6 dfine5 dfine4 dfine3 dfine2 dfine1 dfine0
