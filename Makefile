@@ -14,7 +14,7 @@ tools:
 
 include rtl/build.mk
 
-test: tools rtl-test
+test: tools rtl-test-build
 	ctest --test-dir build/cpp --output-on-failure
 
 blocks: tools

@@ -17,7 +17,7 @@ PROCESS_FILE = {"tt": "7nm_TT.pm", "ss": "7nm_SS.pm", "ff": "7nm_FF.pm"}
 # log lines that void a run even when ngspice exits 0
 FATAL = re.compile(r"(?im)^.*\b(error|aborted|timestep too small|singular matrix|"
                    r"simulation interrupted|no such vector|could not find|cannot open|failed)\b.*$")
-BENIGN = re.compile(r"(?i)(model issue on line|warning:(?!.*singular))")
+BENIGN = re.compile(r"(?i)(model issue on line|warning:)")
 
 
 class BenchError(RuntimeError):

@@ -28,8 +28,9 @@ KI_CODES = {1: 11, 2: 9, 3: 4, 4: 4, 5: 2}
 PHASE_ERROR = 25e-12
 CYCLES = 60
 LAST = 20
-RELEASE = 6e-9
+RELEASE = 2e-9
 START_PULSE = 10e-12
+START_WIDTH = 0.5e-9
 DECISION_EDGE = 4
 LOCK_ERROR_LIMIT = 20e-12
 
@@ -110,17 +111,16 @@ def behavioural_preset(parameters, target):
 
 
 def reference_points(first_decision, stop):
-    """Reference edges: a pulse at the start that loads the presets, then, when first_decision is given,
-    edges whose fourth after the reset release is first_decision."""
+    """Reference edges: a short pulse at the start that loads the presets, then, when first_decision is
+    given, periodic edges whose fourth after the reset release falls on first_decision."""
     half = REFERENCE_PERIOD / 2
-    points = [(0, 0), (START_PULSE, 0), (START_PULSE + EDGE, "vdd"), (START_PULSE + half, "vdd"),
-              (START_PULSE + half + EDGE, 0)]
+    points = [(0, 0), (START_PULSE, 0), (START_PULSE + EDGE, "vdd"), (START_WIDTH, "vdd"), (START_WIDTH + EDGE, 0)]
     if first_decision is not None:
         rise = first_decision - (DECISION_EDGE - 1) * REFERENCE_PERIOD - EDGE / 2
-        if rise - half <= points[-1][0] or rise <= RELEASE:
-            fail(f"the first reference edge at {rise * 1e9:.3f} ns comes too early")
+        if rise <= max(RELEASE, START_WIDTH + 2 * EDGE):
+            fail(f"the first reference edge at {rise * 1e9:.3f} ns comes before the reset release")
         while rise < stop:
-            points += [(rise - half, 0), (rise, 0), (rise + EDGE, "vdd"), (rise + half - EDGE, "vdd")]
+            points += [(rise, 0), (rise + EDGE, "vdd"), (rise + half, "vdd"), (rise + half + EDGE, 0)]
             rise += REFERENCE_PERIOD
     return " ".join(f"{time:.6e} {value if value == 0 else '{vdd}'}" for time, value in points)
 
@@ -143,7 +143,8 @@ def deck_body(bench, options, preset, first_decision, stop, divide):
             lines.append(f".include {ROOT / 'bench' / 'models' / f'{name}_model.sp'}")
     lines += [
         "vsupply vdd 0 {vdd}",
-        "ven en 0 {vdd}",
+        "venable enable_source 0 {vdd}",
+        "renable enable_source en {500*rscale}",
         "",
         "* reference through its source impedance",
         "vreference reference_source 0 pwl(" + reference_points(first_decision, stop) + ")",

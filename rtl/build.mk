@@ -19,7 +19,7 @@ VERILATOR ?= verilator
 COSIM_BUILD := build/cosim
 COSIM_WRAPPER := bench/cosim/pll_logic_cosim.sv
 
-.PHONY: rtl-lint rtl-test cosim
+.PHONY: rtl-lint rtl-test rtl-test-build cosim
 
 rtl-lint:
 	$(VERILATOR) --lint-only -Wall --top-module pll_logic $(RTL_SOURCES)
@@ -28,6 +28,8 @@ $(RTL_TEST_BUILD)/%/run: tests/rtl/%.sv $(wildcard tests/rtl/*.svh) $(RTL_SOURCE
 	mkdir -p $(RTL_TEST_BUILD)
 	$(VERILATOR) --binary -j $(RTL_JOBS) --timescale 1ps/1ps -Wno-WIDTH -Wno-ZERODLY --Mdir $(RTL_TEST_BUILD)/$* --top-module $* \
 	  -Itests/rtl -o run $(RTL_SOURCES) $<
+
+rtl-test-build: $(foreach test,$(RTL_TESTS),$(RTL_TEST_BUILD)/$(test)/run)
 
 # every test runs even when an earlier one fails; the simulator's own
 # $finish notice is dropped so that each log ends with its count
