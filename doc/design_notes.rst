@@ -62,3 +62,30 @@ Counter lock-up starts written in the wrong polarity
 
 Prescaler bench too slow with the real counter as load
    With the counter instance as the load of q the prescaler bench took 1196 s of CPU at tt for 105 runs. An inverter of the counter's clock-input size and 54 runs take 223 to 415 s.
+
+Pushing through the bank capacitors
+   The first DCO used pmos capacitors whose channels were switched from vdd, so the load depended on the supply: pushing was 0.57 %/% at band 0 with an ideal rail. Every bank element is now an nmos capacitor with its channel at vss and a pmos capacitor with its channel at the virtual rail. With that change the frequency did not move at ±1% of supply with the ideal rail.
+
+Bank capacitors dominated by overlap
+   Bank capacitors at twice-minimum length switched only about 2:1 between on and off, because the overlap capacitance stays, and the range was 1.65:1. The elements use l=80n and the ring runs on a rail near 0.46 V, which gives 2.93:1 at tt (3.04 to 8.89 GHz).
+
+Fine bank too weak at the top band
+   The fine bank on one ring node with small drivers gave 5.7% of range at the top band instead of about 20%, because the element's switched node followed the ring. The drivers are now scaled with the element's weight.
+
+Reference current not defined
+   A triode resistor gated from the diode node of the reference gave no defined current, because the square law cancels out of the loop. The triode device is gated from the stacked diode node instead.
+
+Bias stuck low at start-up
+   An amplifier load biased from vbp starved at low current and held the bias in its low state. The amplifier tail is now switched by en.
+
+Bias pushing from a replica near triode
+   A replica header close to triode gave about 1 %/% of current pushing. The amplifier now equalises the replica drain with the stacked diode node, and the reference device was resized. At tt the header current moves 0.037 %/%.
+
+Bias loop ringing at ff
+   The replica loop showed a 60 ns limit cycle at ff, with 5 to 13 degrees of phase margin. A compensation capacitor with a zero resistor and a smaller vbp decoupling capacitor (0.5 pF) give 52 degrees at ff and more elsewhere (AC loop-break on the bias alone).
+
+Start-up runs aborted
+   Bias start-up runs with 50 to 100 ps steps aborted in a way that looked like a stuck start-up. The bias bench uses 10 ps for the bias alone and 2 ps with the DCO.
+
+DCO bench over its CPU budget
+   The first rail-preset scheme needed 391 runs (36 CPU-minutes at tt). Anchors at fine 0, 31 and 63, interpolated rail presets, a measured drift slope and a 30 ns rail-finder run bring it to 279 runs and 27.7 CPU-minutes at tt, 19.4 at ss and 38.3 at ff, still over the plan's 25 minutes at tt and ff. A start without an operating point was tried and dropped, because it moved vbp by 40 mV at t = 0.
