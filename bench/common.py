@@ -140,6 +140,22 @@ class Bench:
         return float(match.group(1))
 
 
+def picoseconds(value):
+    return f"{value * 1e12:.3f}p"
+
+
+def clock_drive(period, output="ck"):
+    """A clock with 15 ps edges behind its source impedance, buffered by two inverters of the DCO's output
+    size onto output."""
+    return f"""Vclk src 0 PULSE(0 {{vdd}} 20p 15p 15p {picoseconds(period / 2 - 15e-12)} {picoseconds(period)})
+Rclk src in {{500*rscale}}
+Cclk in 0 {{1f*cscale}}
+Nbuf1 x in vdd vdd pmos_lvt l=20n nfin=2
+Nbuf2 x in 0 0 nmos_lvt l=20n nfin=2
+Nbuf3 {output} x vdd vdd pmos_lvt l=20n nfin=4
+Nbuf4 {output} x 0 0 nmos_lvt l=20n nfin=4"""
+
+
 def parse_figures(text):
     figures = {}
     for line in text.splitlines():

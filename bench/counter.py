@@ -1,6 +1,6 @@
 import resource
 
-from common import Bench, BenchError, fail, figure, note
+from common import Bench, BenchError, clock_drive, fail, figure, note, picoseconds
 
 LADDER_GHZ = (1.0, 2.8, 4.0, 5.6, 8.0, 11.0)
 CHECK_GHZ = (1.0, 2.8)
@@ -13,10 +13,6 @@ MIN_PERIODS = 4
 STARTS = ("110", "001", "111", "zero")
 FLOP_NODES = ("a", "s", "y", "b", "c")
 LOCAL_NODES = ("da", "dc", "k", "h", "m45", "f", "g", "e", "t", "u")
-
-
-def picoseconds(value):
-    return f"{value * 1e12:.3f}p"
 
 
 def settle_cycles(ratio):
@@ -44,13 +40,7 @@ Vdd vdd 0 {{vdd}}
 Vdut vdut 0 {{vdd}}
 
 * clock source and the prescaler output stage
-Vclk src 0 PULSE(0 {{vdd}} 20p 15p 15p {picoseconds(period / 2 - 15e-12)} {picoseconds(period)})
-Rclk src in {{500*rscale}}
-Cclk in 0 {{1f*cscale}}
-Nbuf1 x in vdd vdd pmos_lvt l=20n nfin=2
-Nbuf2 x in 0 0 nmos_lvt l=20n nfin=2
-Nbuf3 ck x vdd vdd pmos_lvt l=20n nfin=4
-Nbuf4 ck x 0 0 nmos_lvt l=20n nfin=4
+{clock_drive(period)}
 
 * ratio select held by the logic
 Vsel1 sel1_src 0 {select1 * bench.vdd:g}

@@ -310,7 +310,7 @@ def anchor_sweep(sweep, supplies, fines=(FINE_MID,)):
 
 
 def loop_preset(bench, target):
-    """Band, fractional fine code and node presets that put the DCO at the target frequency.
+    """Band, fractional fine code, node presets and relative step of one fine unit, for the target frequency.
 
     Used by the loop bench at its own corner: a reduced table around the target only.
     """
@@ -338,7 +338,8 @@ def loop_preset(bench, target):
     initial = dict(sweep.bias["nominal"])
     initial.update({"xdco.vr": rail, "xdco.n1": 0.0, "xdco.n2": rail, "xdco.n3": 0.0})
     note(f"dco preset: band {band}, fine {fine:.2f}, {sweep.cpu / 60:.1f} CPU-minutes")
-    return band, fine, initial
+    step = (high / low) ** (1 / FINE_MAX) - 1
+    return band, fine, initial, step
 
 
 def ripple_point(sweep, rail, period):

@@ -4,7 +4,7 @@ import argparse
 import re
 from pathlib import Path
 
-from common import ROOT, Bench, fail, figure, note
+from common import ROOT, Bench, BenchError, fail, figure, note
 
 CELLS = ["dco", "bias", "prescaler", "counter", "bbpd"]
 DIVIDE = {"tt": 20, "ss": 24, "ff": 16}
@@ -107,7 +107,7 @@ def behavioural_preset(parameters, target):
             best = (band, fine)
     if best is None:
         fail(f"no band of the behavioural DCO reaches {target / 1e9:.3f} GHz")
-    return best[0], best[1], {}
+    return best[0], best[1], {}, parameters["unit"]
 
 
 def reference_points(first_decision, stop):
@@ -126,7 +126,7 @@ def reference_points(first_decision, stop):
 
 
 def deck_body(bench, options, preset, first_decision, stop, divide):
-    band, fine, initial = preset
+    band, fine, initial = preset[:3]
     models = options.models
     registers = {
         "n_sel": N_SELECT[divide], "gear5_kp_select": options.gear5_kp, "start_gear": START_GEAR,
@@ -175,7 +175,8 @@ def deck_body(bench, options, preset, first_decision, stop, divide):
         f'.model logic d_cosim(simulation="{options.cosim}" delay=5p)',
         "aoutputs [ " + " ".join(f"d{port}" for port in OUTPUTS) + " ]",
         "+ [ " + " ".join(OUTPUTS) + " ] logic_out",
-        ".model logic_out dac_bridge(out_low=0 out_high={vdd} input_load=1f t_rise=5p t_fall=5p)",
+        ".model logic_out dac_bridge(out_low=0 out_high={vdd} input_load=1f t_rise=10p t_fall=10p)",
+        *[f"cwire_{port} {port} 0 {{0.15f*wscale}}" for port in OUTPUTS],
         "",
         "* codes as numbers",
         "bfine_units fine_units 0 v=(8*(v(fine9)+v(fine8)+v(fine7)+v(fine6)+v(fine5)+v(fine4)+v(fine3))"
@@ -185,8 +186,25 @@ def deck_body(bench, options, preset, first_decision, stop, divide):
     ]
     if initial:
         lines.append(".ic " + " ".join(f"v({node})={value:.6g}" for node, value in initial.items()))
+    if "dco" not in models:
+        # logic levels as a first guess: from a blank guess the operating point passes through singular
+        # matrices, because switched-off bank capacitors leave nodes without a DC path (seen at ff)
+        import dco
+        codes = {f"band{bit}": band >> bit & 1 for bit in range(5)}
+        codes.update(dco.fine_bits(int(fine)))
+        codes["dither"] = 0
+        guess = dco.dco_state(dco.local_nets(bench.netlist.read_text(), "dco"), codes, bench.vdd,
+                              initial["xdco.vr"])
+        guess = {node: value for node, value in guess.items() if node not in initial}
+        if "bbpd" not in models:
+            guess.update({"xdetector.q": 0.0, "xdetector.qb": bench.vdd, "xdetector.m": bench.vdd,
+                          "xdetector.s": bench.vdd})
+        command = ".ic" if options.skip_operating_point else ".nodeset"
+        lines.append(f"{command} " + " ".join(f"v({node})={value:.6g}" for node, value in guess.items()))
+    # trapezoidal integration stopped on a time step too small at a bridge output after 170 ns (tt)
     lines += [
-        f".tran 1p {stop:.6e} 0 1p",
+        ".option method=gear",
+        f".tran 1p {stop:.6e} 0 1p{' uic' if options.skip_operating_point else ''}",
         ".control",
         "run",
         "wrdata wave.txt v(ref) v(div) v(div4) v(lock) v(fine_units) v(gear) v(dither) i(vsupply) v(early)",
@@ -231,12 +249,35 @@ def main(corner=None, workers=None, argv=()):
         preset = dco.loop_preset(bench, target)
     note(f"preset band {preset[0]}, fine {preset[1]:.3f}")
 
-    # the divider phase without reference edges: the logic stays held, so the codes are the presets
-    # up to the first decision of the real run
+    # the DCO at the preset in the loop itself, without reference edges: the logic stays held, so the
+    # codes are the presets up to the first decision of the real run. A first probe corrects the fine
+    # preset for the loop's own loads, a second finds the divider edge that the reference must lead.
     probe_stop = RELEASE + DECISION_EDGE * REFERENCE_PERIOD + 1e-9
-    deck = bench.deck("dart-spine loop, divider phase before the first decision",
-                      deck_body(bench, options, preset, None, probe_stop, divide))
-    probe = bench.run_points([("probe", deck, ["wave.txt"])])[0]
+    options.skip_operating_point = False
+    for attempt in (1, 2):
+        deck = bench.deck("dart-spine loop, divider phase before the first decision",
+                          deck_body(bench, options, preset, None, probe_stop, divide))
+        try:
+            probe = bench.run_points([(f"probe{attempt}", deck, ["wave.txt"])])[0]
+        except BenchError as error:
+            if attempt > 1 or "operating point" not in (bench.dir / "points" / "probe1" / "run.log").read_text():
+                raise
+            # the dividers have no preset state, and at some corners the operating point of the whole
+            # deck does not converge: every run of this corner then starts from the presets alone
+            note(f"probe 1: {error}; every run starts from the presets without an operating point")
+            options.skip_operating_point = True
+            deck = bench.deck("dart-spine loop, divider phase before the first decision",
+                              deck_body(bench, options, preset, None, probe_stop, divide))
+            probe = bench.run_points([("probe1_uic", deck, ["wave.txt"])])[0]
+        running = bench.measure("freq", probe / "wave.txt", "--signal", "v(div4)", "--level", bench.vdd / 2,
+                                "--from", RELEASE + 1e-9)
+        frequency = 4 * running["freq_hz"]
+        note(f"probe {attempt}: fine {preset[1]:.3f}, DCO at {frequency / 1e9:.5f} GHz")
+        if attempt == 1:
+            correction = (target / frequency - 1) / preset[3]
+            if abs(correction) > 4:
+                fail(f"the DCO in the loop is {correction:.1f} fine units from its bench preset")
+            preset = (preset[0], preset[1] + correction) + tuple(preset[2:])
     edges = bench.measure("edges", probe / "wave.txt", "--signal", "v(div)", "--level", bench.vdd / 2,
                           "--edge", "rise", "--from", RELEASE + (DECISION_EDGE - 1) * REFERENCE_PERIOD + 0.3e-9)
     division = edges["edge_0"]

@@ -1,6 +1,6 @@
 import resource
 
-from common import Bench, BenchError, fail, figure, note
+from common import Bench, BenchError, clock_drive, fail, figure, note, picoseconds
 
 LADDER_GHZ = (3.0, 5.0, 8.0, 9.5, 11.0, 12.0, 14.0, 16.0, 18.0)
 POWER_GHZ = 5.0
@@ -21,10 +21,6 @@ STARTS = {
 PORTS = ("q", "qb")
 
 
-def picoseconds(value):
-    return f"{value * 1e12:.3f}p"
-
-
 def deck(bench, frequency_ghz, start):
     period = round(1e-9 / frequency_ghz, 15)
     step = min(1e-12, period / 100)
@@ -36,13 +32,7 @@ Vdd vdd 0 {{vdd}}
 Vdut vdut 0 {{vdd}}
 
 * clock source and the dco output buffer
-Vclk src 0 PULSE(0 {{vdd}} 20p 15p 15p {picoseconds(period / 2 - 15e-12)} {picoseconds(period)})
-Rclk src in {{500*rscale}}
-Cclk in 0 {{1f*cscale}}
-Nbuf1 x in vdd vdd pmos_lvt l=20n nfin=2
-Nbuf2 x in 0 0 nmos_lvt l=20n nfin=2
-Nbuf3 ck x vdd vdd pmos_lvt l=20n nfin=4
-Nbuf4 ck x 0 0 nmos_lvt l=20n nfin=4
+{clock_drive(period)}
 
 Xdut vdut 0 ck 0 q qb prescaler
 
