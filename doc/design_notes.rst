@@ -39,6 +39,21 @@ Reference phase preset
 Gear table too slow for a 60-cycle run
    With the architecture's starting table (Ki of 1/32, 1/128 and 1/512 u in gears 3 to 5) the loop with behavioural DCO, dividers and detector reached gear 5 but did not raise the lock flag within 60 cycles. The 25 ps starting error makes four decisions of one sign in gear 3 and moves the integral by about 0.1 u. The mean of the last 8 values carries most of that into gears 4 and 5, and gear 5 needs about 50 cycles at 1/512 u to remove it. Lock needs the residual below a quarter of the gear-5 proportional step. The integral gains were made registers (the architecture lists the gear table among the registers and leaves the final numbers to the model), and 48 combinations of gains, minimum counts and gear-5 step were run on the behavioural loop. The bench uses Ki of 1/64, 1/64 and 1/256 u in gears 3 to 5, a minimum of 10 cycles a gear and a gear-5 step of 1/8 u. Lock then rose at cycle 37 of 60 (behavioural models at tt). The product table is still to be fitted in the model.
 
+Fine preset off in the loop
+   The first transistor loop at tt started from the fine code that the DCO bench interpolated for 5.0 GHz (band 19, fine 26.98). In the loop the DCO ran 0.14% slow (4.9929 GHz), about 0.9 fine units, because it drives the real prescaler instead of the bench's inverter load and the fine code is interpolated linearly in period across the band. Gear 3 then slewed the phase at 2 ps a cycle one way and 9 ps the other, and the decisions never centred, so the gears never shifted in 38 cycles. The loop bench now runs the loop deck with the logic held (no reference edges after the start pulse), measures the DCO there and corrects the fine preset by the bench's measured fine step. The second probe found 4.99975 GHz (tt), 5.99957 GHz (ss) and 4.00006 GHz (ff).
+
+Time step too small at a bridge output
+   The first full transistor loop at tt stopped at 170 ns with "timestep too small" at the output of the bridge that carries the logic's codes. The loop deck now integrates with the gear method, gives every bridge output a wire capacitance of 0.15 fF and 10 ps edges. The next run at tt completed all 60 cycles.
+
+No operating point at ff
+   At ff the operating point of the whole loop deck did not converge (singular matrix at switched-off bank capacitors, then gmin and source stepping failed), even with every DCO net and the detector latch given its logic level as a first guess. When the first probe fails for that reason, every run of that corner starts from the presets alone (uic), with the bias, rail, ring and bank nets set by .ic and the dividers starting from zero, which they leave by themselves.
+
+Loops at ss and ff not locked (open)
+   At ss (N = 24) the loop had no slip and a worst error of 3.5 ps over the last 20 cycles, with a mean of +1.04 ps, but its gear 5 drifted slowly and the lock flag rose only at cycle 54, where the bench needs it by cycle 40. At ff (N = 16) the loop stayed in gear 4, and ngspice stopped at 208 ns with a time step too small at the supply source. Neither is fixed yet. Both runs were made by hand with ``python3 bench/run.py loop --corner ss`` and ``--corner ff`` on transistors.
+
+Loop bench over its CPU budget
+   The transistor loop bench at tt took 37.8 CPU-minutes: 2 for the DCO preset, 9 for the two 16 ns probes and 26.5 for the 240 ns loop run. The plan allows 30 minutes a corner. The loop run alone stays within it; the probes are the cost of starting with an exact phase error and a corrected preset.
+
 Blocks
 ------
 

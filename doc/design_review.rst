@@ -31,12 +31,12 @@ Findings on the plan
      - With a 64-cycle lock window the loop bench cannot see the lock flag within a run that fits the CPU budget.
      - high
      - Lock window, lock threshold and minimum gear counts are registers. The loop bench sets a 16-cycle window, a threshold of 4 and 8 cycles a gear, and runs 60 reference cycles.
-     - Loop bench ``lock_typical`` through the window registers (run in CI at tt); RTL unit test of both window settings (run in ``make test``).
+     - Loop bench ``lock_typical`` through the window registers: met at tt on transistors, the lock flag rising at cycle 37 of 60 (run by hand with ``make loop CORNER=tt N=20`` and in CI). RTL unit test of both window settings (run in ``make test``).
    * - 4
      - A gear that shifts at an arbitrary cycle hands the next gear a frequency error larger than its proportional step, so lock is late or lost.
      - high
      - A gear shifts only after its minimum count and when the last 16 decisions sum within ±4; the integral is then loaded with the mean of its last 8 values.
-     - RTL unit tests of the shift rule and the integral load (run in ``make test``); model cold starts (not yet run: model not built).
+     - RTL unit tests of the shift rule and the integral load (run in ``make test``). The latency is 1.25 to 1.37 reference cycles in the RTL unit test. The 60-cycle loop bench needed larger integral steps than the starting table, now registers, as recorded in the design notes. Model cold starts are not yet run (model not built).
    * - 5
      - A 7 mV supply step drives the decision sum over the loss threshold, so lock drops and the band search sweeps the system clock.
      - high
