@@ -156,6 +156,18 @@ Nbuf3 {output} x vdd vdd pmos_lvt l=20n nfin=4
 Nbuf4 {output} x 0 0 nmos_lvt l=20n nfin=4"""
 
 
+def highest_passing(ladder, passing):
+    """The highest rung of an ascending ladder below which every rung passed, or 0 when the first failed."""
+    if list(ladder) != sorted(ladder) or set(ladder) != set(passing):
+        fail("the ladder must ascend and every rung must have a result")
+    highest = 0.0
+    for rung in ladder:
+        if not passing[rung]:
+            break
+        highest = rung
+    return highest
+
+
 def parse_figures(text):
     figures = {}
     for line in text.splitlines():

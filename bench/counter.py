@@ -1,6 +1,6 @@
 import resource
 
-from common import Bench, BenchError, clock_drive, fail, figure, note, picoseconds
+from common import Bench, BenchError, clock_drive, fail, figure, highest_passing, note, picoseconds
 
 LADDER_GHZ = (1.0, 2.8, 4.0, 5.6, 8.0, 11.0)
 CHECK_GHZ = (1.0, 2.8)
@@ -123,11 +123,7 @@ def main(corner=None, workers=None, argv=()):
         passing[frequency] = not failed
         note(f"{frequency:6.2f} GHz  {'ok' if not failed else 'wrong count: ' + ', '.join(failed)}")
 
-    fmax = 0.0
-    for frequency in LADDER_GHZ:
-        if not passing[frequency]:
-            break
-        fmax = frequency
+    fmax = highest_passing(LADDER_GHZ, passing)
 
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
     note(f"{len(points)} runs, ngspice cpu {cpu.ru_utime + cpu.ru_stime:.0f} s at {bench.corner}")

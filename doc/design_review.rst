@@ -21,7 +21,7 @@ Findings on the plan
      - A 3.2 to 8.0 GHz range at typical, shifted by the usual ±25% over process, misses 3.88 GHz at ff and 6.18 GHz at ss, so the band search fails at ff with N = 16 and at ss with N = 24.
      - high
      - The range is at least 2.9:1 at typical, with its ends placed from the measured shift of the first-cut DCO at ss, ff and the crossings. The prescaler counts to 1.1 times the top band at every corner.
-     - DCO bench rows ``dco_low_end`` and ``dco_high_end`` at tt, ss and ff (run in CI); prescaler bench ``fmax_ghz`` at each corner (run in CI); crossing runs (not yet run).
+     - DCO bench rows ``dco_low_end`` and ``dco_high_end`` at tt, ss and ff (met by hand, and run in CI); prescaler bench ``fmax_ghz`` at tt, ss and ff (at least 18 GHz, run by hand; the bench carries no locked row, so CI does not run it); DCO crossing runs (not yet run).
    * - 2
      - With cal_fail decided at mid fine, a target that band 0 or 31 reaches only near a fine end is declared out of range, although the loop could lock there.
      - high
@@ -76,15 +76,15 @@ Cases from the second reading
    * - S2
      - No bench starts the bias from the unpowered state, so a reference that never leaves its zero-current state passes every row.
      - The bias bench starts bias and DCO from zero supply and zero current without presets and fails when the DCO does not oscillate. Its settling time is to feed the model's cold start.
-     - Bias bench ``start_ok`` and ``settle_ns`` at tt, ss and ff in CI; the model part is not built.
+     - Bias bench ``start_ok`` and ``settle_ns``: starts at tt, ss, ff, ss_cold and ff_hot, settling in 40, 93, 18, 62 and 43 ns (run by hand; the bench carries no locked row, so CI does not run it). The model part is not built.
    * - S3
      - Ripple jitter computed from static pushing misses the 100 MHz response, where the replica loop is too slow to help.
      - The DCO bench measures the frequency modulation for 7 mV at 100 MHz on the supply with the real bias connected.
-     - DCO bench ``pushing_ac_pct`` in CI; its use in the model is not built.
+     - DCO bench ``pushing_ac_pct``: 0.066, 0.027 and 0.059 %/% at tt, ss and ff against 0.031, 0.052 and 0.019 %/% static (run by hand, and in CI with the DCO bench). Its use in the model is not built.
    * - S4
      - Short DCO runs end before the virtual rail settles, so band ends and pushing read wrong.
      - Each DCO point presets the rail and reruns until the cycle-averaged rail voltage stops drifting, and fails when it still drifts.
-     - DCO bench, every point (in CI).
+     - DCO bench, every point, at tt, ss and ff (run by hand, and in CI).
    * - S5
      - Delay codes reach the running spine clock unqualified, so a carry can produce a short cycle or a runt pulse.
      - The delay line gets a load toggle synchronised to its own clock, and a transistor run switches codes through coarse carries at 3 GHz.

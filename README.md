@@ -63,7 +63,7 @@ make test          # unit tests of the measurements and the loop logic
 
 ## Sign-off
 
-The project is signed off by `signoff`, a tool installed on the machine that this project needs and does not contain. `signoff run signoff/dart_spine.toml` runs every bench at the typical, slow and fast corners of the locked limits and judges each figure. Only a run whose last line is `SIGNOFF PASS` is signed off. Rows not met yet and parts not built yet are listed with their reasons in `signoff/pending`, which CI prints.
+The project is signed off by `signoff`, a tool installed on the machine that this project needs and does not contain. `signoff run signoff/dart_spine.toml` runs the benches that the locked rows name (today the DCO and loop benches) at the typical, slow and fast corners of the locked limits and judges each figure. The other block benches are run with `make blocks`. Only a run whose last line is `SIGNOFF PASS` is signed off. Rows not met yet and parts not built yet are listed with their reasons in `signoff/pending`, which CI prints.
 
 ## Tree
 
