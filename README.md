@@ -22,15 +22,16 @@ Figures from the runs named in the last column. "Transistors" means the schemati
 
 | figure | limit | value | corner | source | run |
 |---|---|---|---|---|---|
-| loop locked (lock_typical) | 1 | 1 (lock flag from cycle 37 of 60, no slip, worst error 4.0 ps over the last 20 cycles) | tt, N = 20 | transistors, logic co-simulated | `make loop CORNER=tt N=20` |
+| loop locked (lock_typical) | 1 | 1 (lock flag from cycle 37 of 60, no slip, worst error 4.0 ps over the last 20 cycles) | tt, N = 20 | transistors, logic co-simulated | `make loop CORNER=tt N=20`, and `signoff run` in `.ci/run` |
+| loop at the other corners (lock_corners) | 1 | 0 at ss (N = 24: lock flag only from cycle 54, error 1.04 ps mean, 3.5 ps worst); no value at ff (N = 16: ngspice stops at 208 ns) | ss / ff | transistors | `signoff run` in `.ci/run` |
 | static phase error | ±8 ps | +1.80 ps | tt | transistors | same run |
 | PLL power (spine not built) | 20 mW with the spine | 0.80 mW | tt, 5.0 GHz | transistors | same run |
 | loop deck transistors | ≤ 400 | 320 | | netlist | same run |
-| DCO lowest frequency | ≤ 3.88 GHz | 3.037 / 2.459 / 3.302 GHz | tt / ss / ff | transistors | `python3 bench/run.py dco --corner C` |
+| DCO lowest frequency | ≤ 3.88 GHz | 3.037 / 2.459 / 3.302 GHz | tt / ss / ff | transistors | `signoff run` in `.ci/run` on a clean clone |
 | DCO highest frequency | ≥ 6.18 GHz | 8.887 / 6.799 / 10.332 GHz | tt / ss / ff | transistors | same |
 | DCO band overlap | ≥ 3% | 5.73 / 6.60 / 5.39% | tt / ss / ff | transistors | same |
-| DCO supply pushing | ≤ 0.25 %/% | 0.031 / 0.052 / 0.019 %/% | tt / ss / ff | transistors | same |
-| DCO pushing, 7 mV at 100 MHz | 0.15 %/% (budget) | 0.066 / 0.027 / 0.059 %/% | tt / ss / ff | transistors | same |
+| DCO supply pushing | ≤ 0.25 %/% | 0.031 / 0.060 / 0.019 %/% | tt / ss / ff | transistors | same |
+| DCO pushing, 7 mV at 100 MHz | 0.15 %/% (budget) | 0.066 / 0.029 / 0.059 %/% | tt / ss / ff | transistors | same |
 | DCO and bias power at 5 GHz | 1.8 mW (budget) | 0.79 / 0.50 / 1.06 mW | tt / ss / ff | transistors | same |
 | bias settling from power-up | < 150 ns | 40.1 / 93.2 / 17.5 ns | tt / ss / ff | transistors | `python3 bench/run.py bias --corner C` |
 | bias header-current pushing | | 0.037 / 0.072 / -0.021 %/% | tt / ss / ff | transistors | same |
@@ -39,7 +40,7 @@ Figures from the runs named in the last column. "Transistors" means the schemati
 | detector aperture offset | ≤ 3 ps (budget) | -0.16 / -0.30 / -0.32 ps | tt / ss / ff | transistors | `python3 bench/run.py bbpd --corner C` |
 | detector resolve time | < 50 ps at ss (budget) | 32.4 / 42.4 / 25.4 ps | tt / ss / ff | transistors | same |
 
-CPU time of each bench at tt / ss / ff, as run by hand with `python3 bench/run.py NAME --corner C` while the machine was shared:
+The whole of `.ci/run` took 2862 s (47.7 minutes) on a clean clone on 8 cores, against the plan's 60. CPU time of each bench at tt / ss / ff, as run by hand with `python3 bench/run.py NAME --corner C` while the machine was shared:
 
 | bench | CPU time | wall time |
 |---|---|---|
