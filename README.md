@@ -24,7 +24,7 @@ Figures from the runs named in the last column. "Transistors" means the schemati
 |---|---|---|---|---|---|
 | loop locked (lock_typical) | 1 | 1 (lock flag from cycle 37 of 60, no slip, worst error 4.0 ps over the last 20 cycles) | tt, N = 20 | transistors, logic co-simulated | `make loop CORNER=tt N=20`, and `signoff run` in `.ci/run` |
 | loop at the other corners (lock_corners) | 1 | 0 at ss (N = 24: lock flag only from cycle 54, error 1.04 ps mean, 3.5 ps worst); no value at ff (N = 16: ngspice stops at 208 ns) | ss / ff | transistors | `signoff run` in `.ci/run` |
-| static phase error | ±8 ps | +1.80 ps | tt | transistors | same run |
+| static phase error | ±8 ps | +1.80 ps at tt, +1.04 ps at ss, none at ff | tt / ss / ff | transistors | same runs |
 | PLL power (spine not built) | 20 mW with the spine | 0.80 mW | tt, 5.0 GHz | transistors | same run |
 | loop deck transistors | ≤ 400 | 320 | | netlist | same run |
 | DCO lowest frequency | ≤ 3.88 GHz | 3.037 / 2.459 / 3.302 GHz | tt / ss / ff | transistors | `signoff run` in `.ci/run` on a clean clone |
