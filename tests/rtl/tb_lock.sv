@@ -68,6 +68,16 @@ module tb_lock;
     end
   endtask
 
+  // a fresh record and expected flag for each case
+  task automatic start_recorded_loop();
+    decisions.delete();
+    fine_ints.delete();
+    first_lock_edge = 0;
+    model_lock = 1'b0;
+    model_end_run = 0;
+    start_loop();
+  endtask
+
   function automatic string repeat_pattern(string unit, int count);
     string text = "";
     for (int n = 0; n < count; n++) text = {text, unit};
@@ -81,12 +91,7 @@ module tb_lock;
     reg_lock_threshold = 7'(threshold);
     reg_preset_fine = 16'(32 * 1024);
     reg_start_gear = 3'd5;
-    decisions.delete();
-    fine_ints.delete();
-    first_lock_edge = 0;
-    model_lock = 1'b0;
-    model_end_run = 0;
-    start_loop();
+    start_recorded_loop();
     pattern = {repeat_pattern("le", window / 2 + 4), repeat_pattern("l", threshold + 2),
                repeat_pattern("le", window / 2 + 4), repeat_pattern("e", threshold + 2),
                repeat_pattern("le", window / 2 + 4)};
@@ -122,12 +127,7 @@ module tb_lock;
     reg_lock_threshold = 7'(threshold);
     reg_preset_fine = 16'(preset_lsb);
     reg_start_gear = 3'd5;
-    decisions.delete();
-    fine_ints.delete();
-    first_lock_edge = 0;
-    model_lock = 1'b0;
-    model_end_run = 0;
-    start_loop();
+    start_recorded_loop();
     run_pattern(name, repeat_pattern("le", 24), window, threshold, hits);
     for (int n = window; n < fine_ints.size() - 1; n++) begin
       if (fine_ints[n] == 0 || fine_ints[n] == 63) at_end++;
@@ -147,12 +147,7 @@ module tb_lock;
     reg_lock_threshold = 7'd4;
     reg_preset_fine = 16'(1024 + 100);
     reg_start_gear = 3'd5;
-    decisions.delete();
-    fine_ints.delete();
-    first_lock_edge = 0;
-    model_lock = 1'b0;
-    model_end_run = 0;
-    start_loop();
+    start_recorded_loop();
     run_pattern("fine stuck at 0", {repeat_pattern("le", 10), repeat_pattern("e", 140)}, 16, 4, hits);
     check_equal("fine stuck at 0: first edge with lock", first_lock_edge, 17);
     for (int n = 0; n < fine_ints.size(); n++)
