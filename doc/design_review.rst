@@ -80,7 +80,7 @@ Cases from the second reading
    * - S3
      - Ripple jitter computed from static pushing misses the 100 MHz response, where the replica loop is too slow to help.
      - The DCO bench measures the frequency modulation for 7 mV at 100 MHz on the supply with the real bias connected.
-     - DCO bench ``pushing_ac_pct``: 0.066, 0.027 and 0.059 %/% at tt, ss and ff against 0.031, 0.052 and 0.019 %/% static (run by hand, and in CI with the DCO bench). Its use in the model is not built.
+     - DCO bench ``pushing_ac_pct``: 0.066, 0.029 and 0.059 %/% at tt, ss and ff against 0.031, 0.060 and 0.019 %/% static (signoff run in the clean-clone CI run). Its use in the model is not built.
    * - S4
      - Short DCO runs end before the virtual rail settles, so band ends and pushing read wrong.
      - Each DCO point presets the rail and reruns until the cycle-averaged rail voltage stops drifting, and fails when it still drifts.
