@@ -90,6 +90,14 @@ def fine_bits(code):
     return bits
 
 
+def code_levels(band, fine):
+    """Logic level of every code pin for a band and an integer fine code, dither off."""
+    codes = {f"band{bit}": band >> bit & 1 for bit in range(5)}
+    codes.update(fine_bits(fine))
+    codes["dither"] = 0
+    return codes
+
+
 class Sweep:
     """DCO points with the bias connected, each started from a preset rail."""
 
@@ -135,9 +143,7 @@ class Sweep:
 
     def deck(self, band, fine, supply, rail, period, stop, ripple=False):
         vdd = self.supply(supply)
-        codes = {f"band{bit}": band >> bit & 1 for bit in range(5)}
-        codes.update(fine_bits(fine))
-        codes["dither"] = 0
+        codes = code_levels(band, fine)
         source = "vsupply vdd 0 {vdd}"
         if ripple:
             source = f"vsupply vdd 0 sin({{vdd}} {RIPPLE_PEAK:g} {RIPPLE_HZ:g})"

@@ -1,7 +1,6 @@
 """Closed loop on transistors, the logic co-simulated through d_cosim."""
 
 import argparse
-import re
 from pathlib import Path
 
 from common import ROOT, Bench, BenchError, fail, figure, note
@@ -190,9 +189,7 @@ def deck_body(bench, options, preset, first_decision, stop, divide):
         # logic levels as a first guess: from a blank guess the operating point passes through singular
         # matrices, because switched-off bank capacitors leave nodes without a DC path (seen at ff)
         import dco
-        codes = {f"band{bit}": band >> bit & 1 for bit in range(5)}
-        codes.update(dco.fine_bits(int(fine)))
-        codes["dither"] = 0
+        codes = dco.code_levels(band, int(fine))
         guess = dco.dco_state(dco.local_nets(bench.netlist.read_text(), "dco"), codes, bench.vdd,
                               initial["xdco.vr"])
         guess = {node: value for node, value in guess.items() if node not in initial}
@@ -253,12 +250,15 @@ def main(corner=None, workers=None, argv=()):
     # codes are the presets up to the first decision of the real run. A first probe corrects the fine
     # preset for the loop's own loads, a second finds the divider edge that the reference must lead.
     probe_stop = RELEASE + DECISION_EDGE * REFERENCE_PERIOD + 1e-9
-    options.skip_operating_point = False
-    for attempt in (1, 2):
+    def run_probe(name):
         deck = bench.deck("dart-spine loop, divider phase before the first decision",
                           deck_body(bench, options, preset, None, probe_stop, divide))
+        return bench.run_points([(name, deck, ["wave.txt"])])[0]
+
+    options.skip_operating_point = False
+    for attempt in (1, 2):
         try:
-            probe = bench.run_points([(f"probe{attempt}", deck, ["wave.txt"])])[0]
+            probe = run_probe(f"probe{attempt}")
         except BenchError as error:
             if attempt > 1 or "operating point" not in (bench.dir / "points" / "probe1" / "run.log").read_text():
                 raise
@@ -266,9 +266,7 @@ def main(corner=None, workers=None, argv=()):
             # deck does not converge: every run of this corner then starts from the presets alone
             note(f"probe 1: {error}; every run starts from the presets without an operating point")
             options.skip_operating_point = True
-            deck = bench.deck("dart-spine loop, divider phase before the first decision",
-                              deck_body(bench, options, preset, None, probe_stop, divide))
-            probe = bench.run_points([("probe1_uic", deck, ["wave.txt"])])[0]
+            probe = run_probe("probe1_uic")
         running = bench.measure("freq", probe / "wave.txt", "--signal", "v(div4)", "--level", bench.vdd / 2,
                                 "--from", RELEASE + 1e-9)
         frequency = 4 * running["freq_hz"]
