@@ -6,13 +6,18 @@ BLOCKS := dco bias prescaler counter bbpd
 
 .PHONY: all tools test blocks loop signoff clean
 
-all: tools cosim
+all: tools cosim model
 
 tools:
 	cmake -S . -B build/cpp -DCMAKE_BUILD_TYPE=Release
 	cmake --build build/cpp -j$(JOBS)
 
 include rtl/build.mk
+
+.PHONY: model
+model:
+	cmake -S . -B build/cpp -DCMAKE_BUILD_TYPE=Release
+	cmake --build build/cpp -j$(JOBS) --target dart_model
 
 test: tools rtl-test-build
 	ctest --test-dir build/cpp --output-on-failure

@@ -1,4 +1,4 @@
-RTL_SOURCES := \
+LOGIC_SOURCES := \
   rtl/pll_pkg.sv \
   rtl/pll_sync_fall.sv \
   rtl/pll_reset_sync.sv \
@@ -11,7 +11,29 @@ RTL_SOURCES := \
   rtl/pll_sigma_delta.sv \
   rtl/pll_logic.sv
 
-RTL_TESTS := tb_gear_shift tb_integral_mean tb_pi_filter tb_fine_encoder tb_word_cdc tb_lock
+LOOP_SOURCES := \
+  rtl/pll_pkg.sv \
+  rtl/pll_sync_fall.sv \
+  rtl/pll_reset_sync.sv \
+  rtl/pll_gray_sync.sv \
+  rtl/pll_count_cdc.sv \
+  rtl/pll_band_search.sv \
+  rtl/pll_loss_monitor.sv \
+  rtl/pll_decision_history.sv \
+  rtl/pll_gear_ctrl.sv \
+  rtl/pll_pi_filter.sv \
+  rtl/pll_lock_detect.sv \
+  rtl/pll_word_cdc.sv \
+  rtl/pll_fine_encoder.sv \
+  rtl/pll_sigma_delta.sv \
+  rtl/pll_core.sv
+
+CORE_SOURCES := $(LOOP_SOURCES) rtl/pll_regs.sv rtl/pll_top.sv
+
+RTL_SOURCES := $(CORE_SOURCES) rtl/pll_logic.sv
+
+RTL_TESTS := tb_gear_shift tb_integral_mean tb_pi_filter tb_fine_encoder tb_word_cdc tb_lock \
+  tb_count_cdc tb_band_search tb_loss tb_start tb_apb tb_cold_start
 RTL_TEST_BUILD := build/rtl-test
 RTL_JOBS ?= 2
 VERILATOR ?= verilator
@@ -19,10 +41,10 @@ VERILATOR ?= verilator
 COSIM_BUILD := build/cosim
 COSIM_WRAPPER := bench/cosim/pll_logic_cosim.sv
 
-.PHONY: rtl-lint rtl-test rtl-test-build cosim
+.PHONY: rtl-lint rtl-test rtl-test-build cosim cosim-core
 
 rtl-lint:
-	$(VERILATOR) --lint-only -Wall --top-module pll_logic $(RTL_SOURCES)
+	$(VERILATOR) --lint-only -Wall --top-module pll_top $(CORE_SOURCES)
 
 $(RTL_TEST_BUILD)/%/run: tests/rtl/%.sv $(wildcard tests/rtl/*.svh) $(RTL_SOURCES)
 	mkdir -p $(RTL_TEST_BUILD)
@@ -50,10 +72,39 @@ COSIM_PORTS := VL_DATA(,din,30,0) VL_DATA(,din_cfg,26,0) VL_DATA(,din_gain,19,0)
 
 cosim: $(COSIM_BUILD)/pll_logic_cosim.so
 
-$(COSIM_BUILD)/pll_logic_cosim.so: $(RTL_SOURCES) $(COSIM_WRAPPER)
+$(COSIM_BUILD)/pll_logic_cosim.so: $(LOGIC_SOURCES) $(COSIM_WRAPPER)
 	rm -rf $(COSIM_BUILD)/_obj_dir $(COSIM_BUILD)/.so $@
 	mkdir -p $(COSIM_BUILD)
-	cd $(COSIM_BUILD) && ngspice vlnggen $(abspath $(RTL_SOURCES) $(COSIM_WRAPPER)) > vlnggen.log 2>&1
+	cd $(COSIM_BUILD) && ngspice vlnggen $(abspath $(LOGIC_SOURCES) $(COSIM_WRAPPER)) > vlnggen.log 2>&1
 	test -f $(COSIM_BUILD)/.so || { tail -n 20 $(COSIM_BUILD)/vlnggen.log; exit 1; }
 	test "$$(cat $(addprefix $(COSIM_BUILD)/_obj_dir/,inputs.h outputs.h) | grep '^VL_DATA' | tr '\n' ' ')" = "$(COSIM_PORTS) "
 	mv $(COSIM_BUILD)/.so $@
+
+# pll_core without the register block, its fields on input vectors
+CORE_COSIM_BUILD := build/cosim-core
+CORE_COSIM_WRAPPER := bench/cosim/pll_core_cosim.sv
+CORE_COSIM_PORTS := VL_DATA(,din,25,0) VL_DATA(,din_start,26,0) VL_DATA(,din_gain,19,0) VL_DATA(,din_gear,29,0) \
+  VL_DATA(,din_lock,20,0) VL_DATA(,din_override,22,0) VL_DATA(,dout,27,0) VL_DATA(,dout_count,29,0)
+
+cosim-core: $(COSIM_BUILD)/pll_core_cosim.so
+
+$(COSIM_BUILD)/pll_core_cosim.so: $(LOOP_SOURCES) $(CORE_COSIM_WRAPPER)
+	rm -rf $(CORE_COSIM_BUILD) $@
+	mkdir -p $(CORE_COSIM_BUILD) $(COSIM_BUILD)
+	cd $(CORE_COSIM_BUILD) && ngspice vlnggen $(abspath $(LOOP_SOURCES) $(CORE_COSIM_WRAPPER)) > vlnggen.log 2>&1
+	test -f $(CORE_COSIM_BUILD)/.so || { tail -n 20 $(CORE_COSIM_BUILD)/vlnggen.log; exit 1; }
+	test "$$(cat $(addprefix $(CORE_COSIM_BUILD)/_obj_dir/,inputs.h outputs.h) | grep '^VL_DATA' | tr '\n' ' ')" = "$(CORE_COSIM_PORTS) "
+	mv $(CORE_COSIM_BUILD)/.so $@
+
+# Icarus reset test: prints unknown_bits and fails only when the tool does
+RESET_BUILD := build/reset-test
+IVERILOG ?= iverilog
+VVP ?= vvp
+
+.PHONY: reset-test
+
+reset-test: $(CORE_SOURCES) tests/reset/tb_reset.sv
+	@mkdir -p $(RESET_BUILD)
+	@$(IVERILOG) -g2012 -o $(RESET_BUILD)/tb_reset.vvp -s tb_reset $(CORE_SOURCES) tests/reset/tb_reset.sv \
+	  > $(RESET_BUILD)/compile.log 2>&1 || { cat $(RESET_BUILD)/compile.log >&2; exit 1; }
+	@$(VVP) -n $(RESET_BUILD)/tb_reset.vvp

@@ -4,6 +4,7 @@ module pll_gear_ctrl
   input  logic                ref_clk,
   input  logic                rst_n,
   input  logic                run,
+  input  logic                fallback,
   input  logic [GearBits-1:0] start_gear,
   input  logic [7:0]          min_cycles,
   input  logic [4:0]          shift_threshold,
@@ -25,9 +26,9 @@ module pll_gear_ctrl
 
   // shift once the gear has run its count and the phase is centred
   assign magnitude = shift_sum < 0 ? 8'(-shift_sum) : 8'(shift_sum);
-  assign shift = run && gear != GearLast && gear_cycles >= min_cycles
+  assign shift = run && !fallback && gear != GearLast && gear_cycles >= min_cycles
                  && magnitude <= {3'b000, shift_threshold};
-  assign gear_next = shift ? gear + 1'b1 : gear;
+  assign gear_next = fallback ? GearFallback : shift ? gear + 1'b1 : gear;
 
   // gear_cycles counts decisions taken in this gear, the shift edge included
   always_ff @(posedge ref_clk or negedge rst_n) begin
@@ -37,7 +38,7 @@ module pll_gear_ctrl
     end else if (!run) begin
       gear <= start;
       gear_cycles <= '0;
-    end else if (shift) begin
+    end else if (shift || fallback) begin
       gear <= gear_next;
       gear_cycles <= 8'd1;
     end else if (gear_cycles != '1) begin

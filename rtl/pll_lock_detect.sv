@@ -3,6 +3,7 @@ module pll_lock_detect
 (
   input  logic                ref_clk,
   input  logic                rst_n,
+  input  logic                clear,
   input  logic [GearBits-1:0] gear,
   input  logic [7:0]          gear_cycles,
   input  logic signed [7:0]   lock_sum,
@@ -39,7 +40,7 @@ module pll_lock_detect
 
   always_ff @(posedge ref_clk or negedge rst_n) begin
     if (!rst_n) lock <= 1'b0;
-    else if (fine_stuck) lock <= 1'b0;
+    else if (clear || fine_stuck) lock <= 1'b0;
     else if (window_full && centred && fine_inside) lock <= 1'b1;
   end
 

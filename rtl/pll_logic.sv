@@ -77,6 +77,7 @@ module pll_logic
     .ref_clk         (ref_clk),
     .rst_n           (ref_rst_n),
     .run             (loop_run),
+    .fallback        (1'b0),
     .start_gear      (reg_start_gear),
     .min_cycles      (reg_gear_min_cycles),
     .shift_threshold (reg_shift_threshold),
@@ -87,7 +88,10 @@ module pll_logic
     .shift           (shift)
   );
 
-  pll_pi_filter u_filter (
+  // the clipped proportional step of the first transistor loop
+  pll_pi_filter #(
+    .LimitKpAtEnds (1'b0)
+  ) u_filter (
     .ref_clk         (ref_clk),
     .run             (loop_run),
     .early           (early),
@@ -102,6 +106,7 @@ module pll_logic
   pll_lock_detect u_lock (
     .ref_clk        (ref_clk),
     .rst_n          (ref_rst_n),
+    .clear          (1'b0),
     .gear           (gear),
     .gear_cycles    (gear_cycles),
     .lock_sum       (lock_sum),

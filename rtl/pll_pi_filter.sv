@@ -1,7 +1,8 @@
 module pll_pi_filter
   import pll_pkg::*;
 #(
-  parameter int unsigned MeanDepthCycles = 8
+  parameter int unsigned MeanDepthCycles = 8,
+  parameter bit LimitKpAtEnds = 1'b1
 ) (
   input  logic                ref_clk,
   input  logic                run,
@@ -26,6 +27,8 @@ module pll_pi_filter
   localparam word_t KpGear5FastLsb = word_t'(128);
 
   word_t kp;
+  word_t kp_used;
+  word_t room;
   word_t ki;
   word_t integral;
   word_t previous [MeanDepthCycles-1];
@@ -58,7 +61,12 @@ module pll_pi_filter
   // early means the DCO is fast, so both paths step down
   assign preset = preset_word > WordMax ? WordMax : preset_word;
   assign integral_next = shift ? mean : step_word(integral, ki, early);
-  assign word_next = run ? step_word(integral_next, kp, early) : preset;
+  // near an end of the bank both proportional steps shrink to the distance
+  // from the integral to that end, so a clipped step cannot bias the
+  // average and wind the integral into the end
+  assign room = integral_next < WordMax - integral_next ? integral_next : WordMax - integral_next;
+  assign kp_used = LimitKpAtEnds && kp > room ? room : kp;
+  assign word_next = run ? step_word(integral_next, kp_used, early) : preset;
 
   // no reset: the preset is loaded on every edge while the loop is held,
   // so the DCO sees the preset word during reset

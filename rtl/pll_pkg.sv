@@ -13,6 +13,7 @@ package pll_pkg;
   localparam int unsigned GearBits = 3;
   localparam logic [GearBits-1:0] GearFirst = 3'd1;
   localparam logic [GearBits-1:0] GearLast = 3'd5;
+  localparam logic [GearBits-1:0] GearFallback = 3'd3;
 
   localparam int unsigned GearCount = 5;
 
@@ -37,6 +38,62 @@ package pll_pkg;
     int field;
     field = gear >= GearFirst && gear <= GearLast ? int'(gear) - 1 : GearCount - 1;
     return word_t'(1) << codes[KiCodeBits*field +: KiCodeBits];
+  endfunction
+
+  localparam int unsigned CountBits = 12;
+
+  // sequencer states as read in STATUS
+  localparam int unsigned StateBits = 3;
+  localparam logic [StateBits-1:0] StateReset = 3'd0;
+  localparam logic [StateBits-1:0] StateSearch = 3'd1;
+  localparam logic [StateBits-1:0] StateAcquire = 3'd2;
+  localparam logic [StateBits-1:0] StateTrack = 3'd3;
+  localparam logic [StateBits-1:0] StateFail = 3'd4;
+  localparam logic [StateBits-1:0] StateParked = 3'd5;
+
+  localparam word_t WordMid = word_t'(32 << FracBits);
+  localparam logic [BandBits-1:0] BandMid = 5'd16;
+
+  // register fields as the core sees them
+  typedef struct packed {
+    logic [1:0]                    n_sel;
+    logic                          auto_relock;
+    logic                          deskew_en;
+    logic [StateBits-1:0]          start_state;
+    logic [GearBits-1:0]           start_gear;
+    logic [BandBits-1:0]           start_band;
+    word_t                         start_word;
+    logic [KiCodeBits*GearCount-1:0] ki_codes;
+    logic [7:0]                    gear_min_cycles;
+    logic [4:0]                    shift_threshold;
+    logic                          gear5_kp_select;
+    logic [15:0]                   acquire_limit;
+    logic [6:0]                    lock_window;
+    logic [6:0]                    lock_threshold;
+    logic [6:0]                    loss_threshold;
+    logic [7:0]                    reset_cycles;
+    logic [7:0]                    band_step_units;
+    logic                          band_override;
+    logic [BandBits-1:0]           override_band;
+    logic                          fine_override;
+    word_t                         override_word;
+  } config_t;
+
+  // div4_clk pulses in 64 reference cycles at the target, 16 N; n_sel 3 is
+  // taken as N = 24, as the counter decodes it
+  function automatic logic [CountBits-1:0] count_target(logic [1:0] n_sel);
+    if (n_sel[1]) return 12'd384;
+    if (n_sel[0]) return 12'd320;
+    return 12'd256;
+  endfunction
+
+  function automatic logic [CountBits-1:0] gray_to_binary(logic [CountBits-1:0] gray);
+    logic [CountBits-1:0] value;
+    value[CountBits-1] = gray[CountBits-1];
+    for (int bit_index = CountBits - 2; bit_index >= 0; bit_index--) begin
+      value[bit_index] = value[bit_index+1] ^ gray[bit_index];
+    end
+    return value;
   endfunction
 
 endpackage

@@ -1,0 +1,478 @@
+#include "logic_bench.h"
+
+#include <cmath>
+#include <functional>
+#include <iostream>
+#include <map>
+#include <sstream>
+
+#include "error.h"
+
+namespace model {
+
+namespace {
+
+using meas::Error;
+
+constexpr double reference_hz = 1 / reference_period;
+constexpr long lock_limit_cycles = 5000;
+constexpr long hold_cycles = 1000;
+constexpr double phase_limit = 20e-12;
+
+// fixed-code drift of the DCO with temperature until the DCO bench measures it
+constexpr double drift_per_100c = 0.003;
+constexpr double temperature_span_c = 165;
+constexpr long ramp_cycles = 10000;
+
+// a jump well beyond what gear 5 follows, about 10 counts in a 64-cycle window
+constexpr double jump = 0.03;
+
+// cases that fail today, kept with their reason
+const std::map<std::string, std::string>& listed_misses()
+{
+    static const std::map<std::string, std::string> misses = {
+        {"jump_acquire_gear1", "a 3% jump 8 cycles into gear 1 lies inside its pull-in range, yet gears 1 and 2 "
+                               "shift when the slewing phase crosses zero, so gear 3 starts about 9 u below the new "
+                               "code, slews 50 ps a cycle, the monitor trips and without auto-relock the loop parks"},
+        {"bench_start_window_16", "on the nominal table the loop bench's start raises lock at cycle 53: gear 5 begins at "
+                                  "cycle 20 with the phase 3.8 ps early, takes 17 cycles to walk back, and the "
+                                  "16-cycle window balances 16 cycles after that"},
+    };
+    return misses;
+}
+
+std::string text(double value)
+{
+    std::ostringstream stream;
+    stream.precision(4);
+    stream << value;
+    return stream.str();
+}
+
+class Case {
+public:
+    Case(const std::string& folder, const std::string& table, int divide, std::uint64_t seed)
+        : parameters_(read_parameters(folder + "/" + table + ".params")),
+          divide_(divide),
+          run_(cold_run(parameters_, divide, seed))
+    {
+    }
+
+    Loop& loop() { return *run_.loop; }
+
+    // reset release, then N and any other registers
+    void start(const Registers& registers = Registers{})
+    {
+        released_ = release_reset(loop());
+        Registers product;
+        if (registers.gear_word() != product.gear_word())
+            loop().write(reg::gear, registers.gear_word());
+        if (registers.lock_word() != product.lock_word())
+            loop().write(reg::lock, registers.lock_word());
+        Registers wanted = registers;
+        wanted.n_sel = n_select(divide_);
+        if (wanted.ctrl_word() != product.ctrl_word())
+            loop().write(reg::ctrl, wanted.ctrl_word());
+    }
+
+    // cycles until lock, or -1
+    long until_lock(long limit = lock_limit_cycles)
+    {
+        for (long count = 0; count < limit; ++count)
+            if (loop().cycle().lock)
+                return count;
+        return -1;
+    }
+
+    // empty when lock held and the phase stayed inside the limit
+    std::string hold(long cycles, double limit = phase_limit)
+    {
+        for (long count = 0; count < cycles; ++count) {
+            auto record = loop().cycle();
+            if (!record.lock)
+                return "lock dropped at " + text((record.time - released_) * 1e6) + " us";
+            if (std::fabs(record.phase_error) > limit)
+                return "phase error " + text(record.phase_error * 1e12) + " ps at " +
+                       text((record.time - released_) * 1e6) + " us";
+        }
+        return "";
+    }
+
+    std::string lock_and_hold()
+    {
+        if (until_lock() < 0)
+            return "no lock within " + text(lock_limit_cycles * reference_period * 1e6) + " us (state " +
+                   std::to_string(loop().last().state) + ", band " + std::to_string(loop().last().band) + ")";
+        return hold(hold_cycles);
+    }
+
+    // mean DCO frequency over the given reference cycles
+    double frequency(long cycles)
+    {
+        std::vector<double> rises;
+        loop().div4_rises = &rises;
+        for (long count = 0; count < cycles; ++count)
+            loop().cycle();
+        loop().div4_rises = nullptr;
+        if (rises.size() < 2)
+            return 0;
+        return 4.0 * static_cast<double>(rises.size() - 1) / (rises.back() - rises.front());
+    }
+
+    int divide() const { return divide_; }
+    const Parameters& parameters() const { return parameters_; }
+    double released() const { return released_; }
+
+private:
+    Parameters parameters_;
+    int divide_;
+    Run run_;
+    double released_ = 0;
+};
+
+using Body = std::function<std::string(const std::string&)>;
+
+std::string lock_at(const std::string& folder, const std::string& table, int divide, int band = -1)
+{
+    Case bench(folder, table, divide, 100 + static_cast<std::uint64_t>(divide));
+    bench.start();
+    auto result = bench.lock_and_hold();
+    if (!result.empty())
+        return result;
+    double frequency = bench.frequency(200);
+    if (std::fabs(frequency / (divide * reference_hz) - 1) > 1e-3)
+        return "locked at " + text(frequency / 1e9) + " GHz";
+    if (band >= 0 && bench.loop().last().band != band)
+        return "locked in band " + std::to_string(bench.loop().last().band) + ", not " + std::to_string(band);
+    return "";
+}
+
+std::string target_beyond(const std::string& folder)
+{
+    Case bench(folder, "beyond", 24, 7);
+    bench.start();
+    for (long count = 0; count < lock_limit_cycles; ++count) {
+        auto record = bench.loop().cycle();
+        if (record.lock)
+            return "lock rose with the target beyond every band";
+        if (record.cal_fail && record.state == fail_state) {
+            for (long after = 0; after < 500; ++after) {
+                auto later = bench.loop().cycle();
+                if (!later.cal_fail || later.state != fail_state || later.lock)
+                    return "FAIL did not hold with cal_fail";
+            }
+            return "";
+        }
+    }
+    return "no FAIL with cal_fail within the limit (state " + std::to_string(bench.loop().last().state) + ")";
+}
+
+std::string dead_bias(const std::string& folder)
+{
+    Case bench(folder, "no_bias", 20, 8);
+    bench.start();
+    for (long count = 0; count < lock_limit_cycles; ++count) {
+        auto record = bench.loop().cycle();
+        if (record.lock)
+            return "lock rose with no DCO";
+        if (record.dco_running)
+            return "the DCO ran without its bias";
+    }
+    return "";
+}
+
+std::string supply_step_case(const std::string& folder)
+{
+    for (double sign : {1.0, -1.0}) {
+        Case bench(folder, "nominal", 20, 9);
+        bench.start();
+        auto result = bench.lock_and_hold();
+        if (!result.empty())
+            return result;
+        bench.loop().disturbance.step_time = bench.loop().now();
+        bench.loop().disturbance.step_volts = sign * 7e-3;
+        bench.loop().disturbance.step_edge = 100e-9;
+        result = bench.hold(2500, 0.5e-9);
+        if (!result.empty())
+            return (sign > 0 ? "+7 mV: " : "-7 mV: ") + result;
+    }
+    return "";
+}
+
+// a jump a given number of cycles after lock; lock must drop, then return under auto-relock or stay parked
+std::string jump_in_track(const std::string& folder, long delay, bool relock)
+{
+    Case bench(folder, "nominal", 20, 20 + static_cast<std::uint64_t>(delay));
+    Registers registers;
+    registers.auto_relock = relock;
+    bench.start(registers);
+    if (bench.until_lock() < 0)
+        return "no first lock";
+    for (long count = 0; count < delay; ++count)
+        bench.loop().cycle();
+    bench.loop().disturbance.jump_time = bench.loop().now();
+    bench.loop().disturbance.jump = jump;
+
+    long dropped = -1;
+    for (long count = 0; count < 1000 && dropped < 0; ++count)
+        if (!bench.loop().cycle().lock)
+            dropped = count;
+    if (dropped < 0)
+        return "lock held through a 3% jump";
+    bool searched = false;
+    for (long count = 0; count < lock_limit_cycles; ++count) {
+        auto record = bench.loop().cycle();
+        searched = searched || record.state == search_state;
+        if (record.lock) {
+            if (!relock)
+                return "lock returned without auto-relock";
+            return searched ? bench.lock_and_hold() : "relocked without a search";
+        }
+    }
+    if (relock)
+        return "no relock within the limit (state " + std::to_string(bench.loop().last().state) + ")";
+    return searched ? "searched again without auto-relock" : "";
+}
+
+// a jump once ACQUIRE has reached the given gear; inside gear 1's pull-in the loop must simply lock, later it
+// must search again under auto-relock and park without
+std::string jump_in_acquire(const std::string& folder, int gear, bool relock)
+{
+    Case bench(folder, "nominal", 20, static_cast<std::uint64_t>(30 + 2 * gear + (relock ? 1 : 0)));
+    Registers registers;
+    registers.auto_relock = relock;
+    bench.start(registers);
+    long count = 0;
+    for (; count < lock_limit_cycles; ++count) {
+        auto record = bench.loop().cycle();
+        if (record.state == acquire_state && record.gear >= gear)
+            break;
+    }
+    if (bench.loop().last().state != acquire_state)
+        return "never reached gear " + std::to_string(gear) + " in ACQUIRE";
+    if (gear == 1)
+        for (int wait = 0; wait < 8; ++wait)
+            bench.loop().cycle();
+    bench.loop().disturbance.jump_time = bench.loop().now();
+    bench.loop().disturbance.jump = jump;
+
+    bool searched = false;
+    for (count = 0; count < lock_limit_cycles; ++count) {
+        auto record = bench.loop().cycle();
+        searched = searched || record.state == search_state;
+        if (record.lock) {
+            if (gear == 1)
+                return bench.lock_and_hold();
+            if (!relock)
+                return "locked after a jump in gear " + std::to_string(gear) + " without auto-relock";
+            return searched ? bench.lock_and_hold() : "locked without leaving ACQUIRE for a search";
+        }
+    }
+    if (relock || gear == 1)
+        return "no lock within the limit after a jump in gear " + std::to_string(gear) + " (state " +
+               std::to_string(bench.loop().last().state) + ")";
+    return searched ? "searched again without auto-relock" : "";
+}
+
+std::string n_in_search(const std::string& folder)
+{
+    Case bench(folder, "nominal", 20, 40);
+    bench.start();
+    for (long count = 0; count < 2000 && bench.loop().last().state != search_state; ++count)
+        bench.loop().cycle();
+    for (int count = 0; count < 100; ++count)
+        bench.loop().cycle();
+    if (bench.loop().last().state != search_state)
+        return "not in SEARCH 100 cycles after it began";
+    Registers registers;
+    registers.n_sel = n_select(24);
+    bench.loop().write(reg::ctrl, registers.ctrl_word());
+    if (bench.until_lock() < 0)
+        return "no lock after N was written";
+    double frequency = bench.frequency(200);
+    if (std::fabs(frequency / 6e9 - 1) > 1e-3)
+        return "locked at " + text(frequency / 1e9) + " GHz after N = 24 was written";
+    return bench.hold(hold_cycles);
+}
+
+std::string temperature_ramp(const std::string& folder, double sign)
+{
+    Case bench(folder, "nominal", 20, sign > 0 ? 50 : 51);
+    bench.start();
+    if (bench.until_lock() < 0)
+        return "no lock";
+    auto result = bench.hold(hold_cycles);
+    if (!result.empty())
+        return "before the ramp: " + result;
+    Disturbance& disturbance = bench.loop().disturbance;
+    disturbance.ramp_start = bench.loop().now();
+    disturbance.ramp_end = disturbance.ramp_start + ramp_cycles * reference_period;
+    disturbance.ramp = sign * drift_per_100c * temperature_span_c / 100;
+    return bench.hold(ramp_cycles + hold_cycles);
+}
+
+std::string reset_in_search(const std::string& folder)
+{
+    Case bench(folder, "nominal", 20, 60);
+    bench.start();
+    for (long count = 0; count < 2000 && bench.loop().last().state != search_state; ++count)
+        bench.loop().cycle();
+    for (int count = 0; count < 150; ++count)
+        bench.loop().cycle();
+    if (bench.loop().last().state != search_state)
+        return "not in SEARCH 150 cycles after it began";
+    bench.start();
+    auto record = bench.loop().last();
+    if (record.state != reset_state || record.lock || record.cal_fail)
+        return "state " + std::to_string(record.state) + " just after the second reset";
+    return bench.lock_and_hold();
+}
+
+std::string registers(const std::string& folder)
+{
+    Case bench(folder, "nominal", 20, 70);
+    bench.start();
+    Loop& loop = bench.loop();
+    Registers product;
+    std::ostringstream failures;
+    auto expect = [&](const char* name, std::uint32_t address, std::uint32_t mask, std::uint32_t wanted) {
+        std::uint32_t value = loop.read(address) & mask;
+        if (value != wanted || loop.last_error())
+            failures << name << " reads 0x" << std::hex << value << " not 0x" << wanted << std::dec << "; ";
+    };
+
+    // reset values
+    expect("CTRL", reg::ctrl, 0xF, product.ctrl_word());
+    expect("START", reg::start, 0x7FFFFFF, product.start_word_field());
+    expect("KI", reg::ki, 0xFFFFF, product.ki_codes);
+    expect("GEAR", reg::gear, 0xFFFF3FFF, product.gear_word());
+    expect("LOCK", reg::lock, 0x1FFFFF, product.lock_word());
+    expect("SEARCH", reg::search, 0xFF, 48);
+
+    // written values read back, then the product values again
+    loop.write(reg::ki, 0x12345);
+    expect("KI written", reg::ki, 0xFFFFF, 0x12345);
+    loop.write(reg::lock, 0x0A5A5A);
+    expect("LOCK written", reg::lock, 0x1FFFFF, 0x0A5A5A);
+    loop.write(reg::ki, product.ki_codes);
+    loop.write(reg::lock, product.lock_word());
+
+    // status follows the pins, and lock comes with the usual values
+    if (bench.until_lock() < 0)
+        failures << "no lock after the register writes; ";
+    for (int count = 0; count < 200; ++count)
+        loop.cycle();
+    std::uint32_t status = loop.read(reg::status);
+    auto record = loop.last();
+    if ((status & 7) != static_cast<std::uint32_t>(record.state) || (status >> 17 & 1) != (record.lock ? 1u : 0u) ||
+        (status >> 6 & 31) != static_cast<std::uint32_t>(record.band) || (status >> 19 & 1) != 1)
+        failures << "STATUS 0x" << std::hex << status << std::dec << " disagrees with the pins; ";
+    std::uint32_t count = loop.read(reg::count);
+    long monitor = static_cast<long>(count >> 16 & 0xFFF);
+    if (std::labs(monitor - 16 * bench.divide()) > 2)
+        failures << "monitor count " << monitor << " in lock, target " << 16 * bench.divide() << "; ";
+    loop.write(reg::status, 0);
+    if ((loop.read(reg::status) & 7) != static_cast<std::uint32_t>(loop.last().state))
+        failures << "a write changed STATUS; ";
+
+    // open-loop override: band 5 and 20.0 u reach the DCO
+    std::uint32_t override_word = 1u | 5u << 1 | 1u << 6 | (20u << 10) << 7;
+    loop.write(reg::override_codes, override_word);
+    expect("OVERRIDE written", reg::override_codes, 0x7FFFFF, override_word);
+    for (int cycle = 0; cycle < 10; ++cycle)
+        loop.cycle();
+    if (loop.last().band != 5 || loop.last().fine != 20)
+        failures << "override gave band " << loop.last().band << " fine " << loop.last().fine << "; ";
+    double expected = 1 / bench.parameters().period[5][20];
+    double measured = bench.frequency(50);
+    if (std::fabs(measured / expected - 1) > 1e-3)
+        failures << "override ran the DCO at " << measured / 1e9 << " GHz, table " << expected / 1e9 << " GHz; ";
+    loop.write(reg::override_codes, 0);
+    return failures.str();
+}
+
+// the loop bench's start: window 16 and threshold 4 must raise lock by cycle 40
+std::string bench_start(const std::string& folder)
+{
+    Registers registers;
+    registers.ki_codes = 11 | 9 << 4 | 4 << 8 | 4 << 12 | 2 << 16;
+    registers.gear_min_cycles = 10;
+    registers.gear5_step = 1;
+    registers.lock_window = 16;
+    registers.lock_threshold = 4;
+    registers.start_state = acquire_state;
+    registers.start_gear = 3;
+    auto parameters = read_parameters(folder + "/nominal.params");
+    auto [band, word] = preset_for(parameters, 5e9);
+    registers.start_band = band;
+    registers.start_word = word;
+    auto figures = step(parameters, 20, registers, 25e-12, 60, "");
+    double lock_cycle = -1, worst = 0;
+    for (const auto& [name, value] : figures) {
+        if (name == "lock_cycle")
+            lock_cycle = value;
+        if (name == "phase_error_max_ps")
+            worst = value;
+    }
+    if (lock_cycle < 0 || lock_cycle > 40)
+        return "lock at cycle " + text(lock_cycle) + " of 60, needed by 40";
+    if (worst > 20)
+        return "phase error " + text(worst) + " ps over the last 20 cycles";
+    return "";
+}
+
+}  // namespace
+
+Figures logic_bench(const std::string& folder)
+{
+    std::vector<std::pair<std::string, Body>> cases = {
+        {"lock_n16", Body([](const std::string& f) { return lock_at(f, "nominal", 16); })},
+        {"lock_n20", Body([](const std::string& f) { return lock_at(f, "nominal", 20); })},
+        {"lock_n24", Body([](const std::string& f) { return lock_at(f, "nominal", 24); })},
+        {"end_band_low", Body([](const std::string& f) { return lock_at(f, "end_low", 16, 0); })},
+        {"end_band_high", Body([](const std::string& f) { return lock_at(f, "end_high", 24, 31); })},
+        {"target_beyond_bands", Body(target_beyond)},
+        {"bias_never_starts", Body(dead_bias)},
+        {"supply_step_7mv", Body(supply_step_case)},
+        {"jump_track_0", Body([](const std::string& f) { return jump_in_track(f, 0, true); })},
+        {"jump_track_16", Body([](const std::string& f) { return jump_in_track(f, 16, true); })},
+        {"jump_track_32", Body([](const std::string& f) { return jump_in_track(f, 32, true); })},
+        {"jump_track_48", Body([](const std::string& f) { return jump_in_track(f, 48, true); })},
+        {"jump_track_parked", Body([](const std::string& f) { return jump_in_track(f, 24, false); })},
+        {"jump_acquire_gear1", Body([](const std::string& f) { return jump_in_acquire(f, 1, false); })},
+        {"jump_acquire_gear4", Body([](const std::string& f) { return jump_in_acquire(f, 4, true); })},
+        {"jump_acquire_gear4_parked", Body([](const std::string& f) { return jump_in_acquire(f, 4, false); })},
+        {"n_written_in_search", Body(n_in_search)},
+        {"temperature_ramp_hot", Body([](const std::string& f) { return temperature_ramp(f, -1); })},
+        {"temperature_ramp_cold", Body([](const std::string& f) { return temperature_ramp(f, 1); })},
+        {"reset_in_search", Body(reset_in_search)},
+        {"registers", Body(registers)},
+        {"bench_start_window_16", Body(bench_start)},
+    };
+
+    long failures = 0, misses = 0;
+    for (const auto& [name, body] : cases) {
+        std::string result;
+        try {
+            result = body(folder);
+        } catch (const std::exception& error) {
+            result = std::string("error: ") + error.what();
+        }
+        auto miss = listed_misses().find(name);
+        if (result.empty()) {
+            std::cerr << "pass " << name << (miss != listed_misses().end() ? " (listed as a miss)" : "") << "\n";
+            continue;
+        }
+        if (miss != listed_misses().end()) {
+            ++misses;
+            std::cerr << "miss " << name << ": " << result << " (listed: " << miss->second << ")\n";
+        } else {
+            ++failures;
+            std::cerr << "FAIL " << name << ": " << result << "\n";
+        }
+    }
+    return {{"failures", static_cast<double>(failures)}, {"misses", static_cast<double>(misses)},
+            {"cases", static_cast<double>(cases.size())}};
+}
+
+}  // namespace model

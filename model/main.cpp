@@ -1,0 +1,144 @@
+#include <cstdio>
+#include <functional>
+#include <iostream>
+#include <string>
+#include <vector>
+
+#include "error.h"
+#include "logic_bench.h"
+#include "runs.h"
+
+using namespace model;
+
+namespace {
+
+struct Mode {
+    const char* name;
+    const char* usage;
+    std::vector<std::string> options;
+    std::function<Figures(const Arguments&)> run;
+};
+
+int divide_of(const Arguments& arguments)
+{
+    long divide = arguments.whole("n", 20);
+    n_select(static_cast<int>(divide));
+    return static_cast<int>(divide);
+}
+
+std::uint64_t seed_of(const Arguments& arguments)
+{
+    long seed = arguments.whole("seed", 1);
+    if (seed < 0)
+        throw meas::Error("--seed must not be negative");
+    return static_cast<std::uint64_t>(seed);
+}
+
+std::vector<std::string> with_registers(std::vector<std::string> names)
+{
+    names.insert(names.end(), register_options().begin(), register_options().end());
+    return names;
+}
+
+const std::vector<Mode>& modes()
+{
+    static const std::vector<Mode> list = {
+        {"cold", "--params P [--starts K] [--seed S] [--gear5-step 0|1] [register options as for step]",
+         with_registers({"params", "starts", "seed"}),
+         [](const Arguments& a) {
+             bool written = false;
+             for (const auto& name : register_options())
+                 written = written || (a.has(name) && name != "gear5-step");
+             Registers registers = registers_from(a);
+             return cold_starts(read_parameters(a.text("params")), a.whole("starts", 300), seed_of(a),
+                                static_cast<int>(a.whole("gear5-step", -1)), written ? &registers : nullptr);
+         }},
+        {"jitter", "--params P [--n 20] [--seed S] [--gear5-step 0|1] [--spectrum CSV]",
+         {"params", "n", "seed", "gear5-step", "spectrum"},
+         [](const Arguments& a) {
+             return jitter(read_parameters(a.text("params")), divide_of(a), static_cast<int>(a.whole("gear5-step", -1)),
+                           seed_of(a), a.has("spectrum") ? a.text("spectrum") : "");
+         }},
+        {"step",
+         "--params P --n N --band B --word W --gear G --start-state 2 --phase-error-ps E --cycles C [--series CSV] "
+         "[--ki-codes K1,..,K5] [--gear-min-cycles M] [--shift-threshold T] [--gear5-step S] [--lock-window W] "
+         "[--lock-threshold T] [--loss-threshold T] [--acquire-limit C] [--auto-relock 0|1]",
+         with_registers({"params", "n", "band", "word", "gear", "start-state", "phase-error-ps", "cycles", "series"}),
+         [](const Arguments& a) {
+             Registers registers = registers_from(a);
+             registers.start_state = static_cast<int>(a.whole("start-state", acquire_state));
+             if (registers.start_state != acquire_state)
+                 throw meas::Error("the step run starts in ACQUIRE (--start-state 2)");
+             long band = a.whole("band", -1);
+             if (band < 0 || band > 31)
+                 throw meas::Error("--band must lie in 0 to 31");
+             double word = a.number("word");
+             if (!(word >= 0 && word <= 63))
+                 throw meas::Error("--word must lie in 0 to 63 u");
+             long gear = a.whole("gear", 3);
+             if (gear < 1 || gear > 5)
+                 throw meas::Error("--gear must lie in 1 to 5");
+             registers.start_band = static_cast<int>(band);
+             registers.start_word = static_cast<std::uint32_t>(word * 1024 + 0.5);
+             registers.start_gear = static_cast<int>(gear);
+             return step(read_parameters(a.text("params")), divide_of(a), registers, a.number("phase-error-ps") * 1e-12,
+                         a.whole("cycles", 60), a.has("series") ? a.text("series") : "");
+         }},
+        {"supply-step", "--params P [--n 20] [--seed S] [--gear5-step 0|1]", {"params", "n", "seed", "gear5-step"},
+         [](const Arguments& a) {
+             return supply_step(read_parameters(a.text("params")), divide_of(a),
+                                static_cast<int>(a.whole("gear5-step", -1)), seed_of(a));
+         }},
+        {"trace", "--params P --series CSV [--n 20] [--seed S] [--cycles 2000] [register options as for step]",
+         with_registers({"params", "series", "n", "seed", "cycles"}),
+         [](const Arguments& a) {
+             bool written = false;
+             for (const auto& name : register_options())
+                 written = written || a.has(name);
+             Registers registers = registers_from(a);
+             return trace(read_parameters(a.text("params")), divide_of(a), seed_of(a), a.whole("cycles", 2000),
+                          a.text("series"), written ? &registers : nullptr);
+         }},
+        {"compare", "--model A.csv --transistor B.csv", {"model", "transistor"},
+         [](const Arguments& a) { return compare(a.text("model"), a.text("transistor")); }},
+        {"bench", "[--cycles 1000000] [--params P]", {"cycles", "params"},
+         [](const Arguments& a) {
+             std::string path = a.has("params") ? a.text("params") : std::string(MODEL_CASE_DIR) + "/nominal.params";
+             return benchmark(read_parameters(path), a.whole("cycles", 1000000));
+         }},
+        {"logic", "--cases DIR", {"cases"}, [](const Arguments& a) { return logic_bench(a.text("cases")); }},
+    };
+    return list;
+}
+
+int usage()
+{
+    std::cerr << "usage: dart_model MODE OPTIONS\n";
+    for (const auto& mode : modes())
+        std::cerr << "  " << mode.name << " " << mode.usage << "\n";
+    return 2;
+}
+
+}  // namespace
+
+int main(int argc, char** argv)
+{
+    if (argc < 2)
+        return usage();
+    std::string name = argv[1];
+    for (const auto& mode : modes()) {
+        if (name != mode.name)
+            continue;
+        try {
+            Arguments arguments(std::vector<std::string>(argv + 2, argv + argc), mode.options);
+            for (const auto& [figure, value] : mode.run(arguments))
+                std::printf("%s = %.9g\n", figure.c_str(), value);
+            return std::fflush(stdout) == 0 ? 0 : 1;
+        } catch (const std::exception& error) {
+            std::cerr << "dart_model " << name << ": " << error.what() << "\n";
+            return 1;
+        }
+    }
+    std::cerr << "dart_model: unknown mode '" << name << "'\n";
+    return usage();
+}

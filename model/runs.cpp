@@ -1,0 +1,684 @@
+#include "runs.h"
+
+#include <algorithm>
+#include <cmath>
+#include <cstdio>
+#include <ctime>
+#include <fstream>
+#include <iostream>
+#include <sstream>
+
+#include "error.h"
+#include "jitter.h"
+#include "table.h"
+
+namespace model {
+
+namespace {
+
+using meas::Error;
+
+constexpr double pi = 3.14159265358979323846;
+constexpr double reference_hz = 1 / reference_period;
+constexpr long cold_limit_cycles = 5000;
+constexpr int reset_cycles = 4;
+
+// lock is judged false when the phase leaves 20 ps within 64 cycles of it
+constexpr long false_lock_cycles = 64;
+constexpr double false_lock_error = 20e-12;
+
+// jitter record: 2^19 div4_clk rises, three half-overlapping segments of 2^18 (4.8 kHz bins at 5 GHz)
+constexpr std::size_t jitter_edges = std::size_t{1} << 19;
+constexpr std::size_t jitter_segment = std::size_t{1} << 18;
+constexpr double band_low = 10e3;
+constexpr double band_high = 125e6;
+constexpr long settle_cycles = 2500;
+
+// supply step
+constexpr double step_volts = 7e-3;
+constexpr double step_edge = 100e-9;
+constexpr long step_before_cycles = 500;
+constexpr long step_after_cycles = 2500;
+
+// jitter transfer: reference modulation small against the limit cycle
+constexpr double modulation = 1e-12;
+constexpr long transfer_cycles = 10000;
+
+double uniform(std::mt19937_64& random, double low, double high)
+{
+    return std::uniform_real_distribution<double>(low, high)(random);
+}
+
+int uniform_int(std::mt19937_64& random, int low, int high)
+{
+    return std::uniform_int_distribution<int>(low, high)(random);
+}
+
+void progress(const std::string& message)
+{
+    std::cerr << message << std::endl;
+}
+
+// N and any registers that differ from the product values, written after reset
+void configure(Loop& loop, int divide, const Registers* written, int gear5_step)
+{
+    if (gear5_step < -1 || gear5_step > 1)
+        throw Error("--gear5-step must be 0 or 1");
+    Registers registers = written ? *written : Registers{};
+    registers.n_sel = n_select(divide);
+    if (gear5_step >= 0)
+        registers.gear5_step = gear5_step;
+    if (written) {
+        loop.write(reg::ki, registers.ki_codes);
+        loop.write(reg::lock, registers.lock_word());
+    }
+    if (written || registers.n_sel != Registers{}.n_sel)
+        loop.write(reg::ctrl, registers.ctrl_word());
+    if (written || gear5_step >= 0)
+        loop.write(reg::gear, registers.gear_word());
+}
+
+// the loop at the product registers after a cold start, N written after reset
+struct Locked {
+    Run run;
+    long lock_cycle = -1;
+};
+
+Locked lock_at(const Parameters& parameters, int divide, int gear5_step, Settings settings, std::uint64_t logic_seed)
+{
+    settings.carrier_hz = divide * reference_hz;
+    Locked locked{make_run(parameters, settings, logic_seed), -1};
+    Loop& loop = *locked.run.loop;
+    release_reset(loop);
+    configure(loop, divide, nullptr, gear5_step);
+    locked.lock_cycle = run_to_lock(loop, cold_limit_cycles);
+    if (locked.lock_cycle < 0)
+        throw Error("the loop did not lock at N = " + std::to_string(divide) + " within " +
+                    std::to_string(cold_limit_cycles) + " cycles");
+    return locked;
+}
+
+struct JitterRun {
+    double rms = 0;
+    double l1mhz = 0;
+    meas::Spectrum spectrum;
+    meas::Spectrum dither;
+};
+
+JitterRun jitter_run(const Parameters& parameters, int divide, int gear5_step, Settings settings,
+                     std::uint64_t logic_seed)
+{
+    auto locked = lock_at(parameters, divide, gear5_step, settings, logic_seed);
+    Loop& loop = *locked.run.loop;
+    for (long count = 0; count < settle_cycles; ++count)
+        loop.cycle();
+
+    std::vector<double> rises, dither;
+    rises.reserve(jitter_edges + 16);
+    dither.reserve(jitter_edges + 16);
+    loop.div4_rises = &rises;
+    loop.dither_steps = &dither;
+    while (rises.size() < jitter_edges) {
+        auto cycle = loop.cycle();
+        if (!cycle.lock)
+            throw Error("lock dropped during the jitter record at " + std::to_string(cycle.time * 1e6) + " us");
+    }
+    rises.resize(jitter_edges);
+    dither.resize(jitter_edges);
+
+    double period = 4 / (divide * reference_hz);
+    double rate = 1 / period;
+    auto spectrum = meas::tie_spectrum(meas::time_interval_error(rises, period), rate, jitter_segment);
+
+    // the dither's own phase around its mean over the neighbouring 64 div4_clk cycles
+    const std::size_t half = 32;
+    std::vector<double> sums(dither.size() + 1, 0.0);
+    for (std::size_t index = 0; index < dither.size(); ++index)
+        sums[index + 1] = sums[index] + dither[index];
+    std::vector<double> phase(dither.size(), 0.0);
+    double accumulated = 0;
+    for (std::size_t index = 0; index < dither.size(); ++index) {
+        std::size_t low = index > half ? index - half : 0;
+        std::size_t high = std::min(dither.size(), index + half);
+        double local = (sums[high] - sums[low]) / static_cast<double>(high - low);
+        accumulated += dither[index] - local;
+        phase[index] = accumulated;
+    }
+    double mean = 0;
+    for (double value : phase)
+        mean += value;
+    mean /= static_cast<double>(phase.size());
+    for (double& value : phase)
+        value -= mean;
+
+    JitterRun result;
+    result.spectrum = spectrum;
+    result.rms = meas::integrated_jitter(spectrum, band_low, band_high);
+    result.dither = meas::tie_spectrum(phase, rate, jitter_segment);
+    result.l1mhz = meas::phase_noise_dbc(spectrum, divide * reference_hz, 1e6);
+    return result;
+}
+
+// amplitude of the div4_clk phase at the modulation frequency over the reference's
+double transfer(const Parameters& parameters, int divide, int gear5_step, double frequency, std::uint64_t seed)
+{
+    Settings settings;
+    settings.seed = seed;
+    settings.modulation = modulation;
+    settings.modulation_hz = frequency;
+    auto locked = lock_at(parameters, divide, gear5_step, settings, seed);
+    Loop& loop = *locked.run.loop;
+    for (long count = 0; count < settle_cycles; ++count)
+        loop.cycle();
+
+    // div4_clk rises over whole modulation periods
+    std::vector<double> rises;
+    loop.div4_rises = &rises;
+    long periods = std::max(1L, static_cast<long>(transfer_cycles * reference_period * frequency));
+    long cycles = static_cast<long>(std::lround(periods / (frequency * reference_period)));
+    for (long count = 0; count < cycles; ++count)
+        loop.cycle();
+    double period = 4 / (divide * reference_hz);
+    auto tie = meas::time_interval_error(rises, period);
+    double sine = 0, cosine = 0;
+    for (std::size_t index = 0; index < rises.size(); ++index) {
+        double angle = 2 * pi * frequency * rises[index];
+        sine += tie[index] * std::sin(angle);
+        cosine += tie[index] * std::cos(angle);
+    }
+    double amplitude = 2 * std::hypot(sine, cosine) / static_cast<double>(rises.size());
+    return amplitude / modulation;
+}
+
+}  // namespace
+
+std::pair<int, std::uint32_t> preset_for(const Parameters& parameters, double target)
+{
+    int best_band = -1;
+    double best_fine = 0;
+    for (int band = 0; band < band_count; ++band) {
+        const auto& periods = parameters.period[band];
+        double target_period = 1 / target;
+        if (target_period > periods.front() || target_period < periods.back())
+            continue;
+        int fine = 0;
+        while (fine < fine_count - 1 && periods[fine + 1] > target_period)
+            ++fine;
+        double fraction = (periods[fine] - target_period) / (periods[fine] - periods[fine + 1]);
+        double units = fine + fraction;
+        if (best_band < 0 || std::fabs(units - 31.5) < std::fabs(best_fine - 31.5)) {
+            best_band = band;
+            best_fine = units;
+        }
+    }
+    if (best_band < 0)
+        throw Error("no band of the table reaches " + std::to_string(target / 1e9) + " GHz");
+    return {best_band, static_cast<std::uint32_t>(std::lround(best_fine * 1024))};
+}
+
+Arguments::Arguments(const std::vector<std::string>& words, const std::vector<std::string>& known)
+{
+    for (std::size_t index = 0; index < words.size(); ++index) {
+        const std::string& word = words[index];
+        if (word.size() < 3 || word.compare(0, 2, "--") != 0)
+            throw Error("unexpected argument '" + word + "'");
+        std::string name = word.substr(2);
+        if (std::find(known.begin(), known.end(), name) == known.end())
+            throw Error("unknown option " + word);
+        if (index + 1 >= words.size())
+            throw Error("option " + word + " needs a value");
+        if (!values_.emplace(name, words[++index]).second)
+            throw Error("option " + word + " given twice");
+    }
+}
+
+const std::string& Arguments::text(const std::string& name) const
+{
+    auto found = values_.find(name);
+    if (found == values_.end())
+        throw Error("option --" + name + " is required");
+    return found->second;
+}
+
+double Arguments::number(const std::string& name) const
+{
+    double value = 0;
+    if (!meas::parse_number(text(name), value))
+        throw Error("option --" + name + " needs a plain number, not '" + text(name) + "'");
+    return value;
+}
+
+double Arguments::number(const std::string& name, double fallback) const
+{
+    return has(name) ? number(name) : fallback;
+}
+
+long Arguments::whole(const std::string& name, long fallback) const
+{
+    if (!has(name))
+        return fallback;
+    double value = number(name);
+    if (value != std::floor(value) || std::fabs(value) > 1e15)
+        throw Error("option --" + name + " needs a whole number, not '" + text(name) + "'");
+    return static_cast<long>(value);
+}
+
+const std::vector<std::string>& register_options()
+{
+    static const std::vector<std::string> names = {"ki-codes", "gear-min-cycles", "shift-threshold", "gear5-step",
+                                                   "acquire-limit", "lock-window", "lock-threshold",
+                                                   "loss-threshold", "auto-relock"};
+    return names;
+}
+
+Registers registers_from(const Arguments& arguments)
+{
+    Registers registers;
+    if (arguments.has("ki-codes")) {
+        std::istringstream list(arguments.text("ki-codes"));
+        std::uint32_t codes = 0;
+        int gear = 0;
+        for (std::string field; std::getline(list, field, ',');) {
+            double code = 0;
+            if (!meas::parse_number(field, code) || code != std::floor(code) || code < 0 || code > 15 || gear >= 5)
+                throw Error("--ki-codes takes five codes 0 to 15, gear 1 first, not '" + arguments.text("ki-codes") + "'");
+            codes |= static_cast<std::uint32_t>(code) << (4 * gear++);
+        }
+        if (gear != 5)
+            throw Error("--ki-codes takes five codes, gear 1 first");
+        registers.ki_codes = codes;
+    }
+    auto field = [&](const char* name, int& value, long top) {
+        long given = arguments.whole(name, value);
+        if (given < 0 || given > top)
+            throw Error(std::string("--") + name + " must lie in 0 to " + std::to_string(top));
+        value = static_cast<int>(given);
+    };
+    field("gear-min-cycles", registers.gear_min_cycles, 255);
+    field("shift-threshold", registers.shift_threshold, 31);
+    field("gear5-step", registers.gear5_step, 1);
+    field("acquire-limit", registers.acquire_limit, 65535);
+    field("lock-window", registers.lock_window, 64);
+    field("lock-threshold", registers.lock_threshold, 127);
+    field("loss-threshold", registers.loss_threshold, 127);
+    int relock = registers.auto_relock ? 1 : 0;
+    field("auto-relock", relock, 1);
+    registers.auto_relock = relock != 0;
+    return registers;
+}
+
+int n_select(int divide)
+{
+    if (divide == 16)
+        return 0;
+    if (divide == 20)
+        return 1;
+    if (divide == 24)
+        return 2;
+    throw Error("N = " + std::to_string(divide) + " is not a ratio of the counter (16, 20 or 24)");
+}
+
+Run cold_run(const Parameters& parameters, int divide, std::uint64_t seed)
+{
+    std::mt19937_64 random(seed);
+    Settings settings;
+    settings.seed = random();
+    settings.carrier_hz = divide * reference_hz;
+    settings.reference_start = uniform(random, 0.5e-9, 0.5e-9 + reference_period);
+    settings.prescaler_phase = uniform_int(random, 1, 4);
+    settings.counter_start = uniform_int(random, 0, divide / 4 - 1);
+    return make_run(parameters, settings, random());
+}
+
+Run make_run(const Parameters& parameters, const Settings& settings, std::uint64_t logic_seed)
+{
+    Run run;
+    run.logic = make_logic(logic_seed);
+    run.loop = std::make_unique<Loop>(parameters, *run.logic, settings);
+    return run;
+}
+
+double release_reset(Loop& loop)
+{
+    loop.set_reset(true);
+    for (int count = 0; count < reset_cycles; ++count)
+        loop.cycle();
+    loop.set_reset(false);
+    loop.cycle();
+    return loop.now();
+}
+
+long run_to_lock(Loop& loop, long limit)
+{
+    for (long count = 0; count < limit; ++count)
+        if (loop.cycle().lock)
+            return count;
+    return -1;
+}
+
+Figures cold_starts(const Parameters& parameters, long starts, std::uint64_t seed, int gear5_step,
+                    const Registers* written)
+{
+    if (starts < 1)
+        throw Error("--starts must be at least 1");
+    const double limit_us = cold_limit_cycles * reference_period * 1e6;
+    double worst = 0, total = 0;
+    long unlocked = 0, failed = 0, false_locks = 0, count = 0;
+    Figures per_divide;
+    for (int divide : {16, 20, 24}) {
+        double divide_worst = 0;
+        for (long start = 0; start < starts; ++start) {
+            auto run = cold_run(parameters, divide,
+                                seed * 1000003u + static_cast<std::uint64_t>(divide) * 7919u +
+                                    static_cast<std::uint64_t>(start));
+            Loop& loop = *run.loop;
+            double released = release_reset(loop);
+            configure(loop, divide, written, gear5_step);
+
+            double lock_us = limit_us;
+            bool cal_fail = false;
+            for (long cycle = 0; cycle < cold_limit_cycles; ++cycle) {
+                auto record = loop.cycle();
+                cal_fail = record.cal_fail;
+                if (record.lock) {
+                    lock_us = (record.time - released) * 1e6;
+                    break;
+                }
+            }
+            if (lock_us >= limit_us)
+                ++unlocked;
+
+            // a lock that rose while the phase was still slewing
+            for (long cycle = 0; lock_us < limit_us && cycle < false_lock_cycles; ++cycle) {
+                auto record = loop.cycle();
+                if (record.lock && std::fabs(record.phase_error) > false_lock_error) {
+                    ++false_locks;
+                    break;
+                }
+            }
+            failed += cal_fail ? 1 : 0;
+            worst = std::max(worst, lock_us);
+            divide_worst = std::max(divide_worst, lock_us);
+            total += lock_us;
+            ++count;
+        }
+        progress("N = " + std::to_string(divide) + ": worst lock " + std::to_string(divide_worst) + " us");
+        per_divide.emplace_back("lock_us_n" + std::to_string(divide), divide_worst);
+    }
+    Figures figures = {{"lock_us", worst}, {"lock_us_mean", total / static_cast<double>(count)},
+                       {"unlocked", static_cast<double>(unlocked)}, {"cal_fail", static_cast<double>(failed)},
+                       {"false_locks", static_cast<double>(false_locks)},
+                       {"starts", static_cast<double>(count)}, {"limit_us", limit_us}};
+    figures.insert(figures.end(), per_divide.begin(), per_divide.end());
+    return figures;
+}
+
+Figures trace(const Parameters& parameters, int divide, std::uint64_t seed, long cycles, const std::string& series,
+              const Registers* written)
+{
+    auto run = cold_run(parameters, divide, seed);
+    Loop& loop = *run.loop;
+    double released = release_reset(loop);
+    configure(loop, divide, written, -1);
+    std::FILE* file = std::fopen(series.c_str(), "w");
+    if (!file)
+        throw Error("cannot write " + series);
+    bool printed = std::fprintf(file, "cycle,time_us,state,gear,band,fine,early,lock,cal_fail,phase_error_s\n") > 0;
+    double lock_us = -1;
+    for (long count = 0; count < cycles; ++count) {
+        auto record = loop.cycle();
+        if (record.lock && lock_us < 0)
+            lock_us = (record.time - released) * 1e6;
+        printed = printed && std::fprintf(file, "%ld,%.6f,%d,%d,%d,%d,%d,%d,%d,%.6g\n", count,
+                                          (record.time - released) * 1e6, record.state, record.gear, record.band,
+                                          record.fine, record.early ? 1 : 0, record.lock ? 1 : 0,
+                                          record.cal_fail ? 1 : 0, record.have_phase ? record.phase_error : 0.0) > 0;
+    }
+    if (std::fclose(file) != 0 || !printed)
+        throw Error("cannot write " + series);
+    return {{"lock_us", lock_us}};
+}
+
+Figures jitter(const Parameters& parameters, int divide, int gear5_step, std::uint64_t seed, const std::string& curve)
+{
+    n_select(divide);
+    progress("jitter is an estimate from the noise keys of " + parameters.origin + ", with an ideal reference");
+    auto with = [&](bool white, bool flicker, bool detector) {
+        Settings settings;
+        settings.seed = seed;
+        settings.white = white;
+        settings.flicker = flicker;
+        settings.detector_noise = detector;
+        return jitter_run(parameters, divide, gear5_step, settings, seed);
+    };
+    auto all = with(true, true, true);
+    progress("every source: " + std::to_string(all.rms * 1e12) + " ps");
+    if (!curve.empty()) {
+        std::FILE* file = std::fopen(curve.c_str(), "w");
+        if (!file)
+            throw Error("cannot write " + curve);
+        bool printed = std::fprintf(file, "offset_hz,phase_noise_dbc_hz\n") > 0;
+        double carrier = divide * reference_hz;
+        for (std::size_t bin = 1; bin < all.spectrum.density.size(); ++bin) {
+            double offset = all.spectrum.frequency[bin];
+            printed = printed && std::fprintf(file, "%.9g,%.6g\n", offset,
+                                              meas::phase_noise_dbc(all.spectrum, carrier, offset)) > 0;
+        }
+        if (std::fclose(file) != 0 || !printed)
+            throw Error("cannot write " + curve);
+    }
+    auto quiet = with(false, false, false);
+    auto white = with(true, false, false);
+    auto flicker = with(false, true, false);
+    auto detector = with(false, false, true);
+    auto share = [&](const JitterRun& alone) {
+        return std::sqrt(std::max(0.0, alone.rms * alone.rms - quiet.rms * quiet.rms));
+    };
+
+    // jitter transfer of a small reference modulation, -3 dB point above its peak
+    std::vector<double> frequencies = {0.5e6, 1e6, 2e6, 3e6, 5e6, 7e6, 10e6, 14e6, 20e6, 28e6, 40e6, 56e6};
+    std::vector<double> gains;
+    for (double frequency : frequencies) {
+        gains.push_back(transfer(parameters, divide, gear5_step, frequency, seed));
+        progress("transfer at " + std::to_string(frequency / 1e6) + " MHz: " + std::to_string(gains.back()));
+    }
+    auto peak = static_cast<std::size_t>(std::max_element(gains.begin(), gains.end()) - gains.begin());
+    double bandwidth = 0;
+    const double half_power = std::sqrt(0.5);
+    for (std::size_t index = peak + 1; index < gains.size(); ++index)
+        if (gains[index] < half_power) {
+            double low = std::log(frequencies[index - 1]), high = std::log(frequencies[index]);
+            double fraction = (gains[index - 1] - half_power) / (gains[index - 1] - gains[index]);
+            bandwidth = std::exp(low + fraction * (high - low));
+            break;
+        }
+    if (bandwidth == 0)
+        throw Error("the jitter transfer stays above -3 dB up to " + std::to_string(frequencies.back() / 1e6) + " MHz");
+
+    // the dither's open-loop phase, high-passed by a first-order loop of that bandwidth
+    meas::Spectrum dither = quiet.dither;
+    for (std::size_t bin = 0; bin < dither.density.size(); ++bin) {
+        double f = dither.frequency[bin];
+        dither.density[bin] *= f * f / (f * f + bandwidth * bandwidth);
+    }
+    double sigma_delta = meas::integrated_jitter(dither, band_low, band_high);
+
+    return {{"jitter_ps", all.rms * 1e12},
+            {"jitter_dco_white_ps", share(white) * 1e12},
+            {"jitter_dco_flicker_ps", share(flicker) * 1e12},
+            {"jitter_detector_ps", share(detector) * 1e12},
+            {"jitter_sigma_delta_ps", sigma_delta * 1e12},
+            {"jitter_bang_bang_ps", std::sqrt(std::max(0.0, quiet.rms * quiet.rms - sigma_delta * sigma_delta)) * 1e12},
+            {"jitter_noiseless_ps", quiet.rms * 1e12},
+            {"phase_noise_1mhz_dbc", all.l1mhz},
+            {"transfer_peak", gains[peak]},
+            {"bandwidth_mhz", bandwidth / 1e6}};
+}
+
+Figures step(const Parameters& parameters, int divide, const Registers& given, double phase_error, long cycles,
+             const std::string& series)
+{
+    if (cycles < 21)
+        throw Error("--cycles must be above 20");
+    Registers registers = given;
+    registers.n_sel = n_select(divide);
+    Settings settings;
+    settings.carrier_hz = divide * reference_hz;
+    settings.white = false;
+    settings.flicker = false;
+    settings.detector_noise = false;
+    auto run = make_run(parameters, settings, 1);
+    Loop& loop = *run.loop;
+
+    release_reset(loop);
+    loop.write(reg::ki, registers.ki_codes);
+    loop.write(reg::gear, registers.gear_word());
+    loop.write(reg::lock, registers.lock_word());
+    loop.write(reg::ctrl, registers.ctrl_word());
+    loop.write(reg::start, registers.start_word_field());
+    for (long count = 0; !loop.last().dco_running; ++count) {
+        if (count > 1000)
+            throw Error("the DCO did not start within 1000 cycles of reset");
+        loop.cycle();
+    }
+
+    // the first decision in ACQUIRE comes at the edge after the state shows it
+    loop.write(reg::ctrl, registers.ctrl_word(true));
+    long waited = 0;
+    while (loop.last().state != acquire_state) {
+        if (++waited > 64)
+            throw Error("the restart did not reach ACQUIRE within 64 cycles");
+        loop.cycle();
+    }
+    loop.rephase(phase_error);
+
+    std::vector<Cycle> records;
+    for (long count = 0; count < cycles; ++count)
+        records.push_back(loop.cycle());
+
+    if (!series.empty()) {
+        std::FILE* file = std::fopen(series.c_str(), "w");
+        if (!file)
+            throw Error("cannot write " + series);
+        bool written = std::fprintf(file, "cycle,phase_error_s,lock,gear\n") > 0;
+        for (const auto& record : records)
+            written = written && std::fprintf(file, "%ld,%.9g,%d,%d\n", record.index - records.front().index,
+                                              record.phase_error, record.lock ? 1 : 0, record.gear) > 0;
+        if (std::fclose(file) != 0 || !written)
+            throw Error("cannot write " + series);
+    }
+
+    double total = 0, worst = 0;
+    for (long index = cycles - 20; index < cycles; ++index) {
+        total += records[static_cast<std::size_t>(index)].phase_error;
+        worst = std::max(worst, std::fabs(records[static_cast<std::size_t>(index)].phase_error));
+    }
+    long lock_cycle = -1;
+    for (long index = 0; index < cycles; ++index)
+        if (records[static_cast<std::size_t>(index)].lock) {
+            lock_cycle = index;
+            break;
+        }
+    return {{"phase_error_ps", total / 20 * 1e12}, {"phase_error_max_ps", worst * 1e12},
+            {"first_error_ps", records.front().phase_error * 1e12}, {"lock_cycle", static_cast<double>(lock_cycle)}};
+}
+
+Figures supply_step(const Parameters& parameters, int divide, int gear5_step, std::uint64_t seed)
+{
+    double worst = 0;
+    bool held = true;
+    for (double sign : {1.0, -1.0}) {
+        Settings settings;
+        settings.seed = seed;
+        auto locked = lock_at(parameters, divide, gear5_step, settings, seed);
+        Loop& loop = *locked.run.loop;
+        for (long count = 0; count < settle_cycles; ++count)
+            loop.cycle();
+        double before = 0;
+        for (long count = 0; count < step_before_cycles; ++count)
+            before += loop.cycle().phase_error;
+        before /= step_before_cycles;
+
+        loop.disturbance.step_time = loop.now();
+        loop.disturbance.step_volts = sign * step_volts;
+        loop.disturbance.step_edge = step_edge;
+        double excursion = 0;
+        for (long count = 0; count < step_after_cycles; ++count) {
+            auto record = loop.cycle();
+            held = held && record.lock;
+            excursion = std::max(excursion, std::fabs(record.phase_error - before));
+        }
+        progress((sign > 0 ? "+7 mV" : "-7 mV") + std::string(": excursion ") + std::to_string(excursion * 1e12) +
+                 " ps, lock " + (held ? "held" : "dropped"));
+        worst = std::max(worst, excursion);
+    }
+    return {{"step_lock_held", held ? 1.0 : 0.0}, {"step_excursion_ps", worst * 1e12}};
+}
+
+std::vector<double> csv_column(const std::string& path, const std::string& name)
+{
+    std::ifstream stream(path);
+    if (!stream)
+        throw Error("cannot open " + path);
+    std::string line;
+    if (!std::getline(stream, line))
+        throw Error(path + ": empty file");
+    auto split = [](const std::string& text) {
+        std::vector<std::string> fields;
+        std::istringstream list(text);
+        for (std::string field; std::getline(list, field, ',');) {
+            while (!field.empty() && (field.back() == '\r' || field.back() == ' '))
+                field.pop_back();
+            fields.push_back(field);
+        }
+        return fields;
+    };
+    auto header = split(line);
+    auto found = std::find(header.begin(), header.end(), name);
+    if (found == header.end())
+        throw Error(path + ": no column '" + name + "'");
+    auto column = static_cast<std::size_t>(found - header.begin());
+    std::vector<double> values;
+    for (std::size_t number = 2; std::getline(stream, line); ++number) {
+        if (line.empty() || line == "\r")
+            continue;
+        auto fields = split(line);
+        double value = 0;
+        if (fields.size() != header.size() || !meas::parse_number(fields[column], value))
+            throw Error(path + " line " + std::to_string(number) + ": cannot read '" + line + "'");
+        values.push_back(value);
+    }
+    if (values.empty())
+        throw Error(path + ": no data rows");
+    return values;
+}
+
+Figures compare(const std::string& model_csv, const std::string& transistor_csv)
+{
+    auto agreement = meas::compare_phase(csv_column(model_csv, "phase_error_s"), csv_column(transistor_csv, "error_s"));
+    return {{"model_error_pct", agreement.worst_pct},
+            {"model_error_start_pct", agreement.start_pct},
+            {"model_error_peak_to_peak_pct", agreement.peak_to_peak_pct},
+            {"model_error_reversal_pct", agreement.reversal_interval_pct},
+            {"first_reversal", static_cast<double>(agreement.first_reversal)}};
+}
+
+Figures benchmark(const Parameters& parameters, long cycles)
+{
+    if (cycles < 1000)
+        throw Error("--cycles must be at least 1000");
+    Settings settings;
+    settings.seed = 1;
+    auto locked = lock_at(parameters, 20, -1, settings, 1);
+    Loop& loop = *locked.run.loop;
+    std::clock_t start = std::clock();
+    for (long count = 0; count < cycles; ++count)
+        loop.cycle();
+    double seconds = static_cast<double>(std::clock() - start) / CLOCKS_PER_SEC;
+    if (!(seconds > 0))
+        throw Error("the processor time of the benchmark read zero");
+    return {{"ref_cycles_per_minute", static_cast<double>(cycles) / seconds * 60}, {"cycles", static_cast<double>(cycles)},
+            {"cpu_s", seconds}};
+}
+
+}  // namespace model

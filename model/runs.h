@@ -1,0 +1,75 @@
+#pragma once
+
+#include <map>
+#include <string>
+#include <utility>
+#include <vector>
+
+#include "engine.h"
+
+namespace model {
+
+using Figures = std::vector<std::pair<std::string, double>>;
+
+// --name value pairs after the mode
+class Arguments {
+public:
+    Arguments(const std::vector<std::string>& words, const std::vector<std::string>& known);
+
+    bool has(const std::string& name) const { return values_.count(name) != 0; }
+    const std::string& text(const std::string& name) const;
+    double number(const std::string& name) const;
+    double number(const std::string& name, double fallback) const;
+    long whole(const std::string& name, long fallback) const;
+
+private:
+    std::map<std::string, std::string> values_;
+};
+
+// register values of the step run, product values unless overridden
+Registers registers_from(const Arguments& arguments);
+const std::vector<std::string>& register_options();
+
+int n_select(int divide);
+
+// band nearest mid fine for a frequency, and the word in 1/1024 u
+std::pair<int, std::uint32_t> preset_for(const Parameters& parameters, double target);
+
+// a loop with its own Verilated logic
+struct Run {
+    std::unique_ptr<Logic> logic;
+    std::unique_ptr<Loop> loop;
+};
+
+Run make_run(const Parameters& parameters, const Settings& settings, std::uint64_t logic_seed);
+
+// a cold start with seeded reference phase, prescaler and counter state,
+// noise and flop values
+Run cold_run(const Parameters& parameters, int divide, std::uint64_t seed);
+
+// reset held for four cycles, then released at a falling reference edge;
+// returns the release time
+double release_reset(Loop& loop);
+
+// cold start to lock; returns the cycle of lock, or -1 within the limit
+long run_to_lock(Loop& loop, long limit);
+
+// gear5_step -1 leaves the GEAR register at its reset value
+// written, when given, replaces the product values of KI, GEAR, LOCK and CTRL after reset
+Figures cold_starts(const Parameters& parameters, long starts, std::uint64_t seed, int gear5_step,
+                    const Registers* written = nullptr);
+// one cold start, every cycle written to a CSV file
+Figures trace(const Parameters& parameters, int divide, std::uint64_t seed, long cycles, const std::string& series,
+              const Registers* written = nullptr);
+// curve, when not empty, receives L(f) of the run with every source
+Figures jitter(const Parameters& parameters, int divide, int gear5_step, std::uint64_t seed, const std::string& curve);
+Figures step(const Parameters& parameters, int divide, const Registers& registers, double phase_error, long cycles,
+             const std::string& series);
+Figures supply_step(const Parameters& parameters, int divide, int gear5_step, std::uint64_t seed);
+Figures compare(const std::string& model_csv, const std::string& transistor_csv);
+Figures benchmark(const Parameters& parameters, long cycles);
+
+// one column of a CSV file with a header line
+std::vector<double> csv_column(const std::string& path, const std::string& name);
+
+}  // namespace model

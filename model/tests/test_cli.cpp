@@ -1,0 +1,90 @@
+#include <sys/wait.h>
+
+#include <cstdio>
+#include <fstream>
+#include <map>
+#include <sstream>
+
+#include "cases.h"
+#include "check.h"
+
+namespace {
+
+struct Result {
+    int status = -1;
+    std::map<std::string, double> figures;
+};
+
+// the program under test is the first argument; stderr is dropped
+Result run(const std::string& arguments)
+{
+    Result result;
+    std::string command = check::arguments().at(0) + " " + arguments + " 2>/dev/null";
+    std::FILE* pipe = popen(command.c_str(), "r");
+    if (!pipe)
+        return result;
+    char line[512];
+    while (std::fgets(line, sizeof line, pipe)) {
+        std::istringstream words(line);
+        std::string name, equals;
+        double value = 0;
+        if (words >> name >> equals >> value && equals == "=")
+            result.figures[name] = value;
+    }
+    int status = pclose(pipe);
+    result.status = WIFEXITED(status) ? WEXITSTATUS(status) : -1;
+    return result;
+}
+
+void write_series(const std::string& path, const char* header, double scale)
+{
+    std::ofstream file(path);
+    file << header << "\n";
+    const double errors[] = {25, 21, 17, 13, 9, 5, 1, -2};
+    for (int cycle = 0; cycle < 60; ++cycle) {
+        double error = cycle < 8 ? errors[cycle] : (cycle / 2) % 2 ? 3 : -2;
+        file << cycle << "," << cycle * 4e-9 << "," << error * scale * 1e-12 << "\n";
+    }
+}
+
+}  // namespace
+
+TEST_CASE(compare_reads_both_series)
+{
+    std::string model = check::case_file("cli_model.csv"), transistor = check::case_file("cli_transistor.csv");
+    write_series(model, "cycle,time_s,phase_error_s", 1.5);
+    write_series(transistor, "index,time_s,error_s", 1.0);
+    auto result = run("compare --model " + model + " --transistor " + transistor);
+    CHECK(result.status == 0);
+    CHECK_NEAR(result.figures["model_error_peak_to_peak_pct"], 50, 1e-6);
+    CHECK_NEAR(result.figures["model_error_start_pct"], 100 * 0.5 * 93.0 / 8 / 25, 1e-6);
+    CHECK_NEAR(result.figures["model_error_pct"], 50, 1e-6);
+
+    // swapped column names are refused
+    CHECK(run("compare --model " + transistor + " --transistor " + model).status != 0);
+}
+
+TEST_CASE(step_starts_at_the_given_error)
+{
+    std::string params = std::string(MODEL_LOGIC_CASES) + "/nominal.params";
+    auto result = run("step --params " + params +
+                      " --n 20 --band 13 --word 41.17 --gear 3 --start-state 2 --phase-error-ps 25 --cycles 60");
+    CHECK(result.status == 0);
+    CHECK_NEAR(result.figures["first_error_ps"], 25, 1e-6);
+    CHECK(result.figures.count("lock_cycle") == 1);
+}
+
+TEST_CASE(bad_commands_fail)
+{
+    std::string params = std::string(MODEL_LOGIC_CASES) + "/nominal.params";
+    CHECK(run("").status != 0);
+    CHECK(run("nokit").status != 0);
+    CHECK(run("cold --starts 3").status != 0);
+    CHECK(run("cold --params /nonexistent/nokit.params --starts 1").status != 0);
+    CHECK(run("cold --params " + params + " --starts 1 --gear5-step 2").status != 0);
+    CHECK(run("step --params " + params + " --n 21 --band 13 --word 41 --phase-error-ps 25").status != 0);
+    CHECK(run("jitter --params " + params + " --n 20 --bogus 1").status != 0);
+    std::string garbled = check::case_file("cli_garbled.params");
+    check::write_file(garbled, cases::without(cases::text("nominal"), "period 5 5 "));
+    CHECK(run("cold --params " + garbled + " --starts 1").status != 0);
+}

@@ -1,0 +1,115 @@
+`timescale 1ps / 1ps
+
+module tb_reset;
+
+  logic ref_clk = 1'b0;
+  logic div4_clk = 1'b0;
+  logic rst_n = 1'b0;
+  logic early = 1'b0;
+  logic psel = 1'b0;
+  logic penable = 1'b0;
+  logic pwrite = 1'b0;
+  logic [7:0] paddr = 8'h00;
+  logic [31:0] pwdata = 32'h0;
+  logic [31:0] prdata;
+  logic pready;
+  logic pslverr;
+  logic bias_en;
+  logic [4:0] band;
+  logic [9:0] fine;
+  logic dither;
+  logic [1:0] n_sel;
+  logic lock;
+  logic cal_fail;
+  logic [2:0] state;
+  logic [2:0] gear;
+
+  integer unknown_bits = 0;
+
+  pll_top dut (
+    .ref_clk  (ref_clk),
+    .div4_clk (div4_clk),
+    .rst_n    (rst_n),
+    .early    (early),
+    .psel     (psel),
+    .penable  (penable),
+    .pwrite   (pwrite),
+    .paddr    (paddr),
+    .pwdata   (pwdata),
+    .prdata   (prdata),
+    .pready   (pready),
+    .pslverr  (pslverr),
+    .bias_en  (bias_en),
+    .band     (band),
+    .fine     (fine),
+    .dither   (dither),
+    .n_sel    (n_sel),
+    .lock     (lock),
+    .cal_fail (cal_fail),
+    .state    (state),
+    .gear     (gear)
+  );
+
+  always #2000 ref_clk = !ref_clk;
+  always #400 div4_clk = !div4_clk;
+
+  function automatic integer unknown_in(input logic [31:0] value);
+    integer count;
+    count = 0;
+    for (int index = 0; index < 32; index++) begin
+      if (value[index] === 1'bx || value[index] === 1'bz) count = count + 1;
+    end
+    return count;
+  endfunction
+
+  task automatic apb_access(input logic write, input logic [7:0] address, input logic [31:0] data,
+                            output logic [31:0] read_data);
+    @(negedge ref_clk);
+    psel = 1'b1;
+    pwrite = write;
+    paddr = address;
+    pwdata = data;
+    @(negedge ref_clk);
+    penable = 1'b1;
+    @(posedge ref_clk);
+    read_data = prdata;
+    unknown_bits = unknown_bits + unknown_in({30'd0, pready, pslverr});
+    @(negedge ref_clk);
+    psel = 1'b0;
+    penable = 1'b0;
+    pwrite = 1'b0;
+  endtask
+
+  // every output bit, then every bit of each register read through APB
+  task automatic count_unknown();
+    logic [31:0] data;
+    unknown_bits = unknown_bits + unknown_in(prdata) + unknown_in({31'd0, pready})
+                 + unknown_in({31'd0, pslverr}) + unknown_in({31'd0, bias_en}) + unknown_in({27'd0, band})
+                 + unknown_in({22'd0, fine}) + unknown_in({31'd0, dither}) + unknown_in({30'd0, n_sel})
+                 + unknown_in({31'd0, lock}) + unknown_in({31'd0, cal_fail}) + unknown_in({29'd0, state})
+                 + unknown_in({29'd0, gear});
+    for (int address = 0; address <= 8'h24; address = address + 4) begin
+      apb_access(1'b0, 8'(address), 32'h0, data);
+      unknown_bits = unknown_bits + unknown_in(data);
+    end
+  endtask
+
+  initial begin
+    logic [31:0] ignored;
+    repeat (5) @(posedge ref_clk);
+    @(negedge ref_clk);
+    rst_n = 1'b1;
+    repeat (6) @(posedge ref_clk);
+    count_unknown();
+
+    // the start register: ACQUIRE at gear 3, band 20, 30.5 u, after a restart
+    apb_access(1'b1, 8'h04, {5'd0, 16'd31232, 5'd20, 3'd3, 3'd2}, ignored);
+    apb_access(1'b1, 8'h00, 32'h0000_0015, ignored);
+    repeat (6) @(posedge ref_clk);
+    count_unknown();
+
+    $display("unknown_bits = %0d", unknown_bits);
+    $finish(0);
+  end
+
+endmodule

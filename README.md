@@ -62,6 +62,49 @@ make test          # unit tests of the measurements and the loop logic
 
 `make loop CORNER=ss N=24` runs another corner and ratio; N must be 16, 20 or 24 and the corner tt, ss, ff or one of the crossings in `bench/crossings.toml`. `make blocks CORNER=tt` runs every block bench at one corner.
 
+## Registers
+
+The loop logic (`pll_top`) is configured through an APB3 slave in the ref_clk domain. Every register is 32 bits wide at a byte address, transfers complete without wait states, and an access to any other address (an unaligned one included) answers with pslverr. Writes to STATUS and COUNT are ignored. The reset values are the product values.
+
+| address | register | bits | field | reset |
+|---|---|---|---|---|
+| 0x00 | CTRL | 1:0 | n_sel: 0, 1, 2 for N = 16, 20, 24 (3 is taken as N = 24, as the counter decodes it) | 1 |
+| | | 2 | auto_relock | 1 |
+| | | 3 | deskew_en (held for the spine) | 0 |
+| | | 4 | restart: a 1 restarts the core from START as after reset; reads 0 | 0 |
+| 0x04 | START | 2:0 | state the core starts in: 0 RESET (normal start), 1 SEARCH, 2 ACQUIRE, 3 TRACK; other values start in RESET | 0 |
+| | | 5:3 | gear | 1 |
+| | | 10:6 | band | 16 |
+| | | 26:11 | tuning word in u with 10 fraction bits | 32.0 u |
+| 0x08 | KI | 19:0 | integral step of gears 1 to 5 as log2 of word LSBs, 4 bits a gear, gear 1 lowest | 11, 9, 4, 4, 2 |
+| 0x0C | GEAR | 7:0 | minimum cycles in a gear | 16 |
+| | | 12:8 | shift threshold | 4 |
+| | | 13 | gear-5 proportional step: 0 for 1/16 u, 1 for 1/8 u | 1 |
+| | | 31:16 | ACQUIRE cycle limit | 450 |
+| 0x10 | LOCK | 6:0 | lock window | 64 |
+| | | 13:7 | lock threshold | 16 |
+| | | 20:14 | loss threshold | 32 |
+| 0x14 | SEARCH | 7:0 | RESET cycles | 48 |
+| | | 15:8 | fine units per band step, for the fine preset | 21 |
+| 0x18 | OVERRIDE | 0 | band override | 0 |
+| | | 5:1 | band | 16 |
+| | | 6 | fine override | 0 |
+| | | 22:7 | tuning word | 32.0 u |
+| 0x1C | DELAY_A | 3:0 | coarse code of delay line A (held for the spine) | 4 |
+| | | 11:4 | fine thermometer count of delay line A (held for the spine) | 0 |
+| 0x20 | STATUS | 2:0 | state: 0 RESET, 1 SEARCH, 2 ACQUIRE, 3 TRACK, 4 FAIL, 5 PARKED | |
+| | | 5:3 | gear | |
+| | | 10:6 | band | |
+| | | 16:11 | integer part of the tuning word | |
+| | | 17 | lock | |
+| | | 18 | cal_fail | |
+| | | 19 | bias_en | |
+| | | 20 | deskew run (lock and deskew_en) | |
+| 0x24 | COUNT | 11:0 | div4_clk count of the last search trial | |
+| | | 27:16 | div4_clk count of the last frequency-monitor window | |
+
+A write to CTRL that changes n_sel, and any write to CTRL in FAIL or PARKED, restarts the band search from its first trial. To begin in ACQUIRE at a given gear with preset codes, START is written and then CTRL with restart set. The codes are held at the START values until the first decision, which is taken on the third reference edge after the one that completes the restart write.
+
 ## Sign-off
 
 The project is signed off by `signoff`, a tool installed on the machine that this project needs and does not contain. `signoff run signoff/dart_spine.toml` runs the benches that the locked rows name (today the DCO and loop benches) at the typical, slow and fast corners of the locked limits and judges each figure. The other block benches are run with `make blocks`. Only a run whose last line is `SIGNOFF PASS` is signed off. Rows not met yet and parts not built yet are listed with their reasons in `signoff/pending`, which CI prints.
