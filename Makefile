@@ -15,9 +15,8 @@ tools:
 include rtl/build.mk
 
 .PHONY: model
-model:
-	cmake -S . -B build/cpp -DCMAKE_BUILD_TYPE=Release
-	cmake --build build/cpp -j$(JOBS) --target dart_model
+# the model is a target of the C++ build
+model: tools
 
 test: tools rtl-test-build
 	ctest --test-dir build/cpp --output-on-failure
