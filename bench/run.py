@@ -9,7 +9,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from common import BenchError  # noqa: E402
 
-BENCHES = ("dco", "bias", "prescaler", "counter", "bbpd", "loop", "model", "logic")
+BENCHES = ("dco", "bias", "prescaler", "counter", "bbpd", "loop", "model", "logic", "noise", "drift")
 
 
 def main():
