@@ -56,7 +56,7 @@ struct Registers {
     int start_band = 16;
     std::uint32_t start_word = 32 << 10;
     std::uint32_t ki_codes = 11 | 9 << 4 | 4 << 8 | 4 << 12 | 2 << 16;
-    int gear_min_cycles = 16;
+    int gear_min_cycles = 40;
     int shift_threshold = 4;
     int gear5_step = 1;
     int acquire_limit = 450;

@@ -31,12 +31,9 @@ constexpr double jump = 0.03;
 const std::map<std::string, std::string>& listed_misses()
 {
     static const std::map<std::string, std::string> misses = {
-        {"jump_acquire_gear1", "a 3% jump 8 cycles into gear 1 lies inside its pull-in range, yet gears 1 and 2 "
-                               "shift when the slewing phase crosses zero, so gear 3 starts about 9 u below the new "
-                               "code, slews 50 ps a cycle, the monitor trips and without auto-relock the loop parks"},
-        {"bench_start_window_16", "on the nominal table the loop bench's start raises lock at cycle 53: gear 5 begins at "
-                                  "cycle 20 with the phase 3.8 ps early, takes 17 cycles to walk back, and the "
-                                  "16-cycle window balances 16 cycles after that"},
+        {"bench_start_window_16", "on the nominal table the loop bench's start raises lock at cycle 54: gear 5 begins at "
+                                  "cycle 20, the phase error keeps one sign from cycle 16 to 36, a run of equal decisions "
+                                  "longer than 16, and the 16-cycle window counts from the end of that run"},
     };
     return misses;
 }

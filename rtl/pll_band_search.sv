@@ -49,6 +49,8 @@ module pll_band_search
   logic [BandBits-1:0] sar_next;
   logic [CountBits-1:0] pair_low;
   logic [CountBits-1:0] pair_high;
+  logic [CountBits-1:0] distance_low;
+  logic [CountBits-1:0] distance_high;
   logic low_is_best;
 
   logic negative;
@@ -73,7 +75,11 @@ module pll_band_search
   // counts of the bracketing pair after the neighbour trial
   assign pair_low = band == low_band ? count : count_low;
   assign pair_high = band == low_band ? count_high : count;
-  assign low_is_best = target - pair_low <= pair_high - target;
+  // the repeated trial of a band can read on the other side of the target,
+  // so each distance is taken as a magnitude
+  assign distance_low = pair_low < target ? target - pair_low : pair_low - target;
+  assign distance_high = pair_high > target ? pair_high - target : target - pair_high;
+  assign low_is_best = distance_low <= distance_high;
 
   // fine preset from the divided distance, held to the bank
   assign remainder_shift = {remainder, dividend[DividendBits-1]};

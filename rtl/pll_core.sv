@@ -68,6 +68,13 @@ module pll_core
   logic word_load;
   logic [FracBits-1:0] fraction;
 
+  logic last_early;
+  logic [4:0] run_cycles;
+  logic [4:0] run_next;
+  logic long_run;
+  logic [6:0] steady_cycles;
+  logic [7:0] window_cycles;
+
   // resets
   pll_reset_sync u_ref_reset (
     .clk        (ref_clk),
@@ -270,12 +277,40 @@ module pll_core
   assign word_next = !cfg.fine_override ? loop_word
                    : cfg.override_word > WordMax ? WordMax : cfg.override_word;
 
+  // a slipping phase gives long runs of equal decisions, and a window that
+  // straddles a reversal of such runs sums to about zero. The lock window is
+  // therefore counted from the later of the entry into gear 5 and the last
+  // decision of a run longer than RunLimit.
+  localparam int unsigned RunLimit = 16;
+
+  assign run_next = run_cycles == '0 || early != last_early ? 5'd1
+                  : run_cycles > 5'(RunLimit) ? run_cycles : run_cycles + 5'd1;
+  assign long_run = run_next > 5'(RunLimit);
+
+  always_ff @(posedge ref_clk or negedge ref_rst_n) begin
+    if (!ref_rst_n) begin
+      last_early <= 1'b0;
+      run_cycles <= '0;
+      steady_cycles <= '0;
+    end else if (!run) begin
+      run_cycles <= '0;
+      steady_cycles <= '0;
+    end else begin
+      last_early <= early;
+      run_cycles <= run_next;
+      if (long_run) steady_cycles <= '0;
+      else if (steady_cycles != '1) steady_cycles <= steady_cycles + 7'd1;
+    end
+  end
+
+  assign window_cycles = {1'b0, steady_cycles} < gear_cycles ? {1'b0, steady_cycles} : gear_cycles;
+
   pll_lock_detect u_lock (
     .ref_clk        (ref_clk),
     .rst_n          (ref_rst_n),
     .clear          (state_next != StateTrack),
     .gear           (gear),
-    .gear_cycles    (gear_cycles),
+    .gear_cycles    (window_cycles),
     .lock_sum       (lock_sum),
     .fine_int       (fine_int),
     .lock_window    (cfg.lock_window),

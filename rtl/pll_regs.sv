@@ -43,7 +43,9 @@ module pll_regs
   // product values
   localparam logic [1:0] ResetNSel = 2'd1;
   localparam logic [KiCodeBits*GearCount-1:0] ResetKiCodes = {4'd2, 4'd4, 4'd4, 4'd9, 4'd11};
-  localparam logic [7:0] ResetGearMinCycles = 8'd16;
+  // the shift rule is also met as a slewing phase crosses zero, so each gear
+  // is held long enough for its integral to settle first
+  localparam logic [7:0] ResetGearMinCycles = 8'd40;
   localparam logic [4:0] ResetShiftThreshold = 5'd4;
   localparam logic [15:0] ResetAcquireLimit = 16'd450;
   localparam logic [6:0] ResetLockWindow = 7'd64;

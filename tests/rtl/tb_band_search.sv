@@ -148,6 +148,14 @@ module tb_band_search;
     search_case("bottom band, fine 12", 0, f0_for(0, 12.0, 4.0e9), 1'b0);
     search_case("beyond the bottom band", 0, 4.0e9 * 1.01, 1'b1);
 
+    // band 22 counts 0.4 below the target at mid fine, so its two trials can
+    // read on either side of the target
+    for (int phase = 0; phase < 8; phase++) begin
+      div4_extra_ps = 100.0 * phase;
+      search_case($sformatf("band 22 just below the target, phase %0d", phase), 0,
+                  f0_for(22, 32.0, 4.0e9 * 255.6 / 256.0), 1'b0);
+    end
+
     restart_case();
     finish_test();
   end

@@ -33,16 +33,8 @@ module tb_cold_start;
 
   int worst_lock = 0;
 
-  // cases that miss today with the product gear table: gears 1 and 2 leave
-  // the integral 4 to 10 fine units off, gear 5 is reached while the phase
-  // still slips, and the monitor reruns the search. Without noise a rerun
-  // repeats the same trajectory, so N = 20 at phases 3 and 4 never lock.
-  string listed_misses [$] = '{"N = 16, phase 0", "N = 20, phase 0", "N = 20, phase 3", "N = 20, phase 4",
-                               "N = 24, phase 4", "N = 20, phase 7", "N = 24, phase 7"};
-
   task automatic cold_case(string name, int n_select, real f0, real phase_ps);
     int waited;
-    int total;
     logic good;
     set_defaults();
     cfg.n_sel = 2'(n_select);
@@ -62,10 +54,7 @@ module tb_cold_start;
     $display("%s: band %0d, TRACK after %0d edges, lock after %0d edges, %0d search(es), lock %b 400 edges later, monitor %0d",
              name, band, waited, lock_edge, searches, lock, monitor_count);
     if (lock_edge > worst_lock) worst_lock = lock_edge;
-    total = 0;
-    foreach (listed_misses[index]) if (listed_misses[index] == name) total++;
-    if (total != 0) check_known_miss({name, ": one search, lock held, monitor within 1 count"}, good);
-    else check({name, ": one search, lock held, monitor within 1 count"}, good);
+    check({name, ": one search, lock held, monitor within 1 count"}, good);
   endtask
 
   function automatic real f0_for(int band_code, real units, real hz);

@@ -75,7 +75,7 @@ task automatic set_defaults();
   cfg.start_band = 5'd16;
   cfg.start_word = 16'(32 * 1024);
   cfg.ki_codes = {4'd2, 4'd4, 4'd4, 4'd9, 4'd11};
-  cfg.gear_min_cycles = 8'd16;
+  cfg.gear_min_cycles = 8'd40;
   cfg.shift_threshold = 5'd4;
   cfg.gear5_kp_select = 1'b1;
   cfg.acquire_limit = 16'd450;

@@ -169,6 +169,43 @@ module tb_loss;
     check_equal({name, ": lock dropped"}, lock, 0);
   endtask
 
+  // a slipping phase in gear 5: runs of equal decisions, then alternation.
+  // The expected flag follows the lock rule with the window counted from the
+  // last decision of a run longer than 16.
+  task automatic slip_case(int run_length, int runs);
+    string name = $sformatf("runs of %0d", run_length);
+    int slip_decisions = run_length * runs;
+    int run_now = 0;
+    int last_long = 0;
+    int balanced = 0;
+    int mismatches = 0;
+    int first_lock = 0;
+    logic expected = 1'b0;
+    track_start(32 * 1024);
+    cfg.lock_window = 7'd64;
+    cfg.lock_threshold = 7'd16;
+    cfg.loss_threshold = 7'd127;
+    for (int n = 0; n < slip_decisions + 100; n++) begin
+      logic decision = n < slip_decisions ? (n / run_length) % 2 == 1 : n % 2 == 1;
+      int count = decisions.size();
+      int sum = last_sum(64);
+      logic centred = count >= 64 && sum <= 16 && sum >= -16;
+      if (centred && count < slip_decisions) balanced++;
+      if (centred && count - last_long >= 64) expected = 1'b1;
+      if (count > 0 && (decisions[count-1] < 0) == decision) run_now++;
+      else run_now = 1;
+      decide(decision);
+      if (run_now > 16) last_long = decisions.size();
+      if (lock !== expected) mismatches++;
+      if (lock && first_lock == 0) first_lock = decisions.size();
+    end
+    $display("%s: window centred on %0d edges of the slip, lock after decision %0d", name, balanced, first_lock);
+    check({name, ": window centred during the slip"}, balanced > 0);
+    check_equal({name, ": edges where lock differs from the rule"}, mismatches, 0);
+    if (run_length > 16) check({name, ": no lock during the slip"}, first_lock > slip_decisions);
+    else check_equal({name, ": lock once the window is full"}, first_lock, 65);
+  endtask
+
   // gear 1 never shifts here, so ACQUIRE ends at its cycle limit
   task automatic limit_case(bit relock);
     string name = $sformatf("ACQUIRE limit, auto-relock %0d", relock);
@@ -210,7 +247,7 @@ module tb_loss;
       if (state != StateAcquire) left = n;
     end
     check_equal("gear 3 to TRACK: state", state, StateTrack);
-    check_equal("gear 3 to TRACK: edges", left, 34);
+    check_equal("gear 3 to TRACK: edges", left, 2 * int'(cfg.gear_min_cycles) + 2);
   endtask
 
   // gear 1 beside an end: the proportional step shrinks to the distance
@@ -268,6 +305,9 @@ module tb_loss;
     limit_case(1'b0);
     climb_case();
     kp_limit_case();
+    slip_case(30, 6);
+    slip_case(17, 8);
+    slip_case(16, 8);
     finish_test();
   end
 
