@@ -1,8 +1,10 @@
 """DCO tuning table: every band at both ends of the fine bank, and mid fine at three supplies."""
 
 import csv
+import re
 import resource
 from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
 
 from common import Bench, fail, figure, note
 
@@ -13,19 +15,33 @@ FINE_MID = 31
 SUPPLIES = {"low": -0.01, "nominal": 0.0, "high": 0.01}
 ANCHORS = (0, 16, 31)
 
-SOURCE_OHMS = "{500*rscale}"
-BIAS_STOP = 250e-9
+DECKS = Path(__file__).resolve().parent / "decks"
+POINT_DECK = DECKS / "dco_point.sp"
+BIAS_DECK = DECKS / "dco_bias.sp"
+
 KICK_SETTLE = 0.5e-9
 WINDOW = 2.0e-9
-STEPS_PER_PERIOD = 100
 RUNS = 4
 
-# The rail relaxes with a time constant of about 8 ns and the frequency moves 3.6 %/V with its
-# voltage (tt). With halves 1 ns apart, a drift of 8 uV leaves the rail within 60 uV of its settled
-# value, which is 0.02 % of frequency: an eighth of a fine step at 5 GHz, and about the systematic
-# error of integrating 100 steps a period.
+# The tuning table runs at 50 steps a period, the loop preset and the bias bench at 100, and no step is
+# longer than 2 ps. Longer steps stopped on a time step too small at the en pin after ringing, or on a
+# singular matrix in a bank capacitor: 3 ps in the rail finder at -40 C, 4 ps at band 16 and 5 ps at
+# band 0 (tt). The low and high supply points keep 100 steps, because pushing is their difference of
+# about 0.06 %, and with 50 steps and up to 3 ps a pair scattered by up to 0.03 % (pushing read
+# 0.048 %/% instead of 0.031, tt).
+STEPS_PER_PERIOD = 100
+LONGEST_STEP = 2e-12
+TABLE_STEPS = 50
+TABLE_LONGEST_STEP = 2e-12
+
+# The rail relaxes with a time constant of about 7 ns, and the frequency moves about 0.35 % per mV of
+# rail (tt). With halves 1 ns apart the drift is about a seventh of the preset's error, so 8 uV leaves
+# the rail within 60 uV of its settled value, which is 0.02 % of frequency or an eighth of a fine step
+# at 5 GHz. Above 5 GHz, where 2 ps is more than a fiftieth of a period, the table reads up to 0.05 % low
+# against 100 steps (band 31, tt). The limit stays at 8 uV all the same, because that offset changes
+# smoothly with band while a rail error differs from point to point.
 DRIFT_LIMIT = 8e-6
-RAIL_TAU = 8e-9
+RAIL_TAU = 7e-9
 
 FINDER_STOP = 30e-9
 FINDER_WINDOWS = (6e-9, 14e-9, 22e-9, 30e-9)
@@ -98,12 +114,40 @@ def code_levels(band, fine):
     return codes
 
 
+def filled(template, includes, params=None, presets=()):
+    """A committed deck with include lines, parameter values and node presets placed below its title.
+
+    Every parameter must appear in the deck, so that a misspelt name fails instead of being ignored.
+    """
+    if not template.is_file():
+        fail(f"deck {template} is missing")
+    title, _, body = template.read_text().partition("\n")
+    if not title.strip() or title.startswith((".", "*", "+")):
+        fail(f"deck {template} has no title line")
+    if not body.rstrip().lower().endswith(".end"):
+        fail(f"deck {template} does not end with .end")
+    params = params or {}
+    for name in params:
+        if not re.search(rf"\b{re.escape(name)}\b", body):
+            fail(f"deck {template} does not use parameter {name}")
+    lines = [title] + [f".include {path}" for path in includes]
+    if params:
+        lines.append(".param " + " ".join(f"{name}={value:.7g}" for name, value in params.items()))
+    lines += list(presets)
+    return "\n".join(lines) + "\n" + body
+
+
 class Sweep:
     """DCO points with the bias connected, each started from a preset rail."""
 
-    def __init__(self, bench, prefix=""):
+    def __init__(self, bench, prefix="", steps=STEPS_PER_PERIOD, longest=LONGEST_STEP, temp=None,
+                 precise=()):
         self.bench = bench
         self.prefix = prefix
+        self.steps = steps
+        self.longest = longest
+        self.precise = set(precise)
+        self.temp = temp
         netlist = bench.netlist.read_text()
         self.bias_nets = local_nets(netlist, "bias")
         self.dco_nets = local_nets(netlist, "dco")
@@ -115,23 +159,25 @@ class Sweep:
     def supply(self, name):
         return self.bench.vdd * (1 + SUPPLIES[name])
 
+    def header(self, supply):
+        """Corner header at one supply (and the sweep's temperature), written once."""
+        suffix = "" if self.temp is None else f"_{self.temp:g}c"
+        path = self.bench.dir / f"{self.prefix}header_{supply}{suffix}.spice"
+        text = self.bench.header_text(vdd=self.supply(supply), temp=self.temp)
+        if not path.is_file() or path.read_text() != text:
+            path.write_text(text)
+        return path
+
     def bias_point(self, names):
         """Bias alone from the unpowered state; its settled nodes preset every DCO run."""
+        template = BIAS_DECK.read_text() if BIAS_DECK.is_file() else ""
+        missing = [net for net in ["vbp"] + [f"xbias.{net}" for net in self.bias_nets]
+                   if f"find v({net})" not in template]
+        if missing:
+            fail(f"{BIAS_DECK} measures no final value of {', '.join(missing)}")
         points = []
         for name in names:
-            body = "\n".join([
-                f"vsupply vdd 0 pwl(0 0 10n {{vdd}})",
-                f"ven en_drive 0 pwl(0 0 20n 0 {20e-9 + 15e-12:.6e} {{vdd}})",
-                f"ren en_drive en {SOURCE_OHMS}",
-                "xbias vdd 0 en vbp bias",
-                f".tran 10p {BIAS_STOP:g}",
-                ".control",
-                "run",
-                f"meas tran vbp_final find v(vbp) at={BIAS_STOP - 1e-9:g}",
-                *[f"meas tran {net}_final find v(xbias.{net}) at={BIAS_STOP - 1e-9:g}" for net in self.bias_nets],
-                ".endc",
-            ])
-            deck = self.bench.deck(f"dco bench, bias operating point at {name} supply", body, vdd=self.supply(name))
+            deck = filled(BIAS_DECK, [self.header(name), self.bench.netlist])
             points.append((f"{self.prefix}bias_{name}", deck, []))
         folders = self.bench.run_points(points)
         for name, folder in zip(names, folders):
@@ -141,47 +187,31 @@ class Sweep:
                 values[f"xbias.{net}"] = self.bench.meas_value(log, f"{net}_final")
             self.bias[name] = values
 
+    def step(self, period, supply):
+        if supply in self.precise:
+            return max(0.5e-12, min(LONGEST_STEP, period / STEPS_PER_PERIOD))
+        return max(0.5e-12, min(self.longest, period / self.steps))
+
     def deck(self, band, fine, supply, rail, period, stop, ripple=False):
         vdd = self.supply(supply)
         codes = code_levels(band, fine)
-        source = "vsupply vdd 0 {vdd}"
-        if ripple:
-            source = f"vsupply vdd 0 sin({{vdd}} {RIPPLE_PEAK:g} {RIPPLE_HZ:g})"
-        lines = [source, "ven en_drive 0 {vdd}", f"ren en_drive en {SOURCE_OHMS}"]
-        for pin, level in codes.items():
-            lines.append(f"vcode_{pin} {pin}_drive 0 {{{level}*vdd}}")
-            lines.append(f"rcode_{pin} {pin}_drive {pin} {SOURCE_OHMS}")
-        pins = " ".join([f"band{bit}" for bit in range(4, -1, -1)] + [f"fine{bit}" for bit in range(9, -1, -1)])
         initial = dict(self.bias[supply])
         guess = dco_state(self.dco_nets, codes, vdd, rail)
         for net in ("xdco.vr", "xdco.n1", "xdco.n2", "xdco.n3"):
             initial[net] = guess.pop(net)
+
+        # Every other node gets its logic level as a first guess, so the operating point converges in
+        # one Newton solve. Gmin stepping from a blank guess passes through singular matrices, because
+        # switched-off MOS capacitors leave nodes without a DC path.
         guess.update({pin: level * vdd for pin, level in codes.items()})
         guess.update({"out": vdd, "load": 0.0})
-        step = min(2e-12, max(0.5e-12, period / STEPS_PER_PERIOD))
-        lines += [
-            "* Every other node gets its logic level as a first guess, so the operating point converges in one",
-            "* Newton solve. Gmin stepping from a blank guess passes through singular matrices, because",
-            "* switched-off MOS capacitors leave nodes without a DC path.",
-            ".nodeset " + " ".join(f"v({node})={value:.7g}" for node, value in guess.items()),
-            "xbias vdd 0 en vbp bias",
-            f"xdco vdd 0 vbp {pins} dither out dco",
-            "",
-            "* prescaler clock input, on its own supply",
-            "vload load_supply 0 {vdd}",
-            "nload_n load out 0 0 nmos_lvt l=20n nfin=3",
-            "nload_p load out load_supply load_supply pmos_lvt l=20n nfin=3",
-            "cload load 0 {0.15f*wscale}",
-            ".ic " + " ".join(f"v({node})={value:.7g}" for node, value in initial.items()),
-            f".tran 1p {stop:.6e} 0 {step:.3e}",
-            ".control",
-            "save all @n.xdco.nhead[ids] @n.xdco.nhead[vth]",
-            "run",
-            "wrdata wave.txt v(out) v(xdco.vr) v(vbp) i(vsupply) @n.xdco.nhead[ids] @n.xdco.nhead[vth]",
-            ".endc",
-        ]
-        title = f"dco bench, band {band} fine {fine} at {supply} supply"
-        return self.bench.deck(title, "\n".join(lines), vdd=vdd)
+
+        params = {"stop": stop, "step": self.step(period, supply), "ripple_peak": RIPPLE_PEAK if ripple else 0.0,
+                  "ripple_hz": RIPPLE_HZ}
+        params.update({f"level_{pin}": level for pin, level in codes.items()})
+        presets = [".nodeset " + " ".join(f"v({node})={value:.7g}" for node, value in guess.items()),
+                   ".ic " + " ".join(f"v({node})={value:.7g}" for node, value in initial.items())]
+        return filled(POINT_DECK, [self.header(supply), self.bench.netlist], params, presets)
 
     def measure(self, folder, supply, power=False, header=False):
         level = self.supply(supply) / 2
@@ -361,23 +391,77 @@ def ripple_point(sweep, rail, period):
     return tone["fm_rel_amp"]
 
 
-def main(corner=None, workers=None, argv=()):
-    bench = Bench("dco", CELLS, corner=corner, workers=workers)
-    sweep = Sweep(bench)
-    sweep.bias_point(list(SUPPLIES))
-    anchors, rails, periods = anchor_sweep(sweep, list(SUPPLIES), fines=(0, FINE_MID, FINE_MAX))
+SERIES = [(FINE_MID, "nominal"), (0, "nominal"), (FINE_MAX, "nominal"), (FINE_MID, "low"), (FINE_MID, "high")]
+
+
+def settled_rail(sweep, result):
+    """Rail that an accepted run would settle to, from its preset and the drift it still showed."""
+    return result["preset"] - result["drift"] / sweep.slope
+
+
+def curve(values, band):
+    """Quadratic through the two settled bands around band and the next nearest one; linear with two."""
+    keys = sorted(values)
+    below = [key for key in keys if key < band]
+    above = [key for key in keys if key > band]
+    if not below or not above:
+        fail(f"band {band} lies outside the settled bands")
+    chosen = [below[-1], above[0]]
+    others = below[:-1][-1:] + above[1:2]
+    if others:
+        chosen.append(min(others, key=lambda key: abs(key - band)))
+    total = 0.0
+    for key in chosen:
+        weight = 1.0
+        for other in chosen:
+            if other != key:
+                weight *= (band - other) / (key - other)
+        total += weight * values[key]
+    return total
+
+
+def table_sweep(sweep):
+    """Every band of every series, settled in rounds that halve the gaps between settled bands.
+
+    Mid fine at nominal supply goes first from the rail finder's value and gives the drift slope. The
+    other series start from its rails, and each later preset comes from the settled neighbours.
+    """
+    guess = rail_finder(sweep)
+    note(f"rail finder: {guess:.5f} V")
+    requests = {(band, FINE_MID, "nominal"): (band, FINE_MID, "nominal", guess, 1 / 5e9) for band in ANCHORS}
+    results = sweep.run(requests, power=True, header=True)
 
     requests = {}
-    for band in range(BANDS):
-        for fine, supply in [(0, "nominal"), (FINE_MAX, "nominal")] + [(FINE_MID, supply) for supply in SUPPLIES]:
-            if (band, fine, supply) not in anchors:
-                requests[(band, fine, supply)] = (band, fine, supply, interpolate(rails[(fine, supply)], band),
-                                                  interpolate(periods[(fine, supply)], band))
+    for fine, supply in SERIES[1:]:
+        for band in ANCHORS:
+            start = results[(band, FINE_MID, "nominal")]
+            requests[(band, fine, supply)] = (band, fine, supply, settled_rail(sweep, start), 1 / start["freq"])
+    results.update(sweep.run(requests, power=True, header=True))
+
+    while True:
+        requests = {}
+        for fine, supply in SERIES:
+            settled = {key[0]: value for key, value in results.items() if key[1:] == (fine, supply)}
+            rails = {band: settled_rail(sweep, value) for band, value in settled.items()}
+            periods = {band: 1 / value["freq"] for band, value in settled.items()}
+            bands = sorted(settled)
+            for low, high in zip(bands, bands[1:]):
+                if high - low > 1:
+                    band = (low + high) // 2
+                    requests[(band, fine, supply)] = (band, fine, supply, curve(rails, band), curve(periods, band))
+        if not requests:
+            return results
+        results.update(sweep.run(requests, power=True, header=True))
+
+
+def main(corner=None, workers=None, argv=()):
+    bench = Bench("dco", CELLS, corner=corner, workers=workers)
+    sweep = Sweep(bench, steps=TABLE_STEPS, longest=TABLE_LONGEST_STEP, precise=("low", "high"))
+    sweep.bias_point(list(SUPPLIES))
+    results = table_sweep(sweep)
     top = (BANDS - 1, FINE_MAX, "nominal")
-    results = dict(anchors)
-    results.update(sweep.run(requests, power=True))
-    if len(results) != BANDS * 5:
-        fail(f"{len(results)} points settled, {BANDS * 5} expected")
+    if len(results) != BANDS * len(SERIES):
+        fail(f"{len(results)} points settled, {BANDS * len(SERIES)} expected")
 
     frequency = {key: value["freq"] for key, value in results.items()}
     low = [frequency[(band, 0, "nominal")] for band in range(BANDS)]
