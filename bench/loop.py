@@ -1,11 +1,13 @@
 """Closed loop on transistors, the logic co-simulated through d_cosim."""
 
 import argparse
+import resource
 from pathlib import Path
 
 from common import ROOT, Bench, BenchError, fail, figure, note
 
 CELLS = ["dco", "bias", "prescaler", "counter", "bbpd"]
+DECK = ROOT / "bench" / "decks" / "loop.sp"
 DIVIDE = {"tt": 20, "ss": 24, "ff": 16}
 N_SELECT = {16: 0, 20: 1, 24: 2}
 REFERENCE_HZ = 250e6
@@ -13,48 +15,68 @@ REFERENCE_PERIOD = 1 / REFERENCE_HZ
 EDGE = 15e-12
 COSIM = ROOT / "build" / "cosim" / "pll_logic_cosim.so"
 
-# bench preset of the loop
+# bench start of the loop
 START_GEAR = 3
-GEAR_MIN_CYCLES = 10
+GEAR_MIN_CYCLES = 4
 SHIFT_THRESHOLD = 4
 LOCK_WINDOW = 16
 LOCK_THRESHOLD = 4
 GEAR5_KP_SELECT = 1
 
-# integral step of each gear, as log2 of word LSBs (1/1024 u): 2, 1/2, 1/64, 1/64 and 1/256 u. Gears 3 to 5
-# differ from the architecture's starting table so that the 60-cycle run reaches lock; see the design notes.
-KI_CODES = {1: 11, 2: 9, 3: 4, 4: 4, 5: 2}
-PHASE_ERROR = 25e-12
-CYCLES = 60
+# integral step of each gear, as log2 of word LSBs (1/1024 u): 2, 1/2, 1/128, 1/16 and 1/32 u. Gears 3 to 5
+# differ from the architecture's starting table so that lock rises by about cycle 32 with the preset off by
+# 0.1 u either way; see the design notes.
+KI_CODES = {1: 11, 2: 9, 3: 3, 4: 6, 5: 5}
+PHASE_ERROR = 15e-12
+CYCLES = 52
 LAST = 20
 RELEASE = 2e-9
 START_PULSE = 10e-12
 START_WIDTH = 0.5e-9
 DECISION_EDGE = 4
 LOCK_ERROR_LIMIT = 20e-12
+MAXIMUM_STEP = 1e-12
+RETRY_STEP = 0.8e-12
 
-# din bits 30 down to 0, then din_cfg bits 26 down to 0, then din_gain bits 19 down to 0
+# behavioural DCO: nominal numbers, not fitted. A fine unit of 0.17 % is the tt figure near 5 GHz, and
+# the bands are 3.5 % apart. --model-unit sets the fine unit of a corner for trials.
+MODEL_DCO = {"model_fzero": 3.0e9, "model_ratio": 1.035, "model_unit": 0.0017}
+
+# d_cosim input order: din bits 30 down to 0, then din_cfg bits 26 down to 0, then din_gain bits 19 down to 0
 FIELDS = [("n_sel", 2), ("gear5_kp_select", 1), ("start_gear", 3), ("preset_fine", 16), ("preset_band", 5),
           ("early", 1), ("rst_n", 1), ("div4_clk", 1), ("ref_clk", 1),
           ("lock_threshold", 7), ("lock_window", 7), ("shift_threshold", 5), ("gear_min_cycles", 8),
           ("ki_codes", 20)]
 OUTPUTS = (["nsel1", "nsel0", "gear2", "gear1", "gear0", "lock", "dither"]
            + [f"fine{bit}" for bit in range(9, -1, -1)] + [f"band{bit}" for bit in range(4, -1, -1)])
-SIGNALS = {"ref_clk": "dref", "div4_clk": "ddiv4", "rst_n": "drst", "early": "dearly"}
+SIGNALS = {"ref_clk": "dref", "div4_clk": "ddiv4", "rst_n": "dreset_source", "early": "dearly"}
 
 
-def logic_ports(registers):
-    """The d_cosim input list, most significant bit first, with constants tied high or low."""
-    words = []
+def logic_ports():
+    """The d_cosim input list of the deck, most significant bit first."""
+    ports = []
     for name, width in FIELDS:
         if name in SIGNALS:
-            words.append(SIGNALS[name])
+            ports.append(SIGNALS[name])
+        else:
+            ports += [f"d{name}{bit}" for bit in range(width - 1, -1, -1)]
+    return ports
+
+
+def register_values(registers):
+    """.param values of the register fields; the Ki codes go in one field per gear."""
+    values = {}
+    for name, width in FIELDS:
+        if name in SIGNALS:
             continue
         value = registers[name]
         if not 0 <= value < 1 << width:
             fail(f"register {name} = {value} does not fit {width} bits")
-        words += ["hi" if value >> bit & 1 else "lo" for bit in range(width - 1, -1, -1)]
-    return words
+        if name == "ki_codes":
+            values.update({f"ki_gear{gear}": value >> 4 * (gear - 1) & 15 for gear in range(1, 6)})
+        else:
+            values[name] = value
+    return values
 
 
 def count_transistors(netlist, instances):
@@ -91,123 +113,136 @@ def count_transistors(netlist, instances):
     return sum(count(name) for name in instances)
 
 
-def model_parameters(bench):
-    """Parameters of the behavioural DCO, fitted at the corner."""
-    return {"fzero": 3.0e9, "ratio": 1.035, "unit": 0.0017}
-
-
 def behavioural_preset(parameters, target):
     """Band and fine word of the behavioural DCO for the target frequency."""
     best = None
     for band in range(32):
-        base = parameters["fzero"] * parameters["ratio"] ** band
-        fine = (target / base - 1) / parameters["unit"]
+        base = parameters["model_fzero"] * parameters["model_ratio"] ** band
+        fine = (target / base - 1) / parameters["model_unit"]
         if 8 <= fine <= 55 and (best is None or abs(fine - 31.5) < abs(best[1] - 31.5)):
             best = (band, fine)
     if best is None:
         fail(f"no band of the behavioural DCO reaches {target / 1e9:.3f} GHz")
-    return best[0], best[1], {}, parameters["unit"]
+    return best[0], best[1], {}, parameters["model_unit"]
 
 
-def reference_points(first_decision, stop):
-    """Reference edges: a short pulse at the start that loads the presets, then, when first_decision is
-    given, periodic edges whose fourth after the reset release falls on first_decision."""
-    half = REFERENCE_PERIOD / 2
-    points = [(0, 0), (START_PULSE, 0), (START_PULSE + EDGE, "vdd"), (START_WIDTH, "vdd"), (START_WIDTH + EDGE, 0)]
+def divider_state(vdd, blocks):
+    """Node levels of the prescaler, counter and detector at t = 0.
+
+    The DCO output starts high, so div4_clk is high. The prescaler holds o1 low and o2 high, and the counter,
+    in /4 until the logic drives n_sel, holds oa low, ob high and oc low. Returns (held, guessed): held nets
+    are exact logic levels for .ic, guessed ones sit between two off devices or behind a pass device.
+    """
+    high, low, half = vdd, 0.0, vdd / 2
+    held, guessed = {}, {}
+    if "prescaler" in blocks:
+        held.update({f"xprescaler.{net}": level for net, level in {
+            "a1": high, "s1": low, "y1": high, "b1": low, "o1": low, "c1": low,
+            "a2": high, "s2": high, "y2": low, "b2": low, "o2": high, "fb": low}.items()})
+        guessed["xprescaler.c2"] = half
+        held.update({"div4": high, "div4_b": low})
+    if "counter" in blocks:
+        flops = {"xa": {"a": high, "s": low, "y": high, "b": low, "c": low},
+                 "xb": {"a": high, "s": high, "y": low, "b": low},
+                 "xc": {"s": low, "y": high, "b": low, "c": low}}
+        for flop, nets in flops.items():
+            held.update({f"xcounter.{flop}.{net}": level for net, level in nets.items()})
+        guessed.update({"xcounter.xb.c": half, "xcounter.xc.a": half, "xcounter.h": half})
+        held.update({f"xcounter.{net}": level for net, level in {
+            "oa": low, "ob": high, "oc": low, "da": low, "dc": high, "k": high, "m45": high,
+            "f": high, "g": low, "e": low, "t": low, "u": high}.items()})
+        held.update({"div": high, "div_b": low})
+    if "bbpd" in blocks:
+        guessed.update({f"xdetector.{net}": level for net, level in {
+            "refn": high, "ck": low, "divn": low, "dp": high, "divbn": high, "dm": low, "t": half,
+            "x1": high, "x2": high, "o1": high, "o2": high, "q": low, "qb": high, "sq": low, "sqb": low,
+            "ckb": high, "ma": high, "m": high, "mb": low, "mh": low, "mfa": high, "mfb": half,
+            "sa": high, "s": high, "sb": half, "sfa": high, "sfb": half}.items()})
+        guessed["early"] = low
+    return held, guessed
+
+
+def presets(bench, preset, models):
+    """.ic and .nodeset lines that start every run in a known state.
+
+    The logic drives every code low until its first events, so the DCO's bank nets are guessed for codes of
+    zero, whatever the preset. A guess for the preset codes sent the operating point through singular
+    matrices at ff. The dividers have no reset, and at ff their operating point did not converge from a
+    blank guess, so their state is held until t = 0.
+    """
+    initial = preset[2]
+    held, guessed = divider_state(bench.vdd, set(CELLS) - models)
+    held.update(initial)
+    if "dco" not in models:
+        import dco
+        nets = dco.local_nets(bench.netlist.read_text(), "dco")
+        state = dco.dco_state(nets, dco.code_levels(0, 0), bench.vdd, initial["xdco.vr"])
+        guessed.update({node: level for node, level in state.items() if node not in held})
+    lines = []
+    if held:
+        lines.append(".ic " + " ".join(f"v({node})={level:.6g}" for node, level in held.items()))
+    if guessed:
+        lines.append(".nodeset " + " ".join(f"v({node})={level:.6g}" for node, level in guessed.items()))
+    return lines
+
+
+def timing(first_decision, stop, maximum_step=MAXIMUM_STEP):
+    """Reference and run timing: periodic reference edges whose fourth after the reset release is centred on
+    first_decision, or none after the start pulse when first_decision is None (the probe)."""
+    delay = stop + REFERENCE_PERIOD
     if first_decision is not None:
-        rise = first_decision - (DECISION_EDGE - 1) * REFERENCE_PERIOD - EDGE / 2
-        if rise <= max(RELEASE, START_WIDTH + 2 * EDGE):
-            fail(f"the first reference edge at {rise * 1e9:.3f} ns comes before the reset release")
-        while rise < stop:
-            points += [(rise, 0), (rise + EDGE, "vdd"), (rise + half, "vdd"), (rise + half + EDGE, 0)]
-            rise += REFERENCE_PERIOD
-    return " ".join(f"{time:.6e} {value if value == 0 else '{vdd}'}" for time, value in points)
+        delay = first_decision - (DECISION_EDGE - 1) * REFERENCE_PERIOD - EDGE / 2
+        if delay <= max(RELEASE, START_WIDTH + 2 * EDGE):
+            fail(f"the first reference edge at {delay * 1e9:.3f} ns comes before the reset release")
+    return {"start_pulse": START_PULSE, "start_width": START_WIDTH, "edge": EDGE, "release": RELEASE,
+            "reference_period": REFERENCE_PERIOD, "reference_delay": delay,
+            "reference_on": 0 if first_decision is None else 1, "tstop": stop, "maximum_step": maximum_step}
 
 
-def deck_body(bench, options, preset, first_decision, stop, divide):
-    band, fine, initial = preset[:3]
-    models = options.models
+def deck_text(bench, options, preset, divide, first_decision, stop, maximum_step=MAXIMUM_STEP):
+    """The committed loop deck with the corner, the cells or models, .param values and presets added."""
+    band, fine = preset[:2]
     registers = {
-        "n_sel": N_SELECT[divide], "gear5_kp_select": options.gear5_kp, "start_gear": START_GEAR,
+        "n_sel": N_SELECT[divide], "gear5_kp_select": options.gear5_kp, "start_gear": options.start_gear,
         "preset_fine": round(fine * 1024), "preset_band": band, "lock_threshold": LOCK_THRESHOLD,
         "lock_window": LOCK_WINDOW, "shift_threshold": SHIFT_THRESHOLD, "gear_min_cycles": options.gear_cycles,
-        "ki_codes": sum(code << 4 * (gear - 1) for gear, code in KI_CODES.items()),
+        "ki_codes": sum(code << 4 * (gear - 1) for gear, code in options.ki_codes.items()),
     }
-    dco_parameters = model_parameters(bench)
-    band_nodes = " ".join(f"band{bit}" for bit in range(4, -1, -1))
-    fine_nodes = " ".join(f"fine{bit}" for bit in range(9, -1, -1))
-    lines = []
-    if models:
-        for name in sorted(models - {"bias"}):
-            lines.append(f".include {ROOT / 'bench' / 'models' / f'{name}_model.sp'}")
-    lines += [
-        "vsupply vdd 0 {vdd}",
-        "venable enable_source 0 {vdd}",
-        "renable enable_source en {500*rscale}",
-        "",
-        "* reference through its source impedance",
-        "vreference reference_source 0 pwl(" + reference_points(first_decision, stop) + ")",
-        "rreference reference_source ref {500*rscale}",
-        f"vreset reset_source 0 pwl(0 0 {RELEASE:.6e} 0 {RELEASE + EDGE:.6e} {{vdd}})",
-        "",
-        "* analog blocks",
-    ]
-    name = lambda block: f"{block}_model" if block in models else block
-    dco_extra = " ".join(f"{key}={value:g}" for key, value in dco_parameters.items()) if "dco" in models else ""
-    counter_extra = f"ratio={divide // 4}" if "counter" in models else ""
-    lines += [
-        "vbias vbp 0 0" if "bias" in models else "xbias vdd 0 en vbp bias",
-        f"xdco vdd 0 vbp {band_nodes} {fine_nodes} dither dco_out {name('dco')} {dco_extra}",
-        f"xprescaler vdd 0 dco_out 0 div4 div4_b {name('prescaler')}",
-        f"xcounter vdd 0 div4 nsel1 nsel0 div div_b {name('counter')} {counter_extra}",
-        f"xdetector vdd 0 ref div div_b early {name('bbpd')}",
-        "",
-        "* logic",
-        "ainputs [ref div4 reset_source early] [dref ddiv4 drst dearly] logic_in",
-        ".model logic_in adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=2p fall_delay=2p)",
-        "atie_high hi logic_high",
-        "atie_low lo logic_low",
-        ".model logic_high d_pullup(load=1f)",
-        ".model logic_low d_pulldown(load=1f)",
-        "alogic [ " + " ".join(logic_ports(registers)) + " ]",
-        "+ [ " + " ".join(f"d{port}" for port in OUTPUTS) + " ] logic",
-        f'.model logic d_cosim(simulation="{options.cosim}" delay=5p)',
-        "aoutputs [ " + " ".join(f"d{port}" for port in OUTPUTS) + " ]",
-        "+ [ " + " ".join(OUTPUTS) + " ] logic_out",
-        ".model logic_out dac_bridge(out_low=0 out_high={vdd} input_load=1f t_rise=10p t_fall=10p)",
-        *[f"cwire_{port} {port} 0 {{0.15f*wscale}}" for port in OUTPUTS],
-        "",
-        "* codes as numbers",
-        "bfine_units fine_units 0 v=(8*(v(fine9)+v(fine8)+v(fine7)+v(fine6)+v(fine5)+v(fine4)+v(fine3))"
-        "+4*v(fine2)+2*v(fine1)+v(fine0))/{vdd}",
-        "bgear gear 0 v=(4*v(gear2)+2*v(gear1)+v(gear0))/{vdd}",
-        "",
-    ]
-    if initial:
-        lines.append(".ic " + " ".join(f"v({node})={value:.6g}" for node, value in initial.items()))
-    if "dco" not in models:
-        # logic levels as a first guess: from a blank guess the operating point passes through singular
-        # matrices, because switched-off bank capacitors leave nodes without a DC path (seen at ff)
-        import dco
-        codes = dco.code_levels(band, int(fine))
-        guess = dco.dco_state(dco.local_nets(bench.netlist.read_text(), "dco"), codes, bench.vdd,
-                              initial["xdco.vr"])
-        guess = {node: value for node, value in guess.items() if node not in initial}
-        if "bbpd" not in models:
-            guess.update({"xdetector.q": 0.0, "xdetector.qb": bench.vdd, "xdetector.m": bench.vdd,
-                          "xdetector.s": bench.vdd})
-        command = ".ic" if options.skip_operating_point else ".nodeset"
-        lines.append(f"{command} " + " ".join(f"v({node})={value:.6g}" for node, value in guess.items()))
-    # trapezoidal integration stopped on a time step too small at a bridge output after 170 ns (tt)
-    lines += [
-        ".option method=gear",
-        f".tran 1p {stop:.6e} 0 1p{' uic' if options.skip_operating_point else ''}",
-        ".control",
-        "run",
-        "wrdata wave.txt v(ref) v(div) v(div4) v(lock) v(fine_units) v(gear) v(dither) i(vsupply) v(early)",
-        ".endc",
-    ]
-    return "\n".join(lines)
+    parameters = register_values(registers)
+    parameters.update(timing(first_decision, stop, maximum_step))
+    parameters["divide"] = divide
+    if "dco" in options.models:
+        parameters.update(options.model_dco)
+    lines = [f".include {bench.header}", f".include {bench.netlist}"]
+    lines += [f".include {ROOT / 'bench' / 'models' / f'{name}_model.sp'}" for name in sorted(options.models)]
+    lines.append(f'.param logic_library="{options.cosim}"')
+    lines += [f".param {name}={value:.9g}" for name, value in parameters.items()]
+    lines += presets(bench, preset, options.models)
+    title, body = DECK.read_text().split("\n", 1)
+    return "\n".join([title, *lines, body])
+
+
+def run_with_retry(bench, name, deck_for_step):
+    """Run one point; after a time step too small, run it once more with a smaller maximum step.
+
+    ngspice stops on a time step too small when a bridge output starts its ramp within rounding of an
+    accepted time point. The deck's delays avoid the case found at ss (whole picoseconds on the 1 ps grid).
+    Any other such stop depends on the exact time points, so the point is repeated once with another
+    maximum step, and a second stop fails the bench.
+    """
+    try:
+        return bench.run_points([(name, deck_for_step(MAXIMUM_STEP), ["wave.txt"])])[0]
+    except BenchError as error:
+        log = bench.dir / "points" / name / "run.log"
+        if not log.is_file() or "timestep too small" not in log.read_text(errors="replace").lower():
+            raise
+        note(f"{name}: {error}, time step too small; repeated with a maximum step of {RETRY_STEP * 1e12:g} ps")
+    return bench.run_points([(f"{name}_retry", deck_for_step(RETRY_STEP), ["wave.txt"])])[0]
+
+
+def cpu_minutes():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return (usage.ru_utime + usage.ru_stime) / 60
 
 
 def parse(argv):
@@ -215,8 +250,16 @@ def parse(argv):
     parser.add_argument("--n", type=int, default=None)
     parser.add_argument("--models", default="", help="blocks replaced by behavioural models, e.g. dco,counter")
     parser.add_argument("--cycles", type=int, default=CYCLES)
+    parser.add_argument("--start-gear", type=int, default=START_GEAR)
     parser.add_argument("--gear-cycles", type=int, default=GEAR_MIN_CYCLES)
     parser.add_argument("--gear5-kp", type=int, default=GEAR5_KP_SELECT, choices=(0, 1))
+    parser.add_argument("--ki", default=",".join(str(KI_CODES[gear]) for gear in range(3, 6)),
+                        help="Ki codes of gears 3, 4 and 5")
+    parser.add_argument("--phase-error", type=float, default=PHASE_ERROR * 1e12, help="start, ps")
+    parser.add_argument("--preset-offset", type=float, default=0.0,
+                        help="fine units added to the preset after the probe, for trials of a preset error")
+    parser.add_argument("--model-unit", type=float, default=MODEL_DCO["model_unit"],
+                        help="fine unit of the behavioural DCO")
     parser.add_argument("--cosim", default=str(COSIM), help="logic library, for trials of other builds")
     options = parser.parse_args(argv)
     options.models = {name for name in options.models.split(",") if name}
@@ -225,6 +268,11 @@ def parse(argv):
         fail(f"no behavioural model of {', '.join(sorted(unknown))}")
     if "bias" in options.models and "dco" not in options.models:
         fail("the transistor DCO needs the bias")
+    codes = options.ki.split(",")
+    if len(codes) != 3 or not all(code.isdigit() for code in codes):
+        fail(f"--ki needs three codes for gears 3, 4 and 5, not '{options.ki}'")
+    options.ki_codes = {**KI_CODES, **{gear: int(code) for gear, code in zip((3, 4, 5), codes)}}
+    options.model_dco = dict(MODEL_DCO, model_unit=options.model_unit)
     return options
 
 
@@ -240,53 +288,39 @@ def main(corner=None, workers=None, argv=()):
     note(f"loop at {bench.corner}: N = {divide}, {target / 1e9:.2f} GHz, models: {sorted(options.models) or 'none'}")
 
     if "dco" in options.models:
-        preset = behavioural_preset(model_parameters(bench), target)
+        preset = behavioural_preset(options.model_dco, target)
     else:
         import dco
         preset = dco.loop_preset(bench, target)
-    note(f"preset band {preset[0]}, fine {preset[1]:.3f}")
+    note(f"preset band {preset[0]}, fine {preset[1]:.3f}, {cpu_minutes():.1f} CPU-minutes so far")
 
-    # the DCO at the preset in the loop itself, without reference edges: the logic stays held, so the
-    # codes are the presets up to the first decision of the real run. A first probe corrects the fine
-    # preset for the loop's own loads, a second finds the divider edge that the reference must lead.
+    # One probe runs the loop deck with the logic held at its presets (no reference edges after the start
+    # pulse). It gives the DCO's frequency with the loop's own loads, which corrects the fine preset, and the
+    # divider edge before the first decision, which places the reference. The DCO bench interpolates the
+    # fine code linearly in period and loads the DCO with an inverter, so its preset was 0.9 u off at tt.
     probe_stop = RELEASE + DECISION_EDGE * REFERENCE_PERIOD + 1e-9
-    def run_probe(name):
-        deck = bench.deck("dart-spine loop, divider phase before the first decision",
-                          deck_body(bench, options, preset, None, probe_stop, divide))
-        return bench.run_points([(name, deck, ["wave.txt"])])[0]
+    probe = run_with_retry(bench, "probe", lambda step: deck_text(bench, options, preset, divide, None,
+                                                                  probe_stop, step)) / "wave.txt"
+    running = bench.measure("freq", probe, "--signal", "v(div4)", "--level", bench.vdd / 2, "--from", RELEASE + 1e-9)
+    frequency = 4 * running["freq_hz"]
+    correction = (target / frequency - 1) / preset[3]
+    if abs(correction) > 4:
+        fail(f"the DCO in the loop is {correction:.1f} fine units from its bench preset")
+    edges = bench.measure("edges", probe, "--signal", "v(div)", "--level", bench.vdd / 2, "--edge", "rise",
+                          "--from", RELEASE + (DECISION_EDGE - 1) * REFERENCE_PERIOD + 0.3e-9)
 
-    options.skip_operating_point = False
-    for attempt in (1, 2):
-        try:
-            probe = run_probe(f"probe{attempt}")
-        except BenchError as error:
-            if attempt > 1 or "operating point" not in (bench.dir / "points" / "probe1" / "run.log").read_text():
-                raise
-            # the dividers have no preset state, and at some corners the operating point of the whole
-            # deck does not converge: every run of this corner then starts from the presets alone
-            note(f"probe 1: {error}; every run starts from the presets without an operating point")
-            options.skip_operating_point = True
-            probe = run_probe("probe1_uic")
-        running = bench.measure("freq", probe / "wave.txt", "--signal", "v(div4)", "--level", bench.vdd / 2,
-                                "--from", RELEASE + 1e-9)
-        frequency = 4 * running["freq_hz"]
-        note(f"probe {attempt}: fine {preset[1]:.3f}, DCO at {frequency / 1e9:.5f} GHz")
-        if attempt == 1:
-            correction = (target / frequency - 1) / preset[3]
-            if abs(correction) > 4:
-                fail(f"the DCO in the loop is {correction:.1f} fine units from its bench preset")
-            preset = (preset[0], preset[1] + correction) + tuple(preset[2:])
-    edges = bench.measure("edges", probe / "wave.txt", "--signal", "v(div)", "--level", bench.vdd / 2,
-                          "--edge", "rise", "--from", RELEASE + (DECISION_EDGE - 1) * REFERENCE_PERIOD + 0.3e-9)
-    division = edges["edge_0"]
-    first_decision = division - PHASE_ERROR
+    # the divider edge moves with the corrected frequency, in proportion to its time from the start
+    division = edges["edge_0"] * frequency / target
+    preset = (preset[0], preset[1] + correction + options.preset_offset) + tuple(preset[2:])
+    first_decision = division - options.phase_error * 1e-12
     stop = first_decision + options.cycles * REFERENCE_PERIOD + 0.5e-9
-    note(f"divider edge {division * 1e9:.4f} ns, first decision {first_decision * 1e9:.4f} ns, "
-         f"run to {stop * 1e9:.1f} ns")
+    note(f"probe: DCO at {frequency / 1e9:.5f} GHz, fine corrected by {correction:+.3f} to {preset[1]:.3f}"
+         f"{f' (offset {options.preset_offset:+.3f})' if options.preset_offset else ''}; divider edge "
+         f"{edges['edge_0'] * 1e9:.4f} ns, expected {division * 1e9:.4f} ns; first decision "
+         f"{first_decision * 1e9:.4f} ns, run to {stop * 1e9:.1f} ns; {cpu_minutes():.1f} CPU-minutes so far")
 
-    deck = bench.deck(f"dart-spine loop at N = {divide}",
-                      deck_body(bench, options, preset, first_decision, stop, divide))
-    folder = bench.run_points([("loop", deck, ["wave.txt"])])[0]
+    folder = run_with_retry(bench, "loop", lambda step: deck_text(bench, options, preset, divide, first_decision,
+                                                                  stop, step))
     wave = folder / "wave.txt"
 
     window_start = first_decision + (options.cycles - LAST) * REFERENCE_PERIOD - REFERENCE_PERIOD / 2
@@ -298,10 +332,14 @@ def main(corner=None, workers=None, argv=()):
     lock_rises = bench.measure("count", wave, "--signal", "v(lock)", "--level", bench.vdd / 2,
                                "--edge", "rise", "--to", window_start)
     lock_held = lock_rises["count"] >= 1 and lock_falls["count"] == 0
+    if bench.measure("count", wave, "--signal", "v(lock)", "--level", bench.vdd / 2, "--edge", "rise")["count"]:
+        rise = bench.measure("edges", wave, "--signal", "v(lock)", "--level", bench.vdd / 2, "--edge", "rise")
+        note(f"lock rises at cycle {(rise['edge_0'] - first_decision) / REFERENCE_PERIOD:.1f} of {options.cycles}")
     error = phase["phase_error_s"]
     worst = phase["phase_error_max_abs_s"]
     locked = phase["slips"] == 0 and lock_held and worst < LOCK_ERROR_LIMIT
-    note(f"slips {phase['slips']:g}, lock held {lock_held}, worst error {worst * 1e12:.2f} ps")
+    note(f"slips {phase['slips']:g}, lock held {lock_held}, worst error {worst * 1e12:.2f} ps, "
+         f"{cpu_minutes():.1f} CPU-minutes")
 
     supply = bench.measure("average", wave, "--signal", "i(vsupply)", "--clock", "v(ref)",
                            "--level", bench.vdd / 2, "--from", window_start)

@@ -41,7 +41,7 @@ VERILATOR ?= verilator
 COSIM_BUILD := build/cosim
 COSIM_WRAPPER := bench/cosim/pll_logic_cosim.sv
 
-.PHONY: rtl-lint rtl-test rtl-test-build cosim cosim-core
+.PHONY: rtl-lint rtl-test rtl-test-build cosim
 
 rtl-lint:
 	$(VERILATOR) --lint-only -Wall --top-module pll_top $(CORE_SOURCES)
@@ -72,29 +72,13 @@ COSIM_PORTS := VL_DATA(,din,30,0) VL_DATA(,din_cfg,26,0) VL_DATA(,din_gain,19,0)
 
 cosim: $(COSIM_BUILD)/pll_logic_cosim.so
 
-$(COSIM_BUILD)/pll_logic_cosim.so: $(LOGIC_SOURCES) $(COSIM_WRAPPER)
+$(COSIM_BUILD)/pll_logic_cosim.so: $(LOOP_SOURCES) $(COSIM_WRAPPER)
 	rm -rf $(COSIM_BUILD)/_obj_dir $(COSIM_BUILD)/.so $@
 	mkdir -p $(COSIM_BUILD)
-	cd $(COSIM_BUILD) && ngspice vlnggen $(abspath $(LOGIC_SOURCES) $(COSIM_WRAPPER)) > vlnggen.log 2>&1
+	cd $(COSIM_BUILD) && ngspice vlnggen $(abspath $(LOOP_SOURCES) $(COSIM_WRAPPER)) > vlnggen.log 2>&1
 	test -f $(COSIM_BUILD)/.so || { tail -n 20 $(COSIM_BUILD)/vlnggen.log; exit 1; }
 	test "$$(cat $(addprefix $(COSIM_BUILD)/_obj_dir/,inputs.h outputs.h) | grep '^VL_DATA' | tr '\n' ' ')" = "$(COSIM_PORTS) "
 	mv $(COSIM_BUILD)/.so $@
-
-# pll_core without the register block, its fields on input vectors
-CORE_COSIM_BUILD := build/cosim-core
-CORE_COSIM_WRAPPER := bench/cosim/pll_core_cosim.sv
-CORE_COSIM_PORTS := VL_DATA(,din,25,0) VL_DATA(,din_start,26,0) VL_DATA(,din_gain,19,0) VL_DATA(,din_gear,29,0) \
-  VL_DATA(,din_lock,20,0) VL_DATA(,din_override,22,0) VL_DATA(,dout,27,0) VL_DATA(,dout_count,29,0)
-
-cosim-core: $(COSIM_BUILD)/pll_core_cosim.so
-
-$(COSIM_BUILD)/pll_core_cosim.so: $(LOOP_SOURCES) $(CORE_COSIM_WRAPPER)
-	rm -rf $(CORE_COSIM_BUILD) $@
-	mkdir -p $(CORE_COSIM_BUILD) $(COSIM_BUILD)
-	cd $(CORE_COSIM_BUILD) && ngspice vlnggen $(abspath $(LOOP_SOURCES) $(CORE_COSIM_WRAPPER)) > vlnggen.log 2>&1
-	test -f $(CORE_COSIM_BUILD)/.so || { tail -n 20 $(CORE_COSIM_BUILD)/vlnggen.log; exit 1; }
-	test "$$(cat $(addprefix $(CORE_COSIM_BUILD)/_obj_dir/,inputs.h outputs.h) | grep '^VL_DATA' | tr '\n' ' ')" = "$(CORE_COSIM_PORTS) "
-	mv $(CORE_COSIM_BUILD)/.so $@
 
 # Icarus reset test: prints unknown_bits and fails only when the tool does
 RESET_BUILD := build/reset-test

@@ -15,39 +15,65 @@
 // reg_gear5_kp_select   28       fine                  14:5
 // reg_n_sel             30:29    dither                15
 //                                lock                  16
-// din_gain              bits
-// reg_ki_codes          19:0
-//                                gear                  19:17
-//                                n_sel                 21:20
+// din_gain              bits     gear                  19:17
+// reg_ki_codes          19:0     n_sel                 21:20
 
-module pll_logic_cosim (
+module pll_logic_cosim
+  import pll_pkg::*;
+(
   input  logic [30:0] din,
   input  logic [26:0] din_cfg,
   input  logic [19:0] din_gain,
   output logic [21:0] dout
 );
 
-  pll_logic u_logic (
-    .ref_clk             (din[0]),
-    .div4_clk            (din[1]),
-    .rst_n               (din[2]),
-    .early               (din[3]),
-    .reg_preset_band     (din[8:4]),
-    .reg_preset_fine     (din[24:9]),
-    .reg_start_gear      (din[27:25]),
-    .reg_gear5_kp_select (din[28]),
-    .reg_n_sel           (din[30:29]),
-    .reg_ki_codes        (din_gain),
-    .reg_gear_min_cycles (din_cfg[7:0]),
-    .reg_shift_threshold (din_cfg[12:8]),
-    .reg_lock_window     (din_cfg[19:13]),
-    .reg_lock_threshold  (din_cfg[26:20]),
-    .band                (dout[4:0]),
-    .fine                (dout[14:5]),
-    .dither              (dout[15]),
-    .lock                (dout[16]),
-    .gear                (dout[19:17]),
-    .n_sel               (dout[21:20])
+  config_t cfg;
+
+  // the loop bench starts in ACQUIRE through the start register; the
+  // fields it does not drive keep their product reset values
+  always_comb begin
+    cfg = '0;
+    cfg.n_sel = din[30:29];
+    cfg.auto_relock = 1'b1;
+    cfg.start_state = StateAcquire;
+    cfg.start_gear = din[27:25];
+    cfg.start_band = din[8:4];
+    cfg.start_word = din[24:9];
+    cfg.ki_codes = din_gain;
+    cfg.gear_min_cycles = din_cfg[7:0];
+    cfg.shift_threshold = din_cfg[12:8];
+    cfg.gear5_kp_select = din[28];
+    cfg.acquire_limit = 16'd450;
+    cfg.lock_window = din_cfg[19:13];
+    cfg.lock_threshold = din_cfg[26:20];
+    cfg.loss_threshold = 7'd32;
+    cfg.reset_cycles = 8'd48;
+    cfg.band_step_units = 8'd21;
+    cfg.override_band = 5'd16;
+    cfg.override_word = word_t'(32 << FracBits);
+  end
+
+  pll_core u_core (
+    .ref_clk        (din[0]),
+    .div4_clk       (din[1]),
+    .rst_n          (din[2]),
+    .early          (din[3]),
+    .cfg            (cfg),
+    .restart        (1'b0),
+    .search_restart (1'b0),
+    .bias_en        (),
+    .band           (dout[4:0]),
+    .fine           (dout[14:5]),
+    .dither         (dout[15]),
+    .n_sel          (dout[21:20]),
+    .lock           (dout[16]),
+    .cal_fail       (),
+    .state          (),
+    .gear           (dout[19:17]),
+    .deskew_run     (),
+    .fine_int       (),
+    .search_count   (),
+    .monitor_count  ()
   );
 
 endmodule
