@@ -30,6 +30,24 @@ Input bits above 31 lost in d_cosim
 vlnggen build quirks
    With .sv sources vlnggen names its library ``.so``, it swallows ``--top-module``, and ngspice exits 0 when the build fails. The make rule renames the library, keeps the wrapper as the only top module and checks that the library exists.
 
+Frequency monitor tripped during acquisition
+   With the monitor armed for the whole of ACQUIRE, a window spanning gears 2 to 4 at N = 16 read 253 counts against a target of 256 with the preset only 1.1 u off, and every start relocked at least once (Verilator unit test and model traces). Gears 1 and 2 move the phase by up to a divider period within one 64-cycle window, which is about 2.5 div4_clk counts at 5 GHz. The monitor is now armed in ACQUIRE only from gear 3, which is also the fallback gear. Gears 1 and 2 are still covered by the fine-end rule and the ACQUIRE cycle limit.
+
+Co-simulated start on band 0
+   The first co-simulated probe with the new core ran the DCO at 3.0 GHz, because the start flag's reset value of 1 was never applied: Verilator's flops start at 0 and rst_n has no falling edge at time 0. The flag was inverted (``started``, reset 0), so the core drives the start codes from the first instant.
+
+Lock cleared one edge late after a restart
+   Lock was cleared from the registered state, so it stayed high for one edge after a restart command. It is now cleared from the next state.
+
+Gear shifts at a zero crossing of a slewing phase
+   The shift rule (the last 16 decisions sum within ±4) is also met whenever a slewing or slipping phase reverses its decisions, at zero and at half a period. With a minimum of 16 cycles a gear, gears shifted with the integral up to about 5 u off, and the loop could cycle from gear 5 back to gear 3 and up again while slipping about 27 ps a cycle, with the frequency monitor within its ±2 counts. In the model 72 of 2700 cold starts on the three synthetic tables did not lock within 20 µs and 7 locked falsely, and the Verilator cold-start test listed 7 of 40 starts as misses. Failures stop between 28 and 32 cycles. The product minimum is 40 cycles: no unlocked or false start in 2700 (model, seeds 1 to 3, worst 3.36 µs), and the seven Verilator misses pass.
+
+False lock on a slipping phase
+   A 64-decision window that straddles a reversal of long runs of equal decisions sums to about zero, so the lock flag rose while the phase slipped. The core now counts the lock window from the later of the entry into gear 5 and the end of the last run of more than 16 equal decisions. A Verilator test slips the phase with runs of 30 and 17 and checks that lock waits 64 decisions after the last long run. With a gear-5 step of 1/16 u such runs also occur in real lock, and the worst cold start rises to 3.91 µs (model), so the product keeps the 1/8 u step.
+
+Band search chose a band that cannot reach the target
+   On a table whose band 22 measured one count below the target at N = 16, the unsigned difference between the pair's upper count and the target wrapped, and the search chose band 21, whose top lies below the target. Gear 1 then drove fine to its end and the fine-end rule relocked the loop (7.35 µs worst, model). The search now compares absolute distances, and a unit test holds the case.
+
 Loop bench
 ----------
 
@@ -46,13 +64,19 @@ Time step too small at a bridge output
    The first full transistor loop at tt stopped at 170 ns with "timestep too small" at the output of the bridge that carries the logic's codes. The loop deck now integrates with the gear method, gives every bridge output a wire capacitance of 0.15 fF and 10 ps edges. The next run at tt completed all 60 cycles.
 
 No operating point at ff
-   At ff the operating point of the whole loop deck did not converge (singular matrix at switched-off bank capacitors, then gmin and source stepping failed), even with every DCO net and the detector latch given its logic level as a first guess. When the first probe fails for that reason, every run of that corner starts from the presets alone (uic), with the bias, rail, ring and bank nets set by .ic and the dividers starting from zero, which they leave by themselves.
+   At ff the operating point of the whole loop deck did not converge (singular matrix at switched-off bank capacitors, then gmin and source stepping failed), even with every DCO net and the detector latch given its logic level as a first guess. Before their first event the logic outputs hold every code low, n_sel included, and the TSPC nodes of the counter float while div4_clk is static. Cutting the deck down block by block pointed to the counter. The deck now holds the prescaler and the counter (set to its ratio, every flop node at its level with div4_clk high) by .ic until t = 0 and guesses the detector by .nodeset. The operating point at ff then converges in one Newton solve and the ff run completes its 224 ns.
 
-Loops at ss and ff not locked (open)
-   At ss (N = 24) the loop had no slip and a worst error of 3.5 ps over the last 20 cycles, with a mean of +1.04 ps, but its gear 5 drifted slowly and the lock flag rose only at cycle 54, where the bench needs it by cycle 40. At ff (N = 16) the loop stayed in gear 4, and ngspice stopped at 208 ns with a time step too small at the supply source. Neither is fixed yet. Both runs were made by hand with ``python3 bench/run.py loop --corner ss`` and ``--corner ff`` on transistors.
+Time step too small at a code change
+   At ss the loop run stopped deterministically at 5.53 ns with a time step too small, also with a 0.8 ps maximum step. The div4_clk bridge event came 2 ps after an accepted point and d_cosim added 5 ps, so the dither code changed on the last accepted time point to within rounding, because the time grid ran in exact 1 ps steps from a reference breakpoint. With bridge and logic delays of 2.3 and 5.4 ps the same deck ran through. The earlier stops at tt (170 ns) and ff (208 ns) may have had the same cause, which is not shown. The bench keeps one retry at a 0.8 ps maximum step for any other time-step stop.
 
-Loop bench over its CPU budget
-   The transistor loop bench at tt took 37.8 CPU-minutes: 2 for the DCO preset, 9 for the two 16 ns probes and 26.5 for the 240 ns loop run. The plan allows 30 minutes a corner. The loop run alone stays within it; the probes are the cost of starting with an exact phase error and a corrected preset.
+Bench start chosen for lock by cycle 32
+   The old bench gains raised lock at cycle 37 at tt and 54 at ss (finding R1). The start and gains were chosen on the behavioural loop with the fine preset deliberately 0.1 u off in both directions and the fine unit of each corner: start in gear 3 with a 15 ps phase error, a minimum of 4 cycles a gear, Ki of 1/128, 1/16 and 1/32 u in gears 3 to 5, a gear-5 step of 1/8 u, a lock window of 16 and threshold of 4. In 29 behavioural runs lock rose at cycle 24 to 30 with no slip. With Ki of 1/32 u in gear 4, ff at N = 16 with the preset 0.1 u low raised lock only at cycle 34, so gear 4 uses 1/16 u. The run is 52 cycles. On transistors lock rose at cycle 24 at tt (N = 20) and ff (N = 16).
+
+One probe
+   The loop bench runs one probe of the loop deck with the logic held, corrects the fine preset by the measured frequency and predicts the divider edge by scaling with the probe's frequency over the target. The measured starting errors were within 1.6 ps of the 15 ps target.
+
+Loop bench over its CPU budget (open)
+   The transistor loop bench took 37.8 CPU-minutes at tt with two probes and 60 cycles. With one probe and 52 cycles it took 47.2 CPU-minutes at tt and 47.6 at ff, on a machine running about eleven other simulations (today's rate at tt was 5.1 ns of loop a CPU-minute against about 9 in the earlier run). The plan allows 30 minutes a corner, above which the two-run rule applies with a behavioural DCO and dividers fitted at the corner. That rule is not built yet.
 
 Blocks
 ------
@@ -103,4 +127,43 @@ Start-up runs aborted
    Bias start-up runs with 50 to 100 ps steps aborted in a way that looked like a stuck start-up. The bias bench uses 10 ps for the bias alone and 2 ps with the DCO.
 
 DCO bench over its CPU budget
-   The first rail-preset scheme needed 391 runs (36 CPU-minutes at tt). Anchors at fine 0, 31 and 63, interpolated rail presets, a measured drift slope and a 30 ns rail-finder run bring it to 279 runs and 27.7 CPU-minutes at tt, 19.4 at ss and 38.3 at ff, still over the plan's 25 minutes at tt and ff. A start without an operating point was tried and dropped, because it moved vbp by 40 mV at t = 0.
+   The first rail-preset scheme needed 391 runs (36 CPU-minutes at tt), and anchors with interpolated rail presets and a 30 ns rail finder brought it to 279 runs (27.7 CPU-minutes at tt alone, 42.7 under a machine load of about ten runs on 8 cores). The table is now settled in rounds: mid fine at nominal supply at bands 0, 16 and 31 from the rail finder, then the other series from those rails, then the midpoints with presets from a quadratic through their settled neighbours, and above 5 GHz 50 steps a period. Under the same load it took 176 runs and 24.8 CPU-minutes at tt, 25.3 at ss and 31.4 at ff (191 runs), with every band still measured and the 8 µV drift rule unchanged. A start without an operating point was tried and dropped, because it moved vbp by 40 mV at t = 0.
+
+Time step too long in the DCO bench
+   Steps of 3 to 6.6 ps stopped with a time step too small at the en pin after ringing, or a singular matrix at an internal node of a bank capacitor (4 ps at band 16 and 5 ps at band 0 at tt, 3 ps in the rail finder at -40 °C). Pin capacitors, a series resistance on the pins and the gear method did not cure it. The bench keeps 2 ps as its longest step.
+
+Pushing scattered at 50 steps a period
+   With 50 steps a period and steps up to 3 ps, the low and high supply points of a band scattered by up to 0.03%, and pushing read 0.048 %/% instead of 0.031 at tt. The supply points use 100 steps a period, and pushing reads 0.029 %/% at tt.
+
+DCO drift over temperature (open)
+   At fixed codes (tt, 0.7 V, band 19, fine 27, transistors, ``python3 bench/run.py drift``) the frequency moves +5.4% at -40 °C and -15.6% at 125 °C from 4.993 GHz at 25 °C, a span of 141 fine units against the 16 u that the search leaves on each side. At band 0, fine 0 the span is 236 u, at band 31, fine 63 it is 78 u. The header current falls from 1.046 to 0.780 mA (-25%) at 125 °C while the rail falls from 0.464 to 0.412 V, and the ring's frequency follows current over rail. Widening the fine bank to about 313 u (30% of frequency) is not a sensible fix. The bias's reference needs a temperature coefficient that holds the frequency, or the loop needs the in-lock band step that the architecture keeps as a last resort. Not fixed yet.
+
+Loop model
+----------
+
+Detector offset taken from the wrong drive
+   Driven by PWL edges through 500 Ω, the detector balances at -0.16 ps (tt), while the transistor loop's mean phase error is +1.80 ps. Driven by the real counter's div and div_b, clocked at 1.25 GHz, it balances at +1.56 ps at tt (+0.68 at ss, +1.79 at ff, transistors). The model bench takes the offset from the counter-driven run. The likely cause is that the counter's div and div_b are not exact complements in time and slope.
+
+DCO fit form too stiff
+   A fit with a quadratic band load and one fine cross term left 0.155% error (one fine unit) at band 0, fine 63, at tt. Cubic band and fine-by-band-squared terms bring it to 0.052% on the 26 fitted points, and 0.30% with each point left out.
+
+Vernier placed wrong
+   The reference crosses mid-rail about 7.6 ps after its source edge, so the first coarse detector run missed the flip. A probe run now measures that delay first.
+
+Kick charge left on the rail
+   About half of each charge kick of the impulse-sensitivity run ends on the virtual rail and moves the edges for about 25 cycles. The rail steps are fitted with the rail's time constant and their timing tail is subtracted before the step fit.
+
+Kick phases bunched
+   A golden-ratio stride of kick phases landed on 5/8 of the cycle, because the mean kick charge shifts the period by 0.07%. The kicks alternate in sign and sweep 1.12 cycles, and the fit fails when more than a fifth of the cycle is uncovered.
+
+Bias noise dominates the DCO (open)
+   The noise estimate (.noise at the cycle's bias points weighted by the impulse sensitivity function, schematic transistors) gives 1.68 ps rms period jitter per DCO cycle at tt (1.17 at ff) and -72.8 dBc/Hz from flicker at 1 MHz, where a ring of this size should be near -90 dBc/Hz. About 99.7% comes from the bias block. The header mirrors the bias replica about 40:1 and vbp carries only 0.5 pF, so the bias current noise (3.6e-10 A/√Hz at 1 MHz in the header, against 1.3e-11 for the header alone) reaches the ring up to the rail's pole near 30 MHz. With that estimate the model gives 43.5 ps integrated jitter at tt and cold starts up to 13 µs. The fix is a low-pass filter at the header gate, referred to vdd so that the gate follows the supply at high frequency, with a start-up bypass so that the bias still settles within the RESET state, or a quieter bias. It is not built yet. The estimate also overstates the bias share above the rail's pole, because the model applies it as white per-cycle period jitter.
+
+Noise estimate at ss (open)
+   At ss the edge fit of the impulse-sensitivity run leaves 40 to 46 fs of residual against a median step of about 570 fs, over the bench's 5% guard, so the estimate refuses to give a figure there. A slow coupling from the rail to vbp through the header is suspected and not yet shown.
+
+Crossings
+---------
+
+DCO supply pushing at ss_cold (open)
+   At ss, 0.665 V and -40 °C the DCO pushes 0.76 %/% (0.47 at band 0 rising to 0.76 at band 31) against the specification's 0.25 %/%, and the bias's header current pushes 1.04 %/% (transistors, ``python3 bench/run.py dco --corner ss_cold`` and ``bias --corner ss_cold``). With the rail at 0.476 V the replica is left 23 mV from triode and the amplifier's diode-side input is in triode, so the amplifier's input offset moves with the supply and unbalances the two near-triode replicas. The header's gate-source voltage moves only 0.8 mV for 1% of supply, so the header follows the replica and the error comes from the reference current itself. In probes of the bias alone, wider amplifier loads flipped the error to -1.17 %/%, and a lower stacked-diode node fixed ss_cold (-0.08 %/%) but gave +2.96 %/% at ss and lost the loop at the hot corners. The tt, ss and ff corners work because the two errors partly cancel. A fix needs the replica's drain regulated to the DCO's rail or a header whose current does not depend on its drain voltage, which changes the ports of the bias or the DCO. It is not built yet.

@@ -1,0 +1,165 @@
+"""Model bench: the blocks fitted at the corner on transistors, then the event-driven loop model."""
+
+import os
+import subprocess
+import types
+from pathlib import Path
+
+import dco
+import fit
+from common import ROOT, Bench, BenchError, fail, figure, note, parse_figures
+
+CELLS = ["dco", "bias", "counter", "bbpd"]
+MODEL = Path(os.environ.get("DART_MODEL", ROOT / "build" / "bin" / "dart_model"))
+SAMPLES_N = 20
+
+RUNS = {
+    "cold": (["cold"], ("lock_us", "unlocked", "starts")),
+    "jitter": (["jitter", "--n", str(SAMPLES_N)],
+               ("jitter_ps", "jitter_dco_white_ps", "jitter_dco_flicker_ps", "jitter_detector_ps",
+                "jitter_sigma_delta_ps", "jitter_bang_bang_ps", "bandwidth_mhz")),
+    "supply_step": (["supply-step", "--n", str(SAMPLES_N)], ("step_excursion_ps", "step_lock_held")),
+}
+
+
+def run_model(bench, name, parameters):
+    arguments, expected = RUNS[name]
+    if not MODEL.is_file():
+        fail(f"{MODEL} is missing: build the model first")
+    command = [str(MODEL), arguments[0], "--params", str(parameters), *arguments[1:]]
+    result = subprocess.run(command, capture_output=True, text=True, stdin=subprocess.DEVNULL)
+    (bench.dir / f"model_{name}.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0 and name != "cold" and "did not lock" in result.stderr:
+        # a loop that never locks is a result of the fitted noise, not a failed run: the run's rows get
+        # no figure and fail
+        note(f"model {name}: {result.stderr.strip().splitlines()[-1]}")
+        return {f"{name}_locked": 0}
+    if result.returncode != 0:
+        fail(f"{' '.join(command)}: exit code {result.returncode}: {result.stderr.strip()[-400:]}")
+    figures = parse_figures(result.stdout)
+    figures[f"{name}_locked"] = 1
+    missing = [key for key in expected if key not in figures]
+    if missing:
+        fail(f"model {name} printed no {', '.join(missing)}; see {bench.dir / f'model_{name}.log'}")
+    return figures
+
+
+def noise_estimate(bench, band, fine, bias):
+    """White period jitter and flicker phase noise of the DCO at the code, or None without the noise bench.
+
+    The noise bench builds its own sweep, whose bias would start from the unpowered state again. Its
+    sweep gets the fit's held bias instead, so that only the start-up fit depends on the start-up device.
+    """
+    try:
+        import noise
+    except ImportError:
+        return None
+
+    class HeldSweep(dco.Sweep):
+        def bias_point(self, names):
+            self.bias.update({name: dict(bias) for name in names})
+
+    module = noise.dco
+    noise.dco = types.SimpleNamespace(**{**vars(dco), "Sweep": HeldSweep})
+    try:
+        return noise.dco_noise(bench, band, fine)
+    finally:
+        noise.dco = module
+
+
+def main(corner=None, workers=None, argv=()):
+    bench = Bench("model", CELLS, corner=corner, workers=workers)
+    fit.share_workers(bench)
+    start = fit.children_cpu()
+    note(f"model at {bench.corner}: {bench.vdd:g} V, {bench.temp:g} C, {bench.workers} workers")
+
+    # A bias that does not start is a result for the model's cold start, not a failed bench: every
+    # other run presets the bias at its operating point.
+    dco_fit = fit.DcoFit(bench)
+    settle = dco_fit.start()
+    held = dco_fit.sweep.bias["nominal"]["vbp"]
+    figure("bias_started", 0 if settle is None else 1)
+    if settle is None:
+        note(f"bias from the unpowered state: vbp {dco_fit.vbp_final:.4f} V at the end of the run, did not start")
+    else:
+        figure("bias_settle_ns", settle * 1e9)
+        note(f"bias from the unpowered state: vbp {dco_fit.vbp_final:.4f} V, settled {settle * 1e9:.1f} ns "
+             f"after enable; {held:.4f} V held from the preset ({1e3 * (held - dco_fit.vbp_final):+.2f} mV)")
+
+    detector = fit.ThreadResult(fit.DetectorFit(bench).run)
+    dco_fit.run()
+    band, fine = dco_fit.code
+    try:
+        noise = noise_estimate(bench, band, fine, dco_fit.sweep.bias["nominal"])
+    except BenchError as error:
+        # the estimate refuses a poor fit of the kick response; the model then has no noise to run with
+        note(f"dco noise estimate refused: {error}")
+        noise = None
+    detector = detector.result()
+    fitted = fit.children_cpu() - start
+    if noise is not None:
+        note(f"dco noise estimate: {noise['white_jitter_s'] * 1e15:.1f} fs white period jitter, "
+             f"{noise['flicker_l1mhz_dbc']:.1f} dBc/Hz flicker at 1 MHz, {noise['cpu_s'] / 60:.1f} CPU-minutes "
+             f"counted while other runs shared the bench")
+
+    error, error_band, error_fine = dco_fit.error
+    left_out = dco_fit.error_left_out
+    note(f"dco fit: {len(dco_fit.points())} nominal points, worst error {error:+.4f} % at band {error_band}, "
+         f"fine {error_fine}; {left_out[0]:+.4f} % at band {left_out[1]}, fine {left_out[2]} when left out")
+    note(f"dco fit: code for {fit.TARGET_HZ / 1e9:g} GHz is band {band}, fine {fine}")
+    note(f"dco fit: fine unit {100 * dco_fit.fine_unit:.4f} %, dither unit {dco_fit.dither_unit:.3f} u, "
+         f"pushing {dco_fit.pushing_dc:.4f} static and {dco_fit.ripple:.4f} at 100 MHz")
+    note(f"detector: balance at div - ref = {detector.offset * 1e12:+.3f} ps, overlap {detector.window * 1e12:.3f} ps, "
+         f"bracket {detector.bracket * 1e12:.3f} ps, resolve {detector.resolve_time * 1e12:.2f} ps "
+         f"within {detector.resolve_distance * 1e12:.3f} ps of the balance")
+
+    values = {
+        "corner": bench.corner, "vdd_v": bench.vdd, "temperature_c": bench.temp,
+        "bias_settle_s": settle,
+        "detector_offset_s": detector.offset, "detector_window_s": detector.window,
+        "dco_dither_unit": dco_fit.dither_unit, "dco_pushing_dc": dco_fit.pushing_dc,
+        "dco_pushing_100mhz": dco_fit.ripple, "dco_fit_error_pct": abs(error),
+    }
+    comments = [f"model parameters at {bench.corner}, fitted from transistor runs of the schematic"]
+    if noise is None:
+        # the model refuses these words, so the bench fails without the noise estimate
+        values.update({"dco_white_jitter_s": "missing", "dco_flicker_l1mhz_dbc": "missing"})
+        comments.append("no noise estimate: the noise bench is not present")
+    else:
+        values.update({"dco_white_jitter_s": noise["white_jitter_s"],
+                       "dco_flicker_l1mhz_dbc": noise["flicker_l1mhz_dbc"]})
+        comments.append(f"noise keys are estimates from .noise and the impulse sensitivity at band {band}, "
+                        f"fine {noise['fine']}")
+    parameters = bench.dir / "model_parameters.txt"
+    parameters.write_text(fit.parameter_text(values, dco_fit.table, comments))
+    note(f"parameters in {parameters}")
+
+    figure("dco_fit_error_pct", abs(error))
+    figure("dco_fit_left_out_pct", abs(left_out[0]))
+    figure("pushing_pct", dco_fit.pushing_dc)
+    figure("pushing_ac_pct", dco_fit.ripple)
+    figure("dither_unit", dco_fit.dither_unit)
+    figure("detector_offset_ps", detector.offset * 1e12)
+    figure("detector_window_ps", detector.window * 1e12)
+    figure("detector_resolve_ps", detector.resolve_time * 1e12)
+    figure("noise_estimated", 0 if noise is None else 1)
+    if noise is None:
+        note("no DCO noise estimate, so the model was not run and its rows get no figure")
+        note(f"model bench at {bench.corner}: {(fit.children_cpu() - start) / 60:.1f} CPU-minutes in all")
+        return
+
+    # Without a bias the loop never locks, so the locked runs are left out and their rows get no figure.
+    figures = {}
+    runs = list(RUNS) if settle is not None else ["cold"]
+    for name in runs:
+        figures.update(run_model(bench, name, parameters))
+    note(f"cold starts: {figures['starts']:g}, unlocked {figures['unlocked']:g}")
+    if settle is None:
+        note("the bias did not start, so the jitter and supply-step runs were not made")
+    for name in ("lock_us", "unlocked", "jitter_ps", "jitter_dco_white_ps", "jitter_dco_flicker_ps",
+                 "jitter_detector_ps", "jitter_sigma_delta_ps", "jitter_bang_bang_ps", "bandwidth_mhz",
+                 "step_excursion_ps", "step_lock_held", "jitter_locked", "supply_step_locked"):
+        if name in figures:
+            figure(name, figures[name])
+    note(f"model bench at {bench.corner}: {fitted / 60:.1f} CPU-minutes of fits, "
+         f"{(fit.children_cpu() - start) / 60:.1f} in all")
