@@ -92,7 +92,10 @@ def main(corner=None, workers=None, argv=()):
     try:
         noise = noise_estimate(bench, band, fine, dco_fit.sweep.bias["nominal"])
     except BenchError as error:
-        # the estimate refuses a poor fit of the kick response; the model then has no noise to run with
+        # the estimate refuses a poor fit of the kick response (seen at ss); the model then has no noise to
+        # run with, and its rows get no figure. Any other failure fails the bench.
+        if "large against the kick steps" not in str(error):
+            raise
         note(f"dco noise estimate refused: {error}")
         noise = None
     detector = detector.result()

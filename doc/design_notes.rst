@@ -70,7 +70,7 @@ Time step too small at a code change
    At ss the loop run stopped deterministically at 5.53 ns with a time step too small, also with a 0.8 ps maximum step. The div4_clk bridge event came 2 ps after an accepted point and d_cosim added 5 ps, so the dither code changed on the last accepted time point to within rounding, because the time grid ran in exact 1 ps steps from a reference breakpoint. With bridge and logic delays of 2.3 and 5.4 ps the same deck ran through. The earlier stops at tt (170 ns) and ff (208 ns) may have had the same cause, which is not shown. The bench keeps one retry at a 0.8 ps maximum step for any other time-step stop.
 
 Bench start chosen for lock by cycle 32
-   The old bench gains raised lock at cycle 37 at tt and 54 at ss (finding R1). The start and gains were chosen on the behavioural loop with the fine preset deliberately 0.1 u off in both directions and the fine unit of each corner: start in gear 3 with a 15 ps phase error, a minimum of 4 cycles a gear, Ki of 1/128, 1/16 and 1/32 u in gears 3 to 5, a gear-5 step of 1/8 u, a lock window of 16 and threshold of 4. In 29 behavioural runs lock rose at cycle 24 to 30 with no slip. With Ki of 1/32 u in gear 4, ff at N = 16 with the preset 0.1 u low raised lock only at cycle 34, so gear 4 uses 1/16 u. The run is 52 cycles. On transistors lock rose at cycle 24 at tt (N = 20) and ff (N = 16).
+   The old bench gains raised lock at cycle 37 at tt and 54 at ss (finding R1). The start and gains were chosen on the behavioural loop with the fine preset deliberately 0.1 u off in both directions and the fine unit of each corner: start in gear 3 with a 15 ps phase error, a minimum of 4 cycles a gear, Ki of 1/128, 1/16 and 1/32 u in gears 3 to 5, a gear-5 step of 1/8 u, a lock window of 16 and threshold of 4. In 29 behavioural runs lock rose at cycle 24 to 30 with no slip. With Ki of 1/32 u in gear 4, ff at N = 16 with the preset 0.1 u low raised lock only at cycle 34, so gear 4 uses 1/16 u. The run is 52 cycles. On transistors lock rose at cycle 24 at tt (N = 20) and ff (N = 16). The logic bench's case for the bench start runs the same registers in the model on the nominal synthetic table and passes (lock by cycle 32 of 52); with the old gains it had raised lock only at cycle 54.
 
 One probe
    The loop bench runs one probe of the loop deck with the logic held, corrects the fine preset by the measured frequency and predicts the divider edge by scaling with the probe's frequency over the target. The measured starting errors were within 1.6 ps of the 15 ps target.

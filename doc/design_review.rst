@@ -26,7 +26,7 @@ Findings on the plan
      - With cal_fail decided at mid fine, a target that band 0 or 31 reaches only near a fine end is declared out of range, although the loop could lock there.
      - high
      - At band 0 or 31 the search takes one more count at the fine end, sets cal_fail only when the target is still beyond it, and otherwise presets fine by interpolating the two counts.
-     - Logic bench cases for a target just inside and just beyond the end band (not yet run: band search not built).
+     - Logic bench cases ``end_low`` and ``end_high`` (lock) and ``beyond`` (FAIL with cal_fail), and the Verilator band-search test, run in CI (``python3 bench/run.py logic``, ``make test``). Model lock_us at ss with N = 24 has no figure yet, because the noise estimate refuses its fit at ss.
    * - 3
      - With a 64-cycle lock window the loop bench cannot see the lock flag within a run that fits the CPU budget.
      - high
@@ -36,12 +36,12 @@ Findings on the plan
      - A gear that shifts at an arbitrary cycle hands the next gear a frequency error larger than its proportional step, so lock is late or lost.
      - high
      - A gear shifts only after its minimum count and when the last 16 decisions sum within ±4; the integral is then loaded with the mean of its last 8 values.
-     - RTL unit tests of the shift rule and the integral load (run in ``make test``). The latency is 1.25 to 1.37 reference cycles in the RTL unit test. The 60-cycle loop bench needed larger integral steps than the starting table, now registers, as recorded in the design notes. Model cold starts are not yet run (model not built).
+     - RTL unit tests of the shift rule and the integral load (run in ``make test``). The latency is 1.25 to 1.37 reference cycles in the RTL unit test. The product minimum of 40 cycles a gear was chosen from 900 model cold starts on each synthetic table (worst 3.36 µs over seeds 1 to 3, no unlocked start). With the noise estimate fitted at tt the cold starts do not meet 4 µs (model bench, listed in ``signoff/pending``), because the estimate is dominated by bias noise.
    * - 5
      - A 7 mV supply step drives the decision sum over the loss threshold, so lock drops and the band search sweeps the system clock.
      - high
      - Past the loss threshold the loop falls back to gear 3 with lock held; lock drops only when the fine code sits at an end for 64 cycles or the frequency monitor is off by more than 2 counts.
-     - Model supply-step case and logic bench cases (not yet run: loss handling not built).
+     - Loss rules in the RTL with Verilator tests (``tb_loss``); logic bench cases for both loss conditions and ±7 mV supply steps (run in CI); model bench ``step_lock_held`` and ``step_excursion_ps`` at every corner (218 ps with lock held at tt, model with the fitted noise).
    * - 6
      - The skew comparator's systematic aperture offset (up to 3 ps, the same sign on every seed) breaks the 6 ps skew budget.
      - medium
@@ -56,7 +56,7 @@ Findings on the plan
      - The sigma-delta's share and a gear-5 step below the ring's random walk push integrated jitter towards the limit.
      - medium
      - The sigma-delta share is budgeted at 0.5 ps, and the gear-5 step is chosen in the model from the fitted DCO noise.
-     - Model ``jitter_ps`` at every corner (not yet run: model not built).
+     - Model ``jitter_ps`` and its shares at every corner. On synthetic noise the gear-5 step of 1/8 u gave 1.42 ps against 1.45 ps at 1/16 u, with a smaller supply-step excursion, so the product resets to 1/8 u. With the fitted DCO noise the estimate is 48.7 ps at tt, over the limit, because the bias noise dominates; listed in ``signoff/pending``.
 
 Cases from the second reading
 -----------------------------
@@ -76,11 +76,11 @@ Cases from the second reading
    * - S2
      - No bench starts the bias from the unpowered state, so a reference that never leaves its zero-current state passes every row.
      - The bias bench starts bias and DCO from zero supply and zero current without presets and fails when the DCO does not oscillate. Its settling time is to feed the model's cold start.
-     - Bias bench ``start_ok`` and ``settle_ns``: starts at tt, ss, ff, ss_cold and ff_hot, settling in 40, 93, 18, 62 and 43 ns (run by hand; the bench carries no locked row, so CI does not run it). The model part is not built.
+     - Bias bench ``start_ok`` and ``settle_ns``: starts at tt, ss, ff, ss_cold and ff_hot, settling in 40, 93, 18, 62 and 43 ns (run by hand; the bench carries no locked row, so CI does not run it). The model bench repeats the start from the unpowered state at every corner and feeds the settling time to the model's cold start; with the start-up device removed (fault ``bias_startup_missing``) the bias does not start and every model cold start fails.
    * - S3
      - Ripple jitter computed from static pushing misses the 100 MHz response, where the replica loop is too slow to help.
      - The DCO bench measures the frequency modulation for 7 mV at 100 MHz on the supply with the real bias connected.
-     - DCO bench ``pushing_ac_pct``: 0.066, 0.029 and 0.059 %/% at tt, ss and ff against 0.031, 0.060 and 0.019 %/% static (signoff run in the clean-clone CI run). Its use in the model is not built.
+     - DCO bench ``pushing_ac_pct``: 0.066, 0.029 and 0.059 %/% at tt, ss and ff against 0.031, 0.060 and 0.019 %/% static (signoff run in the clean-clone CI run). The model bench measures it again with the real bias at every corner and the model applies it to supply steps; its use for ripple at the spine ends waits for the spine.
    * - S4
      - Short DCO runs end before the virtual rail settles, so band ends and pushing read wrong.
      - Each DCO point presets the rail and reruns until the cycle-averaged rail voltage stops drifting, and fails when it still drifts.
@@ -92,4 +92,42 @@ Cases from the second reading
    * - S6
      - Warming from -40 to 125 °C in lock can drive the fine code to its end, drop lock and rerun the band search on the live clock.
      - Bound the drift of a fixed code over temperature by the remaining fine range, or step the band in lock with a compensating fine step; a temperature-ramp case in the model.
-     - Not built yet; listed in ``signoff/pending``.
+     - Drift measured at fixed codes (``python3 bench/run.py drift``, tt, 0.7 V, transistors): 141 fine units from -40 to 125 °C at the 5 GHz code, against 16 u left after the search, so the rule is not met. The logic bench's temperature ramp holds lock and phase at 0.3% per 100 °C, far below the measured drift. Listed in ``signoff/pending``.
+
+Findings on revision 2
+----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The 60-cycle loop bench cannot show lock by cycle 40 from a slewing start, and the sequencer would spend 456 cycles in RESET and SEARCH before any gear.
+     - high
+     - A start register (state, gear, preset word) whose reset value is the normal start, and the bench's start and gains chosen for lock by about cycle 32 with the preset off by the fit's error.
+     - Start register in the RTL with a Verilator test (``tb_start``) and the reset test. Bench gains chosen on the behavioural loop with the preset 0.1 u off both ways (29 runs, lock at cycles 24 to 30). Transistor loop: lock from cycle 24 at tt (N = 20) and ff (N = 16), run by hand. The model's check of the old bench start (``bench_start_window_16``) stays a listed miss.
+   * - R2
+     - ACQUIRE could leave only by reaching gear 5, so a write of N or a frequency jump could leave the loop railed in gear 3 with lock high.
+     - high
+     - Loss rules in ACQUIRE and TRACK alike, a cycle limit on ACQUIRE, a write of N restarting the search, and the proportional step limited near a fine end.
+     - Verilator tests ``tb_loss`` and ``tb_start``; logic bench cases for N written mid-search, jumps 0 to 48 cycles after lock, and jumps in gears 1 and 4 with and without auto-relock (run in CI).
+   * - R3
+     - A cycle-by-cycle model comparison after 8 cycles of slew measures where each limit cycle settles, not the model's quality.
+     - medium
+     - model_error_pct is the worst of the error up to the first reversal and the relative errors of the limit cycle's peak-to-peak and reversal interval.
+     - The rule is the model's ``compare`` mode with unit tests. The loop bench does not run the model yet, so ``model_agreement`` has no figure (listed in ``signoff/pending``).
+   * - R4
+     - A ±4 dead band in deskew tracking walks B back to one swap state's toggle code.
+     - medium
+     - Hold B at the midpoint and rerun the two-state search only when both swap states agree in sign.
+     - Not built yet (spine).
+   * - R5
+     - An in-lock band step with a fine preset from 64-cycle counts is 14 to 37 times gear 5's step.
+     - medium
+     - The fine bank is sized for the measured drift; a band step in lock is a relock from gear 2 with lock low.
+     - The measured drift is 141 u against 16 u (see S6), so neither remedy is in place yet; listed in ``signoff/pending``.

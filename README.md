@@ -1,8 +1,8 @@
 # dart-spine
 
-dart-spine is clock-generator IP for ASAP7 LVT FinFETs at 0.7 V ±5% and -40 to 125 °C. A gear-shifted bang-bang digital PLL multiplies a 250 MHz reference to 4.0, 5.0 or 6.0 GHz (N = 16, 20, 24). Its DCO is a three-stage current-starved ring on a decoupled virtual rail, whose header current is held against the supply by a replica bias loop. A two-trunk clock spine at half the DCO rate, deskewed by its own bang-bang loop, is planned and not built yet.
+dart-spine is clock-generator IP for ASAP7 LVT FinFETs at 0.7 V ±5% and -40 to 125 °C. A gear-shifted bang-bang digital PLL multiplies a 250 MHz reference to 4.0, 5.0 or 6.0 GHz (N = 16, 20, 24). Its DCO is a three-stage current-starved ring on a decoupled virtual rail, whose header current is held against the supply by a replica bias loop. The logic starts the PLL by itself: after reset it enables the bias, finds the band by a binary search of 64-cycle frequency counts, presets the fine code by interpolation, and acquires through five gears, with lock and loss-of-lock detection and an APB register block. A two-trunk clock spine at half the DCO rate, deskewed by its own bang-bang loop, is planned and not built yet.
 
-The analog blocks are hand-written SPICE subcircuits, the loop logic is synthesisable SystemVerilog, and the waveform measurements are C++ with unit tests. The closed loop is simulated on transistors in ngspice with the logic co-simulated through d_cosim and Verilator.
+The analog blocks are hand-written SPICE subcircuits, the loop logic is synthesisable SystemVerilog, and the waveform and jitter measurements are C++ with unit tests. The closed loop is simulated on transistors in ngspice with the logic co-simulated through d_cosim and Verilator. An event-driven C++ model runs the same Verilated logic with DCO, detector and bias parameters fitted at each corner from transistor runs, for cold starts, noise and the logic's own bench.
 
 ```
  ref_in ─► 500 Ω ─┬──────────────► bbpd (sense amp, latch, retiming flop) ── early ─┐
@@ -18,38 +18,64 @@ The analog blocks are hand-written SPICE subcircuits, the loop logic is synthesi
 
 ## Results
 
-Figures from the runs named in the last column. "Transistors" means the schematic netlists of this repository simulated in ngspice with the ASAP7 models; nothing is drawn or extracted. Figures not listed here are not measured yet and stand in `signoff/pending`.
+Each figure names the run that made it. "Transistors" means the schematic netlists of this repository simulated in ngspice with the ASAP7 models; nothing is drawn or extracted. "Model" means the C++ loop model with parameters fitted at that corner from transistor runs; its noise figures are estimates from .noise and the impulse sensitivity function, not from a noisy transient. Rows not met and parts not built stand in `signoff/pending` with their reasons.
 
 | figure | limit | value | corner | source | run |
 |---|---|---|---|---|---|
-| loop locked (lock_typical) | 1 | 1 (lock flag from cycle 37 of 60, no slip, worst error 4.0 ps over the last 20 cycles) | tt, N = 20 | transistors, logic co-simulated | `make loop CORNER=tt N=20`, and `signoff run` in `.ci/run` |
-| loop at the other corners (lock_corners) | 1 | 0 at ss (N = 24: lock flag only from cycle 54, error 1.04 ps mean, 3.5 ps worst); no value at ff (N = 16: ngspice stops at 208 ns) | ss / ff | transistors | `signoff run` in `.ci/run` |
-| static phase error | ±8 ps | +1.80 ps at tt, +1.04 ps at ss, none at ff | tt / ss / ff | transistors | same runs |
+| loop locked, typical (lock_typical) | 1 | 1 (lock flag from cycle 24 of 52, no slip, worst error 3.21 ps over the last 20 cycles) | tt, N = 20 | transistors, logic co-simulated | `python3 bench/run.py loop --corner tt` by hand |
+| loop locked, every corner (lock_corners) | 1 | 1 at ff (N = 16: lock from cycle 24 of 52, worst error 3.31 ps), by hand; ss (N = 24) in the CI run below | tt / ss / ff | transistors | by hand, as above |
+| static phase error | ±8 ps | +1.39 at tt, +1.84 at ff (by hand); ss in the CI run below | tt / ss / ff | transistors | same runs |
 | PLL power (spine not built) | 20 mW with the spine | 0.80 mW | tt, 5.0 GHz | transistors | same run |
-| loop deck transistors | ≤ 400 | 320 | | netlist | same run |
-| DCO lowest frequency | ≤ 3.88 GHz | 3.037 / 2.459 / 3.302 GHz | tt / ss / ff | transistors | `signoff run` in `.ci/run` on a clean clone |
-| DCO highest frequency | ≥ 6.18 GHz | 8.887 / 6.799 / 10.332 GHz | tt / ss / ff | transistors | same |
-| DCO band overlap | ≥ 3% | 5.73 / 6.60 / 5.39% | tt / ss / ff | transistors | same |
-| DCO supply pushing | ≤ 0.25 %/% | 0.031 / 0.060 / 0.019 %/% | tt / ss / ff | transistors | same |
-| DCO pushing, 7 mV at 100 MHz | 0.15 %/% (budget) | 0.066 / 0.029 / 0.059 %/% | tt / ss / ff | transistors | same |
+| loop at ff, N = 24 (`make loop CORNER=ff N=24`) | locked | LOOP_FF24 | ff | transistors | `python3 bench/run.py loop --corner ff --n 24` by hand |
+| cold-start lock time (cold_start_lock) | ≤ 4 µs | 20 µs (the run limit: 38 of 900 starts unlocked) with the fitted noise estimate; 2.98 / 3.15 / 3.15 µs on the nominal and both end-band synthetic tables | tt; synthetic | model | `python3 bench/run.py model --corner tt`; `dart_model cold` on `tests/cases/logic` |
+| integrated jitter, 10 kHz to 125 MHz at 5.0 GHz | ≤ 4.5 ps rms | 48.7 ps (estimate, dominated by bias noise in the DCO) | tt | model | `python3 bench/run.py model --corner tt` |
+| loop bandwidth | about 10 MHz | 9.0 MHz | tt | model | same run |
+| phase excursion, 7 mV supply step with a 100 ns edge | lock holds | 218 ps, lock held | tt | model | same run |
+| DCO noise, white period jitter per cycle | | 1.68 / 1.17 ps (estimate; none at ss) | tt / ff | .noise and impulse sensitivity on transistors | `python3 bench/run.py noise --corner C` |
+| DCO noise, flicker at 1 MHz offset | | -72.8 / -76.2 dBc/Hz (estimate) | tt / ff | same | same |
+| logic bench failures (logic_bench) | 0 | 0 of 22 cases, no listed miss | none | model on synthetic tables | `python3 bench/run.py logic` |
+| unknown output bits after reset (logic_reset) | 0 | 0 | none | Icarus | same |
+| model speed | ≥ 10^6 reference cycles a minute | 6.8 to 7.3 × 10^6 | | model | `dart_model bench` |
+| DCO lowest frequency | ≤ 3.88 GHz | 3.037 / 2.460 / 3.302 GHz | tt / ss / ff | transistors | `python3 bench/run.py dco --corner C` by hand |
+| DCO highest frequency | ≥ 6.18 GHz | 8.883 / 6.796 / 10.326 GHz | tt / ss / ff | transistors | same |
+| DCO band overlap | ≥ 3% | 5.74 / 6.63 / 5.40% | tt / ss / ff | transistors | same |
+| DCO supply pushing | ≤ 0.25 %/% | 0.029 / 0.049 / 0.019 %/% | tt / ss / ff | transistors | same |
+| DCO pushing, 7 mV at 100 MHz | 0.15 %/% (budget) | 0.067 / 0.031 / 0.058 %/% | tt / ss / ff | transistors | same |
 | DCO and bias power at 5 GHz | 1.8 mW (budget) | 0.79 / 0.50 / 1.06 mW | tt / ss / ff | transistors | same |
-| bias settling from power-up | < 150 ns | 40.1 / 93.2 / 17.5 ns | tt / ss / ff | transistors | `python3 bench/run.py bias --corner C` |
-| bias header-current pushing | | 0.037 / 0.072 / -0.021 %/% | tt / ss / ff | transistors | same |
+| DCO drift at fixed codes, -40 to 125 °C | ≤ 16 fine units (plan) | 141 u at the 5 GHz code (+5.4% at -40 °C, -15.6% at 125 °C) | tt, 0.7 V | transistors | `python3 bench/run.py drift` |
+| DCO fit error (model bench) | 0.17% (one fine unit) | 0.052 / 0.045 / 0.060% fitted, 0.34 / 0.35 / 0.42% with each point left out | tt / ss / ff | fit of transistor runs | `python3 bench/run.py model --corner C` |
+| bias settling from power-up | < 150 ns | 39.7 / 93.0 / 17.3 ns | tt / ss / ff | transistors | same |
+| detector offset, counter-driven | ≤ 3 ps (budget) | +1.49 / +0.68 / +1.79 ps | tt / ss / ff | transistors | same |
+| detector resolve time, 1 ps from balance | < 50 ps at ss (budget) | 32.4 / 42.4 / 25.4 ps | tt / ss / ff | transistors | `python3 bench/run.py bbpd --corner C` |
 | prescaler top frequency | ≥ 1.1 × top band | ≥ 18 GHz (top of the ladder) | tt / ss / ff | transistors | `python3 bench/run.py prescaler --corner C` |
 | counter top frequency | ≥ 2.8 GHz | ≥ 11 GHz (top of the ladder) | tt / ss / ff | transistors | `python3 bench/run.py counter --corner C` |
-| detector aperture offset | ≤ 3 ps (budget) | -0.16 / -0.30 / -0.32 ps | tt / ss / ff | transistors | `python3 bench/run.py bbpd --corner C` |
-| detector resolve time | < 50 ps at ss (budget) | 32.4 / 42.4 / 25.4 ps | tt / ss / ff | transistors | same |
 
-The whole of `.ci/run` took 2862 s (47.7 minutes) on a clean clone on 8 cores, against the plan's 60. CPU time of each bench at tt / ss / ff, as run by hand with `python3 bench/run.py NAME --corner C` while the machine was shared:
+The detector offset of the model bench comes from the real counter driving div and div_b. It predicts the transistor loop's mean phase error within 0.3 ps at tt (+1.49 against +1.39 ps), where the older detector bench, driven by ideal edges through 500 Ω, gives -0.16 ps.
 
-| bench | CPU time | wall time |
-|---|---|---|
-| dco | 27.7 / 19.4 / 38.3 CPU-minutes at tt / ss / ff (ss and ff with a 4 µV drift limit, tt with 8 µV) | |
-| bias | 444 s at tt | |
-| prescaler | 285 / 231 / 415 s | 144 / 116 / 211 s on 2 workers |
-| counter | 1048 / 1115 / 1097 s | 540 / 573 / 567 s on 2 workers |
-| bbpd | 185 / 190 / 208 s | |
-| loop | 37.8 CPU-minutes at tt: 2 for the DCO preset, 9 for two probe runs of 16 ns, 26.5 for the 240 ns loop run | |
+### Crossings
+
+Each block's shortest bench was run once by hand at the crossings of `bench/crossings.toml` (transistors).
+
+| bench | ss_cold | ff_hot | ss_lowrc | ff_highrc |
+|---|---|---|---|---|
+| bias settling | 61.6 ns | 42.5 ns | not run | not run |
+| bias header-current pushing | 1.04 %/% | 0.046 %/% | not run | not run |
+| dco fmin / fmax / overlap | 3.08 / 7.75 GHz / 5.26% | 2.59 / 8.47 GHz / 6.81% | not run | not run |
+| dco pushing (limit 0.25 %/%) | 0.76 %/% (missed) | 0.031 %/% | not run | not run |
+| prescaler top frequency | ≥ 18 GHz | ≥ 18 GHz | ≥ 18 GHz | ≥ 18 GHz |
+| counter top frequency | ≥ 11 GHz | not run | not run | not run |
+| detector offset / resolve | +0.73 / 38.7 ps | -0.99 / 31.5 ps | -0.29 / 42.4 ps | -0.33 / 25.4 ps |
+
+### Run time
+
+CI_TIME
+
+| bench | CPU time a corner, by hand |
+|---|---|
+| dco | 24.8 / 25.3 / 31.4 CPU-minutes at tt / ss / ff, with about ten other simulations on the machine |
+| loop | 47.2 at tt and 47.6 at ff (3.5 preset, 2.7 probe, 41 loop run at tt), on a loaded machine |
+| model | 15.1 at tt, 15.3 at ff |
+| logic | under 0.1 |
 
 ## Getting started
 
@@ -57,8 +83,10 @@ Both commands install nothing; `.ci/run` lists what a fresh machine needs (CMake
 
 ```
 make loop          # the PLL on transistors at the typical corner, N = 20
-make test          # unit tests of the measurements and the loop logic
+make test          # unit tests of the measurements, the loop logic and the model
 ```
+
+`make all` also builds the loop model, `build/bin/dart_model`, whose modes (`cold`, `jitter`, `step`, `supply-step`, `compare`, `bench`, `logic`) are listed when it is run without arguments. `python3 bench/run.py model --corner ss` fits its parameters at a corner and runs it, and `python3 bench/run.py logic` runs the logic bench and the Icarus reset test.
 
 `make loop CORNER=ss N=24` runs another corner and ratio; N must be 16, 20 or 24 and the corner tt, ss, ff or one of the crossings in `bench/crossings.toml`. `make blocks CORNER=tt` runs every block bench at one corner.
 
@@ -107,16 +135,17 @@ A write to CTRL that changes n_sel, and any write to CTRL in FAIL or PARKED, res
 
 ## Sign-off
 
-The project is signed off by `signoff`, a tool installed on the machine that this project needs and does not contain. `signoff run signoff/dart_spine.toml` runs the benches that the locked rows name (today the DCO and loop benches) at the typical, slow and fast corners of the locked limits and judges each figure. The other block benches are run with `make blocks`. Only a run whose last line is `SIGNOFF PASS` is signed off. Rows not met yet and parts not built yet are listed with their reasons in `signoff/pending`, which CI prints.
+The project is signed off by `signoff`, a tool installed on the machine that this project needs and does not contain. `signoff run signoff/dart_spine.toml` runs the benches that the locked rows name (the DCO, loop, model and logic benches) at the typical, slow and fast corners of the locked limits and judges each figure, the model bench's fits against goals at the plan's budgets, and the two faults in place. The other block benches are run with `make blocks`. Only a run whose last line is `SIGNOFF PASS` is signed off. Rows not met yet and parts not built yet are listed with their reasons in `signoff/pending`, which CI prints.
 
 ## Tree
 
 | folder | contents |
 |---|---|
 | `spice/` | one subcircuit per analog block: dco, bias, prescaler, counter, bbpd |
-| `rtl/` | loop logic in SystemVerilog, and `build.mk` for its tests and co-simulation library |
+| `rtl/` | loop logic in SystemVerilog (`pll_top` with its registers, `pll_core`), and `build.mk` for its tests, reset test and co-simulation library |
+| `model/` | event-driven C++ loop model around the Verilated logic, with the logic bench and the generator of its synthetic tables |
 | `bench/` | the bench script (`run.py`), one module per bench, behavioural block models for loop trials, the co-simulation wrapper |
-| `meas/` | C++ measurements (edges, periods, cycle means, duty, delay, ratio, phase error, tone) and the `measure` command |
-| `tests/` | RTL unit tests; inputs written by tests go to `tests/cases/` |
+| `meas/` | C++ measurements (edges, periods, cycle means, duty, delay, ratio, phase error, tone, time interval error and integrated jitter) and the `measure` command |
+| `tests/` | RTL unit tests, the reset test, bench unit tests, fault patches; inputs written by tests go to `tests/cases/` |
 | `doc/` | design review table and design notes |
 | `signoff/` | sign-off configuration, copy of the locked limits, pending list |
