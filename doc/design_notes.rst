@@ -157,7 +157,7 @@ Kick phases bunched
    A golden-ratio stride of kick phases landed on 5/8 of the cycle, because the mean kick charge shifts the period by 0.07%. The kicks alternate in sign and sweep 1.12 cycles, and the fit fails when more than a fifth of the cycle is uncovered.
 
 Bias noise dominates the DCO (open)
-   The noise estimate (.noise at the cycle's bias points weighted by the impulse sensitivity function, schematic transistors) gives 1.68 ps rms period jitter per DCO cycle at tt (1.17 at ff) and -72.8 dBc/Hz from flicker at 1 MHz, where a ring of this size should be near -90 dBc/Hz. About 99.7% comes from the bias block. The header mirrors the bias replica about 40:1 and vbp carries only 0.5 pF, so the bias current noise (3.6e-10 A/√Hz at 1 MHz in the header, against 1.3e-11 for the header alone) reaches the ring up to the rail's pole near 30 MHz. With that estimate the model gives 43.5 ps integrated jitter at tt and cold starts up to 13 µs. The fix is a low-pass filter at the header gate, referred to vdd so that the gate follows the supply at high frequency, with a start-up bypass so that the bias still settles within the RESET state, or a quieter bias. It is not built yet. The estimate also overstates the bias share above the rail's pole, because the model applies it as white per-cycle period jitter.
+   The noise estimate (.noise at the cycle's bias points weighted by the impulse sensitivity function, schematic transistors) gives 1.68 ps rms period jitter per DCO cycle at tt (1.17 at ff) and -72.8 dBc/Hz from flicker at 1 MHz, where a ring of this size should be near -90 dBc/Hz. About 99.7% comes from the bias block. The header mirrors the bias replica about 40:1 and vbp carries only 0.5 pF, so the bias current noise (3.6e-10 A/√Hz at 1 MHz in the header, against 1.3e-11 for the header alone) reaches the ring up to the rail's pole near 30 MHz. With that estimate the model gives 43.5 ps integrated jitter at tt and cold starts up to 13 µs. At 1 MHz the header's noise comes from the reference and replica devices (about 90%), and the amplifier gives about 1%, so a quieter amplifier cannot help and a larger reference would need about a thousand times the area. A low-pass filter at the header gate was studied on a copy of the bias, outside the product: the loop regulates an internal net, 4 MΩ and 40 pF (to vdd) filter it to the header gate, and a 64-fin transmission gate with a helper output stage bypasses the resistor for about 160 ns after enable (a delayed copy of en, so no port changes). With it the bias share of the header current noise at 1 MHz fell by 40 dB at tt, 34 dB at ff and 53 dB at ss (.noise, transistors), the bias still settled within 1% by 133 ns after enable at ss, static pushing at band 16 did not change and the 100 MHz pushing fell from 0.067 to 0.043 %/% at tt. A 20 MΩ resistor was dropped because the header's gate leakage lifted the gate by 4 mV (5.7% of current), and an 8-fin bypass froze the gate 80 mV off. The filter is not in the product yet: the DCO and bias benches must preset its new nets, run past the bypass opening, and the noise estimate must take a tabulated header spectrum instead of its white-plus-flicker fit. Its loop stability at ff, the crossings and supply ripple at 1 to 10 MHz were not run. The estimate also overstates the bias share above the rail's pole, because the model applies it as white per-cycle period jitter.
 
 Noise estimate at ss (open)
    At ss the edge fit of the impulse-sensitivity run leaves 40 to 46 fs of residual against a median step of about 570 fs, over the bench's 5% guard, so the estimate refuses to give a figure there. A slow coupling from the rail to vbp through the header is suspected and not yet shown.

@@ -22,35 +22,35 @@ Each figure names the run that made it. "Transistors" means the schematic netlis
 
 | figure | limit | value | corner | source | run |
 |---|---|---|---|---|---|
-| loop locked, typical (lock_typical) | 1 | 1 (lock flag from cycle 24 of 52, no slip, worst error 3.21 ps over the last 20 cycles) | tt, N = 20 | transistors, logic co-simulated | `python3 bench/run.py loop --corner tt` by hand |
-| loop locked, every corner (lock_corners) | 1 | 1 at ff (N = 16: lock from cycle 24 of 52, worst error 3.31 ps), by hand; ss (N = 24) in the CI run below | tt / ss / ff | transistors | by hand, as above |
-| static phase error | ±8 ps | +1.39 at tt, +1.84 at ff (by hand); ss in the CI run below | tt / ss / ff | transistors | same runs |
-| PLL power (spine not built) | 20 mW with the spine | 0.80 mW | tt, 5.0 GHz | transistors | same run |
-| loop at ff, N = 24 (`make loop CORNER=ff N=24`) | locked | LOOP_FF24 | ff | transistors | `python3 bench/run.py loop --corner ff --n 24` by hand |
-| cold-start lock time (cold_start_lock) | ≤ 4 µs | 20 µs (the run limit: 38 of 900 starts unlocked) with the fitted noise estimate; 2.98 / 3.15 / 3.15 µs on the nominal and both end-band synthetic tables | tt; synthetic | model | `python3 bench/run.py model --corner tt`; `dart_model cold` on `tests/cases/logic` |
-| integrated jitter, 10 kHz to 125 MHz at 5.0 GHz | ≤ 4.5 ps rms | 48.7 ps (estimate, dominated by bias noise in the DCO) | tt | model | `python3 bench/run.py model --corner tt` |
-| loop bandwidth | about 10 MHz | 9.0 MHz | tt | model | same run |
-| phase excursion, 7 mV supply step with a 100 ns edge | lock holds | 218 ps, lock held | tt | model | same run |
+| loop locked, typical (lock_typical) | 1 | 1 (lock flag from cycle 24 of 52, no slip, worst error 3.66 ps over the last 20 cycles) | tt, N = 20 | transistors, logic co-simulated | `.ci/run` on a clean clone (signoff run) |
+| loop locked, every corner (lock_corners) | 1 | 1 / 1 / 1 (lock from cycle 24 / 26 / 24 of 52, worst error 3.66 / 2.82 / 3.23 ps, no slip) | tt (N = 20) / ss (N = 24) / ff (N = 16) | transistors | same run |
+| static phase error | ±8 ps | +1.25 / +0.38 / +1.88 ps | tt / ss / ff | transistors | same run |
+| PLL power (spine not built) | 20 mW with the spine | 0.80 mW (0.51 at ss, 1.06 at ff) | tt, 5.0 GHz | transistors | same run |
+| loop at ff, N = 24 (`make loop CORNER=ff N=24`) | locked | 1 (lock from cycle 24 of 52, +2.05 ps, worst 4.64 ps, 45.9 CPU-minutes) | ff | transistors | `python3 bench/run.py loop --corner ff --n 24` by hand |
+| cold-start lock time (cold_start_lock) | ≤ 4 µs | 20 µs, the run limit, at tt and ff (240 and 79 of 900 starts unlocked) with the fitted noise estimate, none at ss; 2.98 / 3.15 / 3.15 µs on the nominal and both end-band synthetic tables | tt / ff; synthetic | model | `.ci/run` (model bench); `dart_model cold` on `tests/cases/logic` by hand |
+| integrated jitter, 10 kHz to 125 MHz at 5.0 GHz | ≤ 4.5 ps rms | 27.4 ps at ff (estimate, 27.0 of it DCO white noise from the bias); at tt the jitter run does not lock, at ss there is no noise estimate | ff | model | `.ci/run` (model bench) |
+| loop bandwidth | about 10 MHz | 6.8 MHz | ff | model | same run |
+| phase excursion, 7 mV supply step with a 100 ns edge | lock holds | 168 / 106 ps, lock held | tt / ff | model | same run |
 | DCO noise, white period jitter per cycle | | 1.68 / 1.17 ps (estimate; none at ss) | tt / ff | .noise and impulse sensitivity on transistors | `python3 bench/run.py noise --corner C` |
 | DCO noise, flicker at 1 MHz offset | | -72.8 / -76.2 dBc/Hz (estimate) | tt / ff | same | same |
-| logic bench failures (logic_bench) | 0 | 0 of 22 cases, no listed miss | none | model on synthetic tables | `python3 bench/run.py logic` |
+| logic bench failures (logic_bench) | 0 | 0 of 22 cases, no listed miss | none | model on synthetic tables | `.ci/run` (logic bench) |
 | unknown output bits after reset (logic_reset) | 0 | 0 | none | Icarus | same |
 | model speed | ≥ 10^6 reference cycles a minute | 6.8 to 7.3 × 10^6 | | model | `dart_model bench` |
-| DCO lowest frequency | ≤ 3.88 GHz | 3.037 / 2.460 / 3.302 GHz | tt / ss / ff | transistors | `python3 bench/run.py dco --corner C` by hand |
+| DCO lowest frequency | ≤ 3.88 GHz | 3.037 / 2.460 / 3.302 GHz | tt / ss / ff | transistors | `.ci/run` (dco bench) |
 | DCO highest frequency | ≥ 6.18 GHz | 8.883 / 6.796 / 10.326 GHz | tt / ss / ff | transistors | same |
 | DCO band overlap | ≥ 3% | 5.74 / 6.63 / 5.40% | tt / ss / ff | transistors | same |
 | DCO supply pushing | ≤ 0.25 %/% | 0.029 / 0.049 / 0.019 %/% | tt / ss / ff | transistors | same |
 | DCO pushing, 7 mV at 100 MHz | 0.15 %/% (budget) | 0.067 / 0.031 / 0.058 %/% | tt / ss / ff | transistors | same |
 | DCO and bias power at 5 GHz | 1.8 mW (budget) | 0.79 / 0.50 / 1.06 mW | tt / ss / ff | transistors | same |
 | DCO drift at fixed codes, -40 to 125 °C | ≤ 16 fine units (plan) | 141 u at the 5 GHz code (+5.4% at -40 °C, -15.6% at 125 °C) | tt, 0.7 V | transistors | `python3 bench/run.py drift` |
-| DCO fit error (model bench) | 0.17% (one fine unit) | 0.052 / 0.045 / 0.060% fitted, 0.34 / 0.35 / 0.42% with each point left out | tt / ss / ff | fit of transistor runs | `python3 bench/run.py model --corner C` |
+| DCO fit error (model bench) | 0.17% (one fine unit) | 0.052 / 0.038 / 0.060% fitted, 0.34 / 0.27 / 0.42% with each point left out | tt / ss / ff | fit of transistor runs | `.ci/run` (model bench) |
 | bias settling from power-up | < 150 ns | 39.7 / 93.0 / 17.3 ns | tt / ss / ff | transistors | same |
-| detector offset, counter-driven | ≤ 3 ps (budget) | +1.49 / +0.68 / +1.79 ps | tt / ss / ff | transistors | same |
+| detector offset, counter-driven | ≤ 3 ps (budget) | +1.49 / +0.68 / +1.75 ps | tt / ss / ff | transistors | same |
 | detector resolve time, 1 ps from balance | < 50 ps at ss (budget) | 32.4 / 42.4 / 25.4 ps | tt / ss / ff | transistors | `python3 bench/run.py bbpd --corner C` |
 | prescaler top frequency | ≥ 1.1 × top band | ≥ 18 GHz (top of the ladder) | tt / ss / ff | transistors | `python3 bench/run.py prescaler --corner C` |
 | counter top frequency | ≥ 2.8 GHz | ≥ 11 GHz (top of the ladder) | tt / ss / ff | transistors | `python3 bench/run.py counter --corner C` |
 
-The detector offset of the model bench comes from the real counter driving div and div_b. It predicts the transistor loop's mean phase error within 0.3 ps at tt (+1.49 against +1.39 ps), where the older detector bench, driven by ideal edges through 500 Ω, gives -0.16 ps.
+The detector offset of the model bench comes from the real counter driving div and div_b. It predicts the transistor loop's mean phase error within 0.3 ps at tt and ss (+1.49 against +1.25 ps, +0.68 against +0.38 ps) and 0.2 ps at ff, where the older detector bench, driven by ideal edges through 500 Ω, gives -0.16 ps.
 
 ### Crossings
 
@@ -68,14 +68,14 @@ Each block's shortest bench was run once by hand at the crossings of `bench/cros
 
 ### Run time
 
-CI_TIME
+The whole of `.ci/run` took 3419 s (57 minutes) on a clean clone with an empty HOME on 8 cores, against the specification's aim of 30 minutes and the plan's 75, because one transistor loop run takes about 41 CPU-minutes and 45 minutes of wall time beside the other benches. That run ended in SIGNOFF FAIL only because of two configuration errors (goals on bench figures and a fault aimed at the goals check), which were then removed; its spec, lock and logic-fault checks are the figures in this table. CPU time of each bench inside that run:
 
-| bench | CPU time a corner, by hand |
+| bench | CPU-minutes at tt / ss / ff |
 |---|---|
-| dco | 24.8 / 25.3 / 31.4 CPU-minutes at tt / ss / ff, with about ten other simulations on the machine |
-| loop | 47.2 at tt and 47.6 at ff (3.5 preset, 2.7 probe, 41 loop run at tt), on a loaded machine |
-| model | 15.1 at tt, 15.3 at ff |
-| logic | under 0.1 |
+| dco | 25.9 / 23.4 / 30.5 |
+| loop | 41.0 / 41.0 / 40.9 (of which 6.6 / 6.6 / 7.8 before the loop run) |
+| model | 12.9 / 12.3 / 15.2 |
+| logic | under 0.1, no corner |
 
 ## Getting started
 
