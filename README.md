@@ -135,7 +135,7 @@ A write to CTRL that changes n_sel, and any write to CTRL in FAIL or PARKED, res
 
 ## Sign-off
 
-The project is signed off by `signoff`, a tool installed on the machine that this project needs and does not contain. `signoff run signoff/dart_spine.toml` runs the benches that the locked rows name (the DCO, loop, model and logic benches) at the typical, slow and fast corners of the locked limits and judges each figure, the model bench's fits against goals at the plan's budgets, and the two faults in place. The other block benches are run with `make blocks`. Only a run whose last line is `SIGNOFF PASS` is signed off. Rows not met yet and parts not built yet are listed with their reasons in `signoff/pending`, which CI prints.
+The project is signed off by `signoff`, a tool installed on the machine that this project needs and does not contain. `signoff run signoff/dart_spine.toml` runs the benches that the locked rows name (the DCO, loop, model and logic benches) at the typical, slow and fast corners of the locked limits and judges each figure, and plants the logic fault in a copy to show that the reset test catches it. The other block benches are run with `make blocks`. Only a run whose last line is `SIGNOFF PASS` is signed off. Rows not met yet and parts not built yet are listed with their reasons in `signoff/pending`, which CI prints.
 
 ## Tree
 
