@@ -1,16 +1,3 @@
-LOGIC_SOURCES := \
-  rtl/pll_pkg.sv \
-  rtl/pll_sync_fall.sv \
-  rtl/pll_reset_sync.sv \
-  rtl/pll_decision_history.sv \
-  rtl/pll_gear_ctrl.sv \
-  rtl/pll_pi_filter.sv \
-  rtl/pll_lock_detect.sv \
-  rtl/pll_word_cdc.sv \
-  rtl/pll_fine_encoder.sv \
-  rtl/pll_sigma_delta.sv \
-  rtl/pll_logic.sv
-
 LOOP_SOURCES := \
   rtl/pll_pkg.sv \
   rtl/pll_sync_fall.sv \
