@@ -17,8 +17,6 @@ LOOP_SOURCES := \
 
 CORE_SOURCES := $(LOOP_SOURCES) rtl/pll_regs.sv rtl/pll_top.sv
 
-RTL_SOURCES := $(CORE_SOURCES) rtl/pll_logic.sv
-
 RTL_TESTS := tb_gear_shift tb_integral_mean tb_pi_filter tb_fine_encoder tb_word_cdc tb_lock \
   tb_count_cdc tb_band_search tb_loss tb_start tb_apb tb_cold_start
 RTL_TEST_BUILD := build/rtl-test
@@ -33,10 +31,10 @@ COSIM_WRAPPER := bench/cosim/pll_logic_cosim.sv
 rtl-lint:
 	$(VERILATOR) --lint-only -Wall --top-module pll_top $(CORE_SOURCES)
 
-$(RTL_TEST_BUILD)/%/run: tests/rtl/%.sv $(wildcard tests/rtl/*.svh) $(RTL_SOURCES)
+$(RTL_TEST_BUILD)/%/run: tests/rtl/%.sv $(wildcard tests/rtl/*.svh) $(CORE_SOURCES)
 	mkdir -p $(RTL_TEST_BUILD)
 	$(VERILATOR) --binary -j $(RTL_JOBS) --timescale 1ps/1ps -Wno-WIDTH -Wno-ZERODLY --Mdir $(RTL_TEST_BUILD)/$* --top-module $* \
-	  -Itests/rtl -o run $(RTL_SOURCES) $<
+	  -Itests/rtl -o run $(CORE_SOURCES) $<
 
 rtl-test-build: $(foreach test,$(RTL_TESTS),$(RTL_TEST_BUILD)/$(test)/run)
 

@@ -13,14 +13,10 @@ module pll_lock_detect
   output logic                lock
 );
 
-  localparam int unsigned EndCycles = 64;
-
   logic [7:0] magnitude;
   logic window_full;
   logic centred;
   logic fine_inside;
-  logic [6:0] end_cycles;
-  logic fine_stuck;
 
   // the whole window must hold decisions taken in gear 5
   assign magnitude = lock_sum < 0 ? 8'(-lock_sum) : 8'(lock_sum);
@@ -28,19 +24,11 @@ module pll_lock_detect
   assign centred = magnitude <= {1'b0, lock_threshold};
   assign fine_inside = fine_int != '0 && fine_int != '1;
 
-  // lock holds through excursions of the decision sum; it drops only when
-  // the fine code has sat at an end for 64 cycles
-  always_ff @(posedge ref_clk or negedge rst_n) begin
-    if (!rst_n) end_cycles <= '0;
-    else if (fine_inside) end_cycles <= '0;
-    else if (!fine_stuck) end_cycles <= end_cycles + 7'd1;
-  end
-
-  assign fine_stuck = end_cycles >= 7'(EndCycles);
-
+  // lock holds through excursions of the decision sum; the core clears it
+  // on a loss (fine at an end for 64 cycles, or the monitor off)
   always_ff @(posedge ref_clk or negedge rst_n) begin
     if (!rst_n) lock <= 1'b0;
-    else if (clear || fine_stuck) lock <= 1'b0;
+    else if (clear) lock <= 1'b0;
     else if (window_full && centred && fine_inside) lock <= 1'b1;
   end
 

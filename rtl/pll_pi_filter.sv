@@ -1,8 +1,7 @@
 module pll_pi_filter
   import pll_pkg::*;
 #(
-  parameter int unsigned MeanDepthCycles = 8,
-  parameter bit LimitKpAtEnds = 1'b1
+  parameter int unsigned MeanDepthCycles = 8
 ) (
   input  logic                ref_clk,
   input  logic                run,
@@ -65,7 +64,7 @@ module pll_pi_filter
   // from the integral to that end, so a clipped step cannot bias the
   // average and wind the integral into the end
   assign room = integral_next < WordMax - integral_next ? integral_next : WordMax - integral_next;
-  assign kp_used = LimitKpAtEnds && kp > room ? room : kp;
+  assign kp_used = kp > room ? room : kp;
   assign word_next = run ? step_word(integral_next, kp_used, early) : preset;
 
   // no reset: the preset is loaded on every edge while the loop is held,

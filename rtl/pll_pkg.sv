@@ -79,6 +79,49 @@ package pll_pkg;
     word_t                         override_word;
   } config_t;
 
+  // product reset values, also taken by the co-simulation wrapper for the
+  // fields that the loop bench does not drive
+  localparam logic [1:0] ResetNSel = 2'd1;
+  localparam logic [KiCodeBits*GearCount-1:0] ResetKiCodes = {4'd2, 4'd4, 4'd4, 4'd9, 4'd11};
+  // the shift rule is also met as a slewing phase crosses zero, so each gear
+  // is held long enough for its integral to settle first
+  localparam logic [7:0] ResetGearMinCycles = 8'd40;
+  localparam logic [4:0] ResetShiftThreshold = 5'd4;
+  localparam logic [15:0] ResetAcquireLimit = 16'd450;
+  localparam logic [6:0] ResetLockWindow = 7'd64;
+  localparam logic [6:0] ResetLockThreshold = 7'd16;
+  localparam logic [6:0] ResetLossThreshold = 7'd32;
+  localparam logic [7:0] ResetCycles = 8'd48;
+  // about 7.0 ps of period a band step (3.04 to 8.89 GHz in 31 steps at tt)
+  // against 0.34 ps a fine unit at 5 GHz
+  localparam logic [7:0] ResetBandStepUnits = 8'd21;
+
+  function automatic config_t reset_config();
+    config_t value;
+    value.n_sel = ResetNSel;
+    value.auto_relock = 1'b1;
+    value.deskew_en = 1'b0;
+    value.start_state = StateReset;
+    value.start_gear = GearFirst;
+    value.start_band = BandMid;
+    value.start_word = WordMid;
+    value.ki_codes = ResetKiCodes;
+    value.gear_min_cycles = ResetGearMinCycles;
+    value.shift_threshold = ResetShiftThreshold;
+    value.gear5_kp_select = 1'b1;
+    value.acquire_limit = ResetAcquireLimit;
+    value.lock_window = ResetLockWindow;
+    value.lock_threshold = ResetLockThreshold;
+    value.loss_threshold = ResetLossThreshold;
+    value.reset_cycles = ResetCycles;
+    value.band_step_units = ResetBandStepUnits;
+    value.band_override = 1'b0;
+    value.override_band = BandMid;
+    value.fine_override = 1'b0;
+    value.override_word = WordMid;
+    return value;
+  endfunction
+
   // div4_clk pulses in 64 reference cycles at the target, 16 N; n_sel 3 is
   // taken as N = 24, as the counter decodes it
   function automatic logic [CountBits-1:0] count_target(logic [1:0] n_sel);

@@ -40,21 +40,6 @@ module pll_regs
   localparam logic [7:0] AddrStatus = 8'h20;
   localparam logic [7:0] AddrCount = 8'h24;
 
-  // product values
-  localparam logic [1:0] ResetNSel = 2'd1;
-  localparam logic [KiCodeBits*GearCount-1:0] ResetKiCodes = {4'd2, 4'd4, 4'd4, 4'd9, 4'd11};
-  // the shift rule is also met as a slewing phase crosses zero, so each gear
-  // is held long enough for its integral to settle first
-  localparam logic [7:0] ResetGearMinCycles = 8'd40;
-  localparam logic [4:0] ResetShiftThreshold = 5'd4;
-  localparam logic [15:0] ResetAcquireLimit = 16'd450;
-  localparam logic [6:0] ResetLockWindow = 7'd64;
-  localparam logic [6:0] ResetLockThreshold = 7'd16;
-  localparam logic [6:0] ResetLossThreshold = 7'd32;
-  localparam logic [7:0] ResetCycles = 8'd48;
-  // about 7.0 ps of period a band step (3.04 to 8.89 GHz in 31 steps at tt)
-  // against 0.34 ps a fine unit at 5 GHz
-  localparam logic [7:0] ResetBandStepUnits = 8'd21;
   localparam logic [3:0] ResetDelayCoarse = 4'd4;
 
   logic [3:0] delay_coarse;
@@ -78,27 +63,7 @@ module pll_regs
 
   always_ff @(posedge ref_clk or negedge rst_n) begin
     if (!rst_n) begin
-      cfg.n_sel <= ResetNSel;
-      cfg.auto_relock <= 1'b1;
-      cfg.deskew_en <= 1'b0;
-      cfg.start_state <= StateReset;
-      cfg.start_gear <= GearFirst;
-      cfg.start_band <= BandMid;
-      cfg.start_word <= WordMid;
-      cfg.ki_codes <= ResetKiCodes;
-      cfg.gear_min_cycles <= ResetGearMinCycles;
-      cfg.shift_threshold <= ResetShiftThreshold;
-      cfg.gear5_kp_select <= 1'b1;
-      cfg.acquire_limit <= ResetAcquireLimit;
-      cfg.lock_window <= ResetLockWindow;
-      cfg.lock_threshold <= ResetLockThreshold;
-      cfg.loss_threshold <= ResetLossThreshold;
-      cfg.reset_cycles <= ResetCycles;
-      cfg.band_step_units <= ResetBandStepUnits;
-      cfg.band_override <= 1'b0;
-      cfg.override_band <= BandMid;
-      cfg.fine_override <= 1'b0;
-      cfg.override_word <= WordMid;
+      cfg <= reset_config();
       delay_coarse <= ResetDelayCoarse;
       delay_fine <= '0;
       restart <= 1'b0;

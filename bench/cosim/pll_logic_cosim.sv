@@ -5,18 +5,18 @@
 // bits.
 //
 // din                   bits     din_cfg               bits
-// ref_clk               0        reg_gear_min_cycles   7:0
-// div4_clk              1        reg_shift_threshold   12:8
-// rst_n                 2        reg_lock_window       19:13
-// early                 3        reg_lock_threshold    26:20
-// reg_preset_band       8:4
-// reg_preset_fine       24:9     dout                  bits
-// reg_start_gear        27:25    band                  4:0
-// reg_gear5_kp_select   28       fine                  14:5
-// reg_n_sel             30:29    dither                15
+// ref_clk               0        gear_min_cycles       7:0
+// div4_clk              1        shift_threshold       12:8
+// rst_n                 2        lock_window           19:13
+// early                 3        lock_threshold        26:20
+// preset_band           8:4
+// preset_fine           24:9     dout                  bits
+// start_gear            27:25    band                  4:0
+// gear5_kp_select       28       fine                  14:5
+// n_sel                 30:29    dither                15
 //                                lock                  16
 // din_gain              bits     gear                  19:17
-// reg_ki_codes          19:0     n_sel                 21:20
+// ki_codes              19:0     n_sel                 21:20
 
 module pll_logic_cosim
   import pll_pkg::*;
@@ -32,9 +32,8 @@ module pll_logic_cosim
   // the loop bench starts in ACQUIRE through the start register; the
   // fields it does not drive keep their product reset values
   always_comb begin
-    cfg = '0;
+    cfg = reset_config();
     cfg.n_sel = din[30:29];
-    cfg.auto_relock = 1'b1;
     cfg.start_state = StateAcquire;
     cfg.start_gear = din[27:25];
     cfg.start_band = din[8:4];
@@ -43,14 +42,8 @@ module pll_logic_cosim
     cfg.gear_min_cycles = din_cfg[7:0];
     cfg.shift_threshold = din_cfg[12:8];
     cfg.gear5_kp_select = din[28];
-    cfg.acquire_limit = 16'd450;
     cfg.lock_window = din_cfg[19:13];
     cfg.lock_threshold = din_cfg[26:20];
-    cfg.loss_threshold = 7'd32;
-    cfg.reset_cycles = 8'd48;
-    cfg.band_step_units = 8'd21;
-    cfg.override_band = 5'd16;
-    cfg.override_word = word_t'(32 << FracBits);
   end
 
   pll_core u_core (

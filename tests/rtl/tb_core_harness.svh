@@ -65,27 +65,25 @@ initial begin
   end
 end
 
-// product register values with the bench's lock window
+// product reset values
 task automatic set_defaults();
-  cfg = '0;
-  cfg.n_sel = 2'd1;
-  cfg.auto_relock = 1'b1;
-  cfg.start_state = StateReset;
-  cfg.start_gear = 3'd1;
-  cfg.start_band = 5'd16;
-  cfg.start_word = 16'(32 * 1024);
-  cfg.ki_codes = {4'd2, 4'd4, 4'd4, 4'd9, 4'd11};
-  cfg.gear_min_cycles = 8'd40;
-  cfg.shift_threshold = 5'd4;
-  cfg.gear5_kp_select = 1'b1;
-  cfg.acquire_limit = 16'd450;
-  cfg.lock_window = 7'd64;
-  cfg.lock_threshold = 7'd16;
-  cfg.loss_threshold = 7'd32;
-  cfg.reset_cycles = 8'd48;
-  cfg.band_step_units = 8'd21;
-  cfg.override_band = 5'd16;
-  cfg.override_word = 16'(32 * 1024);
+  cfg = reset_config();
+endtask
+
+// integral gains of the architecture's gear table: 2, 1/2, 1/32, 1/128 and 1/512 u
+localparam logic [19:0] KiCodesTable = {4'd1, 4'd3, 4'd5, 4'd9, 4'd11};
+
+// ACQUIRE at gear 3 from the middle codes, with the gear table above, short
+// gear counts, gear-5 Kp of 1/16 u and a 16-edge lock window
+task automatic set_loop_defaults();
+  cfg = reset_config();
+  cfg.start_state = StateAcquire;
+  cfg.start_gear = 3'd3;
+  cfg.ki_codes = KiCodesTable;
+  cfg.gear_min_cycles = 8'd8;
+  cfg.gear5_kp_select = 1'b0;
+  cfg.lock_window = 7'd16;
+  cfg.lock_threshold = 7'd4;
 endtask
 
 // edges counted from the one that loads the start state
@@ -113,6 +111,11 @@ task automatic step(logic decision);
   early = decision;
   @(posedge ref_clk);
   #1ps;
+endtask
+
+// wait until just before the next rising edge, for the word to reach fine
+task automatic settle();
+  #(2 * RefHalfPeriodPs * 1ps - 500ps);
 endtask
 
 task automatic wait_edges(int count);

@@ -3,14 +3,14 @@
 module tb_gear_shift;
 
   `include "tb_common.svh"
-  `include "tb_logic_harness.svh"
+  `include "tb_core_harness.svh"
 
   // gear after every edge of a centred run (late, early, late, ...)
   task automatic centred_run(string name, logic [2:0] start_gear, int min_cycles, int edges);
     int expected;
-    reg_start_gear = start_gear;
-    reg_gear_min_cycles = 8'(min_cycles);
-    start_loop();
+    cfg.start_gear = start_gear;
+    cfg.gear_min_cycles = 8'(min_cycles);
+    start_core();
     check_equal({name, " starting gear"}, gear, start_gear);
     for (int n = 1; n <= edges; n++) begin
       step(n % 2 == 0);
@@ -23,9 +23,9 @@ module tb_gear_shift;
   // a run whose sum stays above the threshold, held at ±5 over 15 valid
   // decisions, then one decision that brings it to ±4
   task automatic off_centre_run(string name, logic toward_early);
-    reg_start_gear = 3'd2;
-    reg_gear_min_cycles = 8'd8;
-    start_loop();
+    cfg.start_gear = 3'd2;
+    cfg.gear_min_cycles = 8'd8;
+    start_core();
     for (int n = 1; n <= 10; n++) step(toward_early);
     for (int n = 11; n <= 15; n++) step(!toward_early);
     check_equal({name, " sum of the last 16 before edge 16"}, dut.shift_sum, toward_early ? -5 : 5);
@@ -39,9 +39,9 @@ module tb_gear_shift;
 
   // a full window at ±6, then the oldest decision leaves and it reads ±4
   task automatic full_window_run(string name, logic toward_early);
-    reg_start_gear = 3'd2;
-    reg_gear_min_cycles = 8'd8;
-    start_loop();
+    cfg.start_gear = 3'd2;
+    cfg.gear_min_cycles = 8'd8;
+    start_core();
     for (int n = 1; n <= 11; n++) step(toward_early);
     for (int n = 12; n <= 16; n++) step(!toward_early);
     check_equal({name, " sum before edge 17"}, dut.shift_sum, toward_early ? -6 : 6);
@@ -53,7 +53,8 @@ module tb_gear_shift;
   endtask
 
   initial begin
-    reg_shift_threshold = 5'd4;
+    set_loop_defaults();
+    cfg.shift_threshold = 5'd4;
 
     centred_run("bench count", 3'd1, 8, 48);
     centred_run("product count", 3'd1, 32, 140);

@@ -3,17 +3,17 @@
 module tb_integral_mean;
 
   `include "tb_common.svh"
-  `include "tb_logic_harness.svh"
+  `include "tb_core_harness.svh"
 
   // six late and two early decisions centre the sum at 4 on edge 8, so the
   // shift comes on edge 9 and averages the values after edges 1 to 8
   task automatic shift_case(string name, logic [2:0] start_gear, int preset_lsb, int ki_lsb,
                             int mean_lsb, int kp_next_lsb);
     int integral [9];
-    reg_start_gear = start_gear;
-    reg_preset_fine = 16'(preset_lsb);
-    reg_gear_min_cycles = 8'd8;
-    start_loop();
+    cfg.start_gear = start_gear;
+    cfg.start_word = 16'(preset_lsb);
+    cfg.gear_min_cycles = 8'd8;
+    start_core();
     check_equal({name, " integral at start"}, dut.u_filter.integral, preset_lsb);
 
     integral[0] = preset_lsb;
@@ -31,6 +31,7 @@ module tb_integral_mean;
   endtask
 
   initial begin
+    set_loop_defaults();
     // 20.0 u in gear 2 (Ki 1/2 u): values 20.5 to 23.0, then 22.5 and 22.0,
     // mean 21.875 u; a window one edge early gives 21.625 u
     shift_case("gear 2", 3'd2, 20 * 1024, 512, 22400, 1024);

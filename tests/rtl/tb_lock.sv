@@ -3,7 +3,7 @@
 module tb_lock;
 
   `include "tb_common.svh"
-  `include "tb_logic_harness.svh"
+  `include "tb_core_harness.svh"
 
   // expected flag from the decisions so far: set in gear 5 for a whole
   // window with |sum| within the threshold and the integer part off both
@@ -75,7 +75,7 @@ module tb_lock;
     first_lock_edge = 0;
     model_lock = 1'b0;
     model_end_run = 0;
-    start_loop();
+    start_core();
   endtask
 
   function automatic string repeat_pattern(string unit, int count);
@@ -87,10 +87,10 @@ module tb_lock;
   task automatic window_case(string name, int window, int threshold);
     int hits [4] = '{0, 0, 0, 0};
     string pattern;
-    reg_lock_window = 7'(window);
-    reg_lock_threshold = 7'(threshold);
-    reg_preset_fine = 16'(32 * 1024);
-    reg_start_gear = 3'd5;
+    cfg.lock_window = 7'(window);
+    cfg.lock_threshold = 7'(threshold);
+    cfg.start_word = 16'(32 * 1024);
+    cfg.start_gear = 3'd5;
     start_recorded_loop();
     pattern = {repeat_pattern("le", window / 2 + 4), repeat_pattern("l", threshold + 2),
                repeat_pattern("le", window / 2 + 4), repeat_pattern("e", threshold + 2),
@@ -107,12 +107,12 @@ module tb_lock;
   // a centred run from gear 3: gear 5 takes its first decision at edge 17,
   // its window is full after edge 32 and the flag rises on edge 33
   task automatic climb_case();
-    reg_lock_window = 7'd16;
-    reg_lock_threshold = 7'd4;
-    reg_preset_fine = 16'(32 * 1024);
-    reg_start_gear = 3'd3;
-    reg_gear_min_cycles = 8'd8;
-    start_loop();
+    cfg.lock_window = 7'd16;
+    cfg.lock_threshold = 7'd4;
+    cfg.start_word = 16'(32 * 1024);
+    cfg.start_gear = 3'd3;
+    cfg.gear_min_cycles = 8'd8;
+    start_core();
     for (int n = 1; n <= 40; n++) begin
       step(n % 2 == 0);
       check_equal($sformatf("from gear 3: lock after edge %0d", n), lock, n >= 33);
@@ -123,10 +123,10 @@ module tb_lock;
     int hits [4] = '{0, 0, 0, 0};
     int at_end = 0;
     int clear = 0;
-    reg_lock_window = 7'(window);
-    reg_lock_threshold = 7'(threshold);
-    reg_preset_fine = 16'(preset_lsb);
-    reg_start_gear = 3'd5;
+    cfg.lock_window = 7'(window);
+    cfg.lock_threshold = 7'(threshold);
+    cfg.start_word = 16'(preset_lsb);
+    cfg.start_gear = 3'd5;
     start_recorded_loop();
     run_pattern(name, repeat_pattern("le", 24), window, threshold, hits);
     for (int n = window; n < fine_ints.size() - 1; n++) begin
@@ -137,26 +137,33 @@ module tb_lock;
     $display("%s: %0d edges at an end, %0d clear of it", name, at_end, clear);
   endtask
 
+  int searches = 0;
+  always @(posedge ref_clk) if (dut.search_go) searches <= searches + 1;
+
   // locked just above the bottom end, then pushed down: the flag must
-  // drop exactly 64 edges after the integer part reaches 0
+  // drop exactly 64 edges after the integer part reaches 0. The loss
+  // monitor counts the same 64 edges and relocks on the edge that drops the
+  // flag, so the lock detector's own end rule is not seen alone here.
   task automatic stuck_case();
     int hits [4] = '{0, 0, 0, 0};
     int first_end = 0;
-    int drop_edge = 0;
-    reg_lock_window = 7'd16;
-    reg_lock_threshold = 7'd4;
-    reg_preset_fine = 16'(1024 + 100);
-    reg_start_gear = 3'd5;
+    cfg.lock_window = 7'd16;
+    cfg.lock_threshold = 7'd4;
+    cfg.start_word = 16'(1024 + 100);
+    cfg.start_gear = 3'd5;
     start_recorded_loop();
+    searches = 0;
     run_pattern("fine stuck at 0", {repeat_pattern("le", 10), repeat_pattern("e", 140)}, 16, 4, hits);
     check_equal("fine stuck at 0: first edge with lock", first_lock_edge, 17);
     for (int n = 0; n < fine_ints.size(); n++)
       if (fine_ints[n] == 0 && first_end == 0) first_end = n + 1;
     check("fine stuck at 0: integer part reached the end", first_end > 0);
     check_equal("fine stuck at 0: lock dropped", lock, 0);
+    check_equal("fine stuck at 0: relocks", searches, 1);
   endtask
 
   initial begin
+    set_loop_defaults();
     window_case("window 16, threshold 4", 16, 4);
     window_case("window 64, threshold 16", 64, 16);
     climb_case();

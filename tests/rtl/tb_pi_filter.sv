@@ -3,13 +3,13 @@
 module tb_pi_filter;
 
   `include "tb_common.svh"
-  `include "tb_logic_harness.svh"
+  `include "tb_core_harness.svh"
 
   task automatic preset_case();
-    reg_preset_band = 5'd21;
-    reg_preset_fine = 16'd46336;
-    reg_start_gear = 3'd4;
-    reg_n_sel = 2'd2;
+    cfg.start_band = 5'd21;
+    cfg.start_word = 16'd46336;
+    cfg.start_gear = 3'd4;
+    cfg.n_sel = 2'd2;
     rst_n = 1'b0;
     repeat (3) @(posedge ref_clk);
     #1ps;
@@ -18,7 +18,7 @@ module tb_pi_filter;
     check_equal("dither during reset", dither, 0);
     check_equal("lock during reset", lock, 0);
     check_equal("n_sel", n_sel, 2);
-    start_loop();
+    start_core();
     check_equal("band at start", band, 21);
     check_equal("gear at start", gear, 4);
     check_equal("integral at start", dut.u_filter.integral, 46336);
@@ -32,10 +32,10 @@ module tb_pi_filter;
 
   // early lowers the word, late raises it, in gear 3 (Kp 1 u, Ki 1/32 u)
   task automatic direction_case();
-    reg_preset_fine = 16'(32 * 1024);
-    reg_start_gear = 3'd3;
-    reg_gear_min_cycles = 8'd255;
-    start_loop();
+    cfg.start_word = 16'(32 * 1024);
+    cfg.start_gear = 3'd3;
+    cfg.gear_min_cycles = 8'd255;
+    start_core();
     step(1'b1);
     check_equal("early: integral", dut.u_filter.integral, 32768 - 32);
     check_equal("early: word", dut.word, 32768 - 32 - 1024);
@@ -53,44 +53,50 @@ module tb_pi_filter;
 
   // a gear's integral step follows its code in the register, and no other gear's
   task automatic ki_code_case();
-    reg_preset_fine = 16'(32 * 1024);
-    reg_start_gear = 3'd3;
-    reg_gear_min_cycles = 8'd255;
-    reg_ki_codes = {4'd1, 4'd3, 4'd4, 4'd9, 4'd11};
-    start_loop();
+    cfg.start_word = 16'(32 * 1024);
+    cfg.start_gear = 3'd3;
+    cfg.gear_min_cycles = 8'd255;
+    cfg.ki_codes = {4'd1, 4'd3, 4'd4, 4'd9, 4'd11};
+    start_core();
     step(1'b1);
     check_equal("gear 3 code 4: early integral", dut.u_filter.integral, 32768 - 16);
     step(1'b0);
     step(1'b0);
     check_equal("gear 3 code 4: late twice", dut.u_filter.integral, 32768 + 16);
-    reg_ki_codes = {4'd2, 4'd6, 4'd5, 4'd9, 4'd11};
-    reg_start_gear = 3'd5;
-    start_loop();
+    cfg.ki_codes = {4'd2, 4'd6, 4'd5, 4'd9, 4'd11};
+    cfg.start_gear = 3'd5;
+    start_core();
     step(1'b1);
     check_equal("gear 5 code 2: early integral", dut.u_filter.integral, 32768 - 4);
-    reg_ki_codes = KiCodesTable;
+    cfg.ki_codes = KiCodesTable;
   endtask
 
   task automatic gear5_case(logic kp_select, int kp_lsb);
-    reg_preset_fine = 16'(32 * 1024);
-    reg_start_gear = 3'd5;
-    reg_gear5_kp_select = kp_select;
-    start_loop();
+    cfg.start_word = 16'(32 * 1024);
+    cfg.start_gear = 3'd5;
+    cfg.gear5_kp_select = kp_select;
+    start_core();
     step(1'b1);
     check_equal($sformatf("gear 5 select %0d: early word", kp_select), dut.word, 32768 - 2 - kp_lsb);
     step(1'b0);
     check_equal($sformatf("gear 5 select %0d: late word", kp_select), dut.word, 32768 + kp_lsb);
   endtask
 
+  // the proportional step near an end shrinks to the distance from the integral to that end
+  function automatic int kp_near_end(int integral, int kp);
+    int room = integral < 64512 - integral ? integral : 64512 - integral;
+    return kp > room ? room : kp;
+  endfunction
+
   // gear 1 (Kp 24 u, Ki 2 u) driven into both ends
   task automatic clamp_case();
     int integral;
     int word;
     int dither_count;
-    reg_preset_fine = 16'(1024);
-    reg_start_gear = 3'd1;
-    reg_gear_min_cycles = 8'd255;
-    start_loop();
+    cfg.start_word = 16'(1024);
+    cfg.start_gear = 3'd1;
+    cfg.gear_min_cycles = 8'd255;
+    start_core();
     for (int n = 1; n <= 4; n++) begin
       step(1'b1);
       check_equal($sformatf("low end: integral after edge %0d", n), dut.u_filter.integral, 0);
@@ -101,7 +107,7 @@ module tb_pi_filter;
     for (int n = 1; n <= 40; n++) begin
       step(1'b0);
       integral = 2048 * n > 64512 ? 64512 : 2048 * n;
-      word = integral + 24576 > 64512 ? 64512 : integral + 24576;
+      word = integral + kp_near_end(integral, 24576);
       check_equal($sformatf("high end: integral after edge %0d", n), dut.u_filter.integral, integral);
       check_equal($sformatf("high end: word after edge %0d", n), dut.word, word);
     end
@@ -114,10 +120,11 @@ module tb_pi_filter;
     check_equal("high end: fine (63 u)", fine, 10'b1111111_111);
     check_equal("high end: dither", dither_count, 0);
     step(1'b1);
-    check_equal("back from the high end: word", dut.word, 64512 - 2048 - 24576);
+    check_equal("back from the high end: word 61 - 2 u", dut.word, 59 * 1024);
   endtask
 
   initial begin
+    set_loop_defaults();
     preset_case();
     direction_case();
     ki_code_case();

@@ -3,7 +3,7 @@
 module tb_word_cdc;
 
   `include "tb_common.svh"
-  `include "tb_logic_harness.svh"
+  `include "tb_core_harness.svh"
 
   // the detector resolves at a rising edge and retimes on the falling edge,
   // so the logic takes the decision one reference cycle later; of the
@@ -28,11 +28,11 @@ module tb_word_cdc;
     int worst = 0;
     int late = 0;
     int missed = 0;
-    div4_half_period_ps = half_period_ps;
-    reg_preset_fine = 16'(32 * 1024);
-    reg_start_gear = 3'd1;
-    reg_gear_min_cycles = 8'd255;
-    start_loop();
+    div4_period_ps = 2.0 * real'(half_period_ps);
+    cfg.start_word = 16'(32 * 1024);
+    cfg.start_gear = 3'd1;
+    cfg.gear_min_cycles = 8'd255;
+    start_core();
     for (int n = 1; n <= 300; n++) begin
       step(n % 2 == 0);
       edge_time = $time - 1;
@@ -53,6 +53,7 @@ module tb_word_cdc;
   endtask
 
   initial begin
+    set_loop_defaults();
     latency_case("div4_clk 1.5 GHz", 333, 1'b0);
     latency_case("div4_clk 1.25 GHz", 399, 1'b0);
     latency_case("div4_clk 1.0 GHz", 499, 1'b0);
