@@ -1,16 +1,20 @@
-"""Bias start-up from the unpowered state, supply rejection of the DCO current, and bias power."""
+"""Bias start-up from the unpowered state, supply rejection of the DCO current, bias power, and the drop across Rf."""
 
 from common import Bench, BenchError, fail, figure, note
 from dco import FINE_MID, Sweep, fine_bits, rail_finder
+from noise import device_sizes
 
 CELLS = ["bias", "dco"]
 START_BAND = 16
 RAMP = 10e-9
 ENABLE = 20e-9
 EDGE = 15e-12
-STOP = 200e-9
+# the bypass opens up to 235 ns after en (ss), and the run shows vbp after that
+STOP = 400e-9
 FINAL = 20e-9
 SETTLE_BAND = 0.01
+# a running bias holds vbr far below the supply
+STARTED = 0.15
 STEP = 2e-12
 
 
@@ -44,20 +48,47 @@ def startup_deck(bench):
         f".tran 1p {STOP:g} 0 {STEP:g}",
         ".control",
         "run",
-        "wrdata wave.txt v(vbp) v(out) i(vbias_supply)",
+        "wrdata wave.txt v(vbp) v(out) i(vbias_supply) v(xbias.vbr) v(xbias.byp) v(xbias.help)",
         f"meas tran vbp_final avg v(vbp) from={STOP - FINAL:g} to={STOP - STEP:g}",
+        f"meas tran vbr_final avg v(xbias.vbr) from={STOP - FINAL:g} to={STOP - STEP:g}",
         f"meas tran bias_current avg i(vbias_supply) from={STOP - FINAL:g} to={STOP - STEP:g}",
         ".endc",
     ]
     return bench.deck(f"bias start-up at {bench.corner}", "\n".join(lines))
 
 
-def crossings(bench, wave, level, start):
-    arguments = [wave, "--signal", "v(vbp)", "--level", level, "--edge", "either", "--from", start]
+def crossings(bench, wave, level, start, signal="v(vbp)", edge="either"):
+    arguments = [wave, "--signal", signal, "--level", level, "--edge", edge, "--from", start]
     if bench.measure("count", *arguments)["count"] == 0:
         return []
     edges = bench.measure("edges", *arguments)
     return [edges[f"edge_{index}"] for index in range(int(edges["count"]))]
+
+
+def offset_deck(bench, preset, rail):
+    """Bias held at its operating point, loaded by a copy of the dco header with its drain at the settled rail.
+
+    The transient cannot show the drop across Rf, because vbp moves with a time constant of 160 us once
+    the bypass has opened, so an operating point gives it.
+    """
+    length, fins = device_sizes(bench.netlist.read_text(), "Nhead")
+    lines = [
+        "vsupply vdd 0 {vdd}",
+        "ven en_drive 0 {vdd}",
+        "ren en_drive en {500*rscale}",
+        "xbias vdd 0 en vbp bias",
+        f"nheader rail vbp vdd vdd pmos_lvt l={length} nfin={fins}",
+        f"vrail rail 0 {rail:.6g}",
+        ".nodeset " + " ".join(f"v({net})={value:.6g}" for net, value in preset.items()),
+        ".control",
+        "op",
+        "let gate_offset = v(vbp) - v(xbias.vbr)",
+        "let regulated = v(xbias.vbr)",
+        "print gate_offset",
+        "print regulated",
+        ".endc",
+    ]
+    return bench.deck(f"bias gate leakage offset at {bench.corner}", "\n".join(lines))
 
 
 def main(corner=None, workers=None, argv=()):
@@ -73,9 +104,23 @@ def main(corner=None, workers=None, argv=()):
     except BenchError as error:
         note(f"no dco oscillation at the end of the start-up run: {error}")
         oscillation, start_ok = None, 0
+    if not start_ok:
+        figure("start_ok", start_ok)
+        fail("the dco does not oscillate after start-up")
 
     final = bench.meas_value(folder / "run.log", "vbp_final")
+    offset = final - bench.meas_value(folder / "run.log", "vbr_final")
     power = -bench.meas_value(folder / "run.log", "bias_current") * bench.vdd
+
+    # the bypass opens on the last fall of byp, and the helper stage turns off on the last fall of help
+    opening = crossings(bench, wave, level, ENABLE, "v(xbias.byp)", "fall")
+    helper = crossings(bench, wave, level, ENABLE, "v(xbias.help)", "fall")
+    if not opening or not helper:
+        fail("the bias bypass does not open in the start-up run")
+    if crossings(bench, wave, level, opening[-1] + EDGE, "v(xbias.byp)", "rise"):
+        fail("the bias bypass closes again after it has opened")
+    if opening[-1] >= STOP - FINAL:
+        fail(f"the bias bypass opens at {opening[-1] * 1e9:.1f} ns, inside the final window")
 
     # vbp settles once it stays inside the band around its final value
     band = SETTLE_BAND * final
@@ -93,9 +138,21 @@ def main(corner=None, workers=None, argv=()):
     current = {supply: results[supply]["header"] for supply in results}
     rejection = 100 * (current["high"] - current["low"]) / current["nominal"] / 2
 
+    # drop across Rf from the leakage on vbp, with the header loaded as in the nominal rejection run
+    preset = dict(sweep.bias["nominal"])
+    preset["vbp"] = preset["xbias.vbr"]
+    point = bench.run_point("gate_offset", offset_deck(bench, preset, results["nominal"]["rail"]))
+    gate_offset = bench.meas_value(point / "run.log", "gate_offset")
+    if bench.vdd - bench.meas_value(point / "run.log", "regulated") < STARTED:
+        fail("the offset operating point has the bias in its zero-current state")
+
     note(f"bias at {bench.corner}: vbp {final:.4f} V, header current {current['nominal'] * 1e3:.4f} mA, "
          f"{sweep.cpu / 60:.1f} CPU-minutes for the rejection runs")
+    note(f"bypass open {(opening[-1] - ENABLE) * 1e9:.1f} ns and helper off {(helper[-1] - ENABLE) * 1e9:.1f} ns "
+         f"after en, vbp - vbr {offset * 1e3:.3f} mV at the end of the start-up run")
     figure("settle_ns", settle * 1e9)
+    figure("bypass_open_ns", (opening[-1] - ENABLE) * 1e9)
+    figure("gate_offset_mv", gate_offset * 1e3)
     figure("start_ok", start_ok)
     figure("current_pushing_pct", rejection)
     figure("power_mw", power * 1e3)

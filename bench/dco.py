@@ -1,6 +1,7 @@
 """DCO tuning table: every band at both ends of the fine bank, and mid fine at three supplies."""
 
 import csv
+import math
 import re
 import resource
 from concurrent.futures import ThreadPoolExecutor
@@ -50,6 +51,9 @@ RIPPLE_PEAK = 7e-3
 RIPPLE_HZ = 100e6
 RIPPLE_PERIODS = 2
 
+# bias timing nets with the bypass open and the helper stage off, as fractions of the supply
+BYPASS_OPEN = {"ed": 1, "ed1": 0, "ed2": 1, "byp": 0, "bypb": 1, "help": 0, "helpb": 1, "vg1": 0, "vg2": 1}
+
 
 def local_nets(netlist, cell):
     """Internal nets of one subcircuit, read from the netlist."""
@@ -77,6 +81,19 @@ def local_nets(netlist, cell):
     if not nets:
         fail(f"subcircuit {cell} not found in {cell} netlist")
     return nets
+
+
+def bypass_open(values, vdd, where):
+    """Fails unless every bias timing net in values ("xbias.byp" and so on) lies on its settled side of vdd/2."""
+    wrong = []
+    for net, level in BYPASS_OPEN.items():
+        value = values.get(f"xbias.{net}")
+        if value is None or not math.isfinite(value):
+            fail(f"{where}: no value of bias net {net}")
+        if (value > vdd / 2) != bool(level):
+            wrong.append(f"{net} at {value:.3f} V")
+    if wrong:
+        fail(f"{where}: bias bypass not open or helper stage still on ({', '.join(wrong)})")
 
 
 def dco_state(nets, codes, vdd, rail):
@@ -169,7 +186,10 @@ class Sweep:
         return path
 
     def bias_point(self, names):
-        """Bias alone from the unpowered state; its settled nodes preset every DCO run."""
+        """Bias alone from the unpowered state; its settled nodes preset every DCO run.
+
+        The run must end with the bypass open and the helper stage off, so that neither switches during a DCO run.
+        """
         template = BIAS_DECK.read_text() if BIAS_DECK.is_file() else ""
         missing = [net for net in ["vbp"] + [f"xbias.{net}" for net in self.bias_nets]
                    if f"find v({net})" not in template]
@@ -185,6 +205,7 @@ class Sweep:
             values = {"vbp": self.bench.meas_value(log, "vbp_final")}
             for net in self.bias_nets:
                 values[f"xbias.{net}"] = self.bench.meas_value(log, f"{net}_final")
+            bypass_open(values, self.supply(name), f"bias run at {name} supply")
             self.bias[name] = values
 
     def step(self, period, supply):

@@ -28,7 +28,8 @@ CONDITIONS = {"nominal": 0.0, "low": -0.01, "high": 0.01, "dither": 0.0}
 
 BIAS_RAMP = 10e-9
 BIAS_ENABLE = 20e-9
-BIAS_STOP = 250e-9
+# the bypass opens up to 235 ns after enable (ss) and vbp is read after that
+BIAS_STOP = 400e-9
 BIAS_FINAL = 20e-9
 BIAS_BAND = 0.01
 # an enabled bias pulls vbp far below the supply; a bias left in its zero-current state parks it within
@@ -36,6 +37,12 @@ BIAS_BAND = 0.01
 BIAS_STARTED = 0.15
 BIAS_HELD_STOP = 40e-9
 BIAS_HELD_LIMIT = 1e-3
+# Held bias runs need a guess of every bias net, because with vbp and vbr alone the operating point
+# failed at tt (timestep too small at en). Without a started bias to copy, these fractions of the
+# supply from the running bias at tt are used.
+BIAS_HELD_GUESS = {"vbp": 0.508, "xbias.vbr": 0.508, "xbias.vs": 0.725, "xbias.vb": 0.72, "xbias.va": 0.322,
+                   "xbias.vdeg": 0.058, "xbias.vo": 0.407, "xbias.vt": 0.184, "xbias.vy": 0.454, "xbias.vz": 0.0,
+                   "xbias.vk": 1.0, "xbias.vu": 0.0, "xbias.vj": 0.0, "xbias.enb": 0.0}
 
 RIPPLE_PEAK = dco.RIPPLE_PEAK
 RIPPLE_HZ = dco.RIPPLE_HZ
@@ -186,26 +193,35 @@ class FitSweep(dco.Sweep):
     def bias_point(self, names, startup=False):
         """Bias alone at each supply, started at its operating point; its nodes preset every DCO run.
 
-        A nodeset of vbp at half the supply does the start-up device's work, so the DCO is characterised
-        around the operating point even when the bias cannot leave its zero-current state. Only the
-        start-up run, at nominal supply, begins unpowered.
+        A nodeset of every bias net at its running value does the start-up device's work, so the DCO is
+        characterised around the operating point even when the bias cannot leave its zero-current state.
+        The values come from the start-up run when it is made and the bias started, else from
+        BIAS_HELD_GUESS. The timing nets are set with the bypass open and the helper stage off, as they
+        settle with en high. Only the start-up run, at nominal supply, begins unpowered.
         """
+        fractions = dict(BIAS_HELD_GUESS)
+        if startup:
+            params = {"supply_scale": "1", "ramp": f"{BIAS_RAMP:g}", "enable": f"{BIAS_ENABLE:g}",
+                      "stop": f"{BIAS_STOP:g}"}
+            self.startup_folder = self.bench.run_points([(f"{self.prefix}bias_startup",
+                                                          bench_deck(self.bench, "fit_bias", params),
+                                                          ["wave.txt", "nodes.txt"])])[0]
+            last = read_last_row(self.startup_folder / "nodes.txt")
+            nodes = ["vbp"] + [f"xbias.{net}" for net in self.bias_nets]
+            if all(node in last for node in nodes) and self.bench.vdd - last["vbp"] >= BIAS_STARTED:
+                fractions = {node: last[node] / self.bench.vdd for node in nodes}
+        fractions.update({f"xbias.{net}": level for net, level in dco.BYPASS_OPEN.items()})
+
         runs = sorted({name if name != "dither" else "nominal" for name in names})
         points = []
         for name in runs:
             scale = 1 + CONDITIONS[name]
             params = {"supply_scale": f"{scale:.6g}", "stop": f"{BIAS_HELD_STOP:g}"}
-            presets = [f".nodeset v(vbp)={self.bench.vdd * scale / 2:.6g}"]
+            guess = {node: fraction * self.bench.vdd * scale for node, fraction in fractions.items()}
+            presets = [".nodeset " + " ".join(f"v({node})={value:.6g}" for node, value in guess.items())]
             points.append((f"{self.prefix}bias_{name}", bench_deck(self.bench, "fit_bias_held", params, presets),
                            ["wave.txt", "nodes.txt"]))
-        if startup:
-            params = {"supply_scale": "1", "ramp": f"{BIAS_RAMP:g}", "enable": f"{BIAS_ENABLE:g}",
-                      "stop": f"{BIAS_STOP:g}"}
-            points.append((f"{self.prefix}bias_startup", bench_deck(self.bench, "fit_bias", params),
-                           ["wave.txt"]))
         folders = self.bench.run_points(points)
-        if startup:
-            self.startup_folder = folders.pop()
         for name, folder in zip(runs, folders):
             held_bias(self.supply(name), self.vbp_samples(folder))
             last = read_last_row(folder / "nodes.txt")
@@ -215,6 +231,7 @@ class FitSweep(dco.Sweep):
             missing = [key for key, value in values.items() if value is None]
             if missing:
                 fail(f"bias run at {name} supply lacks {', '.join(missing)}")
+            dco.bypass_open(values, self.supply(name), f"held bias run at {name} supply")
             self.bias[name] = values
         if "nominal" in self.bias:
             self.bias["dither"] = self.bias["nominal"]

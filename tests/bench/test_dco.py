@@ -1,3 +1,4 @@
+import math
 import sys
 import tempfile
 import unittest
@@ -69,6 +70,34 @@ class Filled(unittest.TestCase):
         params.update({f"level_{pin}": 0 for pin in dco.code_levels(0, 0)})
         self.assertIn(".param stop=1", dco.filled(dco.POINT_DECK, [], params))
         self.assertIn("vbp_final", dco.filled(dco.BIAS_DECK, []))
+
+    def test_bias_deck_reads_every_bias_net(self):
+        netlist = (Path(__file__).resolve().parents[2] / "spice" / "bias.sp").read_text()
+        template = dco.BIAS_DECK.read_text()
+        for net in dco.local_nets(netlist, "bias"):
+            self.assertIn(f"meas tran {net}_final find v(xbias.{net})", template)
+        for net in dco.BYPASS_OPEN:
+            self.assertIn(net, dco.local_nets(netlist, "bias"))
+
+
+class BypassOpen(unittest.TestCase):
+    settled = {"xbias.ed": 0.62, "xbias.ed1": 0.0, "xbias.ed2": 0.7, "xbias.byp": 0.0, "xbias.bypb": 0.7,
+               "xbias.help": 0.0, "xbias.helpb": 0.7, "xbias.vg1": 0.0, "xbias.vg2": 0.7}
+
+    def test_settled_timing_passes(self):
+        dco.bypass_open(dict(self.settled, vbp=0.355), 0.7, "test")
+
+    def test_bypass_still_closed_fails(self):
+        for net, value in (("xbias.byp", 0.7), ("xbias.bypb", 0.0), ("xbias.help", 0.36), ("xbias.ed", 0.34),
+                           ("xbias.vg2", 0.2)):
+            with self.subTest(net=net), self.assertRaises(BenchError):
+                dco.bypass_open(dict(self.settled, **{net: value}), 0.7, "test")
+
+    def test_missing_or_garbled_fails(self):
+        for values in ({key: value for key, value in self.settled.items() if key != "xbias.help"},
+                       dict(self.settled, **{"xbias.byp": math.nan}), {}):
+            with self.subTest(values=values), self.assertRaises(BenchError):
+                dco.bypass_open(values, 0.7, "test")
 
 
 if __name__ == "__main__":
