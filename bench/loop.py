@@ -1,10 +1,12 @@
 """Closed loop on transistors, the logic co-simulated through d_cosim."""
 
 import argparse
+import os
 import resource
+import subprocess
 from pathlib import Path
 
-from common import ROOT, Bench, BenchError, fail, figure, note
+from common import ROOT, Bench, BenchError, fail, figure, note, parse_figures
 
 CELLS = ["dco", "bias", "prescaler", "counter", "bbpd"]
 DECK = ROOT / "bench" / "decks" / "loop.sp"
@@ -14,6 +16,7 @@ REFERENCE_HZ = 250e6
 REFERENCE_PERIOD = 1 / REFERENCE_HZ
 EDGE = 15e-12
 COSIM = ROOT / "build" / "cosim" / "pll_logic_cosim.so"
+MODEL = Path(os.environ.get("DART_MODEL", ROOT / "build" / "bin" / "dart_model"))
 
 # bench start of the loop
 START_GEAR = 3
@@ -38,9 +41,14 @@ LOCK_ERROR_LIMIT = 20e-12
 MAXIMUM_STEP = 1e-12
 RETRY_STEP = 0.8e-12
 
-# behavioural DCO: nominal numbers, not fitted. A fine unit of 0.17 % is the tt figure near 5 GHz, and
-# the bands are 3.5 % apart. --model-unit sets the fine unit of a corner for trials.
+# Behavioural DCO for trials of the loop deck only: round numbers, not fitted at any corner. A fine unit of
+# 0.17 % is the tt figure near 5 GHz, and the bands are 3.5 % apart. --model-unit sets the fine unit of a
+# corner. With it the bench skips the fit and the model, so it prints no model_error_pct.
 MODEL_DCO = {"model_fzero": 3.0e9, "model_ratio": 1.035, "model_unit": 0.0017}
+
+# The step run of the model has every noise source off, so the parameter file carries no noise: zero white
+# jitter and a flicker level far below any ring's.
+QUIET_NOISE = {"dco_white_jitter_s": 0.0, "dco_flicker_l1mhz_dbc": -300.0}
 
 # d_cosim input order: din bits 30 down to 0, then din_cfg bits 26 down to 0, then din_gain bits 19 down to 0
 FIELDS = [("n_sel", 2), ("gear5_kp_select", 1), ("start_gear", 3), ("preset_fine", 16), ("preset_band", 5),
@@ -199,16 +207,19 @@ def timing(first_decision, stop, maximum_step=MAXIMUM_STEP):
             "reference_on": 0 if first_decision is None else 1, "tstop": stop, "maximum_step": maximum_step}
 
 
-def deck_text(bench, options, preset, divide, first_decision, stop, maximum_step=MAXIMUM_STEP):
-    """The committed loop deck with the corner, the cells or models, .param values and presets added."""
+def loop_registers(options, preset, divide):
     band, fine = preset[:2]
-    registers = {
+    return {
         "n_sel": N_SELECT[divide], "gear5_kp_select": options.gear5_kp, "start_gear": options.start_gear,
         "preset_fine": round(fine * 1024), "preset_band": band, "lock_threshold": LOCK_THRESHOLD,
         "lock_window": LOCK_WINDOW, "shift_threshold": SHIFT_THRESHOLD, "gear_min_cycles": options.gear_cycles,
         "ki_codes": sum(code << 4 * (gear - 1) for gear, code in options.ki_codes.items()),
     }
-    parameters = register_values(registers)
+
+
+def deck_text(bench, options, preset, divide, first_decision, stop, maximum_step=MAXIMUM_STEP):
+    """The committed loop deck with the corner, the cells or models, .param values and presets added."""
+    parameters = register_values(loop_registers(options, preset, divide))
     parameters.update(timing(first_decision, stop, maximum_step))
     parameters["divide"] = divide
     if "dco" in options.models:
@@ -238,6 +249,69 @@ def run_with_retry(bench, name, deck_for_step):
             raise
         note(f"{name}: {error}, time step too small; repeated with a maximum step of {RETRY_STEP * 1e12:g} ps")
     return bench.run_points([(f"{name}_retry", deck_for_step(RETRY_STEP), ["wave.txt"])])[0]
+
+
+def fitted_model(bench, target):
+    """The model bench's DCO and detector fits at the bench's corner, with the bias start-up.
+
+    Returns the fit and the model's parameter file. Nothing is shared with the model bench: the fit runs
+    here on the loop bench's own netlist.
+    """
+    import fit
+
+    fit.share_workers(bench)
+    dco_fit = fit.DcoFit(bench)
+    settle = dco_fit.start()
+    if settle is None:
+        note(f"bias from the unpowered state did not start (vbp {dco_fit.vbp_final:.4f} V)")
+    detector = fit.ThreadResult(fit.DetectorFit(bench).run)
+    dco_fit.run(target=target)
+    detector = detector.result()
+    error, error_band, error_fine = dco_fit.error
+    note(f"dco fit: {len(dco_fit.points())} nominal points, worst error {error:+.4f} % at band {error_band}, "
+         f"fine {error_fine}; fine unit {100 * dco_fit.fine_unit:.4f} %, dither unit {dco_fit.dither_unit:.3f} u")
+    note(f"detector: balance at div - ref = {detector.offset * 1e12:+.3f} ps, overlap {detector.window * 1e12:.3f} ps")
+
+    values = {
+        "corner": bench.corner, "vdd_v": bench.vdd, "temperature_c": bench.temp, "bias_settle_s": settle,
+        "detector_offset_s": detector.offset, "detector_window_s": detector.window,
+        "dco_dither_unit": dco_fit.dither_unit, "dco_pushing_dc": dco_fit.pushing_dc,
+        "dco_pushing_100mhz": dco_fit.ripple, "dco_fit_error_pct": abs(error), **QUIET_NOISE,
+    }
+    comments = [f"model parameters at {bench.corner}, fitted by the loop bench from transistor runs of the schematic",
+                "no noise: the loop bench runs the model's noiseless step only"]
+    parameters = bench.dir / "model_parameters.txt"
+    parameters.write_text(fit.parameter_text(values, dco_fit.table, comments))
+    return dco_fit, parameters
+
+
+def model_arguments(registers, divide, first_error, cycles):
+    """dart_model step options for the registers, preset and start of the transistor run."""
+    if not first_error or first_error != first_error or cycles <= LAST:
+        fail(f"the model run needs a starting phase error and more than {LAST} cycles")
+    codes = ",".join(str(registers["ki_codes"] >> 4 * gear & 15) for gear in range(5))
+    return ["step", "--n", str(divide), "--band", str(registers["preset_band"]),
+            "--word", repr(registers["preset_fine"] / 1024), "--gear", str(registers["start_gear"]),
+            "--start-state", "2", "--phase-error-ps", repr(first_error * 1e12), "--cycles", str(cycles),
+            "--ki-codes", codes, "--gear-min-cycles", str(registers["gear_min_cycles"]),
+            "--shift-threshold", str(registers["shift_threshold"]),
+            "--gear5-step", str(registers["gear5_kp_select"]), "--lock-window", str(registers["lock_window"]),
+            "--lock-threshold", str(registers["lock_threshold"])]
+
+
+def run_model(bench, name, arguments, expected):
+    if not MODEL.is_file():
+        fail(f"{MODEL} is missing: build the model first")
+    command = [str(MODEL), *map(str, arguments)]
+    result = subprocess.run(command, capture_output=True, text=True, stdin=subprocess.DEVNULL)
+    (bench.dir / f"model_{name}.log").write_text(" ".join(command) + "\n" + result.stdout + result.stderr)
+    if result.returncode != 0:
+        fail(f"dart_model {arguments[0]}: exit code {result.returncode}: {result.stderr.strip()[-400:]}")
+    figures = parse_figures(result.stdout)
+    missing = [key for key in expected if key not in figures]
+    if missing:
+        fail(f"dart_model {arguments[0]} printed no {', '.join(missing)}; see {bench.dir / f'model_{name}.log'}")
+    return figures
 
 
 def cpu_minutes():
@@ -287,12 +361,20 @@ def main(corner=None, workers=None, argv=()):
     target = divide * REFERENCE_HZ
     note(f"loop at {bench.corner}: N = {divide}, {target / 1e9:.2f} GHz, models: {sorted(options.models) or 'none'}")
 
+    # The fit's preset needed a probe correction of +0.02 u at tt and ss, where the DCO bench's loop preset
+    # had needed +0.92 and +1.18 u, so the transistor loop takes its preset from the fit. The probe stays,
+    # because it also places the reference.
+    parameters = None
     if "dco" in options.models:
         preset = behavioural_preset(options.model_dco, target)
-    else:
+    elif options.models:
         import dco
         preset = dco.loop_preset(bench, target)
-    note(f"preset band {preset[0]}, fine {preset[1]:.3f}, {cpu_minutes():.1f} CPU-minutes so far")
+    else:
+        dco_fit, parameters = fitted_model(bench, target)
+        preset = dco_fit.preset(target)
+    fitted = cpu_minutes()
+    note(f"preset band {preset[0]}, fine {preset[1]:.3f}, {fitted:.1f} CPU-minutes so far")
 
     # One probe runs the loop deck with the logic held at its presets (no reference edges after the start
     # pulse). It gives the DCO's frequency with the loop's own loads, which corrects the fine preset, and the
@@ -314,6 +396,7 @@ def main(corner=None, workers=None, argv=()):
     preset = (preset[0], preset[1] + correction + options.preset_offset) + tuple(preset[2:])
     first_decision = division - options.phase_error * 1e-12
     stop = first_decision + options.cycles * REFERENCE_PERIOD + 0.5e-9
+    probed = cpu_minutes()
     note(f"probe: DCO at {frequency / 1e9:.5f} GHz, fine corrected by {correction:+.3f} to {preset[1]:.3f}"
          f"{f' (offset {options.preset_offset:+.3f})' if options.preset_offset else ''}; divider edge "
          f"{edges['edge_0'] * 1e9:.4f} ns, expected {division * 1e9:.4f} ns; first decision "
@@ -332,9 +415,11 @@ def main(corner=None, workers=None, argv=()):
     lock_rises = bench.measure("count", wave, "--signal", "v(lock)", "--level", bench.vdd / 2,
                                "--edge", "rise", "--to", window_start)
     lock_held = lock_rises["count"] >= 1 and lock_falls["count"] == 0
+    lock_cycle = None
     if bench.measure("count", wave, "--signal", "v(lock)", "--level", bench.vdd / 2, "--edge", "rise")["count"]:
         rise = bench.measure("edges", wave, "--signal", "v(lock)", "--level", bench.vdd / 2, "--edge", "rise")
-        note(f"lock rises at cycle {(rise['edge_0'] - first_decision) / REFERENCE_PERIOD:.1f} of {options.cycles}")
+        lock_cycle = (rise["edge_0"] - first_decision) / REFERENCE_PERIOD
+        note(f"lock rises at cycle {lock_cycle:.1f} of {options.cycles}")
     error = phase["phase_error_s"]
     worst = phase["phase_error_max_abs_s"]
     locked = phase["slips"] == 0 and lock_held and worst < LOCK_ERROR_LIMIT
@@ -354,3 +439,30 @@ def main(corner=None, workers=None, argv=()):
     figure("slips", phase["slips"])
     figure("power_mw", power * 1e3)
     figure("transistors", transistors)
+    looped = cpu_minutes()
+
+    if parameters is None:
+        note("behavioural blocks in the loop, so the model was neither fitted nor compared")
+        return
+
+    # the model from the same preset, registers, N and measured first error, over the same cycles
+    registers = loop_registers(options, preset, divide)
+    arguments = model_arguments(registers, divide, phase["first_error_s"], int(phase["cycles"]))
+    series = bench.dir / "model_series.csv"
+    stepped = run_model(bench, "step", [arguments[0], "--params", parameters, *arguments[1:], "--series", series],
+                        ("lock_cycle", "first_error_ps"))
+    note(f"model: lock at cycle {stepped['lock_cycle']:g}, transistors at "
+         f"{'none' if lock_cycle is None else f'{lock_cycle:.1f}'}; first error {stepped['first_error_ps']:.3f} ps")
+    agreement = run_model(bench, "compare", ["compare", "--model", series, "--transistor", folder / "phase.csv"],
+                          ("model_error_pct", "model_error_start_pct", "model_error_peak_to_peak_pct",
+                           "model_error_reversal_pct", "first_reversal"))
+    note(f"model against transistors: start {agreement['model_error_start_pct']:.2f} % up to the reversal at cycle "
+         f"{agreement['first_reversal']:g}, peak-to-peak {agreement['model_error_peak_to_peak_pct']:.2f} %, "
+         f"reversal interval {agreement['model_error_reversal_pct']:.2f} %")
+    done = cpu_minutes()
+    note(f"CPU-minutes: fit and preset {fitted:.1f}, probe {probed - fitted:.1f}, loop run {looped - probed:.1f}, "
+         f"model {done - looped:.2f}, in all {done:.1f}")
+    figure("model_error_pct", agreement["model_error_pct"])
+    figure("model_error_start_pct", agreement["model_error_start_pct"])
+    figure("model_error_peak_to_peak_pct", agreement["model_error_peak_to_peak_pct"])
+    figure("model_error_reversal_pct", agreement["model_error_reversal_pct"])

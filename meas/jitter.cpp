@@ -39,11 +39,12 @@ void fft(std::vector<std::complex<double>>& data)
     }
 }
 
-std::vector<std::size_t> reversals(const std::vector<double>& error, std::size_t first, std::size_t end)
+std::vector<std::size_t> reversals(const std::vector<double>& error, std::size_t first, std::size_t end,
+                                   double centre = 0)
 {
     std::vector<std::size_t> found;
     for (std::size_t index = first + 1; index < end; ++index)
-        if ((error[index] > 0) != (error[index - 1] > 0))
+        if ((error[index] > centre) != (error[index - 1] > centre))
             found.push_back(index);
     return found;
 }
@@ -201,8 +202,14 @@ Agreement compare_phase(const std::vector<double>& model, const std::vector<doub
         throw Error("the transistor phase error is flat over the last cycles");
     agreement.peak_to_peak_pct = relative_pct(peak_to_peak(model), transistor_span);
 
+    // A locked loop cycles about the detector's balance, not about zero, so crossings of zero would count
+    // where the cycle sits rather than how fast it turns. Each series is taken about its own mean.
     auto interval = [&](const std::vector<double>& error, const char* name) {
-        auto found = reversals(error, start, cycles);
+        double centre = 0;
+        for (std::size_t index = start; index < cycles; ++index)
+            centre += error[index];
+        centre /= static_cast<double>(last);
+        auto found = reversals(error, start, cycles, centre);
         if (found.size() < 2)
             throw Error(std::string("the ") + name + " phase error reverses " + std::to_string(found.size()) +
                         " times in the last " + std::to_string(last) + " cycles, too few for an interval");

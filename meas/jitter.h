@@ -27,9 +27,9 @@ double integrated_jitter(const Spectrum& spectrum, double from_hz, double to_hz)
 double phase_noise_dbc(const Spectrum& spectrum, double carrier_hz, double offset_hz);
 
 // model against transistors on one phase-step run: the worst of the mean
-// error up to the transistors' first reversal (relative to their first
+// error up to the transistors' first zero crossing (relative to their first
 // error) and the relative errors of the peak-to-peak and of the mean
-// interval between reversals over the last cycles
+// interval between crossings of each series' own mean over the last cycles
 struct Agreement {
     std::size_t first_reversal = 0;
     double start_pct = 0;

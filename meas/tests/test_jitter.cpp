@@ -178,6 +178,34 @@ TEST_CASE(limit_cycle_errors_in_both_orders)
     CHECK_NEAR(agreement.worst_pct, 200, 1e-9);
 }
 
+TEST_CASE(limit_cycle_off_zero_counts_about_its_mean)
+{
+    // slew from 25 ps through zero, then a cycle between +1 and +5 ps that never crosses zero
+    auto offset = [](std::size_t hold) {
+        std::vector<double> error = {25, 21, 17, 13, 9, 5, 1, -3};
+        while (error.size() < 60) {
+            for (std::size_t index = 0; index < hold && error.size() < 60; ++index)
+                error.push_back(1);
+            for (std::size_t index = 0; index < hold && error.size() < 60; ++index)
+                error.push_back(5);
+        }
+        return series(error);
+    };
+    auto transistor = offset(2);
+    auto agreement = compare_phase(offset(3), transistor);
+    CHECK(agreement.first_reversal == 7);
+    CHECK_NEAR(agreement.reversal_interval_pct, 50, 1e-9);
+    CHECK_NEAR(compare_phase(transistor, offset(3)).reversal_interval_pct, 100.0 / 3, 1e-9);
+    CHECK_NEAR(compare_phase(transistor, transistor).worst_pct, 0, 1e-12);
+
+    // the same cycle moved by 1 ps still turns at the same rate
+    auto moved = transistor;
+    for (std::size_t index = 8; index < moved.size(); ++index)
+        moved[index] += 1 * ps;
+    CHECK_NEAR(compare_phase(moved, transistor).reversal_interval_pct, 0, 1e-9);
+    CHECK_NEAR(compare_phase(moved, transistor).peak_to_peak_pct, 0, 1e-9);
+}
+
 TEST_CASE(sign_of_the_model_matters)
 {
     auto transistor = step_response(4, 3, -2, 2);

@@ -1,12 +1,16 @@
 import re
 import sys
+import tempfile
+import types
 import unittest
 from pathlib import Path
+from unittest import mock
 
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT / "bench"))
 
 import dco  # noqa: E402
+import fit  # noqa: E402
 import loop  # noqa: E402
 from common import BenchError  # noqa: E402
 
@@ -170,6 +174,73 @@ class StartState(unittest.TestCase):
         held, guessed = loop.divider_state(self.vdd, {"bbpd"})
         self.assertFalse([net for net in held if net.startswith(("xprescaler.", "xcounter."))])
         self.assertIn("xdetector.q", guessed)
+
+
+class ModelRun(unittest.TestCase):
+    registers = {"n_sel": 1, "gear5_kp_select": 1, "start_gear": 3, "preset_fine": 28572, "preset_band": 19,
+                 "lock_threshold": 4, "lock_window": 16, "shift_threshold": 5, "gear_min_cycles": 7,
+                 "ki_codes": 11 | 9 << 4 | 3 << 8 | 6 << 12 | 5 << 16}
+
+    def options(self, arguments):
+        return dict(zip(arguments[1::2], arguments[2::2]))
+
+    def test_arguments_carry_the_loop_start(self):
+        arguments = loop.model_arguments(self.registers, 20, 16.47e-12, 52)
+        self.assertEqual(arguments[0], "step")
+        given = self.options(arguments)
+        self.assertEqual(given["--ki-codes"], "11,9,3,6,5")
+        self.assertEqual(float(given["--word"]), 28572 / 1024)
+        self.assertEqual(given["--band"], "19")
+        self.assertAlmostEqual(float(given["--phase-error-ps"]), 16.47, places=9)
+        self.assertEqual((given["--n"], given["--gear"], given["--cycles"]), ("20", "3", "52"))
+        self.assertEqual((given["--lock-window"], given["--lock-threshold"]), ("16", "4"))
+        self.assertEqual((given["--gear-min-cycles"], given["--shift-threshold"]), ("7", "5"))
+        self.assertEqual(given["--gear5-step"], "1")
+
+    def test_late_start_keeps_its_sign(self):
+        given = self.options(loop.model_arguments(self.registers, 24, -9.5e-12, 52))
+        self.assertAlmostEqual(float(given["--phase-error-ps"]), -9.5, places=9)
+
+    def test_unusable_start_fails(self):
+        for error, cycles in ((0.0, 52), (float("nan"), 52), (15e-12, 20)):
+            with self.assertRaises(BenchError):
+                loop.model_arguments(self.registers, 20, error, cycles)
+
+    def test_model_reads_the_bench_parameter_file(self):
+        # the behavioural DCO's round numbers as a table, with the loop bench's quiet noise keys
+        table = {(band, fine): 1 / (3.0e9 * 1.035 ** band * (1 + 0.0017 * fine))
+                 for band in range(fit.BANDS) for fine in range(fit.FINE_MAX + 1)}
+        values = {"corner": "tt", "vdd_v": 0.7, "temperature_c": 25, "bias_settle_s": 50e-9,
+                  "detector_offset_s": 1.5e-12, "detector_window_s": 0.02e-12, "dco_dither_unit": 1.0,
+                  "dco_pushing_dc": 0.02, "dco_pushing_100mhz": 0.07, "dco_fit_error_pct": 0.05,
+                  **loop.QUIET_NOISE}
+        self.assertTrue(loop.MODEL.is_file(), f"{loop.MODEL} is missing: build the model first")
+        with tempfile.TemporaryDirectory() as folder:
+            folder = Path(folder)
+            parameters = folder / "model_parameters.txt"
+            parameters.write_text(fit.parameter_text(values, table))
+            band, fine = 13, (5e9 / (3.0e9 * 1.035 ** 13) - 1) / 0.0017
+            registers = dict(self.registers, preset_band=band, preset_fine=round(fine * 1024))
+            arguments = loop.model_arguments(registers, 20, 12.5e-12, 30)
+            series = folder / "series.csv"
+            figures = loop.run_model(types.SimpleNamespace(dir=folder), "step",
+                                     [arguments[0], "--params", parameters, *arguments[1:], "--series", series],
+                                     ("first_error_ps", "lock_cycle"))
+            self.assertAlmostEqual(figures["first_error_ps"], 12.5, places=6)
+            rows = series.read_text().splitlines()
+            self.assertEqual(rows[0].split(",")[:2], ["cycle", "phase_error_s"])
+            self.assertEqual(len(rows), 31)
+
+    def test_failed_or_silent_model_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            bench = types.SimpleNamespace(dir=Path(folder))
+            for program in ("/bin/false", "/bin/true"):
+                with mock.patch.object(loop, "MODEL", Path(program)):
+                    with self.assertRaises(BenchError):
+                        loop.run_model(bench, "compare", ["compare"], ("model_error_pct",))
+            with mock.patch.object(loop, "MODEL", Path(folder) / "missing_model"):
+                with self.assertRaises(BenchError):
+                    loop.run_model(bench, "compare", ["compare"], ("model_error_pct",))
 
 
 if __name__ == "__main__":
