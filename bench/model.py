@@ -92,18 +92,19 @@ def main(corner=None, workers=None, argv=()):
     try:
         noise = noise_estimate(bench, band, fine, dco_fit.sweep.bias["nominal"])
     except BenchError as error:
-        # the estimate refuses a poor fit of the kick response (seen at ss); the model then has no noise to
-        # run with, and its rows get no figure. Any other failure fails the bench.
-        if "large against the kick steps" not in str(error):
+        # The estimate refuses a poor fit of the kick response or of the header and bias spectrum. The model
+        # then has no noise to run with, and its rows get no figure. Any other failure fails the bench.
+        if "large against the kick steps" not in str(error) and "the processes fit" not in str(error):
             raise
         note(f"dco noise estimate refused: {error}")
         noise = None
     detector = detector.result()
     fitted = fit.children_cpu() - start
     if noise is not None:
-        note(f"dco noise estimate: {noise['white_jitter_s'] * 1e15:.1f} fs white period jitter, "
-             f"{noise['flicker_l1mhz_dbc']:.1f} dBc/Hz flicker at 1 MHz, {noise['cpu_s'] / 60:.1f} CPU-minutes "
-             f"counted while other runs shared the bench")
+        note(f"dco noise estimate: {noise['white_jitter_s'] * 1e15:.1f} fs white period jitter of the ring and "
+             f"bank, {noise['flicker_l1mhz_dbc']:.1f} dBc/Hz ring flicker and {noise['header_l1mhz_dbc']:.1f} dBc/Hz "
+             f"header and bias at 1 MHz (process fit {100 * noise['header_fit_error']:+.1f} % at worst), "
+             f"{noise['cpu_s'] / 60:.1f} CPU-minutes counted while other runs shared the bench")
 
     error, error_band, error_fine = dco_fit.error
     left_out = dco_fit.error_left_out
@@ -133,8 +134,13 @@ def main(corner=None, workers=None, argv=()):
                        "dco_flicker_l1mhz_dbc": noise["flicker_l1mhz_dbc"]})
         comments.append(f"noise keys are estimates from .noise and the impulse sensitivity at band {band}, "
                         f"fine {noise['fine']}")
+    # The header and bias processes are an optional key of the model, so they are not among the fit's keys.
+    # The model runs them with its flicker processes, so jitter_dco_flicker_ps holds them as well.
+    text = fit.parameter_text(values, dco_fit.table, comments)
+    if noise is not None:
+        text += "dco_header_fm_variances = " + ",".join(f"{value:.6g}" for value in noise["header_fm_variances"]) + "\n"
     parameters = bench.dir / "model_parameters.txt"
-    parameters.write_text(fit.parameter_text(values, dco_fit.table, comments))
+    parameters.write_text(text)
     note(f"parameters in {parameters}")
 
     figure("dco_fit_error_pct", abs(error))

@@ -13,8 +13,16 @@ The sums follow the time-variant phase noise theory of Hajimiri and Lee ("A gene
 in electrical oscillators") and its ring form by Hajimiri, Limotyrakis and Lee ("Jitter and phase noise in
 ring oscillators"). White noise of one-sided
 density S(t) gives a period variance of the integral of h^2 S / 2 over one cycle, and 1/f noise B/f gives
-L(f) = f0^2 (mean of h sqrt(B))^2 / (2 f^3). The rail passes header and bias noise only below its own pole
-(about 30 MHz at tt), so the per-cycle jitter overstates their share above it.
+L(f) = f0^2 (mean of h sqrt(B))^2 / (2 f^3).
+
+The header and the bias act through the rail. Rail charge moves the period by rail_h seconds per coulomb, so a
+header current density S(f) gives a fractional frequency density rail_h^2 S(f) under the rail's own low-pass
+(about 30 MHz at tt). With the filtered header gate S(f) is not white plus 1/f. The bias part falls steeply
+above the filter's corner and the header's own white and 1/f noise remain, so a two-term fit cannot hold over
+the 10 kHz to 125 MHz band. The header spectrum is therefore read from .noise at ten points a decade and fitted
+over that band with non-negative variances of first-order processes at the model's corners (1 kHz to 1 GHz,
+four a decade), which the model adds to its flicker processes. The fit is refused when its worst error in
+the band exceeds FM_FIT_LIMIT of the density. The per-cycle white jitter then holds the ring and the bank only.
 """
 
 import argparse
@@ -48,6 +56,7 @@ GAP_LIMIT = 0.2
 FIT_LIMIT = 0.05
 LEAD_CYCLES = 8
 RECOVERY_CYCLES = 1.5
+GUARD_CYCLES = 0.2
 DRIFT_ORDER = 3
 STEPS_PER_PERIOD = 160
 
@@ -56,7 +65,12 @@ RAIL_OFFSET = 0.010
 RAIL_PAIRS = 3
 WHITE_HZ = 1e9
 FLICKER_HZ = 1e3
-HEAD_WHITE_HZ = 1e6
+
+# the model's first-order frequency noise processes
+FM_LOWEST_CORNER_HZ = 1e3
+FM_CORNER_RATIO = 10 ** 0.25
+FM_CORNERS = 25
+FM_FIT_LIMIT = 0.1
 
 RING_NODES = ("n1", "n2", "n3")
 BANK_KINDS = ("band4", "band3", "band2", "band1", "band0", "fine9", "fine2", "fine1", "fine0")
@@ -304,12 +318,13 @@ def rail_tails(edges, kick_times, steps, tau, slope):
     return tails
 
 
-def edge_shifts(edges, kick_times, recovery, order=DRIFT_ORDER):
+def edge_shifts(edges, kick_times, recovery, order=DRIFT_ORDER, guard=0.0):
     """Timing step of every kick from one run's edge times.
 
-    Edges are fitted as a slow polynomial in edge count plus one step per kick; edges within `recovery`
-    seconds after a kick are left out while the ring settles. Returns the steps (later edges positive),
-    the unkicked edge times the fit predicts, and the rms residual.
+    Edges are fitted as a slow polynomial in edge count plus one step per kick. Edges from `guard` seconds
+    before a kick to `recovery` seconds after it are left out, because the edge just ahead of a kick can
+    already move and the ring then settles. Returns the steps (later edges positive), the unkicked edge
+    times the fit predicts, and the rms residual.
     """
     edges = numpy.asarray(edges, dtype=float)
     kick_times = numpy.asarray(kick_times, dtype=float)
@@ -320,7 +335,7 @@ def edge_shifts(edges, kick_times, recovery, order=DRIFT_ORDER):
     count = numpy.arange(edges.size) / edges.size
     keep = numpy.ones(edges.size, dtype=bool)
     for kick in kick_times:
-        keep &= ~((edges > kick) & (edges < kick + recovery))
+        keep &= ~((edges > kick - guard) & (edges < kick + recovery))
     basis = [count ** power for power in range(order + 1)]
     basis += [(edges > kick).astype(float) for kick in kick_times]
     matrix = numpy.array(basis).T
@@ -456,6 +471,96 @@ def shares(parts):
     return {key: value / total for key, value in parts.items()}
 
 
+# shaped frequency noise
+
+def fm_corners():
+    return FM_LOWEST_CORNER_HZ * FM_CORNER_RATIO ** numpy.arange(FM_CORNERS)
+
+
+def lorentzian(frequency, corner):
+    """One-sided density (1/Hz) of a first-order process of unit variance with the given corner."""
+    frequency = numpy.asarray(frequency, dtype=float)
+    return 2 / math.pi * corner / (corner ** 2 + frequency ** 2)
+
+
+def rail_lowpass(frequency, tau):
+    """Power gain of the rail from header current to rail voltage, relative to dc."""
+    return 1 / (1 + (2 * math.pi * numpy.asarray(frequency, dtype=float) * tau) ** 2)
+
+
+def nonnegative_least_squares(matrix, target):
+    """x >= 0 that minimises |matrix x - target| (active-set method of Lawson and Hanson)."""
+    matrix = numpy.asarray(matrix, dtype=float)
+    target = numpy.asarray(target, dtype=float)
+    columns = matrix.shape[1]
+    solution = numpy.zeros(columns)
+    active = numpy.zeros(columns, dtype=bool)
+    tolerance = 1e-12 * numpy.abs(matrix).max() * max(numpy.abs(target).max(), 1e-300)
+    for _ in range(3 * columns):
+        gradient = matrix.T @ (target - matrix @ solution)
+        free = ~active & (gradient > tolerance)
+        if not free.any():
+            return solution
+        active[numpy.argmax(numpy.where(free, gradient, -numpy.inf))] = True
+        while True:
+            trial = numpy.zeros(columns)
+            trial[active] = numpy.linalg.lstsq(matrix[:, active], target, rcond=None)[0]
+            if numpy.all(trial[active] > 0):
+                solution = trial
+                break
+            falling = active & (trial <= 0)
+            step = numpy.min(solution[falling] / (solution[falling] - trial[falling]))
+            solution = solution + step * (trial - solution)
+            active &= solution > 1e-15 * solution.max(initial=0.0)
+            solution[~active] = 0.0
+    fail("the non-negative fit did not converge")
+
+
+def fit_processes(frequency, density, low=BAND_LOW_HZ, high=BAND_HIGH_HZ, corners=None):
+    """Variances of first-order processes at the corners whose summed density matches density in low..high.
+
+    Each point is weighted by its own density, so the fit holds in ratio. Returns the variances and the
+    worst ratio error (fitted / given - 1, by magnitude, with its sign) over the band.
+    """
+    frequency = numpy.asarray(frequency, dtype=float)
+    density = numpy.asarray(density, dtype=float)
+    corners = fm_corners() if corners is None else numpy.asarray(corners, dtype=float)
+    inside = (frequency >= low * (1 - 1e-9)) & (frequency <= high * (1 + 1e-9))
+    if frequency.shape != density.shape or inside.sum() < corners.size:
+        fail(f"a fit of {corners.size} processes needs that many spectrum points between {low:.3g} and {high:.3g} Hz")
+    if frequency[0] > low * (1 + 1e-9) or frequency[-1] < high * (1 - 1e-9):
+        fail(f"the spectrum does not cover {low:.3g} to {high:.3g} Hz")
+    if numpy.any(density[inside] <= 0):
+        fail("the density must be positive over the band")
+    basis = numpy.array([lorentzian(frequency[inside], corner) for corner in corners]).T
+    weight = 1 / density[inside]
+    variances = nonnegative_least_squares(basis * weight[:, None], numpy.ones(inside.sum()))
+    ratio = basis @ variances * weight - 1
+    worst = float(ratio[numpy.argmax(numpy.abs(ratio))])
+    return variances, worst
+
+
+def processes_density(variances, frequency, corners=None):
+    corners = fm_corners() if corners is None else numpy.asarray(corners, dtype=float)
+    return sum(variance * lorentzian(frequency, corner) for variance, corner in zip(variances, corners))
+
+
+def band_variance(frequency, density, carrier, low=BAND_LOW_HZ, high=BAND_HIGH_HZ):
+    """Squared rms jitter (s^2) between low and high from a fractional frequency density (1/Hz, one-sided).
+
+    The phase density is carrier^2 S(f) / f^2, integrated on the log-log interpolation of the given points.
+    """
+    frequency = numpy.asarray(frequency, dtype=float)
+    density = numpy.asarray(density, dtype=float)
+    if carrier <= 0 or frequency.shape != density.shape or numpy.any(density < 0):
+        fail("band jitter needs a positive carrier and a density at every frequency")
+    grid = numpy.geomspace(low, high, 2001)
+    values = numpy.array([spectrum_at(frequency, density, at) for at in grid])
+    phase = carrier ** 2 * values / grid ** 2
+    integral = float(numpy.sum((phase[1:] + phase[:-1]) / 2 * numpy.diff(grid)))
+    return integral / (2 * math.pi * carrier) ** 2
+
+
 # the estimate
 
 def children_cpu():
@@ -542,6 +647,11 @@ def isf_run(bench, sweep, band, fine, rail):
     charges = KICK_CHARGE * numpy.array([kick[2] for kick in kicks])
     recovery = RECOVERY_CYCLES * period
 
+    # The out edge just ahead of a kick can already move, because out lags its ring node by the output stage
+    # and the kick's charge starts before its centre. At ss the lag is longest and such edges left 40 fs of
+    # residual, so edges from a fifth of a cycle before each kick are left out as well.
+    guard = GUARD_CYCLES * period
+
     # Charge that a kick leaves on the rail decays over the rail's time constant and keeps moving the
     # edges for tens of cycles. It is fitted on the rail's cycle means, together with the preset's own
     # settling from the first edge, and taken off the edges first.
@@ -552,10 +662,16 @@ def isf_run(bench, sweep, band, fine, rail):
     settling = rail_steps(edges, means, origins, tau)[0]
     tails = rail_tails(edges, origins, settling, tau, rail["rail_period_slope_s_per_v"] / period)
     rail_step = settling[1:]
-    steps, clean, residual = edge_shifts(edges - tails, times, recovery)
-    phases = kick_phases(clean, steps, times)
-    if residual > FIT_LIMIT * numpy.median(numpy.abs(steps)):
-        fail(f"edge fit residual {residual * 1e15:.1f} fs is large against the kick steps")
+    steps, clean, residual = edge_shifts(edges - tails, times, recovery, guard=guard)
+    # Phases are read against the edges as they ran, with the rail's settling in them. At ss the preset's
+    # settling moves the edges by tens of picoseconds over the run, which misplaced kicks by a tenth of a cycle
+    # when they were read against the edges with the tails taken off.
+    running = clean + tails
+    phases = kick_phases(running, steps, times)
+    median_step = float(numpy.median(numpy.abs(steps)))
+    if residual > FIT_LIMIT * median_step:
+        fail(f"edge fit residual {residual * 1e15:.1f} fs is large against the kick steps "
+             f"(median {median_step * 1e15:.1f} fs)")
     sensitivity = steps / charges
     fraction = rail_step * rail["rail_capacitance_f"] / charges
 
@@ -578,14 +694,15 @@ def isf_run(bench, sweep, band, fine, rail):
     samples = {name: numpy.interp(instants, wave["time"], wave[f"v(xdco.{name})"]) for name in RING_NODES + ("vr",)}
     node_mean = float(cycle_means(wave["time"], wave["v(xdco.n1)"], [start, end])[0])
     frequency = (clean.size - 1) / (clean[-1] - clean[0])
-    return {"freq": frequency, "tau": tau, "isf": isf, "rail_share": share, "residual": residual, "linearity": linearity,
-            "sample_phases": ((instants - clean[before[-2]]) / period) % 1.0, "samples": samples,
+    return {"freq": frequency, "tau": tau, "isf": isf, "rail_share": share, "residual": residual,
+            "median_step": median_step, "linearity": linearity,
+            "sample_phases": ((instants - running[before[-2]]) / period) % 1.0, "samples": samples,
             "node_mean": node_mean, "kicks": kicks, "phases": phases, "sensitivity": sensitivity,
             "fraction": fraction}
 
 
 def dco_noise(bench, band, fine):
-    """White period jitter, flicker phase noise at 1 MHz and their shares by device group, at one code.
+    """Ring and bank period jitter, ring flicker, the header and bias processes and every group's share, at one code.
 
     Estimates from the schematic's transistors (see the module's note on the method). fine is rounded to
     a whole code with the dither unit in.
@@ -638,13 +755,6 @@ def dco_noise(bench, band, fine):
             white[key][index], flicker[key][index] = white_and_flicker(
                 *read_spectrum(folder / f"ring_{key}.txt"), WHITE_HZ, FLICKER_HZ)
 
-    # header and bias through the rail
-    head_frequency, head_total = read_spectrum(folders[PHASES] / "head_bias.txt")
-    alone_frequency, head_alone = read_spectrum(folders[PHASES] / "head_alone.txt")
-    header_white, header_flicker = white_and_flicker(alone_frequency, head_alone, HEAD_WHITE_HZ, FLICKER_HZ)
-    total_white, total_flicker = white_and_flicker(head_frequency, head_total, HEAD_WHITE_HZ, FLICKER_HZ)
-    bias_white, bias_flicker = max(total_white - header_white, 0.0), max(total_flicker - header_flicker, 0.0)
-
     # A kick's charge that ends on the rail (fraction r) moves the edges as rail charge does, so a device
     # between a node and vss sees h + r h_rail, and one between the rail and a node h + (r - 1) h_rail.
     grid = numpy.arange(PHASES) / PHASES
@@ -657,11 +767,6 @@ def dco_noise(bench, band, fine):
             key = f"{stage}{kind}"
             variance[group] += white_period_variance(sensitivity, white[key], period)
             weight_squared[group] += flicker_weight(sensitivity, flicker[key]) ** 2
-    constant = numpy.full(1, rail_h)
-    for group, (level, coefficient) in (("header", (header_white, header_flicker)),
-                                         ("bias", (bias_white, bias_flicker))):
-        variance[group] = white_period_variance(constant, numpy.full(1, level), period)
-        weight_squared[group] = flicker_weight(constant, numpy.full(1, coefficient)) ** 2
 
     # bank elements with their load in, weighted by the harmonics of each node's sensitivity
     bank = {kind: read_spectrum(folders[PHASES + 1] / f"bank_{kind}.txt") for kind in BANK_KINDS}
@@ -674,10 +779,32 @@ def dco_noise(bench, band, fine):
             total, frequency, lambda at: sum(spectrum_at(*bank[kind], at) for kind in kinds))
     weight_squared["bank"] = 0.0
 
+    # header and bias as fractional frequency noise behind the rail's low-pass
+    head_frequency, head_total = read_spectrum(folders[PHASES] / "head_bias.txt")
+    alone_frequency, head_alone = read_spectrum(folders[PHASES] / "head_alone.txt")
+    if head_frequency.shape != alone_frequency.shape or not numpy.allclose(head_frequency, alone_frequency):
+        fail("the two header spectra are on different frequencies")
+    gain = rail_h ** 2 * rail_lowpass(head_frequency, rail["rail_time_constant_s"])
+    shaped = {"header": gain * head_alone, "bias": gain * numpy.maximum(head_total - head_alone, 0.0)}
+    header_variances, fit_error = fit_processes(head_frequency, shaped["header"] + shaped["bias"])
+    if abs(fit_error) > FM_FIT_LIMIT:
+        fail(f"the processes fit the header and bias density to {100 * fit_error:+.1f} % at worst, "
+             f"beyond {100 * FM_FIT_LIMIT:.0f} %")
+
+    # every group over the jitter band
+    in_band = {}
+    for group in ("ring_nmos", "ring_pmos", "bank"):
+        in_band[group] = integrated_jitter(variance[group], math.sqrt(weight_squared[group]), frequency) ** 2
+    for group, density in shaped.items():
+        in_band[group] = band_variance(head_frequency, density, frequency)
+
     white_variance = sum(variance.values())
     weight = math.sqrt(sum(weight_squared.values()))
     flicker_ratio = flicker_phase_noise(weight, frequency, OFFSET_HZ)
     white_ratio = white_phase_noise(white_variance, frequency, OFFSET_HZ)
+    header_density = spectrum_at(head_frequency, shaped["header"] + shaped["bias"], OFFSET_HZ)
+    header_ratio = frequency ** 2 * header_density / (2 * OFFSET_HZ ** 2)
+    corner = weight ** 2 / (2 * frequency * white_variance)
 
     # normalised with the charge that the header delivers to one node in a cycle
     charge_swing = rail["header"] * period / 3
@@ -697,13 +824,15 @@ def dco_noise(bench, band, fine):
         "white_jitter_s": math.sqrt(white_variance),
         "flicker_l1mhz_dbc": decibels(flicker_ratio),
         "white_l1mhz_dbc": decibels(white_ratio),
-        "phase_noise_l1mhz_dbc": decibels(white_ratio + flicker_ratio),
+        "header_l1mhz_dbc": decibels(header_ratio),
+        "phase_noise_l1mhz_dbc": decibels(white_ratio + flicker_ratio + header_ratio),
+        "flicker_corner_hz": corner,
         "flicker_weight": weight,
-        "free_running_jitter_s": integrated_jitter(white_variance, weight, frequency),
-        "white_shares": shares(variance),
-        "flicker_shares": shares(weight_squared),
+        "header_fm_variances": header_variances, "header_fit_error": fit_error,
+        "free_running_jitter_s": math.sqrt(sum(in_band.values())),
+        "band_shares": shares(in_band),
         "isf": isf, "charge_swing_c": charge_swing, "header_current_a": rail["header"],
-        "linearity": run["linearity"], "edge_residual_s": run["residual"],
+        "linearity": run["linearity"], "edge_residual_s": run["residual"], "median_step_s": run["median_step"],
         "cpu_s": children_cpu() - cpu,
     }
     result.update(rail)
@@ -729,24 +858,33 @@ def main(corner=None, workers=None, argv=()):
 
     note(f"dco noise at {bench.corner}, band {band} fine {result['fine']}, {result['freq_hz'] / 1e9:.4f} GHz "
          f"(estimate from the schematic's transistors, {(children_cpu() - cpu) / 60:.1f} CPU-minutes)")
-    note("group       white_share  flicker_share")
-    for group in result["white_shares"]:
-        note(f"{group:10s}  {result['white_shares'][group]:11.3f}  {result['flicker_shares'][group]:13.3f}")
+    note("group       share of the band jitter")
+    for group, value in result["band_shares"].items():
+        note(f"{group:10s}  {value:.4f}")
     note("node  isf_rms_s_per_c  isf_dc_s_per_c  gamma_rms  gamma_dc  rail_share  with_rail_rms  with_rail_dc")
     for node, values in result["isf"].items():
         note(f"{node:4s}  {values['rms_s_per_c']:15.4g}  {values['dc_s_per_c']:14.4g}  {values['gamma_rms']:9.4f}"
              f"  {values['gamma_dc']:8.4f}  {values['rail_share_mean']:10.3f}  {values['total_rms_s_per_c']:13.4g}"
              f"  {values['total_dc_s_per_c']:12.4g}")
     note(f"rail {result['rail_s_per_c']:.4g} s/C, time constant {result['rail_time_constant_s'] * 1e9:.2f} ns, "
-         f"double-kick ratio {result['linearity']:.3f}, edge fit residual {result['edge_residual_s'] * 1e15:.2f} fs")
+         f"double-kick ratio {result['linearity']:.3f}")
+    note(f"edge fit residual {result['edge_residual_s'] * 1e15:.2f} fs against a median kick step of "
+         f"{result['median_step_s'] * 1e15:.1f} fs ({100 * result['edge_residual_s'] / result['median_step_s']:.2f} %, "
+         f"limit {100 * FIT_LIMIT:.0f} %)")
+    note("header and bias processes (corner Hz, variance): " + ", ".join(
+        f"{corner:.3g} {value:.3g}" for corner, value in zip(fm_corners(), result["header_fm_variances"])))
+    note(f"worst error of the process fit over {BAND_LOW_HZ / 1e3:g} kHz to {BAND_HIGH_HZ / 1e6:g} MHz "
+         f"{100 * result['header_fit_error']:+.2f} % (limit {100 * FM_FIT_LIMIT:.0f} %)")
 
     figure("white_jitter_ps", result["white_jitter_s"] * 1e12)
     figure("flicker_l1mhz_dbc", result["flicker_l1mhz_dbc"])
     figure("white_l1mhz_dbc", result["white_l1mhz_dbc"])
+    figure("header_l1mhz_dbc", result["header_l1mhz_dbc"])
     figure("phase_noise_l1mhz_dbc", result["phase_noise_l1mhz_dbc"])
+    figure("flicker_corner_mhz", result["flicker_corner_hz"] / 1e6)
     figure("free_running_jitter_ps", result["free_running_jitter_s"] * 1e12)
-    for group, value in result["white_shares"].items():
-        figure(f"white_share_{group}", value)
-    for group, value in result["flicker_shares"].items():
-        figure(f"flicker_share_{group}", value)
+    for group, value in result["band_shares"].items():
+        figure(f"band_share_{group}", value)
+    figure("header_fit_error_pct", 100 * result["header_fit_error"])
+    figure("edge_residual_fs", result["edge_residual_s"] * 1e15)
     figure("kick_linearity", result["linearity"])

@@ -31,7 +31,7 @@ Loop::Loop(const Parameters& parameters, Logic& logic, const Settings& settings)
       logic_(logic),
       settings_(settings),
       noise_(parameters.white_jitter, parameters.flicker_l1mhz_dbc, settings.carrier_hz, 4 / settings.carrier_hz,
-             settings.seed * 2 + 1),
+             settings.seed * 2 + 1, parameters.header_fm_variances),
       detector_random_(settings.seed * 2 + 2)
 {
     if (settings.prescaler_phase < 1 || settings.prescaler_phase > 4)

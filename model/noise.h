@@ -6,12 +6,17 @@
 
 namespace model {
 
-// seeded DCO noise: white period jitter per DCO cycle, and flicker as 1/f
-// fractional frequency noise from first-order processes whose corners are
-// spread half a decade apart over 1 kHz to 1 GHz
+// seeded DCO noise: white period jitter per DCO cycle, and fractional frequency
+// noise from first-order processes with corners four a decade over 1 kHz to
+// 1 GHz. Flicker gives every process the same variance, and shaped adds one
+// variance a corner (the header and bias behind the rail).
 class DcoNoise {
 public:
-    DcoNoise(double white_jitter, double flicker_l1mhz_dbc, double carrier_hz, double step, std::uint64_t seed);
+    DcoNoise(double white_jitter, double flicker_l1mhz_dbc, double carrier_hz, double step, std::uint64_t seed,
+             const std::vector<double>& shaped = {});
+
+    static constexpr int corner_count = 25;
+    static double corner(int index);
 
     // time added by white noise over the given number of DCO cycles
     double white(int cycles);

@@ -7,6 +7,7 @@
 #include <vector>
 
 #include "error.h"
+#include "noise.h"
 #include "table.h"
 
 namespace model {
@@ -70,6 +71,23 @@ Parameters parse_parameters(std::string_view text, const std::string& origin)
     };
     keys["dco_flicker_l1mhz_dbc"] = number(parameters.flicker_l1mhz_dbc);
 
+    // optional, so that a file without the header and bias processes still reads
+    std::map<std::string, std::function<void(const std::string&, const std::string&)>> optional;
+    optional["dco_header_fm_variances"] = [&](const std::string& value, const std::string& where) {
+        std::vector<double> variances;
+        std::istringstream items(value);
+        for (std::string item; std::getline(items, item, ',');) {
+            double variance = 0;
+            if (!meas::parse_number(item, variance) || !(variance >= 0))
+                throw Error(where + ": '" + item + "' is not a variance");
+            variances.push_back(variance);
+        }
+        if (variances.size() != static_cast<std::size_t>(DcoNoise::corner_count) || value.back() == ',')
+            throw Error(where + ": dco_header_fm_variances needs " + std::to_string(DcoNoise::corner_count) +
+                        " variances separated by commas");
+        parameters.header_fm_variances = variances;
+    };
+
     std::map<std::string, int> seen;
     std::array<std::array<bool, fine_count>, band_count> have{};
     std::size_t line_number = 0;
@@ -107,8 +125,11 @@ Parameters parse_parameters(std::string_view text, const std::string& origin)
         if (words.size() != 3 || words[1] != "=")
             throw Error(where + ": cannot read '" + line + "'");
         auto key = keys.find(words[0]);
-        if (key == keys.end())
-            throw Error(where + ": unknown key '" + words[0] + "'");
+        if (key == keys.end()) {
+            key = optional.find(words[0]);
+            if (key == optional.end())
+                throw Error(where + ": unknown key '" + words[0] + "'");
+        }
         if (seen[words[0]]++)
             throw Error(where + ": key '" + words[0] + "' given twice");
         key->second(words[2], where);

@@ -3,6 +3,7 @@
 #include <array>
 #include <string>
 #include <string_view>
+#include <vector>
 
 namespace model {
 
@@ -25,6 +26,9 @@ struct Parameters {
     double fit_error_pct = 0;
     double white_jitter = 0;
     double flicker_l1mhz_dbc = 0;
+
+    // variances of the header and bias noise processes, one a model corner; empty when not given
+    std::vector<double> header_fm_variances;
 
     // seconds at the nominal supply, [band][fine units]
     std::array<std::array<double, fine_count>, band_count> period{};

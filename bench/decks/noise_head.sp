@@ -21,10 +21,10 @@ halone oalone 0 valone 1
 .control
 op
 print v(vbp) i(vhead) i(valone)
-noise v(obias) vstim dec 5 1e3 1e9
+noise v(obias) vstim dec 10 1e3 1e9
 setplot noise1
 wrdata head_bias.txt onoise_spectrum
-noise v(oalone) vstim dec 5 1e3 1e9
+noise v(oalone) vstim dec 10 1e3 1e9
 setplot noise3
 wrdata head_alone.txt onoise_spectrum
 .endc

@@ -25,6 +25,28 @@ TEST_CASE(nominal_table_reads)
     CHECK(parameters.period[31][0] < parameters.period[30][0]);
 }
 
+TEST_CASE(header_processes_read)
+{
+    auto text = cases::text("nominal");
+    CHECK(parse_parameters(text, "t").header_fm_variances.empty());
+    std::string line = "dco_header_fm_variances = 5e-09," + std::string("0,0,0,0,0,0,0,6e-12,1.1e-11,8e-12,1e-11,0,") +
+                       "0,0,0,0,0,0,0,1.7e-09,4e-11,0,0,2.5e-13\n";
+    auto parameters = parse_parameters(text + line, "t");
+    CHECK(parameters.header_fm_variances.size() == 25);
+    CHECK_NEAR(parameters.header_fm_variances[0], 5e-9, 1e-21);
+    CHECK_NEAR(parameters.header_fm_variances[20], 1.7e-9, 1e-21);
+    CHECK_NEAR(parameters.header_fm_variances[24], 2.5e-13, 1e-25);
+
+    CHECK_FAILS(parse_parameters(text + "dco_header_fm_variances = 1e-9,2e-9\n", "t"), "needs 25 variances");
+    std::string zeros = "0,0,0,0,0,0,0,0,0,0,0,0";
+    std::string key = "dco_header_fm_variances = ";
+    CHECK_FAILS(parse_parameters(text + key + zeros + ",0," + zeros + ",\n", "t"), "needs 25");
+    CHECK_FAILS(parse_parameters(text + key + zeros + ",-1e-9," + zeros + "\n", "t"), "'-1e-9' is not a variance");
+    CHECK_FAILS(parse_parameters(text + key + zeros + ",x," + zeros + "\n", "t"), "'x' is not a variance");
+    CHECK_FAILS(parse_parameters(text + key + zeros + ",," + zeros + "\n", "t"), "is not a variance");
+    CHECK_FAILS(parse_parameters(text + line + line, "t"), "given twice");
+}
+
 TEST_CASE(dead_bias_reads)
 {
     auto parameters = cases::parameters("no_bias");

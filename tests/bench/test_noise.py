@@ -41,6 +41,17 @@ class EdgeShifts(unittest.TestCase):
         expected = [0.3, (0.7 * PERIOD - 0.8e-12) / PERIOD, (0.1 * PERIOD - 0.5e-12) / PERIOD]
         numpy.testing.assert_allclose(noise.kick_phases(clean, found, self.kicks), expected, atol=1e-9)
 
+    def test_guard_leaves_out_the_edge_ahead_of_a_kick(self):
+        # a kick just after an edge that it already moves by half its step, as out lags its ring node
+        kicks = [1e-9 + 10.3 * PERIOD, 1e-9 + 20.02 * PERIOD, 1e-9 + 31.1 * PERIOD]
+        edges = ring_edges(45, self.steps, kicks)
+        edges[20] += self.steps[1] / 2
+        _, _, residual = noise.edge_shifts(edges, kicks, 1.5 * PERIOD)
+        self.assertGreater(residual, 1e-14)
+        found, _, residual = noise.edge_shifts(edges, kicks, 1.5 * PERIOD, guard=0.2 * PERIOD)
+        numpy.testing.assert_allclose(found, self.steps, atol=1e-16)
+        self.assertLess(residual, 1e-16)
+
     def test_bad_input_fails(self):
         edges = ring_edges(45, self.steps, self.kicks)
         with self.assertRaises(BenchError):
@@ -196,6 +207,72 @@ class Combination(unittest.TestCase):
         self.assertEqual(noise.shares({"a": 1.0, "b": 3.0}), {"a": 0.25, "b": 0.75})
         with self.assertRaises(BenchError):
             noise.shares({"a": 0.0})
+
+
+class ShapedNoise(unittest.TestCase):
+    frequency = numpy.geomspace(1e3, 1e9, 61)
+
+    def test_lorentzian_and_lowpass(self):
+        self.assertAlmostEqual(noise.lorentzian(0.0, 1e6) * math.pi * 1e6 / 2, 1.0, places=12)
+        self.assertAlmostEqual(noise.lorentzian(1e6, 1e6) * math.pi * 1e6, 1.0, places=12)
+        tau = 1 / (2 * math.pi * 30e6)
+        self.assertAlmostEqual(noise.rail_lowpass(30e6, tau), 0.5, places=12)
+        self.assertEqual(noise.fm_corners().size, 25)
+        self.assertAlmostEqual(noise.fm_corners()[-1] / 1e9, 1.0, places=9)
+
+    def test_nonnegative_least_squares(self):
+        matrix = numpy.array([[1.0, 0.0], [0.0, 1.0], [1.0, 1.0]])
+        numpy.testing.assert_allclose(noise.nonnegative_least_squares(matrix, [2.0, 1.0, 3.0]), [2.0, 1.0], atol=1e-12)
+        # the free solution would set the second term negative, so it is held at zero
+        numpy.testing.assert_allclose(noise.nonnegative_least_squares(matrix, [2.0, -1.0, 1.0]), [1.5, 0.0], atol=1e-12)
+        numpy.testing.assert_allclose(noise.nonnegative_least_squares(matrix, [-2.0, -1.0, -3.0]), [0.0, 0.0])
+
+    def test_fit_recovers_known_processes(self):
+        corners = noise.fm_corners()
+        known = numpy.zeros(corners.size)
+        known[0], known[12], known[19] = 5e-9, 1e-11, 2e-9
+        variances, worst = noise.fit_processes(self.frequency, noise.processes_density(known, self.frequency))
+        numpy.testing.assert_allclose(variances, known, rtol=1e-6, atol=1e-16)
+        self.assertLess(abs(worst), 1e-6)
+
+    def test_fit_of_flicker_and_filtered_white(self):
+        # 1/f plus a white level behind a 30 MHz pole: the grid of four corners a decade holds both closely
+        density = 1e-12 / self.frequency + 2e-17 * noise.rail_lowpass(self.frequency, 1 / (2 * math.pi * 30e6))
+        variances, worst = noise.fit_processes(self.frequency, density)
+        self.assertLess(abs(worst), 0.1)
+        self.assertTrue(numpy.all(variances >= 0))
+
+    def test_fit_reports_its_worst_error_with_sign(self):
+        # a density that steps down by 10 inside the band cannot be followed, and the fit says so
+        density = numpy.where(self.frequency < 1e6, 1e-14, 1e-15)
+        _, worst = noise.fit_processes(self.frequency, density)
+        self.assertGreater(abs(worst), 0.2)
+        _, other = noise.fit_processes(self.frequency, numpy.where(self.frequency < 1e6, 1e-15, 1e-14))
+        self.assertGreater(abs(other), 0.2)
+
+    def test_fit_bad_input_fails(self):
+        density = 1e-12 / self.frequency
+        with self.assertRaises(BenchError):
+            noise.fit_processes(self.frequency[self.frequency > 1e5], density[self.frequency > 1e5])
+        with self.assertRaises(BenchError):
+            noise.fit_processes(self.frequency[self.frequency < 1e8], density[self.frequency < 1e8])
+        with self.assertRaises(BenchError):
+            noise.fit_processes(self.frequency, numpy.where(self.frequency > 1e6, 0.0, density))
+        with self.assertRaises(BenchError):
+            noise.fit_processes(self.frequency, density[:-1])
+
+    def test_band_variance(self):
+        # white FM of 2 f0 sigma^2 is per-cycle jitter sigma, and 1/f FM of h is flicker weight sqrt(h)
+        carrier, sigma, h = 5e9, 100e-15, 1e-12
+        flat = numpy.full(self.frequency.size, 2 * carrier * sigma ** 2)
+        self.assertAlmostEqual(noise.band_variance(self.frequency, flat, carrier) /
+                               noise.integrated_jitter(sigma ** 2, 0.0, carrier) ** 2, 1.0, places=4)
+        self.assertAlmostEqual(noise.band_variance(self.frequency, h / self.frequency, carrier) /
+                               noise.integrated_jitter(0.0, math.sqrt(h), carrier) ** 2, 1.0, places=4)
+        with self.assertRaises(BenchError):
+            noise.band_variance(self.frequency[self.frequency > 1e5], flat[self.frequency > 1e5], carrier)
+        with self.assertRaises(BenchError):
+            noise.band_variance(self.frequency, -flat, carrier)
 
 
 class Linearity(unittest.TestCase):
