@@ -136,7 +136,15 @@ Pushing scattered at 50 steps a period
    With 50 steps a period and steps up to 3 ps, the low and high supply points of a band scattered by up to 0.03%, and pushing read 0.048 %/% instead of 0.031 at tt. The supply points use 100 steps a period, and pushing reads 0.029 %/% at tt.
 
 DCO drift over temperature (open)
-   At fixed codes (tt, 0.7 V, band 19, fine 27, transistors, ``python3 bench/run.py drift``) the frequency moves +5.4% at -40 °C and -15.6% at 125 °C from 4.993 GHz at 25 °C, a span of 141 fine units against the 16 u that the search leaves on each side. At band 0, fine 0 the span is 236 u, at band 31, fine 63 it is 78 u. The header current falls from 1.046 to 0.780 mA (-25%) at 125 °C while the rail falls from 0.464 to 0.412 V, and the ring's frequency follows current over rail. Widening the fine bank to about 313 u (30% of frequency) is not a sensible fix. The bias's reference needs a temperature coefficient that holds the frequency, or the loop needs the in-lock band step that the architecture keeps as a last resort. Not fixed yet.
+   At fixed codes (tt, 0.7 V, band 19, fine 27, transistors, ``python3 bench/run.py drift``) the frequency moves +5.4% at -40 °C and -15.6% at 125 °C from 4.993 GHz at 25 °C, a span of 141 fine units against the 16 u that the search leaves on each side. At band 0, fine 0 the span is 236 u, at band 31, fine 63 it is 78 u. The header current falls from 1.046 to 0.780 mA (-25%) at 125 °C while the rail falls from 0.464 to 0.412 V. Widening the fine bank to about 313 u (30% of frequency) is not a sensible fix, so the bias's reference needs a temperature coefficient that holds the frequency.
+
+   With the header gate held at a fixed voltage (study deck, tt) the ring's frequency goes as about the 0.57th power of current at -40 °C, the 0.53rd at 25 °C and the 0.48th at 125 °C, so holding it needs 5% less current at -40 °C and 6% more at 125 °C than at 25 °C. The reference degenerates its weak-inversion pair with a triode NMOS whose gate is vs, and its current falls as vs falls by about 1 mV/K. Three kinds of reference were tried on copies of the bias (transistors, DCO with its bias at fixed codes):
+
+   * A triode in series with a resistor (6 to 24 fins, 200 to 1500 Ω) held 125 °C but lost 9 to 12% of current at -40 °C (-1.95% of frequency for 10 fins with 650 Ω). A resistor from va to vss had the wrong sign, and one from vb to vss beside the triode kept the triode's hot bend.
+   * Rdeg (3 kΩ, carrying the pair's PTAT difference) with Rvb (52 kΩ from vb to vss, a third of the current, falling with vb) and Nm1s at 64 fins held the 5 GHz code within 2.6, 6.6 and 5.7 u from -40 to 125 °C at tt, ss and ff, and cut supply pushing at ss_cold from 0.76 to 0.12 %/%. Its current follows rscale (+30% at 0.8, -19% at 1.2), and the header's margin from triode falls by about 0.33 V per mA at ss, 125 °C and 0.665 V. The DCO bench at ss then gave 0.293 %/% of pushing (limit 0.25, margin 76 mV), and at ss_lowrc the header left saturation (1.24 mA, 0.98 %/% at band 31).
+   * Wider headers (720 to 9600 fins, replicas scaled to keep 40:1) gain only about 0.05 V of margin per doubling, because the current rises towards 40 times the reference once the header stops limiting it. Scaling Rdeg and Rvb up by 1.25 with a 4800-fin header met pushing at ss_lowrc (0.20 %/% at band 31) and ss, but lowered the tt rail to 0.44 V, where the ring runs 3.6% faster at 125 °C, so the code drifted 37 u, and it left band 31 at ss_cold only 1.4% above 6.18 GHz.
+
+   The resistor reference is not in the product, because it breaks the DCO's pushing row at ss. A reference slope tuned for a lower rail, or a header whose output conductance does not fall with its margin, is still needed. The filtered header gate adds a slow drift of its own: gate leakage through its resistor builds 0.76 mV (tt) to 1.6 mV (ss) on vbp over about 160 µs, after the search, and its effect on frequency was not measured.
 
 Loop model
 ----------
@@ -156,14 +164,20 @@ Kick charge left on the rail
 Kick phases bunched
    A golden-ratio stride of kick phases landed on 5/8 of the cycle, because the mean kick charge shifts the period by 0.07%. The kicks alternate in sign and sweep 1.12 cycles, and the fit fails when more than a fifth of the cycle is uncovered.
 
-Bias noise dominates the DCO (open)
-   The noise estimate (.noise at the cycle's bias points weighted by the impulse sensitivity function, schematic transistors) gives 1.68 ps rms period jitter per DCO cycle at tt (1.17 at ff) and -72.8 dBc/Hz from flicker at 1 MHz, where a ring of this size should be near -90 dBc/Hz. About 99.7% comes from the bias block. The header mirrors the bias replica about 40:1 and vbp carries only 0.5 pF, so the bias current noise (3.6e-10 A/√Hz at 1 MHz in the header, against 1.3e-11 for the header alone) reaches the ring up to the rail's pole near 30 MHz. With that estimate the model gives 43.5 ps integrated jitter at tt and cold starts up to 13 µs. At 1 MHz the header's noise comes from the reference and replica devices (about 90%), and the amplifier gives about 1%, so a quieter amplifier cannot help and a larger reference would need about a thousand times the area. A low-pass filter at the header gate was studied on a copy of the bias, outside the product: the loop regulates an internal net, 4 MΩ and 40 pF (to vdd) filter it to the header gate, and a 64-fin transmission gate with a helper output stage bypasses the resistor for about 160 ns after enable (a delayed copy of en, so no port changes). With it the bias share of the header current noise at 1 MHz fell by 40 dB at tt, 34 dB at ff and 53 dB at ss (.noise, transistors), the bias still settled within 1% by 133 ns after enable at ss, static pushing at band 16 did not change and the 100 MHz pushing fell from 0.067 to 0.043 %/% at tt. A 20 MΩ resistor was dropped because the header's gate leakage lifted the gate by 4 mV (5.7% of current), and an 8-fin bypass froze the gate 80 mV off. The filter is not in the product yet: the DCO and bias benches must preset its new nets, run past the bypass opening, and the noise estimate must take a tabulated header spectrum instead of its white-plus-flicker fit. Its loop stability at ff, the crossings and supply ripple at 1 to 10 MHz were not run. The estimate also overstates the bias share above the rail's pole, because the model applies it as white per-cycle period jitter.
+Bias noise dominates the DCO
+   The noise estimate (.noise at the cycle's bias points weighted by the impulse sensitivity function, schematic transistors) gave 1.68 ps rms period jitter per DCO cycle at tt, 99.7% of it from the bias block, and the model gave 27 to 49 ps integrated jitter and cold starts that did not lock within 20 µs. The header mirrors the bias replica about 40:1 and vbp carried only 0.5 pF, so the reference's current noise (3.6e-10 A/√Hz at 1 MHz in the header, against 1.3e-11 for the header alone) reached the ring up to the rail's pole near 30 MHz. A quieter amplifier could not help (about 1% of it), and a larger reference would have needed about a thousand times the area. The replica loop now regulates an internal net (vbr), and the header gate follows it through 4 MΩ with 40 pF to vdd, a 1 kHz low-pass whose capacitor to vdd also holds the header's gate-source voltage against supply ripple. A 64-fin transmission gate bypasses the resistor until a delayed copy of en (600 kΩ, 0.4 pF, four inverters) opens it, 158, 235 and 100 ns after enable at tt, ss and ff, and a helper output stage 48 times the main one drives vbr while the capacitor hangs on it. The start-up pull-down acts on vbr with 16 fins. A 20 MΩ resistor was dropped because the header's gate leakage lifted the gate by 4 mV (5.7% of current), and an 8-fin bypass froze the gate 80 mV off. On transistors vbp settles within 1% in 57.8 ns at tt and 53.5 ns at ff_hot (bias bench), the replica loop has 55.8° of phase margin at ff with the bypass open (ac loop break; the closed-bypass state had no operating point in an ac run, and a supply step showed no ringing instead), the DCO keeps its tt rows and its 100 MHz pushing fell from 0.067 to 0.043 %/%. Gate leakage through the resistor holds vbp 0.76 mV above vbr at tt, 1.6 mV at ss and 0.70 mV at ff_hot, built up over about 160 µs, after the band search; its effect on frequency (roughly 1 to 2% of header current) was not measured. Holding the bias at its operating point in a bench needs a guess of every bias net, because with vbp alone the operating point failed (time step too small at en).
 
-Noise estimate at ss (open)
-   At ss the edge fit of the impulse-sensitivity run leaves 40 to 46 fs of residual against a median step of about 570 fs, over the bench's 5% guard, so the estimate refuses to give a figure there. A slow coupling from the rail to vbp through the header is suspected and not yet shown.
+Header noise spectrum no longer white plus flicker
+   With the filter the header current spectrum falls away above 1 kHz, so its fit as A + B/f failed ("spectrum does not fall as A + B/f"). The noise bench now samples the header with and without the bias at 10 points a decade from 1 kHz to 1 GHz, passes it through the rail's low-pass, and fits it over 10 kHz to 125 MHz as the sum of first-order processes at four corners a decade with non-negative variances, which the model runs beside its flicker processes. Two corners a decade left -15% at the ss rail pole, four leave at most 4.1%, and the bench refuses a fit worse than 10%. At 1 MHz header and bias give -91.8 dBc/Hz at tt, about level with the ring's white noise; they still give 89 to 97% of the free-running jitter in the band, near 10 kHz, where the loop removes it.
+
+Noise estimate refused at ss
+   At ss the edge fit of the impulse-sensitivity run left 38 to 46 fs of residual against a median kick step of about 680 fs, over the 5% guard. The out edge just ahead of a kick had sometimes moved already, because out lags its ring node and a kick's charge starts 3 ps before its centre, and the fit counted that edge as unkicked. Edges from 0.2 cycle before each kick to 1.5 cycles after it are now left out. The kick phases had also been read against edges with the rail's settling taken off, which at ss (preset about 1 mV from the settled rail) put them up to a tenth of a cycle off. They are now read against the edges as they ran. The guard is unchanged. The residual is 7.2 fs at tt (1.44% of the median step), 10.2 fs at ss (1.49%) and 3.4 fs at ff (0.89%), and a suspected coupling from the rail to vbp was not the cause (38 fs also with the filtered gate).
+
+Model limit cycle slower than the transistors'
+   The loop bench's first agreement figure was 21.4% at tt (limit 20) and 10.0% at ss: over the last 20 cycles the model reversed every 2.83 cycles against 2.33, and after the first turn it overshot to +6.9 ps against +3 ps. More loop latency in the model was suspected, and the transistor waves show none. Both loops take a decision into the logic at the next reference edge and load the fine code at the first div4_clk rise after the following div4_clk fall (792 ps after that edge on transistors, 801 ps in the model, tt), and the transistor ring still lacks a tenth of a code step one div4_clk period later, so the transistor loop is about 0.1 ns slower, not faster. The fine and dither units agree within 3%. The difference is the DCO's frequency: the transistor DCO slows by about 1.4 ps per reference cycle over its first 25 ns, as its rail settles, and then runs 0.10 u slower than the fitted table at the lock codes (160 ppm at tt, 216 ppm at ss), because the probe that corrects the preset measures before the rail has settled. With the model's table moved to the settled frequency in a scratch run, the start part fell from 10.4 to 4.9% at tt and from 10.0 to 1.9% at ss, but the worst figure rose to 40% at tt through the peak-to-peak part. Steps of 10 ppm in the model's frequency moved the tt figure between 8 and 100%, so the two limit-cycle parts of a 20-cycle noiseless run do not resolve a model error of this size. No model change was made; the probe is to measure the settled frequency, and the limit-cycle comparison stays open.
 
 Crossings
 ---------
 
 DCO supply pushing at ss_cold (open)
-   At ss, 0.665 V and -40 °C the DCO pushes 0.76 %/% (0.47 at band 0 rising to 0.76 at band 31) against the specification's 0.25 %/%, and the bias's header current pushes 1.04 %/% (transistors, ``python3 bench/run.py dco --corner ss_cold`` and ``bias --corner ss_cold``). With the rail at 0.476 V the replica is left 23 mV from triode and the amplifier's diode-side input is in triode, so the amplifier's input offset moves with the supply and unbalances the two near-triode replicas. The header's gate-source voltage moves only 0.8 mV for 1% of supply, so the header follows the replica and the error comes from the reference current itself. In probes of the bias alone, wider amplifier loads flipped the error to -1.17 %/%, and a lower stacked-diode node fixed ss_cold (-0.08 %/%) but gave +2.96 %/% at ss and lost the loop at the hot corners. The tt, ss and ff corners work because the two errors partly cancel. A fix needs the replica's drain regulated to the DCO's rail or a header whose current does not depend on its drain voltage, which changes the ports of the bias or the DCO. It is not built yet.
+   At ss, 0.665 V and -40 °C the DCO pushes 0.76 %/% (0.47 at band 0 rising to 0.76 at band 31) against the specification's 0.25 %/%, and the bias's header current pushes 1.04 %/% (transistors, ``python3 bench/run.py dco --corner ss_cold`` and ``bias --corner ss_cold``). With the rail at 0.476 V the replica is left 23 mV from triode and the amplifier's diode-side input is in triode, so the amplifier's input offset moves with the supply and unbalances the two near-triode replicas. The header's gate-source voltage moves only 0.8 mV for 1% of supply, so the header follows the replica and the error comes from the reference current itself. In probes of the bias alone, wider amplifier loads flipped the error to -1.17 %/%, and a lower stacked-diode node fixed ss_cold (-0.08 %/%) but gave +2.96 %/% at ss and lost the loop at the hot corners. The tt, ss and ff corners work because the two errors partly cancel. A fix needs the replica's drain regulated to the DCO's rail or a header whose current does not depend on its drain voltage, which changes the ports of the bias or the DCO. It is not built yet. The filtered header gate did not change it (0.773 %/%, ``python3 bench/run.py dco --corner ss_cold``), and the resistor reference of the temperature note cut it to 0.12 %/% but broke pushing at ss.

@@ -26,7 +26,7 @@ Findings on the plan
      - With cal_fail decided at mid fine, a target that band 0 or 31 reaches only near a fine end is declared out of range, although the loop could lock there.
      - high
      - At band 0 or 31 the search takes one more count at the fine end, sets cal_fail only when the target is still beyond it, and otherwise presets fine by interpolating the two counts.
-     - Logic bench cases ``end_low`` and ``end_high`` (lock) and ``beyond`` (FAIL with cal_fail), and the Verilator band-search test, run in CI (``python3 bench/run.py logic``, ``make test``). Model lock_us at ss with N = 24 has no figure yet, because the noise estimate refuses its fit at ss.
+     - Logic bench cases ``end_low`` and ``end_high`` (lock) and ``beyond`` (FAIL with cal_fail), and the Verilator band-search test, run in CI (``python3 bench/run.py logic``, ``make test``). Model cold starts (900 a corner over N = 16, 20 and 24) lock within 2.87 to 2.92 µs at tt, ss and ff with the fitted noise of the filtered bias (model bench by hand, and in CI).
    * - 3
      - With a 64-cycle lock window the loop bench cannot see the lock flag within a run that fits the CPU budget.
      - high
@@ -36,7 +36,7 @@ Findings on the plan
      - A gear that shifts at an arbitrary cycle hands the next gear a frequency error larger than its proportional step, so lock is late or lost.
      - high
      - A gear shifts only after its minimum count and when the last 16 decisions sum within ±4; the integral is then loaded with the mean of its last 8 values.
-     - RTL unit tests of the shift rule and the integral load (run in ``make test``). The latency is 1.25 to 1.37 reference cycles in the RTL unit test. The product minimum of 40 cycles a gear was chosen from 900 model cold starts on each synthetic table (worst 3.36 µs over seeds 1 to 3, no unlocked start). With the noise estimate fitted at tt the cold starts do not meet 4 µs (model bench, listed in ``signoff/pending``), because the estimate is dominated by bias noise.
+     - RTL unit tests of the shift rule and the integral load (run in ``make test``). The latency is 1.25 to 1.37 reference cycles in the RTL unit test. The product minimum of 40 cycles a gear was chosen from 900 model cold starts on each synthetic table (worst 3.36 µs over seeds 1 to 3, no unlocked start). With the noise estimate of the filtered bias the worst model cold start is 2.87 to 2.92 µs at tt, ss and ff, with no unlocked start in 900 (model bench).
    * - 5
      - A 7 mV supply step drives the decision sum over the loss threshold, so lock drops and the band search sweeps the system clock.
      - high
@@ -56,7 +56,7 @@ Findings on the plan
      - The sigma-delta's share and a gear-5 step below the ring's random walk push integrated jitter towards the limit.
      - medium
      - The sigma-delta share is budgeted at 0.5 ps, and the gear-5 step is chosen in the model from the fitted DCO noise.
-     - Model ``jitter_ps`` and its shares at every corner. On synthetic noise the gear-5 step of 1/8 u gave 1.42 ps against 1.45 ps at 1/16 u, with a smaller supply-step excursion, so the product resets to 1/8 u. With the fitted DCO noise the estimate is 48.7 ps at tt, over the limit, because the bias noise dominates; listed in ``signoff/pending``.
+     - Model ``jitter_ps`` and its shares at every corner. On synthetic noise the gear-5 step of 1/8 u gave 1.42 ps against 1.45 ps at 1/16 u, with a smaller supply-step excursion, so the product resets to 1/8 u. With the bias noise that dominated the first estimate the figure was 48.7 ps at tt. With the filtered header gate it is 1.14, 1.34 and 1.20 ps at tt, ss and ff (estimates, model bench by hand), and the loop bandwidth is 40 to 43 MHz, above the plan's 10 MHz, so the gear-5 step is to be chosen again (listed in ``signoff/pending``).
 
 Cases from the second reading
 -----------------------------
@@ -76,11 +76,11 @@ Cases from the second reading
    * - S2
      - No bench starts the bias from the unpowered state, so a reference that never leaves its zero-current state passes every row.
      - The bias bench starts bias and DCO from zero supply and zero current without presets and fails when the DCO does not oscillate. Its settling time is to feed the model's cold start.
-     - Bias bench ``start_ok`` and ``settle_ns``: starts at tt, ss, ff, ss_cold and ff_hot, settling in 40, 93, 18, 62 and 43 ns (run by hand; the bench carries no locked row, so CI does not run it). The model bench repeats the start from the unpowered state at every corner and feeds the settling time to the model's cold start; with the start-up device removed (fault ``bias_startup_missing``) the bias does not start and every model cold start fails.
+     - Bias bench ``start_ok`` and ``settle_ns``: starts at tt, ss, ff, ss_cold and ff_hot, settling in 40, 93, 18, 62 and 43 ns before the filtered header gate, and 57.8 ns at tt and 53.5 ns at ff_hot with it (run by hand; the bench carries no locked row, so CI does not run it). The model bench repeats the start from the unpowered state at every corner and feeds the settling time to the model's cold start. With the start-up device removed the bias does not start, the bias bench fails at tt, and the model's cold start fails; this is the sign-off fault ``bias_startup_missing`` on ``cold_start_lock``.
    * - S3
      - Ripple jitter computed from static pushing misses the 100 MHz response, where the replica loop is too slow to help.
      - The DCO bench measures the frequency modulation for 7 mV at 100 MHz on the supply with the real bias connected.
-     - DCO bench ``pushing_ac_pct``: 0.066, 0.029 and 0.059 %/% at tt, ss and ff against 0.031, 0.060 and 0.019 %/% static (signoff run in the clean-clone CI run). The model bench measures it again with the real bias at every corner and the model applies it to supply steps; its use for ripple at the spine ends waits for the spine.
+     - DCO bench ``pushing_ac_pct``: 0.066, 0.029 and 0.059 %/% at tt, ss and ff against 0.031, 0.060 and 0.019 %/% static (signoff run in the clean-clone CI run). With the filtered header gate it is 0.043 %/% at tt (DCO bench by hand). The model bench measures it again with the real bias at every corner and the model applies it to supply steps; its use for ripple at the spine ends waits for the spine.
    * - S4
      - Short DCO runs end before the virtual rail settles, so band ends and pushing read wrong.
      - Each DCO point presets the rail and reruns until the cycle-averaged rail voltage stops drifting, and fails when it still drifts.
@@ -92,7 +92,7 @@ Cases from the second reading
    * - S6
      - Warming from -40 to 125 °C in lock can drive the fine code to its end, drop lock and rerun the band search on the live clock.
      - Bound the drift of a fixed code over temperature by the remaining fine range, or step the band in lock with a compensating fine step; a temperature-ramp case in the model.
-     - Drift measured at fixed codes (``python3 bench/run.py drift``, tt, 0.7 V, transistors): 141 fine units from -40 to 125 °C at the 5 GHz code, against 16 u left after the search, so the rule is not met. The logic bench's temperature ramp holds lock and phase at 0.3% per 100 °C, far below the measured drift. Listed in ``signoff/pending``.
+     - Drift measured at fixed codes (``python3 bench/run.py drift``, tt, 0.7 V, transistors): 141 fine units from -40 to 125 °C at the 5 GHz code, against 16 u left after the search, so the rule is not met. The logic bench's temperature ramp holds lock and phase at 0.3% per 100 °C, far below the measured drift. A resistor-degenerated reference held the code within 2.6, 6.6 and 5.7 u at tt, ss and ff, but its rscale spread took the DCO's pushing at ss to 0.293 %/% (DCO bench by hand), so it is not in the product; the attempts are in the design notes. Listed in ``signoff/pending``.
 
 Findings on revision 2
 ----------------------
@@ -120,7 +120,7 @@ Findings on revision 2
      - A cycle-by-cycle model comparison after 8 cycles of slew measures where each limit cycle settles, not the model's quality.
      - medium
      - model_error_pct is the worst of the error up to the first reversal and the relative errors of the limit cycle's peak-to-peak and reversal interval.
-     - The rule is the model's ``compare`` mode with unit tests. The loop bench does not run the model yet, so ``model_agreement`` has no figure (listed in ``signoff/pending``).
+     - The rule is the model's ``compare`` mode with unit tests, and the loop bench runs the model from its own preset and start. By hand, before the filtered header gate: 21.4% at tt (reversal interval) and 10.0% at ss, so the row is not met. The decision latency matches the transistors; 10 ppm steps of the model's frequency move the tt figure between 8 and 100%, so a 20-cycle noiseless limit cycle does not resolve the model's error (design notes; listed in ``signoff/pending``).
    * - R4
      - A ±4 dead band in deskew tracking walks B back to one swap state's toggle code.
      - medium
@@ -130,4 +130,4 @@ Findings on revision 2
      - An in-lock band step with a fine preset from 64-cycle counts is 14 to 37 times gear 5's step.
      - medium
      - The fine bank is sized for the measured drift; a band step in lock is a relock from gear 2 with lock low.
-     - The measured drift is 141 u against 16 u (see S6), so neither remedy is in place yet; listed in ``signoff/pending``.
+     - The measured drift is 141 u against 16 u, and the resistor reference that held it broke pushing at ss (see S6), so neither remedy is in place yet; listed in ``signoff/pending``.
