@@ -31,7 +31,10 @@ GEAR5_KP_SELECT = 1
 # 0.1 u either way; see the design notes.
 KI_CODES = {1: 11, 2: 9, 3: 3, 4: 6, 5: 5}
 PHASE_ERROR = 15e-12
-CYCLES = 52
+
+# Lock must rise before the last 20 cycles begin. At ss with the filtered bias it rose at cycle 32, after
+# the start of the last 20 of a 52-cycle run, so the run keeps the plan's 60 cycles.
+CYCLES = 60
 LAST = 20
 RELEASE = 2e-9
 START_PULSE = 10e-12
