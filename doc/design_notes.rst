@@ -75,6 +75,9 @@ Bench start chosen for lock by cycle 32
 One probe
    The loop bench runs one probe of the loop deck with the logic held, corrects the fine preset by the measured frequency and predicts the divider edge by scaling with the probe's frequency over the target. The measured starting errors were within 1.6 ps of the 15 ps target.
 
+Lock after the window at ss
+   In the clean-clone CI run with the filtered bias and the preset from the bench's own fit, the ss loop (N = 24) raised lock at cycle 32 and held it with no slip and a worst error of 4.24 ps, but the 52-cycle bench requires lock before its last 20 cycles begin (cycle 31.5), so it read unlocked. The plan sets lock by about cycle 32 and a 60-cycle run, so the bench now runs 60 cycles.
+
 Loop bench over its CPU budget (open)
    The transistor loop bench took 37.8 CPU-minutes at tt with two probes and 60 cycles. With one probe and 52 cycles it took 47.2 CPU-minutes at tt and 47.6 at ff, on a machine running about eleven other simulations (today's rate at tt was 5.1 ns of loop a CPU-minute against about 9 in the earlier run). The plan allows 30 minutes a corner, above which the two-run rule applies with a behavioural DCO and dividers fitted at the corner. That rule is not built yet. With its own reduced fit for the preset and the model run from the same start, the bench took 59.6 CPU-minutes at tt by hand on a loaded machine (fit and preset 11.9, probe 3.7, loop run 44.0, model under 0.1).
 
