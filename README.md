@@ -72,13 +72,13 @@ The DCO misses its pushing row at ss_cold because the bias replica sits near tri
 
 ### Run time
 
-The whole of `.ci/run` took 3419 s (57 minutes) on a clean clone with an empty HOME on 8 cores, against the specification's aim of 30 minutes and the plan's 75, because one transistor loop run takes about 41 CPU-minutes and 45 minutes of wall time beside the other benches. That run ended in SIGNOFF FAIL only because of two configuration errors (goals on bench figures and a fault aimed at the goals check), which were then removed; its spec, lock and logic-fault checks are the figures in this table. CPU time of each bench inside that run:
+The last whole `.ci/run` (clean clone of 5ea52b1, empty HOME, 8 cores) took 6003 s (100 minutes), against the specification's aim of 30 minutes and the plan's 75: the build and unit tests took about 3 minutes, the sign-off of the specification 5077 s and the two faults 764 s. About eight other simulations (crossing and loop runs made by hand) shared the machine for most of it, so the figure is high. The critical path is the transistor loop bench, whose loop run alone takes 45 to 47 CPU-minutes. That run ended in SIGNOFF FAIL on one row, lock_corners at ss (lock rose at cycle 32 of a 52-cycle run); the bench was then set to the plan's 60 cycles. CPU time of each bench inside that run:
 
 | bench | CPU-minutes at tt / ss / ff |
 |---|---|
-| dco | 25.9 / 23.4 / 30.5 |
-| loop | 41.0 / 41.0 / 40.9 (of which 6.6 / 6.6 / 7.8 before the loop run) |
-| model | 12.9 / 12.3 / 15.2 |
+| dco | 29.4 / 27.2 / 35.8 |
+| loop | 59.6 / 59.4 / 65.8 (fit and preset 11.0 / 11.0 / 15.3, probe about 3.6, loop run 45.0 / 44.8 / 47.1, model under 0.1) |
+| model | 14.2 / 13.6 / 17.0 |
 | logic | under 0.1, no corner |
 
 ## Getting started
