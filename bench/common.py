@@ -177,6 +177,26 @@ def parse_figures(text):
     return figures
 
 
+def run_figures(command, wanted, log=None, cwd=None):
+    """Run a command and return the figures it printed, which must include every wanted name.
+
+    With log, the command line and its whole output go to that file; without, its stderr is passed on.
+    """
+    command = [str(word) for word in command]
+    result = subprocess.run(command, cwd=cwd, capture_output=True, text=True, stdin=subprocess.DEVNULL)
+    if log is not None:
+        Path(log).write_text(" ".join(command) + "\n" + result.stdout + result.stderr)
+    elif result.stderr.strip():
+        note(result.stderr.rstrip())
+    if result.returncode != 0:
+        fail(f"{' '.join(command)}: exit code {result.returncode}: {result.stderr.strip()[-400:]}")
+    figures = parse_figures(result.stdout)
+    missing = [name for name in wanted if name not in figures]
+    if missing:
+        fail(f"{' '.join(command)} printed no {', '.join(missing)}" + (f"; see {log}" if log else ""))
+    return figures
+
+
 def figure(name, value, digits=6):
     """Print one figure for signoff, in the form 'name = number'."""
     if value is None or value != value:

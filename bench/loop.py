@@ -3,10 +3,9 @@
 import argparse
 import os
 import resource
-import subprocess
 from pathlib import Path
 
-from common import ROOT, Bench, BenchError, fail, figure, note, parse_figures
+from common import ROOT, Bench, BenchError, fail, figure, note, run_figures
 
 CELLS = ["dco", "bias", "prescaler", "counter", "bbpd"]
 DECK = ROOT / "bench" / "decks" / "loop.sp"
@@ -305,16 +304,7 @@ def model_arguments(registers, divide, first_error, cycles):
 def run_model(bench, name, arguments, expected):
     if not MODEL.is_file():
         fail(f"{MODEL} is missing: build the model first")
-    command = [str(MODEL), *map(str, arguments)]
-    result = subprocess.run(command, capture_output=True, text=True, stdin=subprocess.DEVNULL)
-    (bench.dir / f"model_{name}.log").write_text(" ".join(command) + "\n" + result.stdout + result.stderr)
-    if result.returncode != 0:
-        fail(f"dart_model {arguments[0]}: exit code {result.returncode}: {result.stderr.strip()[-400:]}")
-    figures = parse_figures(result.stdout)
-    missing = [key for key in expected if key not in figures]
-    if missing:
-        fail(f"dart_model {arguments[0]} printed no {', '.join(missing)}; see {bench.dir / f'model_{name}.log'}")
-    return figures
+    return run_figures([MODEL, *arguments], expected, log=bench.dir / f"model_{name}.log")
 
 
 def cpu_minutes():
