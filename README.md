@@ -28,6 +28,7 @@ Each figure names the run that made it. "Transistors" means the schematic netlis
 | PLL power (spine not built) | 20 mW with the spine | 0.80 mW (0.51 at ss, 1.07 at ff) | tt, 5.0 GHz | transistors | same run |
 | loop at ff, N = 24 (`make loop CORNER=ff N=24`) | locked | 1 (lock from cycle 24 of 52, +2.05 ps, worst 4.64 ps, 45.9 CPU-minutes; earlier bench, before the filtered bias) | ff | transistors | `python3 bench/run.py loop --corner ff --n 24` by hand |
 | model against transistors (model_agreement) | ≤ 20% | 20.0 / 27.3 / 24.4% (start part 6.2 / 12.3 / 9.5%; the worst comes from the last 20 cycles' limit cycle) | tt / ss / ff | model and transistors from the same start | same run as lock_typical |
+| other ratios on transistors (by hand, 52 cycles) | locked | tt N = 16: 1, +1.52 ps, model error 50.6%; ss N = 20: 1, +0.53 ps, 13.3%; ff N = 20: 1, +1.44 ps, 33.3%; lock from cycle 24 in each; tt N = 24 and ss N = 16 not run | tt / ss / ff | transistors and model | `python3 bench/run.py loop --corner C --n N` |
 | cold-start lock time (cold_start_lock) | ≤ 4 µs | 2.874 / 2.874 / 2.918 µs, worst of 900 seeded starts over N = 16, 20 and 24, none unlocked | tt / ss / ff | model with the fitted noise estimate | `.ci/run` on a clean clone of 5ea52b1 (model bench) |
 | integrated jitter, 10 kHz to 125 MHz at 5.0 GHz (integrated_jitter) | ≤ 4.5 ps rms | 1.14 / 1.35 / 1.20 ps (estimates; at tt 0.38 DCO white, 0.31 DCO flicker with header and bias, 0.77 bang-bang, 0.62 sigma-delta, 0.01 detector) | tt / ss / ff | model | same run |
 | loop bandwidth | about 10 MHz (plan) | 40.1 / 39.6 / 43.2 MHz (gear-5 step not yet chosen again for the filtered bias) | tt / ss / ff | model | same run |
