@@ -2,9 +2,9 @@ CORNER ?= tt
 N ?=
 PYTHON ?= python3
 JOBS ?= 4
-BLOCKS := dco bias prescaler counter bbpd
+BLOCKS := dco bias prescaler counter bbpd spine_path delay_line skew_cmp
 
-.PHONY: all tools test blocks loop signoff clean
+.PHONY: all tools test blocks loop spine signoff wires clean
 
 all: tools cosim model
 
@@ -30,8 +30,15 @@ blocks: tools
 loop: tools cosim
 	$(PYTHON) bench/run.py loop --corner $(CORNER) $(if $(N),--n $(N))
 
+spine: tools model
+	$(PYTHON) bench/run.py spine --corner $(CORNER)
+
 signoff: all
 	signoff run signoff/dart_spine.toml
+
+# after make signoff, whose figures the doubled run is set beside
+wires: all
+	$(PYTHON) bench/wires.py --jobs $(JOBS)
 
 clean:
 	rm -rf build

@@ -60,6 +60,9 @@ class Bench:
         self.corner, self.process = corner, entry["process"]
         self.vdd, self.temp = float(entry["vdd"]), float(entry["temp"])
         self.params = {key: float(value) for key, value in entry.get("params", {}).items()}
+        # make wires reruns a bench with every wire load doubled
+        if os.environ.get("BENCH_WSCALE"):
+            self.params["wscale"] = float(os.environ["BENCH_WSCALE"])
         self.dir = Path(os.environ.get("BENCH_FOLDER", ROOT / "build" / "bench" / self.name / corner))
         if self.dir.exists():
             shutil.rmtree(self.dir)
@@ -118,6 +121,14 @@ class Bench:
         with ThreadPoolExecutor(self.workers) as pool:
             futures = [pool.submit(self.run_point, *point) for point in points]
         return [future.result() for future in futures]
+
+    def edge_times(self, wave, signal, edge="rise", level=None):
+        """Crossing times of a signal in a wave file, in order; an empty list when it never crosses."""
+        arguments = [wave, "--signal", signal, "--level", self.vdd / 2 if level is None else level, "--edge", edge]
+        if not self.measure("count", *arguments)["count"]:
+            return []
+        found = self.measure("edges", *arguments)
+        return [found[f"edge_{index}"] for index in range(int(found["count"]))]
 
     def measure(self, *arguments):
         """Run the C++ measure tool; return its 'name = number' lines as a dict."""

@@ -68,6 +68,12 @@ SAMPLE_DELAY = 1e-9
 
 # decks
 
+def dco_step(period):
+    """Longest time step of a DCO transient: the gear method's frequency error grows as the step squared
+    (-0.04 % at 1 ps and -0.16 % at 2 ps, ss near 6 GHz), so the fit and the loop take the same step."""
+    return min(2e-12, max(0.5e-12, period / dco.STEPS_PER_PERIOD))
+
+
 def fill(name, params, presets=(), includes=()):
     """A committed deck with include lines, .param values and presets after its title.
 
@@ -271,7 +277,7 @@ class FitSweep(dco.Sweep):
                   "ripple_peak": f"{RIPPLE_PEAK:g}" if ripple else "0", "ripple_hz": f"{RIPPLE_HZ:g}"}
         params.update({pin: level for pin, level in codes.items()})
         params.update({"stop": f"{stop:.6e}",
-                       "max_step": f"{min(2e-12, max(0.5e-12, period / dco.STEPS_PER_PERIOD)):.3e}"})
+                       "max_step": f"{dco_step(period):.3e}"})
         # logic levels as a first guess, because switched-off bank capacitors leave nodes without a DC path
         presets = [".nodeset " + " ".join(f"v({node})={value:.7g}" for node, value in guess.items()),
                    ".ic " + " ".join(f"v({node})={value:.7g}" for node, value in initial.items())]

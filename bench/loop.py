@@ -5,9 +5,12 @@ import os
 import resource
 from pathlib import Path
 
+import fit
+import spine_path
 from common import ROOT, Bench, BenchError, fail, figure, note, run_figures
 
-CELLS = ["dco", "bias", "prescaler", "counter", "bbpd"]
+CELLS = ["dco", "bias", "prescaler", "counter", "bbpd", "div2"]
+SPINE_CELLS = ["wire", "trunk_a", "trunk_b", "delay_line", "skew_cmp"]
 DECK = ROOT / "bench" / "decks" / "loop.sp"
 DIVIDE = {"tt": 20, "ss": 24, "ff": 16}
 N_SELECT = {16: 0, 20: 1, 24: 2}
@@ -40,8 +43,9 @@ START_PULSE = 10e-12
 START_WIDTH = 0.5e-9
 DECISION_EDGE = 4
 LOCK_ERROR_LIMIT = 20e-12
-MAXIMUM_STEP = 1e-12
-RETRY_STEP = 0.8e-12
+# The retry keeps the step within 5 % of the fit's, so the probe's correction still holds (the gear
+# method's frequency error grows as the step squared).
+RETRY_SCALE = 0.95
 
 # Behavioural DCO for trials of the loop deck only: round numbers, not fitted at any corner. A fine unit of
 # 0.17 % is the tt figure near 5 GHz, and the bands are 3.5 % apart. --model-unit sets the fine unit of a
@@ -137,11 +141,12 @@ def behavioural_preset(parameters, target):
 
 
 def divider_state(vdd, blocks):
-    """Node levels of the prescaler, counter and detector at t = 0.
+    """Node levels of the prescaler, counter, div2 and detector at t = 0.
 
-    The DCO output starts high, so div4_clk is high. The prescaler holds o1 low and o2 high, and the counter,
-    in /4 until the logic drives n_sel, holds oa low, ob high and oc low. Returns (held, guessed): held nets
-    are exact logic levels for .ic, guessed ones sit between two off devices or behind a pass device.
+    The DCO output starts high, so div4_clk is high. The prescaler holds o1 low and o2 high, the counter,
+    in /4 until the logic drives n_sel, holds oa low, ob high and oc low, and div2 holds o and root low.
+    Returns (held, guessed): held nets are exact logic levels for .ic, guessed ones sit between two off
+    devices or behind a pass device.
     """
     high, low, half = vdd, 0.0, vdd / 2
     held, guessed = {}, {}
@@ -162,6 +167,10 @@ def divider_state(vdd, blocks):
             "oa": low, "ob": high, "oc": low, "da": low, "dc": high, "k": high, "m45": high,
             "f": high, "g": low, "e": low, "t": low, "u": high}.items()})
         held.update({"div": high, "div_b": low})
+    if "div2" in blocks:
+        held.update({f"xdiv2.{net}": level for net, level in {
+            "a": high, "s": low, "y": high, "b": low, "o": low, "c": low, "x": high}.items()})
+        held["root"] = low
     if "bbpd" in blocks:
         guessed.update({f"xdetector.{net}": level for net, level in {
             "refn": high, "ck": low, "divn": low, "dp": high, "divbn": high, "dm": low, "t": half,
@@ -196,7 +205,7 @@ def presets(bench, preset, models):
     return lines
 
 
-def timing(first_decision, stop, maximum_step=MAXIMUM_STEP):
+def timing(first_decision, stop, maximum_step):
     """Reference and run timing: periodic reference edges whose fourth after the reset release is centred on
     first_decision, or none after the start pulse when first_decision is None (the probe)."""
     delay = stop + REFERENCE_PERIOD
@@ -219,7 +228,7 @@ def loop_registers(options, preset, divide):
     }
 
 
-def deck_text(bench, options, preset, divide, first_decision, stop, maximum_step=MAXIMUM_STEP):
+def deck_text(bench, options, preset, divide, first_decision, stop, maximum_step):
     """The committed loop deck with the corner, the cells or models, .param values and presets added."""
     parameters = register_values(loop_registers(options, preset, divide))
     parameters.update(timing(first_decision, stop, maximum_step))
@@ -235,7 +244,7 @@ def deck_text(bench, options, preset, divide, first_decision, stop, maximum_step
     return "\n".join([title, *lines, body])
 
 
-def run_with_retry(bench, name, deck_for_step):
+def run_with_retry(bench, name, deck_for_step, step):
     """Run one point; after a time step too small, run it once more with a smaller maximum step.
 
     ngspice stops on a time step too small when a bridge output starts its ramp within rounding of an
@@ -244,23 +253,22 @@ def run_with_retry(bench, name, deck_for_step):
     maximum step, and a second stop fails the bench.
     """
     try:
-        return bench.run_points([(name, deck_for_step(MAXIMUM_STEP), ["wave.txt"])])[0]
+        return bench.run_points([(name, deck_for_step(step), ["wave.txt"])])[0]
     except BenchError as error:
         log = bench.dir / "points" / name / "run.log"
         if not log.is_file() or "timestep too small" not in log.read_text(errors="replace").lower():
             raise
-        note(f"{name}: {error}, time step too small; repeated with a maximum step of {RETRY_STEP * 1e12:g} ps")
-    return bench.run_points([(f"{name}_retry", deck_for_step(RETRY_STEP), ["wave.txt"])])[0]
+        note(f"{name}: {error}, time step too small; repeated with a maximum step of "
+             f"{RETRY_SCALE * step * 1e12:.3g} ps")
+    return bench.run_points([(f"{name}_retry", deck_for_step(RETRY_SCALE * step), ["wave.txt"])])[0]
 
 
 def fitted_model(bench, target):
     """The model bench's DCO and detector fits at the bench's corner, with the bias start-up.
 
-    Returns the fit and the model's parameter file. Nothing is shared with the model bench: the fit runs
-    here on the loop bench's own netlist.
+    Returns the fit, the model's parameter values and the parameter file's comments. Nothing is shared with
+    the model bench: the fit runs here on the loop bench's own netlist.
     """
-    import fit
-
     fit.share_workers(bench)
     dco_fit = fit.DcoFit(bench)
     settle = dco_fit.start()
@@ -282,9 +290,17 @@ def fitted_model(bench, target):
     }
     comments = [f"model parameters at {bench.corner}, fitted by the loop bench from transistor runs of the schematic",
                 "no noise: the loop bench runs the model's noiseless step only"]
+    return dco_fit, values, comments
+
+
+def model_parameters(bench, dco_fit, values, comments, scale):
+    """The model's parameter file, with every fitted period multiplied by scale."""
+    table = {code: period * scale for code, period in dco_fit.table.items()}
+    comments = [*comments, f"fitted periods multiplied by {scale:.6f}, the probe's period at the preset over the "
+                           f"fit's, so that the model's DCO runs with the loop's own loads"]
     parameters = bench.dir / "model_parameters.txt"
-    parameters.write_text(fit.parameter_text(values, dco_fit.table, comments))
-    return dco_fit, parameters
+    parameters.write_text(fit.parameter_text(values, table, comments))
+    return parameters
 
 
 def model_arguments(registers, divide, first_error, cycles):
@@ -345,7 +361,8 @@ def parse(argv):
 
 def main(corner=None, workers=None, argv=()):
     options = parse(list(argv))
-    bench = Bench("loop", [cell for cell in CELLS if cell not in options.models], corner=corner, workers=workers)
+    bench = Bench("loop", [cell for cell in CELLS if cell not in options.models] + SPINE_CELLS, corner=corner,
+                  workers=workers)
     divide = options.n if options.n is not None else DIVIDE.get(bench.corner, 20)
     if divide not in N_SELECT:
         fail(f"N = {divide} is not a ratio of the counter (16, 20 or 24)")
@@ -357,14 +374,14 @@ def main(corner=None, workers=None, argv=()):
     # The fit's preset needed a probe correction of +0.02 u at tt and ss, where the DCO bench's loop preset
     # had needed +0.92 and +1.18 u, so the transistor loop takes its preset from the fit. The probe stays,
     # because it also places the reference.
-    parameters = None
+    fitted_values = None
     if "dco" in options.models:
         preset = behavioural_preset(options.model_dco, target)
     elif options.models:
         import dco
         preset = dco.loop_preset(bench, target)
     else:
-        dco_fit, parameters = fitted_model(bench, target)
+        dco_fit, fitted_values, comments = fitted_model(bench, target)
         preset = dco_fit.preset(target)
     fitted = cpu_minutes()
     note(f"preset band {preset[0]}, fine {preset[1]:.3f}, {fitted:.1f} CPU-minutes so far")
@@ -374,8 +391,9 @@ def main(corner=None, workers=None, argv=()):
     # divider edge before the first decision, which places the reference. The DCO bench interpolates the
     # fine code linearly in period and loads the DCO with an inverter, so its preset was 0.9 u off at tt.
     probe_stop = RELEASE + DECISION_EDGE * REFERENCE_PERIOD + 1e-9
+    step = fit.dco_step(1 / target)
     probe = run_with_retry(bench, "probe", lambda step: deck_text(bench, options, preset, divide, None,
-                                                                  probe_stop, step)) / "wave.txt"
+                                                                  probe_stop, step), step) / "wave.txt"
     running = bench.measure("freq", probe, "--signal", "v(div4)", "--level", bench.vdd / 2, "--from", RELEASE + 1e-9)
     frequency = 4 * running["freq_hz"]
     correction = (target / frequency - 1) / preset[3]
@@ -395,8 +413,10 @@ def main(corner=None, workers=None, argv=()):
          f"{edges['edge_0'] * 1e9:.4f} ns, expected {division * 1e9:.4f} ns; first decision "
          f"{first_decision * 1e9:.4f} ns, run to {stop * 1e9:.1f} ns; {cpu_minutes():.1f} CPU-minutes so far")
 
+    # the spine's own supply power at 2.5 GHz, in a short run beside the loop run
+    spine_power = fit.ThreadResult(spine_path.supply_power, bench)
     folder = run_with_retry(bench, "loop", lambda step: deck_text(bench, options, preset, divide, first_decision,
-                                                                  stop, step))
+                                                                  stop, step), step)
     wave = folder / "wave.txt"
 
     window_start = first_decision + (options.cycles - LAST) * REFERENCE_PERIOD - REFERENCE_PERIOD / 2
@@ -422,6 +442,7 @@ def main(corner=None, workers=None, argv=()):
     supply = bench.measure("average", wave, "--signal", "i(vsupply)", "--clock", "v(ref)",
                            "--level", bench.vdd / 2, "--from", window_start)
     power = -supply["mean"] * bench.vdd
+    spine_mw = spine_power.result()
 
     netlist = bench.netlist.read_text()
     transistors = count_transistors(netlist, [cell for cell in CELLS if cell not in options.models])
@@ -430,13 +451,19 @@ def main(corner=None, workers=None, argv=()):
     figure("phase_error_ps", error * 1e12)
     figure("phase_error_max_ps", worst * 1e12)
     figure("slips", phase["slips"])
-    figure("power_mw", power * 1e3)
+    figure("power_mw", power * 1e3 + spine_mw)
+    figure("pll_power_mw", power * 1e3)
+    figure("spine_power_mw", spine_mw)
     figure("transistors", transistors)
     looped = cpu_minutes()
 
-    if parameters is None:
+    if fitted_values is None:
         note("behavioural blocks in the loop, so the model was neither fitted nor compared")
         return
+
+    # The fit's DCO carries an inverter load and the loop's the prescaler, and the probe measured the
+    # difference at the preset (0.35 u at ss), so the model's periods take the probe's scale.
+    parameters = model_parameters(bench, dco_fit, fitted_values, comments, target / frequency)
 
     # the model from the same preset, registers, N and measured first error, over the same cycles
     registers = loop_registers(options, preset, divide)

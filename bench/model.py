@@ -1,5 +1,6 @@
 """Model bench: the blocks fitted at the corner on transistors, then the event-driven loop model."""
 
+import math
 import os
 import subprocess
 import types
@@ -7,6 +8,7 @@ from pathlib import Path
 
 import dco
 import fit
+import spine_path
 from common import ROOT, Bench, BenchError, fail, figure, note, parse_figures
 
 CELLS = ["dco", "bias", "counter", "bbpd"]
@@ -19,14 +21,21 @@ RUNS = {
                ("jitter_ps", "jitter_dco_white_ps", "jitter_dco_flicker_ps", "jitter_detector_ps",
                 "jitter_sigma_delta_ps", "jitter_bang_bang_ps", "bandwidth_mhz")),
     "supply_step": (["supply-step", "--n", str(SAMPLES_N)], ("step_excursion_ps", "step_lock_held")),
+    "ripple": (["ripple", "--n", str(SAMPLES_N)],
+               ("ripple_jitter_ps", "ripple_dco_ps", "ripple_spine_ps", "ripple_loop_ps", "ripple_total_ps",
+                "ripple_total_dco_ps", "ripple_total_spine_ps", "ripple_total_loop_ps", "ripple_end")),
 }
 
+# SPINE_ENDS name the trunk ends in the spine deck's answer
+SPINE_STEP = 0.01
+SPINE_ENDS = ("delay_a", "delay_b")
 
-def run_model(bench, name, parameters):
+
+def run_model(bench, name, parameters, extra=()):
     arguments, expected = RUNS[name]
     if not MODEL.is_file():
         fail(f"{MODEL} is missing: build the model first")
-    command = [str(MODEL), arguments[0], "--params", str(parameters), *arguments[1:]]
+    command = [str(MODEL), arguments[0], "--params", str(parameters), *arguments[1:], *map(str, extra)]
     result = subprocess.run(command, capture_output=True, text=True, stdin=subprocess.DEVNULL)
     (bench.dir / f"model_{name}.log").write_text(result.stdout + result.stderr)
     if result.returncode != 0 and name != "cold" and "did not lock" in result.stderr:
@@ -42,6 +51,25 @@ def run_model(bench, name, parameters):
     if missing:
         fail(f"model {name} printed no {', '.join(missing)}; see {bench.dir / f'model_{name}.log'}")
     return figures
+
+
+def spine_delays(bench):
+    """Insertion delay of each spine end at vdd (1 - SPINE_STEP) and (1 + SPINE_STEP), as {end: (low, high)}."""
+    # Both supplies side by side on the bench's workers. The spine deck stopped on a time step too small at
+    # 1.01 vdd at ff, so the nominal point is run and the delay, close to linear over 1 %, is mirrored
+    # about it for the high point.
+    scales = (1 - SPINE_STEP, 1.0)
+    calls = {scale: fit.ThreadResult(spine_path.insertion_delay, bench, scale) for scale in scales}
+    answers = {}
+    for scale, call in calls.items():
+        answer = call.result()
+        for end in SPINE_ENDS:
+            delay = answer.get(end) if isinstance(answer, dict) else None
+            if not isinstance(delay, float) or not math.isfinite(delay) or delay <= 0:
+                fail(f"spine_path.insertion_delay at {scale:g} vdd gave {delay!r} for {end}")
+        answers[scale] = answer
+    return {end: (answers[scales[0]][end], 2 * answers[scales[1]][end] - answers[scales[0]][end])
+            for end in SPINE_ENDS}
 
 
 def noise_estimate(bench, band, fine, bias):
@@ -68,7 +96,8 @@ def noise_estimate(bench, band, fine, bias):
 
 
 def main(corner=None, workers=None, argv=()):
-    bench = Bench("model", CELLS, corner=corner, workers=workers)
+    cells = CELLS + [cell for cell in spine_path.CELLS if cell not in CELLS]
+    bench = Bench("model", cells, corner=corner, workers=workers)
     fit.share_workers(bench)
     start = fit.children_cpu()
     note(f"model at {bench.corner}: {bench.vdd:g} V, {bench.temp:g} C, {bench.workers} workers")
@@ -157,17 +186,42 @@ def main(corner=None, workers=None, argv=()):
         note(f"model bench at {bench.corner}: {(fit.children_cpu() - start) / 60:.1f} CPU-minutes in all")
         return
 
+    # The ripple run needs the spine's delay against vdd from the spine deck at this corner. When the spine
+    # runs fail, the ripple rows get no figure and the other rows stand.
+    delays = None
+    if settle is not None:
+        spine_start = fit.children_cpu()
+        try:
+            delays = spine_delays(bench)
+        except BenchError as error:
+            note(f"ripple: {error}; the ripple rows get no figure")
+        else:
+            for end, (low, high) in delays.items():
+                note(f"spine end {end}: insertion delay {low * 1e12:.3f} ps at {1 - SPINE_STEP:g} vdd and "
+                     f"{(low + high) / 2 * 1e12:.3f} ps at vdd")
+            note(f"spine insertion delays: {(fit.children_cpu() - spine_start) / 60:.1f} CPU-minutes")
+
     # Without a bias the loop never locks, so the locked runs are left out and their rows get no figure.
     figures = {}
-    runs = list(RUNS) if settle is not None else ["cold"]
+    runs = [name for name in RUNS if name != "ripple"] if settle is not None else ["cold"]
     for name in runs:
         figures.update(run_model(bench, name, parameters))
+    if delays is not None:
+        given = ",".join(f"{delay * 1e12:.6f}" for pair in delays.values() for delay in pair)
+        ripple_start = fit.children_cpu()
+        figures.update(run_model(bench, "ripple", parameters, ["--spine-ps", given, "--supply-step", SPINE_STEP]))
+        if figures["ripple_locked"]:
+            note(f"ripple: worst at {SPINE_ENDS[int(figures['ripple_end'])]}, DCO response taken in phase "
+                 f"with the supply, noise sources off; {(fit.children_cpu() - ripple_start) / 60:.2f} "
+                 f"CPU-minutes of the model")
     note(f"cold starts: {figures['starts']:g}, unlocked {figures['unlocked']:g}")
     if settle is None:
         note("the bias did not start, so the jitter and supply-step runs were not made")
     for name in ("lock_us", "unlocked", "jitter_ps", "jitter_dco_white_ps", "jitter_dco_flicker_ps",
                  "jitter_detector_ps", "jitter_sigma_delta_ps", "jitter_bang_bang_ps", "bandwidth_mhz",
-                 "step_excursion_ps", "step_lock_held", "jitter_locked", "supply_step_locked"):
+                 "step_excursion_ps", "step_lock_held", "jitter_locked", "supply_step_locked",
+                 "ripple_jitter_ps", "ripple_dco_ps", "ripple_spine_ps", "ripple_loop_ps", "ripple_total_ps",
+                 "ripple_total_dco_ps", "ripple_total_spine_ps", "ripple_total_loop_ps"):
         if name in figures:
             figure(name, figures[name])
     note(f"model bench at {bench.corner}: {fitted / 60:.1f} CPU-minutes of fits, "

@@ -3,13 +3,15 @@
 
 import argparse
 import importlib
+import os
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from common import BenchError  # noqa: E402
 
-BENCHES = ("dco", "bias", "prescaler", "counter", "bbpd", "loop", "model", "logic", "noise", "drift")
+BENCHES = ("dco", "bias", "prescaler", "counter", "bbpd", "loop", "model", "logic", "noise", "drift", "spine",
+           "spine_path", "delay_line", "skew_cmp")
 
 
 def main():
@@ -17,7 +19,10 @@ def main():
     parser.add_argument("name", choices=BENCHES)
     parser.add_argument("--corner", help="run by hand at this corner (default: signoff's, else tt)")
     parser.add_argument("--workers", type=int, help="parallel ngspice runs (default 2)")
+    parser.add_argument("--nice", type=int, default=0, help="lower priority, for benches off CI's critical path")
     arguments, rest = parser.parse_known_args()
+    if arguments.nice:
+        os.nice(arguments.nice)
     module = importlib.import_module(arguments.name)
     try:
         module.main(corner=arguments.corner, workers=arguments.workers, argv=rest)

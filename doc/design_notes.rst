@@ -48,6 +48,24 @@ False lock on a slipping phase
 Band search chose a band that cannot reach the target
    On a table whose band 22 measured one count below the target at N = 16, the unsigned difference between the pair's upper count and the target wrapped, and the search chose band 21, whose top lies below the target. Gear 1 then drove fine to its end and the fine-end rule relocked the loop (7.35 µs worst, model). The search now compares absolute distances, and a unit test holds the case.
 
+Deskew
+------
+
+Coinciding toggle points
+   When the toggle positions of the two swap states lie within one position of each other (offsets within a fine step, or no offset at all), both states agree at every position. The hold then reruns the search about every 4 windows and B moves by one position around the common point, with the skew within one fine step. A sign-only comparator cannot tell this from drift at one position, so it is the expected behaviour and the unit test holds it as such.
+
+Lock lost during the walk to the midpoint
+   The restart after a loss of lock stepped from the partly walked internal code, so its first step could jump several positions from the code that the line held. The search now restarts from the code last handed over. The first version of the unit test dropped lock before any walk step and missed the fault (shown with a planted bug in a copy); it now drops lock two positions into the walk.
+
+Skew read before the new code
+   The unit test and the model read the skew on the edge of convergence, while the line still held its old code. Both now wait for the toggle and the line's apply delay.
+
+Midpoint rounding
+   The midpoint of two toggle positions is rounded toward more delay in B. With offsets of -8 and -4 ps the skew settles at -7 ps against an ideal -6 ps, within one fine step.
+
+Tool details
+   Icarus rejected struct literals of the form ``'{coarse: ..., fine: ...}``, so concatenations are used. A package function named ``thermometer`` clashed with a signal of pll_fine_encoder (Verilator VARHIDDEN) and is renamed ``thermometer_of``. The position multiply zero-extends its operands, so its width does not depend on how each tool sizes the cast.
+
 Loop bench
 ----------
 
@@ -67,7 +85,7 @@ No operating point at ff
    At ff the operating point of the whole loop deck did not converge (singular matrix at switched-off bank capacitors, then gmin and source stepping failed), even with every DCO net and the detector latch given its logic level as a first guess. Before their first event the logic outputs hold every code low, n_sel included, and the TSPC nodes of the counter float while div4_clk is static. Cutting the deck down block by block pointed to the counter. The deck now holds the prescaler and the counter (set to its ratio, every flop node at its level with div4_clk high) by .ic until t = 0 and guesses the detector by .nodeset. The operating point at ff then converges in one Newton solve and the ff run completes its 224 ns.
 
 Time step too small at a code change
-   At ss the loop run stopped deterministically at 5.53 ns with a time step too small, also with a 0.8 ps maximum step. The div4_clk bridge event came 2 ps after an accepted point and d_cosim added 5 ps, so the dither code changed on the last accepted time point to within rounding, because the time grid ran in exact 1 ps steps from a reference breakpoint. With bridge and logic delays of 2.3 and 5.4 ps the same deck ran through. The earlier stops at tt (170 ns) and ff (208 ns) may have had the same cause, which is not shown. The bench keeps one retry at a 0.8 ps maximum step for any other time-step stop.
+   At ss the loop run stopped deterministically at 5.53 ns with a time step too small, also with a 0.8 ps maximum step. The div4_clk bridge event came 2 ps after an accepted point and d_cosim added 5 ps, so the dither code changed on the last accepted time point to within rounding, because the time grid ran in exact 1 ps steps from a reference breakpoint. With bridge and logic delays of 2.3 and 5.4 ps the same deck ran through. The earlier stops at tt (170 ns) and ff (208 ns) may have had the same cause, which is not shown. The bench keeps one retry at a 0.8 ps maximum step for any other time-step stop. With the fit's 2 ps step at tt (5 GHz) the loop stopped once more, at 7.31 ns on the dither bridge's output, and the retry ran at 1.6 ps, which changes the gear method's frequency error by about 0.06 % against the probe's. The retry now takes 95 % of the step, so the probe's correction still holds.
 
 Bench start chosen for lock by cycle 32
    The old bench gains raised lock at cycle 37 at tt and 54 at ss (finding R1). The start and gains were chosen on the behavioural loop with the fine preset deliberately 0.1 u off in both directions and the fine unit of each corner: start in gear 3 with a 15 ps phase error, a minimum of 4 cycles a gear, Ki of 1/128, 1/16 and 1/32 u in gears 3 to 5, a gear-5 step of 1/8 u, a lock window of 16 and threshold of 4. In 29 behavioural runs lock rose at cycle 24 to 30 with no slip. With Ki of 1/32 u in gear 4, ff at N = 16 with the preset 0.1 u low raised lock only at cycle 34, so gear 4 uses 1/16 u. The run is 52 cycles. On transistors lock rose at cycle 24 at tt (N = 20) and ff (N = 16). The logic bench's case for the bench start runs the same registers in the model on the nominal synthetic table and passes (lock by cycle 32 of 52); with the old gains it had raised lock only at cycle 54.
@@ -79,7 +97,16 @@ Lock after the window at ss
    In the clean-clone CI run with the filtered bias and the preset from the bench's own fit, the ss loop (N = 24) raised lock at cycle 32 and held it with no slip and a worst error of 4.24 ps, but the 52-cycle bench requires lock before its last 20 cycles begin (cycle 31.5), so it read unlocked. The plan sets lock by about cycle 32 and a 60-cycle run, so the bench now runs 60 cycles.
 
 Loop bench over its CPU budget (open)
-   The transistor loop bench took 37.8 CPU-minutes at tt with two probes and 60 cycles. With one probe and 52 cycles it took 47.2 CPU-minutes at tt and 47.6 at ff, on a machine running about eleven other simulations (today's rate at tt was 5.1 ns of loop a CPU-minute against about 9 in the earlier run). The plan allows 30 minutes a corner, above which the two-run rule applies with a behavioural DCO and dividers fitted at the corner. That rule is not built yet. With its own reduced fit for the preset and the model run from the same start, the bench took 59.6 CPU-minutes at tt by hand on a loaded machine (fit and preset 11.9, probe 3.7, loop run 44.0, model under 0.1).
+   The transistor loop bench took 37.8 CPU-minutes at tt with two probes and 60 cycles. With one probe and 52 cycles it took 47.2 CPU-minutes at tt and 47.6 at ff, on a machine running about eleven other simulations (today's rate at tt was 5.1 ns of loop a CPU-minute against about 9 in the earlier run). The plan allows 30 minutes a corner, above which the two-run rule applies with a behavioural DCO and dividers fitted at the corner. That rule is not built yet. With its own reduced fit for the preset and the model run from the same start, the bench took 59.6 CPU-minutes at tt by hand on a loaded machine (fit and preset 11.9, probe 3.7, loop run 44.0, model under 0.1). With the fit's integration step the 60-cycle bench took 48.3 CPU-minutes at ss by hand (fit and preset 11.3, probe 2.8, loop run 34.2), still over 30. In CI the DCO, model and spine benches now run at a lower priority than the loop bench, which is the critical path.
+
+Integration step against the fit's
+   The loop deck ran with a 1 ps maximum step and the DCO fit with a hundredth of the period (1.67 ps near 6 GHz). The gear method's frequency error grows as the step squared: one probe deck at ss, 6 GHz, ran at 5.99992, 5.99280 and 5.98116 GHz with 1, 2 and 3 ps steps (-0.04, -0.16 and -0.31 %), and took 230, 122 and 97 CPU-seconds. The loop now takes the fit's step at the target frequency. The ss loop (N = 24) then ran its 60 cycles in 34.2 CPU-minutes against 45 and locked (lock from cycle 24, +1.22 ps, worst 4.46 ps; by hand, 48.3 CPU-minutes in all on a machine running about nine other simulations).
+
+Model table against the loop's DCO
+   With equal steps the probe corrected the fit's preset by +0.35 u at ss, where it had needed +0.02 u with the 1 ps step: the step's error had hidden the difference between the fit's inverter load and the loop's prescaler. The model, started from the same codes, ran 0.07 % fast, raised lock at cycle 48 against the transistors' 24 and read a model error of 167 % (start part 26.6 %). The loop bench now multiplies the model's fitted periods by the probe's period at the preset over the fit's, so that the model's DCO carries the loop's own loads. On the same ss run the model then raised lock at cycle 24 and the start part fell to 2.3 %, with the limit cycle's peak-to-peak at 12.4 % and its reversal interval at 88.9 %.
+
+DCO bench load with div2
+   The DCO benches load the DCO with an inverter of 3 and 3 fins on a supply of its own. An inverter of the prescaler's and div2's clock-pin fins (17 n, 15 p) stopped the fit's rail finder at ff on a time step too small at band4 and a singular matrix at a band capacitor, and a fit point at tt on a time step too small at en, twice each. The stand-in was put back. The loop bench drives the real prescaler and div2, and the model takes the probe's scale, so the loop and model see the real load; the DCO bench's figures do not, and this stands in the pending list.
 
 Blocks
 ------
@@ -148,6 +175,36 @@ DCO drift over temperature (open)
    * Wider headers (720 to 9600 fins, replicas scaled to keep 40:1) gain only about 0.05 V of margin per doubling, because the current rises towards 40 times the reference once the header stops limiting it. Scaling Rdeg and Rvb up by 1.25 with a 4800-fin header met pushing at ss_lowrc (0.20 %/% at band 31) and ss, but lowered the tt rail to 0.44 V, where the ring runs 3.6% faster at 125 °C, so the code drifted 37 u, and it left band 31 at ss_cold only 1.4% above 6.18 GHz.
 
    The resistor reference is not in the product, because it breaks the DCO's pushing row at ss. A reference slope tuned for a lower rail, or a header whose output conductance does not fall with its margin, is still needed. The filtered header gate adds a slow drift of its own: gate leakage through its resistor builds 0.76 mV (tt) to 1.6 mV (ss) on vbp over about 160 µs, after the search, and its effect on frequency was not measured.
+
+Spine
+-----
+
+Coarse step across corners
+   A static buffer's delay changes about 1.8:1 from ff to ss (a 2+2-fin buffer measured 7.5, 9.7 and 13.0 ps at ff, tt and ss), so no single size holds 8 to 12 ps at both ends. The buffer was centred: the coarse step is 7.27 to 7.37 ps at ff, 9.37 to 9.55 ps at tt and 12.50 to 12.65 ps at ss (delay line bench). The coarse range still spans 109.7 ps at ff and the fine step stays under the 3 ps limit at ss. A cell compensated for process, voltage and temperature was not tried.
+
+Fine step and fine range
+   The fine stage took four sizes at tt. A 2+2-fin driver with 1-fin loads gave 2.1 ps steps, 4+4 with 2-fin loads gave 1.35 to 1.49 ps and a range of only 1.21 coarse steps, and 3+3 with 2-fin loads gives 1.73 to 1.90 ps and 1.53 coarse steps. With a 12.6 ps coarse step at ss, 1.3 coarse steps already need 2.05 ps fine steps, so the 2 ps target cannot hold at ss while the 3 ps limit does (2.38 to 2.64 ps).
+
+Mixed codes at a carry
+   A binary code decoded after the code latches glitches onto taps that are still high during a carry. The 4-to-16 decoder sits ahead of the latches, so a carry changes two select lines, and the latches open only while the line's output is low in the cycle after the synchronised load toggle.
+
+Carries that shorten a period
+   The fine range is about 1.5 coarse steps, so a carry from 7/8 to 8/0 cut the delay by 4.97, 7.54 and 3.63 ps at tt, ss and ff, 2.5 to 3 fine steps. The controller restarts fine at its carry count after a carry, and the coarse step is 5.0 to 5.3 fine steps at every corner, so the reset carry count is 3, which moves the delay by about a third of a fine step at a carry. The transistor run through carries now follows the controller's own moves.
+
+Duty cycle of the line
+   At 3 GHz the root's high time is 167.1 to 167.8 ps and the line's output high time 155.8 to 157.4 ps, about 47 % duty at every corner. The cause (the series stacks of the select tree or the uneven gate loads of the fine node) is not separated yet.
+
+Start-up of the code latches
+   The code latches have no reset and the handshake runs on the line's own output. If no tap is selected after power-up, or two taps half a period or more apart, the output carries no clock and the first load is never applied. This was found by reading the netlist and was not simulated; it needs a reset or a power-on default for the latches.
+
+Comparator residual from tri-state muxes
+   With tri-state inverter muxes of 2-fin devices the residual after chopping spread about 0.8 ps sigma over the seeds at tt, because a threshold offset inside a mux branch moves that branch's edge, which chopping does not cancel. Transmission-gate muxes of 4-fin devices add little more than an RC delay, and the residual sigma fell to 0.077 ps at tt (skew comparator bench, 10 seeds).
+
+Comparator data inputs out of step
+   dm is taken from data_n, one inverter ahead of data, which gave a +5.5 ps offset in swap state 0 at tt. Chopping removes it, but it pushes the two toggle codes of the deskew search apart. 1-fin first stages on the dm path and on its copy on the clock side brought the offset within 0.6 ps at every corner.
+
+Comparator bench at ff
+   A vernier run at ff stopped on a time step too small at a_in; ``.option chgtol=1e-18`` cured it but raised the CPU at tt from 799 to 1365 s. The operating point then failed at ff for five seeds, so the runs start from ``uic`` with the latch, flop and early preset by ``.ic`` and the first cycle of every run is discarded. A fine run spanning only 0.6 ps either side missed a flip 0.45 ps from the coarse midpoint, so it spans 0.8 ps.
 
 Loop model
 ----------

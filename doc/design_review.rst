@@ -46,7 +46,7 @@ Findings on the plan
      - The skew comparator's systematic aperture offset (up to 3 ps, the same sign on every seed) breaks the 6 ps skew budget.
      - medium
      - The comparator is chopped by matched muxes on alternate 16-decision windows.
-     - Spine bench over 10 seeds (not yet run: spine not built). See also case S1.
+     - Skew comparator bench (``python3 bench/run.py skew_cmp``) and spine bench at tt, ss and ff over 10 seeds with the comparator's mismatch: with chopping the worst residual is 0.13, 0.22 and 0.06 ps, and the deskew controller on the measured tables leaves at most 1.01 ps of skew at tt (by hand); ss and ff in the CI run. Row ``trunk_skew``.
    * - 7
      - The benches rerun the DCO sweep nine times with long settling, far over the CI budget.
      - high
@@ -72,7 +72,7 @@ Cases from the second reading
    * - S1
      - A sign-only comparator turns its offset into a dead zone under chopping. With an 8 ps raw offset and 7 ps of skew, both windows agree with the offset, the pair sums to zero and B's code never moves.
      - Find B's toggling code separately in each swap state and load the midpoint. The spine bench must run this controller on the raw offset of each swap state.
-     - Not built yet. The rule is part of the deskew controller's description and the case is listed in ``signoff/pending``.
+     - Deskew controller (``rtl/pll_deskew.sv``) with Verilator tests of unequal offsets in both orders (``tb_deskew``); the spine bench runs the controller through the model on each seed's two measured offsets (seed 6 at tt: -4.11 / +4.22 ps, residual skew 1.01 ps).
    * - S2
      - No bench starts the bias from the unpowered state, so a reference that never leaves its zero-current state passes every row.
      - The bias bench starts bias and DCO from zero supply and zero current without presets and fails when the DCO does not oscillate. Its settling time is to feed the model's cold start.
@@ -88,11 +88,11 @@ Cases from the second reading
    * - S5
      - Delay codes reach the running spine clock unqualified, so a carry can produce a short cycle or a runt pulse.
      - The delay line gets a load toggle synchronised to its own clock, and a transistor run switches codes through coarse carries at 3 GHz.
-     - Not built yet; listed in ``signoff/pending``.
+     - The delay line synchronises the load toggle to its own clock and changes the code while its output is low. The spine bench's transistor run at 3 GHz steps B through the controller's carries (7/8 to 8/3 and 8/0 to 7/5) and checks every period and pulse at the line output and the trunk end: no runt and no bad period at tt, ss and ff (delay line bench by hand, and the spine bench).
    * - S6
      - Warming from -40 to 125 °C in lock can drive the fine code to its end, drop lock and rerun the band search on the live clock.
      - Bound the drift of a fixed code over temperature by the remaining fine range, or step the band in lock with a compensating fine step; a temperature-ramp case in the model.
-     - Drift measured at fixed codes (``python3 bench/run.py drift``, tt, 0.7 V, transistors): 141 fine units from -40 to 125 °C at the 5 GHz code, against 16 u left after the search, so the rule is not met. The logic bench's temperature ramp holds lock and phase at 0.3% per 100 °C, far below the measured drift. A resistor-degenerated reference held the code within 2.6, 6.6 and 5.7 u at tt, ss and ff, but its rscale spread took the DCO's pushing at ss to 0.293 %/% (DCO bench by hand), so it is not in the product; the attempts are in the design notes. Listed in ``signoff/pending``.
+     - Drift measured at fixed codes (``python3 bench/run.py drift``, tt, 0.7 V, transistors): 141 fine units from -40 to 125 °C at the 5 GHz code, against 16 u left after the search, so the rule is not met. The logic bench's temperature ramps now run the measured drift from 25 °C in 40 µs: the cold one (+5.4 %) holds lock and phase, and the hot one (-15.6 %) reached a 20.5 ps phase error against 20 and stands as a listed miss. A resistor-degenerated reference held the code within 2.6, 6.6 and 5.7 u at tt, ss and ff, but its rscale spread took the DCO's pushing at ss to 0.293 %/% (DCO bench by hand), so it is not in the product; the attempts are in the design notes. Listed in ``signoff/pending``.
 
 Findings on revision 2
 ----------------------
@@ -125,7 +125,7 @@ Findings on revision 2
      - A ±4 dead band in deskew tracking walks B back to one swap state's toggle code.
      - medium
      - Hold B at the midpoint and rerun the two-state search only when both swap states agree in sign.
-     - Not built yet (spine).
+     - ``tb_deskew`` holds B while the two states disagree and reruns on agreement; logic bench case ``deskew_offset_4ps`` (+4 / -3.5 ps) holds B for 12 windows with the skew within 3 ps; the spine bench judges the worst skew over at least 10 windows after convergence for every seed.
    * - R5
      - An in-lock band step with a fine preset from 64-cycle counts is 14 to 37 times gear 5's step.
      - medium

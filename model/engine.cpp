@@ -76,6 +76,15 @@ double Loop::frequency_factor(double time) const
     return (1 + pushing_ * supply / parameters_.vdd) * (1 + drift) * (1 + jump);
 }
 
+double Loop::ripple_factor(double time) const
+{
+    const Disturbance& d = disturbance;
+    if (d.ripple_volts == 0 || !(time > d.ripple_start))
+        return 1;
+    return 1 + d.ripple_pushing * d.ripple_volts * std::sin(2 * pi * d.ripple_hz * (time - d.ripple_start)) /
+                   parameters_.vdd;
+}
+
 Cycle Loop::cycle()
 {
     for (;;) {
@@ -237,6 +246,8 @@ void Loop::div4_rise()
     }
     if (div4_rises)
         div4_rises->push_back(now_);
+    if (div2_rises)
+        div2_rises->push_back(now_);
 
     // the next four DCO periods run at the codes just loaded
     int band = clamp_code(logic_.out.band, band_count - 1);
@@ -247,8 +258,9 @@ void Loop::div4_rise()
         dither_steps->push_back(logic_.out.dither ? 4 * (period_dither_[band][fine] - period_[band][fine]) / factor : 0);
     period /= 1 + noise_.flicker();
 
-    double first = 2 * period + noise_.white(2);
-    double second = 2 * period + noise_.white(2);
+    // the ripple is read at the middle of each half, which follows a 100 MHz tone to well within 1%
+    double first = 2 * period / ripple_factor(now_ + period) + noise_.white(2);
+    double second = 2 * period / ripple_factor(now_ + 3 * period) + noise_.white(2);
     if (!(first > 0.5 * period && second > 0.5 * period))
         throw meas::Error("white jitter of " + std::to_string(parameters_.white_jitter) +
                           " s turned a DCO half period negative");
@@ -269,6 +281,8 @@ void Loop::div4_fall()
     logic_.in.div4_clk = false;
     logic_.eval();
     div4_high_ = false;
+    if (div2_rises)
+        div2_rises->push_back(now_);
 }
 
 void Loop::rephase(double error)

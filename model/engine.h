@@ -24,6 +24,13 @@ struct Disturbance {
     double ramp_start = never;
     double ramp_end = never;
     double ramp = 0;
+
+    // supply ripple from ripple_start; ripple_pushing is the DCO's relative frequency change per relative
+    // supply change at ripple_hz, taken in phase with the supply
+    double ripple_volts = 0;
+    double ripple_hz = 0;
+    double ripple_start = never;
+    double ripple_pushing = 0;
 };
 
 struct Settings {
@@ -92,6 +99,9 @@ public:
     std::vector<double>* div4_rises = nullptr;
     std::vector<double>* dither_steps = nullptr;
 
+    // every second DCO rise, as the spine's div2 makes them: the div4_clk rises and falls
+    std::vector<double>* div2_rises = nullptr;
+
 private:
     void reference_rise();
     void reference_fall();
@@ -99,6 +109,7 @@ private:
     void div4_fall();
     void start_dco();
     double frequency_factor(double time) const;
+    double ripple_factor(double time) const;
     double reference_edge(long index) const;
     bool decide(double reference);
 

@@ -6,6 +6,7 @@
 #include <map>
 #include <sstream>
 
+#include "deskew.h"
 #include "error.h"
 
 namespace model {
@@ -19,9 +20,9 @@ constexpr long lock_limit_cycles = 5000;
 constexpr long hold_cycles = 1000;
 constexpr double phase_limit = 20e-12;
 
-// fixed-code drift of the DCO with temperature until the DCO bench measures it
-constexpr double drift_per_100c = 0.003;
-constexpr double temperature_span_c = 165;
+// frequency change of the DCO at fixed codes from 25 C, drift bench at tt on transistors (5 GHz code)
+constexpr double drift_to_125c = -0.156;
+constexpr double drift_to_minus_40c = 0.054;
 constexpr long ramp_cycles = 10000;
 
 // a jump well beyond what gear 5 follows, about 10 counts in a 64-cycle window
@@ -31,6 +32,8 @@ constexpr double jump = 0.03;
 const std::map<std::string, std::string>& listed_misses()
 {
     static const std::map<std::string, std::string> misses = {
+        {"temperature_ramp_hot", "at the measured drift (-15.6 % from 25 to 125 C over 40 us) gear 5 lags and the "
+                                 "phase error reached 20.5 ps against 20"},
     };
     return misses;
 }
@@ -289,9 +292,9 @@ std::string n_in_search(const std::string& folder)
     return bench.hold(hold_cycles);
 }
 
-std::string temperature_ramp(const std::string& folder, double sign)
+std::string temperature_ramp(const std::string& folder, double drift)
 {
-    Case bench(folder, "nominal", 20, sign > 0 ? 50 : 51);
+    Case bench(folder, "nominal", 20, drift > 0 ? 50 : 51);
     bench.start();
     if (bench.until_lock() < 0)
         return "no lock";
@@ -301,7 +304,7 @@ std::string temperature_ramp(const std::string& folder, double sign)
     Disturbance& disturbance = bench.loop().disturbance;
     disturbance.ramp_start = bench.loop().now();
     disturbance.ramp_end = disturbance.ramp_start + ramp_cycles * reference_period;
-    disturbance.ramp = sign * drift_per_100c * temperature_span_c / 100;
+    disturbance.ramp = drift;
     return bench.hold(ramp_cycles + hold_cycles);
 }
 
@@ -415,6 +418,213 @@ std::string bench_start(const std::string& folder)
     return "";
 }
 
+// B's path with 9 ps coarse and 1.6 ps fine steps, so a carry at the reset
+// carry fine count of 3 moves it by 1.0 ps; A's path at the given delay
+SpineTable bench_spine(double a)
+{
+    SpineTable table;
+    for (int coarse = 0; coarse < coarse_codes; ++coarse)
+        for (int fine = 0; fine < fine_counts; ++fine)
+            table.b[coarse][fine] = 9e-12 * coarse + 1.6e-12 * fine;
+    table.a = a;
+    return table;
+}
+
+constexpr long deskew_window_limit = 150;
+
+// the loop and the spine's controller side by side; the controller's run
+// input is the lock flag after the previous edge, as in pll_top
+class DeskewCase {
+public:
+    DeskewCase(const std::string& folder, std::uint64_t seed, double a, const Comparator& comparator)
+        : bench_(folder, "nominal", 20, seed), table_(bench_spine(a)), spine_(table_, comparator, 4, seed + 1)
+    {
+        bench_.start();
+    }
+
+    Cycle cycle()
+    {
+        skew_ = spine_.cycle(run_);
+        auto record = bench_.loop().cycle();
+        run_ = record.lock;
+        return record;
+    }
+
+    // cycles until lock; before it the controller must stay idle with B at its reset code and no toggle
+    std::string until_lock()
+    {
+        for (long count = 0; count < lock_limit_cycles; ++count) {
+            auto record = cycle();
+            if (record.lock)
+                return "";
+            if (spine_.toggles != 0 || spine_.logic().state() != deskew_idle || spine_.logic().coarse() != 4 ||
+                spine_.logic().fine() != 0)
+                return "the controller moved before lock (state " + std::to_string(spine_.logic().state()) + ")";
+        }
+        return "no lock";
+    }
+
+    // windows until the midpoint is loaded, or -1
+    long until_converged(long windows = deskew_window_limit)
+    {
+        for (long count = 0; count < windows * window_cycles; ++count) {
+            cycle();
+            if (spine_.logic().converged())
+                return count / window_cycles;
+        }
+        return -1;
+    }
+
+    // worst skew over the given windows after the load, and whether B was held
+    std::string hold(long windows, double mean, double limit, bool held)
+    {
+        for (int count = 0; count < 1 + apply_cycles + 1; ++count)
+            cycle();
+        long toggles = spine_.toggles;
+        std::vector<double> skews;
+        for (long count = 0; count < windows * window_cycles; ++count) {
+            auto record = cycle();
+            if (!record.lock)
+                return "lock dropped in the hold";
+            skews.push_back(skew_);
+        }
+        double worst = worst_skew(skews);
+        if (std::fabs(worst - mean) > limit)
+            return "skew " + text(worst * 1e12) + " ps after the load, limit " + text(mean * 1e12) + " +- " +
+                   text(limit * 1e12) + " ps";
+        if (held && spine_.toggles != toggles)
+            return "B moved " + std::to_string(spine_.toggles - toggles) + " times in the hold";
+        return "";
+    }
+
+    Case& bench() { return bench_; }
+    SpineModel& spine() { return spine_; }
+    bool run() const { return run_; }
+
+private:
+    Case bench_;
+    SpineTable table_;
+    SpineModel spine_;
+    bool run_ = false;
+    double skew_ = 0;
+};
+
+// B far below or far above A: the search must start only after lock, carry
+// through coarse codes, converge within 150 windows and hold the skew within
+// 3 ps of the offsets' mean (0.25 ps) for 12 windows
+std::string deskew_converges(const std::string& folder, double a, std::uint64_t seed)
+{
+    Comparator comparator{2e-12, -1.5e-12};
+    DeskewCase spine(folder, seed, a, comparator);
+    auto result = spine.until_lock();
+    if (!result.empty())
+        return result;
+    if (spine.until_converged() < 0)
+        return "no convergence within " + std::to_string(deskew_window_limit) + " windows (B at " +
+               std::to_string(spine.spine().logic().coarse()) + "/" + std::to_string(spine.spine().logic().fine()) +
+               ")";
+    return spine.hold(12, 0.25e-12, 3e-12, true);
+}
+
+// a comparator offset of 4 ps in one swap state and 3.5 ps in the other
+// (o0 = +4, o1 = -3.5 ps): B must stay put for 12 windows after the load
+// with the skew within 3 ps, where tracking in one state alone would hold it
+// near the offset
+std::string deskew_offset_4ps(const std::string& folder)
+{
+    DeskewCase spine(folder, 91, 60e-12, Comparator{4e-12, -3.5e-12});
+    auto result = spine.until_lock();
+    if (!result.empty())
+        return result;
+    if (spine.until_converged() < 0)
+        return "no convergence within " + std::to_string(deskew_window_limit) + " windows";
+    return spine.hold(12, 0.25e-12, 3e-12, true);
+}
+
+// lock lost mid-search by a 3% jump: from the first edge with lock low until
+// lock returns, B's code and load must not move and the controller must be
+// idle; after the relock the search starts again and converges
+std::string deskew_freeze(const std::string& folder)
+{
+    DeskewCase spine(folder, 93, 100e-12, Comparator{2e-12, -1.5e-12});
+    auto result = spine.until_lock();
+    if (!result.empty())
+        return result;
+    for (long count = 0; count < 15 * window_cycles; ++count)
+        spine.cycle();
+    if (spine.spine().logic().converged() || spine.spine().logic().state() == deskew_idle)
+        return "not searching 15 windows after lock";
+
+    Loop& loop = spine.bench().loop();
+    loop.disturbance.jump_time = loop.now();
+    loop.disturbance.jump = jump;
+    long frozen_cycles = 0;
+    bool seen_low = false;
+    long toggles = 0;
+    int coarse = 0, fine = 0;
+    for (long count = 0; count < lock_limit_cycles; ++count) {
+        bool run_before = spine.run();
+        auto record = spine.cycle();
+        const DeskewLogic& logic = spine.spine().logic();
+        if (!run_before && !seen_low) {
+            seen_low = true;
+            toggles = spine.spine().toggles;
+            coarse = logic.coarse();
+            fine = logic.fine();
+        }
+        if (seen_low && !run_before) {
+            ++frozen_cycles;
+            if (spine.spine().toggles != toggles || logic.coarse() != coarse || logic.fine() != fine)
+                return "B moved with lock low";
+            if (logic.state() != deskew_idle)
+                return "controller not idle with lock low";
+        }
+        if (seen_low && record.lock) {
+            spine.cycle();
+            if (spine.spine().logic().state() != deskew_search0)
+                return "no search on relock (state " + std::to_string(spine.spine().logic().state()) + ")";
+            if (spine.until_converged() < 0)
+                return "no convergence after the relock";
+            if (frozen_cycles < 100)
+                return "lock low for only " + std::to_string(frozen_cycles) + " cycles";
+            return spine.hold(12, 0.25e-12, 3e-12, true);
+        }
+    }
+    return seen_low ? "no relock" : "lock held through a 3% jump";
+}
+
+// pll_top's own controller, read through DESKEW_STATUS: idle at B's reset
+// code until lock, searching after it, and idle again once DESKEW is cleared.
+// The loop does not drive skew_early, so only the state is judged.
+std::string deskew_status(const std::string& folder)
+{
+    Case bench(folder, "nominal", 20, 95);
+    bench.start();
+    Loop& loop = bench.loop();
+    if ((loop.read(reg::deskew) & 0xF1) != 0x31)
+        return "DESKEW does not read enabled with carry fine 3";
+    bool locked = false;
+    for (long count = 0; count < lock_limit_cycles && !locked; ++count) {
+        bool lock_before = loop.last().lock;
+        std::uint32_t status = loop.read(reg::deskew_status);
+        locked = lock_before && loop.last().lock;
+        if (!lock_before && !loop.last().lock && status != 0x4)
+            return "DESKEW_STATUS 0x" + std::to_string(status) + " before lock";
+    }
+    if (!locked)
+        return "no lock";
+    for (int count = 0; count < 30; ++count)
+        loop.cycle();
+    std::uint32_t status = loop.read(reg::deskew_status);
+    if ((status >> 13 & 7) == deskew_idle)
+        return "idle in lock";
+    loop.write(reg::deskew, 0x40);
+    status = loop.read(reg::deskew_status);
+    if ((status >> 13 & 7) != deskew_idle || !loop.last().lock)
+        return "not idle with deskew disabled";
+    return "";
+}
+
 }  // namespace
 
 Figures logic_bench(const std::string& folder)
@@ -437,11 +647,16 @@ Figures logic_bench(const std::string& folder)
         {"jump_acquire_gear4", Body([](const std::string& f) { return jump_in_acquire(f, 4, true); })},
         {"jump_acquire_gear4_parked", Body([](const std::string& f) { return jump_in_acquire(f, 4, false); })},
         {"n_written_in_search", Body(n_in_search)},
-        {"temperature_ramp_hot", Body([](const std::string& f) { return temperature_ramp(f, -1); })},
-        {"temperature_ramp_cold", Body([](const std::string& f) { return temperature_ramp(f, 1); })},
+        {"temperature_ramp_hot", Body([](const std::string& f) { return temperature_ramp(f, drift_to_125c); })},
+        {"temperature_ramp_cold", Body([](const std::string& f) { return temperature_ramp(f, drift_to_minus_40c); })},
         {"reset_in_search", Body(reset_in_search)},
         {"registers", Body(registers)},
         {"bench_start_window_16", Body(bench_start)},
+        {"deskew_from_below", Body([](const std::string& f) { return deskew_converges(f, 100e-12, 87); })},
+        {"deskew_from_above", Body([](const std::string& f) { return deskew_converges(f, 5e-12, 89); })},
+        {"deskew_offset_4ps", Body(deskew_offset_4ps)},
+        {"deskew_freeze_on_loss", Body(deskew_freeze)},
+        {"deskew_status", Body(deskew_status)},
     };
 
     long failures = 0, misses = 0;

@@ -1,12 +1,15 @@
 #include <cstdio>
 #include <functional>
 #include <iostream>
+#include <sstream>
 #include <string>
 #include <vector>
 
 #include "error.h"
+#include "deskew.h"
 #include "logic_bench.h"
 #include "runs.h"
+#include "table.h"
 
 using namespace model;
 
@@ -32,6 +35,33 @@ std::uint64_t seed_of(const Arguments& arguments)
     if (seed < 0)
         throw meas::Error("--seed must not be negative");
     return static_cast<std::uint64_t>(seed);
+}
+
+// one end as delay and sensitivity, or every end as its delays at vdd (1 - step) and vdd (1 + step)
+std::vector<Spine> spine_ends(const Arguments& arguments)
+{
+    bool given = arguments.has("spine-delay-ps") || arguments.has("spine-sensitivity");
+    bool measured = arguments.has("spine-ps") || arguments.has("supply-step");
+    if (given == measured)
+        throw meas::Error("give either --spine-delay-ps and --spine-sensitivity or --spine-ps and --supply-step");
+    if (given)
+        return {Spine{arguments.number("spine-delay-ps") * 1e-12, arguments.number("spine-sensitivity")}};
+
+    std::vector<double> delays;
+    std::istringstream list(arguments.text("spine-ps"));
+    for (std::string field; std::getline(list, field, ',');) {
+        double value = 0;
+        if (!meas::parse_number(field, value))
+            throw meas::Error("--spine-ps takes delays in ps separated by commas, not '" + arguments.text("spine-ps") +
+                              "'");
+        delays.push_back(value * 1e-12);
+    }
+    if (delays.empty() || delays.size() % 2 != 0)
+        throw meas::Error("--spine-ps takes a low and a high delay for every end");
+    std::vector<Spine> ends;
+    for (std::size_t index = 0; index < delays.size(); index += 2)
+        ends.push_back(spine_from(delays[index], delays[index + 1], arguments.number("supply-step")));
+    return ends;
 }
 
 std::vector<std::string> with_registers(std::vector<std::string> names)
@@ -89,6 +119,13 @@ const std::vector<Mode>& modes()
              return supply_step(read_parameters(a.text("params")), divide_of(a),
                                 static_cast<int>(a.whole("gear5-step", -1)), seed_of(a));
          }},
+        {"ripple",
+         "--params P (--spine-delay-ps D --spine-sensitivity S | --spine-ps LOW,HIGH[,LOW,HIGH..] --supply-step F) "
+         "[--n 20] [--seed S]",
+         {"params", "n", "seed", "spine-delay-ps", "spine-sensitivity", "spine-ps", "supply-step"},
+         [](const Arguments& a) {
+             return ripple(read_parameters(a.text("params")), divide_of(a), spine_ends(a), seed_of(a));
+         }},
         {"trace", "--params P --series CSV [--n 20] [--seed S] [--cycles 2000] [register options as for step]",
          with_registers({"params", "series", "n", "seed", "cycles"}),
          [](const Arguments& a) {
@@ -107,6 +144,19 @@ const std::vector<Mode>& modes()
              return benchmark(read_parameters(path), a.whole("cycles", 1000000));
          }},
         {"logic", "--cases DIR", {"cases"}, [](const Arguments& a) { return logic_bench(a.text("cases")); }},
+        {"deskew", "--table CSV --offsets O0,O1 [--windows 300] [--drift-ps D] [--carry-fine 3] [--seed S] [--series CSV]",
+         {"table", "offsets", "windows", "drift-ps", "carry-fine", "seed", "series"},
+         [](const Arguments& a) {
+             DeskewSettings settings;
+             settings.comparator = parse_offsets(a.text("offsets"));
+             settings.windows = a.whole("windows", 300);
+             settings.drift_per_window = a.number("drift-ps", 0) * 1e-12;
+             settings.carry_fine = static_cast<int>(a.whole("carry-fine", 3));
+             if (settings.carry_fine < 0 || settings.carry_fine > 8)
+                 throw meas::Error("--carry-fine must lie in 0 to 8");
+             settings.seed = seed_of(a);
+             return deskew_figures(read_spine_table(a.text("table")), settings, a.has("series") ? a.text("series") : "");
+         }},
     };
     return list;
 }

@@ -40,6 +40,13 @@ constexpr double step_edge = 100e-9;
 constexpr long step_before_cycles = 500;
 constexpr long step_after_cycles = 2500;
 
+// supply ripple, recorded over whole ripple periods
+constexpr double ripple_volts = 7e-3;
+constexpr double ripple_hz = 100e6;
+// The loop's own noiseless phase wanders at about 25 kHz at tt, so the record holds 100 us to take in
+// more than one of its turns.
+constexpr long ripple_periods = 10000;
+
 // jitter transfer: reference modulation small against the limit cycle
 constexpr double modulation = 1e-12;
 constexpr long transfer_cycles = 10000;
@@ -613,6 +620,112 @@ Figures supply_step(const Parameters& parameters, int divide, int gear5_step, st
         worst = std::max(worst, excursion);
     }
     return {{"step_lock_held", held ? 1.0 : 0.0}, {"step_excursion_ps", worst * 1e12}};
+}
+
+Figures ripple(const Parameters& parameters, int divide, const std::vector<Spine>& ends, std::uint64_t seed)
+{
+    n_select(divide);
+    if (ends.empty())
+        throw Error("the ripple run needs at least one spine end");
+    for (const Spine& spine : ends) {
+        if (!(spine.delay > 0) || !std::isfinite(spine.delay))
+            throw Error("the spine's insertion delay must be a positive time");
+        if (!std::isfinite(spine.sensitivity))
+            throw Error("the spine's supply sensitivity is not a number");
+    }
+    if (!std::isfinite(parameters.pushing_100mhz))
+        throw Error("the DCO's 100 MHz supply response is not a number");
+
+    // a whole number of spine edges in each ripple period
+    double per_period = divide * reference_hz / 2 / ripple_hz;
+    auto span = static_cast<std::size_t>(std::lround(per_period));
+    if (std::fabs(per_period - static_cast<double>(span)) > 1e-9)
+        throw Error("the spine clock at N = " + std::to_string(divide) + " is no whole multiple of the ripple");
+
+    // The loop's answer to the ripple repeats only when the reference edges fall at the same ripple phase
+    // again (every 20 ns, two ripple periods), so the coherent average is taken over that span.
+    std::size_t turns = 1;
+    while (std::fabs(std::remainder(static_cast<double>(turns) * reference_hz / ripple_hz, 1.0)) > 1e-9)
+        if (++turns > 100)
+            throw Error("the reference and the ripple share no period within 100 ripple periods");
+    span *= turns;
+    long recorded = ripple_periods - ripple_periods % static_cast<long>(turns);
+
+    // The fit gives the size of the 100 MHz response alone, so the DCO is taken to follow the supply without
+    // lag and to run faster at a higher supply. The static pushing is no guide to the sign, because the bias
+    // takes it near zero at ff.
+    double pushing = std::fabs(parameters.pushing_100mhz);
+    progress("ripple: " + std::to_string(ripple_volts * 1e3) + " mV peak at " + std::to_string(ripple_hz / 1e6) +
+             " MHz from lock, noise sources off; DCO response " + std::to_string(pushing) +
+             " in phase with the supply");
+
+    struct Record {
+        std::vector<double> edges;
+        Ripple supply;
+    };
+    auto div2_edges = [&](double dco_response) {
+        Settings settings;
+        settings.seed = seed;
+        settings.white = false;
+        settings.flicker = false;
+        settings.detector_noise = false;
+        auto locked = lock_at(parameters, divide, -1, settings, seed);
+        Loop& loop = *locked.run.loop;
+        Ripple supply{parameters.vdd, ripple_volts, ripple_hz, loop.now()};
+        loop.disturbance.ripple_volts = supply.peak;
+        loop.disturbance.ripple_hz = supply.hz;
+        loop.disturbance.ripple_start = supply.start;
+        loop.disturbance.ripple_pushing = dco_response;
+        for (long count = 0; count < settle_cycles; ++count)
+            if (!loop.cycle().lock)
+                throw Error("lock dropped while the ripple settled");
+
+        std::vector<double> edges;
+        std::size_t wanted = static_cast<std::size_t>(recorded) / turns * span + 1;
+        edges.reserve(wanted + 16);
+        loop.div2_rises = &edges;
+        while (edges.size() < wanted)
+            if (!loop.cycle().lock)
+                throw Error("lock dropped during the ripple record");
+        edges.resize(wanted);
+        return Record{edges, supply};
+    };
+
+    // peak to peak of the whole record and of its average over the ripple's turns
+    auto spread = [&](const Record& record, const Spine& spine) {
+        std::vector<double> edges = record.edges;
+        for (double& edge : edges)
+            edge = spine_end(edge, spine, record.supply);
+        auto tie = ripple_tie(edges);
+        return std::make_pair(peak_to_peak(tie) * 1e12, peak_to_peak(coherent_tie(tie, span)) * 1e12);
+    };
+
+    // a fixed delay moves every edge alike, so the DCO's and the loop's own shares hold at every end
+    auto rippled = div2_edges(pushing);
+    auto steady = div2_edges(0);
+    auto dco = spread(rippled, Spine{ends.front().delay, 0});
+    auto loop = spread(steady, Spine{ends.front().delay, 0});
+
+    std::pair<double, double> both{-1, -1}, path{-1, -1};
+    std::size_t worst = 0;
+    for (std::size_t end = 0; end < ends.size(); ++end) {
+        auto end_both = spread(rippled, ends[end]);
+        auto end_path = spread(steady, ends[end]);
+        progress("end " + std::to_string(end) + ": " + std::to_string(ends[end].delay * 1e12) + " ps at " +
+                 std::to_string(ends[end].sensitivity) + " %/%, " + std::to_string(end_both.first) + " ps pp, " +
+                 std::to_string(end_both.second) + " ps pp coherent");
+        if (end_both.second > both.second)
+            worst = end;
+        both = {std::max(both.first, end_both.first), std::max(both.second, end_both.second)};
+        path = {std::max(path.first, end_path.first), std::max(path.second, end_path.second)};
+    }
+    // The supply-induced figures keep only what repeats with the ripple. The totals also hold the loop's
+    // own limit cycle and sigma-delta pattern, which the jitter run already counts.
+    return {{"ripple_jitter_ps", both.second}, {"ripple_dco_ps", dco.second}, {"ripple_spine_ps", path.second},
+            {"ripple_loop_ps", loop.second}, {"ripple_total_ps", both.first}, {"ripple_total_dco_ps", dco.first},
+            {"ripple_total_spine_ps", path.first}, {"ripple_total_loop_ps", loop.first},
+            {"ripple_end", static_cast<double>(worst)},
+            {"ripple_record_us", static_cast<double>(recorded) / ripple_hz * 1e6}};
 }
 
 std::vector<double> csv_column(const std::string& path, const std::string& name)

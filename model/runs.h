@@ -6,6 +6,7 @@
 #include <vector>
 
 #include "engine.h"
+#include "ripple.h"
 
 namespace model {
 
@@ -66,6 +67,9 @@ Figures jitter(const Parameters& parameters, int divide, int gear5_step, std::ui
 Figures step(const Parameters& parameters, int divide, const Registers& registers, double phase_error, long cycles,
              const std::string& series);
 Figures supply_step(const Parameters& parameters, int divide, int gear5_step, std::uint64_t seed);
+// peak-to-peak time interval error at the spine ends for 7 mV of 100 MHz supply ripple, noise sources off,
+// with the DCO's and the spine's shares and the loop's own without ripple; each figure is the worst end's
+Figures ripple(const Parameters& parameters, int divide, const std::vector<Spine>& ends, std::uint64_t seed);
 Figures compare(const std::string& model_csv, const std::string& transistor_csv);
 Figures benchmark(const Parameters& parameters, long cycles);
 

@@ -15,10 +15,11 @@ LOOP_SOURCES := \
   rtl/pll_sigma_delta.sv \
   rtl/pll_core.sv
 
-CORE_SOURCES := $(LOOP_SOURCES) rtl/pll_regs.sv rtl/pll_top.sv
+CORE_SOURCES := $(LOOP_SOURCES) rtl/pll_delay_load.sv rtl/pll_deskew.sv rtl/pll_regs.sv \
+  rtl/pll_top.sv
 
 RTL_TESTS := tb_gear_shift tb_integral_mean tb_pi_filter tb_fine_encoder tb_word_cdc tb_lock \
-  tb_count_cdc tb_band_search tb_loss tb_start tb_apb tb_cold_start
+  tb_count_cdc tb_band_search tb_loss tb_start tb_apb tb_cold_start tb_deskew
 RTL_TEST_BUILD := build/rtl-test
 RTL_JOBS ?= 2
 VERILATOR ?= verilator

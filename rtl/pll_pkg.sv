@@ -100,7 +100,7 @@ package pll_pkg;
     config_t value;
     value.n_sel = ResetNSel;
     value.auto_relock = 1'b1;
-    value.deskew_en = 1'b0;
+    value.deskew_en = 1'b1;
     value.start_state = StateReset;
     value.start_gear = GearFirst;
     value.start_band = BandMid;
@@ -120,6 +120,54 @@ package pll_pkg;
     value.fine_override = 1'b0;
     value.override_word = WordMid;
     return value;
+  endfunction
+
+  // delay line codes: coarse binary, fine a thermometer filled from fine0
+  localparam int unsigned CoarseBits = 4;
+  localparam int unsigned ThermometerBits = 8;
+  localparam logic [CoarseBits-1:0] CoarseMax = 4'd15;
+  localparam logic [3:0] FineCountMax = 4'd8;
+
+  localparam logic [CoarseBits-1:0] ResetDelayCoarse = 4'd4;
+  localparam logic [ThermometerBits-1:0] ResetDelayFine = 8'h00;
+
+  // fine count taken after a carry up, 9 - coarse step / fine step; the delay
+  // line's coarse step is 5.0 to 5.3 fine steps at tt, ss and ff, so a carry
+  // moves B by a third of a fine step
+  localparam logic [3:0] ResetCarryFine = 4'd3;
+
+  // deskew window: decisions summed, and edges dropped after a new code or
+  // swap state while the synchroniser may still hold the old one
+  localparam int unsigned DeskewWindow = 16;
+  localparam int unsigned DeskewSettle = 4;
+
+  // edges a handed-over code is held after its load toggle
+  localparam int unsigned DelayHoldCycles = 4;
+
+  // deskew states as read in DESKEW_STATUS
+  localparam int unsigned DeskewStateBits = 3;
+  localparam logic [DeskewStateBits-1:0] DeskewIdle = 3'd0;
+  localparam logic [DeskewStateBits-1:0] DeskewSearch0 = 3'd1;
+  localparam logic [DeskewStateBits-1:0] DeskewSearch1 = 3'd2;
+  localparam logic [DeskewStateBits-1:0] DeskewMove = 3'd3;
+  localparam logic [DeskewStateBits-1:0] DeskewHold = 3'd4;
+
+  typedef struct packed {
+    logic [3:0]                 carry_fine;
+    logic [CoarseBits-1:0]      coarse_a;
+    logic [ThermometerBits-1:0] fine_a;
+  } deskew_config_t;
+
+  function automatic deskew_config_t reset_deskew_config();
+    deskew_config_t value;
+    value.carry_fine = ResetCarryFine;
+    value.coarse_a = ResetDelayCoarse;
+    value.fine_a = ResetDelayFine;
+    return value;
+  endfunction
+
+  function automatic logic [ThermometerBits-1:0] thermometer_of(logic [3:0] count);
+    return count >= 4'd8 ? '1 : ThermometerBits'((9'd1 << count) - 9'd1);
   endfunction
 
   // div4_clk pulses in 64 reference cycles at the target, 16 N; n_sel 3 is

@@ -1,32 +1,39 @@
 module pll_regs
   import pll_pkg::*;
 (
-  input  logic                 ref_clk,
-  input  logic                 rst_n,
+  input  logic                       ref_clk,
+  input  logic                       rst_n,
 
-  input  logic                 psel,
-  input  logic                 penable,
-  input  logic                 pwrite,
-  input  logic [7:0]           paddr,
-  input  logic [31:0]          pwdata,
-  output logic [31:0]          prdata,
-  output logic                 pready,
-  output logic                 pslverr,
+  input  logic                       psel,
+  input  logic                       penable,
+  input  logic                       pwrite,
+  input  logic [7:0]                 paddr,
+  input  logic [31:0]                pwdata,
+  output logic [31:0]                prdata,
+  output logic                       pready,
+  output logic                       pslverr,
 
-  output config_t              cfg,
-  output logic                 restart,
-  output logic                 search_restart,
+  output config_t                    cfg,
+  output deskew_config_t             deskew_cfg,
+  output logic                       restart,
+  output logic                       search_restart,
 
-  input  logic [StateBits-1:0] state,
-  input  logic [GearBits-1:0]  gear,
-  input  logic [BandBits-1:0]  band,
-  input  logic [IntBits-1:0]   fine_int,
-  input  logic                 lock,
-  input  logic                 cal_fail,
-  input  logic                 bias_en,
-  input  logic                 deskew_run,
-  input  logic [CountBits-1:0] search_count,
-  input  logic [CountBits-1:0] monitor_count
+  input  logic [StateBits-1:0]       state,
+  input  logic [GearBits-1:0]        gear,
+  input  logic [BandBits-1:0]        band,
+  input  logic [IntBits-1:0]         fine_int,
+  input  logic                       lock,
+  input  logic                       cal_fail,
+  input  logic                       bias_en,
+  input  logic                       deskew_run,
+  input  logic [CoarseBits-1:0]      coarse_b,
+  input  logic [ThermometerBits-1:0] fine_b,
+  input  logic                       swap,
+  input  logic [DeskewStateBits-1:0] deskew_state,
+  input  logic                       deskew_converged,
+  input  logic                       deskew_at_end,
+  input  logic [CountBits-1:0]       search_count,
+  input  logic [CountBits-1:0]       monitor_count
 );
 
   localparam logic [7:0] AddrCtrl = 8'h00;
@@ -39,11 +46,9 @@ module pll_regs
   localparam logic [7:0] AddrDelayA = 8'h1C;
   localparam logic [7:0] AddrStatus = 8'h20;
   localparam logic [7:0] AddrCount = 8'h24;
+  localparam logic [7:0] AddrDeskew = 8'h28;
+  localparam logic [7:0] AddrDeskewStatus = 8'h2C;
 
-  localparam logic [3:0] ResetDelayCoarse = 4'd4;
-
-  logic [3:0] delay_coarse;
-  logic [7:0] delay_fine;
   logic mapped;
   logic write;
   logic [31:0] read_value;
@@ -51,7 +56,7 @@ module pll_regs
   always_comb begin
     unique case (paddr)
       AddrCtrl, AddrStart, AddrKi, AddrGear, AddrLock, AddrSearch, AddrOverride, AddrDelayA,
-      AddrStatus, AddrCount: mapped = 1'b1;
+      AddrStatus, AddrCount, AddrDeskew, AddrDeskewStatus: mapped = 1'b1;
       default: mapped = 1'b0;
     endcase
   end
@@ -64,8 +69,7 @@ module pll_regs
   always_ff @(posedge ref_clk or negedge rst_n) begin
     if (!rst_n) begin
       cfg <= reset_config();
-      delay_coarse <= ResetDelayCoarse;
-      delay_fine <= '0;
+      deskew_cfg <= reset_deskew_config();
       restart <= 1'b0;
       search_restart <= 1'b0;
     end else begin
@@ -76,7 +80,6 @@ module pll_regs
           AddrCtrl: begin
             cfg.n_sel <= pwdata[1:0];
             cfg.auto_relock <= pwdata[2];
-            cfg.deskew_en <= pwdata[3];
             // a new N, or any write while failed or parked, reruns the search
             restart <= pwdata[4];
             search_restart <= !pwdata[4] && (pwdata[1:0] != cfg.n_sel || state == StateFail
@@ -111,8 +114,12 @@ module pll_regs
             cfg.override_word <= pwdata[22:7];
           end
           AddrDelayA: begin
-            delay_coarse <= pwdata[3:0];
-            delay_fine <= pwdata[11:4];
+            deskew_cfg.coarse_a <= pwdata[3:0];
+            deskew_cfg.fine_a <= pwdata[11:4];
+          end
+          AddrDeskew: begin
+            cfg.deskew_en <= pwdata[0];
+            deskew_cfg.carry_fine <= pwdata[7:4];
           end
           default: ;
         endcase
@@ -123,7 +130,7 @@ module pll_regs
   always_comb begin
     read_value = '0;
     unique case (paddr)
-      AddrCtrl: read_value[3:0] = {cfg.deskew_en, cfg.auto_relock, cfg.n_sel};
+      AddrCtrl: read_value[2:0] = {cfg.auto_relock, cfg.n_sel};
       AddrStart: read_value[26:0] = {cfg.start_word, cfg.start_band, cfg.start_gear, cfg.start_state};
       AddrKi: read_value[19:0] = cfg.ki_codes;
       AddrGear: read_value = {cfg.acquire_limit, 2'b00, cfg.gear5_kp_select, cfg.shift_threshold,
@@ -132,9 +139,12 @@ module pll_regs
       AddrSearch: read_value[15:0] = {cfg.band_step_units, cfg.reset_cycles};
       AddrOverride: read_value[22:0] = {cfg.override_word, cfg.fine_override, cfg.override_band,
                                         cfg.band_override};
-      AddrDelayA: read_value[11:0] = {delay_fine, delay_coarse};
+      AddrDelayA: read_value[11:0] = {deskew_cfg.fine_a, deskew_cfg.coarse_a};
       AddrStatus: read_value[20:0] = {deskew_run, bias_en, cal_fail, lock, fine_int, band, gear, state};
       AddrCount: read_value = {4'd0, monitor_count, 4'd0, search_count};
+      AddrDeskew: read_value[7:0] = {deskew_cfg.carry_fine, 3'd0, cfg.deskew_en};
+      AddrDeskewStatus: read_value[17:0] = {deskew_at_end, deskew_converged, deskew_state, swap, fine_b,
+                                            coarse_b};
       default: ;
     endcase
   end

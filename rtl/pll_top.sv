@@ -21,11 +21,23 @@ module pll_top
   output logic        lock,
   output logic        cal_fail,
   output logic [2:0]  state,
-  output logic [2:0]  gear
+  output logic [2:0]  gear,
+  input  logic        skew_early,
+  output logic        swap,
+  output logic [3:0]  coarse_a,
+  output logic [7:0]  fine_a,
+  output logic        load_a,
+  output logic [3:0]  coarse_b,
+  output logic [7:0]  fine_b,
+  output logic        load_b
 );
 
   logic regs_rst_n;
   config_t cfg;
+  deskew_config_t deskew_cfg;
+  logic [DeskewStateBits-1:0] deskew_state;
+  logic deskew_converged;
+  logic deskew_at_end;
   logic restart;
   logic search_restart;
   logic deskew_run;
@@ -40,29 +52,36 @@ module pll_top
   );
 
   pll_regs u_regs (
-    .ref_clk        (ref_clk),
-    .rst_n          (regs_rst_n),
-    .psel           (psel),
-    .penable        (penable),
-    .pwrite         (pwrite),
-    .paddr          (paddr),
-    .pwdata         (pwdata),
-    .prdata         (prdata),
-    .pready         (pready),
-    .pslverr        (pslverr),
-    .cfg            (cfg),
-    .restart        (restart),
-    .search_restart (search_restart),
-    .state          (state),
-    .gear           (gear),
-    .band           (band),
-    .fine_int       (fine_int),
-    .lock           (lock),
-    .cal_fail       (cal_fail),
-    .bias_en        (bias_en),
-    .deskew_run     (deskew_run),
-    .search_count   (search_count),
-    .monitor_count  (monitor_count)
+    .ref_clk          (ref_clk),
+    .rst_n            (regs_rst_n),
+    .psel             (psel),
+    .penable          (penable),
+    .pwrite           (pwrite),
+    .paddr            (paddr),
+    .pwdata           (pwdata),
+    .prdata           (prdata),
+    .pready           (pready),
+    .pslverr          (pslverr),
+    .cfg              (cfg),
+    .deskew_cfg       (deskew_cfg),
+    .restart          (restart),
+    .search_restart   (search_restart),
+    .state            (state),
+    .gear             (gear),
+    .band             (band),
+    .fine_int         (fine_int),
+    .lock             (lock),
+    .cal_fail         (cal_fail),
+    .bias_en          (bias_en),
+    .deskew_run       (deskew_run),
+    .coarse_b         (coarse_b),
+    .fine_b           (fine_b),
+    .swap             (swap),
+    .deskew_state     (deskew_state),
+    .deskew_converged (deskew_converged),
+    .deskew_at_end    (deskew_at_end),
+    .search_count     (search_count),
+    .monitor_count    (monitor_count)
   );
 
   pll_core u_core (
@@ -86,6 +105,31 @@ module pll_top
     .fine_int       (fine_int),
     .search_count   (search_count),
     .monitor_count  (monitor_count)
+  );
+
+  pll_delay_load u_delay_a (
+    .clk       (ref_clk),
+    .rst_n     (regs_rst_n),
+    .coarse_in (deskew_cfg.coarse_a),
+    .fine_in   (deskew_cfg.fine_a),
+    .coarse    (coarse_a),
+    .fine      (fine_a),
+    .load      (load_a)
+  );
+
+  pll_deskew u_deskew (
+    .ref_clk    (ref_clk),
+    .rst_n      (regs_rst_n),
+    .run        (deskew_run),
+    .skew_early (skew_early),
+    .carry_fine (deskew_cfg.carry_fine),
+    .swap       (swap),
+    .coarse_b   (coarse_b),
+    .fine_b     (fine_b),
+    .load_b     (load_b),
+    .state      (deskew_state),
+    .converged  (deskew_converged),
+    .at_end     (deskew_at_end)
   );
 
 endmodule

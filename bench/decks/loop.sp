@@ -25,6 +25,13 @@ xprescaler vdd 0 dco_out 0 div4 div4_b prescaler
 xcounter vdd 0 div4 nsel1 nsel0 div div_b counter
 xdetector vdd 0 ref div div_b early bbpd
 
+* div2 and the inputs of both delay lines, on their own supply so that the loop's power is the PLL's
+vspine spine_supply 0 {vdd}
+xdiv2 spine_supply 0 dco_out root div2
+nroot_n root_load root 0 0 nmos_lvt l=20n nfin=2
+nroot_p root_load root spine_supply spine_supply pmos_lvt l=20n nfin=2
+croot_load root_load 0 {0.15f*wscale}
+
 * register fields, one level per bit
 vn_sel1 n_sel1 0 {vdd*bit(n_sel, 1)}
 vn_sel0 n_sel0 0 {vdd*bit(n_sel, 0)}
@@ -127,7 +134,7 @@ aregisters [
 + dki_codes10 dki_codes9 dki_codes8 dki_codes7 dki_codes6 dki_codes5 dki_codes4 dki_codes3 dki_codes2
 + dki_codes1 dki_codes0
 + ] logic_in
-* The bridge and logic delays are not whole picoseconds. With the 1 ps maximum step, a chain of whole
+* The bridge and logic delays are not whole picoseconds. With a whole-picosecond maximum step, a chain of whole
 * picoseconds put a code change on an accepted time point to within rounding, and ngspice stopped on a
 * time step too small (ss, 5.53 ns).
 .model logic_in adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=2.3p fall_delay=2.3p)

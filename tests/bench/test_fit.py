@@ -24,6 +24,13 @@ def synthetic(codes, coefficients=KNOWN):
 CODES = fit.ANCHOR_POINTS + fit.FIT_POINTS + [(19, 31)]
 
 
+class DcoStep(unittest.TestCase):
+    def test_a_hundredth_of_the_period_between_the_bounds(self):
+        self.assertAlmostEqual(fit.dco_step(1 / 6e9), 1e-12 / 0.6, delta=1e-16)
+        self.assertEqual(fit.dco_step(1 / 4e9), 2e-12)
+        self.assertEqual(fit.dco_step(20e-12), 0.5e-12)
+
+
 class PeriodFit(unittest.TestCase):
     def test_known_table_recovered(self):
         coefficients = fit.fit_periods(synthetic(CODES))

@@ -123,20 +123,20 @@ class Deck(unittest.TestCase):
 class Timing(unittest.TestCase):
     def test_fourth_edge_after_release_is_the_first_decision(self):
         first = 14.3206e-9
-        values = loop.timing(first, first + 3 * loop.REFERENCE_PERIOD)
+        values = loop.timing(first, first + 3 * loop.REFERENCE_PERIOD, 2e-12)
         rises = [values["reference_delay"] + index * values["reference_period"] for index in range(8)]
         after = [time for time in rises if time > loop.RELEASE]
         self.assertAlmostEqual(after[loop.DECISION_EDGE - 1] + loop.EDGE / 2, first, delta=1e-15)
         self.assertEqual(values["reference_on"], 1)
 
     def test_probe_has_no_periodic_edges(self):
-        values = loop.timing(None, 20e-9)
+        values = loop.timing(None, 20e-9, 2e-12)
         self.assertEqual(values["reference_on"], 0)
         self.assertGreater(values["reference_delay"], 20e-9)
 
     def test_decision_too_early_fails(self):
         with self.assertRaises(BenchError):
-            loop.timing(loop.RELEASE + 2 * loop.REFERENCE_PERIOD, 1e-6)
+            loop.timing(loop.RELEASE + 2 * loop.REFERENCE_PERIOD, 1e-6, 2e-12)
 
 
 class StartState(unittest.TestCase):

@@ -23,31 +23,47 @@ module tb_reset;
   logic cal_fail;
   logic [2:0] state;
   logic [2:0] gear;
+  logic skew_early = 1'b0;
+  logic swap;
+  logic [3:0] coarse_a;
+  logic [7:0] fine_a;
+  logic load_a;
+  logic [3:0] coarse_b;
+  logic [7:0] fine_b;
+  logic load_b;
 
   integer unknown_bits = 0;
 
   pll_top dut (
-    .ref_clk  (ref_clk),
-    .div4_clk (div4_clk),
-    .rst_n    (rst_n),
-    .early    (early),
-    .psel     (psel),
-    .penable  (penable),
-    .pwrite   (pwrite),
-    .paddr    (paddr),
-    .pwdata   (pwdata),
-    .prdata   (prdata),
-    .pready   (pready),
-    .pslverr  (pslverr),
-    .bias_en  (bias_en),
-    .band     (band),
-    .fine     (fine),
-    .dither   (dither),
-    .n_sel    (n_sel),
-    .lock     (lock),
-    .cal_fail (cal_fail),
-    .state    (state),
-    .gear     (gear)
+    .ref_clk    (ref_clk),
+    .div4_clk   (div4_clk),
+    .rst_n      (rst_n),
+    .early      (early),
+    .psel       (psel),
+    .penable    (penable),
+    .pwrite     (pwrite),
+    .paddr      (paddr),
+    .pwdata     (pwdata),
+    .prdata     (prdata),
+    .pready     (pready),
+    .pslverr    (pslverr),
+    .bias_en    (bias_en),
+    .band       (band),
+    .fine       (fine),
+    .dither     (dither),
+    .n_sel      (n_sel),
+    .lock       (lock),
+    .cal_fail   (cal_fail),
+    .state      (state),
+    .gear       (gear),
+    .skew_early (skew_early),
+    .swap       (swap),
+    .coarse_a   (coarse_a),
+    .fine_a     (fine_a),
+    .load_a     (load_a),
+    .coarse_b   (coarse_b),
+    .fine_b     (fine_b),
+    .load_b     (load_b)
   );
 
   always #2000 ref_clk = !ref_clk;
@@ -87,8 +103,10 @@ module tb_reset;
                  + unknown_in({31'd0, pslverr}) + unknown_in({31'd0, bias_en}) + unknown_in({27'd0, band})
                  + unknown_in({22'd0, fine}) + unknown_in({31'd0, dither}) + unknown_in({30'd0, n_sel})
                  + unknown_in({31'd0, lock}) + unknown_in({31'd0, cal_fail}) + unknown_in({29'd0, state})
-                 + unknown_in({29'd0, gear});
-    for (int address = 0; address <= 8'h24; address = address + 4) begin
+                 + unknown_in({29'd0, gear}) + unknown_in({31'd0, swap}) + unknown_in({28'd0, coarse_a})
+                 + unknown_in({24'd0, fine_a}) + unknown_in({31'd0, load_a}) + unknown_in({28'd0, coarse_b})
+                 + unknown_in({24'd0, fine_b}) + unknown_in({31'd0, load_b});
+    for (int address = 0; address <= 8'h2C; address = address + 4) begin
       apb_access(1'b0, 8'(address), 32'h0, data);
       unknown_bits = unknown_bits + unknown_in(data);
     end
@@ -102,7 +120,11 @@ module tb_reset;
     repeat (6) @(posedge ref_clk);
     count_unknown();
 
-    // the start register: ACQUIRE at gear 3, band 20, 30.5 u, after a restart
+    // the deskew register and the start register: ACQUIRE at gear 3, band
+    // 20, 30.5 u, after a restart
+    apb_access(1'b1, 8'h28, 32'h0000_0051, ignored);
+    apb_access(1'b1, 8'h1C, 32'h0000_0F17, ignored);
+    skew_early = 1'b1;
     apb_access(1'b1, 8'h04, {5'd0, 16'd31232, 5'd20, 3'd3, 3'd2}, ignored);
     apb_access(1'b1, 8'h00, 32'h0000_0015, ignored);
     repeat (6) @(posedge ref_clk);

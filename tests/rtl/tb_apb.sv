@@ -26,6 +26,14 @@ module tb_apb;
   logic cal_fail;
   logic [2:0] state;
   logic [2:0] gear;
+  logic skew_early = 1'b0;
+  logic swap;
+  logic [3:0] coarse_a;
+  logic [7:0] fine_a;
+  logic load_a;
+  logic [3:0] coarse_b;
+  logic [7:0] fine_b;
+  logic load_b;
   real div4_period_ps = 800.0;
 
   pll_top dut (.*);
@@ -48,19 +56,21 @@ module tb_apb;
   } register_t;
 
   // read-write registers: address, bits that hold a value, product reset value
-  register_t registers [8] = '{
-    '{"CTRL", 8'h00, 32'h0000_000F, 32'h0000_0005},
+  register_t registers [9] = '{
+    '{"CTRL", 8'h00, 32'h0000_0007, 32'h0000_0005},
     '{"START", 8'h04, 32'h07FF_FFFF, 32'h0400_0408},
     '{"KI", 8'h08, 32'h000F_FFFF, 32'h0002_449B},
     '{"GEAR", 8'h0C, 32'hFFFF_3FFF, 32'h01C2_2428},
     '{"LOCK", 8'h10, 32'h001F_FFFF, 32'h0008_0840},
     '{"SEARCH", 8'h14, 32'h0000_FFFF, 32'h0000_1530},
     '{"OVERRIDE", 8'h18, 32'h007F_FFFF, 32'h0040_0020},
-    '{"DELAY_A", 8'h1C, 32'h0000_0FFF, 32'h0000_0004}
+    '{"DELAY_A", 8'h1C, 32'h0000_0FFF, 32'h0000_0004},
+    '{"DESKEW", 8'h28, 32'h0000_00F1, 32'h0000_0031}
   };
 
   localparam logic [7:0] AddrStatus = 8'h20;
   localparam logic [7:0] AddrCount = 8'h24;
+  localparam logic [7:0] AddrDeskewStatus = 8'h2C;
 
   task automatic apb_write(logic [7:0] address, logic [31:0] data, output logic error);
     @(negedge ref_clk);
@@ -150,7 +160,7 @@ module tb_apb;
   task automatic unmapped_case();
     logic [31:0] data;
     logic error;
-    logic [7:0] addresses [8] = '{8'h28, 8'h2C, 8'h40, 8'h80, 8'hFC, 8'h01, 8'h02, 8'h07};
+    logic [7:0] addresses [8] = '{8'h30, 8'h34, 8'h40, 8'h80, 8'hFC, 8'h01, 8'h02, 8'h07};
     foreach (addresses[index]) begin
       apb_read(addresses[index], data, error);
       check_equal($sformatf("read 0x%02h: pslverr", addresses[index]), error, 1);
@@ -162,6 +172,8 @@ module tb_apb;
     check_equal("STATUS: no error", error, 0);
     apb_read(AddrCount, data, error);
     check_equal("COUNT: no error", error, 0);
+    apb_read(AddrDeskewStatus, data, error);
+    check_equal("DESKEW_STATUS: no error", error, 0);
   endtask
 
   // a div4_clk at 2 GHz is fast at every band and fine code: the search fails
@@ -253,6 +265,91 @@ module tb_apb;
     check_equal("override off: band", band, 9);
   endtask
 
+  // load toggles and code changes of both lines, counted on every edge
+  int toggles_a = 0;
+  int toggles_b = 0;
+  int changes_b = 0;
+  int last_toggle_a = -100;
+  int hold_faults_a = 0;
+  int edge_index = 0;
+  logic [11:0] seen_a = 12'h004;
+  logic [11:0] seen_b = 12'h004;
+  logic seen_load_a = 1'b0;
+  logic seen_load_b = 1'b0;
+
+  always @(posedge ref_clk) begin
+    #1ps;
+    edge_index++;
+    if ({fine_a, coarse_a} != seen_a && edge_index - last_toggle_a <= 4) hold_faults_a++;
+    if (load_a != seen_load_a) begin
+      toggles_a++;
+      last_toggle_a = edge_index;
+    end
+    if (load_b != seen_load_b) toggles_b++;
+    if ({fine_b, coarse_b} != seen_b) changes_b++;
+    seen_a = {fine_a, coarse_a};
+    seen_b = {fine_b, coarse_b};
+    seen_load_a = load_a;
+    seen_load_b = load_b;
+  end
+
+  // DELAY_A reaches line A as a held code with one toggle after it; a second
+  // write soon after waits until the first code has been held 4 edges
+  task automatic delay_a_case();
+    logic [31:0] data;
+    logic error;
+    int toggles_before;
+    reset_all();
+    check_equal("after reset: coarse_a", coarse_a, 4);
+    check_equal("after reset: fine_a", fine_a, 0);
+    check_equal("after reset: one hand-over of the reset code", load_a, 1);
+    toggles_before = toggles_a;
+    apb_write(8'h1C, {20'd0, 8'h0F, 4'd9}, error);
+    apb_write(8'h1C, {20'd0, 8'h01, 4'd2}, error);
+    wait_edges(12);
+    check_equal("DELAY_A: coarse_a", coarse_a, 2);
+    check_equal("DELAY_A: fine_a", fine_a, 8'h01);
+    check_equal("DELAY_A: two toggles", toggles_a - toggles_before, 2);
+    check_equal("DELAY_A: codes held 4 edges after each toggle", hold_faults_a, 0);
+    apb_read(8'h1C, data, error);
+    check_equal("DELAY_A read back", data, 32'h0000_0012);
+    apb_write(8'h1C, 32'h0000_0004, error);
+    wait_edges(8);
+  endtask
+
+  // without lock the controller holds B at its reset code, with no toggle,
+  // whatever the comparator says and with deskew enabled
+  task automatic deskew_without_lock_case();
+    logic [31:0] data;
+    logic error;
+    reset_all();
+    toggles_b = 0;
+    changes_b = 0;
+    for (int n = 0; n < 400; n++) begin
+      @(negedge ref_clk);
+      skew_early = n % 3 == 0;
+    end
+    check_equal("no lock: lock low", lock, 0);
+    check_equal("no lock: B toggles", toggles_b, 0);
+    check_equal("no lock: B changes", changes_b, 0);
+    check_equal("no lock: swap", swap, 0);
+    apb_read(AddrDeskewStatus, data, error);
+    check_equal("DESKEW_STATUS at reset", data, 32'h0000_0004);
+    apb_read(8'h28, data, error);
+    check_equal("DESKEW enabled at reset", data[0], 1);
+    apb_write(AddrDeskewStatus, 32'hFFFF_FFFF, error);
+    apb_read(AddrDeskewStatus, data, error);
+    check_equal("write to DESKEW_STATUS ignored", data, 32'h0000_0004);
+
+    // the status follows the controller
+    apb_write(8'h28, 32'h0000_0051, error);
+    check_equal("DESKEW: carry fine reaches the controller", dut.u_deskew.carry_fine, 5);
+    apb_read(AddrDeskewStatus, data, error);
+    check_equal("DESKEW_STATUS matches the controller", data,
+                {14'd0, dut.u_deskew.at_end, dut.u_deskew.converged, dut.u_deskew.state, swap, fine_b, coarse_b});
+    apb_write(8'h28, 32'h0000_0031, error);
+  endtask
+
   initial begin
     reset_all();
     check_equal("n_sel after reset", n_sel, 1);
@@ -263,6 +360,8 @@ module tb_apb;
     unmapped_case();
     status_case();
     ctrl_case();
+    delay_a_case();
+    deskew_without_lock_case();
     finish_test();
   end
 

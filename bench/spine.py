@@ -1,0 +1,124 @@
+"""Spine bench: delay line steps, comparator offsets with mismatch, and the deskew controller run on both."""
+
+import os
+import resource
+from pathlib import Path
+
+import delay_line
+import skew_cmp
+import spine_path
+from common import ROOT, Bench, fail, figure, note, run_figures
+from fit import ThreadResult, share_workers
+
+CELLS = ["div2", "wire", "trunk_a", "trunk_b", "delay_line", "skew_cmp"]
+MODEL = Path(os.environ.get("DART_MODEL", ROOT / "build" / "bin" / "dart_model"))
+WINDOWS = 300
+FINE_COARSE = (4, 12)
+
+
+def cpu_minutes():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return (usage.ru_utime + usage.ru_stime) / 60
+
+
+def b_path(steps, delay_b, code_b=spine_path.DEFAULT_A):
+    """B's path delay at every coarse and fine code, in seconds.
+
+    The line's own steps are added to the path delay measured at B's code in the spine. The fine steps were
+    measured at two coarse codes and are interpolated linearly in the coarse code between them.
+    """
+    line = steps["delays"]
+    low, high = FINE_COARSE
+    needed = [(coarse, 0) for coarse in range(16)] + [(coarse, fine) for coarse in FINE_COARSE for fine in range(9)]
+    missing = [code for code in needed if code not in line]
+    if missing:
+        fail(f"the line's steps lack codes {missing}")
+    own = {}
+    for coarse in range(16):
+        weight = (coarse - low) / (high - low)
+        for fine in range(9):
+            added = ((1 - weight) * (line[(low, fine)] - line[(low, 0)])
+                     + weight * (line[(high, fine)] - line[(high, 0)]))
+            own[(coarse, fine)] = line[(coarse, 0)] + added
+    return {code: delay_b + delay - own[tuple(code_b)] for code, delay in own.items()}
+
+
+def table_text(table, code_a, delay_a):
+    """The deskew harness's table: B's path delay at every code and A's at its code, in ps."""
+    lines = ["kind,coarse,fine,delay_ps"]
+    lines += [f"b,{coarse},{fine},{table[(coarse, fine)] * 1e12:.4f}" for coarse, fine in sorted(table)]
+    lines.append(f"a,{code_a[0]},{code_a[1]},{delay_a * 1e12:.4f}")
+    return "\n".join(lines) + "\n"
+
+
+def farthest_from_half(duties):
+    """The duty cycle farthest from 50 %."""
+    if not duties:
+        fail("no duty cycle")
+    return max(duties, key=lambda duty: abs(duty - 50))
+
+
+def deskew(bench, table_file, label, offset0, offset1):
+    """The controller's RTL in the model on the table with one comparator's offsets; figures of dart_model."""
+    if not MODEL.is_file():
+        fail(f"{MODEL} is missing: build the model first")
+    return run_figures([MODEL, "deskew", "--table", table_file, "--offsets", f"{offset0 * 1e12:.4f},{offset1 * 1e12:.4f}",
+                        "--windows", WINDOWS, "--series", bench.dir / f"deskew_{label}.csv"],
+                       ("skew_ps", "skew_signed_ps", "converged_window"), log=bench.dir / f"deskew_{label}.log")
+
+
+def main(corner=None, workers=None, argv=()):
+    bench = Bench("spine", CELLS, corner=corner, workers=workers)
+    share_workers(bench)
+    note(f"spine at {bench.corner}: {bench.vdd:g} V, {bench.temp:g} C, wscale {bench.params.get('wscale', 1):g}")
+
+    comparator = ThreadResult(skew_cmp.offsets, bench)
+    steps = ThreadResult(delay_line.steps, bench)
+    carry = ThreadResult(delay_line.carry_run, bench)
+    folder = spine_path.default_run(bench)
+    delay_a, delay_b = spine_path.path_delay_pair(bench, folder)
+    duties = spine_path.duty(bench, folder=folder)
+    steps, carry, comparator = steps.result(), carry.result(), comparator.result()
+    note(f"paths at the default codes: a {delay_a * 1e12:.2f} ps, b {delay_b * 1e12:.2f} ps, trunks' own skew "
+         f"{(delay_a - delay_b) * 1e12:+.2f} ps")
+
+    bad = sum(carry[signal]["bad"] for signal in ("out", "end"))
+    if bad:
+        fail(f"{bad} runts or short periods in the run through coarse carries; see {bench.dir}")
+
+    table = b_path(steps, delay_b)
+    table_file = bench.dir / "deskew_table.csv"
+    table_file.write_text(table_text(table, spine_path.DEFAULT_A, delay_a))
+    low, high = table[(0, 0)], table[(15, 8)]
+    if not low < delay_a < high:
+        fail(f"A's path ({delay_a * 1e12:.2f} ps) lies outside B's range ({low * 1e12:.2f} to {high * 1e12:.2f} ps)")
+
+    residuals = {}
+    states = comparator["states"]
+    for label in comparator["residual"]:
+        offset0, offset1 = states[(label, 0)]["offset"], states[(label, 1)]["offset"]
+        found = deskew(bench, table_file, label, offset0, offset1)
+        residuals[label] = found["skew_ps"]
+        note(f"{label:8s} offsets {offset0 * 1e12:+6.2f} / {offset1 * 1e12:+6.2f} ps: converged in window "
+             f"{found['converged_window']:g}, skew {found['skew_signed_ps']:+.2f} ps, worst {found['skew_ps']:.2f} ps")
+
+    figure("skew_ps", max(residuals.values()))
+    figure("skew_nominal_ps", residuals["nominal"])
+    figure("fine_step_ps", steps["fine_step"] * 1e12)
+    figure("fine_step_min_ps", steps["fine_step_min"] * 1e12)
+    figure("coarse_step_min_ps", steps["coarse_step_min"] * 1e12)
+    figure("coarse_step_max_ps", steps["coarse_step_max"] * 1e12)
+    figure("fine_range_ratio", steps["fine_range_ratio"])
+    figure("deskew_range_ps", (high - low) * 1e12)
+    figure("trunks_skew_ps", (delay_a - delay_b) * 1e12)
+    figure("offset0_ps", states[("nominal", 0)]["offset"] * 1e12)
+    figure("offset1_ps", states[("nominal", 1)]["offset"] * 1e12)
+    figure("residual_worst_ps", max(abs(value) for value in comparator["residual"].values()) * 1e12)
+    figure("duty_a_pct", duties["duty_a_pct"])
+    figure("duty_b_pct", duties["duty_b_pct"])
+    figure("duty_pct", farthest_from_half([duties["duty_a_pct"], duties["duty_b_pct"]]))
+    figure("carry_period_min_ps", min(carry[signal]["period_min"] for signal in ("out", "end")) * 1e12)
+    figure("carry_pulse_min_ps", min(min(carry[signal]["high_min"], carry[signal]["low_min"])
+                                     for signal in ("out", "end")) * 1e12)
+    figure("carry_bad_pulses", bad)
+    note(f"spine bench at {bench.corner}: {cpu_minutes():.1f} CPU-minutes")

@@ -1,0 +1,188 @@
+#include <sys/wait.h>
+
+#include <cmath>
+#include <cstdio>
+#include <limits>
+#include <map>
+#include <sstream>
+
+#include "check.h"
+#include "deskew.h"
+
+namespace {
+
+constexpr double ps = 1e-12;
+
+// B with 10 ps coarse and 2 ps fine steps, so the path is linear for a carry
+// fine count of 4; A at 61 ps keeps every toggle point off a code
+std::string linear_text(double a_ps = 61)
+{
+    std::ostringstream text;
+    text << "# linear B path\nkind,coarse,fine,delay_ps\n";
+    for (int coarse = 0; coarse < 16; ++coarse)
+        text << "coarse," << coarse << ",0," << 10 * coarse << "\n";
+    for (int fine = 0; fine < 9; ++fine)
+        text << "fine,4," << fine << "," << 2 * fine << "\n";
+    text << "a,4,0," << a_ps << "\n";
+    return text.str();
+}
+
+double residual(double offset0_ps, double offset1_ps, double a_ps = 61, double drift_ps = 0)
+{
+    model::DeskewSettings settings;
+    settings.comparator = {offset0_ps * ps, offset1_ps * ps};
+    settings.drift_per_window = drift_ps * ps;
+    auto table = model::parse_spine_table(linear_text(a_ps), "linear");
+    auto run = model::run_deskew(table, settings);
+    CHECK(run.converged_window >= 0);
+    CHECK(run.after.size() >= 10 * static_cast<std::size_t>(model::window_cycles));
+    return model::worst_skew(run.after);
+}
+
+struct Result {
+    int status = -1;
+    std::map<std::string, double> figures;
+};
+
+Result run_cli(const std::string& arguments)
+{
+    Result result;
+    std::string command = check::arguments().at(0) + " deskew " + arguments + " 2>/dev/null";
+    std::FILE* pipe = popen(command.c_str(), "r");
+    if (!pipe)
+        return result;
+    char line[512];
+    while (std::fgets(line, sizeof line, pipe)) {
+        std::istringstream words(line);
+        std::string name, equals;
+        double value = 0;
+        if (words >> name >> equals >> value && equals == "=")
+            result.figures[name] = value;
+    }
+    int status = pclose(pipe);
+    result.status = WIFEXITED(status) ? WEXITSTATUS(status) : -1;
+    return result;
+}
+
+}  // namespace
+
+TEST_CASE(table_reads_split_rows)
+{
+    auto table = model::parse_spine_table(linear_text(), "linear");
+    CHECK_NEAR(table.b[0][0], 0, 1e-18);
+    CHECK_NEAR(table.b[7][3], 76 * ps, 1e-18);
+    CHECK_NEAR(table.b[15][8], 166 * ps, 1e-18);
+    CHECK_NEAR(table.a, 61 * ps, 1e-18);
+    CHECK(table.a_coarse == 4 && table.a_fine == 0);
+}
+
+TEST_CASE(table_reads_every_code)
+{
+    std::ostringstream text;
+    text << "kind,coarse,fine,delay_ps\na,4,0,50\n";
+    for (int coarse = 0; coarse < 16; ++coarse)
+        for (int fine = 0; fine < 9; ++fine)
+            text << "b," << coarse << "," << fine << "," << 100 * coarse + fine << "\n";
+    auto table = model::parse_spine_table(text.str(), "full");
+    CHECK_NEAR(table.b[3][8], 308 * ps, 1e-18);
+    CHECK_NEAR(table.b[15][0], 1500 * ps, 1e-18);
+}
+
+TEST_CASE(bad_tables_fail)
+{
+    std::string good = linear_text();
+    CHECK_FAILS(model::read_spine_table("/nonexistent/spine.csv"), "cannot read");
+    CHECK_FAILS(model::parse_spine_table("", "empty"), "no table");
+    CHECK_FAILS(model::parse_spine_table("kind,coarse,delay_ps\n", "header"), "header");
+    std::string garbled = good;
+    garbled.replace(garbled.find("coarse,3,0,30"), 13, "coarse,3,0,3x");
+    CHECK_FAILS(model::parse_spine_table(garbled, "garbled"), "not a number");
+    std::string missing = good;
+    missing.erase(missing.find("coarse,9,0,90\n"), 14);
+    CHECK_FAILS(model::parse_spine_table(missing, "missing"), "16 coarse rows");
+    CHECK_FAILS(model::parse_spine_table(good + "fine,4,2,4\n", "twice"), "given twice");
+    CHECK_FAILS(model::parse_spine_table(good + "a,4,0,61\n", "two a"), "exactly one row of kind a");
+    CHECK_FAILS(model::parse_spine_table(good + "b,0,0,1\n", "mixed"), "mixed");
+    CHECK_FAILS(model::parse_spine_table(good + "coarse,16,0,160\n", "range"), "not 0 to 15");
+    CHECK_FAILS(model::parse_spine_table(good + "fine,4,9,18\n", "range"), "not 0 to 8");
+    CHECK_FAILS(model::parse_spine_table(good + "fine,4,1\n", "short"), "4 fields");
+    std::string partial = "kind,coarse,fine,delay_ps\na,4,0,50\nb,0,0,0\n";
+    CHECK_FAILS(model::parse_spine_table(partial, "partial"), "of 144");
+}
+
+TEST_CASE(worst_skew_keeps_sign)
+{
+    CHECK_NEAR(model::worst_skew({3 * ps, -5 * ps}), -5 * ps, 1e-18);
+    CHECK_NEAR(model::worst_skew({-5 * ps, 3 * ps}), -5 * ps, 1e-18);
+    CHECK_NEAR(model::worst_skew({5 * ps, -3 * ps}), 5 * ps, 1e-18);
+    CHECK_NEAR(model::worst_skew({-3 * ps, 5 * ps}), 5 * ps, 1e-18);
+    CHECK_FAILS(model::worst_skew({}), "no skew");
+    CHECK_FAILS(model::worst_skew({1 * ps, std::numeric_limits<double>::quiet_NaN()}), "not finite");
+}
+
+// the held skew sits at the mean of the two offsets, within one 2 ps fine step
+TEST_CASE(residual_is_the_offset_mean)
+{
+    CHECK_NEAR(residual(4, -2), 1 * ps, 2 * ps);
+    CHECK_NEAR(residual(-2, 4), 1 * ps, 2 * ps);
+    CHECK_NEAR(residual(8, 4), 6 * ps, 2 * ps);
+    CHECK_NEAR(residual(4, 8), 6 * ps, 2 * ps);
+    CHECK_NEAR(residual(-8, -4), -6 * ps, 2 * ps);
+    CHECK_NEAR(residual(-4, -8), -6 * ps, 2 * ps);
+}
+
+// from far below and far above B's reset delay of 40 ps
+TEST_CASE(residual_from_both_sides)
+{
+    CHECK_NEAR(residual(4, -2, 141), 1 * ps, 2 * ps);
+    CHECK_NEAR(residual(4, -2, 7), 1 * ps, 2 * ps);
+}
+
+// a drift of 15 ps over the run reruns the search; the skew stays within an
+// offset and a fine step
+TEST_CASE(drift_reruns)
+{
+    model::DeskewSettings settings;
+    settings.comparator = {4 * ps, -2 * ps};
+    settings.drift_per_window = 0.05 * ps;
+    auto table = model::parse_spine_table(linear_text(), "linear");
+    auto run = model::run_deskew(table, settings);
+    const auto& first = run.windows.at(static_cast<std::size_t>(run.converged_window));
+    const auto& last = run.windows.back();
+    int moved = (last.coarse * 5 + last.fine) - (first.coarse * 5 + first.fine);
+    CHECK(moved >= 4 && moved <= 9);
+    double worst = model::worst_skew(run.after);
+    CHECK(std::fabs(worst) <= 6.5 * ps);
+}
+
+TEST_CASE(no_convergence_fails)
+{
+    model::DeskewSettings settings;
+    settings.windows = 5;
+    auto table = model::parse_spine_table(linear_text(141), "linear");
+    CHECK_FAILS(model::run_deskew(table, settings), "no convergence");
+}
+
+TEST_CASE(command_prints_figures)
+{
+    std::string table = check::case_file("spine_linear.csv");
+    check::write_file(table, linear_text());
+    std::string series = check::case_file("spine_series.csv");
+    auto result = run_cli("--table " + table + " --offsets 4,-2 --series " + series);
+    CHECK(result.status == 0);
+    CHECK(result.figures.count("skew_ps") == 1);
+    CHECK_NEAR(result.figures["skew_signed_ps"], 1, 2);
+    CHECK(result.figures["converged_window"] > 0);
+    CHECK(result.figures["held_windows"] >= 10);
+
+    std::string garbled = check::case_file("spine_garbled.csv");
+    check::write_file(garbled, "kind,coarse,fine,delay_ps\ncoarse,0,0,zero\n");
+    auto bad = run_cli("--table " + garbled + " --offsets 4,-2");
+    CHECK(bad.status != 0);
+    CHECK(bad.figures.empty());
+    auto missing = run_cli("--table " + table + "_absent --offsets 4,-2");
+    CHECK(missing.status != 0);
+    CHECK(missing.figures.empty());
+    auto offsets = run_cli("--table " + table + " --offsets 4");
+    CHECK(offsets.status != 0);
+}

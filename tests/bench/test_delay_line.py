@@ -1,0 +1,197 @@
+import sys
+import unittest
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[2] / "bench"))
+
+import delay_line  # noqa: E402
+import fit  # noqa: E402
+from common import BenchError  # noqa: E402
+
+PERIOD = 400e-12
+
+
+def clock(count, start=100e-12, period=PERIOD):
+    return [start + index * period for index in range(count)]
+
+
+class PairDelays(unittest.TestCase):
+    def test_delay_from_the_last_root_rise(self):
+        roots = clock(5)
+        outs = [time + 70e-12 for time in roots]
+        pairs = delay_line.pair_delays(roots, outs, PERIOD)
+        self.assertEqual(len(pairs), 5)
+        for (time, delay), out in zip(pairs, outs):
+            self.assertEqual(time, out)
+            self.assertAlmostEqual(delay, 70e-12, delta=1e-18)
+
+    def test_a_late_edge_is_not_paired_with_the_next_root(self):
+        # 330 ps after a root rise and 70 ps before the next: the delay is 330, not -70 or 730
+        roots = clock(4)
+        pairs = delay_line.pair_delays(roots, [roots[1] + 330e-12], PERIOD)
+        self.assertAlmostEqual(pairs[0][1], 330e-12, delta=1e-18)
+
+    def test_out_before_the_first_root_is_skipped(self):
+        roots = clock(3)
+        pairs = delay_line.pair_delays(roots, [50e-12, roots[0] + 60e-12], PERIOD)
+        self.assertEqual(len(pairs), 1)
+        self.assertAlmostEqual(pairs[0][1], 60e-12, delta=1e-18)
+
+    def test_missing_edges_fail(self):
+        with self.assertRaises(BenchError):
+            delay_line.pair_delays([], [1e-9], PERIOD)
+        with self.assertRaises(BenchError):
+            delay_line.pair_delays(clock(3), [], PERIOD)
+        with self.assertRaises(BenchError):
+            delay_line.pair_delays(clock(3), [10e-12], PERIOD)
+
+    def test_a_missing_root_edge_fails(self):
+        roots = clock(5)
+        del roots[2]
+        outs = [time + 70e-12 for time in clock(5)]
+        with self.assertRaises(BenchError):
+            delay_line.pair_delays(roots, outs, PERIOD)
+
+
+class SettledDelay(unittest.TestCase):
+    def test_mean_of_the_last_two_in_the_window(self):
+        pairs = [(1e-9, 60e-12), (1.4e-9, 80e-12), (1.8e-9, 90.05e-12), (2.2e-9, 89.95e-12), (2.6e-9, 40e-12)]
+        self.assertAlmostEqual(delay_line.settled_delay(pairs, 0.9e-9, 2.5e-9), 90e-12, delta=1e-18)
+
+    def test_unsettled_window_fails_in_either_order(self):
+        for last, previous in ((90e-12, 91e-12), (91e-12, 90e-12)):
+            pairs = [(1e-9, previous), (1.4e-9, last)]
+            with self.assertRaises(BenchError):
+                delay_line.settled_delay(pairs, 0, 2e-9)
+
+    def test_too_few_edges_fail(self):
+        with self.assertRaises(BenchError):
+            delay_line.settled_delay([(1e-9, 60e-12)], 0, 2e-9)
+        with self.assertRaises(BenchError):
+            delay_line.settled_delay([(1e-9, 60e-12), (1.4e-9, 60e-12)], 2e-9, 3e-9)
+
+
+def waveform(delays, high=PERIOD / 2, start=1e-9):
+    rises = [start + index * PERIOD + delay for index, delay in enumerate(delays)]
+    falls = [rise + high for rise in rises]
+    return rises, falls
+
+
+class PulseFigures(unittest.TestCase):
+    def test_steady_clock(self):
+        rises, falls = waveform([70e-12] * 8, high=180e-12)
+        marks = [(rises[1], 70e-12), (rises[-1], 70e-12)]
+        found = delay_line.pulse_figures(rises, falls[:-1], PERIOD, 2e-12, marks)
+        self.assertAlmostEqual(found["period_min"], PERIOD, delta=1e-18)
+        self.assertAlmostEqual(found["period_max"], PERIOD, delta=1e-18)
+        self.assertAlmostEqual(found["high_min"], 180e-12, delta=1e-18)
+        self.assertAlmostEqual(found["low_min"], 220e-12, delta=1e-18)
+        self.assertEqual(found["bad"], 0)
+
+    def test_expected_delay_change_is_not_bad(self):
+        # the code moves the delay down by 3 ps at the fifth edge: one period 3 ps short
+        delays = [70e-12] * 4 + [67e-12] * 4
+        rises, falls = waveform(delays)
+        marks = [(rises[2], 70e-12), (rises[-1], 67e-12)]
+        found = delay_line.pulse_figures(rises, falls[:-1], PERIOD, 2e-12, marks)
+        self.assertAlmostEqual(found["period_min"], PERIOD - 3e-12, delta=1e-18)
+        self.assertEqual(found["bad"], 0)
+
+    def test_mixed_code_period_is_bad_either_way(self):
+        # a passing code 20 ps away shows as one short and one long period, whatever its sign
+        for detour in (-20e-12, 20e-12):
+            delays = [70e-12] * 4 + [70e-12 + detour] + [72e-12] * 4
+            rises, falls = waveform(delays)
+            marks = [(rises[2], 70e-12), (rises[-1], 72e-12)]
+            found = delay_line.pulse_figures(rises, falls[:-1], PERIOD, 2e-12, marks)
+            self.assertEqual(found["bad"], 2)
+            self.assertAlmostEqual(found["period_min"], PERIOD - abs(detour) + (2e-12 if detour > 0 else 0), delta=1e-18)
+
+    def test_runt_high_and_low_are_counted(self):
+        rises, falls = waveform([70e-12] * 6, high=180e-12)
+        marks = [(rises[0], 70e-12), (rises[-1], 70e-12)]
+        # a 60 ps high pulse inside one low time: 0.4 of the 200 ps half period is 80 ps
+        extra_rise, extra_fall = falls[2] + 50e-12, falls[2] + 110e-12
+        found = delay_line.pulse_figures(sorted(rises + [extra_rise]), sorted(falls[:-1] + [extra_fall]),
+                                         PERIOD, 2e-12, marks)
+        self.assertAlmostEqual(found["high_min"], 60e-12, delta=1e-18)
+        self.assertAlmostEqual(found["low_min"], 50e-12, delta=1e-18)
+        self.assertGreaterEqual(found["bad"], 3)
+
+    def test_narrow_high_alone_and_narrow_low_alone(self):
+        for high, narrow in ((70e-12, "high_min"), (330e-12, "low_min")):
+            rises, falls = waveform([70e-12] * 6, high=high)
+            marks = [(rises[0], 70e-12), (rises[-1], 70e-12)]
+            found = delay_line.pulse_figures(rises, falls[:-1], PERIOD, 2e-12, marks)
+            self.assertAlmostEqual(found[narrow], 70e-12, delta=1e-18)
+            self.assertEqual(found["bad"], 5)
+
+    def test_exchanged_edges_swap_high_and_low(self):
+        rises, falls = waveform([70e-12] * 8, high=180e-12)
+        marks = [(falls[1], 70e-12), (falls[-1], 70e-12)]
+        found = delay_line.pulse_figures(falls, rises[1:], PERIOD, 2e-12, marks)
+        self.assertAlmostEqual(found["high_min"], 220e-12, delta=1e-18)
+        self.assertAlmostEqual(found["low_min"], 180e-12, delta=1e-18)
+
+    def test_edges_out_of_order_fail(self):
+        rises, falls = waveform([70e-12] * 6)
+        marks = [(rises[0], 70e-12), (rises[-1], 70e-12)]
+        with self.assertRaises(BenchError):
+            delay_line.pulse_figures(rises, list(reversed(falls[:-1])), PERIOD, 2e-12, marks)
+
+    def test_garbled_or_missing_input_fails(self):
+        rises, falls = waveform([70e-12] * 6)
+        marks = [(rises[0], 70e-12), (rises[-1], 70e-12)]
+        with self.assertRaises(BenchError):
+            delay_line.pulse_figures(rises[:2], falls[:1], PERIOD, 2e-12, marks)
+        with self.assertRaises(BenchError):
+            delay_line.pulse_figures(rises, falls[:-1], PERIOD, 2e-12, marks[:1])
+        with self.assertRaises(BenchError):
+            delay_line.pulse_figures(rises, [falls[0], falls[0] + 1e-12] + falls[1:-1], PERIOD, 2e-12, marks)
+
+
+class Stimulus(unittest.TestCase):
+    def test_coarse_sweep_counts_in_binary(self):
+        step = delay_line.STEP_CYCLES * delay_line.STEP_PERIOD
+        params = delay_line.steps_params("coarse", 1e-6)
+
+        def level(pin, time):
+            delay, width, period = (params[f"{pin}_{key}"] for key in ("delay", "width", "period"))
+            if time < delay:
+                return params[f"{pin}_from"]
+            return params[f"{pin}_to"] if (time - delay) % period < width else params[f"{pin}_from"]
+
+        for index in range(16):
+            time = delay_line.FIRST_STEP + (index + 0.5) * step
+            code = sum(level(f"coarse{bit}", time) << bit for bit in range(4))
+            self.assertEqual(code, index)
+            self.assertEqual(sum(level(f"fine{bit}", time) for bit in range(8)), 0)
+
+    def test_fine_sweep_is_a_thermometer(self):
+        step = delay_line.STEP_CYCLES * delay_line.STEP_PERIOD
+        params = delay_line.steps_params("fine12", 1e-6)
+        for index in range(9):
+            time = delay_line.FIRST_STEP + (index + 0.5) * step
+            bits = [int(params[f"fine{bit}_delay"] <= time < params[f"fine{bit}_delay"] + params[f"fine{bit}_width"])
+                    for bit in range(8)]
+            self.assertEqual(bits, [1] * index + [0] * (8 - index))
+            coarse = sum(int(params[f"coarse{bit}_from"]) << bit for bit in range(4))
+            self.assertEqual(coarse, 12)
+
+    def test_presets_select_one_tap(self):
+        line, = delay_line.latch_presets(4, 3, 0.7)
+        self.assertIn("v(xline.select4)=0.7", line)
+        self.assertIn("v(xline.held4)=0", line)
+        self.assertEqual(line.count("=0.7"), 16 + 8)
+        self.assertIn("v(xline.fine_on2)=0.7", line)
+        self.assertIn("v(xline.fine_on3)=0 ", line)
+
+    def test_unknown_parameter_fails(self):
+        with self.assertRaises(BenchError):
+            fit.fill("delay_line", {"nokit_value": 1})
+        with self.assertRaises(BenchError):
+            fit.fill("nokit", {})
+
+
+if __name__ == "__main__":
+    unittest.main()

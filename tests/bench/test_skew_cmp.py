@@ -1,0 +1,179 @@
+import math
+import statistics
+import sys
+import unittest
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[2] / "bench"))
+
+import skew_cmp  # noqa: E402
+from common import BenchError  # noqa: E402
+
+PS = 1e-12
+PERIOD = skew_cmp.PERIOD
+
+
+def vernier(start, step, cycles, flip_at, swap, first=1e-9):
+    """Edges of a noiseless comparator: a fixed, b sliding by step, early moving after the clock fall."""
+    a_rises = [first + cycle * PERIOD for cycle in range(cycles)]
+    skews = [start - cycle * step for cycle in range(cycles)]
+    b_rises = [rise - skew for rise, skew in zip(a_rises, skews)]
+    levels = [int((skew < flip_at) != bool(swap)) for skew in skews]
+    early_rises, early_falls = [], []
+    level = 1 - levels[0]
+    for rise, new in zip(a_rises, levels):
+        if new != level:
+            (early_rises if new else early_falls).append(rise + 0.55 * PERIOD)
+            level = new
+    return a_rises, b_rises, early_rises, early_falls
+
+
+class Decisions(unittest.TestCase):
+    def test_known_vernier(self):
+        edges = vernier(3 * PS, 1 * PS, 7, 0.4 * PS, swap=0)
+        pairs = skew_cmp.decisions(*edges, PERIOD)
+        self.assertEqual([early for _, early in pairs], [0, 0, 0, 1, 1, 1, 1])
+        for (skew, _), expected in zip(pairs, (3, 2, 1, 0, -1, -2, -3)):
+            self.assertAlmostEqual(skew / PS, expected, places=6)
+
+    def test_sign_of_the_skew(self):
+        # b rising 2 ps after a is a minus b = -2 ps, never +2 ps
+        pairs = skew_cmp.decisions([1e-9], [1e-9 + 2 * PS], [1e-9 + 0.5 * PERIOD], [], PERIOD)
+        self.assertAlmostEqual(pairs[0][0] / PS, -2, places=6)
+        self.assertEqual(pairs[0][1], 1)
+
+    def test_level_before_the_first_move(self):
+        a_rises = [1e-9 + cycle * PERIOD for cycle in range(4)]
+        pairs = skew_cmp.decisions(a_rises, a_rises, [], [a_rises[2] + 0.5 * PERIOD], PERIOD)
+        self.assertEqual([early for _, early in pairs], [1, 1, 0, 0])
+
+    def test_move_outside_the_window_fails(self):
+        a_rises = [1e-9 + cycle * PERIOD for cycle in range(4)]
+        with self.assertRaises(BenchError):
+            skew_cmp.decisions(a_rises, a_rises, [a_rises[1] + 0.2 * PERIOD], [], PERIOD)
+        with self.assertRaises(BenchError):
+            skew_cmp.decisions(a_rises, a_rises, [a_rises[1] + 0.9 * PERIOD], [], PERIOD)
+
+    def test_garbled_edges_fail(self):
+        a_rises = [1e-9 + cycle * PERIOD for cycle in range(4)]
+        window = 0.5 * PERIOD
+        cases = [
+            ([], [], [1e-9 + window], []),                                    # no edges at a
+            (a_rises, a_rises[:3], [a_rises[1] + window], []),                # b missing in one cycle
+            (a_rises, a_rises + [a_rises[0] + 1 * PS], [a_rises[1] + window], []),  # two b edges near one a
+            (a_rises, a_rises, [], []),                                       # early never moved
+            (a_rises, a_rises, [a_rises[1] + window, a_rises[2] + window], []),  # two rises in a row
+            (a_rises[:3] + [math.nan], a_rises, [a_rises[1] + window], []),  # not a number
+        ]
+        for edges in cases:
+            with self.subTest(edges=edges), self.assertRaises(BenchError):
+                skew_cmp.decisions(*edges, PERIOD)
+
+
+class Flip(unittest.TestCase):
+    def test_known_flip_in_each_swap_state(self):
+        for swap, flip_at in ((0, 1.3 * PS), (1, -2.7 * PS)):
+            edges = vernier(3 * PS, 0.1 * PS, 61, flip_at, swap)
+            offset, overlap, bracket = skew_cmp.flip(skew_cmp.decisions(*edges, PERIOD), swap)
+            self.assertAlmostEqual(offset / PS, flip_at / PS, delta=0.051)
+            self.assertEqual(overlap, 0.0)
+            self.assertAlmostEqual(bracket / PS, 0.1, places=6)
+
+    def test_both_directions_give_the_same_flip(self):
+        falling = vernier(1.5 * PS, 0.1 * PS, 31, -0.42 * PS, 0)
+        rising = vernier(-1.5 * PS, -0.1 * PS, 31, -0.42 * PS, 0)
+        pairs = skew_cmp.decisions(*falling, PERIOD) + skew_cmp.decisions(*rising, PERIOD)
+        offset, _, _ = skew_cmp.flip(pairs, 0)
+        self.assertAlmostEqual(offset / PS, -0.45, delta=0.051)
+
+    def test_wrong_sign_fails(self):
+        # a swap-0 vernier read as swap 1, and a swap-1 one read as swap 0
+        for made, read in ((0, 1), (1, 0)):
+            edges = vernier(3 * PS, 1 * PS, 7, 0.0, made)
+            with self.subTest(made=made), self.assertRaises(BenchError):
+                skew_cmp.flip(skew_cmp.decisions(*edges, PERIOD), read)
+
+    def test_overlap_when_decisions_cross(self):
+        pairs = [(-2 * PS, 1), (-1 * PS, 1), (0.5 * PS, 1), (-0.5 * PS, 0), (1 * PS, 0), (2 * PS, 0)]
+        offset, overlap, bracket = skew_cmp.flip(pairs, 0)
+        self.assertAlmostEqual(overlap / PS, 1.0, places=9)
+        self.assertEqual(bracket, 0.0)
+        self.assertAlmostEqual(offset / PS, 0.0, places=9)
+
+    def test_garbled_pairs_fail(self):
+        for pairs in ([(0.0, 2), (1e-12, 0)], [(math.nan, 1), (1e-12, 0)], [(0.0, 1, 0)], [(0.0, 1), (1e-12, 1)], []):
+            with self.subTest(pairs=pairs), self.assertRaises(BenchError):
+                skew_cmp.flip(pairs, 0)
+        with self.assertRaises(BenchError):
+            skew_cmp.flip([(-1e-12, 1), (1e-12, 0)], 2)
+
+
+class Spread(unittest.TestCase):
+    def test_known_spread(self):
+        mean, sigma, worst = skew_cmp.spread([1.0, 2.0, 3.0, 6.0])
+        self.assertEqual(mean, 3.0)
+        self.assertAlmostEqual(sigma, math.sqrt(14 / 3), places=12)
+        self.assertEqual(worst, 6.0)
+
+    def test_worst_by_magnitude_in_both_orders(self):
+        self.assertEqual(skew_cmp.spread([-2.0, 1.5])[2], -2.0)
+        self.assertEqual(skew_cmp.spread([1.5, -2.0])[2], -2.0)
+        self.assertEqual(skew_cmp.spread([2.0, -1.5])[2], 2.0)
+        self.assertEqual(skew_cmp.spread([-1.5, 2.0])[2], 2.0)
+
+    def test_too_few_or_garbled_fails(self):
+        for values in ([1.0], [], [1.0, math.nan], [1.0, math.inf]):
+            with self.subTest(values=values), self.assertRaises(BenchError):
+                skew_cmp.spread(values)
+
+
+CELL = """.subckt cell vdd vss a y dvt_one=0 dvt_two=0
+None y a vss vss nmos_lvt l=20n nfin=4 delvtrand={dvt_one} $ four fins
+Ntwo y a vdd vdd pmos_lvt l=40n nfin=1 nf=2 delvtrand={dvt_two}
+Cy y vss {0.15f*wscale}
+.ends cell
+"""
+
+
+class Hooks(unittest.TestCase):
+    def test_devices_fins_and_hooks(self):
+        self.assertEqual(skew_cmp.hooks(CELL), [("None", "dvt_one", 4), ("Ntwo", "dvt_two", 2)])
+
+    def test_every_product_device_has_a_hook(self):
+        devices = skew_cmp.hooks(skew_cmp.CELL.read_text())
+        text = skew_cmp.CELL.read_text()
+        self.assertEqual(len(devices), sum(1 for line in text.splitlines() if line.startswith("N")))
+
+    def test_deck_passes_every_hook(self):
+        deck = (skew_cmp.DECKS / "skew_cmp.sp").read_text()
+        for _, hook, _ in skew_cmp.hooks(skew_cmp.CELL.read_text()):
+            self.assertIn(f"{hook}={{{hook}}}", deck)
+
+    def test_missing_hook_or_fins_fails(self):
+        for broken in (CELL.replace(" delvtrand={dvt_one}", ""), CELL.replace("nfin=4", "nfin=four"),
+                       CELL.replace(" nfin=4", ""), CELL.replace("{dvt_two}", "{dvt_one}"), "* no devices\n"):
+            with self.subTest(broken=broken), self.assertRaises(BenchError):
+                skew_cmp.hooks(broken)
+
+
+class Draw(unittest.TestCase):
+    devices = [("Nwide", "dvt_wide", 4), ("Nnarrow", "dvt_narrow", 1)]
+
+    def test_nominal_is_zero(self):
+        self.assertEqual(skew_cmp.draw(self.devices, None), {"dvt_wide": 0.0, "dvt_narrow": 0.0})
+
+    def test_fixed_seed_repeats(self):
+        self.assertEqual(skew_cmp.draw(self.devices, 3), skew_cmp.draw(self.devices, 3))
+        self.assertNotEqual(skew_cmp.draw(self.devices, 3), skew_cmp.draw(self.devices, 4))
+
+    def test_sigma_follows_the_fins(self):
+        # 30 mV on one fin, 15 mV on four; 2000 seeds put the sample sigma within 5 %
+        wide = [skew_cmp.draw(self.devices, seed)["dvt_wide"] for seed in range(2000)]
+        narrow = [skew_cmp.draw(self.devices, seed)["dvt_narrow"] for seed in range(2000)]
+        self.assertAlmostEqual(statistics.stdev(wide) / 15e-3, 1, delta=0.05)
+        self.assertAlmostEqual(statistics.stdev(narrow) / 30e-3, 1, delta=0.05)
+        self.assertAlmostEqual(statistics.mean(wide) / 15e-3, 0, delta=0.1)
+
+
+if __name__ == "__main__":
+    unittest.main()

@@ -1,6 +1,6 @@
 # dart-spine
 
-dart-spine is clock-generator IP for ASAP7 LVT FinFETs at 0.7 V ±5% and -40 to 125 °C. A gear-shifted bang-bang digital PLL multiplies a 250 MHz reference to 4.0, 5.0 or 6.0 GHz (N = 16, 20, 24). Its DCO is a three-stage current-starved ring on a decoupled virtual rail, whose header current is held against the supply by a replica bias loop. The header's gate follows the loop through a 1 kHz low-pass, bypassed during start-up, so the bias's own noise stays out of the ring. The logic starts the PLL by itself: after reset it enables the bias, finds the band by a binary search of 64-cycle frequency counts, presets the fine code by interpolation, and acquires through five gears, with lock and loss-of-lock detection and an APB register block. A two-trunk clock spine at half the DCO rate, deskewed by its own bang-bang loop, is planned and not built yet.
+dart-spine is clock-generator IP for ASAP7 LVT FinFETs at 0.7 V ±5% and -40 to 125 °C. A gear-shifted bang-bang digital PLL multiplies a 250 MHz reference to 4.0, 5.0 or 6.0 GHz (N = 16, 20, 24). Its DCO is a three-stage current-starved ring on a decoupled virtual rail, whose header current is held against the supply by a replica bias loop. The header's gate follows the loop through a 1 kHz low-pass, bypassed during start-up, so the bias's own noise stays out of the ring. The logic starts the PLL by itself: after reset it enables the bias, finds the band by a binary search of 64-cycle frequency counts, presets the fine code by interpolation, and acquires through five gears, with lock and loss-of-lock detection and an APB register block. A TSPC divider feeds a two-trunk clock spine at half the DCO rate. Each trunk is a chain of repeaters over 1 mm or 0.8 mm of wire behind a delay line of 16 coarse buffer steps and 8 switched-load fine steps. A chopped sense-amplifier comparator at the trunk ends drives a deskew controller in the logic, which runs only while the PLL reports lock, finds B's toggling code in both swap states of the comparator and holds the midpoint.
 
 The analog blocks are hand-written SPICE subcircuits, the loop logic is synthesisable SystemVerilog, and the waveform and jitter measurements are C++ with unit tests. The closed loop is simulated on transistors in ngspice with the logic co-simulated through d_cosim and Verilator. An event-driven C++ model runs the same Verilated logic with DCO, detector and bias parameters fitted at each corner from transistor runs, for cold starts, noise and the logic's own bench.
 
@@ -10,10 +10,14 @@ The analog blocks are hand-written SPICE subcircuits, the loop logic is synthesi
                   │                    │                                              ▼
                   │         counter /4,/5,/6 ◄── prescaler /4 ◄──┐    logic: gear-shifted PI filter,
                   │                                 div4_clk ────┼──► word crossing, sigma-delta,
-                  │                                              │    lock detect, registers
-                  │     bias ─► vbp ─► dco (3-stage ring) ───────┘        │
-                  │                     ▲ band[4:0], fine[9:0], dither ◄──┘
-                  └─► ref_clk (logic)
+                  │                                              │    lock detect, registers,
+                  │     bias ─► vbp ─► dco (3-stage ring) ───────┤    deskew controller
+                  │                     ▲ band[4:0], fine[9:0], dither ◄──┘    │ coarse, fine, load, swap
+                  │                                              │             ▼
+                  │                                div2 ◄────────┘   ┌─► delay A ─► trunk A (1 mm) ──► clk_a ─┐
+                  │                                  └─► root ───────┤                                         │
+                  │                                                  └─► delay B ─► trunk B (0.8 mm) ► clk_b ─┤
+                  └─► ref_clk (logic)            skew_early ◄── chopped skew comparator ◄───────────────────┘
 ```
 
 ## Results
@@ -91,19 +95,19 @@ make loop          # the PLL on transistors at the typical corner, N = 20
 make test          # unit tests of the measurements, the loop logic and the model
 ```
 
-`make all` also builds the loop model, `build/bin/dart_model`, whose modes (`cold`, `jitter`, `step`, `supply-step`, `compare`, `bench`, `logic`) are listed when it is run without arguments. `python3 bench/run.py model --corner ss` fits its parameters at a corner and runs it, and `python3 bench/run.py logic` runs the logic bench and the Icarus reset test.
+`make all` also builds the loop model, `build/bin/dart_model`, whose modes (`cold`, `jitter`, `step`, `supply-step`, `ripple`, `compare`, `deskew`, `bench`, `logic`) are listed when it is run without arguments. `python3 bench/run.py model --corner ss` fits its parameters at a corner and runs it, and `python3 bench/run.py logic` runs the logic bench and the Icarus reset test.
 
-`make loop CORNER=ss N=24` runs another corner and ratio; N must be 16, 20 or 24 and the corner tt, ss, ff or one of the crossings in `bench/crossings.toml`. `make blocks CORNER=tt` runs every block bench at one corner.
+`make loop CORNER=ss N=24` runs another corner and ratio; N must be 16, 20 or 24 and the corner tt, ss, ff or one of the crossings in `bench/crossings.toml`. `make blocks CORNER=tt` runs every block bench at one corner, and `make spine CORNER=tt` the spine bench: the delay line's steps, the comparator's offsets over 10 mismatch seeds, the deskew controller on both through the model, and a run through the controller's carries at 3 GHz. `make wires` reruns every bench of a specification row at every corner with every wire load doubled (wscale = 2) and prints each figure and its margin beside those of the last `make signoff`.
 
 ## Registers
 
-The loop logic (`pll_top`) is configured through an APB3 slave in the ref_clk domain. Every register is 32 bits wide at a byte address, transfers complete without wait states, and an access to any other address (an unaligned one included) answers with pslverr. Writes to STATUS and COUNT are ignored. The reset values are the product values.
+The loop logic (`pll_top`) is configured through an APB3 slave in the ref_clk domain. Every register is 32 bits wide at a byte address, transfers complete without wait states, and an access to any other address (an unaligned one included) answers with pslverr. Writes to STATUS, COUNT and DESKEW_STATUS are ignored. The reset values are the product values.
 
 | address | register | bits | field | reset |
 |---|---|---|---|---|
 | 0x00 | CTRL | 1:0 | n_sel: 0, 1, 2 for N = 16, 20, 24 (3 is taken as N = 24, as the counter decodes it) | 1 |
 | | | 2 | auto_relock | 1 |
-| | | 3 | deskew_en (held for the spine) | 0 |
+| | | 3 | reserved, reads 0 | 0 |
 | | | 4 | restart: a 1 restarts the core from START as after reset; reads 0 | 0 |
 | 0x04 | START | 2:0 | state the core starts in: 0 RESET (normal start), 1 SEARCH, 2 ACQUIRE, 3 TRACK; other values start in RESET | 0 |
 | | | 5:3 | gear | 1 |
@@ -123,8 +127,8 @@ The loop logic (`pll_top`) is configured through an APB3 slave in the ref_clk do
 | | | 5:1 | band | 16 |
 | | | 6 | fine override | 0 |
 | | | 22:7 | tuning word | 32.0 u |
-| 0x1C | DELAY_A | 3:0 | coarse code of delay line A (held for the spine) | 4 |
-| | | 11:4 | fine thermometer count of delay line A (held for the spine) | 0 |
+| 0x1C | DELAY_A | 3:0 | coarse code of delay line A | 4 |
+| | | 11:4 | fine thermometer code of delay line A, fine0 first | 0 |
 | 0x20 | STATUS | 2:0 | state: 0 RESET, 1 SEARCH, 2 ACQUIRE, 3 TRACK, 4 FAIL, 5 PARKED | |
 | | | 5:3 | gear | |
 | | | 10:6 | band | |
@@ -132,21 +136,31 @@ The loop logic (`pll_top`) is configured through an APB3 slave in the ref_clk do
 | | | 17 | lock | |
 | | | 18 | cal_fail | |
 | | | 19 | bias_en | |
-| | | 20 | deskew run (lock and deskew_en) | |
+| | | 20 | deskew run (lock and deskew enable) | |
 | 0x24 | COUNT | 11:0 | div4_clk count of the last search trial | |
 | | | 27:16 | div4_clk count of the last frequency-monitor window | |
+| 0x28 | DESKEW | 0 | deskew enable | 1 |
+| | | 7:4 | carry fine count k: fine code of B after a carry up (8 − k after a carry down) | 3 |
+| 0x2C | DESKEW_STATUS | 3:0 | coarse code of delay line B | |
+| | | 11:4 | fine thermometer code of delay line B | |
+| | | 12 | swap | |
+| | | 15:13 | deskew state: 0 IDLE, 1 SEARCH0, 2 SEARCH1, 3 MOVE, 4 HOLD | |
+| | | 16 | converged (HOLD) | |
+| | | 17 | at end: the search asked for a step past coarse 0, fine 0 or coarse 15, fine 8 | |
+
+The deskew controller runs while lock and the deskew enable are both set, and holds B's code and swap as soon as either falls. It finds B's toggling position with swap at 0 and again at 1, in windows of 16 comparator decisions after 4 discarded cycles, loads the midpoint of the two and then watches both swap states in alternate windows, searching again only when both ask for the same direction. B moves one fine step at a time. A carry up from fine 8 raises the coarse code and restarts fine at k, and a carry down from fine 0 restarts it at 8 − k, so k should be 9 minus the coarse step in fine steps. A new code of either line is presented on coarse and fine and handed over by a toggle of its load pin, and is held for at least 4 reference cycles after the toggle. A write to DELAY_A is handed over on the next reference cycle.
 
 A write to CTRL that changes n_sel, and any write to CTRL in FAIL or PARKED, restarts the band search from its first trial. To begin in ACQUIRE at a given gear with preset codes, START is written and then CTRL with restart set. The codes are held at the START values until the first decision, which is taken on the third reference edge after the one that completes the restart write.
 
 ## Sign-off
 
-The project is signed off by `signoff`, a tool installed on the machine that this project needs and does not contain. `signoff run signoff/dart_spine.toml` runs the benches that the locked rows name (the DCO, loop, model and logic benches) at the typical, slow and fast corners of the locked limits and judges each figure, and plants the logic fault in a copy to show that the reset test catches it. The other block benches are run with `make blocks`. Only a run whose last line is `SIGNOFF PASS` is signed off. Rows not met yet and parts not built yet are listed with their reasons in `signoff/pending`, which CI prints.
+The project is signed off by `signoff`, a tool installed on the machine that this project needs and does not contain. `signoff run signoff/dart_spine.toml` runs the benches that the locked rows name (the DCO, loop, model, spine and logic benches) at the typical, slow and fast corners of the locked limits and judges each figure, and plants three faults in copies of the project: a register left without reset (caught by the reset test), the bias start-up device left out (caught by the model's cold start) and oversized fine loads in the delay line (caught by the spine bench's fine step). The other block benches are run with `make blocks`. Only a run whose last line is `SIGNOFF PASS` is signed off. Rows not met yet and parts not built yet are listed with their reasons in `signoff/pending`, which CI prints.
 
 ## Tree
 
 | folder | contents |
 |---|---|
-| `spice/` | one subcircuit per analog block: dco, bias, prescaler, counter, bbpd |
+| `spice/` | one subcircuit per analog block: dco, bias, prescaler, counter, bbpd, div2, delay_line, trunk_a, trunk_b, wire, skew_cmp |
 | `rtl/` | loop logic in SystemVerilog (`pll_top` with its registers, `pll_core`), and `build.mk` for its tests, reset test and co-simulation library |
 | `model/` | event-driven C++ loop model around the Verilated logic, with the logic bench and the generator of its synthetic tables |
 | `bench/` | the bench script (`run.py`), one module per bench, behavioural block models for loop trials, the co-simulation wrapper |
