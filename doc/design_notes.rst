@@ -85,7 +85,7 @@ No operating point at ff
    At ff the operating point of the whole loop deck did not converge (singular matrix at switched-off bank capacitors, then gmin and source stepping failed), even with every DCO net and the detector latch given its logic level as a first guess. Before their first event the logic outputs hold every code low, n_sel included, and the TSPC nodes of the counter float while div4_clk is static. Cutting the deck down block by block pointed to the counter. The deck now holds the prescaler and the counter (set to its ratio, every flop node at its level with div4_clk high) by .ic until t = 0 and guesses the detector by .nodeset. The operating point at ff then converges in one Newton solve and the ff run completes its 224 ns.
 
 Time step too small at a code change
-   At ss the loop run stopped deterministically at 5.53 ns with a time step too small, also with a 0.8 ps maximum step. The div4_clk bridge event came 2 ps after an accepted point and d_cosim added 5 ps, so the dither code changed on the last accepted time point to within rounding, because the time grid ran in exact 1 ps steps from a reference breakpoint. With bridge and logic delays of 2.3 and 5.4 ps the same deck ran through. The earlier stops at tt (170 ns) and ff (208 ns) may have had the same cause, which is not shown. The bench keeps one retry at a 0.8 ps maximum step for any other time-step stop. With the fit's 2 ps step at tt (5 GHz) the loop stopped once more, at 7.31 ns on the dither bridge's output, and the retry ran at 1.6 ps, which changes the gear method's frequency error by about 0.06 % against the probe's. The retry now takes 95 % of the step, so the probe's correction still holds.
+   At ss the loop run stopped deterministically at 5.53 ns with a time step too small, also with a 0.8 ps maximum step. The div4_clk bridge event came 2 ps after an accepted point and d_cosim added 5 ps, so the dither code changed on the last accepted time point to within rounding, because the time grid ran in exact 1 ps steps from a reference breakpoint. With bridge and logic delays of 2.3 and 5.4 ps the same deck ran through. The earlier stops at tt (170 ns) and ff (208 ns) may have had the same cause, which is not shown. The bench keeps one retry at a 0.8 ps maximum step for any other time-step stop. With the fit's 2 ps step at tt (5 GHz) the loop stopped once more, at 7.31 ns on the dither bridge's output, and the retry ran at 1.6 ps, which changes the gear method's frequency error by about 0.06 % against the probe's. The retry now takes 95 % of the step, so the probe's correction still holds. At ff the probe stopped at 2, 1.9 and 1.5 ps (4.07, 1.06 and 8.07 ns, cause unrecorded, also with div2 taken out of the deck) and ran at 1 ps, so the bench tries 1 ps last and runs the loop at the probe's step. The clean-clone CI run of bbdd660 lost its ff loop rows to this stop.
 
 Bench start chosen for lock by cycle 32
    The old bench gains raised lock at cycle 37 at tt and 54 at ss (finding R1). The start and gains were chosen on the behavioural loop with the fine preset deliberately 0.1 u off in both directions and the fine unit of each corner: start in gear 3 with a 15 ps phase error, a minimum of 4 cycles a gear, Ki of 1/128, 1/16 and 1/32 u in gears 3 to 5, a gear-5 step of 1/8 u, a lock window of 16 and threshold of 4. In 29 behavioural runs lock rose at cycle 24 to 30 with no slip. With Ki of 1/32 u in gear 4, ff at N = 16 with the preset 0.1 u low raised lock only at cycle 34, so gear 4 uses 1/16 u. The run is 52 cycles. On transistors lock rose at cycle 24 at tt (N = 20) and ff (N = 16). The logic bench's case for the bench start runs the same registers in the model on the nominal synthetic table and passes (lock by cycle 32 of 52); with the old gains it had raised lock only at cycle 54.
@@ -196,6 +196,24 @@ Duty cycle of the line
 
 Start-up of the code latches
    The code latches have no reset and the handshake runs on the line's own output. If no tap is selected after power-up, or two taps half a period or more apart, the output carries no clock and the first load is never applied. This was found by reading the netlist and was not simulated; it needs a reset or a power-on default for the latches.
+
+div2 duty cycle
+   The first TSPC divider gave 47.7 to 49.4 % duty, because its output node rises one stage later than it falls (y must discharge first). Widening the third stage's pull-up to 4 fins and narrowing its pull-down to 2 gave 49.8 to 50.2 % over each corner's DCO range (spine path bench by hand, from 2.46 GHz at ss to 10.33 GHz at ff).
+
+Duty at the trunk ends
+   With the delay line's 4+4-fin output driving the trunk's near-end 20 fF, the edges took 60 to 80 ps and the trunk ends ran at 45.4, 34.6 and 47.5 % duty at tt, ss and ff. The line's output stage is now 12+12 fins behind a 4+4-fin driver, and the ends run at 46.9, 44.7 and 47.7 % (spine bench by hand). The rest comes from the line itself, whose output high time is about 3 % short at every corner; that part is open and in the pending list.
+
+Spine insertion delay
+   The insertion delay from the div2 input to the trunk ends is 311 and 281 ps at tt (ends A and B) and about 470 ps at ss, against the plan's 150 and 220 ps. The 2 Ω/µm wire sets it: four repeaters over 1 mm, and larger repeaters gave little. It moves about -1.0 % per % of supply, so the spine's share of ripple jitter is 2 × delay × 1 % × 7 mV / 0.7 V (about 6 ps at tt) against the plan's 3.6 to 5.3 ps.
+
+Spine deck at ff above the nominal supply
+   The spine deck at ff and 1.01 vdd stopped on a time step too small at a repeater output, where 100 Ω and 5 fF sections hang on a 36-fin driver. ``xmu=0.4`` cured the 0.99 point; the 1.01 point ran only with ``chgtol=1e-18`` at 3.7 times the CPU. The model bench therefore measures the spine at 0.99 vdd and at vdd and mirrors the delay about the nominal for the high point. ``method=gear`` in this deck stopped without an error text in the log, so the measurements fail on too few edges rather than on the log.
+
+Ripple figure with the loop's own pattern
+   The first ripple figure was the peak-to-peak time interval error of the whole record, 12.05 ps at tt and 17.29 ps at ss (model), of which 5 to 6 ps is the loop's own noiseless limit cycle and sigma-delta pattern with no ripple at all. The 100 MHz ripple and the 250 MHz reference repeat every 20 ns, so the error is averaged over that span to keep only what the ripple causes (0.04 to 0.12 ps for the loop alone). ``ripple_jitter_ps`` is that supply-induced figure, and ``ripple_total_ps`` keeps the whole record. An average over one ripple period (10 ns) read the DCO's share 11 % low, because the loop's answer has a 50 MHz part. A mean period taken from the record's ends made the total depend on the record's length (7.3 ps over 40 µs against 5.9 ps over 100 µs for the loop alone at tt), so a least-squares line is removed instead.
+
+Trunk A with doubled wire loads (open)
+   The spine bench at ss with wscale = 2 (``BENCH_WSCALE=2 python3 bench/run.py spine --corner ss``) failed: after 1.5 ns clk_a stayed below 0.2 mV and clk_b swung only to 0.53 V of 0.665 V, so trunk A swallows the 2.5 GHz clock and trunk B barely passes it. Each 250 µm segment then carries 600 Ω against 120 fF behind a 36-fin repeater, an edge of the order of the 200 ps half period. Shorter segments (more repeaters) are the fix; it is not made yet.
 
 Comparator residual from tri-state muxes
    With tri-state inverter muxes of 2-fin devices the residual after chopping spread about 0.8 ps sigma over the seeds at tt, because a threshold offset inside a mux branch moves that branch's edge, which chopping does not cancel. Transmission-gate muxes of 4-fin devices add little more than an RC delay, and the residual sigma fell to 0.077 ps at tt (skew comparator bench, 10 seeds).
