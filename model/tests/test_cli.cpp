@@ -1,5 +1,3 @@
-#include <sys/wait.h>
-
 #include <cstdio>
 #include <fstream>
 #include <map>
@@ -7,33 +5,15 @@
 
 #include "cases.h"
 #include "check.h"
+#include "cli.h"
 
 namespace {
 
-struct Result {
-    int status = -1;
-    std::map<std::string, double> figures;
-};
+using cli::Result;
 
-// the program under test is the first argument; stderr is dropped
 Result run(const std::string& arguments)
 {
-    Result result;
-    std::string command = check::arguments().at(0) + " " + arguments + " 2>/dev/null";
-    std::FILE* pipe = popen(command.c_str(), "r");
-    if (!pipe)
-        return result;
-    char line[512];
-    while (std::fgets(line, sizeof line, pipe)) {
-        std::istringstream words(line);
-        std::string name, equals;
-        double value = 0;
-        if (words >> name >> equals >> value && equals == "=")
-            result.figures[name] = value;
-    }
-    int status = pclose(pipe);
-    result.status = WIFEXITED(status) ? WEXITSTATUS(status) : -1;
-    return result;
+    return cli::run(arguments);
 }
 
 void write_series(const std::string& path, const char* header, double scale)

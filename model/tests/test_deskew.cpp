@@ -1,5 +1,3 @@
-#include <sys/wait.h>
-
 #include <cmath>
 #include <cstdio>
 #include <limits>
@@ -7,6 +5,7 @@
 #include <sstream>
 
 #include "check.h"
+#include "cli.h"
 #include "deskew.h"
 
 namespace {
@@ -39,29 +38,9 @@ double residual(double offset0_ps, double offset1_ps, double a_ps = 61, double d
     return model::worst_skew(run.after);
 }
 
-struct Result {
-    int status = -1;
-    std::map<std::string, double> figures;
-};
-
-Result run_cli(const std::string& arguments)
+cli::Result run_cli(const std::string& arguments)
 {
-    Result result;
-    std::string command = check::arguments().at(0) + " deskew " + arguments + " 2>/dev/null";
-    std::FILE* pipe = popen(command.c_str(), "r");
-    if (!pipe)
-        return result;
-    char line[512];
-    while (std::fgets(line, sizeof line, pipe)) {
-        std::istringstream words(line);
-        std::string name, equals;
-        double value = 0;
-        if (words >> name >> equals >> value && equals == "=")
-            result.figures[name] = value;
-    }
-    int status = pclose(pipe);
-    result.status = WIFEXITED(status) ? WEXITSTATUS(status) : -1;
-    return result;
+    return cli::run("deskew " + arguments);
 }
 
 }  // namespace
