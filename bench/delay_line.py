@@ -1,7 +1,5 @@
-import resource
-
 from common import Bench, fail, figure, note
-from fit import fill
+from fit import children_cpu, fill
 
 
 STEP_PERIOD = 0.4e-9
@@ -148,11 +146,6 @@ def pulse_figures(rises, falls, period, fine_step, marks):
 
 # runs
 
-def cpu_seconds():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
-
-
 def steps_points(bench):
     """The three transients of steps(), as (name, deck, outputs) for Bench.run_points."""
     step = STEP_CYCLES * STEP_PERIOD
@@ -174,11 +167,11 @@ def steps(bench):
     mean root-to-out time of the last two rising edges before the next code can arrive, which must agree
     within SETTLED_SPREAD.
     """
-    started = cpu_seconds()
+    started = children_cpu()
     points = steps_points(bench)
     folders = dict(zip((name for name, _, _ in points), bench.run_points(points)))
     result = steps_read(bench, folders)
-    result["cpu_s"] = cpu_seconds() - started
+    result["cpu_s"] = children_cpu() - started
     return result
 
 
@@ -245,10 +238,10 @@ def carry_run(bench, fine_step=None):
     7/5. Every period and pulse width at out and at the end of trunk B is checked against the settled
     delays before and after each change (see pulse_figures); fine_step defaults to the smallest fine step
     of the run itself."""
-    started = cpu_seconds()
+    started = children_cpu()
     folder, = bench.run_points([carry_point(bench)])
     figures = carry_read(bench, folder, fine_step)
-    figures["cpu_s"] = cpu_seconds() - started
+    figures["cpu_s"] = children_cpu() - started
     return figures
 
 

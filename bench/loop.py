@@ -10,7 +10,6 @@ import spine_path
 from common import ROOT, Bench, BenchError, fail, figure, note, run_figures
 
 CELLS = ["dco", "bias", "prescaler", "counter", "bbpd", "div2"]
-SPINE_CELLS = ["wire", "trunk_a", "trunk_b", "delay_line", "skew_cmp"]
 DECK = ROOT / "bench" / "decks" / "loop.sp"
 DIVIDE = {"tt": 20, "ss": 24, "ff": 16}
 N_SELECT = {16: 0, 20: 1, 24: 2}
@@ -375,7 +374,9 @@ def parse(argv):
 
 def main(corner=None, workers=None, argv=()):
     options = parse(list(argv))
-    bench = Bench("loop", [cell for cell in CELLS if cell not in options.models] + SPINE_CELLS, corner=corner,
+    # the loop deck's cells, and the spine's for its power run
+    cells = [cell for cell in CELLS if cell not in options.models]
+    bench = Bench("loop", cells + [cell for cell in spine_path.CELLS if cell not in cells], corner=corner,
                   workers=workers)
     divide = options.n if options.n is not None else DIVIDE.get(bench.corner, 20)
     if divide not in N_SELECT:
@@ -385,9 +386,8 @@ def main(corner=None, workers=None, argv=()):
     target = divide * REFERENCE_HZ
     note(f"loop at {bench.corner}: N = {divide}, {target / 1e9:.2f} GHz, models: {sorted(options.models) or 'none'}")
 
-    # The fit's preset needed a probe correction of +0.02 u at tt and ss, where the DCO bench's loop preset
-    # had needed +0.92 and +1.18 u, so the transistor loop takes its preset from the fit. The probe stays,
-    # because it also places the reference.
+    # The fit's preset is closer than the DCO bench's (which needed +0.92 and +1.18 u at tt and ss), so the
+    # transistor loop takes its preset from the fit; the probe corrects the rest and places the reference.
     fitted_values = None
     if "dco" in options.models:
         preset = behavioural_preset(options.model_dco, target)

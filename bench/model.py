@@ -26,7 +26,7 @@ RUNS = {
                 "ripple_total_dco_ps", "ripple_total_spine_ps", "ripple_total_loop_ps", "ripple_end")),
 }
 
-# SPINE_ENDS name the trunk ends in the spine deck's answer
+# supply step of the spine's delay against vdd, and the trunk ends in the spine deck's answer
 SPINE_STEP = 0.01
 SPINE_ENDS = ("delay_a", "delay_b")
 
@@ -54,7 +54,8 @@ def run_model(bench, name, parameters, extra=()):
 
 
 def spine_delays(bench):
-    """Insertion delay of each spine end at vdd (1 - SPINE_STEP) and (1 + SPINE_STEP), as {end: (low, high)}."""
+    """Insertion delay of each spine end at vdd (1 - SPINE_STEP) and (1 + SPINE_STEP), as {end: (low, high)};
+    the high point is the nominal one mirrored."""
     # Both supplies side by side on the bench's workers. The spine deck stopped on a time step too small at
     # 1.01 vdd at ff, so the nominal point is run and the delay, close to linear over 1 %, is mirrored
     # about it for the high point.

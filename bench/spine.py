@@ -1,24 +1,17 @@
 """Spine bench: delay line steps, comparator offsets with mismatch, and the deskew controller run on both."""
 
 import os
-import resource
 from pathlib import Path
 
 import delay_line
 import skew_cmp
 import spine_path
 from common import ROOT, Bench, fail, figure, note, run_figures
-from fit import ThreadResult, share_workers
+from fit import ThreadResult, children_cpu, share_workers
 
-CELLS = ["div2", "wire", "trunk_a", "trunk_b", "delay_line", "skew_cmp"]
 MODEL = Path(os.environ.get("DART_MODEL", ROOT / "build" / "bin" / "dart_model"))
 WINDOWS = 300
 FINE_COARSE = (4, 12)
-
-
-def cpu_minutes():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return (usage.ru_utime + usage.ru_stime) / 60
 
 
 def b_path(steps, delay_b, code_b=spine_path.DEFAULT_A):
@@ -68,7 +61,7 @@ def deskew(bench, table_file, label, offset0, offset1):
 
 
 def main(corner=None, workers=None, argv=()):
-    bench = Bench("spine", CELLS, corner=corner, workers=workers)
+    bench = Bench("spine", spine_path.CELLS, corner=corner, workers=workers)
     share_workers(bench)
     note(f"spine at {bench.corner}: {bench.vdd:g} V, {bench.temp:g} C, wscale {bench.params.get('wscale', 1):g}")
 
@@ -121,4 +114,4 @@ def main(corner=None, workers=None, argv=()):
     figure("carry_pulse_min_ps", min(min(carry[signal]["high_min"], carry[signal]["low_min"])
                                      for signal in ("out", "end")) * 1e12)
     figure("carry_bad_pulses", bad)
-    note(f"spine bench at {bench.corner}: {cpu_minutes():.1f} CPU-minutes")
+    note(f"spine bench at {bench.corner}: {children_cpu() / 60:.1f} CPU-minutes")

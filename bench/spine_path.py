@@ -1,9 +1,8 @@
 import argparse
-import resource
 
 import delay_line
 from common import Bench, BenchError, fail, figure, note
-from fit import fill
+from fit import children_cpu, fill
 
 CELLS = ("div2", "wire", "trunk_a", "trunk_b", "delay_line", "skew_cmp")
 DEFAULT_A = (4, 0)
@@ -139,11 +138,6 @@ def path_delay_pair(bench, folder, scale=1.0):
                          SETTLE_CYCLES, WINDOW_CYCLES) for line in ("a", "b"))
 
 
-def cpu_seconds():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
-
-
 # functions of the spine bench
 
 def path_delays(bench, codes, dco_hz=2 * SPINE_HZ):
@@ -265,9 +259,9 @@ def main(corner=None, workers=None, argv=()):
     part = arguments.part
 
     def timed(label, function, *args):
-        before = cpu_seconds()
+        before = children_cpu()
         result = function(*args)
-        note(f"{label}: {(cpu_seconds() - before) / 60:.2f} CPU-minutes")
+        note(f"{label}: {(children_cpu() - before) / 60:.2f} CPU-minutes")
         return result
 
     shared = timed("default_run", default_run, bench) if part == "all" else None
