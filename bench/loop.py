@@ -20,6 +20,8 @@ COSIM = ROOT / "build" / "cosim" / "pll_logic_cosim.so"
 MODEL = Path(os.environ.get("DART_MODEL", ROOT / "build" / "bin" / "dart_model"))
 
 # bench start of the loop
+STATE_ACQUIRE = 2
+STATE_TRACK = 3
 START_GEAR = 3
 GEAR_MIN_CYCLES = 4
 SHIFT_THRESHOLD = 4
@@ -56,11 +58,11 @@ MODEL_DCO = {"model_fzero": 3.0e9, "model_ratio": 1.035, "model_unit": 0.0017}
 # jitter and a flicker level far below any ring's.
 QUIET_NOISE = {"dco_white_jitter_s": 0.0, "dco_flicker_l1mhz_dbc": -300.0}
 
-# d_cosim input order: din bits 30 down to 0, then din_cfg bits 26 down to 0, then din_gain bits 19 down to 0
+# d_cosim input order: din bits 30 down to 0, then din_cfg bits 28 down to 0, then din_gain bits 19 down to 0
 FIELDS = [("n_sel", 2), ("gear5_kp_select", 1), ("start_gear", 3), ("preset_fine", 16), ("preset_band", 5),
           ("early", 1), ("rst_n", 1), ("div4_clk", 1), ("ref_clk", 1),
-          ("lock_threshold", 7), ("lock_window", 7), ("shift_threshold", 5), ("gear_min_cycles", 8),
-          ("ki_codes", 20)]
+          ("start_state", 2), ("lock_threshold", 7), ("lock_window", 7), ("shift_threshold", 5),
+          ("gear_min_cycles", 8), ("ki_codes", 20)]
 OUTPUTS = (["nsel1", "nsel0", "gear2", "gear1", "gear0", "lock", "dither"]
            + [f"fine{bit}" for bit in range(9, -1, -1)] + [f"band{bit}" for bit in range(4, -1, -1)])
 SIGNALS = {"ref_clk": "dref", "div4_clk": "ddiv4", "rst_n": "dreset_source", "early": "dearly"}
@@ -221,7 +223,8 @@ def timing(first_decision, stop, maximum_step):
 def loop_registers(options, preset, divide):
     band, fine = preset[:2]
     return {
-        "n_sel": N_SELECT[divide], "gear5_kp_select": options.gear5_kp, "start_gear": options.start_gear,
+        "n_sel": N_SELECT[divide], "gear5_kp_select": options.gear5_kp, "start_state": STATE_ACQUIRE,
+        "start_gear": options.start_gear,
         "preset_fine": round(fine * 1024), "preset_band": band, "lock_threshold": LOCK_THRESHOLD,
         "lock_window": LOCK_WINDOW, "shift_threshold": SHIFT_THRESHOLD, "gear_min_cycles": options.gear_cycles,
         "ki_codes": sum(code << 4 * (gear - 1) for gear, code in options.ki_codes.items()),
@@ -323,7 +326,7 @@ def model_arguments(registers, divide, first_error, cycles):
     codes = ",".join(str(registers["ki_codes"] >> 4 * gear & 15) for gear in range(5))
     return ["step", "--n", str(divide), "--band", str(registers["preset_band"]),
             "--word", repr(registers["preset_fine"] / 1024), "--gear", str(registers["start_gear"]),
-            "--start-state", "2", "--phase-error-ps", repr(first_error * 1e12), "--cycles", str(cycles),
+            "--start-state", str(registers["start_state"]), "--phase-error-ps", repr(first_error * 1e12), "--cycles", str(cycles),
             "--ki-codes", codes, "--gear-min-cycles", str(registers["gear_min_cycles"]),
             "--shift-threshold", str(registers["shift_threshold"]),
             "--gear5-step", str(registers["gear5_kp_select"]), "--lock-window", str(registers["lock_window"]),

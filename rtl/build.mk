@@ -54,7 +54,7 @@ rtl-test: $(foreach test,$(RTL_TESTS),$(RTL_TEST_BUILD)/$(test)/run)
 # comes out as .so and is renamed. ngspice exits 0 when the build fails, and
 # d_cosim numbers the bits in the order of the generated headers, so both
 # headers are compared with the bit map of the wrapper.
-COSIM_PORTS := VL_DATA(,din,30,0) VL_DATA(,din_cfg,26,0) VL_DATA(,din_gain,19,0) VL_DATA(,dout,21,0)
+COSIM_PORTS := VL_DATA(,din,30,0) VL_DATA(,din_cfg,28,0) VL_DATA(,din_gain,19,0) VL_DATA(,dout,21,0)
 
 cosim: $(COSIM_BUILD)/pll_logic_cosim.so
 

@@ -60,6 +60,8 @@ vpreset_band3 preset_band3 0 {vdd*bit(preset_band, 3)}
 vpreset_band2 preset_band2 0 {vdd*bit(preset_band, 2)}
 vpreset_band1 preset_band1 0 {vdd*bit(preset_band, 1)}
 vpreset_band0 preset_band0 0 {vdd*bit(preset_band, 0)}
+vstart_state1 start_state1 0 {vdd*bit(start_state, 1)}
+vstart_state0 start_state0 0 {vdd*bit(start_state, 0)}
 vlock_threshold6 lock_threshold6 0 {vdd*bit(lock_threshold, 6)}
 vlock_threshold5 lock_threshold5 0 {vdd*bit(lock_threshold, 5)}
 vlock_threshold4 lock_threshold4 0 {vdd*bit(lock_threshold, 4)}
@@ -114,7 +116,8 @@ aregisters [
 + n_sel1 n_sel0 gear5_kp_select0 start_gear2 start_gear1 start_gear0 preset_fine15 preset_fine14 preset_fine13
 + preset_fine12 preset_fine11 preset_fine10 preset_fine9 preset_fine8 preset_fine7 preset_fine6 preset_fine5
 + preset_fine4 preset_fine3 preset_fine2 preset_fine1 preset_fine0 preset_band4 preset_band3 preset_band2
-+ preset_band1 preset_band0 lock_threshold6 lock_threshold5 lock_threshold4 lock_threshold3 lock_threshold2
++ preset_band1 preset_band0 start_state1 start_state0 lock_threshold6 lock_threshold5 lock_threshold4
++ lock_threshold3 lock_threshold2
 + lock_threshold1 lock_threshold0 lock_window6 lock_window5 lock_window4 lock_window3 lock_window2
 + lock_window1 lock_window0 shift_threshold4 shift_threshold3 shift_threshold2 shift_threshold1
 + shift_threshold0 gear_min_cycles7 gear_min_cycles6 gear_min_cycles5 gear_min_cycles4 gear_min_cycles3
@@ -125,7 +128,8 @@ aregisters [
 + dn_sel1 dn_sel0 dgear5_kp_select0 dstart_gear2 dstart_gear1 dstart_gear0 dpreset_fine15 dpreset_fine14
 + dpreset_fine13 dpreset_fine12 dpreset_fine11 dpreset_fine10 dpreset_fine9 dpreset_fine8 dpreset_fine7
 + dpreset_fine6 dpreset_fine5 dpreset_fine4 dpreset_fine3 dpreset_fine2 dpreset_fine1 dpreset_fine0
-+ dpreset_band4 dpreset_band3 dpreset_band2 dpreset_band1 dpreset_band0 dlock_threshold6 dlock_threshold5
++ dpreset_band4 dpreset_band3 dpreset_band2 dpreset_band1 dpreset_band0 dstart_state1 dstart_state0
++ dlock_threshold6 dlock_threshold5
 + dlock_threshold4 dlock_threshold3 dlock_threshold2 dlock_threshold1 dlock_threshold0 dlock_window6
 + dlock_window5 dlock_window4 dlock_window3 dlock_window2 dlock_window1 dlock_window0 dshift_threshold4
 + dshift_threshold3 dshift_threshold2 dshift_threshold1 dshift_threshold0 dgear_min_cycles7 dgear_min_cycles6
@@ -143,7 +147,8 @@ alogic [
 + dpreset_fine13 dpreset_fine12 dpreset_fine11 dpreset_fine10 dpreset_fine9 dpreset_fine8 dpreset_fine7
 + dpreset_fine6 dpreset_fine5 dpreset_fine4 dpreset_fine3 dpreset_fine2 dpreset_fine1 dpreset_fine0
 + dpreset_band4 dpreset_band3 dpreset_band2 dpreset_band1 dpreset_band0 dearly dreset_source ddiv4 dref
-+ dlock_threshold6 dlock_threshold5 dlock_threshold4 dlock_threshold3 dlock_threshold2 dlock_threshold1
++ dstart_state1 dstart_state0 dlock_threshold6 dlock_threshold5 dlock_threshold4 dlock_threshold3 dlock_threshold2
++ dlock_threshold1
 + dlock_threshold0 dlock_window6 dlock_window5 dlock_window4 dlock_window3 dlock_window2 dlock_window1
 + dlock_window0 dshift_threshold4 dshift_threshold3 dshift_threshold2 dshift_threshold1 dshift_threshold0
 + dgear_min_cycles7 dgear_min_cycles6 dgear_min_cycles5 dgear_min_cycles4 dgear_min_cycles3 dgear_min_cycles2
@@ -159,10 +164,35 @@ aoutputs [
 + dnsel1 dnsel0 dgear2 dgear1 dgear0 dlock ddither dfine9 dfine8 dfine7 dfine6 dfine5 dfine4 dfine3 dfine2
 + dfine1 dfine0 dband4 dband3 dband2 dband1 dband0
 + ] [
-+ nsel1 nsel0 gear2 gear1 gear0 lock dither fine9 fine8 fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0 band4
-+ band3 band2 band1 band0
++ nsel1_drive nsel0_drive gear2_drive gear1_drive gear0_drive lock_drive dither_drive fine9_drive fine8_drive
++ fine7_drive fine6_drive fine5_drive fine4_drive fine3_drive fine2_drive fine1_drive fine0_drive band4_drive
++ band3_drive band2_drive band1_drive band0_drive
 + ] logic_out
 .model logic_out dac_bridge(out_low=0 out_high={vdd} input_load=1f t_rise=10p t_fall=10p)
+* Every code net is driven through a source impedance, as from a logic gate. Bridge outputs tied
+* straight to the DCO's bank gates stopped the loop on a time step too small at a bridge branch.
+rdrive_nsel1 nsel1_drive nsel1 {500*rscale}
+rdrive_nsel0 nsel0_drive nsel0 {500*rscale}
+rdrive_gear2 gear2_drive gear2 {500*rscale}
+rdrive_gear1 gear1_drive gear1 {500*rscale}
+rdrive_gear0 gear0_drive gear0 {500*rscale}
+rdrive_lock lock_drive lock {500*rscale}
+rdrive_dither dither_drive dither {500*rscale}
+rdrive_fine9 fine9_drive fine9 {500*rscale}
+rdrive_fine8 fine8_drive fine8 {500*rscale}
+rdrive_fine7 fine7_drive fine7 {500*rscale}
+rdrive_fine6 fine6_drive fine6 {500*rscale}
+rdrive_fine5 fine5_drive fine5 {500*rscale}
+rdrive_fine4 fine4_drive fine4 {500*rscale}
+rdrive_fine3 fine3_drive fine3 {500*rscale}
+rdrive_fine2 fine2_drive fine2 {500*rscale}
+rdrive_fine1 fine1_drive fine1 {500*rscale}
+rdrive_fine0 fine0_drive fine0 {500*rscale}
+rdrive_band4 band4_drive band4 {500*rscale}
+rdrive_band3 band3_drive band3 {500*rscale}
+rdrive_band2 band2_drive band2 {500*rscale}
+rdrive_band1 band1_drive band1 {500*rscale}
+rdrive_band0 band0_drive band0 {500*rscale}
 cwire_nsel1 nsel1 0 {0.15f*wscale}
 cwire_nsel0 nsel0 0 {0.15f*wscale}
 cwire_gear2 gear2 0 {0.15f*wscale}

@@ -58,7 +58,8 @@ class TransistorCount(unittest.TestCase):
 
 
 class Registers(unittest.TestCase):
-    registers = {"n_sel": 1, "gear5_kp_select": 0, "start_gear": 3, "preset_fine": 0x8001, "preset_band": 16,
+    registers = {"n_sel": 1, "gear5_kp_select": 0, "start_state": 2, "start_gear": 3, "preset_fine": 0x8001,
+                 "preset_band": 16,
                  "lock_threshold": 4, "lock_window": 16, "shift_threshold": 4, "gear_min_cycles": 10,
                  "ki_codes": 0x24_59B}
 
@@ -77,10 +78,10 @@ class Registers(unittest.TestCase):
 
     def test_port_order(self):
         ports = loop.logic_ports()
-        self.assertEqual(len(ports), 31 + 27 + 20)
+        self.assertEqual(len(ports), 31 + 29 + 20)
         self.assertEqual(ports[:3], ["dn_sel1", "dn_sel0", "dgear5_kp_select0"])
         self.assertEqual(ports[27:31], ["dearly", "dreset_source", "ddiv4", "dref"])
-        self.assertEqual(ports[31], "dlock_threshold6")
+        self.assertEqual(ports[31:34], ["dstart_state1", "dstart_state0", "dlock_threshold6"])
         self.assertEqual(ports[-1], "dki_codes0")
 
 
@@ -97,7 +98,16 @@ class Deck(unittest.TestCase):
         self.assertEqual(inputs, loop.logic_ports())
         self.assertEqual(outputs, [f"d{port}" for port in loop.OUTPUTS])
         bridge = next(line for line in lines if line.startswith("aoutputs "))
-        self.assertEqual(bracket_lists(bridge), [outputs, loop.OUTPUTS])
+        self.assertEqual(bracket_lists(bridge), [outputs, [f"{port}_drive" for port in loop.OUTPUTS]])
+
+    def test_every_output_drives_through_a_resistor(self):
+        resistors = {}
+        for line in deck_lines():
+            match = re.fullmatch(r"rdrive_(\w+) (\w+)_drive (\w+) \{500\*rscale\}", line)
+            if match:
+                self.assertEqual(len({match.group(1), match.group(2), match.group(3)}), 1)
+                resistors[match.group(1)] = True
+        self.assertEqual(sorted(resistors), sorted(loop.OUTPUTS))
 
     def test_every_register_bit_has_its_level(self):
         lines = deck_lines()
@@ -188,7 +198,8 @@ class StartState(unittest.TestCase):
 
 
 class ModelRun(unittest.TestCase):
-    registers = {"n_sel": 1, "gear5_kp_select": 1, "start_gear": 3, "preset_fine": 28572, "preset_band": 19,
+    registers = {"n_sel": 1, "gear5_kp_select": 1, "start_state": 2, "start_gear": 3, "preset_fine": 28572,
+                 "preset_band": 19,
                  "lock_threshold": 4, "lock_window": 16, "shift_threshold": 5, "gear_min_cycles": 7,
                  "ki_codes": 11 | 9 << 4 | 3 << 8 | 6 << 12 | 5 << 16}
 
