@@ -70,24 +70,35 @@ std::vector<std::string> with_registers(std::vector<std::string> names)
     return names;
 }
 
+// registers to write after reset, or none when only the product values and the separate gear-5 step are asked for
+const Registers* written_registers(const Arguments& arguments, Registers& registers, bool step_apart)
+{
+    bool written = false;
+    for (const auto& name : register_options())
+        written = written || (arguments.has(name) && !(step_apart && name == "gear5-step"));
+    registers = registers_from(arguments);
+    return written ? &registers : nullptr;
+}
+
 const std::vector<Mode>& modes()
 {
     static const std::vector<Mode> list = {
-        {"cold", "--params P [--starts K] [--seed S] [--gear5-step 0|1] [register options as for step]",
+        {"cold", "--params P [--starts K] [--seed S] [--gear5-step 0..3] [register options as for step]",
          with_registers({"params", "starts", "seed"}),
          [](const Arguments& a) {
-             bool written = false;
-             for (const auto& name : register_options())
-                 written = written || (a.has(name) && name != "gear5-step");
-             Registers registers = registers_from(a);
+             Registers registers;
+             const Registers* written = written_registers(a, registers, true);
              return cold_starts(read_parameters(a.text("params")), a.whole("starts", 300), seed_of(a),
-                                static_cast<int>(a.whole("gear5-step", -1)), written ? &registers : nullptr);
+                                static_cast<int>(a.whole("gear5-step", -1)), written);
          }},
-        {"jitter", "--params P [--n 20] [--seed S] [--gear5-step 0|1] [--spectrum CSV]",
-         {"params", "n", "seed", "gear5-step", "spectrum"},
+        {"jitter",
+         "--params P [--n 20] [--seed S] [--gear5-step 0..3] [--spectrum CSV] [register options as for step]",
+         with_registers({"params", "n", "seed", "spectrum"}),
          [](const Arguments& a) {
+             Registers registers;
+             const Registers* written = written_registers(a, registers, true);
              return jitter(read_parameters(a.text("params")), divide_of(a), static_cast<int>(a.whole("gear5-step", -1)),
-                           seed_of(a), a.has("spectrum") ? a.text("spectrum") : "");
+                           seed_of(a), a.has("spectrum") ? a.text("spectrum") : "", written);
          }},
         {"step",
          "--params P --n N --band B --word W --gear G --start-state 2 --phase-error-ps E --cycles C [--series CSV] "
@@ -114,17 +125,22 @@ const std::vector<Mode>& modes()
              return step(read_parameters(a.text("params")), divide_of(a), registers, a.number("phase-error-ps") * 1e-12,
                          a.whole("cycles", 60), a.has("series") ? a.text("series") : "");
          }},
-        {"supply-step", "--params P [--n 20] [--seed S] [--gear5-step 0|1]", {"params", "n", "seed", "gear5-step"},
+        {"supply-step", "--params P [--n 20] [--seed S] [--gear5-step 0..3] [register options as for step]",
+         with_registers({"params", "n", "seed"}),
          [](const Arguments& a) {
+             Registers registers;
+             const Registers* written = written_registers(a, registers, true);
              return supply_step(read_parameters(a.text("params")), divide_of(a),
-                                static_cast<int>(a.whole("gear5-step", -1)), seed_of(a));
+                                static_cast<int>(a.whole("gear5-step", -1)), seed_of(a), written);
          }},
         {"ripple",
          "--params P (--spine-delay-ps D --spine-sensitivity S | --spine-ps LOW,HIGH[,LOW,HIGH..] --supply-step F) "
-         "[--n 20] [--seed S]",
-         {"params", "n", "seed", "spine-delay-ps", "spine-sensitivity", "spine-ps", "supply-step"},
+         "[--n 20] [--seed S] [register options as for step]",
+         with_registers({"params", "n", "seed", "spine-delay-ps", "spine-sensitivity", "spine-ps", "supply-step"}),
          [](const Arguments& a) {
-             return ripple(read_parameters(a.text("params")), divide_of(a), spine_ends(a), seed_of(a));
+             Registers registers;
+             const Registers* written = written_registers(a, registers, false);
+             return ripple(read_parameters(a.text("params")), divide_of(a), spine_ends(a), seed_of(a), written);
          }},
         {"trace", "--params P --series CSV [--n 20] [--seed S] [--cycles 2000] [register options as for step]",
          with_registers({"params", "series", "n", "seed", "cycles"}),

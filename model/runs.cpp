@@ -69,8 +69,8 @@ void progress(const std::string& message)
 // N and any registers that differ from the product values, written after reset
 void configure(Loop& loop, int divide, const Registers* written, int gear5_step)
 {
-    if (gear5_step < -1 || gear5_step > 1)
-        throw Error("--gear5-step must be 0 or 1");
+    if (gear5_step < -1 || gear5_step > 3)
+        throw Error("--gear5-step must lie in 0 to 3");
     Registers registers = written ? *written : Registers{};
     registers.n_sel = n_select(divide);
     if (gear5_step >= 0)
@@ -91,13 +91,14 @@ struct Locked {
     long lock_cycle = -1;
 };
 
-Locked lock_at(const Parameters& parameters, int divide, int gear5_step, Settings settings, std::uint64_t logic_seed)
+Locked lock_at(const Parameters& parameters, int divide, int gear5_step, Settings settings, std::uint64_t logic_seed,
+               const Registers* written = nullptr)
 {
     settings.carrier_hz = divide * reference_hz;
     Locked locked{make_run(parameters, settings, logic_seed), -1};
     Loop& loop = *locked.run.loop;
     release_reset(loop);
-    configure(loop, divide, nullptr, gear5_step);
+    configure(loop, divide, written, gear5_step);
     locked.lock_cycle = run_to_lock(loop, cold_limit_cycles);
     if (locked.lock_cycle < 0)
         throw Error("the loop did not lock at N = " + std::to_string(divide) + " within " +
@@ -113,9 +114,9 @@ struct JitterRun {
 };
 
 JitterRun jitter_run(const Parameters& parameters, int divide, int gear5_step, Settings settings,
-                     std::uint64_t logic_seed)
+                     std::uint64_t logic_seed, const Registers* written)
 {
-    auto locked = lock_at(parameters, divide, gear5_step, settings, logic_seed);
+    auto locked = lock_at(parameters, divide, gear5_step, settings, logic_seed, written);
     Loop& loop = *locked.run.loop;
     for (long count = 0; count < settle_cycles; ++count)
         loop.cycle();
@@ -167,13 +168,14 @@ JitterRun jitter_run(const Parameters& parameters, int divide, int gear5_step, S
 }
 
 // amplitude of the div4_clk phase at the modulation frequency over the reference's
-double transfer(const Parameters& parameters, int divide, int gear5_step, double frequency, std::uint64_t seed)
+double transfer(const Parameters& parameters, int divide, int gear5_step, double frequency, std::uint64_t seed,
+                const Registers* written)
 {
     Settings settings;
     settings.seed = seed;
     settings.modulation = modulation;
     settings.modulation_hz = frequency;
-    auto locked = lock_at(parameters, divide, gear5_step, settings, seed);
+    auto locked = lock_at(parameters, divide, gear5_step, settings, seed, written);
     Loop& loop = *locked.run.loop;
     for (long count = 0; count < settle_cycles; ++count)
         loop.cycle();
@@ -303,7 +305,7 @@ Registers registers_from(const Arguments& arguments)
     };
     field("gear-min-cycles", registers.gear_min_cycles, 255);
     field("shift-threshold", registers.shift_threshold, 31);
-    field("gear5-step", registers.gear5_step, 1);
+    field("gear5-step", registers.gear5_step, 3);
     field("acquire-limit", registers.acquire_limit, 65535);
     field("lock-window", registers.lock_window, 64);
     field("lock-threshold", registers.lock_threshold, 127);
@@ -446,7 +448,8 @@ Figures trace(const Parameters& parameters, int divide, std::uint64_t seed, long
     return {{"lock_us", lock_us}};
 }
 
-Figures jitter(const Parameters& parameters, int divide, int gear5_step, std::uint64_t seed, const std::string& curve)
+Figures jitter(const Parameters& parameters, int divide, int gear5_step, std::uint64_t seed, const std::string& curve,
+               const Registers* written)
 {
     n_select(divide);
     progress("jitter is an estimate from the noise keys of " + parameters.origin + ", with an ideal reference");
@@ -456,7 +459,7 @@ Figures jitter(const Parameters& parameters, int divide, int gear5_step, std::ui
         settings.white = white;
         settings.flicker = flicker;
         settings.detector_noise = detector;
-        return jitter_run(parameters, divide, gear5_step, settings, seed);
+        return jitter_run(parameters, divide, gear5_step, settings, seed, written);
     };
     auto all = with(true, true, true);
     progress("every source: " + std::to_string(all.rms * 1e12) + " ps");
@@ -486,7 +489,7 @@ Figures jitter(const Parameters& parameters, int divide, int gear5_step, std::ui
     std::vector<double> frequencies = {0.5e6, 1e6, 2e6, 3e6, 5e6, 7e6, 10e6, 14e6, 20e6, 28e6, 40e6, 56e6};
     std::vector<double> gains;
     for (double frequency : frequencies) {
-        gains.push_back(transfer(parameters, divide, gear5_step, frequency, seed));
+        gains.push_back(transfer(parameters, divide, gear5_step, frequency, seed, written));
         progress("transfer at " + std::to_string(frequency / 1e6) + " MHz: " + std::to_string(gains.back()));
     }
     auto peak = static_cast<std::size_t>(std::max_element(gains.begin(), gains.end()) - gains.begin());
@@ -590,14 +593,15 @@ Figures step(const Parameters& parameters, int divide, const Registers& given, d
             {"first_error_ps", records.front().phase_error * 1e12}, {"lock_cycle", static_cast<double>(lock_cycle)}};
 }
 
-Figures supply_step(const Parameters& parameters, int divide, int gear5_step, std::uint64_t seed)
+Figures supply_step(const Parameters& parameters, int divide, int gear5_step, std::uint64_t seed,
+                    const Registers* written)
 {
     double worst = 0;
     bool held = true;
     for (double sign : {1.0, -1.0}) {
         Settings settings;
         settings.seed = seed;
-        auto locked = lock_at(parameters, divide, gear5_step, settings, seed);
+        auto locked = lock_at(parameters, divide, gear5_step, settings, seed, written);
         Loop& loop = *locked.run.loop;
         for (long count = 0; count < settle_cycles; ++count)
             loop.cycle();
@@ -622,7 +626,8 @@ Figures supply_step(const Parameters& parameters, int divide, int gear5_step, st
     return {{"step_lock_held", held ? 1.0 : 0.0}, {"step_excursion_ps", worst * 1e12}};
 }
 
-Figures ripple(const Parameters& parameters, int divide, const std::vector<Spine>& ends, std::uint64_t seed)
+Figures ripple(const Parameters& parameters, int divide, const std::vector<Spine>& ends, std::uint64_t seed,
+               const Registers* written)
 {
     n_select(divide);
     if (ends.empty())
@@ -669,7 +674,7 @@ Figures ripple(const Parameters& parameters, int divide, const std::vector<Spine
         settings.white = false;
         settings.flicker = false;
         settings.detector_noise = false;
-        auto locked = lock_at(parameters, divide, -1, settings, seed);
+        auto locked = lock_at(parameters, divide, -1, settings, seed, written);
         Loop& loop = *locked.run.loop;
         Ripple supply{parameters.vdd, ripple_volts, ripple_hz, loop.now()};
         loop.disturbance.ripple_volts = supply.peak;

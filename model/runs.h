@@ -55,21 +55,26 @@ double release_reset(Loop& loop);
 // cold start to lock; returns the cycle of lock, or -1 within the limit
 long run_to_lock(Loop& loop, long limit);
 
-// gear5_step -1 leaves the GEAR register at its reset value
+// gear5_step -1 leaves the GEAR register at its reset value, else it is the
+// register's gear-5 step code
 // written, when given, replaces the product values of KI, GEAR, LOCK and CTRL after reset
 Figures cold_starts(const Parameters& parameters, long starts, std::uint64_t seed, int gear5_step,
                     const Registers* written = nullptr);
 // one cold start, every cycle written to a CSV file
 Figures trace(const Parameters& parameters, int divide, std::uint64_t seed, long cycles, const std::string& series,
               const Registers* written = nullptr);
-// curve, when not empty, receives L(f) of the run with every source
-Figures jitter(const Parameters& parameters, int divide, int gear5_step, std::uint64_t seed, const std::string& curve);
+// curve, when not empty, receives L(f) of the run with every source; written works as for cold_starts in
+// every locked run below
+Figures jitter(const Parameters& parameters, int divide, int gear5_step, std::uint64_t seed, const std::string& curve,
+               const Registers* written = nullptr);
 Figures step(const Parameters& parameters, int divide, const Registers& registers, double phase_error, long cycles,
              const std::string& series);
-Figures supply_step(const Parameters& parameters, int divide, int gear5_step, std::uint64_t seed);
+Figures supply_step(const Parameters& parameters, int divide, int gear5_step, std::uint64_t seed,
+                    const Registers* written = nullptr);
 // peak-to-peak time interval error at the spine ends for 7 mV of 100 MHz supply ripple, noise sources off,
 // with the DCO's and the spine's shares and the loop's own without ripple; each figure is the worst end's
-Figures ripple(const Parameters& parameters, int divide, const std::vector<Spine>& ends, std::uint64_t seed);
+Figures ripple(const Parameters& parameters, int divide, const std::vector<Spine>& ends, std::uint64_t seed,
+               const Registers* written = nullptr);
 Figures compare(const std::string& model_csv, const std::string& transistor_csv);
 Figures benchmark(const Parameters& parameters, long cycles);
 
