@@ -21,7 +21,7 @@ std::uint32_t Registers::start_word_field() const
 std::uint32_t Registers::gear_word() const
 {
     return static_cast<std::uint32_t>(gear_min_cycles & 0xFF) | static_cast<std::uint32_t>(shift_threshold & 31) << 8 |
-           static_cast<std::uint32_t>(gear5_step & 1) << 13 | static_cast<std::uint32_t>(acquire_limit & 0xFFFF) << 16;
+           static_cast<std::uint32_t>(gear5_step & 3) << 13 | static_cast<std::uint32_t>(acquire_limit & 0xFFFF) << 16;
 }
 
 std::uint32_t Registers::lock_word() const

@@ -55,10 +55,11 @@ struct Registers {
     int start_gear = 1;
     int start_band = 16;
     std::uint32_t start_word = 32 << 10;
-    std::uint32_t ki_codes = 11 | 9 << 4 | 4 << 8 | 4 << 12 | 2 << 16;
+    std::uint32_t ki_codes = 11 | 9 << 4 | 4 << 8 | 4 << 12 | 3 << 16;
     int gear_min_cycles = 40;
     int shift_threshold = 4;
-    int gear5_step = 1;
+    // 0 for 1/16 u, 1 for 1/8 u, 2 for 1/32 u, 3 for 1/64 u
+    int gear5_step = 2;
     int acquire_limit = 450;
     int lock_window = 64;
     int lock_threshold = 16;

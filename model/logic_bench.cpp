@@ -342,7 +342,7 @@ std::string registers(const std::string& folder)
     expect("CTRL", reg::ctrl, 0xF, product.ctrl_word());
     expect("START", reg::start, 0x7FFFFFF, product.start_word_field());
     expect("KI", reg::ki, 0xFFFFF, product.ki_codes);
-    expect("GEAR", reg::gear, 0xFFFF3FFF, product.gear_word());
+    expect("GEAR", reg::gear, 0xFFFF7FFF, product.gear_word());
     expect("LOCK", reg::lock, 0x1FFFFF, product.lock_word());
     expect("SEARCH", reg::search, 0xFF, 48);
 

@@ -69,8 +69,9 @@ module pll_core
   logic [FracBits-1:0] fraction;
 
   logic last_early;
-  logic [4:0] run_cycles;
-  logic [4:0] run_next;
+  logic [RunBits-1:0] run_limit;
+  logic [RunBits-1:0] run_cycles;
+  logic [RunBits-1:0] run_next;
   logic long_run;
   logic [6:0] steady_cycles;
   logic [7:0] window_cycles;
@@ -280,12 +281,12 @@ module pll_core
   // a slipping phase gives long runs of equal decisions, and a window that
   // straddles a reversal of such runs sums to about zero. The lock window is
   // therefore counted from the later of the entry into gear 5 and the last
-  // decision of a run longer than RunLimit.
-  localparam int unsigned RunLimit = 16;
-
-  assign run_next = run_cycles == '0 || early != last_early ? 5'd1
-                  : run_cycles > 5'(RunLimit) ? run_cycles : run_cycles + 5'd1;
-  assign long_run = run_next > 5'(RunLimit);
+  // decision of a run longer than the run limit. A smaller gear-5 step gives
+  // longer runs in true lock, so the limit grows as the step shrinks.
+  assign run_limit = gear5_run_limit(cfg.gear5_kp_select);
+  assign run_next = run_cycles == '0 || early != last_early ? RunBits'(1)
+                  : run_cycles > run_limit ? run_cycles : run_cycles + RunBits'(1);
+  assign long_run = run_next > run_limit;
 
   always_ff @(posedge ref_clk or negedge ref_rst_n) begin
     if (!ref_rst_n) begin

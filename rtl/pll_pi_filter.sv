@@ -8,7 +8,7 @@ module pll_pi_filter
   input  logic                early,
   input  logic [GearBits-1:0] gear,
   input  logic                shift,
-  input  logic                gear5_kp_select,
+  input  logic [Gear5KpBits-1:0] gear5_kp_select,
   input  logic [KiCodeBits*GearCount-1:0] ki_codes,
   input  word_t               preset_word,
   output word_t               word_next
@@ -22,8 +22,6 @@ module pll_pi_filter
   localparam word_t KpGear2Lsb = word_t'(4 * 1024);
   localparam word_t KpGear3Lsb = word_t'(1024);
   localparam word_t KpGear4Lsb = word_t'(256);
-  localparam word_t KpGear5SlowLsb = word_t'(64);
-  localparam word_t KpGear5FastLsb = word_t'(128);
 
   word_t kp;
   word_t kp_used;
@@ -43,7 +41,7 @@ module pll_pi_filter
       3'd2: kp = KpGear2Lsb;
       3'd3: kp = KpGear3Lsb;
       3'd4: kp = KpGear4Lsb;
-      default: kp = gear5_kp_select ? KpGear5FastLsb : KpGear5SlowLsb;
+      default: kp = gear5_kp_step(gear5_kp_select);
     endcase
     ki = ki_step(ki_codes, gear);
   end

@@ -21,6 +21,32 @@ package pll_pkg;
   // gear 1 in the lowest field
   localparam int unsigned KiCodeBits = 4;
 
+  // gear-5 proportional step: codes 0 and 1 keep the meaning of the old
+  // one-bit select (1/16 u and 1/8 u), 2 and 3 halve the step below 1/16 u
+  localparam int unsigned Gear5KpBits = 2;
+
+  function automatic word_t gear5_kp_step(logic [Gear5KpBits-1:0] code);
+    unique case (code)
+      2'd0: return word_t'(64);
+      2'd1: return word_t'(128);
+      2'd2: return word_t'(32);
+      default: return word_t'(16);
+    endcase
+  endfunction
+
+  // longest run of equal decisions taken as part of a locked limit cycle,
+  // 16 at 1/8 u and scaled with the inverse of the step
+  localparam int unsigned RunBits = 8;
+
+  function automatic logic [RunBits-1:0] gear5_run_limit(logic [Gear5KpBits-1:0] code);
+    unique case (code)
+      2'd0: return RunBits'(32);
+      2'd1: return RunBits'(16);
+      2'd2: return RunBits'(64);
+      default: return RunBits'(128);
+    endcase
+  endfunction
+
   localparam int unsigned BandBits = 5;
   localparam int unsigned FineBits = 10;
 
@@ -66,7 +92,7 @@ package pll_pkg;
     logic [KiCodeBits*GearCount-1:0] ki_codes;
     logic [7:0]                    gear_min_cycles;
     logic [4:0]                    shift_threshold;
-    logic                          gear5_kp_select;
+    logic [Gear5KpBits-1:0]        gear5_kp_select;
     logic [15:0]                   acquire_limit;
     logic [6:0]                    lock_window;
     logic [6:0]                    lock_threshold;
@@ -82,11 +108,12 @@ package pll_pkg;
   // product reset values, also taken by the co-simulation wrapper for the
   // fields that the loop bench does not drive
   localparam logic [1:0] ResetNSel = 2'd1;
-  localparam logic [KiCodeBits*GearCount-1:0] ResetKiCodes = {4'd2, 4'd4, 4'd4, 4'd9, 4'd11};
+  localparam logic [KiCodeBits*GearCount-1:0] ResetKiCodes = {4'd3, 4'd4, 4'd4, 4'd9, 4'd11};
   // the shift rule is also met as a slewing phase crosses zero, so each gear
   // is held long enough for its integral to settle first
   localparam logic [7:0] ResetGearMinCycles = 8'd40;
   localparam logic [4:0] ResetShiftThreshold = 5'd4;
+  localparam logic [Gear5KpBits-1:0] ResetGear5KpSelect = 2'd2;
   localparam logic [15:0] ResetAcquireLimit = 16'd450;
   localparam logic [6:0] ResetLockWindow = 7'd64;
   localparam logic [6:0] ResetLockThreshold = 7'd16;
@@ -108,7 +135,7 @@ package pll_pkg;
     value.ki_codes = ResetKiCodes;
     value.gear_min_cycles = ResetGearMinCycles;
     value.shift_threshold = ResetShiftThreshold;
-    value.gear5_kp_select = 1'b1;
+    value.gear5_kp_select = ResetGear5KpSelect;
     value.acquire_limit = ResetAcquireLimit;
     value.lock_window = ResetLockWindow;
     value.lock_threshold = ResetLockThreshold;

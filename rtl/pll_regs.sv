@@ -95,7 +95,7 @@ module pll_regs
           AddrGear: begin
             cfg.gear_min_cycles <= pwdata[7:0];
             cfg.shift_threshold <= pwdata[12:8];
-            cfg.gear5_kp_select <= pwdata[13];
+            cfg.gear5_kp_select <= pwdata[14:13];
             cfg.acquire_limit <= pwdata[31:16];
           end
           AddrLock: begin
@@ -133,7 +133,7 @@ module pll_regs
       AddrCtrl: read_value[2:0] = {cfg.auto_relock, cfg.n_sel};
       AddrStart: read_value[26:0] = {cfg.start_word, cfg.start_band, cfg.start_gear, cfg.start_state};
       AddrKi: read_value[19:0] = cfg.ki_codes;
-      AddrGear: read_value = {cfg.acquire_limit, 2'b00, cfg.gear5_kp_select, cfg.shift_threshold,
+      AddrGear: read_value = {cfg.acquire_limit, 1'b0, cfg.gear5_kp_select, cfg.shift_threshold,
                               cfg.gear_min_cycles};
       AddrLock: read_value[20:0] = {cfg.loss_threshold, cfg.lock_threshold, cfg.lock_window};
       AddrSearch: read_value[15:0] = {cfg.band_step_units, cfg.reset_cycles};

@@ -41,7 +41,7 @@ module pll_logic_cosim
     cfg.ki_codes = din_gain;
     cfg.gear_min_cycles = din_cfg[7:0];
     cfg.shift_threshold = din_cfg[12:8];
-    cfg.gear5_kp_select = din[28];
+    cfg.gear5_kp_select = {1'b0, din[28]};
     cfg.lock_window = din_cfg[19:13];
     cfg.lock_threshold = din_cfg[26:20];
   end

@@ -61,7 +61,7 @@ TEST_CASE(bad_commands_fail)
     CHECK(run("nokit").status != 0);
     CHECK(run("cold --starts 3").status != 0);
     CHECK(run("cold --params /nonexistent/nokit.params --starts 1").status != 0);
-    CHECK(run("cold --params " + params + " --starts 1 --gear5-step 2").status != 0);
+    CHECK(run("cold --params " + params + " --starts 1 --gear5-step 4").status != 0);
     CHECK(run("step --params " + params + " --n 21 --band 13 --word 41 --phase-error-ps 25").status != 0);
     CHECK(run("jitter --params " + params + " --n 20 --bogus 1").status != 0);
     std::string garbled = check::case_file("cli_garbled.params");

@@ -130,6 +130,13 @@ module tb_reset;
     repeat (6) @(posedge ref_clk);
     count_unknown();
 
+    // GEAR with each gear-5 step code
+    for (int code = 0; code < 4; code++) begin
+      apb_access(1'b1, 8'h0C, {16'd450, 1'b0, 2'(code), 5'd4, 8'd40}, ignored);
+      repeat (2) @(posedge ref_clk);
+      count_unknown();
+    end
+
     $display("unknown_bits = %0d", unknown_bits);
     $finish(0);
   end

@@ -59,8 +59,8 @@ module tb_apb;
   register_t registers [9] = '{
     '{"CTRL", 8'h00, 32'h0000_0007, 32'h0000_0005},
     '{"START", 8'h04, 32'h07FF_FFFF, 32'h0400_0408},
-    '{"KI", 8'h08, 32'h000F_FFFF, 32'h0002_449B},
-    '{"GEAR", 8'h0C, 32'hFFFF_3FFF, 32'h01C2_2428},
+    '{"KI", 8'h08, 32'h000F_FFFF, 32'h0003_449B},
+    '{"GEAR", 8'h0C, 32'hFFFF_7FFF, 32'h01C2_4428},
     '{"LOCK", 8'h10, 32'h001F_FFFF, 32'h0008_0840},
     '{"SEARCH", 8'h14, 32'h0000_FFFF, 32'h0000_1530},
     '{"OVERRIDE", 8'h18, 32'h007F_FFFF, 32'h0040_0020},

@@ -81,7 +81,7 @@ task automatic set_loop_defaults();
   cfg.start_gear = 3'd3;
   cfg.ki_codes = KiCodesTable;
   cfg.gear_min_cycles = 8'd8;
-  cfg.gear5_kp_select = 1'b0;
+  cfg.gear5_kp_select = 2'd0;
   cfg.lock_window = 7'd16;
   cfg.lock_threshold = 7'd4;
 endtask

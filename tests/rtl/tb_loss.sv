@@ -171,9 +171,10 @@ module tb_loss;
 
   // a slipping phase in gear 5: runs of equal decisions, then alternation.
   // The expected flag follows the lock rule with the window counted from the
-  // last decision of a run longer than 16.
-  task automatic slip_case(int run_length, int runs);
-    string name = $sformatf("runs of %0d", run_length);
+  // last decision of a run longer than the step's run limit.
+  task automatic slip_case(logic [1:0] kp_select, int run_length, int runs);
+    string name = $sformatf("step code %0d, runs of %0d", kp_select, run_length);
+    int limit = int'(gear5_run_limit(kp_select));
     int slip_decisions = run_length * runs;
     int run_now = 0;
     int last_long = 0;
@@ -182,6 +183,7 @@ module tb_loss;
     int first_lock = 0;
     logic expected = 1'b0;
     track_start(32 * 1024);
+    cfg.gear5_kp_select = kp_select;
     cfg.lock_window = 7'd64;
     cfg.lock_threshold = 7'd16;
     cfg.loss_threshold = 7'd127;
@@ -195,15 +197,15 @@ module tb_loss;
       if (count > 0 && (decisions[count-1] < 0) == decision) run_now++;
       else run_now = 1;
       decide(decision);
-      if (run_now > 16) last_long = decisions.size();
+      if (run_now > limit) last_long = decisions.size();
       if (lock !== expected) mismatches++;
       if (lock && first_lock == 0) first_lock = decisions.size();
     end
     $display("%s: window centred on %0d edges of the slip, lock after decision %0d", name, balanced, first_lock);
     check({name, ": window centred during the slip"}, balanced > 0);
     check_equal({name, ": edges where lock differs from the rule"}, mismatches, 0);
-    if (run_length > 16) check({name, ": no lock during the slip"}, first_lock > slip_decisions);
-    else check_equal({name, ": lock once the window is full"}, first_lock, 65);
+    if (run_length > limit) check({name, ": no lock during the slip"}, first_lock > slip_decisions);
+    else if (64 % (2 * run_length) == 0) check_equal({name, ": lock once the window is full"}, first_lock, 65);
   endtask
 
   // gear 1 never shifts here, so ACQUIRE ends at its cycle limit
@@ -305,9 +307,14 @@ module tb_loss;
     limit_case(1'b0);
     climb_case();
     kp_limit_case();
-    slip_case(30, 6);
-    slip_case(17, 8);
-    slip_case(16, 8);
+    slip_case(2'd1, 30, 6);
+    slip_case(2'd1, 17, 8);
+    slip_case(2'd1, 16, 8);
+    slip_case(2'd0, 33, 6);
+    slip_case(2'd0, 32, 6);
+    slip_case(2'd2, 65, 6);
+    slip_case(2'd2, 64, 6);
+    slip_case(2'd3, 129, 4);
     finish_test();
   end
 

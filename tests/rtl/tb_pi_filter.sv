@@ -71,7 +71,7 @@ module tb_pi_filter;
     cfg.ki_codes = KiCodesTable;
   endtask
 
-  task automatic gear5_case(logic kp_select, int kp_lsb);
+  task automatic gear5_case(logic [1:0] kp_select, int kp_lsb);
     cfg.start_word = 16'(32 * 1024);
     cfg.start_gear = 3'd5;
     cfg.gear5_kp_select = kp_select;
@@ -128,8 +128,10 @@ module tb_pi_filter;
     preset_case();
     direction_case();
     ki_code_case();
-    gear5_case(1'b0, 64);
-    gear5_case(1'b1, 128);
+    gear5_case(2'd0, 64);
+    gear5_case(2'd1, 128);
+    gear5_case(2'd2, 32);
+    gear5_case(2'd3, 16);
     clamp_case();
     finish_test();
   end

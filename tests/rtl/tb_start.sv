@@ -59,7 +59,7 @@ module tb_start;
     check_equal("TRACK start: gear", gear, 5);
     check_equal("TRACK start: band", band, 3);
     step(1'b1);
-    check_equal("TRACK start: gear-5 step", dut.word, 32 * 1024 - 4 - 128);
+    check_equal("TRACK start: gear-5 step", dut.word, 32 * 1024 - 8 - 32);
   endtask
 
   task automatic search_case();
