@@ -522,6 +522,7 @@ Figures jitter(const Parameters& parameters, int divide, int gear5_step, std::ui
             {"jitter_noiseless_ps", quiet.rms * 1e12},
             {"phase_noise_1mhz_dbc", all.l1mhz},
             {"transfer_peak", gains[peak]},
+            {"transfer_peak_db", 20 * std::log10(gains[peak])},
             {"bandwidth_mhz", bandwidth / 1e6}};
 }
 

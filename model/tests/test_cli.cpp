@@ -1,3 +1,4 @@
+#include <cmath>
 #include <cstdio>
 #include <fstream>
 #include <map>
@@ -67,4 +68,18 @@ TEST_CASE(bad_commands_fail)
     std::string garbled = check::case_file("cli_garbled.params");
     check::write_file(garbled, cases::without(cases::text("nominal"), "period 5 5 "));
     CHECK(run("cold --params " + garbled + " --starts 1").status != 0);
+}
+
+TEST_CASE(jitter_prints_the_transfer_peak_in_db)
+{
+    // step code 1 keeps its old meaning of 1/8 u, four times the product's 1/32 u
+    std::string params = std::string(MODEL_LOGIC_CASES) + "/nominal.params";
+    auto product = run("jitter --params " + params + " --n 20");
+    auto fast = run("jitter --params " + params + " --n 20 --gear5-step 1");
+    CHECK(product.status == 0 && fast.status == 0);
+    for (auto* result : {&product, &fast}) {
+        CHECK(result->figures["transfer_peak"] > 1);
+        CHECK_NEAR(result->figures["transfer_peak_db"], 20 * std::log10(result->figures["transfer_peak"]), 1e-6);
+    }
+    CHECK(fast.figures["bandwidth_mhz"] > 2.5 * product.figures["bandwidth_mhz"]);
 }
