@@ -43,10 +43,19 @@ Gear shifts at a zero crossing of a slewing phase
    The shift rule (the last 16 decisions sum within ±4) is also met whenever a slewing or slipping phase reverses its decisions, at zero and at half a period. With a minimum of 16 cycles a gear, gears shifted with the integral up to about 5 u off, and the loop could cycle from gear 5 back to gear 3 and up again while slipping about 27 ps a cycle, with the frequency monitor within its ±2 counts. In the model 72 of 2700 cold starts on the three synthetic tables did not lock within 20 µs and 7 locked falsely, and the Verilator cold-start test listed 7 of 40 starts as misses. Failures stop between 28 and 32 cycles. The product minimum is 40 cycles: no unlocked or false start in 2700 (model, seeds 1 to 3, worst 3.36 µs), and the seven Verilator misses pass.
 
 False lock on a slipping phase
-   A 64-decision window that straddles a reversal of long runs of equal decisions sums to about zero, so the lock flag rose while the phase slipped. The core now counts the lock window from the later of the entry into gear 5 and the end of the last run of more than 16 equal decisions. A Verilator test slips the phase with runs of 30 and 17 and checks that lock waits 64 decisions after the last long run. With a gear-5 step of 1/16 u such runs also occur in real lock, and the worst cold start rises to 3.91 µs (model), so the product keeps the 1/8 u step.
+   A 64-decision window that straddles a reversal of long runs of equal decisions sums to about zero, so the lock flag rose while the phase slipped. The core now counts the lock window from the later of the entry into gear 5 and the end of the last run of more than 16 equal decisions. A Verilator test slips the phase with runs of 30 and 17 and checks that lock waits 64 decisions after the last long run. With a gear-5 step of 1/16 u such runs also occur in real lock, and the worst cold start rose to 3.91 µs (model), so the run limit now scales with the step (see the run limit note below).
 
 Band search chose a band that cannot reach the target
    On a table whose band 22 measured one count below the target at N = 16, the unsigned difference between the pair's upper count and the target wrapped, and the search chose band 21, whose top lies below the target. Gear 1 then drove fine to its end and the fine-end rule relocked the loop (7.35 µs worst, model). The search now compares absolute distances, and a unit test holds the case.
+
+Tracking bandwidth four times the plan's
+   With gear 5 at 1/8 u and an integral step of 1/256 u, the loop bandwidth was 40.2 / 40.1 / 43.2 MHz at tt / ss / ff (model jitter run on each corner's fitted parameters), against about 10 MHz in the specification. The bandwidth follows the step, because the detector's gain is set by the timing jitter at its input. The gear-5 step field of GEAR now has two bits. Codes 0 and 1 keep their meaning (1/16 u and 1/8 u, which the loop bench writes), code 2 gives 1/32 u and code 3 gives 1/64 u. The product resets to 1/32 u with an integral step of 1/128 u (next note), which gives 10.9 / 9.6 / 13.0 MHz with a jitter-transfer peak of 3.6 / 4.0 / 3.7 dB. At 1/64 u the bandwidth fell to 3.3 to 5.4 MHz at tt for integral steps of 1/1024 to 1/128 u. The smaller step lets more DCO noise through, so the integrated jitter estimate rises from 1.14 / 1.34 / 1.20 ps to 1.42 / 2.23 / 1.11 ps, and the 7 mV supply step moves the phase by 22.3 / 44.6 / 21.0 ps instead of 16.7 / 33.5 / 19.8 ps, with lock held at every corner.
+
+Temperature ramp lost at the smaller gear-5 step
+   With gear 5 at 1/32 u and the integral step left at 1/256 u, the logic bench's cold temperature ramp (+5.4 % over 40 µs) reached a phase error of -20.09 ps against 20 ps, and the listed hot ramp reached 21.24 ps. At a quarter of the old step the proportional path covers a quarter of the frequency error it covered before, so the integral must follow the ramp almost alone. Gear 5's integral step is now 1/128 u (KI code 3). The cold ramp passes, the hot ramp stays a listed miss at 20.44 ps, and the bandwidth at tt rises from 9.6 to 10.9 MHz.
+
+Lock window restarted by runs in true lock
+   With gear 5 at 1/32 u and a run limit of 16 equal decisions, the worst of 900 cold starts took 4.55 µs at tt (model, fitted parameters) and 6.18 µs on the synthetic table, because runs of more than 16 equal decisions occur in true lock and each one restarts the lock window. The run limit now scales with the inverse of the step: 16, 32, 64 and 128 decisions at 1/8, 1/16, 1/32 and 1/64 u. The worst cold start is 2.874 µs at tt again, and the Verilator loss test slips the phase just above and at the limit of every code.
 
 Deskew
 ------

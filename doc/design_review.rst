@@ -56,7 +56,7 @@ Findings on the plan
      - The sigma-delta's share and a gear-5 step below the ring's random walk push integrated jitter towards the limit.
      - medium
      - The sigma-delta share is budgeted at 0.5 ps, and the gear-5 step is chosen in the model from the fitted DCO noise.
-     - Model ``jitter_ps`` and its shares at every corner. On synthetic noise the gear-5 step of 1/8 u gave 1.42 ps against 1.45 ps at 1/16 u, with a smaller supply-step excursion, so the product resets to 1/8 u. With the bias noise that dominated the first estimate the figure was 48.7 ps at tt. With the filtered header gate it is 1.14, 1.34 and 1.20 ps at tt, ss and ff (estimates, model bench by hand), and the loop bandwidth is 40 to 43 MHz, above the plan's 10 MHz, so the gear-5 step is to be chosen again (listed in ``signoff/pending``).
+     - Model ``jitter_ps`` and its shares at every corner. With the bias noise that dominated the first estimate the figure was 48.7 ps at tt. With the filtered header gate and a gear-5 step of 1/8 u it was 1.14, 1.34 and 1.20 ps at tt, ss and ff, with a loop bandwidth of 40 to 43 MHz. The product now resets gear 5 to 1/32 u with a 1/128 u integral step, chosen in the model for 7 to 14 MHz at every corner: the bandwidth is 10.9, 9.6 and 13.0 MHz and the integrated jitter 1.42, 2.23 and 1.11 ps at tt, ss and ff (estimates, model jitter run on each corner's fitted parameters).
 
 Cases from the second reading
 -----------------------------
@@ -127,7 +127,7 @@ Findings on revision 2
      - Hold B at the midpoint and rerun the two-state search only when both swap states agree in sign.
      - ``tb_deskew`` holds B while the two states disagree and reruns on agreement; logic bench case ``deskew_offset_4ps`` (+4 / -3.5 ps) holds B for 12 windows with the skew within 3 ps; the spine bench judges the worst skew over at least 10 windows after convergence for every seed.
    * - R5
-     - An in-lock band step with a fine preset from 64-cycle counts is 14 to 37 times gear 5's step.
+     - An in-lock band step with a fine preset from 64-cycle counts is 1.5 to 2.3 u off, 48 to 74 times gear 5's step of 1/32 u.
      - medium
      - The fine bank is sized for the measured drift; a band step in lock is a relock from gear 2 with lock low.
      - The measured drift is 141 u against 16 u, and the resistor reference that held it broke pushing at ss (see S6), so neither remedy is in place yet; listed in ``signoff/pending``.
