@@ -21,8 +21,8 @@ package pll_pkg;
   // gear 1 in the lowest field
   localparam int unsigned KiCodeBits = 4;
 
-  // gear-5 proportional step: codes 0 and 1 keep the meaning of the old
-  // one-bit select (1/16 u and 1/8 u), 2 and 3 halve the step below 1/16 u
+  // gear-5 proportional step. The loop bench writes codes 0 and 1 as 1/16 u
+  // and 1/8 u, so the smaller steps (1/32 u, 1/64 u) take codes 2 and 3.
   localparam int unsigned Gear5KpBits = 2;
 
   function automatic word_t gear5_kp_step(logic [Gear5KpBits-1:0] code);
