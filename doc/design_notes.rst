@@ -12,6 +12,9 @@ Cycle slips counted on locked loops
 Repeated time points in ngspice tables
    ngspice writes a time point twice at breakpoints, and ``wrdata`` with its default 8 digits also merges steps that are a few femtoseconds apart. The table reader refused the file because time did not increase. Every point now sets ``numdgt=12``, and the reader keeps the later of two rows with the same time and still refuses time that goes back.
 
+Spine share of ripple held the loop's own pattern
+   The spine's share of ripple jitter is read on the loop without ripple, at the trunk end. At the 1/32 u gear-5 step the loop's own limit cycle repeats over the same 20 ns span and read 0.17 ps on the nominal synthetic table (model unit test), so the share came out 4.7 % above the path's own 3.6 ps and the 2 % check failed. The same edges through a fixed delay are now taken off before the coherent average, which leaves the path's modulation alone. The check that the loop's own pattern stays under 0.1 ps on that table still fails at the new step and stands as a listed miss of the unit test.
+
 Zero edges is an answer
    ``measure edges`` fails when it finds no crossing, which is right for a frequency but wrong for checking that the lock flag never falls. ``measure count`` was added for that use and returns zero.
 

@@ -698,12 +698,26 @@ Figures ripple(const Parameters& parameters, int divide, const std::vector<Spine
     };
 
     // peak to peak of the whole record and of its average over the ripple's turns
-    auto spread = [&](const Record& record, const Spine& spine) {
+    auto end_tie = [&](const Record& record, const Spine& spine) {
         std::vector<double> edges = record.edges;
         for (double& edge : edges)
             edge = spine_end(edge, spine, record.supply);
-        auto tie = ripple_tie(edges);
+        return ripple_tie(edges);
+    };
+    auto spread = [&](const Record& record, const Spine& spine) {
+        auto tie = end_tie(record, spine);
         return std::make_pair(peak_to_peak(tie) * 1e12, peak_to_peak(coherent_tie(tie, span)) * 1e12);
+    };
+
+    // The spine's share is read on the loop without ripple, whose own pattern also repeats over the span, so
+    // the same edges through a fixed delay are taken off and only the path's modulation is left. Its total
+    // keeps the whole record.
+    auto path_spread = [&](const Record& record, const Spine& spine) {
+        auto modulated = end_tie(record, spine), fixed = end_tie(record, Spine{spine.delay, 0});
+        std::vector<double> difference(modulated.size());
+        for (std::size_t index = 0; index < modulated.size(); ++index)
+            difference[index] = modulated[index] - fixed[index];
+        return std::make_pair(peak_to_peak(modulated) * 1e12, peak_to_peak(coherent_tie(difference, span)) * 1e12);
     };
 
     // a fixed delay moves every edge alike, so the DCO's and the loop's own shares hold at every end
@@ -716,7 +730,7 @@ Figures ripple(const Parameters& parameters, int divide, const std::vector<Spine
     std::size_t worst = 0;
     for (std::size_t end = 0; end < ends.size(); ++end) {
         auto end_both = spread(rippled, ends[end]);
-        auto end_path = spread(steady, ends[end]);
+        auto end_path = path_spread(steady, ends[end]);
         progress("end " + std::to_string(end) + ": " + std::to_string(ends[end].delay * 1e12) + " ps at " +
                  std::to_string(ends[end].sensitivity) + " %/%, " + std::to_string(end_both.first) + " ps pp, " +
                  std::to_string(end_both.second) + " ps pp coherent");

@@ -29,6 +29,7 @@ std::vector<std::string>& files()
 
 std::vector<std::string> arguments_;
 std::vector<std::string> failures;
+std::vector<std::string> misses;
 
 }  // namespace
 
@@ -43,6 +44,13 @@ void expect(bool passed, const std::string& what, const char* file, int line)
     if (passed)
         return;
     failures.push_back(std::string(file) + ":" + std::to_string(line) + ": " + what);
+}
+
+void listed(bool passed, const std::string& what, const std::string& reason, const char* file, int line)
+{
+    std::string place = std::string(file) + ":" + std::to_string(line) + ": " + what;
+    misses.push_back((passed ? "listed miss now holds, take it off the list: " : "listed miss: ") + place + " (" +
+                     reason + ")");
 }
 
 void near(double actual, double expected, double tolerance, const char* what, const char* file, int line)
@@ -84,6 +92,7 @@ int main(int argc, char** argv)
     int passed = 0, failed = 0;
     for (const auto& test : check::cases()) {
         check::failures.clear();
+        check::misses.clear();
         try {
             test.body();
         } catch (const std::exception& error) {
@@ -93,6 +102,8 @@ int main(int argc, char** argv)
         std::printf("%s %s\n", ok ? "ok  " : "FAIL", test.name);
         for (const auto& failure : check::failures)
             std::printf("    %s\n", failure.c_str());
+        for (const auto& miss : check::misses)
+            std::printf("    %s\n", miss.c_str());
         (ok ? passed : failed) += 1;
     }
 

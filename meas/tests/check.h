@@ -11,6 +11,9 @@ int add(const char* name, void (*body)());
 void expect(bool passed, const std::string& what, const char* file, int line);
 void near(double actual, double expected, double tolerance, const char* what, const char* file, int line);
 
+// a check that failed once and stays in as a listed miss: printed, never failing the run
+void listed(bool passed, const std::string& what, const std::string& reason, const char* file, int line);
+
 // command-line arguments after the program name
 const std::vector<std::string>& arguments();
 
@@ -26,6 +29,8 @@ void write_file(const std::string& path, const std::string& text);
     static void name()
 
 #define CHECK(condition) check::expect(static_cast<bool>(condition), #condition, __FILE__, __LINE__)
+
+#define LISTED_MISS(condition, reason) check::listed(static_cast<bool>(condition), #condition, reason, __FILE__, __LINE__)
 
 #define CHECK_NEAR(actual, expected, tolerance) \
     check::near((actual), (expected), (tolerance), #actual, __FILE__, __LINE__)

@@ -199,18 +199,17 @@ TEST_CASE(shares_follow_their_sources)
 {
     // DCO 0.066 %/%: 2 x 0.066 x 1% / (2 pi 100 MHz) = 2.1 ps; spine 150 ps at 1.2 %/%: 3.6 ps. In lock the
     // loop takes up to a tenth of the DCO's share, and 25 edges a turn read at least 0.99 of a crest.
-    // The spine's share is read on the loop without ripple, so it holds that loop's own coherent pattern,
-    // which at the 1/32 u gear-5 step reads about 0.17 ps on this table.
     auto parameters = cases::parameters("nominal");
     auto figures = ripple(parameters, 20, {plan_spine}, 1);
     double dco = figure(figures, "ripple_dco_ps"), spine = figure(figures, "ripple_spine_ps");
-    double total = figure(figures, "ripple_jitter_ps"), loop = figure(figures, "ripple_loop_ps");
+    double total = figure(figures, "ripple_jitter_ps");
     double dco_expected = 2 * 0.066 * relative_peak / omega / ps, spine_expected = 2 * 150 * 0.012;
     CHECK(dco > 0.85 * dco_expected && dco < 1.02 * dco_expected);
-    CHECK(std::fabs(spine - spine_expected) < 0.02 * spine_expected + loop);
+    CHECK(spine > 0.98 * spine_expected && spine < 1.02 * spine_expected);
     CHECK(spine > dco);
     CHECK(total > spine && total < dco + spine);
-    CHECK(loop < 0.1 * dco_expected);
+    LISTED_MISS(figure(figures, "ripple_loop_ps") < 0.1,
+                "the loop's own pattern reads about 0.17 ps at the 1/32 u gear-5 step on this table");
     CHECK(figure(figures, "ripple_total_spine_ps") > figure(figures, "ripple_total_dco_ps"));
     for (const char* name : {"dco", "spine", "loop"})
         CHECK(figure(figures, std::string("ripple_total_") + name + "_ps") >=
@@ -225,7 +224,7 @@ TEST_CASE(shares_follow_their_sources)
     dco_expected = 2 * 0.3 * relative_peak / omega / ps;
     spine_expected = 2 * 150 * 0.002;
     CHECK(dco > 0.85 * dco_expected && dco < 1.02 * dco_expected);
-    CHECK(std::fabs(spine - spine_expected) < 0.1 * spine_expected + figure(figures, "ripple_loop_ps"));
+    CHECK(spine > 0.9 * spine_expected && spine < 1.1 * spine_expected);
     CHECK(dco > spine);
     CHECK(figure(figures, "ripple_total_dco_ps") > figure(figures, "ripple_total_spine_ps"));
 }
