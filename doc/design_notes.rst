@@ -108,6 +108,21 @@ Model table against the loop's DCO
 DCO bench load with div2
    The DCO benches load the DCO with an inverter of 3 and 3 fins on a supply of its own. An inverter of the prescaler's and div2's clock-pin fins (17 n, 15 p) stopped the fit's rail finder at ff on a time step too small at band4 and a singular matrix at a band capacitor, and a fit point at tt on a time step too small at en, twice each. The stand-in was put back. The loop bench drives the real prescaler and div2, and the model takes the probe's scale, so the loop and model see the real load; the DCO bench's figures do not, and this stands in the pending list.
 
+Behavioural models ignored beside the cells
+   The first settling probe at tt stopped in its operating point with singular matrices at the DCO's bank nodes. The loop bench's netlist holds every transistor cell, ngspice keeps the first definition of a subcircuit ("redefinition of .subckt dco, ignored"), so the models included after it were dropped and the transistor DCO ran without its bias. The settling run now writes its own netlist without the modelled cells.
+
+Bridge readings late by a time step
+   The prescaler model's bridge reads the DCO model's output at the first time point past mid-rail. With the old 10 ps model edges a test deck at a 2 ps maximum step read the edge 0 to 2 ps late from one cycle to the next. Edges of 0.2 ps and bridge delays of 0.1 ps did not help, because XSPICE takes every delay and edge below 1 ps as 1 ps (0.1, 0.5 and 1 ps gave the same delay), which put the behavioural chain 1.4 ps late at div4 and 1.9 ps late at div against the transistor fit (tt). The models now use 1 ps edges and bridge delays, which the fitted delays allow for. The chain then matches the transistors to 0.10 ps at tt and ss, and div and div_b come from one event, so the skew between them is exact.
+
+Prescaler delay follows the counter's state
+   The delay from the DCO's rising edge to div4 repeats a pattern of five values 0.75 ps apart at tt (22.36 to 23.11 ps), because the counter's clock load changes with its state. The prescaler model takes the mean, and the counter model takes the delay from the DCO edge to div through the div4 edge that clocks div, less that mean, so div and div_b reach the detector at the transistors' times.
+
+Dither running in the held probe
+   The settling probe compared the DCO model with the table at the held codes and failed at tt, because the dither bit is not held: the sigma-delta keeps running without reference edges and kept dither high 31.5 % of the time. The probe now compares the measured frequency with the time-weighted mean of the two codes (1e-6 fine units at tt).
+
+Settling run over its CPU budget
+   The settling probe took 24 CPU-seconds for 18 ns at tt with div2 on transistors, which put the 60-cycle run at about 5.3 CPU-minutes. In the settling run div2 only loads the DCO model, whose output ignores its load, so div2 is behavioural there too, which halved the probe. The divider fit first ran twice, once to find the div edge and once with the reference centred on it. The reference moved div by 0.04 ps (23.70 against 23.65 ps from div4, tt), so the fit now runs once with the detector idle, at 30 CPU-seconds.
+
 Blocks
 ------
 
