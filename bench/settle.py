@@ -99,7 +99,7 @@ def model_parameter_names():
     """Every .param name that the behavioural models read."""
     names = set()
     for path in MODEL_FILES:
-        names.update(re.findall(r"\{([a-z_]+\d*)\b", path.read_text()))
+        names.update(re.findall(r"\{([a-z_]\w*)\}", path.read_text()))
     return names - {"vdd", "rscale", "cscale", "wscale", "divide"}
 
 
@@ -165,6 +165,15 @@ def code_errors(measured, periods, dither_unit):
     if worst is None:
         fail("dco check: no periods")
     return worst
+
+
+def held_error(held, periods, fine, dither_unit):
+    """Worst error of the held code's periods against the fit, in fine units of that code."""
+    if not held:
+        fail("dco check: no periods of the held code")
+    base = min(fine, fit.FINE_MAX - 1)
+    expected = table_period(periods, fine, 0, dither_unit)
+    return max(((period - expected) / (periods[base] - periods[base + 1]) for period in held), key=abs)
 
 
 def step_errors(measured, periods):
@@ -343,10 +352,10 @@ def model_check(bench, parameters, periods, dither_unit, held_fine, divide, cycl
     codes = [(fine, dither) for dither in (0, 1) for fine in FINE_CODES]
     params = {"hold": f"{hold:.9e}", "window": f"{window:.9e}", "held_fine": held_fine, "held_dither": 0,
               "stop": f"{hold + len(codes) * window:.9e}", "maximum_step": f"{step:.4e}"}
-    title, body = fit.fill("settle_models", params, includes=(bench.header, *MODEL_FILES)).split("\n", 1)
-    values = dict(parameters, divide=divide)
-    deck = "\n".join([title, *(f".param {name}={value:.12g}" for name, value in values.items()), body])
-    return bench.run_points([("models", deck, ["wave.txt"])])[0] / "wave.txt", hold, window, codes
+    # the fitted values follow the model files, whose own defaults they replace
+    values = [f".param {name}={value:.12g}" for name, value in dict(parameters, divide=divide).items()]
+    deck = fit.fill("settle_models", params, values, includes=(bench.header, *MODEL_FILES))
+    return bench.run_points([("settle_models", deck, ["wave.txt"])])[0] / "wave.txt", hold, window, codes
 
 
 def model_results(bench, wave, hold, window, codes, clock_period):
@@ -464,16 +473,14 @@ def settling_run(bench, registers, divide, dco_fit, phase_error, cycles=60):
     swept, held, model_timing = model_results(bench, *check.result(), clock_period)
     error, error_fine, error_dither = code_errors(swept, periods, dco_fit.dither_unit)
     step_error, step_fine = step_errors({fine: swept[(fine, 0)] for fine in FINE_CODES}, periods)
-    expected = table_period(periods, held_fine, 0, dco_fit.dither_unit)
-    unit = periods[min(held_fine, fit.FINE_MAX - 1)] - periods[min(held_fine, fit.FINE_MAX - 1) + 1]
-    held_error = max((period - expected) / unit for period in held)
+    held_worst = held_error(held, periods, held_fine, dco_fit.dither_unit)
     (delay_error, delay_name), (edge_error, edge_name) = compare_timing(model_timing, timing)
     note(f"behavioural DCO against the fit, band {band}: worst {error:+.2e} fine units at fine {error_fine}, "
          f"dither {error_dither}; one-code step worst {100 * step_error:+.3f} % at fine {step_fine}; held fine "
-         f"{held_fine} over {cycles} reference cycles worst {held_error:+.2e} units")
+         f"{held_fine} over {cycles} reference cycles worst {held_worst:+.2e} units")
     note(f"behavioural dividers against the transistors: worst delay {delay_error * 1e12:+.3f} ps ({delay_name}), "
          f"worst edge {100 * edge_error:+.2f} % ({edge_name})")
-    if max(abs(error), abs(held_error)) > DCO_LIMIT_UNITS or abs(step_error) > STEP_LIMIT:
+    if max(abs(error), abs(held_worst)) > DCO_LIMIT_UNITS or abs(step_error) > STEP_LIMIT:
         fail("the behavioural DCO does not hold the fitted periods")
     if abs(delay_error) > DELAY_LIMIT or abs(edge_error) > RAMP_LIMIT:
         fail("the behavioural dividers do not hold the fitted timing")
@@ -483,7 +490,9 @@ def settling_run(bench, registers, divide, dco_fit, phase_error, cycles=60):
                             "--from", loop.RELEASE + 1e-9)
     frequency = 4 * running["freq_hz"]
     fine, share = probe_codes(bench, probe, loop.RELEASE + 1e-9)
-    probe_error = (1 / frequency - dithered_period(periods, fine, share, dco_fit.dither_unit)) / unit
+    base = min(fine, fit.FINE_MAX - 1)
+    probe_error = ((1 / frequency - dithered_period(periods, fine, share, dco_fit.dither_unit))
+                   / (periods[base] - periods[base + 1]))
     if abs(probe_error) > DCO_LIMIT_UNITS:
         fail(f"the probe's DCO is {probe_error:+.3f} fine units from the table at fine {fine}, dither share "
              f"{share:.3f}")

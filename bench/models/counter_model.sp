@@ -1,5 +1,12 @@
 * behavioural divide-by-4, 5 or 6 on the rising clock edge, set by the loop bench's .param value divide, with
-* the fitted delays and edges of div and div_b as .param values
+* the delays and edges of div and div_b
+
+* Defaults from the settling run's divider fit at tt, N = 20. A later .param line replaces them, and the settling
+* run gives its own corner's.
+.param counter_div_rise_delay=15.10p counter_div_fall_delay=19.29p counter_div_rise=12.49p counter_div_fall=10.32p
+.param counter_div_b_rise_delay=21.97p counter_div_b_fall_delay=18.05p counter_div_b_rise=7.35p
++ counter_div_b_fall=7.03p counter_high_cycles={floor(divide/8)}
+
 .subckt counter vdd vss clk n_sel1 n_sel0 div div_b
 ain [clk] [clock] counter_model_adc
 .model counter_model_adc adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p)

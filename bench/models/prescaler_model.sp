@@ -1,5 +1,10 @@
-* behavioural divide-by-4 on the rising clock edge, with the bench's .param values prescaler_rise_delay and
-* prescaler_fall_delay from the bridge's reading of clk to the start of the q edge
+* behavioural divide-by-4 on the rising clock edge, with delays from the bridge's reading of clk to the start of
+* the q edge
+
+* Defaults from the settling run's divider fit at tt, N = 20. A later .param line replaces them, and the settling
+* run gives its own corner's.
+.param prescaler_rise_delay=21.21p prescaler_fall_delay=16.94p
+
 .subckt prescaler vdd vss clk rst q qb
 ain [clk] [clock] prescaler_model_adc
 .model prescaler_model_adc adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p)

@@ -1,5 +1,6 @@
 import math
 import sys
+import tempfile
 import types
 import unittest
 from pathlib import Path
@@ -9,7 +10,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[2] / "bench"))
 import fit  # noqa: E402
 import loop  # noqa: E402
 import settle  # noqa: E402
-from common import BenchError  # noqa: E402
+from common import Bench, BenchError  # noqa: E402
 
 # a band of 200 ps at fine 0 that shortens by 0.34 ps a code, plus a small bend
 PERIODS = [200e-12 - 0.34e-12 * fine + 0.001e-12 * fine * fine for fine in range(64)]
@@ -28,6 +29,125 @@ def registers(**changes):
 TIMING = {"prescaler_rise": 22e-12, "prescaler_fall": 24e-12, "div_rise": 31e-12, "div_fall": 29e-12,
           "div_b_rise": 30e-12, "div_b_fall": 32e-12, "div_rise_time": 9e-12, "div_fall_time": 7.5e-12,
           "div_b_rise_time": 9.6e-12, "div_b_fall_time": 6e-12, "high_cycles": 2}
+
+
+def ramps(edges, high, length):
+    """Corner points of a signal from its (start, rising) edges with linear ramps of the given length."""
+    points = [(0.0, 0.0 if edges[0][1] else high)]
+    for start, rising in edges:
+        points += [(start, 0.0 if rising else high), (start + length, high if rising else 0.0)]
+    return points
+
+
+def level_at(points, time):
+    for (time_a, value_a), (time_b, value_b) in zip(points, points[1:]):
+        if time_a <= time <= time_b:
+            return value_a if time_b == time_a else value_a + (value_b - value_a) * (time - time_a) / (time_b - time_a)
+    return points[-1][1]
+
+
+def divider_wave(path, swap=False, vdd=0.7):
+    """dco_out at 200 ps and 1 ps edges; div4 22 ps (rise) and 18 ps (fall) after its clocking edge's mid-rail;
+    div high for two of five div4 periods, rising 23 and falling 26 ps after div4 with 12.5 and 10 ps ramps;
+    div_b falling 23.5 and rising 27 ps after div4 with 7 ps ramps."""
+    period = 200e-12
+    clock = [(index * period + 10e-12 + rising * period / 2, not rising) for index in range(60) for rising in (0, 1)]
+    clock_mid = [start + 0.5e-12 for start, rising in clock if rising]
+    div4 = [(clock_mid[index] + (22e-12 if index % 4 == 0 else 18e-12) - 0.5e-12, index % 4 == 0)
+            for index in range(len(clock_mid)) if index % 2 == 0]
+    div4_mid = [start + 0.5e-12 for start, rising in div4 if rising]
+    div, div_b = [], []
+    for index, mid in enumerate(div4_mid):
+        if index % 5 == 0:
+            div.append((mid + 23e-12 - 6.25e-12, True))
+            div_b.append((mid + 23.5e-12 - 3.5e-12, False))
+        elif index % 5 == 2:
+            div.append((mid + 26e-12 - 5e-12, False))
+            div_b.append((mid + 27e-12 - 3.5e-12, True))
+    signals = {"v(dco_out)": ramps(clock, vdd, 1e-12), "v(div4)": ramps(div4, vdd, 1e-12)}
+    signals["v(div)"] = [(0.0, 0.0)] + [point for start, rising in div for point in
+                                        ((start, 0.0 if rising else vdd), (start + (12.5e-12 if rising else 10e-12),
+                                                                           vdd if rising else 0.0))]
+    signals["v(div_b)"] = ramps(div_b, vdd, 7e-12)
+    if swap:
+        signals["v(div)"], signals["v(div_b)"] = signals["v(div_b)"], signals["v(div)"]
+    times = sorted({time for points in signals.values() for time, _ in points} | {index * 5e-12 for index in range(2400)})
+    rows = ["time " + " ".join(signals)]
+    rows += [f"{time:.15e} " + " ".join(f"{level_at(points, time):.12e}" for points in signals.values())
+             for time in times]
+    Path(path).write_text("\n".join(rows) + "\n")
+
+
+class DividerTiming(unittest.TestCase):
+    def setUp(self):
+        self.folder = tempfile.TemporaryDirectory()
+        self.wave = Path(self.folder.name) / "wave.txt"
+        self.bench = Bench.__new__(Bench)
+        self.bench.vdd = 0.7
+
+    def tearDown(self):
+        self.folder.cleanup()
+
+    def test_known_delays_edges_and_high_time(self):
+        divider_wave(self.wave)
+        timing = settle.divider_timing(self.bench, self.wave, 200e-12, 1e-9, 11e-9)
+        expected = {"prescaler_rise": 22, "prescaler_fall": 18, "div_rise": 23, "div_fall": 26,
+                    "div_b_rise": 27, "div_b_fall": 23.5, "div_rise_time": 7.5, "div_fall_time": 6,
+                    "div_b_rise_time": 4.2, "div_b_fall_time": 4.2}
+        for name, value in expected.items():
+            self.assertAlmostEqual(timing[name] * 1e12, value, places=6, msg=name)
+        self.assertEqual(timing["high_cycles"], 2)
+
+    def test_swapped_outputs_are_seen(self):
+        divider_wave(self.wave, swap=True)
+        timing = settle.divider_timing(self.bench, self.wave, 200e-12, 1e-9, 11e-9)
+        self.assertAlmostEqual(timing["div_rise"] * 1e12, 27, places=6)
+        self.assertAlmostEqual(timing["div_fall"] * 1e12, 23.5, places=6)
+        self.assertEqual(timing["high_cycles"], 3)
+
+    def test_missing_signal_fails(self):
+        divider_wave(self.wave)
+        text = self.wave.read_text().replace("v(div_b)", "v(other)", 1)
+        self.wave.write_text(text)
+        with self.assertRaises(BenchError):
+            settle.divider_timing(self.bench, self.wave, 200e-12, 1e-9, 11e-9)
+
+
+class ModelsAgainstTable(unittest.TestCase):
+    """The behavioural DCO and dividers in ngspice against a known table and known divider timing."""
+
+    @classmethod
+    def setUpClass(cls):
+        cls.folder = tempfile.TemporaryDirectory()
+        bench = Bench.__new__(Bench)
+        bench.vdd, bench.workers, bench.dir = 0.7, 1, Path(cls.folder.name)
+        bench.header = bench.dir / "header.spice"
+        bench.header.write_text(".param vdd=0.7\n.param rscale=1\n.param cscale=1\n.param wscale=1\n")
+        parameters = settle.dco_parameters(TABLE, 19, 0.6)
+        parameters.update(settle.divider_parameters(TIMING))
+        check = settle.model_check(bench, parameters, PERIODS, 0.6, 27, 20, 1, 2e-12)
+        cls.swept, cls.held, cls.timing = settle.model_results(bench, *check, 200e-12)
+
+    @classmethod
+    def tearDownClass(cls):
+        cls.folder.cleanup()
+
+    def test_every_code_and_dither_within_a_hundredth_of_a_unit(self):
+        self.assertEqual(len(self.swept), 128)
+        self.assertLess(abs(settle.code_errors(self.swept, PERIODS, 0.6)[0]), 0.01)
+        self.assertLess(abs(settle.held_error(self.held, PERIODS, 27, 0.6)), 0.01)
+
+    def test_one_code_moves_one_step(self):
+        self.assertLess(abs(settle.step_errors({fine: self.swept[(fine, 0)] for fine in range(64)}, PERIODS)[0]), 0.02)
+
+    def test_dither_of_other_size_or_sign_is_seen(self):
+        self.assertGreater(abs(settle.code_errors(self.swept, PERIODS, 0.3)[0]), 0.25)
+        self.assertGreater(abs(settle.code_errors(self.swept, PERIODS, -0.6)[0]), 1.0)
+
+    def test_divider_chain_holds_the_fitted_timing(self):
+        (delay, _), (edge, _) = settle.compare_timing(self.timing, TIMING)
+        self.assertLess(abs(delay), settle.DELAY_LIMIT)
+        self.assertLess(abs(edge), settle.RAMP_LIMIT)
 
 
 class DeckOptions(unittest.TestCase):
