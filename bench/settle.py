@@ -32,6 +32,7 @@ DELAY_SPREAD_LIMIT = 0.5e-12
 # div4's delay follows the counter's state, 0.75 ps from end to end at tt
 PRESCALER_SPREAD_LIMIT = 1.5e-12
 
+# The behavioural DCO has no integration error, so the behavioural runs keep one step at every corner.
 MAXIMUM_STEP = 2e-12
 
 # model check: periods of every fine code, dither low and high, after the held code over the run's length
@@ -426,7 +427,11 @@ def dithered_period(periods, fine, share, dither_unit):
 
 def settling_run(bench, registers, divide, dco_fit, phase_error, cycles=60):
     """The loop deck with the DCO, prescaler and counter behavioural and fitted at the bench's corner, started
-    from the registers with the given phase error; returns lock, phase error and CPU."""
+    from the registers with the given phase error; returns lock, phase error and CPU.
+
+    cpu_minutes counts every child process that ended during the call, so it includes any other point that the
+    caller runs alongside.
+    """
     started = fit.children_cpu()
     if divide not in loop.N_SELECT:
         fail(f"N = {divide} is not a ratio of the counter (16, 20 or 24)")
@@ -437,14 +442,12 @@ def settling_run(bench, registers, divide, dco_fit, phase_error, cycles=60):
     fit.share_workers(bench)
     target = divide * loop.REFERENCE_HZ
     clock_period = 1 / target
-    step = fit.dco_step(clock_period)
     band = registers["preset_band"]
     periods = checked_band(dco_fit.table, band)
     parameters = dco_parameters(dco_fit.table, band, dco_fit.dither_unit)
 
     # dividers on transistors at the corner, at the loop deck's step
-    timing = divider_fit(bench, divide, step)
-    step = MAXIMUM_STEP
+    timing = divider_fit(bench, divide, fit.dco_step(clock_period))
     parameters.update(divider_parameters(timing))
     note(f"dividers at {bench.corner}, N = {divide}: DCO to div4 {timing['prescaler_rise'] * 1e12:.2f} / "
          f"{timing['prescaler_fall'] * 1e12:.2f} ps (rise / fall), div4 to div {timing['div_rise'] * 1e12:.2f} / "
@@ -459,15 +462,15 @@ def settling_run(bench, registers, divide, dco_fit, phase_error, cycles=60):
     if missing:
         fail(f"no value for model parameters {', '.join(sorted(missing))}")
 
-    # the models alone beside the probe, which runs the loop deck with the logic held at its presets
+    # the models alone beside the probe, which has no reference edge after the start pulse
     held_fine = min(int(preset[1]), fit.FINE_MAX)
     check = fit.ThreadResult(model_check, bench, parameters, periods, dco_fit.dither_unit, held_fine, divide,
-                             cycles, step)
+                             cycles, MAXIMUM_STEP)
     probe_stop = loop.RELEASE + loop.DECISION_EDGE * loop.REFERENCE_PERIOD + 1e-9
     cells = model_bench(bench)
     probe_folder, step = loop.run_with_retry(
         bench, "settle_probe", lambda size: loop.deck_text(cells, options, preset, divide, None, probe_stop, size),
-        loop.step_ladder(step))
+        loop.step_ladder(MAXIMUM_STEP))
     probe = probe_folder / "wave.txt"
 
     swept, held, model_timing = model_results(bench, *check.result(), clock_period)

@@ -120,6 +120,9 @@ Prescaler delay follows the counter's state
 Dither running in the held probe
    The settling probe compared the DCO model with the table at the held codes and failed at tt, because the dither bit is not held: the sigma-delta keeps running without reference edges and kept dither high 31.5 % of the time. The probe now compares the measured frequency with the time-weighted mean of the two codes (1e-6 fine units at tt).
 
+Model defaults ahead of the fitted values
+   The prescaler and counter models carry tt values as defaults, so that the loop bench can use them without a fit. ngspice takes the last definition of a parameter, wherever it is used, and the models check first wrote the fitted values ahead of the model files. Its test against a known divider timing then read the tt defaults (8.3 ps off). The fitted values now follow the model files there, as they do in the loop deck.
+
 Settling run over its CPU budget
    The settling probe took 24 CPU-seconds for 18 ns at tt with div2 on transistors, which put the 60-cycle run at about 5.3 CPU-minutes. In the settling run div2 only loads the DCO model, whose output ignores its load, so div2 is behavioural there too, which halved the probe. The divider fit first ran twice, once to find the div edge and once with the reference centred on it. The reference moved div by 0.04 ps (23.70 against 23.65 ps from div4, tt), so the fit now runs once with the detector idle, at 30 CPU-seconds.
 
