@@ -40,7 +40,8 @@ CODE_WINDOW_PERIODS = 8
 HELD_GUARD_PERIODS = 2
 DCO_LIMIT_UNITS = 0.02
 STEP_LIMIT = 0.02
-DELAY_LIMIT = 0.15e-12
+# the bridges read an edge at the first time point past mid-rail, 0.1 ps late at a 2 ps step, 0.2 ps at 1 ps
+DELAY_LIMIT = 0.3e-12
 RAMP_LIMIT = 0.02
 
 
@@ -327,20 +328,22 @@ def compare_timing(model, transistors):
 # runs
 
 def divider_fit(bench, divide, step):
-    """Divider timing on transistors at the bench's corner, with the detector idle as the load."""
+    """Divider timing on transistors at the bench's corner, with the detector idle as the load. A time step too
+    small repeats the run on the loop deck's ladder of shorter steps."""
     clock_period = 1 / (divide * loop.REFERENCE_HZ)
     start = SETTLE_CYCLES * loop.REFERENCE_PERIOD
     stop = (SETTLE_CYCLES + MEASURED_CYCLES) * loop.REFERENCE_PERIOD
     params = {"clock_delay": "20p", "clock_period": f"{clock_period:.9e}", "n_sel": loop.N_SELECT[divide],
               "reference_on": 0, "reference_delay": f"{stop + loop.REFERENCE_PERIOD:.6e}",
-              "reference_period": f"{loop.REFERENCE_PERIOD:.9e}", "stop": f"{stop + 0.1e-9:.6e}",
-              "maximum_step": f"{step:.4e}"}
+              "reference_period": f"{loop.REFERENCE_PERIOD:.9e}", "stop": f"{stop + 0.1e-9:.6e}"}
     held, _ = loop.divider_state(bench.vdd, {"prescaler", "counter", "div2"})
     _, guessed = loop.divider_state(bench.vdd, {"bbpd"})
     presets = [".ic " + " ".join(f"v({node})={level:.6g}" for node, level in held.items()),
                ".nodeset " + " ".join(f"v({node})={level:.6g}" for node, level in guessed.items())]
-    folder = bench.run_points([("settle_divider", fit.bench_deck(bench, "settle_divider", params, presets),
-                                ["wave.txt"])])[0]
+    folder, _ = loop.run_with_retry(
+        bench, "settle_divider",
+        lambda size: fit.bench_deck(bench, "settle_divider", dict(params, maximum_step=f"{size:.4e}"), presets),
+        loop.step_ladder(step))
     return divider_timing(bench, folder / "wave.txt", clock_period, start, stop)
 
 
