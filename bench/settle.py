@@ -42,7 +42,7 @@ DCO_LIMIT_UNITS = 0.02
 STEP_LIMIT = 0.02
 # the bridges read an edge at the first time point past mid-rail, 0.1 ps late at a 2 ps step, 0.2 ps at 1 ps
 DELAY_LIMIT = 0.3e-12
-RAMP_LIMIT = 0.02
+EDGE_LIMIT = 0.2e-12
 
 
 # registers and deck
@@ -314,14 +314,14 @@ def divider_parameters(timing):
 
 
 def compare_timing(model, transistors):
-    """Worst delay error (s) and worst relative edge error of the model chain against the transistor fit, each
-    with its name; fails when the counter's high time differs."""
+    """Worst delay error and worst edge error (s) of the model chain against the transistor fit, each with its
+    name; fails when the counter's high time differs."""
     if model["high_cycles"] != transistors["high_cycles"]:
         fail(f"divider model: high for {model['high_cycles']} div4 periods against {transistors['high_cycles']}")
     delays = [name for name in transistors if name != "high_cycles" and not name.endswith("_time")]
     edges = [name for name in transistors if name.endswith("_time")]
     delay = max(((model[name] - transistors[name], name) for name in delays), key=lambda item: abs(item[0]))
-    edge = max(((model[name] / transistors[name] - 1, name) for name in edges), key=lambda item: abs(item[0]))
+    edge = max(((model[name] - transistors[name], name) for name in edges), key=lambda item: abs(item[0]))
     return delay, edge
 
 
@@ -485,10 +485,10 @@ def settling_run(bench, registers, divide, dco_fit, phase_error, cycles=60):
          f"dither {error_dither}; one-code step worst {100 * step_error:+.3f} % at fine {step_fine}; held fine "
          f"{held_fine} over {cycles} reference cycles worst {held_worst:+.2e} units")
     note(f"behavioural dividers against the transistors: worst delay {delay_error * 1e12:+.3f} ps ({delay_name}), "
-         f"worst edge {100 * edge_error:+.2f} % ({edge_name})")
+         f"worst edge {edge_error * 1e12:+.3f} ps ({edge_name})")
     if max(abs(error), abs(held_worst)) > DCO_LIMIT_UNITS or abs(step_error) > STEP_LIMIT:
         fail("the behavioural DCO does not hold the fitted periods")
-    if abs(delay_error) > DELAY_LIMIT or abs(edge_error) > RAMP_LIMIT:
+    if abs(delay_error) > DELAY_LIMIT or abs(edge_error) > EDGE_LIMIT:
         fail("the behavioural dividers do not hold the fitted timing")
 
     # the probe's DCO against the table at the codes the logic holds

@@ -147,7 +147,7 @@ class ModelsAgainstTable(unittest.TestCase):
     def test_divider_chain_holds_the_fitted_timing(self):
         (delay, _), (edge, _) = settle.compare_timing(self.timing, TIMING)
         self.assertLess(abs(delay), settle.DELAY_LIMIT)
-        self.assertLess(abs(edge), settle.RAMP_LIMIT)
+        self.assertLess(abs(edge), settle.EDGE_LIMIT)
 
 
 class DeckOptions(unittest.TestCase):
@@ -418,7 +418,7 @@ class CompareTiming(unittest.TestCase):
                          div_fall_time=TIMING["div_fall_time"] * 1.02)
             (delay, _), (edge, name) = settle.compare_timing(model, TIMING)
             self.assertAlmostEqual(delay, -0.3e-12, delta=1e-18)
-            self.assertAlmostEqual(edge, 0.02, places=9)
+            self.assertAlmostEqual(edge, 0.15e-12, delta=1e-18)
             self.assertEqual(name, "div_fall_time")
 
     def test_other_high_time_fails(self):
