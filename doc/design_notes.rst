@@ -129,6 +129,9 @@ Time step too small in the divider fit at ff
 Divider edge read long in the models check
    At ff the models check read div_b's rising edge (20 to 80 %) 3.0 % longer than the transistors' 3.52 ps and failed its 2 % limit. The end of the model's 5.9 ps ramp fell between two time points 2 ps apart, so the 80 % crossing was interpolated across the corner, 0.11 ps late. The check now compares edges in picoseconds, with a limit of 0.2 ps.
 
+Time step too small in the settling run at ff
+   The settling run at ff (N = 16) stopped on a time step too small at 144.2 ns with a 2 ps maximum step, cause unrecorded, in a deck whose only transistors are the detector and div2's load. It repeats on the loop deck's ladder of steps, as the transistor loop does.
+
 Settling run over its CPU budget
    The settling probe took 24 CPU-seconds for 18 ns at tt with div2 on transistors, which put the 60-cycle run at about 5.3 CPU-minutes. In the settling run div2 only loads the DCO model, whose output ignores its load, so div2 is behavioural there too, which halved the probe. The divider fit first ran twice, once to find the div edge and once with the reference centred on it. The reference moved div by 0.04 ps (23.70 against 23.65 ps from div4, tt), so the fit now runs once with the detector idle, at 30 CPU-seconds.
 
