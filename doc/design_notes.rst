@@ -134,7 +134,7 @@ Time step too small in the settling run at ff
 
 Settling run over its CPU budget (open)
    The settling probe took 24 CPU-seconds for 18 ns at tt with div2 on transistors, which put the 60-cycle run at about 5.3 CPU-minutes. In the settling run div2 only loads the DCO model, whose output ignores its load, so div2 is behavioural there too, which halved the probe. The divider fit first ran twice, once to find the div edge and once with the reference centred on it. The reference moved div by 0.04 ps (23.70 against 23.65 ps from div4, tt), so the fit now runs once with the detector idle, at 30 CPU-seconds.
-   The whole settling run then took 3.5 CPU-minutes at tt and 4.1 at ss, by hand with two runs side by side. On the final version, with the machine's load average near 9 on 8 cores, it took 4.6, 6.1 and 8.6 CPU-minutes at tt, ss and ff, the loop run taking 3.4, 4.5 and 6.9 of them. The ff figure includes the loop run stopped at 144 ns and repeated at 1.9 ps. A 4 ps maximum step for the behavioural runs failed the models check at tt: the bridges read the 1 ps edges 0.67 ps late, and the sweep's fine steps read up to 1.7 % off because the edges fell between time points.
+   The whole settling run then took 3.5 CPU-minutes at tt and 4.1 at ss, by hand, each beside one other simulation. On the final version, with the machine's load average near 9 on 8 cores, it took 4.6, 6.1 and 8.6 CPU-minutes at tt, ss and ff, the loop run taking 3.4, 4.5 and 6.9 of them. The ff figure includes the loop run stopped at 144 ns and repeated at 1.9 ps. A 4 ps maximum step for the behavioural runs failed the models check at tt: the bridges read the 1 ps edges 0.67 ps late, and the sweep's fine steps read up to 1.7 % off because the edges fell between time points.
 
 Blocks
 ------
