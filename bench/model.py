@@ -103,18 +103,21 @@ def main(corner=None, workers=None, argv=()):
     start = fit.children_cpu()
     note(f"model at {bench.corner}: {bench.vdd:g} V, {bench.temp:g} C, {bench.workers} workers")
 
-    # A bias that does not start is a result for the model's cold start, not a failed bench: every
-    # other run presets the bias at its operating point.
     dco_fit = fit.DcoFit(bench)
     settle = dco_fit.start()
     held = dco_fit.sweep.bias["nominal"]["vbp"]
     figure("bias_started", 0 if settle is None else 1)
+
+    # The model's DCO never runs without a started bias, so no model run could lock. The fits only feed the
+    # model, so they are skipped, and the cold start rows get no figure.
     if settle is None:
-        note(f"bias from the unpowered state: vbp {dco_fit.vbp_final:.4f} V at the end of the run, did not start")
-    else:
-        figure("bias_settle_ns", settle * 1e9)
-        note(f"bias from the unpowered state: vbp {dco_fit.vbp_final:.4f} V, settled {settle * 1e9:.1f} ns "
-             f"after enable; {held:.4f} V held from the preset ({1e3 * (held - dco_fit.vbp_final):+.2f} mV)")
+        note(f"bias from the unpowered state: vbp {dco_fit.vbp_final:.4f} V at the end of the run, did not start, "
+             f"so the fits and the model runs were not made")
+        note(f"model bench at {bench.corner}: {(fit.children_cpu() - start) / 60:.1f} CPU-minutes in all")
+        return
+    figure("bias_settle_ns", settle * 1e9)
+    note(f"bias from the unpowered state: vbp {dco_fit.vbp_final:.4f} V, settled {settle * 1e9:.1f} ns "
+         f"after enable; {held:.4f} V held from the preset ({1e3 * (held - dco_fit.vbp_final):+.2f} mV)")
 
     detector = fit.ThreadResult(fit.DetectorFit(bench).run)
     dco_fit.run()
@@ -190,22 +193,19 @@ def main(corner=None, workers=None, argv=()):
     # The ripple run needs the spine's delay against vdd from the spine deck at this corner. When the spine
     # runs fail, the ripple rows get no figure and the other rows stand.
     delays = None
-    if settle is not None:
-        spine_start = fit.children_cpu()
-        try:
-            delays = spine_delays(bench)
-        except BenchError as error:
-            note(f"ripple: {error}; the ripple rows get no figure")
-        else:
-            for end, (low, high) in delays.items():
-                note(f"spine end {end}: insertion delay {low * 1e12:.3f} ps at {1 - SPINE_STEP:g} vdd and "
-                     f"{(low + high) / 2 * 1e12:.3f} ps at vdd")
-            note(f"spine insertion delays: {(fit.children_cpu() - spine_start) / 60:.1f} CPU-minutes")
+    spine_start = fit.children_cpu()
+    try:
+        delays = spine_delays(bench)
+    except BenchError as error:
+        note(f"ripple: {error}; the ripple rows get no figure")
+    else:
+        for end, (low, high) in delays.items():
+            note(f"spine end {end}: insertion delay {low * 1e12:.3f} ps at {1 - SPINE_STEP:g} vdd and "
+                 f"{(low + high) / 2 * 1e12:.3f} ps at vdd")
+        note(f"spine insertion delays: {(fit.children_cpu() - spine_start) / 60:.1f} CPU-minutes")
 
-    # Without a bias the loop never locks, so the locked runs are left out and their rows get no figure.
     figures = {}
-    runs = [name for name in RUNS if name != "ripple"] if settle is not None else ["cold"]
-    for name in runs:
+    for name in [name for name in RUNS if name != "ripple"]:
         figures.update(run_model(bench, name, parameters))
     if delays is not None:
         given = ",".join(f"{delay * 1e12:.6f}" for pair in delays.values() for delay in pair)
@@ -216,8 +216,6 @@ def main(corner=None, workers=None, argv=()):
                  f"with the supply, noise sources off; {(fit.children_cpu() - ripple_start) / 60:.2f} "
                  f"CPU-minutes of the model")
     note(f"cold starts: {figures['starts']:g}, unlocked {figures['unlocked']:g}")
-    if settle is None:
-        note("the bias did not start, so the jitter and supply-step runs were not made")
     for name in ("lock_us", "unlocked", "jitter_ps", "jitter_dco_white_ps", "jitter_dco_flicker_ps",
                  "jitter_detector_ps", "jitter_sigma_delta_ps", "jitter_bang_bang_ps", "bandwidth_mhz",
                  "step_excursion_ps", "step_lock_held", "jitter_locked", "supply_step_locked",
