@@ -73,7 +73,7 @@ def spine_delays(bench):
             for end in SPINE_ENDS}
 
 
-def noise_estimate(bench, band, fine, bias):
+def noise_estimate(bench, band, fine, bias, rail):
     """White period jitter and flicker phase noise of the DCO at the code, or None without the noise bench.
 
     The noise bench builds its own sweep, whose bias would start from the unpowered state again. Its
@@ -91,7 +91,7 @@ def noise_estimate(bench, band, fine, bias):
     module = noise.dco
     noise.dco = types.SimpleNamespace(**{**vars(dco), "Sweep": HeldSweep})
     try:
-        return noise.dco_noise(bench, band, fine)
+        return noise.dco_noise(bench, band, fine, rail)
     finally:
         noise.dco = module
 
@@ -123,7 +123,9 @@ def main(corner=None, workers=None, argv=()):
     dco_fit.run()
     band, fine = dco_fit.code
     try:
-        noise = noise_estimate(bench, band, fine, dco_fit.sweep.bias["nominal"])
+        # the fit's settled rail at the code centres the noise bench's rail runs
+        rail = dco.settled_rail(dco_fit.sweep, dco_fit.results[(band, fine, "nominal")])
+        noise = noise_estimate(bench, band, fine, dco_fit.sweep.bias["nominal"], rail)
     except BenchError as error:
         # The estimate refuses a poor fit of the kick response or of the header and bias spectrum. The model
         # then has no noise to run with, and its rows get no figure. Any other failure fails the bench.
