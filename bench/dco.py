@@ -44,8 +44,9 @@ TABLE_LONGEST_STEP = 2e-12
 DRIFT_LIMIT = 8e-6
 RAIL_TAU = 7e-9
 
-FINDER_STOP = 30e-9
-FINDER_WINDOWS = (6e-9, 14e-9, 22e-9, 30e-9)
+# Three 4 ns windows from 2.5 ns extrapolate to within 1 uV of three 8 ns windows from 6 ns (tt), at half the run.
+FINDER_STOP = 14.5e-9
+FINDER_WINDOWS = (2.5e-9, 6.5e-9, 10.5e-9, 14.5e-9)
 
 RIPPLE_PEAK = 7e-3
 RIPPLE_HZ = 100e6
