@@ -177,7 +177,7 @@ DCO drift over temperature (open)
    The resistor reference is not in the product, because it breaks the DCO's pushing row at ss. A reference slope tuned for a lower rail, or a header whose output conductance does not fall with its margin, is still needed. The filtered header gate adds a slow drift of its own: gate leakage through its resistor builds 0.76 mV (tt) to 1.6 mV (ss) on vbp over about 160 µs, after the search, and its effect on frequency was not measured.
 
 DCO bench over its CPU cap at ff
-   In the clean-clone CI run the DCO bench took 41.3 CPU-minutes at ff against a cap of 40. By hand at tt its ngspice runs took 32.5 CPU-minutes (``python3 bench/run.py dco --corner tt``, 176 runs for 160 points): 26.8 for the first run of every table point, 2.1 for 16 reruns from presets that missed, 1.3 for the ripple point, 1.1 for the rail finder and 1.3 for the three bias start-ups. The rail finder now runs 14.5 ns instead of 30 ns, and its extrapolated rail agreed with the longer run's within 1 µV at tt. The table points cannot be cut without changing the figures. The same DCO point deck took between 5.4 and 10.5 CPU-seconds in repeated runs on this machine, depending on its load, so a bench's CPU-minutes in CI depend as much on what runs beside it as on the bench. The KLU solver gave the same frequency and rail to eight digits but was not faster in paired runs, and ngspice 45 refuses .noise with it, so the decks keep the default solver.
+   In the clean-clone CI run the DCO bench took 41.3 CPU-minutes at ff against a cap of 40. By hand at tt its ngspice runs took 32.5 CPU-minutes (``python3 bench/run.py dco --corner tt``, 176 runs for 160 points): 26.8 for the first run of every table point, 2.1 for 16 reruns from presets that missed, 1.3 for the ripple point, 1.1 for the rail finder and 1.3 for the three bias start-ups. The rail finder now runs 14.5 ns instead of 30 ns, and its extrapolated rail agreed with the longer run's within 1 µV at tt. With it the bench at tt wrote 3% fewer time points and gave every figure unchanged to five digits, but took 36.9 CPU-minutes at a load average of 13 to 16 against 32.5 at about 6. The table points cannot be cut without changing the figures. The same DCO point deck took between 5.4 and 10.5 CPU-seconds in repeated runs on this machine, depending on its load, so a bench's CPU-minutes in CI depend as much on what runs beside it as on the bench. The KLU solver gave the same frequency and rail to eight digits but was not faster in paired runs, and ngspice 45 refuses .noise with it, so the decks keep the default solver.
 
 Spine
 -----
