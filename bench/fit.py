@@ -448,18 +448,8 @@ class DcoFit:
 
         guess = rail_finder(sweep)
         note(f"dco fit: rail finder {guess:.5f} V")
-
-        # The middle anchors go first and give the rail's drift slope, so the outer anchors start from their
-        # settled rails and correct with the corner's own slope. From the finder's rail with the default
-        # slope, every anchor took three runs at ss.
-        middle = dco.ANCHORS[1]
         requests = {(band, fine, "nominal"): (band, fine, "nominal", guess, 1 / target)
-                    for band, fine in ANCHOR_POINTS if band == middle}
-        self.results.update(sweep.run(requests, power=True))
-        requests = {(band, fine, "nominal"): (band, fine, "nominal",
-                                              dco.settled_rail(sweep, self.results[(middle, fine, "nominal")]),
-                                              1 / target)
-                    for band, fine in ANCHOR_POINTS if band != middle}
+                    for band, fine in ANCHOR_POINTS}
         self.results.update(sweep.run(requests, power=True))
         rails = {fine: {band: self.results[(band, fine, "nominal")]["preset"] for band in dco.ANCHORS}
                  for fine in (0, FINE_MAX)}

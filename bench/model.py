@@ -73,7 +73,7 @@ def spine_delays(bench):
             for end in SPINE_ENDS}
 
 
-def noise_estimate(bench, band, fine, bias, rail):
+def noise_estimate(bench, band, fine, bias):
     """White period jitter and flicker phase noise of the DCO at the code, or None without the noise bench.
 
     The noise bench builds its own sweep, whose bias would start from the unpowered state again. Its
@@ -91,7 +91,7 @@ def noise_estimate(bench, band, fine, bias, rail):
     module = noise.dco
     noise.dco = types.SimpleNamespace(**{**vars(dco), "Sweep": HeldSweep})
     try:
-        return noise.dco_noise(bench, band, fine, rail)
+        return noise.dco_noise(bench, band, fine)
     finally:
         noise.dco = module
 
@@ -123,9 +123,7 @@ def main(corner=None, workers=None, argv=()):
     dco_fit.run()
     band, fine = dco_fit.code
     try:
-        # the fit's settled rail at the code centres the noise bench's rail runs
-        rail = dco.settled_rail(dco_fit.sweep, dco_fit.results[(band, fine, "nominal")])
-        noise = noise_estimate(bench, band, fine, dco_fit.sweep.bias["nominal"], rail)
+        noise = noise_estimate(bench, band, fine, dco_fit.sweep.bias["nominal"])
     except BenchError as error:
         # The estimate refuses a poor fit of the kick response or of the header and bias spectrum. The model
         # then has no noise to run with, and its rows get no figure. Any other failure fails the bench.
