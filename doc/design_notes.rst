@@ -297,8 +297,8 @@ Noise estimate refused at ss
 Model limit cycle slower than the transistors'
    The loop bench's first agreement figure was 21.4% at tt (limit 20) and 10.0% at ss: over the last 20 cycles the model reversed every 2.83 cycles against 2.33, and after the first turn it overshot to +6.9 ps against +3 ps. More loop latency in the model was suspected, and the transistor waves show none. Both loops take a decision into the logic at the next reference edge and load the fine code at the first div4_clk rise after the following div4_clk fall (792 ps after that edge on transistors, 801 ps in the model, tt), and the transistor ring still lacks a tenth of a code step one div4_clk period later, so the transistor loop is about 0.1 ns slower, not faster. The fine and dither units agree within 3%. The difference is the DCO's frequency: the transistor DCO slows by about 1.4 ps per reference cycle over its first 25 ns, as its rail settles, and then runs 0.10 u slower than the fitted table at the lock codes (160 ppm at tt, 216 ppm at ss), because the probe that corrects the preset measures before the rail has settled. With the model's table moved to the settled frequency in a scratch run, the start part fell from 10.4 to 4.9% at tt and from 10.0 to 1.9% at ss, but the worst figure rose to 40% at tt through the peak-to-peak part. Steps of 10 ppm in the model's frequency moved the tt figure between 8 and 100%, so the two limit-cycle parts of a 20-cycle noiseless run do not resolve a model error of this size. No model change was made; the probe is to measure the settled frequency, and the limit-cycle comparison stays open.
 
-Rail presets of the fit at ss and ff
-   Every DCO point of the fit corrects its first rail preset with a drift slope of -1/7, the value for a 7 ns rail, until two runs of some point have measured the slope. The slope of the half-window drift against the preset was -0.151 at tt, -0.084 at ss and -0.203 at ff (transistors, ``python3 bench/run.py model --corner C``), so the first correction fell short at ss and overshot at ff, and the six anchors took 18 runs at ss and 17 at ff where 12 would do. The middle anchors now run first, and the outer anchors start from their settled rails and correct with the slope measured there. At tt the anchors took 15 runs instead of 13, because band 31 lies 0.65 mV from band 16. The noise estimate's pair of rail runs started 40 mV below the bias's vb, which at ss and ff lay more than 5 mV from the rail, so a second pair was run. It now starts from the fit's settled rail at the code.
+Rail presets of the fit at ss and ff (open)
+   Every DCO point of the fit corrects its first rail preset with a drift slope of -1/7, the value for a 7 ns rail, until two runs of some point have measured the slope. The slope of the half-window drift against the preset was -0.151 at tt, -0.084 at ss and -0.203 at ff (transistors, ``python3 bench/run.py model --corner C``), so the first correction falls short at ss and overshoots at ff, and the six anchors took 18 runs at ss and 17 at ff where 12 would do. Running the middle anchors first, so that the outer ones start from their settled rails with the slope measured there, took 15 anchor runs at tt instead of 13 and was not run at ss or ff, so it is not in the product. Starting the noise estimate's rail runs from the fit's settled rail instead of 40 mV below vb moved its white jitter at tt from 62.6 to 63.9 fs and was not run at ss or ff either.
 
 Fault run as long as a normal run
    With the bias start-up device left out, the model bench still made every fit, the noise estimate and the model's cold start, which cannot lock because the model's DCO never runs without a started bias. The bench now stops after the bias runs when the bias has not started. It prints bias_started = 0 and no lock_us, so cold_start_lock fails on the missing figure. With the fault applied to a copy the bench took 1.0 CPU-minute at tt (``python3 bench/run.py model --corner tt``).
