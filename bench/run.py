@@ -14,13 +14,22 @@ BENCHES = ("dco", "bias", "prescaler", "counter", "bbpd", "loop", "model", "logi
            "spine_path", "delay_line", "skew_cmp")
 
 
-def main():
-    parser = argparse.ArgumentParser()
+def parse(argv):
+    """The runner's own options and the rest, which go to the bench.
+
+    Abbreviations are refused, because the bench's own options would otherwise be taken as the runner's
+    (--n as --nice).
+    """
+    parser = argparse.ArgumentParser(allow_abbrev=False)
     parser.add_argument("name", choices=BENCHES)
     parser.add_argument("--corner", help="run by hand at this corner (default: signoff's, else tt)")
     parser.add_argument("--workers", type=int, help="parallel ngspice runs (default 2)")
     parser.add_argument("--nice", type=int, default=0, help="lower priority, for benches off CI's critical path")
-    arguments, rest = parser.parse_known_args()
+    return parser.parse_known_args(argv)
+
+
+def main():
+    arguments, rest = parse(sys.argv[1:])
     if arguments.nice:
         os.nice(arguments.nice)
     module = importlib.import_module(arguments.name)

@@ -99,6 +99,9 @@ No operating point at ff
 Time step too small at a code change
    At ss the loop run stopped deterministically at 5.53 ns with a time step too small, also with a 0.8 ps maximum step. The div4_clk bridge event came 2 ps after an accepted point and d_cosim added 5 ps, so the dither code changed on the last accepted time point to within rounding, because the time grid ran in exact 1 ps steps from a reference breakpoint. With bridge and logic delays of 2.3 and 5.4 ps the same deck ran through. The earlier stops at tt (170 ns) and ff (208 ns) may have had the same cause, which is not shown. The bench keeps one retry at a 0.8 ps maximum step for any other time-step stop. With the fit's 2 ps step at tt (5 GHz) the loop stopped once more, at 7.31 ns on the dither bridge's output, and the retry ran at 1.6 ps, which changes the gear method's frequency error by about 0.06 % against the probe's. The retry now takes 95 % of the step, so the probe's correction still holds. At ff the probe stopped at 2, 1.9 and 1.5 ps (4.07, 1.06 and 8.07 ns, cause unrecorded, also with div2 taken out of the deck) and ran at 1 ps, so the bench tries 1 ps last and runs the loop at the probe's step. The clean-clone CI run of bbdd660 lost its ff loop rows to this stop.
 
+Ratio option taken as the priority
+   The runner's --nice option, added for CI's schedule, made ``--n 24`` an abbreviation of ``--nice 24`` for Python's argument parser, so ``make loop CORNER=ss N=16`` and the by-hand runs at other ratios ran at the corner's own ratio at low priority. Nine runs at every corner and N read the same DCO frequency three times over before this was seen. The runner now refuses abbreviations, and a unit test passes --n through to the bench.
+
 Bench start chosen for lock by cycle 32
    The old bench gains raised lock at cycle 37 at tt and 54 at ss (finding R1). The start and gains were chosen on the behavioural loop with the fine preset deliberately 0.1 u off in both directions and the fine unit of each corner: start in gear 3 with a 15 ps phase error, a minimum of 4 cycles a gear, Ki of 1/128, 1/16 and 1/32 u in gears 3 to 5, a gear-5 step of 1/8 u, a lock window of 16 and threshold of 4. In 29 behavioural runs lock rose at cycle 24 to 30 with no slip. With Ki of 1/32 u in gear 4, ff at N = 16 with the preset 0.1 u low raised lock only at cycle 34, so gear 4 uses 1/16 u. The run is 52 cycles. On transistors lock rose at cycle 24 at tt (N = 20) and ff (N = 16). The logic bench's case for the bench start runs the same registers in the model on the nominal synthetic table and passes (lock by cycle 32 of 52); with the old gains it had raised lock only at cycle 54.
 
