@@ -2,20 +2,18 @@ from common import Bench, fail, figure, note
 from fit import children_cpu, fill
 
 
-STEP_PERIOD = 0.4e-9
-STEP_CYCLES = 5
-FIRST_STEP = 0.2e-9
-LOAD_AFTER = 0.1e-9
-# A toggle reaches out two to three and a quarter cycles later, so a code is read from
-# SETTLE_AFTER past its pin change until NEXT_AFTER past the next one.
-SETTLE_AFTER = 1.6e-9
-NEXT_AFTER = 0.8e-9
-TAIL = 0.5e-9
+CODE_PERIOD = 0.4e-9
+# Each code is held from a preset start and read on the out rises of the second and third root cycles,
+# which must agree within SETTLED_SPREAD; the first rise after the start read 0.02 ps short (tt).
+CODE_STOP = 1.2e-9
+CODE_FROM = CODE_PERIOD + 20e-12
+LINES_PER_RUN = 8
 # 3 ps moved delays by 1 ps and steps by 3 % against 1 ps at tt; 1.5 ps is the compromise with CPU time
 MAX_STEP = 1.5e-12
 SETTLED_SPREAD = 0.2e-12
 MIDDLE_COARSE = (4, 12)
-SWEEPS = {"coarse": 16, "fine4": 9, "fine12": 9}
+LOAD_AFTER = 0.1e-9
+TAIL = 0.5e-9
 
 CARRY_PERIOD = 1 / 3e9
 # a step that is not a whole number of periods moves the load toggle against the clock from one step to the next
@@ -23,11 +21,10 @@ CARRY_STEP = 5.3 * CARRY_PERIOD
 CARRY_FIRST = 0.2e-9
 CARRY_SETTLE_AFTER = 1.5e-9
 CARRY_NEXT_AFTER = 0.7e-9
-# the deskew controller's own moves at its reset carry fine count of 3: one position at a time, a carry up
-# from 7/8 to 8/3 and a carry down from 8/0 to 7/5 (coarse/fine)
-CARRY_CODES = ((7, 7), (7, 8), (8, 3), (8, 2), (8, 1), (8, 0), (7, 5), (7, 6), (7, 7), (7, 8))
+# the deskew controller's own moves at its reset carry fine count of 3, as two runs from preset codes:
+# a fine step up to 7/8 and the carry up to 8/3, and a fine step down to 8/0 and the carry down to 7/5
+CARRY_RUNS = {"carry_up": ((7, 7), (7, 8), (8, 3)), "carry_down": ((8, 1), (8, 0), (7, 5))}
 RUNT_FRACTION = 0.4
-REPEAT_SPREAD = 0.5e-12
 
 
 # decks
@@ -44,33 +41,35 @@ def latch_presets(coarse, fine, vdd):
     return [".ic " + " ".join(f"v({node})={level:g}" for node, level in levels.items())]
 
 
-def held(pin, level, stop):
-    return {f"{pin}_from": level, f"{pin}_to": level, f"{pin}_delay": stop, f"{pin}_width": stop,
-            f"{pin}_period": 2 * stop}
+def table_codes():
+    """Every coarse code at fine 0, then every other fine code at the two middle coarse codes."""
+    return [(coarse, 0) for coarse in range(16)] + [(coarse, fine) for coarse in MIDDLE_COARSE for fine in range(1, 9)]
 
 
-def steps_params(sweep, stop):
-    """.param values of the step deck: 'coarse' counts 0 to 15 at fine 0, 'fine4' and 'fine12' count fine
-    0 to 8 at that coarse code. Step j starts at FIRST_STEP + j * step and its load toggle follows
-    LOAD_AFTER later."""
-    step = STEP_CYCLES * STEP_PERIOD
-    params = {"period": STEP_PERIOD, "step_time": step, "load_delay": FIRST_STEP + LOAD_AFTER,
-              "stop": stop, "max_step": MAX_STEP}
-    if sweep == "coarse":
-        for bit in range(4):
-            span = 2 ** bit * step
-            params.update({f"coarse{bit}_from": 0, f"coarse{bit}_to": 1, f"coarse{bit}_delay": FIRST_STEP + span,
-                           f"coarse{bit}_width": span - 15e-12, f"coarse{bit}_period": 2 * span})
-        for bit in range(8):
-            params.update(held(f"fine{bit}", 0, stop))
-        return params
-    coarse = int(sweep.removeprefix("fine"))
-    for bit in range(4):
-        params.update(held(f"coarse{bit}", coarse >> bit & 1, stop))
-    for bit in range(8):
-        params.update({f"fine{bit}_from": 0, f"fine{bit}_to": 1, f"fine{bit}_delay": FIRST_STEP + (bit + 1) * step,
-                       f"fine{bit}_width": (8 - bit) * step - 15e-12, f"fine{bit}_period": 9 * step})
+def padded(codes):
+    """The codes of one held-code run, the last repeated on the lines left over."""
+    codes = [tuple(code) for code in codes]
+    if not 0 < len(codes) <= LINES_PER_RUN:
+        fail(f"{len(codes)} codes for a run of {LINES_PER_RUN} lines")
+    return codes + [codes[-1]] * (LINES_PER_RUN - len(codes))
+
+
+def codes_params(codes):
+    """.param values of the held-code deck, line k at the k-th code."""
+    params = {"period": CODE_PERIOD, "stop": CODE_STOP, "max_step": MAX_STEP}
+    for index, (coarse, fine) in enumerate(padded(codes)):
+        if not (0 <= coarse <= 15 and 0 <= fine <= 8):
+            fail(f"code {coarse}/{fine} is out of range")
+        params.update({f"code{index}_coarse{bit}": coarse >> bit & 1 for bit in range(4)})
+        params.update({f"code{index}_fine{bit}": int(bit < fine) for bit in range(8)})
     return params
+
+
+def codes_presets(codes, vdd):
+    lines = []
+    for index, (coarse, fine) in enumerate(padded(codes)):
+        lines += [line.replace("v(xline.", f"v(xcode{index}.xline.") for line in latch_presets(coarse, fine, vdd)]
+    return lines
 
 
 # measurements
@@ -147,47 +146,45 @@ def pulse_figures(rises, falls, period, fine_step, marks):
 # runs
 
 def steps_points(bench):
-    """The three transients of steps(), as (name, deck, outputs) for Bench.run_points."""
-    step = STEP_CYCLES * STEP_PERIOD
+    """The held-code runs of steps(), as (name, deck, outputs) for Bench.run_points, and their codes."""
+    codes = table_codes()
+    groups = [codes[index:index + LINES_PER_RUN] for index in range(0, len(codes), LINES_PER_RUN)]
     points = []
-    for sweep, count in SWEEPS.items():
-        stop = FIRST_STEP + count * step + TAIL
-        coarse = 0 if sweep == "coarse" else int(sweep.removeprefix("fine"))
-        deck = fill("delay_line", steps_params(sweep, stop), latch_presets(coarse, 0, bench.vdd),
-                    (bench.header, bench.netlist))
-        points.append((sweep, deck, ["wave.txt"]))
-    return points
+    for number, group in enumerate(groups):
+        deck = fill("delay_codes", codes_params(group), codes_presets(group, bench.vdd), (bench.header, bench.netlist))
+        points.append((f"codes{number}", deck, ["wave.txt"]))
+    return points, groups
 
 
 def steps(bench):
     """Delay from root to out of every coarse code at fine 0 and of every fine code at coarse 4 and 12.
 
-    Three transients step the code once per STEP_CYCLES periods at 2.5 GHz with the load toggle, so
-    every code after the first is applied through the line's own handshake. The delay of a code is the
-    mean root-to-out time of the last two rising edges before the next code can arrive, which must agree
-    within SETTLED_SPREAD.
+    Each code is held by its own line from preset code latches, eight lines to a run, at 2.5 GHz.
     """
     started = children_cpu()
-    points = steps_points(bench)
-    folders = dict(zip((name for name, _, _ in points), bench.run_points(points)))
-    result = steps_read(bench, folders)
+    points, groups = steps_points(bench)
+    result = steps_read(bench, list(zip(groups, bench.run_points(points))))
     result["cpu_s"] = children_cpu() - started
     return result
 
 
-def steps_read(bench, folders):
-    """The figures of steps() from the folders of its three runs, keyed by run name."""
-    step = STEP_CYCLES * STEP_PERIOD
+def steps_read(bench, runs):
+    """The figures of steps() from (codes, folder) of each held-code run."""
     delays = {}
-    for sweep, count in SWEEPS.items():
-        wave = folders[sweep] / "wave.txt"
-        pairs = pair_delays(bench.edge_times(wave, "v(root)"), bench.edge_times(wave, "v(out)"),
-                            STEP_PERIOD)
-        for index in range(count):
-            start = FIRST_STEP + index * step
-            value = settled_delay(pairs, start + SETTLE_AFTER, start + step + NEXT_AFTER)
-            code = (index, 0) if sweep == "coarse" else (int(sweep.removeprefix("fine")), index)
-            delays[code] = value
+    power = None
+    for codes, folder in runs:
+        wave = folder / "wave.txt"
+        for index, code in enumerate(codes):
+            root = f"v(root{index})"
+            pairs = pair_delays(bench.edge_times(wave, root), bench.edge_times(wave, f"v(out{index})"), CODE_PERIOD)
+            delays[code] = settled_delay(pairs, CODE_FROM, CODE_STOP)
+            if code == (MIDDLE_COARSE[0], 0):
+                current = bench.measure("average", wave, "--signal", f"i(vline{index})", "--clock", root,
+                                        "--level", bench.vdd / 2, "--from", CODE_FROM, "--to", CODE_STOP)
+                power = -current["mean"] * bench.vdd
+    missing = [code for code in table_codes() if code not in delays]
+    if missing or power is None:
+        fail(f"the held-code runs lack codes {missing or [(MIDDLE_COARSE[0], 0)]}")
 
     coarse_steps = [delays[(code + 1, 0)] - delays[(code, 0)] for code in range(15)]
     fine_steps = {coarse: [delays[(coarse, fine + 1)] - delays[(coarse, fine)] for fine in range(8)]
@@ -197,11 +194,7 @@ def steps_read(bench, folders):
     everything = coarse_steps + fine_steps[4] + fine_steps[12]
     if min(everything) <= 0:
         fail("the delay does not rise with the code")
-    start = FIRST_STEP + SETTLE_AFTER
-    current = bench.measure("average", folders["fine4"] / "wave.txt", "--signal", "i(vline)", "--clock", "v(root)",
-                            "--level", bench.vdd / 2, "--from", start, "--to", FIRST_STEP + step + NEXT_AFTER)
-    result = {"delays": delays, "coarse_steps": coarse_steps, "fine_steps": fine_steps,
-              "power": -current["mean"] * bench.vdd,
+    result = {"delays": delays, "coarse_steps": coarse_steps, "fine_steps": fine_steps, "power": power,
               "coarse_step_min": min(coarse_steps), "coarse_step_max": max(coarse_steps),
               "fine_step": max(fine_steps[4] + fine_steps[12]), "fine_step_min": min(fine_steps[4] + fine_steps[12]),
               "fine_range_ratio": min(ratios.values()), "ratios": ratios}
@@ -214,44 +207,47 @@ def steps_read(bench, folders):
     return result
 
 
-def carry_params(stop, vdd):
+def carry_params(codes, stop, vdd):
     params = {"period": CARRY_PERIOD, "step_time": CARRY_STEP, "first_step": CARRY_FIRST,
               "load_delay": CARRY_FIRST + LOAD_AFTER, "stop": stop, "max_step": MAX_STEP}
-    for step, (coarse, fine) in enumerate(CARRY_CODES):
+    for step, (coarse, fine) in enumerate(codes):
         params.update({f"level_coarse{bit}_{step}": vdd * (coarse >> bit & 1) for bit in range(4)})
         params.update({f"level_fine{bit}_{step}": vdd * (bit < fine) for bit in range(8)})
     return params
 
 
-def carry_point(bench):
-    """The transient of carry_run(), as (name, deck, outputs) for Bench.run_points."""
-    stop = CARRY_FIRST + len(CARRY_CODES) * CARRY_STEP + TAIL
-    coarse, fine = CARRY_CODES[0]
-    deck = fill("spine_carry", carry_params(stop, bench.vdd), latch_presets(coarse, fine, bench.vdd),
-                (bench.header, bench.netlist))
-    return ("carry", deck, ["wave.txt"])
+def carry_points(bench):
+    """The transients of carry_run(), as (name, deck, outputs) for Bench.run_points."""
+    points = []
+    for name, codes in CARRY_RUNS.items():
+        stop = CARRY_FIRST + len(codes) * CARRY_STEP + TAIL
+        deck = fill("spine_carry", carry_params(codes, stop, bench.vdd), latch_presets(*codes[0], bench.vdd),
+                    (bench.header, bench.netlist))
+        points.append((name, deck, ["wave.txt"]))
+    return points
 
 
 def carry_run(bench, fine_step=None):
-    """One transient at a 3 GHz root clock through the codes of CARRY_CODES, each applied with the load
-    toggle: the deskew controller's carry up from 7/8 to 8/3, fine steps down to 8/0 and its carry down to
-    7/5. Every period and pulse width at out and at the end of trunk B is checked against the settled
-    delays before and after each change (see pulse_figures); fine_step defaults to the smallest fine step
-    of the run itself."""
+    """The two runs of CARRY_RUNS at a 3 GHz root clock, each code applied with the load toggle.
+
+    Every period and pulse width at out and at the end of trunk B is checked against the settled delays
+    before and after each change (see pulse_figures); fine_step defaults to the smaller of the two fine
+    steps that the runs themselves make.
+    """
     started = children_cpu()
-    folder, = bench.run_points([carry_point(bench)])
-    figures = carry_read(bench, folder, fine_step)
+    points = carry_points(bench)
+    folders = dict(zip((name for name, _, _ in points), bench.run_points(points)))
+    figures = carry_read(bench, folders, fine_step)
     figures["cpu_s"] = children_cpu() - started
     return figures
 
 
-def carry_read(bench, folder, fine_step=None):
-    """The figures of carry_run() from the folder of its run."""
-    wave = folder / "wave.txt"
+def carry_settled(bench, wave, codes):
+    """Edges and settled delays of one carry run: {signal: (rises, falls, marks, {code: delay})}."""
     root_rises = bench.edge_times(wave, "v(root)", "rise")
     out_rises = bench.edge_times(wave, "v(out)", "rise")
     line_pairs = pair_delays(root_rises, out_rises, CARRY_PERIOD)
-    figures = {}
+    found = {}
     for signal in ("out", "end"):
         rises = bench.edge_times(wave, f"v({signal})", "rise")
         falls = bench.edge_times(wave, f"v({signal})", "fall")
@@ -264,25 +260,40 @@ def carry_read(bench, folder, fine_step=None):
                      for time, trunk in pair_delays(out_rises, rises, CARRY_PERIOD)
                      if round((time - trunk) * 1e15) in line_delay]
         marks = []
-        settled = {}
-        for index, code in enumerate(CARRY_CODES):
+        delay = {}
+        for index, code in enumerate(codes):
             start = CARRY_FIRST + index * CARRY_STEP
             value = settled_delay(pairs, start + CARRY_SETTLE_AFTER, start + CARRY_STEP + CARRY_NEXT_AFTER)
             last = [time for time, _ in pairs if time < start + CARRY_STEP + CARRY_NEXT_AFTER][-1]
             marks.append((last, value))
-            settled.setdefault(code, []).append(value)
-        for code, values in settled.items():
-            if max(values) - min(values) > REPEAT_SPREAD:
-                fail(f"{signal}: code {code} settled at " + ", ".join(f"{value * 1e12:.2f}" for value in values) + " ps")
-        delay = {code: values[0] for code, values in settled.items()}
-        if not delay[(7, 8)] - delay[(7, 7)] > 0 or not delay[(8, 1)] - delay[(8, 0)] > 0:
+            delay[code] = value
+        found[signal] = (rises, falls, marks, delay)
+    return found
+
+
+def carry_read(bench, folders, fine_step=None):
+    """The figures of carry_run() from the folders of its runs, keyed by run name."""
+    runs = {name: carry_settled(bench, folders[name] / "wave.txt", codes) for name, codes in CARRY_RUNS.items()}
+    figures = {}
+    for signal in ("out", "end"):
+        up = runs["carry_up"][signal][3]
+        down = runs["carry_down"][signal][3]
+        if not up[(7, 8)] - up[(7, 7)] > 0 or not down[(8, 1)] - down[(8, 0)] > 0:
             fail(f"{signal}: a fine step did not lengthen the delay")
-        step = fine_step if fine_step is not None else min(delay[(7, 8)] - delay[(7, 7)], delay[(8, 1)] - delay[(8, 0)])
-        inside = [time for time in rises if marks[0][0] <= time <= marks[-1][0]]
-        inside_falls = [time for time in falls if inside[0] < time < inside[-1]]
-        result = pulse_figures(inside, inside_falls, CARRY_PERIOD, step, marks)
-        result["carry_change"] = delay[(8, 3)] - delay[(7, 8)]
-        result["carry_down_change"] = delay[(7, 5)] - delay[(8, 0)]
+        step = fine_step if fine_step is not None else min(up[(7, 8)] - up[(7, 7)], down[(8, 1)] - down[(8, 0)])
+        parts = []
+        for name in CARRY_RUNS:
+            rises, falls, marks, _ = runs[name][signal]
+            inside = [time for time in rises if marks[0][0] <= time <= marks[-1][0]]
+            inside_falls = [time for time in falls if inside[0] < time < inside[-1]]
+            parts.append(pulse_figures(inside, inside_falls, CARRY_PERIOD, step, marks))
+        result = {"period_min": min(part["period_min"] for part in parts),
+                  "period_max": max(part["period_max"] for part in parts),
+                  "high_min": min(part["high_min"] for part in parts),
+                  "low_min": min(part["low_min"] for part in parts),
+                  "bad": sum(part["bad"] for part in parts)}
+        result["carry_change"] = up[(8, 3)] - up[(7, 8)]
+        result["carry_down_change"] = down[(7, 5)] - down[(8, 0)]
         result["short_fine_steps"] = (CARRY_PERIOD - result["period_min"]) / step
         result["fine_step"] = step
         figures[signal] = result

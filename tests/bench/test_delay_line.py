@@ -151,32 +151,50 @@ class PulseFigures(unittest.TestCase):
 
 
 class Stimulus(unittest.TestCase):
-    def test_coarse_sweep_counts_in_binary(self):
-        step = delay_line.STEP_CYCLES * delay_line.STEP_PERIOD
-        params = delay_line.steps_params("coarse", 1e-6)
+    def test_table_codes(self):
+        codes = delay_line.table_codes()
+        self.assertEqual(len(codes), len(set(codes)))
+        self.assertEqual(codes[:16], [(coarse, 0) for coarse in range(16)])
+        self.assertEqual(sorted(codes[16:]), [(coarse, fine) for coarse in (4, 12) for fine in range(1, 9)])
 
-        def level(pin, time):
-            delay, width, period = (params[f"{pin}_{key}"] for key in ("delay", "width", "period"))
-            if time < delay:
-                return params[f"{pin}_from"]
-            return params[f"{pin}_to"] if (time - delay) % period < width else params[f"{pin}_from"]
+    def test_held_codes_in_binary_and_thermometer(self):
+        params = delay_line.codes_params([(0, 0), (5, 0), (12, 3), (15, 8)])
+        for index, (coarse, fine) in enumerate([(0, 0), (5, 0), (12, 3), (15, 8)]):
+            self.assertEqual(sum(params[f"code{index}_coarse{bit}"] << bit for bit in range(4)), coarse)
+            self.assertEqual([params[f"code{index}_fine{bit}"] for bit in range(8)], [1] * fine + [0] * (8 - fine))
 
-        for index in range(16):
-            time = delay_line.FIRST_STEP + (index + 0.5) * step
-            code = sum(level(f"coarse{bit}", time) << bit for bit in range(4))
-            self.assertEqual(code, index)
-            self.assertEqual(sum(level(f"fine{bit}", time) for bit in range(8)), 0)
+    def test_short_group_repeats_its_last_code(self):
+        params = delay_line.codes_params([(6, 0), (9, 2)])
+        for index in range(2, delay_line.LINES_PER_RUN):
+            self.assertEqual([params[f"code{index}_coarse{bit}"] for bit in range(4)], [1, 0, 0, 1])
+            self.assertEqual(sum(params[f"code{index}_fine{bit}"] for bit in range(8)), 2)
 
-    def test_fine_sweep_is_a_thermometer(self):
-        step = delay_line.STEP_CYCLES * delay_line.STEP_PERIOD
-        params = delay_line.steps_params("fine12", 1e-6)
-        for index in range(9):
-            time = delay_line.FIRST_STEP + (index + 0.5) * step
-            bits = [int(params[f"fine{bit}_delay"] <= time < params[f"fine{bit}_delay"] + params[f"fine{bit}_width"])
-                    for bit in range(8)]
-            self.assertEqual(bits, [1] * index + [0] * (8 - index))
-            coarse = sum(int(params[f"coarse{bit}_from"]) << bit for bit in range(4))
-            self.assertEqual(coarse, 12)
+    def test_bad_groups_fail(self):
+        for codes in ([], [(0, 0)] * (delay_line.LINES_PER_RUN + 1), [(16, 0)], [(3, 9)], [(-1, 0)]):
+            with self.subTest(codes=codes), self.assertRaises(BenchError):
+                delay_line.codes_params(codes)
+
+    def test_every_parameter_reaches_the_deck(self):
+        deck = fit.fill("delay_codes", delay_line.codes_params([(4, 0)]))
+        self.assertIn(".param code7_fine0=0", deck)
+        lines = [line for line in deck.splitlines() if line.startswith("xcode") and line.endswith(" code_point")]
+        self.assertEqual(len(lines), delay_line.LINES_PER_RUN)
+
+    def test_presets_reach_each_line(self):
+        lines = delay_line.codes_presets([(3, 0), (12, 5)], 0.7)
+        self.assertEqual(len(lines), delay_line.LINES_PER_RUN)
+        self.assertIn("v(xcode0.xline.select3)=0.7", lines[0])
+        self.assertIn("v(xcode1.xline.fine_on4)=0.7", lines[1])
+        self.assertIn("v(xcode1.xline.fine_on5)=0 ", lines[1])
+        self.assertIn("v(xcode7.xline.select12)=0.7", lines[7])
+
+    def test_carry_runs_follow_the_controller(self):
+        up, down = delay_line.CARRY_RUNS["carry_up"], delay_line.CARRY_RUNS["carry_down"]
+        self.assertEqual(up, ((7, 7), (7, 8), (8, 3)))
+        self.assertEqual(down, ((8, 1), (8, 0), (7, 5)))
+        params = delay_line.carry_params(up, 1e-9, 0.7)
+        self.assertEqual([params[f"level_coarse{bit}_2"] for bit in range(4)], [0, 0, 0, 0.7])
+        self.assertEqual([params[f"level_fine{bit}_1"] for bit in range(8)], [0.7] * 8)
 
     def test_presets_select_one_tap(self):
         line, = delay_line.latch_presets(4, 3, 0.7)
@@ -188,7 +206,7 @@ class Stimulus(unittest.TestCase):
 
     def test_unknown_parameter_fails(self):
         with self.assertRaises(BenchError):
-            fit.fill("delay_line", {"nokit_value": 1})
+            fit.fill("delay_codes", {"nokit_value": 1})
         with self.assertRaises(BenchError):
             fit.fill("nokit", {})
 
