@@ -15,11 +15,18 @@ A_DELAY = 200e-12
 # against 0.5 ps, a 2 ps limit on the time step moved the nominal offsets by 0.003 ps (tt)
 MAX_STEP = 2e-12
 
-# vernier runs: (step per cycle, cycles); the coarse run brackets the flip from
-# COARSE_SPAN down to -COARSE_SPAN, the fine runs cross it both ways
-COARSE = (1e-12, 25)
+# A coarse run brackets the flip, a falling run crosses the bracket and a rising run crosses the falling
+# run's flip back. Swap 1 starts from the mirror of swap 0's offset, because chopping leaves far less
+# than GUESS_SPAN of residual, and runs the whole search only when no flip lies there.
+COARSE_STEP = 2e-12
 COARSE_SPAN = 12e-12
-FINE = (0.1e-12, 17)
+MIDDLE_STEP = 0.2e-12
+FINE_STEP = 0.1e-12
+MIDDLE_MARGIN = 0.3e-12
+FINE_MARGIN = 0.2e-12
+GUESS_SPAN = 0.6e-12
+# a rising run that misses is run again over this span either side
+WIDE_SPAN = 0.8e-12
 
 # mismatch: sigma of the threshold offset per device, 30 mV / sqrt(nfin * nf),
 # drawn with numpy's default generator from each of these fixed seeds
@@ -70,11 +77,12 @@ def draw(devices, seed):
 
 # reading a vernier run
 
-def decisions(a_rises, b_rises, early_rises, early_falls, period):
+def decisions(a_rises, b_rises, early_rises, early_falls, period, preset=None):
     """(a minus b, early) for every cycle of a, with early read late in the cycle.
 
     early must change only between the retiming edge and the sampling instant of some cycle; its level
-    before the first change is the opposite of that change.
+    before the first change is the opposite of that change. An early that never changes reads preset, and
+    without a preset that is a failure.
     """
     for value in (*a_rises, *b_rises, *early_rises, *early_falls, period):
         if not math.isfinite(value):
@@ -82,7 +90,7 @@ def decisions(a_rises, b_rises, early_rises, early_falls, period):
     if not a_rises:
         fail("vernier: no edges at a")
     moves = sorted([(time, 1) for time in early_rises] + [(time, 0) for time in early_falls])
-    if not moves:
+    if not moves and preset not in (0, 1):
         fail("vernier: early never moved, so the flip lies outside the run")
     for (_, first), (_, second) in zip(moves, moves[1:]):
         if first == second:
@@ -97,7 +105,7 @@ def decisions(a_rises, b_rises, early_rises, early_falls, period):
         if len(near) != 1:
             fail(f"vernier: {len(near)} edges at b near the edge at a at {rise * 1e9:.4f} ns")
         sample = rise + SAMPLE * period
-        level = 1 - moves[0][1]
+        level = 1 - moves[0][1] if moves else preset
         for time, value in moves:
             if time > sample:
                 break
@@ -145,6 +153,28 @@ def spread(values):
     return mean, sigma, worst
 
 
+def sweep(first, last, step):
+    """(start, step, cycles) of a vernier run whose decisions go from first to last a minus b in steps of
+    step, reaching or passing last; the run's own first cycle, which is discarded, lies one step before."""
+    if not step > 0 or not all(math.isfinite(value) for value in (first, last, step)) or first == last:
+        fail("sweep: needs two different ends and a positive step")
+    cycles = math.ceil(abs(first - last) / step - 1e-6) + 1
+    signed = step if first > last else -step
+    return first + signed, signed, cycles
+
+
+def crossed(pairs):
+    """Whether the decisions of a run took both values."""
+    return len({early for _, early in pairs}) == 2
+
+
+def flip_window(pairs, swap):
+    """(low, high) a minus b between which the flip of these pairs lies."""
+    offset, overlap, bracket = flip(pairs, swap)
+    half = max(overlap, bracket) / 2
+    return offset - half, offset + half
+
+
 # runs
 
 def params(offsets, swap, start, step, cycles):
@@ -183,7 +213,7 @@ class Comparator:
         edges = self.bench.edge_times
         rises = edges(wave, "v(a)", "rise", self.level)
         pairs = decisions(rises, edges(wave, "v(b)", "rise", self.level), edges(wave, "v(early)", "rise", self.level),
-                          edges(wave, "v(early)", "fall", self.level), PERIOD)
+                          edges(wave, "v(early)", "fall", self.level), PERIOD, preset=0)
         # the first cycle starts from the preset latch, not from a decision
         return wave, rises[1:], pairs[1:]
 
@@ -205,30 +235,44 @@ class Comparator:
                 return max(delays)
         fail(f"{wave}: early never changed")
 
-    def state(self, label, seed, swap):
-        """Offset, overlap, bracket and resolve time in one swap state for one seed (None: nominal)."""
+    def state(self, label, seed, swap, guess=None):
+        """Offset, overlap, bracket and resolve time in one swap state for one seed (None: nominal), searched
+        first near guess when one is given."""
         try:
-            return self._state(label, seed, swap)
+            return self._state(label, seed, swap, guess)
         except BaseException as error:
             if not self.stopped.is_set():
                 self.first_error = error
                 self.stopped.set()
             raise
 
-    def _state(self, label, seed, swap):
+    def run(self, name, offsets, swap, first, last, step):
+        start, signed, cycles = sweep(first, last, step)
+        return self.vernier(name, offsets, swap, start, signed, cycles)
+
+    def _state(self, label, seed, swap, guess):
         offsets = draw(self.devices, seed)
         prefix = f"{label}_swap{swap}"
-        step, cycles = COARSE
-        _, _, pairs = self.vernier(f"{prefix}_coarse", offsets, swap, COARSE_SPAN, step, cycles)
-        coarse, _, _ = flip(pairs, swap)
-        step, cycles = FINE
-        span = step * (cycles - 1) / 2
-        threads = {name: ThreadResult(self.vernier, f"{prefix}_{name}", offsets, swap, start, direction, cycles + 1)
-                   for name, start, direction in (("falling", coarse + span, step),
-                                                  ("rising", coarse - span, -step))}
-        runs = {name: thread.result() for name, thread in threads.items()}
-        offset, overlap, bracket = flip(runs["falling"][2] + runs["rising"][2], swap)
-        resolve = max(self.resolve(*runs[name], swap) for name in runs)
+        falling = None
+        if guess is not None:
+            falling = self.run(f"{prefix}_guess", offsets, swap, guess + GUESS_SPAN, guess - GUESS_SPAN, MIDDLE_STEP)
+            if not crossed(falling[2]):
+                falling = None
+        if falling is None:
+            _, _, pairs = self.run(f"{prefix}_coarse", offsets, swap, COARSE_SPAN, -COARSE_SPAN, COARSE_STEP)
+            low, high = flip_window(pairs, swap)
+            falling = self.run(f"{prefix}_falling", offsets, swap, high + MIDDLE_MARGIN, low - MIDDLE_MARGIN,
+                               MIDDLE_STEP)
+
+        low, high = flip_window(falling[2], swap)
+        rising = self.run(f"{prefix}_rising", offsets, swap, low - FINE_MARGIN, high + FINE_MARGIN, FINE_STEP)
+        if not crossed(rising[2]):
+            middle = (low + high) / 2
+            rising = self.run(f"{prefix}_rising_wide", offsets, swap, middle - WIDE_SPAN, middle + WIDE_SPAN,
+                              FINE_STEP)
+
+        offset, overlap, bracket = flip(falling[2] + rising[2], swap)
+        resolve = max(self.resolve(*run, swap) for run in (falling, rising))
         return {"offset": offset, "overlap": overlap, "bracket": bracket, "resolve": resolve}
 
 
@@ -237,16 +281,20 @@ def offsets(bench, seeds=SEEDS):
     time, and per seed the residual after chopping, the mean of the two states. Times in s."""
     comparator = Comparator(bench)
     labels = [("nominal", None)] + [(f"seed{seed:02d}", seed) for seed in seeds]
-    threads = {(label, swap): ThreadResult(comparator.state, label, seed, swap)
-               for label, seed in labels for swap in (0, 1)}
+
+    def both(label, seed):
+        first = comparator.state(label, seed, 0)
+        return first, comparator.state(label, seed, 1, -first["offset"])
+
+    threads = {label: ThreadResult(both, label, seed) for label, seed in labels}
     states = {}
-    for key, thread in threads.items():
+    for label, thread in threads.items():
         try:
-            states[key] = thread.result()
+            states[(label, 0)], states[(label, 1)] = thread.result()
         except BaseException:
             # report the failure that stopped the others, not a run that was skipped after it
             raise comparator.first_error
-    result = {"step": FINE[0], "sigma_vt": SIGMA_VT, "seeds": tuple(seeds), "states": states,
+    result = {"step": FINE_STEP, "sigma_vt": SIGMA_VT, "seeds": tuple(seeds), "states": states,
               "resolve": max(state["resolve"] for state in states.values()),
               "residual": {label: (states[(label, 0)]["offset"] + states[(label, 1)]["offset"]) / 2
                            for label, _ in labels}}

@@ -54,6 +54,14 @@ class Decisions(unittest.TestCase):
         with self.assertRaises(BenchError):
             skew_cmp.decisions(a_rises, a_rises, [a_rises[1] + 0.9 * PERIOD], [], PERIOD)
 
+    def test_early_that_never_moved_reads_its_preset(self):
+        a_rises = [1e-9 + cycle * PERIOD for cycle in range(3)]
+        for preset in (0, 1):
+            pairs = skew_cmp.decisions(a_rises, a_rises, [], [], PERIOD, preset=preset)
+            self.assertEqual([early for _, early in pairs], [preset] * 3)
+        with self.assertRaises(BenchError):
+            skew_cmp.decisions(a_rises, a_rises, [], [], PERIOD, preset=2)
+
     def test_garbled_edges_fail(self):
         a_rises = [1e-9 + cycle * PERIOD for cycle in range(4)]
         window = 0.5 * PERIOD
@@ -68,6 +76,50 @@ class Decisions(unittest.TestCase):
         for edges in cases:
             with self.subTest(edges=edges), self.assertRaises(BenchError):
                 skew_cmp.decisions(*edges, PERIOD)
+
+
+class Search(unittest.TestCase):
+    def test_falling_sweep_reaches_both_ends(self):
+        start, step, cycles = skew_cmp.sweep(12 * PS, -12 * PS, 2 * PS)
+        skews = [start - cycle * step for cycle in range(1, cycles + 1)]
+        self.assertAlmostEqual(skews[0] / PS, 12, places=9)
+        self.assertAlmostEqual(skews[-1] / PS, -12, places=9)
+        self.assertEqual(cycles, 13)
+
+    def test_rising_sweep_passes_an_uneven_end(self):
+        start, step, cycles = skew_cmp.sweep(-0.5 * PS, 0.25 * PS, 0.1 * PS)
+        self.assertAlmostEqual(step / PS, -0.1, places=9)
+        skews = [start - cycle * step for cycle in range(1, cycles + 1)]
+        self.assertAlmostEqual(skews[0] / PS, -0.5, places=9)
+        self.assertGreaterEqual(skews[-1], 0.25 * PS)
+        self.assertLess(skews[-2], 0.25 * PS)
+
+    def test_sweep_found_by_a_vernier(self):
+        # the sweep's decisions, read back from edges, bracket the flip in either direction
+        for first, last in ((1.0 * PS, -1.0 * PS), (-1.0 * PS, 1.0 * PS)):
+            start, step, cycles = skew_cmp.sweep(first, last, 0.2 * PS)
+            edges = vernier(start, step, cycles + 1, 0.33 * PS, 0)
+            pairs = skew_cmp.decisions(*edges, PERIOD)[1:]
+            low, high = skew_cmp.flip_window(pairs, 0)
+            self.assertAlmostEqual(low / PS, 0.2, places=6)
+            self.assertAlmostEqual(high / PS, 0.4, places=6)
+
+    def test_bad_sweeps_fail(self):
+        for first, last, step in ((1e-12, 1e-12, 1e-13), (1e-12, 0.0, 0.0), (1e-12, 0.0, -1e-13),
+                                  (math.nan, 0.0, 1e-13)):
+            with self.subTest(first=first, last=last, step=step), self.assertRaises(BenchError):
+                skew_cmp.sweep(first, last, step)
+
+    def test_crossed(self):
+        self.assertTrue(skew_cmp.crossed([(1e-12, 0), (0.0, 1)]))
+        self.assertFalse(skew_cmp.crossed([(1e-12, 1), (0.0, 1)]))
+        self.assertFalse(skew_cmp.crossed([]))
+
+    def test_window_of_overlapping_decisions(self):
+        pairs = [(-2 * PS, 1), (-1 * PS, 1), (0.5 * PS, 1), (-0.5 * PS, 0), (1 * PS, 0), (2 * PS, 0)]
+        low, high = skew_cmp.flip_window(pairs, 0)
+        self.assertAlmostEqual(low / PS, -0.5, places=9)
+        self.assertAlmostEqual(high / PS, 0.5, places=9)
 
 
 class Flip(unittest.TestCase):
