@@ -1,6 +1,7 @@
 """Spine bench: delay line steps, comparator offsets with mismatch, and the deskew controller run on both."""
 
 import os
+import re
 from pathlib import Path
 
 import delay_line
@@ -12,6 +13,8 @@ from fit import ThreadResult, children_cpu, share_workers
 MODEL = Path(os.environ.get("DART_MODEL", ROOT / "build" / "bin" / "dart_model"))
 WINDOWS = 300
 FINE_COARSE = (4, 12)
+PARTS = (("comparator", re.compile(r"(nominal|seed\d+)_swap[01]_\w+")), ("delay table", re.compile(r"codes\d+")),
+         ("carry runs", re.compile(r"carry_(up|down)")), ("spine path", re.compile(r"default_[\d.]+")))
 
 
 def b_path(steps, delay_b, code_b=spine_path.DEFAULT_A):
@@ -58,6 +61,26 @@ def deskew(bench, table_file, label, offset0, offset1):
     return run_figures([MODEL, "deskew", "--table", table_file, "--offsets", f"{offset0 * 1e12:.4f},{offset1 * 1e12:.4f}",
                         "--windows", WINDOWS, "--series", bench.dir / f"deskew_{label}.csv"],
                        ("skew_ps", "skew_signed_ps", "converged_window"), log=bench.dir / f"deskew_{label}.log")
+
+
+def analysis_seconds(log):
+    """ngspice's own analysis time of one run, from the rusage line of its log."""
+    text = Path(log).read_text(errors="replace")
+    found = re.findall(r"(?m)^Total analysis time \(seconds\) = ([-+0-9.eE]+)\s*$", text)
+    if len(found) != 1:
+        fail(f"{log}: {len(found)} analysis times")
+    return float(found[0])
+
+
+def cpu_by_part(names_seconds):
+    """Seconds summed by bench part from (run name, seconds); a run of no known part fails."""
+    totals = {part: 0.0 for part, _ in PARTS}
+    for name, seconds in names_seconds:
+        parts = [part for part, pattern in PARTS if pattern.fullmatch(name)]
+        if len(parts) != 1:
+            fail(f"run {name} belongs to no part of the spine bench")
+        totals[parts[0]] += seconds
+    return totals
 
 
 def main(corner=None, workers=None, argv=()):
@@ -114,4 +137,7 @@ def main(corner=None, workers=None, argv=()):
     figure("carry_pulse_min_ps", min(min(carry[signal]["high_min"], carry[signal]["low_min"])
                                      for signal in ("out", "end")) * 1e12)
     figure("carry_bad_pulses", bad)
-    note(f"spine bench at {bench.corner}: {children_cpu() / 60:.1f} CPU-minutes")
+    logs = sorted((bench.dir / "points").glob("*/run.log"))
+    parts = cpu_by_part((log.parent.name, analysis_seconds(log)) for log in logs)
+    note(f"spine bench at {bench.corner}: {children_cpu() / 60:.1f} CPU-minutes in {len(logs)} runs, of which "
+         "ngspice analysis " + ", ".join(f"{part} {seconds / 60:.1f}" for part, seconds in parts.items()))

@@ -59,5 +59,6 @@ cearly_load early_load 0 {0.15f*wscale}
 set numdgt=16
 run
 wrdata wave.txt v(a) v(b) v(early) v(xcmp.q) v(xcmp.qb) v(xcmp.ck) v(xcmp.dp) v(xcmp.dm)
+rusage time
 .endc
 .end

@@ -82,5 +82,6 @@ cearly_load early_load 0 {0.15f*wscale}
 set numdgt=16
 run
 wrdata wave.txt v(dco) v(root) v(line_a) v(line_b) v(clk_a) v(clk_b) i(vspine)
+rusage time
 .endc
 .end

@@ -1,4 +1,5 @@
 import sys
+import tempfile
 import unittest
 from pathlib import Path
 
@@ -61,6 +62,30 @@ class Duty(unittest.TestCase):
     def test_nothing_fails(self):
         with self.assertRaises(BenchError):
             spine.farthest_from_half([])
+
+
+class Cpu(unittest.TestCase):
+    def test_runs_add_up_by_part(self):
+        runs = [("nominal_swap0_coarse", 10.0), ("seed03_swap1_guess", 4.0), ("seed10_swap0_rising_wide", 1.0),
+                ("codes0", 100.0), ("codes3", 50.0), ("carry_up", 30.0), ("carry_down", 20.0), ("default_5.00", 7.0)]
+        parts = spine.cpu_by_part(runs)
+        self.assertEqual(parts, {"comparator": 15.0, "delay table": 150.0, "carry runs": 50.0, "spine path": 7.0})
+
+    def test_unknown_run_fails(self):
+        for name in ("path_c4_f0", "seed01_swap2_coarse", "codes", "carry"):
+            with self.subTest(name=name), self.assertRaises(BenchError):
+                spine.cpu_by_part([(name, 1.0)])
+
+    def test_analysis_time_from_the_log(self):
+        with tempfile.TemporaryDirectory() as folder:
+            log = Path(folder) / "run.log"
+            log.write_text("No. of Data Rows : 229\nTotal analysis time (seconds) = 12.5\n")
+            self.assertEqual(spine.analysis_seconds(log), 12.5)
+            twice = "Total analysis time (seconds) = 1\nTotal analysis time (seconds) = 2\n"
+            for text in ("No. of Data Rows : 229\n", twice, "Total analysis time (seconds) = fast\n"):
+                log.write_text(text)
+                with self.subTest(text=text), self.assertRaises(BenchError):
+                    spine.analysis_seconds(log)
 
 
 if __name__ == "__main__":
