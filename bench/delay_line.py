@@ -21,9 +21,9 @@ CARRY_STEP = 5.3 * CARRY_PERIOD
 CARRY_FIRST = 0.2e-9
 CARRY_SETTLE_AFTER = 1.5e-9
 CARRY_NEXT_AFTER = 0.7e-9
-# the deskew controller's own moves at its reset carry fine count of 3, as two runs from preset codes:
-# a fine step up to 7/8 and the carry up to 8/3, and a fine step down to 8/0 and the carry down to 7/5
-CARRY_RUNS = {"carry_up": ((7, 7), (7, 8), (8, 3)), "carry_down": ((8, 1), (8, 0), (7, 5))}
+# the deskew controller's own moves at its reset carry fine count of 3: a fine step up to 7/8, the carry
+# up to 8/3, fine steps down to 8/0 and the carry down to 7/5 (coarse/fine)
+CARRY_RUNS = {"carry": ((7, 7), (7, 8), (8, 3), (8, 2), (8, 1), (8, 0), (7, 5))}
 RUNT_FRACTION = 0.4
 
 
@@ -228,11 +228,11 @@ def carry_points(bench):
 
 
 def carry_run(bench, fine_step=None):
-    """The two runs of CARRY_RUNS at a 3 GHz root clock, each code applied with the load toggle.
+    """The runs of CARRY_RUNS at a 3 GHz root clock, each code applied with the load toggle.
 
     Every period and pulse width at out and at the end of trunk B is checked against the settled delays
-    before and after each change (see pulse_figures); fine_step defaults to the smaller of the two fine
-    steps that the runs themselves make.
+    before and after each change (see pulse_figures); fine_step defaults to the smaller of the fine steps
+    up to 7/8 and down to 8/0 that the runs themselves make.
     """
     started = children_cpu()
     points = carry_points(bench)
@@ -276,11 +276,10 @@ def carry_read(bench, folders, fine_step=None):
     runs = {name: carry_settled(bench, folders[name] / "wave.txt", codes) for name, codes in CARRY_RUNS.items()}
     figures = {}
     for signal in ("out", "end"):
-        up = runs["carry_up"][signal][3]
-        down = runs["carry_down"][signal][3]
-        if not up[(7, 8)] - up[(7, 7)] > 0 or not down[(8, 1)] - down[(8, 0)] > 0:
+        delay = {code: value for run in runs.values() for code, value in run[signal][3].items()}
+        if not delay[(7, 8)] - delay[(7, 7)] > 0 or not delay[(8, 1)] - delay[(8, 0)] > 0:
             fail(f"{signal}: a fine step did not lengthen the delay")
-        step = fine_step if fine_step is not None else min(up[(7, 8)] - up[(7, 7)], down[(8, 1)] - down[(8, 0)])
+        step = fine_step if fine_step is not None else min(delay[(7, 8)] - delay[(7, 7)], delay[(8, 1)] - delay[(8, 0)])
         parts = []
         for name in CARRY_RUNS:
             rises, falls, marks, _ = runs[name][signal]
@@ -292,8 +291,8 @@ def carry_read(bench, folders, fine_step=None):
                   "high_min": min(part["high_min"] for part in parts),
                   "low_min": min(part["low_min"] for part in parts),
                   "bad": sum(part["bad"] for part in parts)}
-        result["carry_change"] = up[(8, 3)] - up[(7, 8)]
-        result["carry_down_change"] = down[(7, 5)] - down[(8, 0)]
+        result["carry_change"] = delay[(8, 3)] - delay[(7, 8)]
+        result["carry_down_change"] = delay[(7, 5)] - delay[(8, 0)]
         result["short_fine_steps"] = (CARRY_PERIOD - result["period_min"]) / step
         result["fine_step"] = step
         figures[signal] = result

@@ -14,7 +14,7 @@ MODEL = Path(os.environ.get("DART_MODEL", ROOT / "build" / "bin" / "dart_model")
 WINDOWS = 300
 FINE_COARSE = (4, 12)
 PARTS = (("comparator", re.compile(r"(nominal|seed\d+)_swap[01]_\w+")), ("delay table", re.compile(r"codes\d+")),
-         ("carry runs", re.compile(r"carry_(up|down)")), ("spine path", re.compile(r"default_[\d.]+")))
+         ("carry run", re.compile(r"carry")), ("spine path", re.compile(r"default_[\d.]+")))
 
 
 def b_path(steps, delay_b, code_b=spine_path.DEFAULT_A):

@@ -188,13 +188,14 @@ class Stimulus(unittest.TestCase):
         self.assertIn("v(xcode1.xline.fine_on5)=0 ", lines[1])
         self.assertIn("v(xcode7.xline.select12)=0.7", lines[7])
 
-    def test_carry_runs_follow_the_controller(self):
-        up, down = delay_line.CARRY_RUNS["carry_up"], delay_line.CARRY_RUNS["carry_down"]
-        self.assertEqual(up, ((7, 7), (7, 8), (8, 3)))
-        self.assertEqual(down, ((8, 1), (8, 0), (7, 5)))
-        params = delay_line.carry_params(up, 1e-9, 0.7)
+    def test_carry_run_follows_the_controller(self):
+        codes = delay_line.CARRY_RUNS["carry"]
+        self.assertEqual(codes, ((7, 7), (7, 8), (8, 3), (8, 2), (8, 1), (8, 0), (7, 5)))
+        params = delay_line.carry_params(codes, 1e-9, 0.7)
         self.assertEqual([params[f"level_coarse{bit}_2"] for bit in range(4)], [0, 0, 0, 0.7])
         self.assertEqual([params[f"level_fine{bit}_1"] for bit in range(8)], [0.7] * 8)
+        self.assertEqual([params[f"level_fine{bit}_6"] for bit in range(8)], [0.7] * 5 + [0] * 3)
+        fit.fill("spine_carry", params)
 
     def test_presets_select_one_tap(self):
         line, = delay_line.latch_presets(4, 3, 0.7)
