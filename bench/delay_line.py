@@ -4,8 +4,10 @@ from fit import children_cpu, fill
 
 CODE_PERIOD = 0.4e-9
 # Each code is held from a preset start and read on the out rises of the second and third root cycles,
-# which must agree within SETTLED_SPREAD; the first rise after the start read 0.02 ps short (tt).
-CODE_STOP = 1.2e-9
+# which must agree within SETTLED_SPREAD; the first rise after the start read up to 1 ps short (tt),
+# because the switched loads start discharged. The run ends just after the fourth root rise, so that
+# the supply current can be averaged over two whole cycles.
+CODE_STOP = 1.26e-9
 CODE_FROM = CODE_PERIOD + 20e-12
 LINES_PER_RUN = 8
 # 3 ps moved delays by 1 ps and steps by 3 % against 1 ps at tt; 1.5 ps is the compromise with CPU time
