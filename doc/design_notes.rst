@@ -225,7 +225,7 @@ Comparator bench at ff
    A vernier run at ff stopped on a time step too small at a_in; ``.option chgtol=1e-18`` cured it but raised the CPU at tt from 799 to 1365 s. The operating point then failed at ff for five seeds, so the runs start from ``uic`` with the latch, flop and early preset by ``.ic`` and the first cycle of every run is discarded. A fine run spanning only 0.6 ps either side missed a flip 0.45 ps from the coarse midpoint, so it spans 0.8 ps.
 
 Spine bench over its CPU budget (open)
-   The spine bench took 45.7 CPU-minutes at tt by hand (delay table 20.9, comparator 17.9, carry run 5.8, spine path run 2.3, from the run times of its ngspice runs), against 24 a corner in CI, which is about 19 by hand. The delay table stepped each code through the load handshake and held it for five cycles. Each code is now held on a line of its own from preset code latches, eight lines to a run, and read on the out rises of the second and third cycles, which agree with the stepped table within 0.02 ps at tt. The first rise after the preset start is not used, because it read up to 1 ps short at fine codes, whose switched loads start discharged. An operating point in place of ``uic`` did not converge (gmin stepping, singular matrix at a fine switch). The comparator ran a 1 ps coarse run over ±12 ps and two 0.1 ps runs over ±0.8 ps, 64 cycles a swap state. It now runs a 2 ps coarse run, a falling run at 0.2 ps across the coarse bracket and a rising run at 0.1 ps back across the falling run's flip, and swap 1 starts with a falling run within 0.6 ps of the mirror of swap 0's offset. The carry run ends at the carry down to 7/5 and no longer steps back up to 7/8, so the check that a repeated code settles at the same delay has gone. With these changes the bench took 29.5 CPU-minutes at tt (delay table 14.7, comparator 9.7, carry run 3.7, spine path run 1.7, ngspice analysis time), 32.8 at ss and 36.8 at ff, still above 19. The delay table is the largest part, because every line costs about 19 CPU-seconds a nanosecond at the 1.5 ps step limit. The line's supply power, averaged over the second and third cycles of the held-code run, reads 34.7 µW at tt against 28.9 µW in the stepped run (spine bench notes). The difference is not explained yet, and the delay line bench prints this value as ``line_power_uw``.
+   The spine bench took 45.7 CPU-minutes at tt by hand (delay table 20.9, comparator 17.9, carry run 5.8, spine path run 2.3, from the run times of its ngspice runs), against 24 a corner in CI, which is about 19 by hand. The delay table stepped each code through the load handshake and held it for five cycles. Each code is now held on a line of its own from preset code latches, eight lines to a run, and read on the out rises of the second and third cycles, which agree with the stepped table within 0.02 ps at tt. The first rise after the preset start is not used, because it read up to 1 ps short at fine codes, whose switched loads start discharged. An operating point in place of ``uic`` did not converge (gmin stepping, singular matrix at a fine switch). The comparator ran a 1 ps coarse run over ±12 ps and two 0.1 ps runs over ±0.8 ps, 64 cycles a swap state. It now runs a 2 ps coarse run, a falling run at 0.2 ps across the coarse bracket and a rising run at 0.1 ps back across the falling run's flip, and swap 1 starts with a falling run within 0.6 ps of the mirror of swap 0's offset. The carry run ends at the carry down to 7/5 and no longer steps back up to 7/8, so the check that a repeated code settles at the same delay has gone. With these changes the bench took 29.5 CPU-minutes at tt (delay table 14.7, comparator 9.7, carry run 3.7, spine path run 1.7, ngspice analysis time), 32.8 at ss and 36.9 at ff, still above 19. The delay table is the largest part, because every line costs about 19 CPU-seconds a nanosecond at the 1.5 ps step limit. The line's supply power, averaged over the second and third cycles of the held-code run, reads 34.7 µW at tt against 28.9 µW in the stepped run (spine bench notes). The difference is not explained yet, and the delay line bench prints this value as ``line_power_uw``.
 
 Loop model
 ----------
