@@ -21,10 +21,7 @@ vcoarse3 coarse3_source 0 pwl(0 {level_coarse3_0}
 + {first_step+3*step_time} {level_coarse3_2} {first_step+3*step_time+15p} {level_coarse3_3}
 + {first_step+4*step_time} {level_coarse3_3} {first_step+4*step_time+15p} {level_coarse3_4}
 + {first_step+5*step_time} {level_coarse3_4} {first_step+5*step_time+15p} {level_coarse3_5}
-+ {first_step+6*step_time} {level_coarse3_5} {first_step+6*step_time+15p} {level_coarse3_6}
-+ {first_step+7*step_time} {level_coarse3_6} {first_step+7*step_time+15p} {level_coarse3_7}
-+ {first_step+8*step_time} {level_coarse3_7} {first_step+8*step_time+15p} {level_coarse3_8}
-+ {first_step+9*step_time} {level_coarse3_8} {first_step+9*step_time+15p} {level_coarse3_9})
++ {first_step+6*step_time} {level_coarse3_5} {first_step+6*step_time+15p} {level_coarse3_6})
 rcoarse3 coarse3_source coarse3 {500*rscale}
 vcoarse2 coarse2_source 0 pwl(0 {level_coarse2_0}
 + {first_step+1*step_time} {level_coarse2_0} {first_step+1*step_time+15p} {level_coarse2_1}
@@ -32,10 +29,7 @@ vcoarse2 coarse2_source 0 pwl(0 {level_coarse2_0}
 + {first_step+3*step_time} {level_coarse2_2} {first_step+3*step_time+15p} {level_coarse2_3}
 + {first_step+4*step_time} {level_coarse2_3} {first_step+4*step_time+15p} {level_coarse2_4}
 + {first_step+5*step_time} {level_coarse2_4} {first_step+5*step_time+15p} {level_coarse2_5}
-+ {first_step+6*step_time} {level_coarse2_5} {first_step+6*step_time+15p} {level_coarse2_6}
-+ {first_step+7*step_time} {level_coarse2_6} {first_step+7*step_time+15p} {level_coarse2_7}
-+ {first_step+8*step_time} {level_coarse2_7} {first_step+8*step_time+15p} {level_coarse2_8}
-+ {first_step+9*step_time} {level_coarse2_8} {first_step+9*step_time+15p} {level_coarse2_9})
++ {first_step+6*step_time} {level_coarse2_5} {first_step+6*step_time+15p} {level_coarse2_6})
 rcoarse2 coarse2_source coarse2 {500*rscale}
 vcoarse1 coarse1_source 0 pwl(0 {level_coarse1_0}
 + {first_step+1*step_time} {level_coarse1_0} {first_step+1*step_time+15p} {level_coarse1_1}
@@ -43,10 +37,7 @@ vcoarse1 coarse1_source 0 pwl(0 {level_coarse1_0}
 + {first_step+3*step_time} {level_coarse1_2} {first_step+3*step_time+15p} {level_coarse1_3}
 + {first_step+4*step_time} {level_coarse1_3} {first_step+4*step_time+15p} {level_coarse1_4}
 + {first_step+5*step_time} {level_coarse1_4} {first_step+5*step_time+15p} {level_coarse1_5}
-+ {first_step+6*step_time} {level_coarse1_5} {first_step+6*step_time+15p} {level_coarse1_6}
-+ {first_step+7*step_time} {level_coarse1_6} {first_step+7*step_time+15p} {level_coarse1_7}
-+ {first_step+8*step_time} {level_coarse1_7} {first_step+8*step_time+15p} {level_coarse1_8}
-+ {first_step+9*step_time} {level_coarse1_8} {first_step+9*step_time+15p} {level_coarse1_9})
++ {first_step+6*step_time} {level_coarse1_5} {first_step+6*step_time+15p} {level_coarse1_6})
 rcoarse1 coarse1_source coarse1 {500*rscale}
 vcoarse0 coarse0_source 0 pwl(0 {level_coarse0_0}
 + {first_step+1*step_time} {level_coarse0_0} {first_step+1*step_time+15p} {level_coarse0_1}
@@ -54,10 +45,7 @@ vcoarse0 coarse0_source 0 pwl(0 {level_coarse0_0}
 + {first_step+3*step_time} {level_coarse0_2} {first_step+3*step_time+15p} {level_coarse0_3}
 + {first_step+4*step_time} {level_coarse0_3} {first_step+4*step_time+15p} {level_coarse0_4}
 + {first_step+5*step_time} {level_coarse0_4} {first_step+5*step_time+15p} {level_coarse0_5}
-+ {first_step+6*step_time} {level_coarse0_5} {first_step+6*step_time+15p} {level_coarse0_6}
-+ {first_step+7*step_time} {level_coarse0_6} {first_step+7*step_time+15p} {level_coarse0_7}
-+ {first_step+8*step_time} {level_coarse0_7} {first_step+8*step_time+15p} {level_coarse0_8}
-+ {first_step+9*step_time} {level_coarse0_8} {first_step+9*step_time+15p} {level_coarse0_9})
++ {first_step+6*step_time} {level_coarse0_5} {first_step+6*step_time+15p} {level_coarse0_6})
 rcoarse0 coarse0_source coarse0 {500*rscale}
 vfine7 fine7_source 0 pwl(0 {level_fine7_0}
 + {first_step+1*step_time} {level_fine7_0} {first_step+1*step_time+15p} {level_fine7_1}
@@ -65,10 +53,7 @@ vfine7 fine7_source 0 pwl(0 {level_fine7_0}
 + {first_step+3*step_time} {level_fine7_2} {first_step+3*step_time+15p} {level_fine7_3}
 + {first_step+4*step_time} {level_fine7_3} {first_step+4*step_time+15p} {level_fine7_4}
 + {first_step+5*step_time} {level_fine7_4} {first_step+5*step_time+15p} {level_fine7_5}
-+ {first_step+6*step_time} {level_fine7_5} {first_step+6*step_time+15p} {level_fine7_6}
-+ {first_step+7*step_time} {level_fine7_6} {first_step+7*step_time+15p} {level_fine7_7}
-+ {first_step+8*step_time} {level_fine7_7} {first_step+8*step_time+15p} {level_fine7_8}
-+ {first_step+9*step_time} {level_fine7_8} {first_step+9*step_time+15p} {level_fine7_9})
++ {first_step+6*step_time} {level_fine7_5} {first_step+6*step_time+15p} {level_fine7_6})
 rfine7 fine7_source fine7 {500*rscale}
 vfine6 fine6_source 0 pwl(0 {level_fine6_0}
 + {first_step+1*step_time} {level_fine6_0} {first_step+1*step_time+15p} {level_fine6_1}
@@ -76,10 +61,7 @@ vfine6 fine6_source 0 pwl(0 {level_fine6_0}
 + {first_step+3*step_time} {level_fine6_2} {first_step+3*step_time+15p} {level_fine6_3}
 + {first_step+4*step_time} {level_fine6_3} {first_step+4*step_time+15p} {level_fine6_4}
 + {first_step+5*step_time} {level_fine6_4} {first_step+5*step_time+15p} {level_fine6_5}
-+ {first_step+6*step_time} {level_fine6_5} {first_step+6*step_time+15p} {level_fine6_6}
-+ {first_step+7*step_time} {level_fine6_6} {first_step+7*step_time+15p} {level_fine6_7}
-+ {first_step+8*step_time} {level_fine6_7} {first_step+8*step_time+15p} {level_fine6_8}
-+ {first_step+9*step_time} {level_fine6_8} {first_step+9*step_time+15p} {level_fine6_9})
++ {first_step+6*step_time} {level_fine6_5} {first_step+6*step_time+15p} {level_fine6_6})
 rfine6 fine6_source fine6 {500*rscale}
 vfine5 fine5_source 0 pwl(0 {level_fine5_0}
 + {first_step+1*step_time} {level_fine5_0} {first_step+1*step_time+15p} {level_fine5_1}
@@ -87,10 +69,7 @@ vfine5 fine5_source 0 pwl(0 {level_fine5_0}
 + {first_step+3*step_time} {level_fine5_2} {first_step+3*step_time+15p} {level_fine5_3}
 + {first_step+4*step_time} {level_fine5_3} {first_step+4*step_time+15p} {level_fine5_4}
 + {first_step+5*step_time} {level_fine5_4} {first_step+5*step_time+15p} {level_fine5_5}
-+ {first_step+6*step_time} {level_fine5_5} {first_step+6*step_time+15p} {level_fine5_6}
-+ {first_step+7*step_time} {level_fine5_6} {first_step+7*step_time+15p} {level_fine5_7}
-+ {first_step+8*step_time} {level_fine5_7} {first_step+8*step_time+15p} {level_fine5_8}
-+ {first_step+9*step_time} {level_fine5_8} {first_step+9*step_time+15p} {level_fine5_9})
++ {first_step+6*step_time} {level_fine5_5} {first_step+6*step_time+15p} {level_fine5_6})
 rfine5 fine5_source fine5 {500*rscale}
 vfine4 fine4_source 0 pwl(0 {level_fine4_0}
 + {first_step+1*step_time} {level_fine4_0} {first_step+1*step_time+15p} {level_fine4_1}
@@ -98,10 +77,7 @@ vfine4 fine4_source 0 pwl(0 {level_fine4_0}
 + {first_step+3*step_time} {level_fine4_2} {first_step+3*step_time+15p} {level_fine4_3}
 + {first_step+4*step_time} {level_fine4_3} {first_step+4*step_time+15p} {level_fine4_4}
 + {first_step+5*step_time} {level_fine4_4} {first_step+5*step_time+15p} {level_fine4_5}
-+ {first_step+6*step_time} {level_fine4_5} {first_step+6*step_time+15p} {level_fine4_6}
-+ {first_step+7*step_time} {level_fine4_6} {first_step+7*step_time+15p} {level_fine4_7}
-+ {first_step+8*step_time} {level_fine4_7} {first_step+8*step_time+15p} {level_fine4_8}
-+ {first_step+9*step_time} {level_fine4_8} {first_step+9*step_time+15p} {level_fine4_9})
++ {first_step+6*step_time} {level_fine4_5} {first_step+6*step_time+15p} {level_fine4_6})
 rfine4 fine4_source fine4 {500*rscale}
 vfine3 fine3_source 0 pwl(0 {level_fine3_0}
 + {first_step+1*step_time} {level_fine3_0} {first_step+1*step_time+15p} {level_fine3_1}
@@ -109,10 +85,7 @@ vfine3 fine3_source 0 pwl(0 {level_fine3_0}
 + {first_step+3*step_time} {level_fine3_2} {first_step+3*step_time+15p} {level_fine3_3}
 + {first_step+4*step_time} {level_fine3_3} {first_step+4*step_time+15p} {level_fine3_4}
 + {first_step+5*step_time} {level_fine3_4} {first_step+5*step_time+15p} {level_fine3_5}
-+ {first_step+6*step_time} {level_fine3_5} {first_step+6*step_time+15p} {level_fine3_6}
-+ {first_step+7*step_time} {level_fine3_6} {first_step+7*step_time+15p} {level_fine3_7}
-+ {first_step+8*step_time} {level_fine3_7} {first_step+8*step_time+15p} {level_fine3_8}
-+ {first_step+9*step_time} {level_fine3_8} {first_step+9*step_time+15p} {level_fine3_9})
++ {first_step+6*step_time} {level_fine3_5} {first_step+6*step_time+15p} {level_fine3_6})
 rfine3 fine3_source fine3 {500*rscale}
 vfine2 fine2_source 0 pwl(0 {level_fine2_0}
 + {first_step+1*step_time} {level_fine2_0} {first_step+1*step_time+15p} {level_fine2_1}
@@ -120,10 +93,7 @@ vfine2 fine2_source 0 pwl(0 {level_fine2_0}
 + {first_step+3*step_time} {level_fine2_2} {first_step+3*step_time+15p} {level_fine2_3}
 + {first_step+4*step_time} {level_fine2_3} {first_step+4*step_time+15p} {level_fine2_4}
 + {first_step+5*step_time} {level_fine2_4} {first_step+5*step_time+15p} {level_fine2_5}
-+ {first_step+6*step_time} {level_fine2_5} {first_step+6*step_time+15p} {level_fine2_6}
-+ {first_step+7*step_time} {level_fine2_6} {first_step+7*step_time+15p} {level_fine2_7}
-+ {first_step+8*step_time} {level_fine2_7} {first_step+8*step_time+15p} {level_fine2_8}
-+ {first_step+9*step_time} {level_fine2_8} {first_step+9*step_time+15p} {level_fine2_9})
++ {first_step+6*step_time} {level_fine2_5} {first_step+6*step_time+15p} {level_fine2_6})
 rfine2 fine2_source fine2 {500*rscale}
 vfine1 fine1_source 0 pwl(0 {level_fine1_0}
 + {first_step+1*step_time} {level_fine1_0} {first_step+1*step_time+15p} {level_fine1_1}
@@ -131,10 +101,7 @@ vfine1 fine1_source 0 pwl(0 {level_fine1_0}
 + {first_step+3*step_time} {level_fine1_2} {first_step+3*step_time+15p} {level_fine1_3}
 + {first_step+4*step_time} {level_fine1_3} {first_step+4*step_time+15p} {level_fine1_4}
 + {first_step+5*step_time} {level_fine1_4} {first_step+5*step_time+15p} {level_fine1_5}
-+ {first_step+6*step_time} {level_fine1_5} {first_step+6*step_time+15p} {level_fine1_6}
-+ {first_step+7*step_time} {level_fine1_6} {first_step+7*step_time+15p} {level_fine1_7}
-+ {first_step+8*step_time} {level_fine1_7} {first_step+8*step_time+15p} {level_fine1_8}
-+ {first_step+9*step_time} {level_fine1_8} {first_step+9*step_time+15p} {level_fine1_9})
++ {first_step+6*step_time} {level_fine1_5} {first_step+6*step_time+15p} {level_fine1_6})
 rfine1 fine1_source fine1 {500*rscale}
 vfine0 fine0_source 0 pwl(0 {level_fine0_0}
 + {first_step+1*step_time} {level_fine0_0} {first_step+1*step_time+15p} {level_fine0_1}
@@ -142,10 +109,7 @@ vfine0 fine0_source 0 pwl(0 {level_fine0_0}
 + {first_step+3*step_time} {level_fine0_2} {first_step+3*step_time+15p} {level_fine0_3}
 + {first_step+4*step_time} {level_fine0_3} {first_step+4*step_time+15p} {level_fine0_4}
 + {first_step+5*step_time} {level_fine0_4} {first_step+5*step_time+15p} {level_fine0_5}
-+ {first_step+6*step_time} {level_fine0_5} {first_step+6*step_time+15p} {level_fine0_6}
-+ {first_step+7*step_time} {level_fine0_6} {first_step+7*step_time+15p} {level_fine0_7}
-+ {first_step+8*step_time} {level_fine0_7} {first_step+8*step_time+15p} {level_fine0_8}
-+ {first_step+9*step_time} {level_fine0_8} {first_step+9*step_time+15p} {level_fine0_9})
++ {first_step+6*step_time} {level_fine0_5} {first_step+6*step_time+15p} {level_fine0_6})
 rfine0 fine0_source fine0 {500*rscale}
 vload load_source 0 pulse(0 {vdd} {load_delay} 15p 15p {step_time-15p} {2*step_time})
 rload load_source load {500*rscale}
@@ -158,5 +122,6 @@ xtrunk vdd 0 out end trunk_b
 set numdgt=16
 run
 wrdata wave.txt v(root) v(out) v(end) v(load)
+rusage time
 .endc
 .end
