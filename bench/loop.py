@@ -7,7 +7,7 @@ from pathlib import Path
 
 import fit
 import spine_path
-from common import ROOT, Bench, BenchError, fail, figure, note, run_figures
+from common import ROOT, Bench, fail, figure, note, run_figures
 
 CELLS = ["dco", "bias", "prescaler", "counter", "bbpd", "div2"]
 DECK = ROOT / "bench" / "decks" / "loop.sp"
@@ -44,10 +44,6 @@ START_PULSE = 10e-12
 START_WIDTH = 0.5e-9
 DECISION_EDGE = 4
 LOCK_ERROR_LIMIT = 20e-12
-# The first retry keeps the step within 5 % of the fit's, so the probe's correction still holds (the gear
-# method's frequency error grows as the step squared).
-RETRY_SCALE = 0.95
-LAST_STEP = 1e-12
 
 # Behavioural DCO for trials of the loop deck only: round numbers, not fitted at any corner. A fine unit of
 # 0.17 % is the tt figure near 5 GHz, and the bands are 3.5 % apart. --model-unit sets the fine unit of a
@@ -247,38 +243,6 @@ def deck_text(bench, options, preset, divide, first_decision, stop, maximum_step
     return "\n".join([title, *lines, body])
 
 
-def step_ladder(step):
-    """Maximum steps to try in turn: the given one, 95 % of it and 1 ps.
-
-    ngspice stops on a time step too small when a bridge output starts its ramp within rounding of an
-    accepted time point, which another step of nearly the same size avoids (tt, 7.31 ns at 2 ps). At ff
-    the deck stopped at 2, 1.9 and 1.5 ps with the cause unrecorded and ran at 1 ps, as it had before
-    the fit's step was taken.
-    """
-    ladder = [step, RETRY_SCALE * step]
-    if LAST_STEP < ladder[-1]:
-        ladder.append(LAST_STEP)
-    return ladder
-
-
-def run_with_retry(bench, name, deck_for_step, steps):
-    """Run one point at each maximum step in turn until one ends without a time step too small.
-
-    Returns the folder and the step it ran with. Any other failure, or a stop at every step, fails.
-    """
-    for index, step in enumerate(steps):
-        point = name if index == 0 else f"{name}_retry{index}"
-        try:
-            return bench.run_points([(point, deck_for_step(step), ["wave.txt"])])[0], step
-        except BenchError as error:
-            log = bench.dir / "points" / point / "run.log"
-            if (index == len(steps) - 1 or not log.is_file()
-                    or "timestep too small" not in log.read_text(errors="replace").lower()):
-                raise
-            note(f"{point}: {error}, time step too small; repeated with a maximum step of "
-                 f"{steps[index + 1] * 1e12:.3g} ps")
-
-
 def fitted_model(bench, target):
     """The model bench's DCO and detector fits at the bench's corner, with the bias start-up.
 
@@ -408,8 +372,9 @@ def main(corner=None, workers=None, argv=()):
     # divider edge before the first decision, which places the reference. The DCO bench interpolates the
     # fine code linearly in period and loads the DCO with an inverter, so its preset was 0.9 u off at tt.
     probe_stop = RELEASE + DECISION_EDGE * REFERENCE_PERIOD + 1e-9
-    probe_deck = lambda step: deck_text(bench, options, preset, divide, None, probe_stop, step)  # noqa: E731
-    probed_folder, step = run_with_retry(bench, "probe", probe_deck, step_ladder(fit.dco_step(1 / target)))
+    step = fit.dco_step(1 / target)
+    probed_folder = bench.run_points([("probe", deck_text(bench, options, preset, divide, None, probe_stop, step),
+                                       ["wave.txt"])])[0]
     probe = probed_folder / "wave.txt"
     running = bench.measure("freq", probe, "--signal", "v(div4)", "--level", bench.vdd / 2, "--from", RELEASE + 1e-9)
     frequency = 4 * running["freq_hz"]
@@ -433,8 +398,8 @@ def main(corner=None, workers=None, argv=()):
     # the spine's own supply power at 2.5 GHz, in a short run beside the loop run
     spine_power = fit.ThreadResult(spine_path.supply_power, bench)
     # the loop runs at the probe's step, so that the probe's correction holds
-    folder, _ = run_with_retry(bench, "loop", lambda step: deck_text(bench, options, preset, divide, first_decision,
-                                                                     stop, step), step_ladder(step))
+    folder = bench.run_points([("loop", deck_text(bench, options, preset, divide, first_decision, stop, step),
+                                ["wave.txt"])])[0]
     wave = folder / "wave.txt"
 
     window_start = first_decision + (options.cycles - LAST) * REFERENCE_PERIOD - REFERENCE_PERIOD / 2

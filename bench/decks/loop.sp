@@ -22,8 +22,17 @@ xbias vdd 0 en vbp bias
 xdco vdd 0 vbp band4 band3 band2 band1 band0 fine9 fine8 fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0
 + dither dco_out dco
 xprescaler vdd 0 dco_out 0 div4 div4_b prescaler
+* div4_b has no load in the loop. Without this wire capacitance its edge fell 0.56 V within one 2 ps step
+* and the ff probe stopped on a time step too small at 1.06 ns.
+cwire_div4_b div4_b 0 {0.15f*wscale}
 xcounter vdd 0 div4 nsel1 nsel0 div div_b counter
 xdetector vdd 0 ref div div_b early bbpd
+* early carries the logic input and wire that the detector fit loads it with. Unloaded, the ff step run
+* stopped on a time step too small as the detector resolved a near-zero phase (55.05 ns).
+nearly_n early_load early 0 0 nmos_lvt l=20n nfin=2
+nearly_p early_load early vdd vdd pmos_lvt l=20n nfin=2
+cwire_early early 0 {1f*cscale}
+cearly_load early_load 0 {0.15f*wscale}
 
 * div2 and the inputs of both delay lines, on their own supply so that the loop's power is the PLL's
 vspine spine_supply 0 {vdd}

@@ -130,17 +130,6 @@ class Deck(unittest.TestCase):
         self.assertEqual(digital, [f"d{node}" for node in analog])
 
 
-class StepLadder(unittest.TestCase):
-    def test_fit_step_then_near_it_then_one_picosecond(self):
-        ladder = loop.step_ladder(2e-12)
-        self.assertEqual(len(ladder), 3)
-        self.assertAlmostEqual(ladder[1], 1.9e-12, delta=1e-18)
-        self.assertEqual(ladder[2], 1e-12)
-
-    def test_no_longer_last_step(self):
-        self.assertEqual(loop.step_ladder(1e-12), [1e-12, 0.95e-12])
-
-
 class Timing(unittest.TestCase):
     def test_fourth_edge_after_release_is_the_first_decision(self):
         first = 14.3206e-9
