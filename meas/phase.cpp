@@ -59,4 +59,39 @@ PhaseSummary summarize_phase(const PhaseTrack& track, std::size_t last)
     return summary;
 }
 
+StepAgreement compare_step(const std::vector<double>& model, const std::vector<double>& transistor)
+{
+    if (transistor.empty())
+        throw Error("the transistor series is empty");
+    for (std::size_t index = 0; index < transistor.size(); ++index)
+        if (!std::isfinite(transistor[index]))
+            throw Error("transistor cycle " + std::to_string(index) + " holds a value that is not a number");
+    const double step = transistor.front();
+    if (step == 0)
+        throw Error("the transistor series starts at zero phase error");
+
+    StepAgreement agreement;
+    for (std::size_t index = 1; index < transistor.size() && agreement.first_reversal == 0; ++index)
+        if ((transistor[index] > 0) != (step > 0))
+            agreement.first_reversal = index;
+    if (agreement.first_reversal == 0)
+        throw Error("the transistor phase error never reverses in " + std::to_string(transistor.size()) + " cycles");
+    agreement.cycles = agreement.first_reversal + 2;
+    if (transistor.size() < agreement.cycles)
+        throw Error("the transistor series ends at its first reversal (cycle " +
+                    std::to_string(agreement.first_reversal) + "), one cycle short");
+    if (model.size() < agreement.cycles)
+        throw Error("the model series has " + std::to_string(model.size()) + " cycles, the comparison needs " +
+                    std::to_string(agreement.cycles));
+
+    double total = 0;
+    for (std::size_t index = 0; index < agreement.cycles; ++index) {
+        if (!std::isfinite(model[index]))
+            throw Error("model cycle " + std::to_string(index) + " holds a value that is not a number");
+        total += std::fabs(model[index] - transistor[index]);
+    }
+    agreement.error_pct = 100 * total / static_cast<double>(agreement.cycles) / std::fabs(step);
+    return agreement;
+}
+
 }  // namespace meas

@@ -31,4 +31,15 @@ PhaseTrack phase_track(const std::vector<double>& ref_rises, const std::vector<d
 // mean and largest magnitude over the last cycles of the track
 PhaseSummary summarize_phase(const PhaseTrack& track, std::size_t last);
 
+struct StepAgreement {
+    std::size_t first_reversal = 0;
+    std::size_t cycles = 0;
+    double error_pct = 0;
+};
+
+// 100 * mean |model - transistor| / |step| from the step to one cycle past the
+// transistors' first reversal, where the error first has the other sign. the
+// step is the transistor error at the first cycle.
+StepAgreement compare_step(const std::vector<double>& model, const std::vector<double>& transistor);
+
 }  // namespace meas

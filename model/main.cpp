@@ -90,15 +90,15 @@ const std::vector<Mode>& modes()
                            seed_of(a), a.has("spectrum") ? a.text("spectrum") : "");
          }},
         {"step",
-         "--params P --n N --band B --word W --gear G --start-state 2 --phase-error-ps E --cycles C [--series CSV] "
+         "--params P --n N --band B --word W --gear G --start-state 2|3 --phase-error-ps E --cycles C [--series CSV] "
          "[--ki-codes K1,..,K5] [--gear-min-cycles M] [--shift-threshold T] [--gear5-step S] [--lock-window W] "
          "[--lock-threshold T] [--loss-threshold T] [--acquire-limit C] [--auto-relock 0|1]",
          with_registers({"params", "n", "band", "word", "gear", "start-state", "phase-error-ps", "cycles", "series"}),
          [](const Arguments& a) {
              Registers registers = registers_from(a);
              registers.start_state = static_cast<int>(a.whole("start-state", acquire_state));
-             if (registers.start_state != acquire_state)
-                 throw meas::Error("the step run starts in ACQUIRE (--start-state 2)");
+             if (registers.start_state != acquire_state && registers.start_state != track_state)
+                 throw meas::Error("the step run starts in ACQUIRE or TRACK (--start-state 2 or 3)");
              long band = a.whole("band", -1);
              if (band < 0 || band > 31)
                  throw meas::Error("--band must lie in 0 to 31");

@@ -10,6 +10,7 @@
 
 #include "error.h"
 #include "jitter.h"
+#include "phase.h"
 #include "table.h"
 
 namespace model {
@@ -525,8 +526,10 @@ Figures jitter(const Parameters& parameters, int divide, int gear5_step, std::ui
 Figures step(const Parameters& parameters, int divide, const Registers& given, double phase_error, long cycles,
              const std::string& series)
 {
-    if (cycles < 21)
-        throw Error("--cycles must be above 20");
+    if (cycles < 2)
+        throw Error("--cycles must be at least 2");
+    if (given.start_state != acquire_state && given.start_state != track_state)
+        throw Error("the step run starts in ACQUIRE (2) or TRACK (3)");
     Registers registers = given;
     registers.n_sel = n_select(divide);
     Settings settings;
@@ -549,12 +552,12 @@ Figures step(const Parameters& parameters, int divide, const Registers& given, d
         loop.cycle();
     }
 
-    // the first decision in ACQUIRE comes at the edge after the state shows it
+    // the first decision comes at the edge after the state shows the start state
     loop.write(reg::ctrl, registers.ctrl_word(true));
     long waited = 0;
-    while (loop.last().state != acquire_state) {
+    while (loop.last().state != registers.start_state) {
         if (++waited > 64)
-            throw Error("the restart did not reach ACQUIRE within 64 cycles");
+            throw Error("the restart did not reach the start state within 64 cycles");
         loop.cycle();
     }
     loop.rephase(phase_error);
@@ -575,8 +578,9 @@ Figures step(const Parameters& parameters, int divide, const Registers& given, d
             throw Error("cannot write " + series);
     }
 
+    long last = std::min(cycles, 20L);
     double total = 0, worst = 0;
-    for (long index = cycles - 20; index < cycles; ++index) {
+    for (long index = cycles - last; index < cycles; ++index) {
         total += records[static_cast<std::size_t>(index)].phase_error;
         worst = std::max(worst, std::fabs(records[static_cast<std::size_t>(index)].phase_error));
     }
@@ -586,7 +590,7 @@ Figures step(const Parameters& parameters, int divide, const Registers& given, d
             lock_cycle = index;
             break;
         }
-    return {{"phase_error_ps", total / 20 * 1e12}, {"phase_error_max_ps", worst * 1e12},
+    return {{"phase_error_ps", total / static_cast<double>(last) * 1e12}, {"phase_error_max_ps", worst * 1e12},
             {"first_error_ps", records.front().phase_error * 1e12}, {"lock_cycle", static_cast<double>(lock_cycle)}};
 }
 
@@ -768,12 +772,20 @@ std::vector<double> csv_column(const std::string& path, const std::string& name)
 
 Figures compare(const std::string& model_csv, const std::string& transistor_csv)
 {
-    auto agreement = meas::compare_phase(csv_column(model_csv, "phase_error_s"), csv_column(transistor_csv, "error_s"));
-    return {{"model_error_pct", agreement.worst_pct},
-            {"model_error_start_pct", agreement.start_pct},
-            {"model_error_peak_to_peak_pct", agreement.peak_to_peak_pct},
-            {"model_error_reversal_pct", agreement.reversal_interval_pct},
-            {"first_reversal", static_cast<double>(agreement.first_reversal)}};
+    auto model = csv_column(model_csv, "phase_error_s");
+    auto transistor = csv_column(transistor_csv, "error_s");
+    auto agreement = meas::compare_step(model, transistor);
+    Figures figures = {{"model_error_pct", agreement.error_pct},
+                       {"first_reversal", static_cast<double>(agreement.first_reversal)},
+                       {"compared_cycles", static_cast<double>(agreement.cycles)}};
+
+    // the limit cycle's parts need more than 20 cycles and gate nothing
+    if (transistor.size() > 20) {
+        auto limit = meas::compare_phase(model, transistor);
+        figures.push_back({"model_error_peak_to_peak_pct", limit.peak_to_peak_pct});
+        figures.push_back({"model_error_reversal_pct", limit.reversal_interval_pct});
+    }
+    return figures;
 }
 
 Figures benchmark(const Parameters& parameters, long cycles)

@@ -6,6 +6,7 @@
 #include "phase.h"
 #include "synthetic.h"
 
+using meas::compare_step;
 using meas::phase_track;
 using meas::summarize_phase;
 
@@ -18,6 +19,23 @@ const double ref_period = 4 * ns;
 std::vector<double> reference(std::size_t count)
 {
     return synthetic::uniform(1 * ns, ref_period, count);
+}
+
+// a 50 ps step slewed off at 7 ps a cycle, reversing at cycle 8
+std::vector<double> step_response(double step, double slew)
+{
+    std::vector<double> error;
+    for (int cycle = 0; cycle < 12; ++cycle)
+        error.push_back(cycle < 9 ? step - slew * cycle : error.back() + (cycle % 2 ? slew : -slew));
+    return error;
+}
+
+std::vector<double> plus(const std::vector<double>& series, double offset)
+{
+    std::vector<double> moved;
+    for (double value : series)
+        moved.push_back(value + offset);
+    return moved;
 }
 
 std::vector<double> shifted(const std::vector<double>& edges, const std::vector<double>& errors)
@@ -172,4 +190,68 @@ TEST_CASE(too_few_cycles_fail)
     CHECK_FAILS(summarize_phase(track, 0), "at least 1");
     CHECK_FAILS(phase_track({1 * ns}, {1 * ns}), "two reference rises");
     CHECK_FAILS(phase_track(ref, {}), "found none");
+}
+
+TEST_CASE(step_agreement_known_answer)
+{
+    auto transistor = step_response(50 * ps, 7 * ps);
+    CHECK(transistor[7] > 0);
+    CHECK(transistor[8] < 0);
+    auto agreement = compare_step(plus(transistor, 2 * ps), transistor);
+    CHECK(agreement.first_reversal == 8);
+    CHECK(agreement.cycles == 10);
+    CHECK_NEAR(agreement.error_pct, 4.0, 1e-9);
+    CHECK_NEAR(compare_step(transistor, transistor).error_pct, 0, 1e-12);
+
+    // cycles past the one after the reversal do not count
+    auto late = transistor;
+    late[10] += 40 * ps;
+    late[11] -= 40 * ps;
+    CHECK_NEAR(compare_step(late, transistor).error_pct, 0, 1e-12);
+    late[9] += 10 * ps;
+    CHECK_NEAR(compare_step(late, transistor).error_pct, 2.0, 1e-9);
+}
+
+TEST_CASE(step_agreement_negative_step)
+{
+    auto transistor = step_response(-50 * ps, -7 * ps);
+    auto agreement = compare_step(plus(transistor, -1 * ps), transistor);
+    CHECK(agreement.first_reversal == 8);
+    CHECK_NEAR(agreement.error_pct, 2.0, 1e-9);
+}
+
+TEST_CASE(step_agreement_wrong_sign)
+{
+    // a model slewing the wrong way runs away from the step
+    auto transistor = step_response(50 * ps, 7 * ps);
+    std::vector<double> wrong;
+    for (std::size_t index = 0; index < transistor.size(); ++index)
+        wrong.push_back(50 * ps + 7 * ps * static_cast<double>(index));
+    double total = 0;
+    for (std::size_t index = 0; index < 10; ++index)
+        total += std::fabs(wrong[index] - transistor[index]);
+    auto agreement = compare_step(wrong, transistor);
+    CHECK_NEAR(agreement.error_pct, 100 * total / 10 / (50 * ps), 1e-9);
+    CHECK(agreement.error_pct > 100);
+
+    // the model mirrored about zero
+    CHECK(compare_step(plus(transistor, -100 * ps), transistor).error_pct > 150);
+}
+
+TEST_CASE(step_agreement_bad_series_fail)
+{
+    auto transistor = step_response(50 * ps, 7 * ps);
+    CHECK_FAILS(compare_step(transistor, {}), "series is empty");
+    CHECK_FAILS(compare_step(std::vector<double>(transistor.begin(), transistor.begin() + 9), transistor),
+                "the comparison needs 10");
+    CHECK_FAILS(compare_step(transistor, std::vector<double>(transistor.begin(), transistor.begin() + 9)),
+                "one cycle short");
+    CHECK_FAILS(compare_step(transistor, std::vector<double>(12, 5 * ps)), "never reverses");
+    auto zero = transistor;
+    zero[0] = 0;
+    CHECK_FAILS(compare_step(transistor, zero), "starts at zero");
+    auto broken = transistor;
+    broken[3] = std::nan("");
+    CHECK_FAILS(compare_step(broken, transistor), "model cycle 3");
+    CHECK_FAILS(compare_step(transistor, broken), "transistor cycle 3");
 }

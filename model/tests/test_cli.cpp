@@ -36,9 +36,10 @@ TEST_CASE(compare_reads_both_series)
     write_series(transistor, "index,time_s,error_s", 1.0);
     auto result = run("compare --model " + model + " --transistor " + transistor);
     CHECK(result.status == 0);
+    CHECK_NEAR(result.figures["model_error_pct"], 100 * 0.5 * 95.0 / 9 / 25, 1e-6);
+    CHECK_NEAR(result.figures["first_reversal"], 7, 1e-12);
+    CHECK_NEAR(result.figures["compared_cycles"], 9, 1e-12);
     CHECK_NEAR(result.figures["model_error_peak_to_peak_pct"], 50, 1e-6);
-    CHECK_NEAR(result.figures["model_error_start_pct"], 100 * 0.5 * 93.0 / 8 / 25, 1e-6);
-    CHECK_NEAR(result.figures["model_error_pct"], 50, 1e-6);
 
     // swapped column names are refused
     CHECK(run("compare --model " + transistor + " --transistor " + model).status != 0);
@@ -52,6 +53,45 @@ TEST_CASE(step_starts_at_the_given_error)
     CHECK(result.status == 0);
     CHECK_NEAR(result.figures["first_error_ps"], 25, 1e-6);
     CHECK(result.figures.count("lock_cycle") == 1);
+}
+
+TEST_CASE(short_step_series_compare)
+{
+    std::string model = check::case_file("cli_short_model.csv"), transistor = check::case_file("cli_short.csv");
+    std::ofstream(model) << "cycle,phase_error_s\n0,50e-12\n1,40e-12\n2,-8e-12\n3,2e-12\n";
+    std::ofstream(transistor) << "index,error_s\n0,50e-12\n1,44e-12\n2,-4e-12\n3,4e-12\n";
+    auto result = run("compare --model " + model + " --transistor " + transistor);
+    CHECK(result.status == 0);
+    CHECK_NEAR(result.figures["model_error_pct"], 100 * 10.0 / 4 / 50, 1e-6);
+    CHECK(result.figures.count("model_error_peak_to_peak_pct") == 0);
+
+    std::ofstream(transistor) << "index,error_s\n0,50e-12\n1,44e-12\n2,-4e-12\n";
+    CHECK(run("compare --model " + model + " --transistor " + transistor).status != 0);
+    std::ofstream(transistor) << "index,error_s\n0,50e-12\n1,garbled\n2,-4e-12\n3,4e-12\n";
+    CHECK(run("compare --model " + model + " --transistor " + transistor).status != 0);
+}
+
+TEST_CASE(step_starts_in_track)
+{
+    std::string params = std::string(MODEL_LOGIC_CASES) + "/nominal.params";
+    std::string series = check::case_file("cli_track.csv");
+    auto result = run("step --params " + params + " --n 20 --band 13 --word 41.17 --gear 3 --start-state 3"
+                      " --gear-min-cycles 255 --phase-error-ps 50 --cycles 12 --series " + series);
+    CHECK(result.status == 0);
+    CHECK_NEAR(result.figures["first_error_ps"], 50, 1e-6);
+    std::ifstream file(series);
+    std::string line;
+    int rows = 0;
+    bool gear3 = true;
+    std::getline(file, line);
+    while (std::getline(file, line)) {
+        ++rows;
+        gear3 = gear3 && line.substr(line.rfind(',') + 1) == "3";
+    }
+    CHECK(rows == 12);
+    CHECK(gear3);
+    CHECK(run("step --params " + params + " --n 20 --band 13 --word 41 --start-state 4 --phase-error-ps 50"
+              " --cycles 12").status != 0);
 }
 
 TEST_CASE(bad_commands_fail)
