@@ -28,7 +28,7 @@ blocks: tools
 	done
 
 loop: tools cosim
-	$(PYTHON) bench/run.py loop --corner $(CORNER) $(if $(N),--n $(N))
+	$(PYTHON) bench/run.py loop --corner $(CORNER) --whole $(if $(N),--n $(N))
 
 spine: tools model
 	$(PYTHON) bench/run.py spine --corner $(CORNER)

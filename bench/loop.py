@@ -5,6 +5,7 @@ import os
 import resource
 from pathlib import Path
 
+import dco
 import fit
 import spine_path
 from common import ROOT, Bench, fail, figure, note, run_figures
@@ -36,7 +37,7 @@ KI_CODES = {1: 11, 2: 9, 3: 3, 4: 6, 5: 5}
 PHASE_ERROR = 15e-12
 
 # Lock must rise before the last 20 cycles begin. At ss with the filtered bias it rose at cycle 32, after
-# the start of the last 20 of a 52-cycle run, so the run keeps the plan's 60 cycles.
+# the start of the last 20 of a 52-cycle run, so the whole run keeps the plan's 60 cycles.
 CYCLES = 60
 LAST = 20
 RELEASE = 2e-9
@@ -44,6 +45,22 @@ START_PULSE = 10e-12
 START_WIDTH = 0.5e-9
 DECISION_EDGE = 4
 LOCK_ERROR_LIMIT = 20e-12
+
+# step run
+STEP_CYCLES = 12
+STEP_ERROR = 50e-12
+STEP_GEAR_MIN_CYCLES = 255
+DRIFT_LIMIT = 0.3e-12
+# The RTL moves the DCO 1.25 to 1.37 reference cycles after a decision, so the code of decision k is
+# read between these fractions of a cycle after its reference edge, before decision k + 1 lands.
+APPLIED_FROM = 1.45
+APPLIED_TO = 2.2
+# the detector retimes early on the falling edge of ref, half a cycle after the decision
+EARLY_READ = 0.75
+SETTLED_NODES = (["vbp", "xdco.vr"]
+                 + [f"xbias.{net}" for net in ("enb", "vbr", "vs", "vy", "vb", "va", "vdeg", "vo", "vt", "vz",
+                                               "vg1", "vg2", "help", "helpb", "vk", "vu", "vj", "byp", "bypb",
+                                               "ed", "ed1", "ed2")])
 
 # Behavioural DCO for trials of the loop deck only: round numbers, not fitted at any corner. A fine unit of
 # 0.17 % is the tt figure near 5 GHz, and the bands are 3.5 % apart. --model-unit sets the fine unit of a
@@ -191,7 +208,6 @@ def presets(bench, preset, models):
     held, guessed = divider_state(bench.vdd, set(CELLS) - models)
     held.update(initial)
     if "dco" not in models:
-        import dco
         nets = dco.local_nets(bench.netlist.read_text(), "dco")
         state = dco.dco_state(nets, dco.code_levels(0, 0), bench.vdd, initial["xdco.vr"])
         guessed.update({node: level for node, level in state.items() if node not in held})
@@ -216,22 +232,31 @@ def timing(first_decision, stop, maximum_step):
             "reference_on": 0 if first_decision is None else 1, "tstop": stop, "maximum_step": maximum_step}
 
 
-def loop_registers(options, preset, divide):
+def loop_registers(options, preset, divide, start_state=STATE_ACQUIRE, start_gear=None, gear_min_cycles=None):
     band, fine = preset[:2]
     return {
-        "n_sel": N_SELECT[divide], "gear5_kp_select": options.gear5_kp, "start_state": STATE_ACQUIRE,
-        "start_gear": options.start_gear,
+        "n_sel": N_SELECT[divide], "gear5_kp_select": options.gear5_kp, "start_state": start_state,
+        "start_gear": options.start_gear if start_gear is None else start_gear,
         "preset_fine": round(fine * 1024), "preset_band": band, "lock_threshold": LOCK_THRESHOLD,
-        "lock_window": LOCK_WINDOW, "shift_threshold": SHIFT_THRESHOLD, "gear_min_cycles": options.gear_cycles,
+        "lock_window": LOCK_WINDOW, "shift_threshold": SHIFT_THRESHOLD,
+        "gear_min_cycles": options.gear_cycles if gear_min_cycles is None else gear_min_cycles,
         "ki_codes": sum(code << 4 * (gear - 1) for gear, code in options.ki_codes.items()),
     }
 
 
-def deck_text(bench, options, preset, divide, first_decision, stop, maximum_step):
+def step_registers(options, preset, divide):
+    """TRACK at gear 3, held there for the whole run."""
+    return loop_registers(options, preset, divide, start_state=STATE_TRACK, start_gear=START_GEAR,
+                          gear_min_cycles=STEP_GEAR_MIN_CYCLES)
+
+
+def deck_text(bench, options, preset, divide, first_decision, stop, maximum_step, registers=None,
+              record_state=False):
     """The committed loop deck with the corner, the cells or models, .param values and presets added."""
-    parameters = register_values(loop_registers(options, preset, divide))
+    parameters = register_values(registers or loop_registers(options, preset, divide))
     parameters.update(timing(first_decision, stop, maximum_step))
     parameters["divide"] = divide
+    parameters["record_state"] = 1 if record_state else 0
     if "dco" in options.models:
         parameters.update(options.model_dco)
     lines = [f".include {bench.header}", f".include {bench.netlist}"]
@@ -243,17 +268,148 @@ def deck_text(bench, options, preset, divide, first_decision, stop, maximum_step
     return "\n".join([title, *lines, body])
 
 
+def settled_state(path):
+    """Rail and bias nets at the end of the probe, for the .ic of the step run."""
+    last = fit.read_last_row(path)
+    missing = [node for node in SETTLED_NODES if f"v({node})" not in last]
+    if missing:
+        fail(f"{path}: no {', '.join(missing)}")
+    return {node: last[f"v({node})"] for node in SETTLED_NODES}
+
+
+def drift_per_cycle(div_rises, start, periods=3):
+    """Largest departure of one divider period from the mean of the last few after start.
+
+    The fine correction takes out the mean, so what is left is the walk that the held codes still make
+    in a cycle, mostly the rail and bias settling.
+    """
+    rises = [rise for rise in div_rises if rise >= start]
+    intervals = [later - earlier for earlier, later in zip(rises, rises[1:])]
+    if len(intervals) < periods:
+        fail(f"drift needs {periods} divider periods after {start * 1e9:.2f} ns, found {len(intervals)}")
+    last = intervals[-periods:]
+    mean = sum(last) / periods
+    return max(abs(interval - mean) for interval in last), mean
+
+
+def step_cycles(ref_rises, div_rises, div4_rises, early, first_decision, cycles, neutral_period):
+    """One row per reference window from the first decision: divider rises in the window, the decision, the
+    DCO period while that decision's code was applied and whether it moved towards a smaller error.
+
+    early(time) gives the detector's early output as 0 or 1. The period is judged against neutral_period,
+    the DCO period at the preset (decisions before the first leave the DCO there). Windows whose applied
+    interval runs past the last div4 rise give no period.
+    """
+    rises = [rise for rise in ref_rises if rise >= first_decision - REFERENCE_PERIOD / 4]
+    if len(rises) < cycles:
+        fail(f"the step run has {len(rises)} reference rises from the first decision, {cycles} needed")
+    rows = []
+    for index, reference in enumerate(rises[:cycles]):
+        inside = [rise for rise in div_rises
+                  if reference - REFERENCE_PERIOD / 2 <= rise < reference + REFERENCE_PERIOD / 2]
+        row = {"cycle": index, "time": reference, "count": len(inside),
+               "early": early(reference + EARLY_READ * REFERENCE_PERIOD), "period": None, "right": None}
+        begin = reference + APPLIED_FROM * REFERENCE_PERIOD
+        end = reference + APPLIED_TO * REFERENCE_PERIOD
+        applied = [rise for rise in div4_rises if begin <= rise <= end]
+        if div4_rises and div4_rises[-1] >= end:
+            if len(applied) < 2:
+                fail(f"cycle {index}: {len(applied)} div4 rises while its code was applied")
+            row["period"] = (applied[-1] - applied[0]) / (len(applied) - 1) / 4
+            # early means the divider came first, so the DCO must slow down
+            row["right"] = (row["period"] > neutral_period) == bool(row["early"])
+        rows.append(row)
+    return rows
+
+
+def step_verdict(rows, drift):
+    """Passes when every window holds exactly one divider rise, every judged decision moved the period
+    the right way, at least one decision was judged and the drift is within its limit."""
+    judged = [row for row in rows if row["right"] is not None]
+    return (bool(rows) and bool(judged) and all(row["count"] == 1 for row in rows)
+            and all(row["right"] for row in judged) and drift < DRIFT_LIMIT)
+
+
+def level_reader(wave, signal, threshold):
+    """early(time) for one signal of a wrdata table: 1 above the threshold at the nearest sample before."""
+    import numpy
+    lines = Path(wave).read_text().splitlines()
+    names = lines[0].split()
+    if signal not in names or names[0] != "time":
+        fail(f"{wave}: no {signal}")
+    column = names.index(signal)
+    try:
+        table = numpy.array([[float(word) for word in line.split()] for line in lines[1:] if line.strip()])
+    except ValueError:
+        fail(f"{wave}: a value is not a number")
+    if table.ndim != 2 or table.shape[1] != len(names):
+        fail(f"{wave}: unreadable table")
+    times, values = table[:, 0], table[:, column]
+
+    def level(time):
+        index = int(numpy.searchsorted(times, time, side="right")) - 1
+        if index < 0 or time > times[-1]:
+            fail(f"{wave}: {signal} has no sample at {time * 1e9:.3f} ns")
+        return 1 if values[index] > threshold else 0
+
+    return level
+
+
+class LoopFit(fit.DcoFit):
+    """The DCO fit reduced to what the model's step run reads: the held bias at nominal supply, the
+    period table and the dither unit at the bench's code. No start-up, supply or ripple runs."""
+
+    def start(self):
+        self.sweep.bias_point(["nominal"])
+
+    def run(self, target=fit.TARGET_HZ):
+        sweep = self.sweep
+        guess = fit.rail_finder(sweep)
+        note(f"dco fit: rail finder {guess:.5f} V")
+        requests = {(band, fine, "nominal"): (band, fine, "nominal", guess, 1 / target)
+                    for band, fine in fit.ANCHOR_POINTS}
+        self.results.update(sweep.run(requests, power=True))
+        rails = {fine: {band: self.results[(band, fine, "nominal")]["preset"] for band in dco.ANCHORS}
+                 for fine in (0, fit.FINE_MAX)}
+        periods = {fine: {band: 1 / self.results[(band, fine, "nominal")]["freq"] for band in dco.ANCHORS}
+                   for fine in (0, fit.FINE_MAX)}
+        requests = {}
+        for band, fine in fit.FIT_POINTS:
+            weight = fine / fit.FINE_MAX
+            rail = (1 - weight) * dco.interpolate(rails[0], band) + weight * dco.interpolate(rails[fit.FINE_MAX], band)
+            period = ((1 - weight) * dco.interpolate(periods[0], band)
+                      + weight * dco.interpolate(periods[fit.FINE_MAX], band))
+            requests[(band, fine, "nominal")] = (band, fine, "nominal", rail, period)
+        self.results.update(sweep.run(requests))
+
+        # the bench's code at nominal supply, then the dither point from its settled rail
+        self.code = fit.nearest_code(fit.period_table(fit.fit_periods(self.points())), target)
+        band, fine = self.code
+        if (band, fine, "nominal") not in self.results:
+            self.results.update(sweep.run({(band, fine, "nominal"): (band, fine, "nominal", self.rail_at(band, fine),
+                                                                     1 / target)}))
+        rail = dco.settled_rail(sweep, self.results[(band, fine, "nominal")])
+        self.results.update(sweep.run({(band, fine, "dither"): (band, fine, "dither", rail, 1 / target)}))
+
+        self.coefficients = fit.fit_periods(self.points())
+        self.table = fit.period_table(self.coefficients)
+        self.error = fit.worst_error(self.coefficients, self.points())
+        nominal = self.results[(band, fine, "nominal")]["freq"]
+        step = fit.fine_step(self.coefficients, band, fine)
+        self.dither_unit = (1 / nominal - 1 / self.results[(band, fine, "dither")]["freq"]) / step
+        self.fine_unit = step * nominal
+        return self
+
+
 def fitted_model(bench, target):
-    """The model bench's DCO and detector fits at the bench's corner, with the bias start-up.
+    """The loop's own DCO and detector fits at the bench's corner.
 
     Returns the fit, the model's parameter values and the parameter file's comments. Nothing is shared with
     the model bench: the fit runs here on the loop bench's own netlist.
     """
     fit.share_workers(bench)
-    dco_fit = fit.DcoFit(bench)
-    settle = dco_fit.start()
-    if settle is None:
-        note(f"bias from the unpowered state did not start (vbp {dco_fit.vbp_final:.4f} V)")
+    dco_fit = LoopFit(bench)
+    dco_fit.start()
     detector = fit.ThreadResult(fit.DetectorFit(bench).run)
     dco_fit.run(target=target)
     detector = detector.result()
@@ -263,13 +419,15 @@ def fitted_model(bench, target):
     note(f"detector: balance at div - ref = {detector.offset * 1e12:+.3f} ps, overlap {detector.window * 1e12:.3f} ps")
 
     values = {
-        "corner": bench.corner, "vdd_v": bench.vdd, "temperature_c": bench.temp, "bias_settle_s": settle,
+        "corner": bench.corner, "vdd_v": bench.vdd, "temperature_c": bench.temp, "bias_settle_s": 0.0,
         "detector_offset_s": detector.offset, "detector_window_s": detector.window,
-        "dco_dither_unit": dco_fit.dither_unit, "dco_pushing_dc": dco_fit.pushing_dc,
-        "dco_pushing_100mhz": dco_fit.ripple, "dco_fit_error_pct": abs(error), **QUIET_NOISE,
+        "dco_dither_unit": dco_fit.dither_unit, "dco_pushing_dc": 0.0, "dco_pushing_100mhz": 0.0,
+        "dco_fit_error_pct": abs(error), **QUIET_NOISE,
     }
     comments = [f"model parameters at {bench.corner}, fitted by the loop bench from transistor runs of the schematic",
-                "no noise: the loop bench runs the model's noiseless step only"]
+                "no noise: the loop bench runs the model's noiseless step only",
+                "bias_settle_s, dco_pushing_dc and dco_pushing_100mhz are not fitted: the step run starts with "
+                "the DCO running and holds the supply"]
     return dco_fit, values, comments
 
 
@@ -285,8 +443,8 @@ def model_parameters(bench, dco_fit, values, comments, scale):
 
 def model_arguments(registers, divide, first_error, cycles):
     """dart_model step options for the registers, preset and start of the transistor run."""
-    if not first_error or first_error != first_error or cycles <= LAST:
-        fail(f"the model run needs a starting phase error and more than {LAST} cycles")
+    if not first_error or first_error != first_error or cycles < 2:
+        fail("the model run needs a starting phase error and at least 2 cycles")
     codes = ",".join(str(registers["ki_codes"] >> 4 * gear & 15) for gear in range(5))
     return ["step", "--n", str(divide), "--band", str(registers["preset_band"]),
             "--word", repr(registers["preset_fine"] / 1024), "--gear", str(registers["start_gear"]),
@@ -311,14 +469,17 @@ def cpu_minutes():
 def parse(argv):
     parser = argparse.ArgumentParser(prog="loop")
     parser.add_argument("--n", type=int, default=None)
-    parser.add_argument("--models", default="", help="blocks replaced by behavioural models, e.g. dco,counter")
-    parser.add_argument("--cycles", type=int, default=CYCLES)
+    parser.add_argument("--whole", action="store_true",
+                        help="the whole 60-cycle transistor loop instead of the settling and step runs")
+    parser.add_argument("--models", default="", help="blocks replaced by behavioural models in the whole loop, e.g. dco,counter")
+    parser.add_argument("--cycles", type=int, default=None, help="cycles of the whole loop (60) or the step run (12)")
     parser.add_argument("--start-gear", type=int, default=START_GEAR)
     parser.add_argument("--gear-cycles", type=int, default=GEAR_MIN_CYCLES)
     parser.add_argument("--gear5-kp", type=int, default=GEAR5_KP_SELECT, choices=(0, 1))
     parser.add_argument("--ki", default=",".join(str(KI_CODES[gear]) for gear in range(3, 6)),
                         help="Ki codes of gears 3, 4 and 5")
-    parser.add_argument("--phase-error", type=float, default=PHASE_ERROR * 1e12, help="start, ps")
+    parser.add_argument("--phase-error", type=float, default=None,
+                        help="start of the whole loop (15) or step of the step run (50), ps")
     parser.add_argument("--preset-offset", type=float, default=0.0,
                         help="fine units added to the preset after the probe, for trials of a preset error")
     parser.add_argument("--model-unit", type=float, default=MODEL_DCO["model_unit"],
@@ -329,6 +490,8 @@ def parse(argv):
     unknown = options.models - set(CELLS)
     if unknown:
         fail(f"no behavioural model of {', '.join(sorted(unknown))}")
+    if options.models and not options.whole:
+        fail("behavioural blocks are for trials of the whole loop (--whole)")
     if "bias" in options.models and "dco" not in options.models:
         fail("the transistor DCO needs the bias")
     codes = options.ki.split(",")
@@ -336,7 +499,131 @@ def parse(argv):
         fail(f"--ki needs three codes for gears 3, 4 and 5, not '{options.ki}'")
     options.ki_codes = {**KI_CODES, **{gear: int(code) for gear, code in zip((3, 4, 5), codes)}}
     options.model_dco = dict(MODEL_DCO, model_unit=options.model_unit)
+    if options.cycles is None:
+        options.cycles = CYCLES if options.whole else STEP_CYCLES
+    if options.phase_error is None:
+        options.phase_error = (PHASE_ERROR if options.whole else STEP_ERROR) * 1e12
     return options
+
+
+def probe(bench, options, preset, divide, target):
+    """The loop deck with the logic held at its presets (no reference edges after the start pulse).
+
+    It gives the DCO's frequency with the loop's own loads, which corrects the fine preset, the divider
+    edge before the first decision, which places the reference, the drift with the codes held and the rail
+    and bias nets at its end. The DCO bench interpolates the fine code linearly in period and loads the DCO
+    with an inverter, so its preset was 0.9 u off at tt.
+    """
+    stop = RELEASE + DECISION_EDGE * REFERENCE_PERIOD + 1e-9
+    step = fit.dco_step(1 / target)
+    record = "dco" not in options.models and "bias" not in options.models
+    deck = deck_text(bench, options, preset, divide, None, stop, step, record_state=record)
+    outputs = ["wave.txt", "state.txt"] if record else ["wave.txt"]
+    folder = bench.run_points([("probe", deck, outputs)])[0]
+    wave = folder / "wave.txt"
+    running = bench.measure("freq", wave, "--signal", "v(div4)", "--level", bench.vdd / 2, "--from", RELEASE + 1e-9)
+    frequency = 4 * running["freq_hz"]
+    correction = (target / frequency - 1) / preset[3]
+    if abs(correction) > 4:
+        fail(f"the DCO in the loop is {correction:.1f} fine units from its bench preset")
+    edges = bench.measure("edges", wave, "--signal", "v(div)", "--level", bench.vdd / 2, "--edge", "rise",
+                          "--from", RELEASE + (DECISION_EDGE - 1) * REFERENCE_PERIOD + 0.3e-9)
+    drift, _ = drift_per_cycle(bench.edge_times(wave, "v(div)"), RELEASE)
+
+    # the divider edge moves with the corrected frequency, in proportion to its time from the start
+    division = edges["edge_0"] * frequency / target
+    initial = dict(preset[2])
+    if record:
+        settled = settled_state(folder / "state.txt")
+        initial.update(settled)
+        initial["xdco.n2"] = settled["xdco.vr"]
+    corrected = (preset[0], preset[1] + correction + options.preset_offset, initial, *preset[3:])
+    note(f"probe: DCO at {frequency / 1e9:.5f} GHz, fine corrected by {correction:+.3f} to {corrected[1]:.3f}"
+         f"{f' (offset {options.preset_offset:+.3f})' if options.preset_offset else ''}; divider edge "
+         f"{edges['edge_0'] * 1e9:.4f} ns, expected {division * 1e9:.4f} ns; drift with the codes held "
+         f"{drift * 1e12:.3f} ps a cycle")
+    return {"preset": corrected, "frequency": frequency, "division": division, "drift": drift, "step": step}
+
+
+def step_run(bench, options, probed, divide, target):
+    """Every block on transistors from lock at the corrected codes, with a phase step at the first decision."""
+    preset = probed["preset"]
+    registers = step_registers(options, preset, divide)
+    first_decision = probed["division"] - options.phase_error * 1e-12
+    stop = first_decision + (options.cycles + 0.25) * REFERENCE_PERIOD
+    deck = deck_text(bench, options, preset, divide, first_decision, stop, probed["step"], registers=registers)
+    folder = bench.run_points([("step", deck, ["wave.txt"])])[0]
+    wave = folder / "wave.txt"
+
+    level = bench.vdd / 2
+    phase = bench.measure("phase", wave, "--ref", "v(ref)", "--div", "v(div)", "--level", level,
+                          "--from", first_decision - REFERENCE_PERIOD / 4, "--last", options.cycles,
+                          "--series", folder / "phase.csv")
+    rows = step_cycles(bench.edge_times(wave, "v(ref)"), bench.edge_times(wave, "v(div)"),
+                       bench.edge_times(wave, "v(div4)"), level_reader(wave, "v(early)", level), first_decision,
+                       options.cycles, 1 / target)
+    errors = [float(line.split(",")[-1]) for line in (folder / "phase.csv").read_text().splitlines()[1:]]
+    for row, error in zip(rows, errors):
+        period = "     -" if row["period"] is None else f"{(row['period'] * target - 1) * 100:+.4f} %"
+        verdict = {None: "not judged", True: "right", False: "WRONG"}[row["right"]]
+        note(f"cycle {row['cycle']:2d}: error {error * 1e12:+7.2f} ps, divider rises {row['count']}, "
+             f"early {row['early']}, DCO period {period} from N f_ref, {verdict}")
+    supply = bench.measure("average", wave, "--signal", "i(vsupply)", "--clock", "v(ref)", "--level", level,
+                           "--from", first_decision - REFERENCE_PERIOD / 4)
+    passed = step_verdict(rows, probed["drift"])
+    return {"registers": registers, "rows": rows, "phase": phase, "series": folder / "phase.csv",
+            "passed": passed, "power": -supply["mean"] * bench.vdd}
+
+
+def whole_run(bench, options, probed, divide):
+    """The 60-cycle loop from ACQUIRE with a starting phase error."""
+    preset = probed["preset"]
+    first_decision = probed["division"] - options.phase_error * 1e-12
+    stop = first_decision + options.cycles * REFERENCE_PERIOD + 0.5e-9
+    folder = bench.run_points([("loop", deck_text(bench, options, preset, divide, first_decision, stop,
+                                                  probed["step"]), ["wave.txt"])])[0]
+    wave = folder / "wave.txt"
+    level = bench.vdd / 2
+
+    window_start = first_decision + (options.cycles - LAST) * REFERENCE_PERIOD - REFERENCE_PERIOD / 2
+    phase = bench.measure("phase", wave, "--ref", "v(ref)", "--div", "v(div)", "--level", level,
+                          "--from", first_decision - REFERENCE_PERIOD / 4, "--last", LAST,
+                          "--series", folder / "phase.csv")
+    lock_falls = bench.measure("count", wave, "--signal", "v(lock)", "--level", level, "--edge", "fall",
+                               "--from", window_start)
+    lock_rises = bench.measure("count", wave, "--signal", "v(lock)", "--level", level, "--edge", "rise",
+                               "--to", window_start)
+    lock_held = lock_rises["count"] >= 1 and lock_falls["count"] == 0
+    if bench.measure("count", wave, "--signal", "v(lock)", "--level", level, "--edge", "rise")["count"]:
+        rise = bench.measure("edges", wave, "--signal", "v(lock)", "--level", level, "--edge", "rise")
+        note(f"lock rises at cycle {(rise['edge_0'] - first_decision) / REFERENCE_PERIOD:.1f} of {options.cycles}")
+    worst = phase["phase_error_max_abs_s"]
+    locked = phase["slips"] == 0 and lock_held and worst < LOCK_ERROR_LIMIT
+    note(f"slips {phase['slips']:g}, lock held {lock_held}, worst error {worst * 1e12:.2f} ps")
+    supply = bench.measure("average", wave, "--signal", "i(vsupply)", "--clock", "v(ref)", "--level", level,
+                           "--from", window_start)
+    return {"registers": loop_registers(options, preset, divide), "phase": phase, "series": folder / "phase.csv",
+            "locked": locked, "power": -supply["mean"] * bench.vdd}
+
+
+def compare_model(bench, dco_fit, values, comments, probed, target, run, divide):
+    """The model from the run's own start, compared on the phase-step response."""
+    # The fit's DCO carries an inverter load and the loop's the prescaler, and the probe measured the
+    # difference at the preset (0.35 u at ss), so the model's periods take the probe's scale.
+    parameters = model_parameters(bench, dco_fit, values, comments, target / probed["frequency"])
+    arguments = model_arguments(run["registers"], divide, run["phase"]["first_error_s"], int(run["phase"]["cycles"]))
+    series = bench.dir / "model_series.csv"
+    stepped = run_model(bench, "step", [arguments[0], "--params", parameters, *arguments[1:], "--series", series],
+                        ("first_error_ps",))
+    agreement = run_model(bench, "compare", ["compare", "--model", series, "--transistor", run["series"]],
+                          ("model_error_pct", "first_reversal", "compared_cycles"))
+    note(f"model from {stepped['first_error_ps']:.3f} ps: {agreement['model_error_pct']:.2f} % of the step over "
+         f"{agreement['compared_cycles']:g} cycles, first reversal at cycle {agreement['first_reversal']:g}")
+    return agreement
+
+
+def settle_registers(options, preset, divide):
+    return loop_registers(options, preset, divide, start_state=STATE_ACQUIRE, start_gear=START_GEAR)
 
 
 def main(corner=None, workers=None, argv=()):
@@ -351,7 +638,8 @@ def main(corner=None, workers=None, argv=()):
     if not Path(options.cosim).is_file():
         fail(f"{options.cosim} is missing: build it with 'make cosim'")
     target = divide * REFERENCE_HZ
-    note(f"loop at {bench.corner}: N = {divide}, {target / 1e9:.2f} GHz, models: {sorted(options.models) or 'none'}")
+    note(f"loop at {bench.corner}: N = {divide}, {target / 1e9:.2f} GHz, "
+         f"{'whole loop' if options.whole else 'settling and step runs'}, models: {sorted(options.models) or 'none'}")
 
     # The fit's preset is closer than the DCO bench's (which needed +0.92 and +1.18 u at tt and ss), so the
     # transistor loop takes its preset from the fit; the probe corrects the rest and places the reference.
@@ -359,7 +647,6 @@ def main(corner=None, workers=None, argv=()):
     if "dco" in options.models:
         preset = behavioural_preset(options.model_dco, target)
     elif options.models:
-        import dco
         preset = dco.loop_preset(bench, target)
     else:
         dco_fit, fitted_values, comments = fitted_model(bench, target)
@@ -367,105 +654,58 @@ def main(corner=None, workers=None, argv=()):
     fitted = cpu_minutes()
     note(f"preset band {preset[0]}, fine {preset[1]:.3f}, {fitted:.1f} CPU-minutes so far")
 
-    # One probe runs the loop deck with the logic held at its presets (no reference edges after the start
-    # pulse). It gives the DCO's frequency with the loop's own loads, which corrects the fine preset, and the
-    # divider edge before the first decision, which places the reference. The DCO bench interpolates the
-    # fine code linearly in period and loads the DCO with an inverter, so its preset was 0.9 u off at tt.
-    probe_stop = RELEASE + DECISION_EDGE * REFERENCE_PERIOD + 1e-9
-    step = fit.dco_step(1 / target)
-    probed_folder = bench.run_points([("probe", deck_text(bench, options, preset, divide, None, probe_stop, step),
-                                       ["wave.txt"])])[0]
-    probe = probed_folder / "wave.txt"
-    running = bench.measure("freq", probe, "--signal", "v(div4)", "--level", bench.vdd / 2, "--from", RELEASE + 1e-9)
-    frequency = 4 * running["freq_hz"]
-    correction = (target / frequency - 1) / preset[3]
-    if abs(correction) > 4:
-        fail(f"the DCO in the loop is {correction:.1f} fine units from its bench preset")
-    edges = bench.measure("edges", probe, "--signal", "v(div)", "--level", bench.vdd / 2, "--edge", "rise",
-                          "--from", RELEASE + (DECISION_EDGE - 1) * REFERENCE_PERIOD + 0.3e-9)
+    # The probe holds a whole fine code, so that the sigma-delta stays off and each divider period shows the
+    # settling alone. A fractional word moved single periods by up to 0.39 ps at tt.
+    probed = probe(bench, options, (preset[0], float(round(preset[1])), *preset[2:]), divide, target)
+    after_probe = cpu_minutes()
 
-    # the divider edge moves with the corrected frequency, in proportion to its time from the start
-    division = edges["edge_0"] * frequency / target
-    preset = (preset[0], preset[1] + correction + options.preset_offset) + tuple(preset[2:])
-    first_decision = division - options.phase_error * 1e-12
-    stop = first_decision + options.cycles * REFERENCE_PERIOD + 0.5e-9
-    probed = cpu_minutes()
-    note(f"probe: DCO at {frequency / 1e9:.5f} GHz, fine corrected by {correction:+.3f} to {preset[1]:.3f}"
-         f"{f' (offset {options.preset_offset:+.3f})' if options.preset_offset else ''}; divider edge "
-         f"{edges['edge_0'] * 1e9:.4f} ns, expected {division * 1e9:.4f} ns; first decision "
-         f"{first_decision * 1e9:.4f} ns, run to {stop * 1e9:.1f} ns; {cpu_minutes():.1f} CPU-minutes so far")
-
-    # the spine's own supply power at 2.5 GHz, in a short run beside the loop run
+    # the spine's own supply power at 2.5 GHz, in a short run beside the loop's runs
     spine_power = fit.ThreadResult(spine_path.supply_power, bench)
-    # the loop runs at the probe's step, so that the probe's correction holds
-    folder = bench.run_points([("loop", deck_text(bench, options, preset, divide, first_decision, stop, step),
-                                ["wave.txt"])])[0]
-    wave = folder / "wave.txt"
+    if options.whole:
+        run = whole_run(bench, options, probed, divide)
+        spine_mw = spine_power.result()
+        figure("locked", 1 if run["locked"] else 0)
+        figure("phase_error_ps", run["phase"]["phase_error_s"] * 1e12)
+        figure("phase_error_max_ps", run["phase"]["phase_error_max_abs_s"] * 1e12)
+        figure("slips", run["phase"]["slips"])
+    else:
+        import settle
+        settled = fit.ThreadResult(settle.settling_run, bench, settle_registers(options, preset, divide), divide,
+                                   dco_fit if fitted_values is not None else None, PHASE_ERROR, CYCLES)
+        run = step_run(bench, options, probed, divide, target)
+        spine_mw = spine_power.result()
+        settling = settled.result()
+        note(f"settling run: lock from cycle {settling['lock_cycle']}, slips {settling['slips']:g}, worst "
+             f"{settling['phase_error_max_abs_s'] * 1e12:.2f} ps, {settling['cpu_minutes']:.1f} CPU-minutes")
+        judged = [row for row in run["rows"] if row["right"] is not None]
+        figure("locked", 1 if run["passed"] and settling["locked"] else 0)
+        figure("phase_error_ps", settling["phase_error_s"] * 1e12)
+        figure("phase_error_max_ps", settling["phase_error_max_abs_s"] * 1e12)
+        figure("slips", settling["slips"])
+        figure("settle_locked", settling["locked"])
+        figure("step_passed", 1 if run["passed"] else 0)
+        figure("step_windows_one_edge", sum(row["count"] == 1 for row in run["rows"]))
+        figure("step_windows", len(run["rows"]))
+        figure("step_right_sign", sum(bool(row["right"]) for row in judged))
+        figure("step_judged", len(judged))
+        figure("drift_ps", probed["drift"] * 1e12)
+    ran = cpu_minutes()
 
-    window_start = first_decision + (options.cycles - LAST) * REFERENCE_PERIOD - REFERENCE_PERIOD / 2
-    phase = bench.measure("phase", wave, "--ref", "v(ref)", "--div", "v(div)", "--level", bench.vdd / 2,
-                          "--from", first_decision - REFERENCE_PERIOD / 4, "--last", LAST,
-                          "--series", folder / "phase.csv")
-    lock_falls = bench.measure("count", wave, "--signal", "v(lock)", "--level", bench.vdd / 2,
-                               "--edge", "fall", "--from", window_start)
-    lock_rises = bench.measure("count", wave, "--signal", "v(lock)", "--level", bench.vdd / 2,
-                               "--edge", "rise", "--to", window_start)
-    lock_held = lock_rises["count"] >= 1 and lock_falls["count"] == 0
-    lock_cycle = None
-    if bench.measure("count", wave, "--signal", "v(lock)", "--level", bench.vdd / 2, "--edge", "rise")["count"]:
-        rise = bench.measure("edges", wave, "--signal", "v(lock)", "--level", bench.vdd / 2, "--edge", "rise")
-        lock_cycle = (rise["edge_0"] - first_decision) / REFERENCE_PERIOD
-        note(f"lock rises at cycle {lock_cycle:.1f} of {options.cycles}")
-    error = phase["phase_error_s"]
-    worst = phase["phase_error_max_abs_s"]
-    locked = phase["slips"] == 0 and lock_held and worst < LOCK_ERROR_LIMIT
-    note(f"slips {phase['slips']:g}, lock held {lock_held}, worst error {worst * 1e12:.2f} ps, "
-         f"{cpu_minutes():.1f} CPU-minutes")
-
-    supply = bench.measure("average", wave, "--signal", "i(vsupply)", "--clock", "v(ref)",
-                           "--level", bench.vdd / 2, "--from", window_start)
-    power = -supply["mean"] * bench.vdd
-    spine_mw = spine_power.result()
-
-    netlist = bench.netlist.read_text()
-    transistors = count_transistors(netlist, [cell for cell in CELLS if cell not in options.models])
-
-    figure("locked", 1 if locked else 0)
-    figure("phase_error_ps", error * 1e12)
-    figure("phase_error_max_ps", worst * 1e12)
-    figure("slips", phase["slips"])
-    figure("power_mw", power * 1e3 + spine_mw)
-    figure("pll_power_mw", power * 1e3)
+    figure("power_mw", run["power"] * 1e3 + spine_mw)
+    figure("pll_power_mw", run["power"] * 1e3)
     figure("spine_power_mw", spine_mw)
-    figure("transistors", transistors)
-    looped = cpu_minutes()
+    figure("transistors", count_transistors(bench.netlist.read_text(), cells))
 
     if fitted_values is None:
         note("behavioural blocks in the loop, so the model was neither fitted nor compared")
         return
-
-    # The fit's DCO carries an inverter load and the loop's the prescaler, and the probe measured the
-    # difference at the preset (0.35 u at ss), so the model's periods take the probe's scale.
-    parameters = model_parameters(bench, dco_fit, fitted_values, comments, target / frequency)
-
-    # the model from the same preset, registers, N and measured first error, over the same cycles
-    registers = loop_registers(options, preset, divide)
-    arguments = model_arguments(registers, divide, phase["first_error_s"], int(phase["cycles"]))
-    series = bench.dir / "model_series.csv"
-    stepped = run_model(bench, "step", [arguments[0], "--params", parameters, *arguments[1:], "--series", series],
-                        ("lock_cycle", "first_error_ps"))
-    note(f"model: lock at cycle {stepped['lock_cycle']:g}, transistors at "
-         f"{'none' if lock_cycle is None else f'{lock_cycle:.1f}'}; first error {stepped['first_error_ps']:.3f} ps")
-    agreement = run_model(bench, "compare", ["compare", "--model", series, "--transistor", folder / "phase.csv"],
-                          ("model_error_pct", "model_error_start_pct", "model_error_peak_to_peak_pct",
-                           "model_error_reversal_pct", "first_reversal"))
-    note(f"model against transistors: start {agreement['model_error_start_pct']:.2f} % up to the reversal at cycle "
-         f"{agreement['first_reversal']:g}, peak-to-peak {agreement['model_error_peak_to_peak_pct']:.2f} %, "
-         f"reversal interval {agreement['model_error_reversal_pct']:.2f} %")
+    agreement = compare_model(bench, dco_fit, fitted_values, comments, probed, target, run, divide)
     done = cpu_minutes()
-    note(f"CPU-minutes: fit and preset {fitted:.1f}, probe {probed - fitted:.1f}, loop run {looped - probed:.1f}, "
-         f"model {done - looped:.2f}, in all {done:.1f}")
+    note(f"CPU-minutes: fit and preset {fitted:.1f}, probe {after_probe - fitted:.1f}, "
+         f"{'loop run' if options.whole else 'step, settling and spine runs'} {ran - after_probe:.1f}, "
+         f"model {done - ran:.2f}, in all {done:.1f}")
     figure("model_error_pct", agreement["model_error_pct"])
-    figure("model_error_start_pct", agreement["model_error_start_pct"])
-    figure("model_error_peak_to_peak_pct", agreement["model_error_peak_to_peak_pct"])
-    figure("model_error_reversal_pct", agreement["model_error_reversal_pct"])
+    figure("model_first_reversal", agreement["first_reversal"])
+    for part in ("model_error_peak_to_peak_pct", "model_error_reversal_pct"):
+        if part in agreement:
+            figure(part, agreement[part])

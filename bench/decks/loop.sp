@@ -233,8 +233,15 @@ bgear gear 0 v=(4*v(gear2)+2*v(gear1)+v(gear0))/{vdd}
 * Trapezoidal integration stopped on a time step too small at a bridge output (tt), so the gear method is used.
 .option method=gear
 .tran 1p {tstop} 0 {maximum_step}
+
+* the probe records the rail and bias nets, whose last values preset the step run
+.csparam record_state={record_state}
 .control
 run
 wrdata wave.txt v(ref) v(div) v(div4) v(lock) v(fine_units) v(gear) v(dither) i(vsupply) v(early)
+if record_state > 0
+  wrdata state.txt v(vbp) v(xdco.vr) v(xbias.enb) v(xbias.vbr) v(xbias.vs) v(xbias.vy) v(xbias.vb) v(xbias.va) v(xbias.vdeg) v(xbias.vo) v(xbias.vt) v(xbias.vz)
++ v(xbias.vg1) v(xbias.vg2) v(xbias.help) v(xbias.helpb) v(xbias.vk) v(xbias.vu) v(xbias.vj) v(xbias.byp) v(xbias.bypb) v(xbias.ed) v(xbias.ed1) v(xbias.ed2)
+end
 .endc
 .end

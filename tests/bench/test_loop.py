@@ -130,6 +130,141 @@ class Deck(unittest.TestCase):
         self.assertEqual(digital, [f"d{node}" for node in analog])
 
 
+class Probe(unittest.TestCase):
+    def test_state_nodes_match_the_deck(self):
+        line = next(line for line in deck_lines() if line.strip().startswith("wrdata state.txt"))
+        self.assertEqual(line.split()[2:], [f"v({node})" for node in loop.SETTLED_NODES])
+
+    def test_settled_state_reads_the_last_row(self):
+        with tempfile.TemporaryDirectory() as folder:
+            path = Path(folder) / "state.txt"
+            names = [f"v({node})" for node in loop.SETTLED_NODES]
+            path.write_text(" ".join(["time", *names]) + "\n"
+                            + " ".join(["0"] * (len(names) + 1)) + "\n"
+                            + " ".join(["1e-9", *[str(0.01 * index) for index in range(len(names))]]) + "\n")
+            state = loop.settled_state(path)
+            self.assertEqual(state["vbp"], 0.0)
+            self.assertAlmostEqual(state["xdco.vr"], 0.01)
+            path.write_text("time v(vbp)\n0 0.5\n")
+            with self.assertRaises(BenchError):
+                loop.settled_state(path)
+
+    def test_drift_is_the_largest_departure_from_the_mean(self):
+        rises = [1e-9, 5.0004e-9, 9.0006e-9, 13.0006e-9, 17.0005e-9]
+        drift, mean = loop.drift_per_cycle(rises, 0.5e-9, periods=3)
+        self.assertAlmostEqual(mean, 12.0001e-9 / 3, delta=1e-18)
+        self.assertAlmostEqual(drift, 0.16667e-12, delta=1e-16)
+        # the same periods in the other order
+        backwards = [1e-9, 5.0001e-9, 9.0000e-9, 13.0000e-9, 17.0002e-9]
+        self.assertAlmostEqual(loop.drift_per_cycle(backwards, 0.5e-9, periods=3)[0], 0.16667e-12, delta=1e-16)
+        self.assertAlmostEqual(loop.drift_per_cycle([1e-9, 5e-9, 9e-9, 13e-9], 0, periods=3)[0], 0, delta=1e-20)
+
+    def test_too_few_divider_periods_fail(self):
+        with self.assertRaises(BenchError):
+            loop.drift_per_cycle([1e-9, 5e-9, 9e-9, 13e-9], 2e-9, periods=3)
+        with self.assertRaises(BenchError):
+            loop.drift_per_cycle([], 0)
+
+
+class StepRun(unittest.TestCase):
+    period = loop.REFERENCE_PERIOD
+    neutral = 1 / 5e9
+
+    def run_of(self, decisions, periods=None, extra_div=None, first=14e-9, cycles=6):
+        """Edges of a run whose DCO period after decision k is neutral * (1 - 0.002 * sign)."""
+        refs = [first + index * self.period for index in range(cycles + 3)]
+        divs = [ref + 30e-12 for ref in refs]
+        if extra_div is not None:
+            divs = sorted(divs + [extra_div])
+        div4 = []
+        time = first
+        while time < refs[-1]:
+            index = int((time - first) / self.period - loop.APPLIED_FROM + 1e-9)
+            if periods is not None:
+                dco_period = periods(time)
+            elif index < 0:
+                dco_period = self.neutral
+            else:
+                dco_period = self.neutral * (1 + 0.002 * (1 if decisions[min(index, len(decisions) - 1)] else -1))
+            time += 4 * dco_period
+            div4.append(time)
+        early = lambda time: decisions[min(int((time - first) / self.period), len(decisions) - 1)]  # noqa: E731
+        return refs, divs, div4, early
+
+    def test_right_moves_pass(self):
+        decisions = [0, 0, 0, 1, 0, 1]
+        refs, divs, div4, early = self.run_of(decisions)
+        rows = loop.step_cycles(refs, divs, div4, early, 14e-9, 6, self.neutral)
+        self.assertEqual([row["count"] for row in rows], [1] * 6)
+        self.assertEqual([row["early"] for row in rows], decisions)
+        self.assertTrue(all(row["right"] for row in rows))
+        self.assertAlmostEqual(rows[0]["period"], self.neutral * 0.998, delta=1e-16)
+        self.assertAlmostEqual(rows[3]["period"], self.neutral * 1.002, delta=1e-16)
+        self.assertTrue(loop.step_verdict(rows, 0.1e-12))
+        self.assertFalse(loop.step_verdict(rows, 0.3e-12))
+
+    def test_swapped_decision_fails(self):
+        refs, divs, div4, _ = self.run_of([0, 0, 0, 1, 0, 1])
+        flipped = lambda time: 1 - self.run_of([0, 0, 0, 1, 0, 1])[3](time)  # noqa: E731
+        rows = loop.step_cycles(refs, divs, div4, flipped, 14e-9, 6, self.neutral)
+        self.assertFalse(any(row["right"] for row in rows))
+        self.assertFalse(loop.step_verdict(rows, 0.0))
+
+    def test_one_wrong_move_fails(self):
+        refs, divs, div4, early = self.run_of([0, 0, 0, 1, 0, 1])
+        wrong = lambda time: 0 if int((time - 14e-9) / self.period) == 3 else early(time)  # noqa: E731
+        rows = loop.step_cycles(refs, divs, div4, wrong, 14e-9, 6, self.neutral)
+        self.assertEqual([row["right"] for row in rows], [True, True, True, False, True, True])
+        self.assertFalse(loop.step_verdict(rows, 0.0))
+
+    def test_extra_divider_edge_fails(self):
+        refs, divs, div4, early = self.run_of([0, 0, 0, 1, 0, 1], extra_div=14e-9 + 2 * self.period + 1.2e-9)
+        rows = loop.step_cycles(refs, divs, div4, early, 14e-9, 6, self.neutral)
+        self.assertEqual([row["count"] for row in rows], [1, 1, 2, 1, 1, 1])
+        self.assertFalse(loop.step_verdict(rows, 0.0))
+
+    def test_last_decisions_past_the_run_are_not_judged(self):
+        refs, divs, div4, early = self.run_of([0] * 6, cycles=6)
+        rows = loop.step_cycles(refs, divs, [rise for rise in div4 if rise < 14e-9 + 6.5 * self.period], early,
+                                14e-9, 6, self.neutral)
+        self.assertEqual([row["right"] is None for row in rows], [False] * 5 + [True])
+        self.assertTrue(loop.step_verdict(rows, 0.0))
+        self.assertFalse(loop.step_verdict([dict(row, right=None) for row in rows], 0.0))
+
+    def test_short_run_fails(self):
+        refs, divs, div4, early = self.run_of([0] * 6)
+        with self.assertRaises(BenchError):
+            loop.step_cycles(refs[:4], divs, div4, early, 14e-9, 6, self.neutral)
+        begin = 14e-9 + (2 + loop.APPLIED_FROM) * self.period
+        gap = [rise for rise in div4 if not begin - 1e-9 < rise < begin + 3.5e-9]
+        with self.assertRaises(BenchError):
+            loop.step_cycles(refs, divs, gap, early, 14e-9, 6, self.neutral)
+
+    def test_step_registers_hold_gear_3_in_track(self):
+        options = loop.parse([])
+        registers = loop.step_registers(options, (19, 27.5), 20)
+        self.assertEqual(registers["start_state"], loop.STATE_TRACK)
+        self.assertEqual(registers["start_gear"], 3)
+        self.assertEqual(registers["gear_min_cycles"], 255)
+        self.assertEqual(registers["preset_fine"], 27.5 * 1024)
+        self.assertEqual(loop.loop_registers(options, (19, 27.5), 20)["start_state"], loop.STATE_ACQUIRE)
+        loop.register_values(registers)
+
+    def test_level_reader(self):
+        with tempfile.TemporaryDirectory() as folder:
+            wave = Path(folder) / "wave.txt"
+            wave.write_text("time v(ref) v(early)\n0 0 0\n1e-9 0 0.7\n2e-9 0 0.1\n")
+            level = loop.level_reader(wave, "v(early)", 0.35)
+            self.assertEqual([level(0.5e-9), level(1.5e-9), level(2e-9)], [0, 1, 0])
+            with self.assertRaises(BenchError):
+                level(3e-9)
+            with self.assertRaises(BenchError):
+                loop.level_reader(wave, "v(late)", 0.35)
+            wave.write_text("time v(early)\n0 x\n")
+            with self.assertRaises(BenchError):
+                loop.level_reader(wave, "v(early)", 0.35)
+
+
 class Timing(unittest.TestCase):
     def test_fourth_edge_after_release_is_the_first_decision(self):
         first = 14.3206e-9
@@ -213,7 +348,7 @@ class ModelRun(unittest.TestCase):
         self.assertAlmostEqual(float(given["--phase-error-ps"]), -9.5, places=9)
 
     def test_unusable_start_fails(self):
-        for error, cycles in ((0.0, 52), (float("nan"), 52), (15e-12, 20)):
+        for error, cycles in ((0.0, 52), (float("nan"), 52), (15e-12, 1)):
             with self.assertRaises(BenchError):
                 loop.model_arguments(self.registers, 20, error, cycles)
 
