@@ -119,8 +119,8 @@ Findings on revision 2
    * - R3
      - A cycle-by-cycle model comparison after 8 cycles of slew measures where each limit cycle settles, not the model's quality.
      - medium
-     - model_error_pct is the worst of the error up to the first reversal and the relative errors of the limit cycle's peak-to-peak and reversal interval.
-     - The rule is the model's ``compare`` mode with unit tests, and the loop bench runs the model from its own preset and start. By hand, before the filtered header gate: 21.4% at tt (reversal interval) and 10.0% at ss, so the row is not met. The decision latency matches the transistors; 10 ppm steps of the model's frequency move the tt figure between 8 and 100%, so a 20-cycle noiseless limit cycle does not resolve the model's error (design notes; listed in ``signoff/pending``).
+     - Replaced by the phase-step rule of T1, because the limit-cycle parts (9.5 % at tt with a 1.9 ps step, 62.6 % with 1.6 ps) moved between 8 and 100 % for 10 ppm of the model's frequency, which no fit resolves. model_error_pct is now the mean model error from the step to one cycle past the transistors' first reversal, as a share of the step.
+     - The model's ``compare`` mode with unit tests (known answer, wrong sign, short and garbled series). Loop bench at tt, transistors: 14.9 % over 12 cycles. Resolvability by hand on that run: ±10 ppm of the model's frequency moved the figure by 0.41 points, ±0.5 ps of the start by +0.94 and -0.78 points (design notes). The row is not met at 14.9 %.
    * - R4
      - A ±4 dead band in deskew tracking walks B back to one swap state's toggle code.
      - medium
@@ -131,3 +131,21 @@ Findings on revision 2
      - medium
      - The fine bank is sized for the measured drift; a band step in lock is a relock from gear 2 with lock low.
      - The measured drift is 141 u against 16 u, and the resistor reference that held it broke pushing at ss (see S6), so neither remedy is in place yet; listed in ``signoff/pending``.
+
+Findings on revision 3
+----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T1
+     - A ten-cycle transistor run at gear 5 cannot show the loop's response, because its step reaches the DCO only through the sigma-delta and is smaller than the detector offset and the rail's drift.
+     - high
+     - The transistor step run starts in TRACK at gear 3 (Kp = 1 u, integer code changes) with a 50 ps phase step, and the rail and bias preset from the probe's last values.
+     - Loop bench step run at tt (``python3 bench/run.py loop --corner tt --workers 3``, transistors): one divider rise in each of 12 windows and 10 of 10 decisions moved the DCO period the right way. The drift with the codes held read 0.83 ps a cycle against 0.3, so the run does not pass yet (design notes).

@@ -166,6 +166,19 @@ class Probe(unittest.TestCase):
             loop.drift_per_cycle([], 0)
 
 
+class Options(unittest.TestCase):
+    def test_defaults_of_each_run(self):
+        step = loop.parse([])
+        self.assertEqual((step.whole, step.cycles, step.phase_error), (False, 12, 50))
+        whole = loop.parse(["--whole"])
+        self.assertEqual((whole.whole, whole.cycles, whole.phase_error), (True, 60, 15))
+
+    def test_models_need_the_whole_loop(self):
+        with self.assertRaises(BenchError):
+            loop.parse(["--models", "dco,bias"])
+        self.assertEqual(loop.parse(["--whole", "--models", "dco,bias"]).models, {"dco", "bias"})
+
+
 class StepRun(unittest.TestCase):
     period = loop.REFERENCE_PERIOD
     neutral = 1 / 5e9
