@@ -102,8 +102,8 @@ One probe
 Lock after the window at ss
    In the clean-clone CI run with the filtered bias and the preset from the bench's own fit, the ss loop (N = 24) raised lock at cycle 32 and held it with no slip and a worst error of 4.24 ps, but the 52-cycle bench requires lock before its last 20 cycles begin (cycle 31.5), so it read unlocked. The plan sets lock by about cycle 32 and a 60-cycle run, so the bench now runs 60 cycles.
 
-Loop bench over its CPU budget
-   The whole transistor loop (fit, probe and 60 cycles) took 37.8 to 59.6 CPU-minutes a corner by hand and about 50 inside CI on the landing machine, against 30. CI now runs the two runs that the specification allows instead: a settling run with the DCO and dividers behavioural, and a short transistor step run started in lock. ``make loop`` keeps the whole loop (``--whole``). The loop's own fit drops the bias start-up, the supply points and the ripple run, which the model's step run does not read, and keeps the held bias at nominal supply, the period table, the dither unit at the bench's code and the detector fit. That fit took 9.0 to 9.3 CPU-minutes (ff and tt). Without the settling run, which is not yet part of this bench, the bench took 21.6 CPU-minutes at tt with three workers (fit 9.2, probe 2.4, step and spine runs 10.0, model under 0.01), so the settling run has about 2 CPU-minutes left within the 24 of the budget.
+Loop bench over its CPU budget (open)
+   The whole transistor loop (fit, probe and 60 cycles) took 37.8 to 59.6 CPU-minutes a corner by hand and about 50 inside CI on the landing machine, against 30. CI now runs the two runs that the specification allows instead: a settling run with the DCO and dividers behavioural, and a short transistor step run started in lock. ``make loop`` keeps the whole loop (``--whole``). The loop's own fit drops the bias start-up, the supply points and the ripple run, which the model's step run does not read, and keeps the held bias at nominal supply, the period table, the dither unit at the bench's code and the detector fit. That fit took 9.0 to 11.7 CPU-minutes (ff, tt and ss). Without the settling run, which is not yet part of this bench, the bench took 21.6 CPU-minutes at tt with three workers (fit 9.2, probe 2.4, step and spine runs 10.0, model under 0.01). At ss (1.67 ps step) it took 27.7 CPU-minutes (fit 11.7, probe 2.9, step and spine runs 13.1), already over 24 before the settling run. The bench is still over its budget.
 
 Integration step against the fit's
    The loop deck ran with a 1 ps maximum step and the DCO fit with a hundredth of the period (1.67 ps near 6 GHz). The gear method's frequency error grows as the step squared: one probe deck at ss, 6 GHz, ran at 5.99992, 5.99280 and 5.98116 GHz with 1, 2 and 3 ps steps (-0.04, -0.16 and -0.31 %), and took 230, 122 and 97 CPU-seconds. The loop now takes the fit's step at the target frequency. The ss loop (N = 24) then ran its 60 cycles in 34.2 CPU-minutes against 45 and locked (lock from cycle 24, +1.22 ps, worst 4.46 ps; by hand, 48.3 CPU-minutes in all on a machine running about nine other simulations).
@@ -115,13 +115,13 @@ DCO bench load with div2
    The DCO benches load the DCO with an inverter of 3 and 3 fins on a supply of its own. An inverter of the prescaler's and div2's clock-pin fins (17 n, 15 p) stopped the fit's rail finder at ff on a time step too small at band4 and a singular matrix at a band capacitor, and a fit point at tt on a time step too small at en, twice each. The stand-in was put back. The loop bench drives the real prescaler and div2, and the model takes the probe's scale, so the loop and model see the real load; the DCO bench's figures do not, and this stands in the pending list.
 
 Step run from lock
-   The step run starts every block on transistors in TRACK at gear 3 (Kp = 1 u), with a minimum gear count of 255 so that the gear stays there, the band and fine word that the probe corrected, the rail and bias nets at the probe's last values, and a 50 ps phase step at the first decision. It runs 12 reference cycles. At tt (``python3 bench/run.py loop --corner tt --workers 3``, transistors) every window held exactly one divider rise, and each of the 10 decisions whose code was applied within the run moved the DCO period by 0.12 to 0.20 % towards a smaller error. The error fell from 53.2 ps by 4.1 to 6.7 ps a cycle and reversed at cycle 10. The decision is read from early three quarters of a cycle after its reference edge, because the detector retimes early on the falling edge of ref. Read at half a cycle, the last decision before the reversal showed the previous level and was judged wrong.
+   The step run starts every block on transistors in TRACK at gear 3 (Kp = 1 u), with a minimum gear count of 255 so that the gear stays there, the band and fine word that the probe corrected, the rail and bias nets at the probe's last values, and a 50 ps phase step at the first decision. It runs 12 reference cycles. At tt (``python3 bench/run.py loop --corner tt --workers 3``, transistors) every window held exactly one divider rise, and each of the 10 decisions whose code was applied within the run moved the DCO period by 0.12 to 0.20 % towards a smaller error. The error fell from 53.2 ps by 4.1 to 6.7 ps a cycle and reversed at cycle 10. At ss (N = 24) the same held, with the error falling from 57.5 ps and reversing at cycle 9. The decision is read from early three quarters of a cycle after its reference edge, because the detector retimes early on the falling edge of ref. Read at half a cycle, the last decision before the reversal showed the previous level and was judged wrong.
 
 Drift with the codes held (open)
-   The step run passes only with a drift below 0.3 ps a cycle, and it does not yet. The drift is the largest departure of one of the probe's last three divider periods from their mean. With a fractional fine word the sigma-delta moved single divider periods by up to 0.39 ps at tt, so the probe now holds the whole fine code nearest the fit's preset. The divider period then still grew from 4003.9 to 4004.8 and 4005.4 ps over the probe (tt), a drift of 0.83 ps a cycle, because the rail starts at the fit's settled value, which carries the fit deck's inverter load, and relaxes with a time constant of about 9 ns. The step run starts from the probe's last values, and geometric extrapolation of the three periods puts about 1 ps a cycle of settling still ahead of it. The probe's frequency, which corrects the fine word and scales the model's table, is the mean over the settling, not the state that the step run starts from. A rail preset extrapolated from the probe, as the fit's rail finder does, or a frequency taken over the probe's last cycles would address this. Neither is built.
+   The step run passes only with a drift below 0.3 ps a cycle, and it does not yet. The drift is the largest departure of one of the probe's last three divider periods from their mean. With a fractional fine word the sigma-delta moved single divider periods by up to 0.39 ps at tt, so the probe now holds the whole fine code nearest the fit's preset. The divider period then still grew from 4003.9 to 4004.8 and 4005.4 ps over the probe (tt), a drift of 0.83 ps a cycle (0.65 at ss), because the rail starts at the fit's settled value, which carries the fit deck's inverter load, and relaxes with a time constant of about 9 ns. The step run starts from the probe's last values, and geometric extrapolation of the three periods puts about 1 ps a cycle of settling still ahead of it. The probe's frequency, which corrects the fine word and scales the model's table, is the mean over the settling, not the state that the step run starts from. A rail preset extrapolated from the probe, as the fit's rail finder does, or a frequency taken over the probe's last cycles would address this. Neither is built.
 
 Model comparison on the phase step
-   The limit-cycle parts of the earlier comparison moved between 8 and 100 % for 10 ppm of the model's frequency, so model_error_pct is now 100 times the mean of the absolute difference between the model's and the transistors' phase errors over the cycles from the step to one past the transistors' first reversal, divided by the step. The model starts from the step run's codes, registers and measured first error, with its fitted periods scaled by the probe's frequency. At tt it read 14.9 % over 12 cycles, because the model slewed about 3.9 ps a cycle against the transistors' 5.3. The figure was checked once by hand against the tt run's own transistor series (``dart_model step`` with the bench's options and a parameter file whose periods were scaled, then ``dart_model compare``). The results are listed below.
+   The limit-cycle parts of the earlier comparison moved between 8 and 100 % for 10 ppm of the model's frequency, so model_error_pct is now 100 times the mean of the absolute difference between the model's and the transistors' phase errors over the cycles from the step to one past the transistors' first reversal, divided by the step. The model starts from the step run's codes, registers and measured first error, with its fitted periods scaled by the probe's frequency. At tt it read 14.9 % over 12 cycles and at ss 18.6 % over 11, because the model slewed about 3.9 ps a cycle against the transistors' 5.3. The figure was checked once by hand against the tt run's own transistor series (``dart_model step`` with the bench's options and a parameter file whose periods were scaled, then ``dart_model compare``). The results are listed below.
 
    .. list-table::
       :header-rows: 1
