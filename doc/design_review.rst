@@ -120,7 +120,7 @@ Findings on revision 2
      - A cycle-by-cycle model comparison after 8 cycles of slew measures where each limit cycle settles, not the model's quality.
      - medium
      - Replaced by the phase-step rule of T1, because the limit-cycle parts (9.5 % at tt with a 1.9 ps step, 62.6 % with 1.6 ps) moved between 8 and 100 % for 10 ppm of the model's frequency, which no fit resolves. model_error_pct is now the mean model error from the step to one cycle past the transistors' first reversal, as a share of the step.
-     - The model's ``compare`` mode with unit tests (known answer, wrong sign, short and garbled series). Loop bench at tt, transistors: 14.9 % over 12 cycles. Resolvability by hand on that run: ±10 ppm of the model's frequency moved the figure by 0.41 points, ±0.5 ps of the start by +0.94 and -0.78 points (design notes). The row is not met at 14.9 %.
+     - The model's ``compare`` mode with unit tests (known answer, wrong sign, short and garbled series). Loop bench, transistors: 14.9 % at tt over 12 cycles and 18.6 % at ss over 11, within the specification's 20 %. Resolvability by hand on the tt run: ±10 ppm of the model's frequency moved the figure by 0.41 points, ±0.5 ps of the start by +0.94 and -0.78 points (design notes).
    * - R4
      - A ±4 dead band in deskew tracking walks B back to one swap state's toggle code.
      - medium
@@ -148,4 +148,4 @@ Findings on revision 3
      - A ten-cycle transistor run at gear 5 cannot show the loop's response, because its step reaches the DCO only through the sigma-delta and is smaller than the detector offset and the rail's drift.
      - high
      - The transistor step run starts in TRACK at gear 3 (Kp = 1 u, integer code changes) with a 50 ps phase step, and the rail and bias preset from the probe's last values.
-     - Loop bench step run at tt (``python3 bench/run.py loop --corner tt --workers 3``, transistors): one divider rise in each of 12 windows and 10 of 10 decisions moved the DCO period the right way. The drift with the codes held read 0.83 ps a cycle against 0.3, so the run does not pass yet (design notes).
+     - Loop bench step run at tt (``python3 bench/run.py loop --corner tt --workers 3``, transistors): one divider rise in each of 12 windows and 10 of 10 decisions moved the DCO period the right way, and the same at ss. The drift with the codes held read 0.83 ps a cycle at tt and 0.65 at ss against 0.3, so the run does not pass yet (design notes).
