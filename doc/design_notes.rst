@@ -1,5 +1,5 @@
 Design notes
-============
+=====
 
 Each note records a failure met while building the design: what failed, why, and the fix. Figures name the run that gave them and whether they come from transistors, behavioural models or logic simulation.
 
@@ -97,7 +97,13 @@ No operating point at ff
    At ff the operating point of the whole loop deck did not converge (singular matrix at switched-off bank capacitors, then gmin and source stepping failed), even with every DCO net and the detector latch given its logic level as a first guess. Before their first event the logic outputs hold every code low, n_sel included, and the TSPC nodes of the counter float while div4_clk is static. Cutting the deck down block by block pointed to the counter. The deck now holds the prescaler and the counter (set to its ratio, every flop node at its level with div4_clk high) by .ic until t = 0 and guesses the detector by .nodeset. The operating point at ff then converges in one Newton solve and the ff run completes its 224 ns.
 
 Time step too small at a code change
-   At ss the loop run stopped deterministically at 5.53 ns with a time step too small, also with a 0.8 ps maximum step. The div4_clk bridge event came 2 ps after an accepted point and d_cosim added 5 ps, so the dither code changed on the last accepted time point to within rounding, because the time grid ran in exact 1 ps steps from a reference breakpoint. With bridge and logic delays of 2.3 and 5.4 ps the same deck ran through. The earlier stops at tt (170 ns) and ff (208 ns) may have had the same cause, which is not shown. The bench keeps one retry at a 0.8 ps maximum step for any other time-step stop. With the fit's 2 ps step at tt (5 GHz) the loop stopped once more, at 7.31 ns on the dither bridge's output, and the retry ran at 1.6 ps, which changes the gear method's frequency error by about 0.06 % against the probe's. The retry now takes 95 % of the step, so the probe's correction still holds. At ff the probe stopped at 2, 1.9 and 1.5 ps (4.07, 1.06 and 8.07 ns, cause unrecorded, also with div2 taken out of the deck) and ran at 1 ps, so the bench tries 1 ps last and runs the loop at the probe's step. The clean-clone CI run of bbdd660 lost its ff loop rows to this stop.
+   At ss the loop run stopped deterministically at 5.53 ns with a time step too small, also with a 0.8 ps maximum step. The div4_clk bridge event came 2 ps after an accepted point and d_cosim added 5 ps, so the dither code changed on the last accepted time point to within rounding, because the time grid ran in exact 1 ps steps from a reference breakpoint. With bridge and logic delays of 2.3 and 5.4 ps the same deck ran through. The earlier stops at tt (170 ns) and ff (208 ns) may have had the same cause, which is not shown. With the fit's 2 ps step at tt (5 GHz) the loop stopped once more, at 7.31 ns on a branch of the bridge that drove a code net directly, and at ff the probe stopped at 2, 1.9 and 1.5 ps (4.07, 1.06 and 8.07 ns, cause unrecorded). The bench retried at 95 % of the step and at 1 ps until the causes below were mended. The clean-clone CI run of bbdd660 lost its ff loop rows to these stops.
+
+Code nets driven straight from the bridge
+   The tt stop at 7.31 ns named a branch of the dac_bridge whose output was tied to a bank gate of the DCO, so the bridge's ideal ramp drove the switched capacitance with no resistance. Every logic output now drives its net through 500 Ω·rscale, as from a gate. The tt probe then ran its 19 ns at the fit's 2 ps step (``python3 bench/run.py loop --corner tt``, by hand, transistors).
+
+Unloaded div4_b and early
+   With the source impedance in place the ff probe still stopped at 1.06 ns at 2 ps. All node voltages written up to the stop showed div4_b, the prescaler's inverted output, overshooting the supply by 30 mV and then falling 0.56 V within the last 2 ps step. div4_b has no load in the loop, so its edge rate was set by the inverter's own device capacitance. The deck now loads it with the 0.15 fF wire capacitance of every other logic net, and the ff probe ran its 19 ns at 2 ps. The ff step run then stopped at 55.05 ns, at the reference edge where the detector resolved a phase error of about 3 ps. The sense amplifier's tail fell 0.36 V in the last 1.6 ps step, with x1 at 0.84 V. The detector's early output had no load in the loop, although the detector fit loads it with a logic input of 2 and 2 fins and 1 fF of wire, and the offset that the model uses was measured with that load. The loop deck now carries the same load, and the same ff step deck ran through 55.05 ns (to 55.3 ns, by hand). How the load removes the stop is not shown. The bench no longer retries a time-step stop, and each of its runs takes the fit's step.
 
 Ratio option taken as the priority
    The runner's --nice option, added for CI's schedule, made ``--n 24`` an abbreviation of ``--nice 24`` for Python's argument parser, so ``make loop CORNER=ss N=16`` and the by-hand runs at other ratios ran at the corner's own ratio at low priority. Nine runs at every corner and N read the same DCO frequency three times over before this was seen. The runner now refuses abbreviations, and a unit test passes --n through to the bench.
@@ -112,7 +118,7 @@ Lock after the window at ss
    In the clean-clone CI run with the filtered bias and the preset from the bench's own fit, the ss loop (N = 24) raised lock at cycle 32 and held it with no slip and a worst error of 4.24 ps, but the 52-cycle bench requires lock before its last 20 cycles begin (cycle 31.5), so it read unlocked. The plan sets lock by about cycle 32 and a 60-cycle run, so the bench now runs 60 cycles.
 
 Loop bench over its CPU budget (open)
-   The transistor loop bench took 37.8 CPU-minutes at tt with two probes and 60 cycles. With one probe and 52 cycles it took 47.2 CPU-minutes at tt and 47.6 at ff, on a machine running about eleven other simulations (today's rate at tt was 5.1 ns of loop a CPU-minute against about 9 in the earlier run). The plan allows 30 minutes a corner, above which the two-run rule applies with a behavioural DCO and dividers fitted at the corner. That rule is not built yet. With its own reduced fit for the preset and the model run from the same start, the bench took 59.6 CPU-minutes at tt by hand on a loaded machine (fit and preset 11.9, probe 3.7, loop run 44.0, model under 0.1). With the fit's integration step the 60-cycle bench took 48.3 CPU-minutes at ss by hand (fit and preset 11.3, probe 2.8, loop run 34.2), still over 30. In CI the DCO, model and spine benches now run at a lower priority than the loop bench, which is the critical path.
+   The whole transistor loop (fit, probe and 60 cycles) took 37.8 to 59.6 CPU-minutes a corner by hand and about 50 inside CI on the landing machine, against 30. CI now runs the two runs that the specification allows instead: a settling run with the DCO and dividers behavioural, and a short transistor step run started in lock. ``make loop`` keeps the whole loop (``--whole``). The loop's own fit drops the bias start-up, the supply points and the ripple run, which the model's step run does not read, and keeps the held bias at nominal supply, the period table, the dither unit at the bench's code and the detector fit. That fit took 9.0 to 11.7 CPU-minutes (ff, tt and ss). Without the settling run, which is not yet part of this bench, the bench took 21.6 CPU-minutes at tt with three workers (fit 9.2, probe 2.4, step and spine runs 10.0, model under 0.01). At ss (1.67 ps step) it took 27.7 CPU-minutes (fit 11.7, probe 2.9, step and spine runs 13.1), already over 24 before the settling run. The bench is still over its budget.
 
 Integration step against the fit's
    The loop deck ran with a 1 ps maximum step and the DCO fit with a hundredth of the period (1.67 ps near 6 GHz). The gear method's frequency error grows as the step squared: one probe deck at ss, 6 GHz, ran at 5.99992, 5.99280 and 5.98116 GHz with 1, 2 and 3 ps steps (-0.04, -0.16 and -0.31 %), and took 230, 122 and 97 CPU-seconds. The loop now takes the fit's step at the target frequency. The ss loop (N = 24) then ran its 60 cycles in 34.2 CPU-minutes against 45 and locked (lock from cycle 24, +1.22 ps, worst 4.46 ps; by hand, 48.3 CPU-minutes in all on a machine running about nine other simulations).
@@ -150,6 +156,39 @@ Time step too small in the settling run at ff
 Settling run over its CPU budget (open)
    The settling probe took 24 CPU-seconds for 18 ns at tt with div2 on transistors, which put the 60-cycle run at about 5.3 CPU-minutes. In the settling run div2 only loads the DCO model, whose output ignores its load, so div2 is behavioural there too, which halved the probe. The divider fit first ran twice, once to find the div edge and once with the reference centred on it. The reference moved div by 0.04 ps (23.70 against 23.65 ps from div4, tt), so the fit now runs once with the detector idle, at 30 CPU-seconds.
    The whole settling run then took 3.5 CPU-minutes at tt and 4.1 at ss, by hand, each beside one other simulation. On the final version, with the machine's load average near 9 on 8 cores, it took 4.6, 6.1 and 8.6 CPU-minutes at tt, ss and ff, the loop run taking 3.4, 4.5 and 6.9 of them. The ff figure includes the loop run stopped at 144 ns and repeated at 1.9 ps. A 4 ps maximum step for the behavioural runs failed the models check at tt: the bridges read the 1 ps edges 0.67 ps late, and the sweep's fine steps read up to 1.7 % off because the edges fell between time points.
+=======
+Step run from lock
+   The step run starts every block on transistors in TRACK at gear 3 (Kp = 1 u), with a minimum gear count of 255 so that the gear stays there, the band and fine word that the probe corrected, the rail and bias nets at the probe's last values, and a 50 ps phase step at the first decision. It runs 12 reference cycles. At tt (``python3 bench/run.py loop --corner tt --workers 3``, transistors) every window held exactly one divider rise, and each of the 10 decisions whose code was applied within the run moved the DCO period by 0.12 to 0.20 % towards a smaller error. The error fell from 53.2 ps by 4.1 to 6.7 ps a cycle and reversed at cycle 10. At ss (N = 24) the same held, with the error falling from 57.5 ps and reversing at cycle 9. The decision is read from early three quarters of a cycle after its reference edge, because the detector retimes early on the falling edge of ref. Read at half a cycle, the last decision before the reversal showed the previous level and was judged wrong.
+
+Drift with the codes held (open)
+   The step run passes only with a drift below 0.3 ps a cycle, and it does not yet. The drift is the largest departure of one of the probe's last three divider periods from their mean. With a fractional fine word the sigma-delta moved single divider periods by up to 0.39 ps at tt, so the probe now holds the whole fine code nearest the fit's preset. The divider period then still grew from 4003.9 to 4004.8 and 4005.4 ps over the probe (tt), a drift of 0.83 ps a cycle (0.65 at ss), because the rail starts at the fit's settled value, which carries the fit deck's inverter load, and relaxes with a time constant of about 9 ns. The step run starts from the probe's last values, and geometric extrapolation of the three periods puts about 1 ps a cycle of settling still ahead of it. The probe's frequency, which corrects the fine word and scales the model's table, is the mean over the settling, not the state that the step run starts from. A rail preset extrapolated from the probe, as the fit's rail finder does, or a frequency taken over the probe's last cycles would address this. Neither is built.
+
+Model comparison on the phase step
+   The limit-cycle parts of the earlier comparison moved between 8 and 100 % for 10 ppm of the model's frequency, so model_error_pct is now 100 times the mean of the absolute difference between the model's and the transistors' phase errors over the cycles from the step to one past the transistors' first reversal, divided by the step. The model starts from the step run's codes, registers and measured first error, with its fitted periods scaled by the probe's frequency. At tt it read 14.9 % over 12 cycles and at ss 18.6 % over 11, because the model slewed about 3.9 ps a cycle against the transistors' 5.3. The figure was checked once by hand against the tt run's own transistor series (``dart_model step`` with the bench's options and a parameter file whose periods were scaled, then ``dart_model compare``). The results are listed below.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Change of the model's start
+        - model_error_pct
+        - Moved by
+      * - none
+        - 14.88 %
+        -
+      * - frequency +10 ppm
+        - 14.47 %
+        - -0.41 points
+      * - frequency -10 ppm
+        - 15.29 %
+        - +0.41 points
+      * - start +0.5 ps
+        - 15.82 %
+        - +0.94 points
+      * - start -0.5 ps
+        - 14.10 %
+        - -0.78 points
+
+   Every change stays within the 5 points allowed, so the figure resolves the model's error. The limit-cycle parts are still printed when a run has more than 20 cycles (``make loop``) and gate nothing.
 
 Blocks
 ------
