@@ -328,8 +328,7 @@ def compare_timing(model, transistors):
 # runs
 
 def divider_fit(bench, divide, step):
-    """Divider timing on transistors at the bench's corner, with the detector idle as the load. A time step too
-    small repeats the run on the loop deck's ladder of shorter steps."""
+    """Divider timing on transistors at the bench's corner, with the detector idle as the load."""
     clock_period = 1 / (divide * loop.REFERENCE_HZ)
     start = SETTLE_CYCLES * loop.REFERENCE_PERIOD
     stop = (SETTLE_CYCLES + MEASURED_CYCLES) * loop.REFERENCE_PERIOD
@@ -340,10 +339,8 @@ def divider_fit(bench, divide, step):
     _, guessed = loop.divider_state(bench.vdd, {"bbpd"})
     presets = [".ic " + " ".join(f"v({node})={level:.6g}" for node, level in held.items()),
                ".nodeset " + " ".join(f"v({node})={level:.6g}" for node, level in guessed.items())]
-    folder, _ = loop.run_with_retry(
-        bench, "settle_divider",
-        lambda size: fit.bench_deck(bench, "settle_divider", dict(params, maximum_step=f"{size:.4e}"), presets),
-        loop.step_ladder(step))
+    deck = fit.bench_deck(bench, "settle_divider", dict(params, maximum_step=f"{step:.4e}"), presets)
+    folder = bench.run_points([("settle_divider", deck, ["wave.txt"])])[0]
     return divider_timing(bench, folder / "wave.txt", clock_period, start, stop)
 
 
@@ -471,9 +468,9 @@ def settling_run(bench, registers, divide, dco_fit, phase_error, cycles=60):
                              cycles, MAXIMUM_STEP)
     probe_stop = loop.RELEASE + loop.DECISION_EDGE * loop.REFERENCE_PERIOD + 1e-9
     cells = model_bench(bench)
-    probe_folder, step = loop.run_with_retry(
-        bench, "settle_probe", lambda size: loop.deck_text(cells, options, preset, divide, None, probe_stop, size),
-        loop.step_ladder(MAXIMUM_STEP))
+    step = MAXIMUM_STEP
+    probe_folder = bench.run_points([("settle_probe", loop.deck_text(cells, options, preset, divide, None, probe_stop,
+                                                                      step), ["wave.txt"])])[0]
     probe = probe_folder / "wave.txt"
 
     swept, held, model_timing = model_results(bench, *check.result(), clock_period)
@@ -513,10 +510,8 @@ def settling_run(bench, registers, divide, dco_fit, phase_error, cycles=60):
          f"({probe_error:+.2e} units from the table); first decision {first_decision * 1e9:.4f} ns; "
          f"{(probed - started) / 60:.2f} CPU-minutes so far")
 
-    folder, _ = loop.run_with_retry(
-        bench, "settle_loop",
-        lambda size: loop.deck_text(cells, options, preset, divide, first_decision, stop, size),
-        loop.step_ladder(step))
+    folder = bench.run_points([("settle_loop", loop.deck_text(cells, options, preset, divide, first_decision, stop,
+                                                               step), ["wave.txt"])])[0]
     result = lock_figures(bench, folder, first_decision, cycles)
     result["cpu_minutes"] = (fit.children_cpu() - started) / 60
     lock = "never" if result["lock_cycle"] is None else f"at cycle {result['lock_cycle']:.1f}"

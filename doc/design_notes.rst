@@ -145,13 +145,13 @@ Model defaults ahead of the fitted values
    The prescaler and counter models carry tt values as defaults, so that the loop bench can use them without a fit. ngspice takes the last definition of a parameter, wherever it is used, and the models check first wrote the fitted values ahead of the model files. Its test against a known divider timing then read the tt defaults (8.3 ps off). The fitted values now follow the model files there, as they do in the loop deck.
 
 Time step too small in the divider fit at ff
-   The divider fit's first run at ff stopped on a time step too small at 0.92 ns with the loop deck's 2 ps maximum step, as the loop deck itself had at ff. The fit now repeats on the loop deck's ladder of steps and ran at 1.9 ps.
+   The divider fit's first run at ff stopped on a time step too small at 0.92 ns with the loop deck's 2 ps maximum step, as the loop deck itself had at ff, and ran at 1.9 ps. Its deck now loads div4_b and early as the loop deck does (see the unloaded div4_b and early below), and no run is repeated at another step.
 
 Divider edge read long in the models check
    At ff the models check read div_b's rising edge (20 to 80 %) 3.0 % longer than the transistors' 3.52 ps and failed its 2 % limit. The end of the model's 5.9 ps ramp fell between two time points 2 ps apart, so the 80 % crossing was interpolated across the corner, 0.11 ps late. The check now compares edges in picoseconds, with a limit of 0.2 ps.
 
 Time step too small in the settling run at ff
-   The settling run at ff (N = 16) stopped on a time step too small at 144.2 ns with a 2 ps maximum step, cause unrecorded, in a deck whose only transistors are the detector and div2's load. It repeats on the loop deck's ladder of steps, as the transistor loop does.
+   The settling run at ff (N = 16) stopped on a time step too small at 144.2 ns with a 2 ps maximum step, cause unrecorded, in a deck whose only transistors are the detector and div2's load, and ran at 1.9 ps. That run's detector drove an unloaded early output, as the transistor loop's did when it stopped at ff; with early loaded the settling run takes the fit's step with no repeat.
 
 Settling run over its CPU budget (open)
    The settling probe took 24 CPU-seconds for 18 ns at tt with div2 on transistors, which put the 60-cycle run at about 5.3 CPU-minutes. In the settling run div2 only loads the DCO model, whose output ignores its load, so div2 is behavioural there too, which halved the probe. The divider fit first ran twice, once to find the div edge and once with the reference centred on it. The reference moved div by 0.04 ps (23.70 against 23.65 ps from div4, tt), so the fit now runs once with the detector idle, at 30 CPU-seconds.

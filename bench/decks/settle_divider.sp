@@ -18,8 +18,13 @@ cbuffer buffer 0 {0.15f*wscale}
 
 * dividers, detector and div2 as in the loop deck
 xprescaler vdd 0 dco_out 0 div4 div4_b prescaler
+cwire_div4_b div4_b 0 {0.15f*wscale}
 xcounter vdd 0 div4 nsel1 nsel0 div div_b counter
 xdetector vdd 0 ref div div_b early bbpd
+nearly_n early_load early 0 0 nmos_lvt l=20n nfin=2
+nearly_p early_load early vdd vdd pmos_lvt l=20n nfin=2
+cwire_early early 0 {1f*cscale}
+cearly_load early_load 0 {0.15f*wscale}
 xdiv2 spine_supply 0 dco_out root div2
 nroot_n root_load root 0 0 nmos_lvt l=20n nfin=2
 nroot_p root_load root spine_supply spine_supply pmos_lvt l=20n nfin=2
