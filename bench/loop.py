@@ -62,11 +62,6 @@ SETTLED_NODES = (["vbp", "xdco.vr"]
                                                "vg1", "vg2", "help", "helpb", "vk", "vu", "vj", "byp", "bypb",
                                                "ed", "ed1", "ed2")])
 
-# Behavioural DCO for trials of the loop deck only: round numbers, not fitted at any corner. A fine unit of
-# 0.17 % is the tt figure near 5 GHz, and the bands are 3.5 % apart. --model-unit sets the fine unit of a
-# corner. With it the bench skips the fit and the model, so it prints no model_error_pct.
-MODEL_DCO = {"model_fzero": 3.0e9, "model_ratio": 1.035, "model_unit": 0.0017}
-
 # The step run of the model has every noise source off, so the parameter file carries no noise: zero white
 # jitter and a flicker level far below any ring's.
 QUIET_NOISE = {"dco_white_jitter_s": 0.0, "dco_flicker_l1mhz_dbc": -300.0}
@@ -140,19 +135,6 @@ def count_transistors(netlist, instances):
         return total
 
     return sum(count(name) for name in instances)
-
-
-def behavioural_preset(parameters, target):
-    """Band and fine word of the behavioural DCO for the target frequency."""
-    best = None
-    for band in range(32):
-        base = parameters["model_fzero"] * parameters["model_ratio"] ** band
-        fine = (target / base - 1) / parameters["model_unit"]
-        if 8 <= fine <= 55 and (best is None or abs(fine - 31.5) < abs(best[1] - 31.5)):
-            best = (band, fine)
-    if best is None:
-        fail(f"no band of the behavioural DCO reaches {target / 1e9:.3f} GHz")
-    return best[0], best[1], {}, parameters["model_unit"]
 
 
 def divider_state(vdd, blocks):
@@ -471,7 +453,8 @@ def parse(argv):
     parser.add_argument("--n", type=int, default=None)
     parser.add_argument("--whole", action="store_true",
                         help="the whole 60-cycle transistor loop instead of the settling and step runs")
-    parser.add_argument("--models", default="", help="blocks replaced by behavioural models in the whole loop, e.g. dco,counter")
+    parser.add_argument("--models", default="",
+                        help="dividers replaced by behavioural models in the whole loop, e.g. prescaler,counter")
     parser.add_argument("--cycles", type=int, default=None, help="cycles of the whole loop (60) or the step run (12)")
     parser.add_argument("--start-gear", type=int, default=START_GEAR)
     parser.add_argument("--gear-cycles", type=int, default=GEAR_MIN_CYCLES)
@@ -482,8 +465,6 @@ def parse(argv):
                         help="start of the whole loop (15) or step of the step run (50), ps")
     parser.add_argument("--preset-offset", type=float, default=0.0,
                         help="fine units added to the preset after the probe, for trials of a preset error")
-    parser.add_argument("--model-unit", type=float, default=MODEL_DCO["model_unit"],
-                        help="fine unit of the behavioural DCO")
     parser.add_argument("--cosim", default=str(COSIM), help="logic library, for trials of other builds")
     options = parser.parse_args(argv)
     options.models = {name for name in options.models.split(",") if name}
@@ -492,13 +473,14 @@ def parse(argv):
         fail(f"no behavioural model of {', '.join(sorted(unknown))}")
     if options.models and not options.whole:
         fail("behavioural blocks are for trials of the whole loop (--whole)")
-    if "bias" in options.models and "dco" not in options.models:
-        fail("the transistor DCO needs the bias")
+    if options.models & {"dco", "bias"}:
+        fail("the behavioural DCO is the settling run's, fitted at the corner; the whole loop keeps the transistor "
+             "DCO and bias")
     codes = options.ki.split(",")
     if len(codes) != 3 or not all(code.isdigit() for code in codes):
         fail(f"--ki needs three codes for gears 3, 4 and 5, not '{options.ki}'")
     options.ki_codes = {**KI_CODES, **{gear: int(code) for gear, code in zip((3, 4, 5), codes)}}
-    options.model_dco = dict(MODEL_DCO, model_unit=options.model_unit)
+    options.model_dco = {}
     if options.cycles is None:
         options.cycles = CYCLES if options.whole else STEP_CYCLES
     if options.phase_error is None:
@@ -506,7 +488,7 @@ def parse(argv):
     return options
 
 
-def probe(bench, options, preset, divide, target):
+def probe(bench, options, preset, divide, target, name="probe"):
     """The loop deck with the logic held at its presets (no reference edges after the start pulse).
 
     It gives the DCO's frequency with the loop's own loads, which corrects the fine preset, the divider
@@ -519,7 +501,7 @@ def probe(bench, options, preset, divide, target):
     record = "dco" not in options.models and "bias" not in options.models
     deck = deck_text(bench, options, preset, divide, None, stop, step, record_state=record)
     outputs = ["wave.txt", "state.txt"] if record else ["wave.txt"]
-    folder = bench.run_points([("probe", deck, outputs)])[0]
+    folder = bench.run_points([(name, deck, outputs)])[0]
     wave = folder / "wave.txt"
     running = bench.measure("freq", wave, "--signal", "v(div4)", "--level", bench.vdd / 2, "--from", RELEASE + 1e-9)
     frequency = 4 * running["freq_hz"]
@@ -538,7 +520,7 @@ def probe(bench, options, preset, divide, target):
         initial.update(settled)
         initial["xdco.n2"] = settled["xdco.vr"]
     corrected = (preset[0], preset[1] + correction + options.preset_offset, initial, *preset[3:])
-    note(f"probe: DCO at {frequency / 1e9:.5f} GHz, fine corrected by {correction:+.3f} to {corrected[1]:.3f}"
+    note(f"{name}: DCO at {frequency / 1e9:.5f} GHz, fine corrected by {correction:+.3f} to {corrected[1]:.3f}"
          f"{f' (offset {options.preset_offset:+.3f})' if options.preset_offset else ''}; divider edge "
          f"{edges['edge_0'] * 1e9:.4f} ns, expected {division * 1e9:.4f} ns; drift with the codes held "
          f"{drift * 1e12:.3f} ps a cycle")
@@ -644,9 +626,7 @@ def main(corner=None, workers=None, argv=()):
     # The fit's preset is closer than the DCO bench's (which needed +0.92 and +1.18 u at tt and ss), so the
     # transistor loop takes its preset from the fit; the probe corrects the rest and places the reference.
     fitted_values = None
-    if "dco" in options.models:
-        preset = behavioural_preset(options.model_dco, target)
-    elif options.models:
+    if options.models:
         preset = dco.loop_preset(bench, target)
     else:
         dco_fit, fitted_values, comments = fitted_model(bench, target)
@@ -654,9 +634,24 @@ def main(corner=None, workers=None, argv=()):
     fitted = cpu_minutes()
     note(f"preset band {preset[0]}, fine {preset[1]:.3f}, {fitted:.1f} CPU-minutes so far")
 
+    # the settling run needs only the fit, so it starts beside the probes
+    if not options.whole:
+        import settle
+        settled = fit.ThreadResult(settle.settling_run, bench, settle_registers(options, preset, divide), divide,
+                                   dco_fit if fitted_values is not None else None, PHASE_ERROR, CYCLES)
+
     # The probe holds a whole fine code, so that the sigma-delta stays off and each divider period shows the
     # settling alone. A fractional word moved single periods by up to 0.39 ps at tt.
-    probed = probe(bench, options, (preset[0], float(round(preset[1])), *preset[2:]), divide, target)
+    held = (preset[0], float(round(preset[1])), *preset[2:])
+    probed = probe(bench, options, held, divide, target)
+    if not options.whole and "dco" not in options.models:
+        # The first probe starts the rail at the fit's settled value, which carries the fit deck's load, and the
+        # rail is still settling (about 9 ns) at its end. A second probe from the first one's end state gives
+        # the frequency, divider phase and drift that the step run starts with, from the same state.
+        start_state = probed["preset"][2]
+        probed = probe(bench, options, (held[0], held[1], start_state, *held[3:]), divide, target,
+                       name="probe_settled")
+        probed["preset"] = (probed["preset"][0], probed["preset"][1], start_state, *probed["preset"][3:])
     after_probe = cpu_minutes()
 
     # the spine's own supply power at 2.5 GHz, in a short run beside the loop's runs
@@ -669,9 +664,6 @@ def main(corner=None, workers=None, argv=()):
         figure("phase_error_max_ps", run["phase"]["phase_error_max_abs_s"] * 1e12)
         figure("slips", run["phase"]["slips"])
     else:
-        import settle
-        settled = fit.ThreadResult(settle.settling_run, bench, settle_registers(options, preset, divide), divide,
-                                   dco_fit if fitted_values is not None else None, PHASE_ERROR, CYCLES)
         run = step_run(bench, options, probed, divide, target)
         spine_mw = spine_power.result()
         settling = settled.result()

@@ -175,8 +175,13 @@ class Options(unittest.TestCase):
 
     def test_models_need_the_whole_loop(self):
         with self.assertRaises(BenchError):
-            loop.parse(["--models", "dco,bias"])
-        self.assertEqual(loop.parse(["--whole", "--models", "dco,bias"]).models, {"dco", "bias"})
+            loop.parse(["--models", "prescaler,counter"])
+        self.assertEqual(loop.parse(["--whole", "--models", "prescaler,counter"]).models, {"prescaler", "counter"})
+
+    def test_behavioural_dco_is_the_settling_runs(self):
+        for models in ("dco", "bias", "dco,bias"):
+            with self.assertRaises(BenchError):
+                loop.parse(["--whole", "--models", models])
 
 
 class StepRun(unittest.TestCase):
