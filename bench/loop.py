@@ -51,6 +51,11 @@ STEP_CYCLES = 12
 STEP_ERROR = 50e-12
 STEP_GEAR_MIN_CYCLES = 255
 DRIFT_LIMIT = 0.3e-12
+# The ff step run stopped on a time step too small at 63.05 ns with the fit's 2 ps step, as the detector
+# resolved a divider edge 4 ps from the reference while the dither code changed, and ran through at 1.9 ps.
+# The cause is not found, so the probes and every run after them take 95 % of the fit's step; they share
+# one step, so the probe's correction holds.
+STEP_SCALE = 0.95
 # The RTL moves the DCO 1.25 to 1.37 reference cycles after a decision, so the code of decision k is
 # read between these fractions of a cycle after its reference edge, before decision k + 1 lands.
 APPLIED_FROM = 1.45
@@ -497,7 +502,7 @@ def probe(bench, options, preset, divide, target, name="probe"):
     with an inverter, so its preset was 0.9 u off at tt.
     """
     stop = RELEASE + DECISION_EDGE * REFERENCE_PERIOD + 1e-9
-    step = fit.dco_step(1 / target)
+    step = STEP_SCALE * fit.dco_step(1 / target)
     record = "dco" not in options.models and "bias" not in options.models
     deck = deck_text(bench, options, preset, divide, None, stop, step, record_state=record)
     outputs = ["wave.txt", "state.txt"] if record else ["wave.txt"]

@@ -149,3 +149,8 @@ Findings on revision 3
      - high
      - The transistor step run starts in TRACK at gear 3 (Kp = 1 u, integer code changes) with a 50 ps phase step, and the rail and bias preset from the probe's last values.
      - Loop bench step run at tt (``python3 bench/run.py loop --corner tt --workers 3``, transistors): one divider rise in each of 12 windows and 10 of 10 decisions moved the DCO period the right way, and the same at ss. The drift with the codes held read 0.83 ps a cycle at tt and 0.65 at ss against 0.3, so the run does not pass yet (design notes).
+   * - T2
+     - Eight fine steps are longer than a coarse step, so a carry from fine 8 to fine 0 steps the delay back by 4 to 8 ps and the midpoint of the two toggle codes can load up to 7.7 ps of skew at ss.
+     - medium
+     - After a carry the controller restarts fine at the carry count k (register, reset 3) and takes the midpoint on positions along B's path, in which a carry moves by one.
+     - ``tb_deskew`` steps B through carries in both directions (``make test``). The spine bench's transistor run through the controller's carries at 3 GHz (7/7 to 8/3 and back down to 7/5) shows no runt and no period short by more than a fine step at tt, ss and ff, and its worst residual skew over nominal and 10 mismatch seeds is 1.01, 1.27 and 1.17 ps (``python3 bench/run.py spine --corner C``, transistor tables with the deskew RTL in the model, by hand).
