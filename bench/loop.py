@@ -48,6 +48,11 @@ LOCK_ERROR_LIMIT = 20e-12
 
 # step run
 STEP_CYCLES = 12
+# The ring's own start from preset nodes disturbs the rail, which relaxes with a time constant of about 9 ns,
+# so the divider period still grew by 0.9 and 0.6 ps in the probe's last cycles after a 2 ns release (tt),
+# also from the end state of an earlier probe. The step run and its probe hold the preset codes in reset
+# for 16 ns more before the first decision.
+STEP_RELEASE = 18e-9
 STEP_ERROR = 50e-12
 STEP_GEAR_MIN_CYCLES = 255
 DRIFT_LIMIT = 0.3e-12
@@ -206,15 +211,15 @@ def presets(bench, preset, models):
     return lines
 
 
-def timing(first_decision, stop, maximum_step):
+def timing(first_decision, stop, maximum_step, release=RELEASE):
     """Reference and run timing: periodic reference edges whose fourth after the reset release is centred on
     first_decision, or none after the start pulse when first_decision is None (the probe)."""
     delay = stop + REFERENCE_PERIOD
     if first_decision is not None:
         delay = first_decision - (DECISION_EDGE - 1) * REFERENCE_PERIOD - EDGE / 2
-        if delay <= max(RELEASE, START_WIDTH + 2 * EDGE):
+        if delay <= max(release, START_WIDTH + 2 * EDGE):
             fail(f"the first reference edge at {delay * 1e9:.3f} ns comes before the reset release")
-    return {"start_pulse": START_PULSE, "start_width": START_WIDTH, "edge": EDGE, "release": RELEASE,
+    return {"start_pulse": START_PULSE, "start_width": START_WIDTH, "edge": EDGE, "release": release,
             "reference_period": REFERENCE_PERIOD, "reference_delay": delay,
             "reference_on": 0 if first_decision is None else 1, "tstop": stop, "maximum_step": maximum_step}
 
@@ -238,10 +243,10 @@ def step_registers(options, preset, divide):
 
 
 def deck_text(bench, options, preset, divide, first_decision, stop, maximum_step, registers=None,
-              record_state=False):
+              record_state=False, release=RELEASE):
     """The committed loop deck with the corner, the cells or models, .param values and presets added."""
     parameters = register_values(registers or loop_registers(options, preset, divide))
-    parameters.update(timing(first_decision, stop, maximum_step))
+    parameters.update(timing(first_decision, stop, maximum_step, release))
     parameters["divide"] = divide
     parameters["record_state"] = 1 if record_state else 0
     if "dco" in options.models:
@@ -490,6 +495,7 @@ def parse(argv):
         options.cycles = CYCLES if options.whole else STEP_CYCLES
     if options.phase_error is None:
         options.phase_error = (PHASE_ERROR if options.whole else STEP_ERROR) * 1e12
+    options.release = RELEASE if options.whole else STEP_RELEASE
     return options
 
 
@@ -501,21 +507,22 @@ def probe(bench, options, preset, divide, target, name="probe"):
     and bias nets at its end. The DCO bench interpolates the fine code linearly in period and loads the DCO
     with an inverter, so its preset was 0.9 u off at tt.
     """
-    stop = RELEASE + DECISION_EDGE * REFERENCE_PERIOD + 1e-9
+    release = options.release
+    stop = release + DECISION_EDGE * REFERENCE_PERIOD + 1e-9
     step = STEP_SCALE * fit.dco_step(1 / target)
     record = "dco" not in options.models and "bias" not in options.models
-    deck = deck_text(bench, options, preset, divide, None, stop, step, record_state=record)
+    deck = deck_text(bench, options, preset, divide, None, stop, step, record_state=record, release=release)
     outputs = ["wave.txt", "state.txt"] if record else ["wave.txt"]
     folder = bench.run_points([(name, deck, outputs)])[0]
     wave = folder / "wave.txt"
-    running = bench.measure("freq", wave, "--signal", "v(div4)", "--level", bench.vdd / 2, "--from", RELEASE + 1e-9)
+    running = bench.measure("freq", wave, "--signal", "v(div4)", "--level", bench.vdd / 2, "--from", release + 1e-9)
     frequency = 4 * running["freq_hz"]
     correction = (target / frequency - 1) / preset[3]
     if abs(correction) > 4:
         fail(f"the DCO in the loop is {correction:.1f} fine units from its bench preset")
     edges = bench.measure("edges", wave, "--signal", "v(div)", "--level", bench.vdd / 2, "--edge", "rise",
-                          "--from", RELEASE + (DECISION_EDGE - 1) * REFERENCE_PERIOD + 0.3e-9)
-    drift, _ = drift_per_cycle(bench.edge_times(wave, "v(div)"), RELEASE)
+                          "--from", release + (DECISION_EDGE - 1) * REFERENCE_PERIOD + 0.3e-9)
+    drift, _ = drift_per_cycle(bench.edge_times(wave, "v(div)"), release)
 
     # the divider edge moves with the corrected frequency, in proportion to its time from the start
     division = edges["edge_0"] * frequency / target
@@ -538,7 +545,8 @@ def step_run(bench, options, probed, divide, target):
     registers = step_registers(options, preset, divide)
     first_decision = probed["division"] - options.phase_error * 1e-12
     stop = first_decision + (options.cycles + 0.25) * REFERENCE_PERIOD
-    deck = deck_text(bench, options, preset, divide, first_decision, stop, probed["step"], registers=registers)
+    deck = deck_text(bench, options, preset, divide, first_decision, stop, probed["step"], registers=registers,
+                     release=options.release)
     folder = bench.run_points([("step", deck, ["wave.txt"])])[0]
     wave = folder / "wave.txt"
 
@@ -649,14 +657,6 @@ def main(corner=None, workers=None, argv=()):
     # settling alone. A fractional word moved single periods by up to 0.39 ps at tt.
     held = (preset[0], float(round(preset[1])), *preset[2:])
     probed = probe(bench, options, held, divide, target)
-    if not options.whole and "dco" not in options.models:
-        # The first probe starts the rail at the fit's settled value, which carries the fit deck's load, and the
-        # rail is still settling (about 9 ns) at its end. A second probe from the first one's end state gives
-        # the frequency, divider phase and drift that the step run starts with, from the same state.
-        start_state = probed["preset"][2]
-        probed = probe(bench, options, (held[0], held[1], start_state, *held[3:]), divide, target,
-                       name="probe_settled")
-        probed["preset"] = (probed["preset"][0], probed["preset"][1], start_state, *probed["preset"][3:])
     after_probe = cpu_minutes()
 
     # the spine's own supply power at 2.5 GHz, in a short run beside the loop's runs
