@@ -91,7 +91,7 @@ Code nets driven straight from the bridge
    The tt stop at 7.31 ns named a branch of the dac_bridge whose output was tied to a bank gate of the DCO, so the bridge's ideal ramp drove the switched capacitance with no resistance. Every logic output now drives its net through 500 Ω·rscale, as from a gate. The tt probe then ran its 19 ns at the fit's 2 ps step (``python3 bench/run.py loop --corner tt``, by hand, transistors).
 
 Unloaded div4_b and early
-   With the source impedance in place the ff probe still stopped at 1.06 ns at 2 ps. All node voltages written up to the stop showed div4_b, the prescaler's inverted output, overshooting the supply by 30 mV and then falling 0.56 V within the last 2 ps step. div4_b has no load in the loop, so its edge rate was set by the inverter's own device capacitance. The deck now loads it with the 0.15 fF wire capacitance of every other logic net, and the ff probe ran its 19 ns at 2 ps. The ff step run then stopped at 55.05 ns, at the reference edge where the detector resolved a phase error of about 3 ps. The sense amplifier's tail fell 0.36 V in the last 1.6 ps step, with x1 at 0.84 V. The detector's early output had no load in the loop, although the detector fit loads it with a logic input of 2 and 2 fins and 1 fF of wire, and the offset that the model uses was measured with that load. The loop deck now carries the same load, and the same ff step deck ran through 55.05 ns (to 55.3 ns, by hand). How the load removes the stop is not shown. The bench no longer retries a time-step stop, and each of its runs takes the fit's step.
+   With the source impedance in place the ff probe still stopped at 1.06 ns at 2 ps. All node voltages written up to the stop showed div4_b, the prescaler's inverted output, overshooting the supply by 30 mV and then falling 0.56 V within the last 2 ps step. div4_b has no load in the loop, so its edge rate was set by the inverter's own device capacitance. The deck now loads it with the 0.15 fF wire capacitance of every other logic net, and the ff probe ran its 19 ns at 2 ps. The ff step run then stopped at 55.05 ns, at the reference edge where the detector resolved a phase error of about 3 ps. The sense amplifier's tail fell 0.36 V in the last 1.6 ps step, with x1 at 0.84 V. The detector's early output had no load in the loop, although the detector fit loads it with a logic input of 2 and 2 fins and 1 fF of wire, and the offset that the model uses was measured with that load. The loop deck now carries the same load, and the same ff step deck ran through 55.05 ns (to 55.3 ns, by hand). The whole ff step run with the load then stopped at 63.05 ns (``python3 bench/run.py loop --corner ff --workers 3``), again about 10 ps after a reference edge, so the load did not mend the cause, which is still open. The bench no longer retries a time-step stop, and each of its runs takes the fit's step, so the ff step run fails until the cause is found (open).
 
 Bench start chosen for lock by cycle 32
    The old bench gains raised lock at cycle 37 at tt and 54 at ss (finding R1). The start and gains were chosen on the behavioural loop with the fine preset deliberately 0.1 u off in both directions and the fine unit of each corner: start in gear 3 with a 15 ps phase error, a minimum of 4 cycles a gear, Ki of 1/128, 1/16 and 1/32 u in gears 3 to 5, a gear-5 step of 1/8 u, a lock window of 16 and threshold of 4. In 29 behavioural runs lock rose at cycle 24 to 30 with no slip. With Ki of 1/32 u in gear 4, ff at N = 16 with the preset 0.1 u low raised lock only at cycle 34, so gear 4 uses 1/16 u. The run is 52 cycles. On transistors lock rose at cycle 24 at tt (N = 20) and ff (N = 16). The logic bench's case for the bench start runs the same registers in the model on the nominal synthetic table and passes (lock by cycle 32 of 52); with the old gains it had raised lock only at cycle 54.

@@ -27,8 +27,7 @@ xprescaler vdd 0 dco_out 0 div4 div4_b prescaler
 cwire_div4_b div4_b 0 {0.15f*wscale}
 xcounter vdd 0 div4 nsel1 nsel0 div div_b counter
 xdetector vdd 0 ref div div_b early bbpd
-* early carries the logic input and wire that the detector fit loads it with. Unloaded, the ff step run
-* stopped on a time step too small as the detector resolved a near-zero phase (55.05 ns).
+* early carries the logic input and wire that the detector fit loads it with
 nearly_n early_load early 0 0 nmos_lvt l=20n nfin=2
 nearly_p early_load early vdd vdd pmos_lvt l=20n nfin=2
 cwire_early early 0 {1f*cscale}
