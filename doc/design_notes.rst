@@ -103,7 +103,7 @@ Code nets driven straight from the bridge
    The tt stop at 7.31 ns named a branch of the dac_bridge whose output was tied to a bank gate of the DCO, so the bridge's ideal ramp drove the switched capacitance with no resistance. Every logic output now drives its net through 500 Ω·rscale, as from a gate. The tt probe then ran its 19 ns at the fit's 2 ps step (``python3 bench/run.py loop --corner tt``, by hand, transistors).
 
 Unloaded div4_b and early
-   With the source impedance in place the ff probe still stopped at 1.06 ns at 2 ps. All node voltages written up to the stop showed div4_b, the prescaler's inverted output, overshooting the supply by 30 mV and then falling 0.56 V within the last 2 ps step. div4_b has no load in the loop, so its edge rate was set by the inverter's own device capacitance. The deck now loads it with the 0.15 fF wire capacitance of every other logic net, and the ff probe ran its 19 ns at 2 ps. The ff step run then stopped at 55.05 ns, at the reference edge where the detector resolved a phase error of about 3 ps. The sense amplifier's tail fell 0.36 V in the last 1.6 ps step, with x1 at 0.84 V. The detector's early output had no load in the loop, although the detector fit loads it with a logic input of 2 and 2 fins and 1 fF of wire, and the offset that the model uses was measured with that load. The loop deck now carries the same load, and the same ff step deck ran through 55.05 ns (to 55.3 ns, by hand). How the load removes the stop is not shown. The bench no longer retries a time-step stop, and each of its runs takes the fit's step.
+   With the source impedance in place the ff probe still stopped at 1.06 ns at 2 ps. All node voltages written up to the stop showed div4_b, the prescaler's inverted output, overshooting the supply by 30 mV and then falling 0.56 V within the last 2 ps step. div4_b has no load in the loop, so its edge rate was set by the inverter's own device capacitance. The deck now loads it with the 0.15 fF wire capacitance of every other logic net, and the ff probe ran its 19 ns at 2 ps. The ff step run then stopped at 55.05 ns, at the reference edge where the detector resolved a phase error of about 3 ps. The sense amplifier's tail fell 0.36 V in the last 1.6 ps step, with x1 at 0.84 V. The detector's early output had no load in the loop, although the detector fit loads it with a logic input of 2 and 2 fins and 1 fF of wire, and the offset that the model uses was measured with that load. The loop deck now carries the same load, and the same ff step deck ran through 55.05 ns (to 55.3 ns, by hand). The whole ff step run with the load then stopped at 63.05 ns (``python3 bench/run.py loop --corner ff --workers 3``), again about 10 ps after a reference edge, so the load did not mend the cause, which is still open. The bench no longer retries a time-step stop, and each of its runs takes the fit's step, so the ff step run fails until the cause is found (open).
 
 Ratio option taken as the priority
    The runner's --nice option, added for CI's schedule, made ``--n 24`` an abbreviation of ``--nice 24`` for Python's argument parser, so ``make loop CORNER=ss N=16`` and the by-hand runs at other ratios ran at the corner's own ratio at low priority. Nine runs at every corner and N read the same DCO frequency three times over before this was seen. The runner now refuses abbreviations, and a unit test passes --n through to the bench.
