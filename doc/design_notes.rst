@@ -103,7 +103,7 @@ Code nets driven straight from the bridge
    The tt stop at 7.31 ns named a branch of the dac_bridge whose output was tied to a bank gate of the DCO, so the bridge's ideal ramp drove the switched capacitance with no resistance. Every logic output now drives its net through 500 Ω·rscale, as from a gate. The tt probe then ran its 19 ns at the fit's 2 ps step (``python3 bench/run.py loop --corner tt``, by hand, transistors).
 
 Unloaded div4_b and early
-   With the source impedance in place the ff probe still stopped at 1.06 ns at 2 ps. All node voltages written up to the stop showed div4_b, the prescaler's inverted output, overshooting the supply by 30 mV and then falling 0.56 V within the last 2 ps step. div4_b has no load in the loop, so its edge rate was set by the inverter's own device capacitance. The deck now loads it with the 0.15 fF wire capacitance of every other logic net, and the ff probe ran its 19 ns at 2 ps. The ff step run then stopped at 55.05 ns, at the reference edge where the detector resolved a phase error of about 3 ps. The sense amplifier's tail fell 0.36 V in the last 1.6 ps step, with x1 at 0.84 V. The detector's early output had no load in the loop, although the detector fit loads it with a logic input of 2 and 2 fins and 1 fF of wire, and the offset that the model uses was measured with that load. The loop deck now carries the same load, and the same ff step deck ran through 55.05 ns (to 55.3 ns, by hand). The whole ff step run with the load then stopped at 63.05 ns (``python3 bench/run.py loop --corner ff --workers 3``), again about 10 ps after a reference edge, so the load did not mend the cause, which is still open. The bench no longer retries a time-step stop, and each of its runs takes the fit's step, so the ff step run fails until the cause is found (open).
+   With the source impedance in place the ff probe still stopped at 1.06 ns at 2 ps. All node voltages written up to the stop showed div4_b, the prescaler's inverted output, overshooting the supply by 30 mV and then falling 0.56 V within the last 2 ps step. div4_b has no load in the loop, so its edge rate was set by the inverter's own device capacitance. The deck now loads it with the 0.15 fF wire capacitance of every other logic net, and the ff probe ran its 19 ns at 2 ps. The ff step run then stopped at 55.05 ns, at the reference edge where the detector resolved a phase error of about 3 ps. The sense amplifier's tail fell 0.36 V in the last 1.6 ps step, with x1 at 0.84 V. The detector's early output had no load in the loop, although the detector fit loads it with a logic input of 2 and 2 fins and 1 fF of wire, and the offset that the model uses was measured with that load. The loop deck now carries the same load, and the same ff step deck ran through 55.05 ns (to 55.3 ns, by hand). The whole ff step run with the load then stopped at 63.05 ns (``python3 bench/run.py loop --corner ff --workers 3``), again about 10 ps after a reference edge, so the load did not mend the cause. Node voltages written up to 63.04 ns show the dither code switching from 63.027 ns, while div rose 4 ps ahead of ref and the sense amplifier resolved that difference. An adc_bridge with a 0.45 to 0.55 vdd band on the logic inputs stopped at the same point, and the same deck at a 1.9 ps maximum step ran through (by hand). The cause is still not found. The probe and every run after it now take 95 % of the fit's step, so that the probe's correction holds for them all, and no run is retried.
 
 Ratio option taken as the priority
    The runner's --nice option, added for CI's schedule, made ``--n 24`` an abbreviation of ``--nice 24`` for Python's argument parser, so ``make loop CORNER=ss N=16`` and the by-hand runs at other ratios ran at the corner's own ratio at low priority. Nine runs at every corner and N read the same DCO frequency three times over before this was seen. The runner now refuses abbreviations, and a unit test passes --n through to the bench.
@@ -160,8 +160,8 @@ Settling run over its CPU budget (open)
 Step run from lock
    The step run starts every block on transistors in TRACK at gear 3 (Kp = 1 u), with a minimum gear count of 255 so that the gear stays there, the band and fine word that the probe corrected, the rail and bias nets at the probe's last values, and a 50 ps phase step at the first decision. It runs 12 reference cycles. At tt (``python3 bench/run.py loop --corner tt --workers 3``, transistors) every window held exactly one divider rise, and each of the 10 decisions whose code was applied within the run moved the DCO period by 0.12 to 0.20 % towards a smaller error. The error fell from 53.2 ps by 4.1 to 6.7 ps a cycle and reversed at cycle 10. At ss (N = 24) the same held, with the error falling from 57.5 ps and reversing at cycle 9. The decision is read from early three quarters of a cycle after its reference edge, because the detector retimes early on the falling edge of ref. Read at half a cycle, the last decision before the reversal showed the previous level and was judged wrong.
 
-Drift with the codes held (open)
-   The step run passes only with a drift below 0.3 ps a cycle, and it does not yet. The drift is the largest departure of one of the probe's last three divider periods from their mean. With a fractional fine word the sigma-delta moved single divider periods by up to 0.39 ps at tt, so the probe now holds the whole fine code nearest the fit's preset. The divider period then still grew from 4003.9 to 4004.8 and 4005.4 ps over the probe (tt), a drift of 0.83 ps a cycle (0.65 at ss), because the rail starts at the fit's settled value, which carries the fit deck's inverter load, and relaxes with a time constant of about 9 ns. The step run starts from the probe's last values, and geometric extrapolation of the three periods puts about 1 ps a cycle of settling still ahead of it. The probe's frequency, which corrects the fine word and scales the model's table, is the mean over the settling, not the state that the step run starts from. A rail preset extrapolated from the probe, as the fit's rail finder does, or a frequency taken over the probe's last cycles would address this. Neither is built.
+Drift with the codes held
+   The step run passes only with a drift below 0.3 ps a cycle, and its first version did not meet it. The drift is the largest departure of one of the probe's last three divider periods from their mean. With a fractional fine word the sigma-delta moved single divider periods by up to 0.39 ps at tt, so the probe now holds the whole fine code nearest the fit's preset. The divider period then still grew from 4003.9 to 4004.8 and 4005.4 ps over the probe (tt), a drift of 0.83 ps a cycle (0.65 at ss), because the rail starts at the fit's settled value, which carries the fit deck's inverter load, and relaxes with a time constant of about 9 ns. The step run starts from the probe's last values, and geometric extrapolation of the three periods puts about 1 ps a cycle of settling still ahead of it. The probe's frequency, which corrects the fine word and scales the model's table, is the mean over the settling, not the state that the step run starts from. A rail preset extrapolated from the probe, as the fit's rail finder does, or a frequency taken over the probe's last cycles would address this. Neither is built. A second probe started from the first one's end state read 1.08 ps a cycle at tt, with the periods growing 4003.2, 4004.5 and 4005.2 ps, so the settling is the ring's own start from preset nodes and not the fit's rail. The step run and its probe now hold the preset codes in reset until 18 ns instead of 2 ns, and the probe's drift fell to 0.032 ps a cycle at tt and 0.015 ps at ff (``python3 bench/run.py loop --corner C --workers 3``, transistors). The frequency that corrects the fine word is read over the probe after the release.
 
 Model comparison on the phase step
    The limit-cycle parts of the earlier comparison moved between 8 and 100 % for 10 ppm of the model's frequency, so model_error_pct is now 100 times the mean of the absolute difference between the model's and the transistors' phase errors over the cycles from the step to one past the transistors' first reversal, divided by the step. The model starts from the step run's codes, registers and measured first error, with its fitted periods scaled by the probe's frequency. At tt it read 14.9 % over 12 cycles and at ss 18.6 % over 11, because the model slewed about 3.9 ps a cycle against the transistors' 5.3. The figure was checked once by hand against the tt run's own transistor series (``dart_model step`` with the bench's options and a parameter file whose periods were scaled, then ``dart_model compare``). The results are listed below.

@@ -127,10 +127,10 @@ The loop logic (`pll_top`) is configured through an APB3 slave in the ref_clk do
 | | | 5:3 | gear | 1 |
 | | | 10:6 | band | 16 |
 | | | 26:11 | tuning word in u with 10 fraction bits | 32.0 u |
-| 0x08 | KI | 19:0 | integral step of gears 1 to 5 as log2 of word LSBs, 4 bits a gear, gear 1 lowest | 11, 9, 4, 4, 2 |
+| 0x08 | KI | 19:0 | integral step of gears 1 to 5 as log2 of word LSBs, 4 bits a gear, gear 1 lowest | 11, 9, 4, 4, 3 |
 | 0x0C | GEAR | 7:0 | minimum cycles in a gear | 40 |
 | | | 12:8 | shift threshold | 4 |
-| | | 13 | gear-5 proportional step: 0 for 1/16 u, 1 for 1/8 u | 1 |
+| | | 14:13 | gear-5 proportional step: 0 for 1/16 u, 1 for 1/8 u, 2 for 1/32 u, 3 for 1/64 u | 2 |
 | | | 31:16 | ACQUIRE cycle limit | 450 |
 | 0x10 | LOCK | 6:0 | lock window | 64 |
 | | | 13:7 | lock threshold | 16 |
