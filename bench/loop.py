@@ -47,7 +47,7 @@ DECISION_EDGE = 4
 LOCK_ERROR_LIMIT = 20e-12
 
 # step run
-STEP_CYCLES = 12
+STEP_CYCLES = 13
 # The ring's own start from preset nodes disturbs the rail, which relaxes with a time constant of about 9 ns,
 # so the divider period still grew by 0.9 and 0.6 ps in the probe's last cycles after a 2 ns release (tt),
 # also from the end state of an earlier probe. The step run and its probe hold the preset codes in reset
@@ -524,8 +524,9 @@ def probe(bench, options, preset, divide, target, name="probe"):
                           "--from", release + (DECISION_EDGE - 1) * REFERENCE_PERIOD + 0.3e-9)
     drift, _ = drift_per_cycle(bench.edge_times(wave, "v(div)"), release)
 
-    # the divider edge moves with the corrected frequency, in proportion to its time from the start
-    division = edges["edge_0"] * frequency / target
+    # The divider edge moves with the corrected frequency, in proportion to its time from the release: the
+    # sigma-delta adds the fraction of the word only once the logic runs, 2.9 ns after the release (tt).
+    division = release + (edges["edge_0"] - release) * frequency / target
     initial = dict(preset[2])
     if record:
         settled = settled_state(folder / "state.txt")

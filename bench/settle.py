@@ -8,7 +8,7 @@ import types
 
 import fit
 import loop
-from common import ROOT, fail, note
+from common import ROOT, BenchError, fail, note
 
 MODELS = {"dco", "bias", "prescaler", "counter", "div2"}
 MODEL_FILES = [ROOT / "bench" / "models" / f"{name}_model.sp" for name in sorted(MODELS)]
@@ -34,6 +34,7 @@ PRESCALER_SPREAD_LIMIT = 1.5e-12
 
 # The behavioural DCO has no integration error, so the behavioural runs keep one step at every corner.
 MAXIMUM_STEP = 2e-12
+RETRY_STEPS = (MAXIMUM_STEP, 1.9e-12, 1.5e-12)
 
 # model check: periods of every fine code, dither low and high, after the held code over the run's length
 CODE_WINDOW_PERIODS = 8
@@ -344,6 +345,27 @@ def divider_fit(bench, divide, step):
     return divider_timing(bench, folder / "wave.txt", clock_period, start, stop)
 
 
+def run_stepped(bench, name, deck_for_step):
+    """One run of a deck with the transistor detector, repeated at the next shorter step after a time step too
+    small.
+
+    The settling run stopped on a time step too small at ff (40.16 ns at 2 ps, 144 ns before early carried its
+    load) as the detector resolved, with the cause not found. Here only the detector is on transistors, and the
+    behavioural DCO and dividers place their edges by events whatever the step, so a shorter step leaves the
+    loop's timing as it was. Any other failure, or a stop at every step, fails.
+    """
+    for index, step in enumerate(RETRY_STEPS):
+        point = name if index == 0 else f"{name}_{index}"
+        try:
+            return bench.run_points([(point, deck_for_step(step), ["wave.txt"])])[0]
+        except BenchError as error:
+            log = bench.dir / "points" / point / "run.log"
+            stopped = log.is_file() and "timestep too small" in log.read_text(errors="replace").lower()
+            if not stopped or index == len(RETRY_STEPS) - 1:
+                raise
+            note(f"{point}: {error}; repeated at a {RETRY_STEPS[index + 1] * 1e12:.3g} ps maximum step")
+
+
 def model_check(bench, parameters, periods, dither_unit, held_fine, divide, cycles, step):
     """The behavioural DCO and dividers alone: the held code over the run's length, then every fine code with
     dither low and high. Returns the measured periods, the held code's periods a reference cycle each and the
@@ -447,7 +469,7 @@ def settling_run(bench, registers, divide, dco_fit, phase_error, cycles=60):
     parameters = dco_parameters(dco_fit.table, band, dco_fit.dither_unit)
 
     # dividers on transistors at the corner, at the loop deck's step
-    timing = divider_fit(bench, divide, fit.dco_step(clock_period))
+    timing = divider_fit(bench, divide, loop.STEP_SCALE * fit.dco_step(clock_period))
     parameters.update(divider_parameters(timing))
     note(f"dividers at {bench.corner}, N = {divide}: DCO to div4 {timing['prescaler_rise'] * 1e12:.2f} / "
          f"{timing['prescaler_fall'] * 1e12:.2f} ps (rise / fall), div4 to div {timing['div_rise'] * 1e12:.2f} / "
@@ -468,9 +490,8 @@ def settling_run(bench, registers, divide, dco_fit, phase_error, cycles=60):
                              cycles, MAXIMUM_STEP)
     probe_stop = loop.RELEASE + loop.DECISION_EDGE * loop.REFERENCE_PERIOD + 1e-9
     cells = model_bench(bench)
-    step = MAXIMUM_STEP
-    probe_folder = bench.run_points([("settle_probe", loop.deck_text(cells, options, preset, divide, None, probe_stop,
-                                                                      step), ["wave.txt"])])[0]
+    probe_folder = run_stepped(bench, "settle_probe",
+                               lambda step: loop.deck_text(cells, options, preset, divide, None, probe_stop, step))
     probe = probe_folder / "wave.txt"
 
     swept, held, model_timing = model_results(bench, *check.result(), clock_period)
@@ -510,8 +531,8 @@ def settling_run(bench, registers, divide, dco_fit, phase_error, cycles=60):
          f"({probe_error:+.2e} units from the table); first decision {first_decision * 1e9:.4f} ns; "
          f"{(probed - started) / 60:.2f} CPU-minutes so far")
 
-    folder = bench.run_points([("settle_loop", loop.deck_text(cells, options, preset, divide, first_decision, stop,
-                                                               step), ["wave.txt"])])[0]
+    folder = run_stepped(bench, "settle_loop",
+                         lambda step: loop.deck_text(cells, options, preset, divide, first_decision, stop, step))
     result = lock_figures(bench, folder, first_decision, cycles)
     result["cpu_minutes"] = (fit.children_cpu() - started) / 60
     lock = "never" if result["lock_cycle"] is None else f"at cycle {result['lock_cycle']:.1f}"

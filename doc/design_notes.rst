@@ -151,14 +151,14 @@ Divider edge read long in the models check
    At ff the models check read div_b's rising edge (20 to 80 %) 3.0 % longer than the transistors' 3.52 ps and failed its 2 % limit. The end of the model's 5.9 ps ramp fell between two time points 2 ps apart, so the 80 % crossing was interpolated across the corner, 0.11 ps late. The check now compares edges in picoseconds, with a limit of 0.2 ps.
 
 Time step too small in the settling run at ff
-   The settling run at ff (N = 16) stopped on a time step too small at 144.2 ns with a 2 ps maximum step, cause unrecorded, in a deck whose only transistors are the detector and div2's load, and ran at 1.9 ps. That run's detector drove an unloaded early output, as the transistor loop's did when it stopped at ff; with early loaded the settling run takes the fit's step with no repeat.
+   The settling run at ff (N = 16) stopped on a time step too small at 144.2 ns with a 2 ps maximum step, cause unrecorded, in a deck whose only transistors are the detector and div2's load, and ran at 1.9 ps. With early loaded as in the loop deck it stopped again, at 40.16 ns (``python3 bench/run.py loop --corner ff --workers 3``). The cause is not found. The behavioural DCO and dividers place their edges by events whatever the step, so the settling probe and loop run repeat at 1.9 and then 1.5 ps after such a stop, and any other failure fails the bench.
 
 Settling run over its CPU budget (open)
    The settling probe took 24 CPU-seconds for 18 ns at tt with div2 on transistors, which put the 60-cycle run at about 5.3 CPU-minutes. In the settling run div2 only loads the DCO model, whose output ignores its load, so div2 is behavioural there too, which halved the probe. The divider fit first ran twice, once to find the div edge and once with the reference centred on it. The reference moved div by 0.04 ps (23.70 against 23.65 ps from div4, tt), so the fit now runs once with the detector idle, at 30 CPU-seconds.
    The whole settling run then took 3.5 CPU-minutes at tt and 4.1 at ss, by hand, each beside one other simulation. On the final version, with the machine's load average near 9 on 8 cores, it took 4.6, 6.1 and 8.6 CPU-minutes at tt, ss and ff, the loop run taking 3.4, 4.5 and 6.9 of them. The ff figure includes the loop run stopped at 144 ns and repeated at 1.9 ps. A 4 ps maximum step for the behavioural runs failed the models check at tt: the bridges read the 1 ps edges 0.67 ps late, and the sweep's fine steps read up to 1.7 % off because the edges fell between time points.
 =======
 Step run from lock
-   The step run starts every block on transistors in TRACK at gear 3 (Kp = 1 u), with a minimum gear count of 255 so that the gear stays there, the band and fine word that the probe corrected, the rail and bias nets at the probe's last values, and a 50 ps phase step at the first decision. It runs 12 reference cycles. At tt (``python3 bench/run.py loop --corner tt --workers 3``, transistors) every window held exactly one divider rise, and each of the 10 decisions whose code was applied within the run moved the DCO period by 0.12 to 0.20 % towards a smaller error. The error fell from 53.2 ps by 4.1 to 6.7 ps a cycle and reversed at cycle 10. At ss (N = 24) the same held, with the error falling from 57.5 ps and reversing at cycle 9. The decision is read from early three quarters of a cycle after its reference edge, because the detector retimes early on the falling edge of ref. Read at half a cycle, the last decision before the reversal showed the previous level and was judged wrong.
+   The step run starts every block on transistors in TRACK at gear 3 (Kp = 1 u), with a minimum gear count of 255 so that the gear stays there, the band and fine word that the probe corrected, the rail and bias nets at the probe's last values, and a 50 ps phase step at the first decision. It runs 13 reference cycles. At tt (``python3 bench/run.py loop --corner tt --workers 3``, transistors) every window held exactly one divider rise, and each of the 10 decisions whose code was applied within the run moved the DCO period by 0.12 to 0.20 % towards a smaller error. The error fell from 53.2 ps by 4.1 to 6.7 ps a cycle and reversed at cycle 10. At ss (N = 24) the same held, with the error falling from 57.5 ps and reversing at cycle 9. The decision is read from early three quarters of a cycle after its reference edge, because the detector retimes early on the falling edge of ref. Read at half a cycle, the last decision before the reversal showed the previous level and was judged wrong. With the 18 ns release the step read 74 ps at tt, because the divider edge was moved by the corrected frequency over its whole time from the start while the sigma-delta adds the word's fraction only from 2.9 ns after the release, so the edge is now moved over its time from the release. At ff the error fell by about 5 ps a cycle and reversed at cycle 11, which the comparison needs one cycle past, so the run has 13 cycles (``python3 bench/run.py loop --corner ff --workers 3``, transistors).
 
 Drift with the codes held
    The step run passes only with a drift below 0.3 ps a cycle, and its first version did not meet it. The drift is the largest departure of one of the probe's last three divider periods from their mean. With a fractional fine word the sigma-delta moved single divider periods by up to 0.39 ps at tt, so the probe now holds the whole fine code nearest the fit's preset. The divider period then still grew from 4003.9 to 4004.8 and 4005.4 ps over the probe (tt), a drift of 0.83 ps a cycle (0.65 at ss), because the rail starts at the fit's settled value, which carries the fit deck's inverter load, and relaxes with a time constant of about 9 ns. The step run starts from the probe's last values, and geometric extrapolation of the three periods puts about 1 ps a cycle of settling still ahead of it. The probe's frequency, which corrects the fine word and scales the model's table, is the mean over the settling, not the state that the step run starts from. A rail preset extrapolated from the probe, as the fit's rail finder does, or a frequency taken over the probe's last cycles would address this. Neither is built. A second probe started from the first one's end state read 1.08 ps a cycle at tt, with the periods growing 4003.2, 4004.5 and 4005.2 ps, so the settling is the ring's own start from preset nodes and not the fit's rail. The step run and its probe now hold the preset codes in reset until 18 ns instead of 2 ns, and the probe's drift fell to 0.032 ps a cycle at tt and 0.015 ps at ff (``python3 bench/run.py loop --corner C --workers 3``, transistors). The frequency that corrects the fine word is read over the probe after the release.

@@ -169,7 +169,7 @@ class Probe(unittest.TestCase):
 class Options(unittest.TestCase):
     def test_defaults_of_each_run(self):
         step = loop.parse([])
-        self.assertEqual((step.whole, step.cycles, step.phase_error), (False, 12, 50))
+        self.assertEqual((step.whole, step.cycles, step.phase_error), (False, 13, 50))
         whole = loop.parse(["--whole"])
         self.assertEqual((whole.whole, whole.cycles, whole.phase_error), (True, 60, 15))
 
