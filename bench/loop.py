@@ -1,6 +1,7 @@
 """Closed loop on transistors, the logic co-simulated through d_cosim."""
 
 import argparse
+import math
 import os
 import resource
 from pathlib import Path
@@ -423,10 +424,19 @@ def fitted_model(bench, target):
     return dco_fit, values, comments
 
 
+def probe_scale(table, band, code, frequency):
+    """The probe's period over the fit's at the whole code that the probe held."""
+    if code != int(code) or (band, int(code)) not in table:
+        fail(f"the probe held band {band}, fine {code}, which is not a code of the fit")
+    if not (math.isfinite(frequency) and frequency > 0):
+        fail(f"the probe's frequency {frequency!r} is not a positive number")
+    return 1 / (frequency * table[(band, int(code))])
+
+
 def model_parameters(bench, dco_fit, values, comments, scale):
     """The model's parameter file, with every fitted period multiplied by scale."""
     table = {code: period * scale for code, period in dco_fit.table.items()}
-    comments = [*comments, f"fitted periods multiplied by {scale:.6f}, the probe's period at the preset over the "
+    comments = [*comments, f"fitted periods multiplied by {scale:.6f}, the probe's period at its code over the "
                            f"fit's, so that the model's DCO runs with the loop's own loads"]
     parameters = bench.dir / "model_parameters.txt"
     parameters.write_text(fit.parameter_text(values, table, comments))
@@ -537,7 +547,8 @@ def probe(bench, options, preset, divide, target, name="probe"):
          f"{f' (offset {options.preset_offset:+.3f})' if options.preset_offset else ''}; divider edge "
          f"{edges['edge_0'] * 1e9:.4f} ns, expected {division * 1e9:.4f} ns; drift with the codes held "
          f"{drift * 1e12:.3f} ps a cycle")
-    return {"preset": corrected, "frequency": frequency, "division": division, "drift": drift, "step": step}
+    return {"preset": corrected, "code": preset[1], "frequency": frequency, "division": division, "drift": drift,
+            "step": step}
 
 
 def step_run(bench, options, probed, divide, target):
@@ -605,8 +616,10 @@ def whole_run(bench, options, probed, divide):
 def compare_model(bench, dco_fit, values, comments, probed, target, run, divide):
     """The model from the run's own start, compared on the phase-step response."""
     # The fit's DCO carries an inverter load and the loop's the prescaler, and the probe measured the
-    # difference at the preset (0.35 u at ss), so the model's periods take the probe's scale.
-    parameters = model_parameters(bench, dco_fit, values, comments, target / probed["frequency"])
+    # difference at its code (0.35 u at ss), so the model's periods take the probe's scale. The probe holds
+    # the whole code nearest the fit's preset, so the scale is taken there and not at the target.
+    scale = probe_scale(dco_fit.table, probed["preset"][0], probed["code"], probed["frequency"])
+    parameters = model_parameters(bench, dco_fit, values, comments, scale)
     arguments = model_arguments(run["registers"], divide, run["phase"]["first_error_s"], int(run["phase"]["cycles"]))
     series = bench.dir / "model_series.csv"
     stepped = run_model(bench, "step", [arguments[0], "--params", parameters, *arguments[1:], "--series", series],

@@ -164,7 +164,12 @@ Drift with the codes held
    The step run passes only with a drift below 0.3 ps a cycle, and its first version did not meet it. The drift is the largest departure of one of the probe's last three divider periods from their mean. With a fractional fine word the sigma-delta moved single divider periods by up to 0.39 ps at tt, so the probe now holds the whole fine code nearest the fit's preset. The divider period then still grew from 4003.9 to 4004.8 and 4005.4 ps over the probe (tt), a drift of 0.83 ps a cycle (0.65 at ss), because the rail starts at the fit's settled value, which carries the fit deck's inverter load, and relaxes with a time constant of about 9 ns. The step run starts from the probe's last values, and geometric extrapolation of the three periods puts about 1 ps a cycle of settling still ahead of it. The probe's frequency, which corrects the fine word and scales the model's table, is the mean over the settling, not the state that the step run starts from. A rail preset extrapolated from the probe, as the fit's rail finder does, or a frequency taken over the probe's last cycles would address this. Neither is built. A second probe started from the first one's end state read 1.08 ps a cycle at tt, with the periods growing 4003.2, 4004.5 and 4005.2 ps, so the settling is the ring's own start from preset nodes and not the fit's rail. The step run and its probe now hold the preset codes in reset until 18 ns instead of 2 ns, and the probe's drift fell to 0.032 ps a cycle at tt and 0.015 ps at ff (``python3 bench/run.py loop --corner C --workers 3``, transistors). The frequency that corrects the fine word is read over the probe after the release.
 
 Model comparison on the phase step
-   The limit-cycle parts of the earlier comparison moved between 8 and 100 % for 10 ppm of the model's frequency, so model_error_pct is now 100 times the mean of the absolute difference between the model's and the transistors' phase errors over the cycles from the step to one past the transistors' first reversal, divided by the step. The model starts from the step run's codes, registers and measured first error, with its fitted periods scaled by the probe's frequency. At tt it read 14.9 % over 12 cycles and at ss 18.6 % over 11, because the model slewed about 3.9 ps a cycle against the transistors' 5.3. The figure was checked once by hand against the tt run's own transistor series (``dart_model step`` with the bench's options and a parameter file whose periods were scaled, then ``dart_model compare``). The results are listed below.
+   The limit-cycle parts of the earlier comparison moved between 8 and 100 % for 10 ppm of the model's frequency, so model_error_pct is now 100 times the mean of the absolute difference between the model's and the transistors' phase errors over the cycles from the step to one past the transistors' first reversal, divided by the step. The model starts from the step run's codes, registers and measured first error, with its fitted periods scaled by the probe's frequency. The limit-cycle parts are still printed when a run has more than 20 cycles (``make loop``) and gate nothing.
+
+Model scaled at the wrong code
+   In the clean-clone CI run of b3fce04 the phase-step comparison read 20.7 % at tt and 24.7 % at ss (1.8 % at ff). The model slewed 4.1 ps a cycle at tt and 4.8 at ss against the transistors' 5.5 to 7 and 8.1 to 8.3 ps, which is 1 u of Kp times the reference period. Run from the same start with whole words of 27 and 28, the model stood still near 28.24 u at tt, where the transistors stand at 27.86 u. The model's periods were scaled by the target's period over the probe's, which holds only when the probe runs at the fit's preset for the target. Since the probe holds the whole code nearest that preset, so that the sigma-delta stays off, the scale is now the probe's period over the fit's at that whole code. With the scale so taken, the model run again on the CI run's own step series read 4.05, 2.65 and 1.15 % at tt, ss and ff (``dart_model step`` and ``dart_model compare`` by hand on the saved transistor series; the transistor runs do not depend on the scale).
+
+   The figure's resolution was checked once by hand on the tt step series of that CI run, with the model's periods scaled at the probe's code (``dart_model step`` with the bench's options and a changed parameter file or start, then ``dart_model compare``):
 
    .. list-table::
       :header-rows: 1
@@ -173,22 +178,22 @@ Model comparison on the phase step
         - model_error_pct
         - Moved by
       * - none
-        - 14.88 %
+        - 4.05 %
         -
       * - frequency +10 ppm
-        - 14.47 %
-        - -0.41 points
+        - 4.30 %
+        - +0.26 points
       * - frequency -10 ppm
-        - 15.29 %
-        - +0.41 points
+        - 3.79 %
+        - -0.26 points
       * - start +0.5 ps
-        - 15.82 %
-        - +0.94 points
+        - 3.41 %
+        - -0.64 points
       * - start -0.5 ps
-        - 14.10 %
-        - -0.78 points
+        - 4.87 %
+        - +0.82 points
 
-   Every change stays within the 5 points allowed, so the figure resolves the model's error. The limit-cycle parts are still printed when a run has more than 20 cycles (``make loop``) and gate nothing.
+   Every change stays within the 5 points allowed, so the figure resolves the model's error. The same check on an earlier tt run with the model scaled at the target moved it by 0.41 and 0.94 points from 14.88 %.
 
 Blocks
 ------

@@ -120,7 +120,7 @@ Findings on revision 2
      - A cycle-by-cycle model comparison after 8 cycles of slew measures where each limit cycle settles, not the model's quality.
      - medium
      - Replaced by the phase-step rule of T1, because the limit-cycle parts (9.5 % at tt with a 1.9 ps step, 62.6 % with 1.6 ps) moved between 8 and 100 % for 10 ppm of the model's frequency, which no fit resolves. model_error_pct is now the mean model error from the step to one cycle past the transistors' first reversal, as a share of the step.
-     - The model's ``compare`` mode with unit tests (known answer, wrong sign, short and garbled series). Loop bench, transistors: 14.9 % at tt over 12 cycles and 18.6 % at ss over 11, within the specification's 20 %. Resolvability by hand on the tt run: ±10 ppm of the model's frequency moved the figure by 0.41 points, ±0.5 ps of the start by +0.94 and -0.78 points (design notes).
+     - The model's ``compare`` mode with unit tests (known answer, wrong sign, short and garbled series). In the clean-clone CI run of b3fce04 the loop bench read 20.7, 24.7 and 1.8 % at tt, ss and ff, because the model's periods were scaled at the target while the probe held the nearest whole code. With the scale taken at the probe's code, the model on that run's own transistor series reads 4.05, 2.65 and 1.15 % (by hand, model and transistors). Resolvability by hand on the tt series: ±10 ppm of the model's frequency moves the figure by 0.26 points and ±0.5 ps of the start by -0.64 and +0.82 points (design notes).
    * - R4
      - A ±4 dead band in deskew tracking walks B back to one swap state's toggle code.
      - medium
@@ -148,9 +148,14 @@ Findings on revision 3
      - A ten-cycle transistor run at gear 5 cannot show the loop's response, because its step reaches the DCO only through the sigma-delta and is smaller than the detector offset and the rail's drift.
      - high
      - The transistor step run starts in TRACK at gear 3 (Kp = 1 u, integer code changes) with a 50 ps phase step, and the rail and bias preset from the probe's last values.
-     - Loop bench step run at tt (``python3 bench/run.py loop --corner tt --workers 3``, transistors): one divider rise in each of 12 windows and 10 of 10 decisions moved the DCO period the right way, and the same at ss. The drift with the codes held read 0.83 ps a cycle at tt and 0.65 at ss against 0.3, so the run does not pass yet (design notes).
+     - Loop bench step run in the clean-clone CI run of b3fce04 (transistors, 13 cycles, tt, ss and ff): one divider rise in every window, and 11, 11 and 12 of 11, 11 and 12 judged decisions moved the DCO period the right way. With the preset codes held in reset until 18 ns the drift with the codes held is 0.032, 0.120 and 0.015 ps a cycle against 0.3 (it was 0.83 ps at tt with a 2 ns release, design notes).
    * - T2
      - Eight fine steps are longer than a coarse step, so a carry from fine 8 to fine 0 steps the delay back by 4 to 8 ps and the midpoint of the two toggle codes can load up to 7.7 ps of skew at ss.
      - medium
      - After a carry the controller restarts fine at the carry count k (register, reset 3) and takes the midpoint on positions along B's path, in which a carry moves by one.
      - ``tb_deskew`` steps B through carries in both directions (``make test``). The spine bench's transistor run through the controller's carries at 3 GHz (7/7 to 8/3 and back down to 7/5) shows no runt and no period short by more than a fine step at tt, ss and ff, and its worst residual skew over nominal and 10 mismatch seeds is 1.01, 1.27 and 1.17 ps (``python3 bench/run.py spine --corner C``, transistor tables with the deskew RTL in the model, by hand).
+   * - T3
+     - With caps of 20, 15, 15 and 15 CPU-minutes, CI holds 18 runs of at least 15 minutes, so three must share a core and no schedule ends under 45 minutes.
+     - medium
+     - The benches that the faults rerun are capped at 24 CPU-minutes a corner on the landing machine (dco 40, loop 30), and each bench's CPU is measured inside a full CI run.
+     - Clean-clone CI run of b3fce04 on this machine (README): 59 minutes in all, 54 of them in the specification's rows and 74 s for the two faults. Per corner (tt / ss / ff) the dco bench took 35.5 / 32.8 / 42.8 CPU-minutes, the model bench 23.6 / 23.3 / 26.5, the spine bench 34.8 / 31.8 / 36.5 and the loop bench 33.9 / 35.9 / 37.3, so the spine and loop benches, the dco bench at ff and the model bench at ff are over their caps (pending list).

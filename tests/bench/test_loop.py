@@ -409,3 +409,22 @@ class ModelRun(unittest.TestCase):
 
 if __name__ == "__main__":
     unittest.main()
+
+
+class ProbeScale(unittest.TestCase):
+    table = {(19, 27): 200e-12, (19, 28): 199.7e-12}
+
+    def test_scale_at_the_held_code(self):
+        # a probe 0.1 % slower than the fit at fine 27 scales every period by 1.001
+        self.assertAlmostEqual(loop.probe_scale(self.table, 19, 27.0, 1 / 200.2e-12), 1.001, places=9)
+        self.assertAlmostEqual(loop.probe_scale(self.table, 19, 28.0, 1 / 199.5e-12), 199.5 / 199.7, places=9)
+
+    def test_fractional_or_unknown_code_fails(self):
+        for band, code in ((19, 27.5), (18, 27.0)):
+            with self.assertRaises(BenchError):
+                loop.probe_scale(self.table, band, code, 5e9)
+
+    def test_bad_frequency_fails(self):
+        for frequency in (0.0, -5e9, float("nan")):
+            with self.assertRaises(BenchError):
+                loop.probe_scale(self.table, 19, 27.0, frequency)

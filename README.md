@@ -26,50 +26,49 @@ Each figure names the run that made it. "Transistors" means the schematic netlis
 
 | figure | limit | value | corner | source | run |
 |---|---|---|---|---|---|
-| loop locked, typical (lock_typical) | 1 | 1 (lock flag from cycle 24 of 60, no slip, worst error 3.64 ps over the last 20 cycles; the run at the fit's 2 ps step stopped at 7.31 ns and ran at 1.9 ps) | tt, N = 20 | transistors, logic co-simulated | `.ci/run` on a clean clone of bbdd660 (signoff run) |
-| loop locked, every corner (lock_corners) | 1 | 1 / 1 / no value in that run (tt and ss lock from cycle 24 of 60, worst error 3.64 / 3.99 ps, no slip); at ff the probe stopped on a time step too small at 2 and 1.9 ps and the bench failed, so the loop now falls back to 1 ps, with which the ff probe ran by hand (the ff loop run by hand had not ended when this was written) | tt (N = 20) / ss (N = 24) / ff (N = 16) | transistors | same run |
-| static phase error | ±8 ps | +1.40 / +0.78 ps / no value at ff in that run | tt / ss / ff | transistors | same run |
-| power, PLL and spine (power) | ≤ 20 mW | 1.51 mW (PLL 0.80, div2, delay lines and trunks 0.71); 1.25 mW at ss | tt, 5.0 GHz (spine at 2.5 GHz) | transistors | same run |
-| model against transistors (model_agreement) | ≤ 20% | 9.5 / 14.3% / no value at ff in that run (start part 4.3 / 2.2%, limit-cycle peak-to-peak 9.5 / 12.2%, reversal interval 2.9 / 14.3%); by hand the same bench read 62.6% at tt (at 1.6 ps) and 88.9% at ss, so the limit-cycle parts do not resolve the model's error | tt / ss / ff | model and transistors from the same start | same run |
-| loop at ff, N = 24 (`make loop CORNER=ff N=24`) | locked | 1 (lock from cycle 24 of 52, +2.05 ps, worst 4.64 ps, 45.9 CPU-minutes; earlier bench, before the filtered bias) | ff | transistors | `python3 bench/run.py loop --corner ff --n 24` by hand |
-| other ratios on transistors (by hand, 52 cycles) | locked | tt N = 16: 1, +1.52 ps, model error 50.6%; ss N = 20: 1, +0.53 ps, 13.3%; ff N = 20: 1, +1.44 ps, 33.3%; lock from cycle 24 in each; tt N = 24 and ss N = 16 not run | tt / ss / ff | transistors and model | `python3 bench/run.py loop --corner C --n N`, before the fit's step |
-| cold-start lock time (cold_start_lock) | ≤ 4 µs | 2.874 / 2.874 / 2.918 µs, worst of 900 seeded starts over N = 16, 20 and 24, none unlocked | tt / ss / ff | model with the fitted noise estimate | `.ci/run` on a clean clone of bbdd660 (model bench) |
-| integrated jitter, 10 kHz to 125 MHz at 5.0 GHz (integrated_jitter) | ≤ 4.5 ps rms | 1.14 / 1.35 / 1.20 ps (estimates; at tt 0.38 DCO white, 0.31 DCO flicker with header and bias, 0.77 bang-bang, 0.62 sigma-delta, 0.01 detector) | tt / ss / ff | model | same run |
-| ripple jitter at the spine ends, 7 mV at 100 MHz (ripple_jitter) | ≤ 12 ps pp | 6.33 / 10.05 / 3.92 ps (DCO share 1.45 / 0.80 / 1.47, spine share 6.27 / 10.12 / 3.73 ps; with the loop's own limit cycle and sigma-delta pattern the whole record reads 11.5 / 16.1 / 9.7 ps) | tt / ss / ff | model fed by transistor runs of the DCO and the spine; noise off, the DCO's 100 MHz response taken in phase with the supply | same run |
-| loop bandwidth | about 10 MHz (plan) | 40.1 / 39.6 / 43.2 MHz (gear-5 step not yet chosen again for the filtered bias) | tt / ss / ff | model | same run |
-| phase excursion, 7 mV supply step with a 100 ns edge | lock holds | 17.2 / 40.4 / 19.8 ps, lock held | tt / ss / ff | model | same run |
-| residual trunk skew after deskew, worst of nominal and 10 mismatch seeds (trunk_skew) | ≤ 6 ps | 1.01 / 1.24 / 1.17 ps | tt / ss / ff | deskew RTL in the model on transistor delay tables and comparator offsets | `.ci/run` on a clean clone of bbdd660 (spine bench) |
+| loop locked, typical (lock_typical) | 1 | 1 (settling run locked from cycle 24 of 60, no slip, worst 4.53 ps over the last 20 cycles; step run: one divider edge in each of 13 windows, 11 of 11 judged decisions moved the period the right way, drift 0.032 ps a cycle) | tt, N = 20 | settling run: behavioural DCO and dividers fitted at the corner, detector on transistors; step run: transistors; logic co-simulated in both | `.ci/run` on a clean clone of b3fce04 (signoff run) |
+| loop locked, every corner (lock_corners) | 1 | 1 / 1 / 1 (settling runs lock from cycle 24 with worst 4.53 / 3.00 / 3.51 ps; step runs pass with 11 / 11 / 12 right decisions and a drift of 0.032 / 0.120 / 0.015 ps a cycle) | tt (N = 20) / ss (N = 24) / ff (N = 16) | as above | same run |
+| static phase error | ±8 ps | +1.66 / +0.37 / +1.94 ps | tt / ss / ff | settling run | same run |
+| power, PLL and spine (power) | ≤ 20 mW | 1.51 mW (PLL 0.80, div2, delay lines and trunks 0.71); 1.25 mW at ss, 1.74 at ff | tt, 5.0 GHz (spine at 2.5 GHz) | transistors (step run and the spine's own run) | same run |
+| model against transistors on the phase step (model_agreement) | ≤ 20% | 20.7 / 24.7 / 1.8% in that run, with the model scaled at the target; 4.05 / 2.65 / 1.15% with the model scaled at the probe's code, as the bench now does, on that run's own transistor series | tt / ss / ff | model and transistors from the same start | same run; the rescaled figures by hand (design notes) |
+| whole transistor loop at every corner and N (`make loop`) | locked | LOOPRESULTS | tt / ss / ff | transistors, logic co-simulated | `python3 bench/run.py loop --corner C --n N --whole` on 430d97e, by hand |
+| cold-start lock time (cold_start_lock) | ≤ 4 µs | 2.874 / 2.874 / 2.882 µs, worst of 900 seeded starts over N = 16, 20 and 24, none unlocked | tt / ss / ff | model with the fitted noise estimate | `.ci/run` on a clean clone of b3fce04 (signoff run) (model bench) |
+| integrated jitter, 10 kHz to 125 MHz at 5.0 GHz (integrated_jitter) | ≤ 4.5 ps rms | 1.41 / 2.22 / 1.12 ps (estimates; at tt 0.83 DCO white, 0.75 DCO flicker with header and bias, 0.50 bang-bang, 0.34 sigma-delta, 0.07 detector) | tt / ss / ff | model | same run |
+| loop bandwidth and jitter-transfer peak | about 10 MHz | 11.2 / 9.6 / 13.1 MHz; jitter-transfer peak 3.6 / 4.0 / 3.7 dB from model runs by hand on parameter files that the model bench fitted before this run | tt / ss / ff | model, gear 5 at 1/32 u with Ki 1/128 u (reset values) | same run; `dart_model jitter --params P --n 20` by hand |
+| ripple jitter at the spine ends, 7 mV at 100 MHz (ripple_jitter) | ≤ 12 ps pp | 6.36 / 10.06 / 3.96 ps (DCO share 1.48 / 0.86 / 1.58, spine share 6.26 / 10.01 / 3.65 ps; the whole record with the loop's own limit cycle and sigma-delta pattern reads 9.5 / 14.0 / 7.7 ps) | tt / ss / ff | model fed by transistor runs of the DCO and the spine; noise off | same run |
+| phase excursion, 7 mV supply step with a 100 ns edge | lock holds | 22.3 / 59.3 / 21.0 ps, lock held | tt / ss / ff | model | same run |
+| residual trunk skew after deskew, worst of nominal and 10 mismatch seeds (trunk_skew) | ≤ 6 ps | 1.01 / 1.27 / 1.17 ps | tt / ss / ff | deskew RTL in the model on transistor delay tables and comparator offsets | `.ci/run` on a clean clone of b3fce04 (signoff run) (spine bench) |
 | largest fine step of the delay lines (delay_fine_step) | ≤ 3 ps (2 ps plan) | 1.85 / 2.56 / 1.39 ps | tt / ss / ff | transistors | same run |
-| coarse step of the delay lines | 8 to 12 ps (plan) | 9.35 to 9.59 / 12.51 to 12.63 / 7.24 to 7.38 ps | tt / ss / ff | transistors | same run |
+| coarse step of the delay lines | 8 to 12 ps (plan) | 9.36 to 9.59 / 12.51 to 12.62 / 7.24 to 7.38 ps | tt / ss / ff | transistors | same run |
 | fine range over a coarse step | ≥ 1.3 (plan) | 1.51 / 1.57 / 1.48 | tt / ss / ff | transistors | same run |
-| deskew range of line B | ≥ 100 ps (plan, with doubled wires) | 155.6 / 208.3 / 120.5 ps with normal wires | tt / ss / ff | transistors | same run |
+| deskew range of line B | ≥ 100 ps (plan, with doubled wires) | 155.6 / 208.4 / 120.5 ps with normal wires | tt / ss / ff | transistors | same run |
 | trunks' own skew at equal codes (A − B) | | +30.2 / +46.5 / +18.6 ps | tt / ss / ff | transistors | same run |
-| skew comparator offset, swap 0 / swap 1, no mismatch | | -0.20 / +0.20, -0.60 / +0.60, +0.10 / -0.10 ps | tt / ss / ff | transistors | same run |
-| comparator residual after chopping, worst of 10 seeds | 1.5 ps (3 sigma, plan) | 0.13 / 0.22 / 0.06 ps (single-state offsets up to ±4.2 / ±6.9 / ±2.5 ps) | tt / ss / ff | transistors, σ ΔVt = 30 mV / √nfin | same run |
+| skew comparator offset, swap 0 / swap 1, no mismatch | | -0.25 / +0.10, -0.64 / +0.65, +0.05 / -0.05 ps | tt / ss / ff | transistors | same run |
+| comparator residual after chopping, worst of 10 seeds | 1.5 ps (3 sigma, plan) | 0.18 / 0.24 / 0.10 ps | tt / ss / ff | transistors, σ ΔVt = 30 mV / √nfin | same run |
 | duty at the trunk ends (stretch) | 50 ± 2% | 46.9 / 44.7 / 47.7% | tt / ss / ff | transistors | same run |
 | run through the controller's carries at 3 GHz | no runt, no period short by more than a fine step | 0 bad pulses; shortest period 331.4 / 330.7 / 331.9 ps against 333.3, shortest pulse 156.1 / 155.6 / 156.6 ps | tt / ss / ff | transistors | same run |
 | div2 duty over each corner's DCO range | 50 ± 1% (plan) | 49.8 to 50.2% | tt / ss / ff | transistors | `python3 bench/run.py spine_path --corner C` by hand, before the line's output stage grew |
 | spine with doubled wire loads | rows held | trunk A does not pass the 2.5 GHz clock at ss (clk_a stays low), so the spine bench gives no figure; other benches and corners not run | ss, wscale = 2 | transistors | `BENCH_WSCALE=2 python3 bench/run.py spine --corner ss` by hand |
-| DCO noise, ring and bank white period jitter per cycle | | 62.4 / 90.7 / 54.3 fs (estimate) | tt / ss / ff | .noise and impulse sensitivity on transistors | `python3 bench/run.py noise --corner C` on the filtered bias, before its commit |
+| DCO noise, ring and bank white period jitter per cycle | | 62.4 / 90.7 / 54.3 fs (estimate) | tt / ss / ff | .noise and impulse sensitivity on transistors | `python3 bench/run.py noise --corner C` on the filtered bias |
 | DCO phase noise at 1 MHz: ring flicker / ring white / header and bias / total | | -101.9 / -93.1 / -91.8 / -89.2 dBc/Hz at tt, total -86.1 at ss and -90.6 at ff (estimates) | tt / ss / ff | same | same |
-| logic bench failures (logic_bench) | 0 | 0 of 27 cases, one listed miss (the temperature ramp to 125 °C at the measured drift reached a 20.5 ps phase error against 20) | none | model on synthetic tables | `.ci/run` (logic bench) |
+| logic bench failures (logic_bench) | 0 | 0 of 27 cases, one listed miss (the temperature ramp to 125 °C at the measured drift reached a 20.4 ps phase error against 20) | none | model on synthetic tables | `.ci/run` on a clean clone of b3fce04 (signoff run) (logic bench) |
 | unknown output bits after reset (logic_reset) | 0 | 0 | none | Icarus | same |
 | model speed | ≥ 10^6 reference cycles a minute | 6.8 to 7.3 × 10^6 | | model | `dart_model bench` |
-| DCO lowest frequency | ≤ 3.88 GHz | 3.037 / 2.459 / 3.302 GHz | tt / ss / ff | transistors | `.ci/run` on a clean clone of bbdd660 (dco bench) |
+| DCO lowest frequency | ≤ 3.88 GHz | 3.037 / 2.459 / 3.302 GHz | tt / ss / ff | transistors | `.ci/run` on a clean clone of b3fce04 (signoff run) (dco bench) |
 | DCO highest frequency | ≥ 6.18 GHz | 8.883 / 6.796 / 10.328 GHz | tt / ss / ff | transistors | same |
 | DCO band overlap | ≥ 3% | 5.74 / 6.63 / 5.40% | tt / ss / ff | transistors | same |
-| DCO supply pushing | ≤ 0.25 %/% | 0.028 / 0.050 / 0.018 %/% | tt / ss / ff | transistors | same |
-| DCO pushing, 7 mV at 100 MHz | 0.15 %/% (budget) | 0.043 / 0.018 / 0.052 %/% | tt / ss / ff | transistors | same |
+| DCO supply pushing | ≤ 0.25 %/% | 0.028 / 0.051 / 0.018 %/% | tt / ss / ff | transistors | same |
+| DCO pushing, 7 mV at 100 MHz | 0.15 %/% (budget) | 0.043 / 0.015 / 0.052 %/% | tt / ss / ff | transistors | same |
 | DCO and bias power at 5 GHz | 1.8 mW (budget) | 0.79 / 0.50 / 1.06 mW | tt / ss / ff | transistors | same |
 | DCO drift at fixed codes, -40 to 125 °C | ≤ 16 fine units (plan) | 141 u at the 5 GHz code (+5.4% at -40 °C, -15.6% at 125 °C); a resistor reference held 2.6 / 6.6 / 5.7 u at tt / ss / ff but pushed 0.293 %/% at ss, so it is not in the product | tt, 0.7 V | transistors | `python3 bench/run.py drift`; the resistor reference on copies of the bias |
-| DCO fit error (model bench) | 0.17% (one fine unit) | 0.051 / 0.039 / 0.044% fitted, 0.34 / 0.28 / 0.35% with each point left out | tt / ss / ff | fit of transistor runs | `.ci/run` on a clean clone of bbdd660 (model bench) |
+| DCO fit error (model bench) | 0.17% (one fine unit) | 0.051 / 0.039 / 0.044% fitted, 0.34 / 0.28 / 0.35% with each point left out | tt / ss / ff | fit of transistor runs | `.ci/run` on a clean clone of b3fce04 (signoff run) (model bench) |
 | bias settling from power-up | < 192 ns (RESET) | 57.8 / 122.5 / 27.6 ns | tt / ss / ff | transistors | same |
 | detector offset, counter-driven | ≤ 3 ps (budget) | +1.49 / +0.68 / +1.75 ps | tt / ss / ff | transistors | same |
 | detector resolve time near balance (model bench) | < 50 ps at ss (budget) | 42.6 / 72.0 / 33.4 ps, each within its own fitted distance of the balance; 32.4 / 42.4 / 25.4 ps at 1 ps from balance in the detector bench | tt / ss / ff | transistors | same run; `python3 bench/run.py bbpd --corner C` |
 | prescaler top frequency | ≥ 1.1 × top band | ≥ 18 GHz (top of the ladder) | tt / ss / ff | transistors | `python3 bench/run.py prescaler --corner C` |
 | counter top frequency | ≥ 2.8 GHz | ≥ 11 GHz (top of the ladder) | tt / ss / ff | transistors | `python3 bench/run.py counter --corner C` |
 
-The detector offset of the model bench comes from the real counter driving div and div_b. It predicts the transistor loop's mean phase error within 0.3 ps at tt and ss (+1.49 against +1.25 ps, +0.68 against +0.38 ps) and 0.2 ps at ff, where the older detector bench, driven by ideal edges through 500 Ω, gives -0.16 ps.
+The detector offset of the model bench comes from the real counter driving div and div_b. It predicts the settling run's mean phase error within 0.31 ps at every corner (+1.49 against +1.66 ps, +0.68 against +0.37 ps, +1.75 against +1.94 ps), and the whole transistor loop's within 0.3 ps at tt and ss in the earlier runs (+1.25 and +0.38 ps). The older detector bench, driven by ideal edges through 500 Ω, gives -0.16 ps.
 
 ### Crossings
 
@@ -90,28 +89,32 @@ The DCO misses its pushing row at ss_cold because the bias replica sits near tri
 
 ### Run time
 
-The last `.ci/run` (clean clone of bbdd660, empty HOME, 8 cores) built and passed its 29 unit tests in about 3 minutes, and the sign-off of the specification took 4983 s (83 minutes). It ended with 13 of 19 items passed: the three flow rows are pending, and the loop bench at ff gave no value, because its probe stopped on a time step too small at the fit's 2 ps step and at 1.9 ps. The bench now falls back to 1 ps, and that run was stopped in its fault phase, so this commit has no complete CI run. signoff starts 8 bench corners at a time in the order of the specification's rows, so the loop bench, whose rows come last, started 25, 37 and 43 minutes into the sign-off. The DCO, model and spine benches now run at a lower priority, the spine bench lowest, so that the loop's corners start sooner and run at full speed. With the ff loop at 1 ps the whole run is expected to take about 110 minutes against the plan's 75 and the specification's aim of 30, so the spine's fault is written but left out of the configuration. CPU time of each bench inside that run:
+The last `.ci/run` (clean clone of b3fce04, empty HOME, shared/ beside it, 8 cores, this machine) took 3531 s (59 minutes): about 4 minutes to build and pass the 29 unit tests, 3219 s for the specification's rows and 74 s for the two faults, with SIGNOFF OPEN (15 of 19 items passed; the three flow rows and model_agreement open). Whole-loop runs started by hand shared the machine at the lowest priority for its first 31 minutes. The plan's budget is 80 minutes and the specification aims at 30, which the run misses. signoff starts the benches in the order of the rows, so the loop's corners started 22 to 32 minutes into the sign-off and took 20 to 22 minutes each. The spine bench, at the lowest priority, ran 51 to 53 minutes and ended last. The bias fault's three model benches took about a minute each, because the bench stops when the bias does not start. CPU time of each bench inside that run:
 
-| bench | CPU-minutes at tt / ss / ff |
-|---|---|
-| dco | 34.6 / 32.2 / 41.3 |
-| loop | 50.6 / 52.2 / failed at the probe (fit and preset 13.5 / 11.3 / 15.3, probe 2.5 / 2.7, loop run 34.6 / 38.2) |
-| model | 21.6 / 20.9 / 25.8 |
-| spine | 52.7 / 48.1 / 55.9 |
-| logic | under 0.1, no corner |
+| bench | CPU-minutes at tt / ss / ff | cap on this machine |
+|---|---|---|
+| dco | 35.5 / 32.8 / 42.8 | 40 |
+| loop | 33.9 / 35.9 / 37.3 (reduced fit 10.8 / 9.9 / 13.3, probe with the settling run's start beside it 6.4 / 6.9 / 5.7, step, settling and spine runs 16.6 / 19.0 / 18.3) | 30 |
+| model | 23.6 / 23.3 / 26.5 (fits 18.5 / 18.2 / 21.4) | 24 |
+| spine | 34.8 / 31.8 / 36.5 | 24 |
+| logic | under 1, no corner | 2 |
+
+The benches over their caps stand in `signoff/pending`. The spine bench's fault is still left out of the configuration, because it would rerun the spine bench at every corner.
 
 ## Getting started
 
 Both commands install nothing; `.ci/run` lists what a fresh machine needs (CMake, a C++17 compiler, Python 3.11 with numpy, Verilator 5 and ngspice 45 with OSDI and d_cosim) and the ASAP7 kit under `$PDK_ROOT`.
 
 ```
-make loop          # the PLL on transistors at the typical corner, N = 20
+make loop          # the whole PLL on transistors at the typical corner, N = 20, for 60 reference cycles
 make test          # unit tests of the measurements, the loop logic and the model
 ```
 
 `make all` also builds the loop model, `build/bin/dart_model`, whose modes (`cold`, `jitter`, `step`, `supply-step`, `ripple`, `compare`, `deskew`, `bench`, `logic`) are listed when it is run without arguments. `python3 bench/run.py model --corner ss` fits its parameters at a corner and runs it, and `python3 bench/run.py logic` runs the logic bench and the Icarus reset test.
 
 `make loop CORNER=ss N=24` runs another corner and ratio; N must be 16, 20 or 24 and the corner tt, ss, ff or one of the crossings in `bench/crossings.toml`. `make blocks CORNER=tt` runs every block bench at one corner, and `make spine CORNER=tt` the spine bench: the delay line's steps, the comparator's offsets over 10 mismatch seeds, the deskew controller on both through the model, and a run through the controller's carries at 3 GHz. `make wires` reruns every bench of a specification row at every corner with every wire load doubled (wscale = 2) and prints each figure and its margin beside those of the last `make signoff`.
+
+The loop bench that sign-off runs (`python3 bench/run.py loop`, tt at N = 20, ss at N = 24, ff at N = 16) takes the specification's two runs in place of the whole loop. After a reduced DCO fit and one probe with the codes held, a settling run co-simulates the logic with the DCO and dividers behavioural, fitted at the corner (the DCO's periods at every fine code of the bench's band and its dither unit, the dividers' delays and edges from a transistor run), and the detector on transistors. It starts in ACQUIRE at gear 3 with a 15 ps phase error and runs 60 reference cycles, and gives locked and the static phase error over the last 20. A step run has every block on transistors, starts in TRACK at gear 3 at the probe's code with a 50 ps phase step, and runs 13 cycles. It must show one divider edge in every reference window, a DCO period moved towards a smaller error at every decision, and a drift below 0.3 ps a cycle with the codes held. locked is 1 only when both runs pass. The model runs from the step run's start, and model_error_pct is its mean distance from the transistors' phase error, as a share of the step, up to one cycle past the transistors' first reversal. The settling run and the step run write the registers of the bench's own start (KI codes 11, 9, 3, 6, 5, a gear-5 step of 1/8 u, 4 cycles a gear, a lock window of 16 and a threshold of 4; the step run holds gear 3 with 255 cycles a gear), and the model's other runs use the reset values.
 
 ## Registers
 
@@ -168,7 +171,7 @@ A write to CTRL that changes n_sel, and any write to CTRL in FAIL or PARKED, res
 
 ## Sign-off
 
-The project is signed off by `signoff`, a tool installed on the machine that this project needs and does not contain. `signoff run signoff/dart_spine.toml` runs the benches that the locked rows name (the DCO, loop, model, spine and logic benches) at the typical, slow and fast corners of the locked limits and judges each figure, and plants two faults in copies of the project: a register left without reset (caught by the reset test) and the bias start-up device left out (caught by the model's cold start). A third, oversized fine loads in the delay line for the spine bench's fine step, is written in `tests/faults/` and left out of the configuration for CI time. The other block benches are run with `make blocks`. Only a run whose last line is `SIGNOFF PASS` is signed off. Rows not met yet and parts not built yet are listed with their reasons in `signoff/pending`, which CI prints.
+The project is signed off by `signoff`, a tool installed on the machine that this project needs and does not contain. `signoff run signoff/dart_spine.toml` runs the benches that the locked rows name (the DCO, loop, model, spine and logic benches) at the typical, slow and fast corners of the locked limits and judges each figure, and plants two faults in copies of the project: a register left without reset (caught by the reset test) and the bias start-up device left out (the model bench then stops after the bias runs, and cold_start_lock has no figure). A third, oversized fine loads in the delay line for the spine bench's fine step, is written in `tests/faults/` and left out of the configuration for CI time. The other block benches are run with `make blocks`. Only a run whose last line is `SIGNOFF PASS` is signed off. Rows not met yet and parts not built yet are listed with their reasons in `signoff/pending`, which CI prints.
 
 ## Tree
 
