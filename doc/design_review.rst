@@ -92,7 +92,7 @@ Cases from the second reading
    * - S6
      - Warming from -40 to 125 °C in lock can drive the fine code to its end, drop lock and rerun the band search on the live clock.
      - Bound the drift of a fixed code over temperature by the remaining fine range, or step the band in lock with a compensating fine step; a temperature-ramp case in the model.
-     - Drift measured at fixed codes (``python3 bench/run.py drift``, tt, 0.7 V, transistors): 141 fine units from -40 to 125 °C at the 5 GHz code, against 16 u left after the search, so the rule is not met. The logic bench's temperature ramps now run the measured drift from 25 °C in 40 µs: the cold one (+5.4 %) holds lock and phase, and the hot one (-15.6 %) reached a 20.5 ps phase error against 20 and stands as a listed miss. A resistor-degenerated reference held the code within 2.6, 6.6 and 5.7 u at tt, ss and ff, but its rscale spread took the DCO's pushing at ss to 0.293 %/% (DCO bench by hand), so it is not in the product; the attempts are in the design notes. Listed in ``signoff/pending``.
+     - Drift measured at fixed codes (``python3 bench/run.py drift``, tt, 0.7 V, transistors): 141 fine units from -40 to 125 °C at the 5 GHz code, against 16 u left after the search, so the rule is not met. The logic bench's temperature ramps now run the measured drift from 25 °C in 40 µs: the cold one (+5.4 %) holds lock and phase, and the hot one (-15.6 %) reached a 20.4 ps phase error against 20 at the 1/32 u gear-5 step and stands as a listed miss. A resistor-degenerated reference held the code within 2.6, 6.6 and 5.7 u at tt, ss and ff, but its rscale spread took the DCO's pushing at ss to 0.293 %/% (DCO bench by hand), so it is not in the product; the attempts are in the design notes. Listed in ``signoff/pending``.
 
 Findings on revision 2
 ----------------------

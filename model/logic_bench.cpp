@@ -33,7 +33,7 @@ const std::map<std::string, std::string>& listed_misses()
 {
     static const std::map<std::string, std::string> misses = {
         {"temperature_ramp_hot", "at the measured drift (-15.6 % from 25 to 125 C over 40 us) gear 5 lags and the "
-                                 "phase error reached 20.5 ps against 20"},
+                                 "phase error reached 20.4 ps against 20"},
     };
     return misses;
 }
