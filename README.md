@@ -31,7 +31,7 @@ Each figure names the run that made it. "Transistors" means the schematic netlis
 | static phase error | ±8 ps | +1.66 / +0.37 / +1.94 ps | tt / ss / ff | settling run | same run |
 | power, PLL and spine (power) | ≤ 20 mW | 1.51 mW (PLL 0.80, div2, delay lines and trunks 0.71); 1.25 mW at ss, 1.74 at ff | tt, 5.0 GHz (spine at 2.5 GHz) | transistors (step run and the spine's own run) | same run |
 | model against transistors on the phase step (model_agreement) | ≤ 20% | 20.7 / 24.7 / 1.8% in that run, with the model scaled at the target; 4.05 / 2.65 / 1.15% with the model scaled at the probe's code, as the bench now does, on that run's own transistor series | tt / ss / ff | model and transistors from the same start | same run; the rescaled figures by hand (design notes) |
-| whole transistor loop at every corner and N (`make loop`) | locked | LOOPRESULTS | tt / ss / ff | transistors, logic co-simulated | `python3 bench/run.py loop --corner C --n N --whole` on 430d97e, by hand |
+| whole transistor loop at every corner and N (`make loop`) | locked | locked at tt N = 16 / 20 / 24 (+1.44 / +1.72 / +1.16 ps, lock from cycle 24 / 26 / 28, 52.0 / 53.3 / 59.3 CPU-minutes), ss N = 16 / 20 / 24 (+0.68 / +0.66 / +0.91 ps, cycle 28 / 24 / 24, 51.1 / not printed / 58.4) and ff N = 24 at 6.0 GHz (+1.78 ps, cycle 24, 64.4), no slip and a worst error of 3.1 to 4.5 ps in each; ff N = 16 and 20 stopped on a time step too small at 2 ps (47.09 and 67.31 ns) and gave no figure; at ss N = 20 the bench failed after the loop had locked, because the model's limit cycle reversed once in the last 20 cycles and the interval part of the comparison refuses that; the comparisons of these runs used the model scaled at the target and are not quoted | tt / ss / ff | transistors, logic co-simulated | `python3 bench/run.py loop --corner C --n N --whole` on 430d97e, by hand |
 | cold-start lock time (cold_start_lock) | ≤ 4 µs | 2.874 / 2.874 / 2.882 µs, worst of 900 seeded starts over N = 16, 20 and 24, none unlocked | tt / ss / ff | model with the fitted noise estimate | `.ci/run` on a clean clone of b3fce04 (signoff run) (model bench) |
 | integrated jitter, 10 kHz to 125 MHz at 5.0 GHz (integrated_jitter) | ≤ 4.5 ps rms | 1.41 / 2.22 / 1.12 ps (estimates; at tt 0.83 DCO white, 0.75 DCO flicker with header and bias, 0.50 bang-bang, 0.34 sigma-delta, 0.07 detector) | tt / ss / ff | model | same run |
 | loop bandwidth and jitter-transfer peak | about 10 MHz | 11.2 / 9.6 / 13.1 MHz; jitter-transfer peak 3.6 / 4.0 / 3.7 dB from model runs by hand on parameter files that the model bench fitted before this run | tt / ss / ff | model, gear 5 at 1/32 u with Ki 1/128 u (reset values) | same run; `dart_model jitter --params P --n 20` by hand |
