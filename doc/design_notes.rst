@@ -195,6 +195,9 @@ Model scaled at the wrong code
 
    Every change stays within the 5 points allowed, so the figure resolves the model's error. The same check on an earlier tt run with the model scaled at the target moved it by 0.41 and 0.94 points from 14.88 %.
 
+Whole loop at every corner and N (open)
+   The whole 60-cycle loop was run by hand at every corner with every N on 430d97e, at the fit's step (``python3 bench/run.py loop --corner C --n N --whole --workers 1``, transistors). Seven runs locked with no slip, ff at N = 24 (6.0 GHz) among them. At ff with N = 16 and 20 the loop run stopped on a time step too small at 47.09 and 67.31 ns, as the ff step run had at 63.05 ns, and they have not been run at the 95 % step since. At ss with N = 20 the loop locked, and the bench then failed in the limit-cycle part of the model comparison, because the model's limit cycle reversed only once in the last 20 cycles and the reversal interval refuses that. That part gates nothing and still fails the whole run, so it is open.
+
 Blocks
 ------
 
