@@ -180,7 +180,7 @@ The project is signed off by `signoff`, a tool installed on the machine that thi
 | `spice/` | one subcircuit per analog block: dco, bias, prescaler, counter, bbpd, div2, delay_line, trunk_a, trunk_b, wire, skew_cmp |
 | `rtl/` | loop logic in SystemVerilog (`pll_top` with its registers, `pll_core`), and `build.mk` for its tests, reset test and co-simulation library |
 | `model/` | event-driven C++ loop model around the Verilated logic, with the logic bench and the generator of its synthetic tables |
-| `bench/` | the bench script (`run.py`), one module per bench, behavioural block models for loop trials, the co-simulation wrapper |
+| `bench/` | the bench script (`run.py`), one module per bench, the behavioural DCO and divider models of the settling run, the co-simulation wrapper |
 | `meas/` | C++ measurements (edges, periods, cycle means, duty, delay, ratio, phase error, tone, time interval error and integrated jitter) and the `measure` command |
 | `tests/` | RTL unit tests, the reset test, bench unit tests, fault patches; inputs written by tests go to `tests/cases/` |
 | `doc/` | design review table, design notes, plots and the scripts in `doc/plots/` that draw them from a named bench run (they need matplotlib, which CI does not use) |
