@@ -520,9 +520,8 @@ def probe(bench, options, preset, divide, target, name="probe"):
     release = options.release
     stop = release + DECISION_EDGE * REFERENCE_PERIOD + 1e-9
     step = STEP_SCALE * fit.dco_step(1 / target)
-    record = "dco" not in options.models and "bias" not in options.models
-    deck = deck_text(bench, options, preset, divide, None, stop, step, record_state=record, release=release)
-    outputs = ["wave.txt", "state.txt"] if record else ["wave.txt"]
+    deck = deck_text(bench, options, preset, divide, None, stop, step, record_state=True, release=release)
+    outputs = ["wave.txt", "state.txt"]
     folder = bench.run_points([(name, deck, outputs)])[0]
     wave = folder / "wave.txt"
     running = bench.measure("freq", wave, "--signal", "v(div4)", "--level", bench.vdd / 2, "--from", release + 1e-9)
@@ -538,10 +537,9 @@ def probe(bench, options, preset, divide, target, name="probe"):
     # sigma-delta adds the fraction of the word only once the logic runs, 2.9 ns after the release (tt).
     division = release + (edges["edge_0"] - release) * frequency / target
     initial = dict(preset[2])
-    if record:
-        settled = settled_state(folder / "state.txt")
-        initial.update(settled)
-        initial["xdco.n2"] = settled["xdco.vr"]
+    settled = settled_state(folder / "state.txt")
+    initial.update(settled)
+    initial["xdco.n2"] = settled["xdco.vr"]
     corrected = (preset[0], preset[1] + correction + options.preset_offset, initial, *preset[3:])
     note(f"{name}: DCO at {frequency / 1e9:.5f} GHz, fine corrected by {correction:+.3f} to {corrected[1]:.3f}"
          f"{f' (offset {options.preset_offset:+.3f})' if options.preset_offset else ''}; divider edge "
@@ -665,7 +663,7 @@ def main(corner=None, workers=None, argv=()):
     if not options.whole:
         import settle
         settled = fit.ThreadResult(settle.settling_run, bench, settle_registers(options, preset, divide), divide,
-                                   dco_fit if fitted_values is not None else None, PHASE_ERROR, CYCLES)
+                                   dco_fit, PHASE_ERROR, CYCLES)
 
     # The probe holds a whole fine code, so that the sigma-delta stays off and each divider period shows the
     # settling alone. A fractional word moved single periods by up to 0.39 ps at tt.
