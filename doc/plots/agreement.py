@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """Phase error of the model and the transistor loop from one loop bench run.
 
-usage: python3 doc/plots/agreement.py BENCH_FOLDER [--output doc/loop_agreement.png]
+usage: python3 doc/plots/agreement.py BENCH_FOLDER --run TEXT [--output doc/loop_agreement.png]
 """
 
 import argparse
@@ -48,15 +48,18 @@ def keys(path, pattern):
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("folder", type=Path, help="the loop bench's folder")
+    parser.add_argument("--run", required=True, help="the run, as the title names it")
     parser.add_argument("--output", type=Path, default=ROOT / "doc" / "loop_agreement.png")
     arguments = parser.parse_args()
     folder = arguments.folder
 
-    # the retried point replaces the first when the loop run stopped on its time step
-    loop = folder / "points" / "loop_retry"
-    if not (loop / "phase.csv").is_file():
-        loop = folder / "points" / "loop"
-    transistor = column(loop / "phase.csv", "error_s")
+    # a whole-loop run's point (its retry first, when the run stopped on its time step), else the step run's
+    names = ("loop_retry", "loop", "step")
+    found = [name for name in names if (folder / "points" / name / "phase.csv").is_file()]
+    if not found:
+        sys.exit(f"{folder}: none of the points {', '.join(names)} holds a phase.csv")
+    whole = found[0] != "step"
+    transistor = column(folder / "points" / found[0] / "phase.csv", "error_s")
     model = column(folder / "model_series.csv", "phase_error_s")[:len(transistor)]
     if len(model) < len(transistor):
         sys.exit(f"the model series holds {len(model)} cycles, the transistor series {len(transistor)}")
@@ -73,14 +76,16 @@ def main():
     axes.plot(cycles, [value * 1e12 for value in transistor], "o-", markersize=3, label="transistors")
     axes.plot(cycles, [value * 1e12 for value in model], "s--", markersize=3, label="model")
     axes.axhline(0, color="grey", linewidth=0.5)
-    axes.axvspan(len(transistor) - 20 - 0.5, len(transistor) - 0.5, color="grey", alpha=0.12, linewidth=0)
+    if whole:
+        axes.axvspan(len(transistor) - 20 - 0.5, len(transistor) - 0.5, color="grey", alpha=0.12, linewidth=0)
     axes.set_xlabel("reference cycle from the first decision")
     axes.set_ylabel("div - ref (ps)")
-    axes.set_title(f"loop bench at {parameters['corner']}, N = {divide}, run {folder.name}: "
+    axes.set_title(f"{'whole loop' if whole else 'step run'} at {parameters['corner']}, N = {divide}, {arguments.run}: "
                    f"model_error_pct {float(figures['model_error_pct']):.1f}", fontsize=9)
     axes.legend(fontsize=8)
     axes.grid(alpha=0.3)
-    figure.text(0.01, 0.01, "made by doc/plots/agreement.py; last 20 cycles shaded", fontsize=6, color="grey")
+    figure.text(0.01, 0.01, "made by doc/plots/agreement.py" + ("; last 20 cycles shaded" if whole else ""),
+                fontsize=6, color="grey")
     figure.tight_layout()
     figure.savefig(arguments.output)
     print(f"wrote {arguments.output}")
