@@ -4,7 +4,7 @@ PYTHON ?= python3
 JOBS ?= 4
 BLOCKS := dco bias prescaler counter bbpd spine_path delay_line skew_cmp
 
-.PHONY: all tools test blocks loop spine signoff wires clean
+.PHONY: all tools test blocks loop spine signoff wires jitter ripple sweep clean
 
 all: tools cosim model
 
@@ -39,6 +39,20 @@ signoff: all
 # after make signoff, whose figures the doubled run is set beside
 wires: all
 	$(PYTHON) bench/wires.py --jobs $(JOBS)
+
+# reports on the model parameters of a run folder, by default the last make signoff's
+RUN ?=
+PARTS ?= cold,ramps,loop,crossings
+REPORT_RUN = $(if $(RUN),--run $(RUN))
+
+jitter: tools model
+	$(PYTHON) bench/report_jitter.py $(REPORT_RUN) $(if $(NOISE_LOGS),--noise-logs $(NOISE_LOGS))
+
+ripple: tools model
+	$(PYTHON) bench/report_ripple.py $(REPORT_RUN) $(if $(REUSE_RESPONSES),--reuse-responses)
+
+sweep: all
+	$(PYTHON) bench/report_sweep.py $(REPORT_RUN) --parts $(PARTS)
 
 clean:
 	rm -rf build

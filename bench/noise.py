@@ -800,6 +800,17 @@ def dco_noise(bench, band, fine):
 
     white_variance = sum(variance.values())
     weight = math.sqrt(sum(weight_squared.values()))
+
+    # each device group's white and 1/f parts at the offset
+    groups = {group: {"white_l1mhz_dbc": decibels(white_phase_noise(variance[group], frequency, OFFSET_HZ))
+                      if variance[group] > 0 else None,
+                      "flicker_l1mhz_dbc": decibels(flicker_phase_noise(math.sqrt(weight_squared[group]), frequency,
+                                                                        OFFSET_HZ))
+                      if weight_squared[group] > 0 else None}
+              for group in variance}
+    for group, density in shaped.items():
+        ratio = frequency ** 2 * spectrum_at(head_frequency, density, OFFSET_HZ) / (2 * OFFSET_HZ ** 2)
+        groups[group] = {"total_l1mhz_dbc": decibels(ratio) if ratio > 1e-30 else None}
     flicker_ratio = flicker_phase_noise(weight, frequency, OFFSET_HZ)
     white_ratio = white_phase_noise(white_variance, frequency, OFFSET_HZ)
     header_density = spectrum_at(head_frequency, shaped["header"] + shaped["bias"], OFFSET_HZ)
@@ -830,7 +841,7 @@ def dco_noise(bench, band, fine):
         "flicker_weight": weight,
         "header_fm_variances": header_variances, "header_fit_error": fit_error,
         "free_running_jitter_s": math.sqrt(sum(in_band.values())),
-        "band_shares": shares(in_band),
+        "band_shares": shares(in_band), "groups": groups,
         "isf": isf, "charge_swing_c": charge_swing, "header_current_a": rail["header"],
         "linearity": run["linearity"], "edge_residual_s": run["residual"], "median_step_s": run["median_step"],
         "cpu_s": children_cpu() - cpu,
@@ -885,6 +896,10 @@ def main(corner=None, workers=None, argv=()):
     figure("free_running_jitter_ps", result["free_running_jitter_s"] * 1e12)
     for group, value in result["band_shares"].items():
         figure(f"band_share_{group}", value)
+    for group, parts in result["groups"].items():
+        for name, value in parts.items():
+            if value is not None:
+                figure(f"{group}_{name}", value)
     figure("header_fit_error_pct", 100 * result["header_fit_error"])
     figure("edge_residual_fs", result["edge_residual_s"] * 1e15)
     figure("kick_linearity", result["linearity"])

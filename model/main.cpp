@@ -1,3 +1,4 @@
+#include <cmath>
 #include <cstdio>
 #include <functional>
 #include <iostream>
@@ -135,12 +136,27 @@ const std::vector<Mode>& modes()
          }},
         {"ripple",
          "--params P (--spine-delay-ps D --spine-sensitivity S | --spine-ps LOW,HIGH[,LOW,HIGH..] --supply-step F) "
-         "[--n 20] [--seed S] [register options as for step]",
-         with_registers({"params", "n", "seed", "spine-delay-ps", "spine-sensitivity", "spine-ps", "supply-step"}),
+         "[--n 20] [--seed S] [--ripple-hz 100e6 --dco-response R] [register options as for step]",
+         with_registers({"params", "n", "seed", "spine-delay-ps", "spine-sensitivity", "spine-ps", "supply-step",
+                         "ripple-hz", "dco-response"}),
          [](const Arguments& a) {
              Registers registers;
              const Registers* written = written_registers(a, registers, false);
-             return ripple(read_parameters(a.text("params")), divide_of(a), spine_ends(a), seed_of(a), written);
+             double response = -1;
+             if (a.has("dco-response")) {
+                 response = a.number("dco-response");
+                 if (!(response >= 0) || !std::isfinite(response))
+                     throw meas::Error("--dco-response is a relative frequency change per relative supply change, "
+                                       "not negative");
+             }
+             return ripple(read_parameters(a.text("params")), divide_of(a), spine_ends(a), seed_of(a), written,
+                           a.number("ripple-hz", 100e6), response);
+         }},
+        {"ramp", "--params P --drift D [--n 20] [--seed S] [--ramp-cycles 10000]",
+         {"params", "drift", "n", "seed", "ramp-cycles"},
+         [](const Arguments& a) {
+             return temperature_ramp(read_parameters(a.text("params")), divide_of(a), a.number("drift"),
+                                     a.whole("ramp-cycles", 10000), seed_of(a));
          }},
         {"trace", "--params P --series CSV [--n 20] [--seed S] [--cycles 2000] [register options as for step]",
          with_registers({"params", "series", "n", "seed", "cycles"}),

@@ -43,10 +43,13 @@ constexpr long step_after_cycles = 2500;
 
 // supply ripple, recorded over whole ripple periods
 constexpr double ripple_volts = 7e-3;
-constexpr double ripple_hz = 100e6;
+constexpr double product_ripple_hz = 100e6;
 // The loop's own noiseless phase wanders at about 25 kHz at tt, so the record holds 100 us to take in
 // more than one of its turns.
-constexpr long ripple_periods = 10000;
+constexpr double ripple_record = 100e-6;
+
+// cycles held in lock before and after a temperature ramp
+constexpr long ramp_hold_cycles = 1000;
 
 // jitter transfer: reference modulation small against the limit cycle
 constexpr double modulation = 1e-12;
@@ -201,6 +204,33 @@ double transfer(const Parameters& parameters, int divide, int gear5_step, double
 }
 
 }  // namespace
+
+void write_curves(const std::string& path, double carrier,
+                  const std::vector<std::pair<std::string, const meas::Spectrum*>>& columns)
+{
+    if (columns.empty())
+        throw Error("no spectrum to write to " + path);
+    const meas::Spectrum& first = *columns.front().second;
+    for (const auto& [name, spectrum] : columns)
+        if (spectrum->density.size() != first.density.size() || spectrum->resolution != first.resolution)
+            throw Error("the spectrum " + name + " lies on other bins than " + columns.front().first);
+    std::FILE* file = std::fopen(path.c_str(), "w");
+    if (!file)
+        throw Error("cannot write " + path);
+    bool printed = std::fprintf(file, "offset_hz") > 0;
+    for (const auto& column : columns)
+        printed = printed && std::fprintf(file, ",%s", column.first.c_str()) > 0;
+    printed = printed && std::fprintf(file, "\n") > 0;
+    for (std::size_t bin = 1; bin < first.density.size(); ++bin) {
+        double offset = first.frequency[bin];
+        printed = printed && std::fprintf(file, "%.9g", offset) > 0;
+        for (const auto& column : columns)
+            printed = printed && std::fprintf(file, ",%.6g", meas::phase_noise_dbc(*column.second, carrier, offset)) > 0;
+        printed = printed && std::fprintf(file, "\n") > 0;
+    }
+    if (std::fclose(file) != 0 || !printed)
+        throw Error("cannot write " + path);
+}
 
 std::pair<int, std::uint32_t> preset_for(const Parameters& parameters, double target)
 {
@@ -423,6 +453,44 @@ Figures cold_starts(const Parameters& parameters, long starts, std::uint64_t see
     return figures;
 }
 
+Figures temperature_ramp(const Parameters& parameters, int divide, double drift, long cycles, std::uint64_t seed)
+{
+    if (!(std::fabs(drift) < 0.5))
+        throw Error("--drift is a relative frequency change below 0.5");
+    if (cycles < 1)
+        throw Error("--ramp-cycles must be at least 1");
+    auto run = cold_run(parameters, divide, seed);
+    Loop& loop = *run.loop;
+    release_reset(loop);
+    configure(loop, divide, nullptr, -1);
+    long lock_cycle = run_to_lock(loop, cold_limit_cycles);
+    if (lock_cycle < 0)
+        throw Error("the loop did not lock at N = " + std::to_string(divide) + " within " +
+                    std::to_string(cold_limit_cycles) + " cycles");
+
+    // worst phase error with lock held, and the cycle after the ramp's start where lock first fell
+    auto hold = [&](long count, double& worst, long& dropped) {
+        for (long index = 0; index < count; ++index) {
+            auto record = loop.cycle();
+            if (!record.lock && dropped < 0)
+                dropped = index;
+            worst = std::max(worst, std::fabs(record.phase_error));
+        }
+    };
+    double before = 0, during = 0;
+    long dropped_before = -1, dropped = -1;
+    hold(ramp_hold_cycles, before, dropped_before);
+    loop.disturbance.ramp_start = loop.now();
+    loop.disturbance.ramp_end = loop.now() + cycles * reference_period;
+    loop.disturbance.ramp = drift;
+    hold(cycles + ramp_hold_cycles, during, dropped);
+    return {{"ramp_lock_held", dropped_before < 0 && dropped < 0 ? 1.0 : 0.0},
+            {"ramp_phase_max_ps", during * 1e12},
+            {"ramp_phase_before_max_ps", before * 1e12},
+            {"ramp_drop_cycle", static_cast<double>(dropped)},
+            {"lock_cycle", static_cast<double>(lock_cycle)}};
+}
+
 Figures trace(const Parameters& parameters, int divide, std::uint64_t seed, long cycles, const std::string& series,
               const Registers* written)
 {
@@ -464,20 +532,6 @@ Figures jitter(const Parameters& parameters, int divide, int gear5_step, std::ui
     };
     auto all = with(true, true, true);
     progress("every source: " + std::to_string(all.rms * 1e12) + " ps");
-    if (!curve.empty()) {
-        std::FILE* file = std::fopen(curve.c_str(), "w");
-        if (!file)
-            throw Error("cannot write " + curve);
-        bool printed = std::fprintf(file, "offset_hz,phase_noise_dbc_hz\n") > 0;
-        double carrier = divide * reference_hz;
-        for (std::size_t bin = 1; bin < all.spectrum.density.size(); ++bin) {
-            double offset = all.spectrum.frequency[bin];
-            printed = printed && std::fprintf(file, "%.9g,%.6g\n", offset,
-                                              meas::phase_noise_dbc(all.spectrum, carrier, offset)) > 0;
-        }
-        if (std::fclose(file) != 0 || !printed)
-            throw Error("cannot write " + curve);
-    }
     auto quiet = with(false, false, false);
     auto white = with(true, false, false);
     auto flicker = with(false, true, false);
@@ -513,6 +567,12 @@ Figures jitter(const Parameters& parameters, int divide, int gear5_step, std::ui
         dither.density[bin] *= f * f / (f * f + bandwidth * bandwidth);
     }
     double sigma_delta = meas::integrated_jitter(dither, band_low, band_high);
+
+    if (!curve.empty())
+        write_curves(curve, divide * reference_hz,
+                     {{"phase_noise_dbc_hz", &all.spectrum}, {"dco_white_dbc_hz", &white.spectrum},
+                      {"dco_flicker_dbc_hz", &flicker.spectrum}, {"detector_dbc_hz", &detector.spectrum},
+                      {"noiseless_dbc_hz", &quiet.spectrum}, {"sigma_delta_dbc_hz", &dither}});
 
     return {{"jitter_ps", all.rms * 1e12},
             {"jitter_dco_white_ps", share(white) * 1e12},
@@ -632,9 +692,16 @@ Figures supply_step(const Parameters& parameters, int divide, int gear5_step, st
 }
 
 Figures ripple(const Parameters& parameters, int divide, const std::vector<Spine>& ends, std::uint64_t seed,
-               const Registers* written)
+               const Registers* written, double ripple_hz, double response)
 {
     n_select(divide);
+    if (!(ripple_hz >= 1e5 && ripple_hz <= 1.25e9))
+        throw Error("the ripple frequency must lie in 0.1 to 1250 MHz");
+    if (std::isnan(response))
+        throw Error("the DCO's supply response is not a number");
+    if (response < 0 && ripple_hz != product_ripple_hz)
+        throw Error("the parameter file holds the DCO's supply response at 100 MHz alone, so another ripple "
+                    "frequency needs the response there");
     if (ends.empty())
         throw Error("the ripple run needs at least one spine end");
     for (const Spine& spine : ends) {
@@ -659,12 +726,13 @@ Figures ripple(const Parameters& parameters, int divide, const std::vector<Spine
         if (++turns > 100)
             throw Error("the reference and the ripple share no period within 100 ripple periods");
     span *= turns;
+    long ripple_periods = std::max(std::lround(ripple_record * ripple_hz), 2 * static_cast<long>(turns));
     long recorded = ripple_periods - ripple_periods % static_cast<long>(turns);
 
     // The fit gives the size of the 100 MHz response alone, so the DCO is taken to follow the supply without
     // lag and to run faster at a higher supply. The static pushing is no guide to the sign, because the bias
     // takes it near zero at ff.
-    double pushing = std::fabs(parameters.pushing_100mhz);
+    double pushing = response >= 0 ? response : std::fabs(parameters.pushing_100mhz);
     progress("ripple: " + std::to_string(ripple_volts * 1e3) + " mV peak at " + std::to_string(ripple_hz / 1e6) +
              " MHz from lock, noise sources off; DCO response " + std::to_string(pushing) +
              " in phase with the supply");

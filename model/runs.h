@@ -6,6 +6,7 @@
 #include <vector>
 
 #include "engine.h"
+#include "jitter.h"
 #include "ripple.h"
 
 namespace model {
@@ -60,10 +61,14 @@ long run_to_lock(Loop& loop, long limit);
 // written, when given, replaces the product values of KI, GEAR, LOCK and CTRL after reset
 Figures cold_starts(const Parameters& parameters, long starts, std::uint64_t seed, int gear5_step,
                     const Registers* written = nullptr);
+// a seeded cold start at N, held in lock, then a ramp of the DCO's frequency by drift over cycles reference
+// cycles at fixed codes; figures are the worst |phase error| before and from the ramp and whether lock held
+Figures temperature_ramp(const Parameters& parameters, int divide, double drift, long cycles, std::uint64_t seed);
 // one cold start, every cycle written to a CSV file
 Figures trace(const Parameters& parameters, int divide, std::uint64_t seed, long cycles, const std::string& series,
               const Registers* written = nullptr);
-// curve, when not empty, receives L(f) of the run with every source; written works as for cold_starts in
+// curve, when not empty, receives L(f) of the run with every source and of each source's own run, which
+// also holds the loop's noiseless pattern, and the sigma-delta's share; written works as for cold_starts in
 // every locked run below
 Figures jitter(const Parameters& parameters, int divide, int gear5_step, std::uint64_t seed, const std::string& curve,
                const Registers* written = nullptr);
@@ -71,10 +76,16 @@ Figures step(const Parameters& parameters, int divide, const Registers& register
              const std::string& series);
 Figures supply_step(const Parameters& parameters, int divide, int gear5_step, std::uint64_t seed,
                     const Registers* written = nullptr);
-// peak-to-peak time interval error at the spine ends for 7 mV of 100 MHz supply ripple, noise sources off,
-// with the DCO's and the spine's shares and the loop's own without ripple; each figure is the worst end's
+// peak-to-peak time interval error at the spine ends for 7 mV of supply ripple, noise sources off, with the
+// DCO's and the spine's shares and the loop's own without ripple; each figure is the worst end's. The DCO's
+// relative frequency change per relative supply change at hz is response, or the parameter file's
+// dco_pushing_100mhz when response is negative and hz is 100 MHz.
 Figures ripple(const Parameters& parameters, int divide, const std::vector<Spine>& ends, std::uint64_t seed,
-               const Registers* written = nullptr);
+               const Registers* written = nullptr, double hz = 100e6, double response = -1);
+// L(f) in dBc/Hz of each spectrum against offset, one column each, spectra on the same bins
+void write_curves(const std::string& path, double carrier,
+                  const std::vector<std::pair<std::string, const meas::Spectrum*>>& columns);
+
 Figures compare(const std::string& model_csv, const std::string& transistor_csv);
 Figures benchmark(const Parameters& parameters, long cycles);
 

@@ -7,6 +7,7 @@
 #include "cases.h"
 #include "check.h"
 #include "cli.h"
+#include "runs.h"
 
 namespace {
 
@@ -122,4 +123,48 @@ TEST_CASE(jitter_prints_the_transfer_peak_in_db)
         CHECK_NEAR(result->figures["transfer_peak_db"], 20 * std::log10(result->figures["transfer_peak"]), 1e-6);
     }
     CHECK(fast.figures["bandwidth_mhz"] > 2.5 * product.figures["bandwidth_mhz"]);
+}
+
+TEST_CASE(jitter_spectrum_holds_each_source)
+{
+    std::string params = std::string(MODEL_LOGIC_CASES) + "/nominal.params";
+    std::string path = check::case_file("cli_spectrum.csv");
+    auto result = run("jitter --params " + params + " --n 20 --spectrum " + path);
+    CHECK(result.status == 0);
+    auto offsets = model::csv_column(path, "offset_hz");
+    for (const char* name : {"phase_noise_dbc_hz", "dco_white_dbc_hz", "dco_flicker_dbc_hz", "detector_dbc_hz",
+                             "noiseless_dbc_hz", "sigma_delta_dbc_hz"}) {
+        auto column = model::csv_column(path, name);
+        CHECK(column.size() == offsets.size());
+    }
+
+    // white noise alone sits above the noiseless loop well inside the loop bandwidth
+    auto white = model::csv_column(path, "dco_white_dbc_hz"), quiet = model::csv_column(path, "noiseless_dbc_hz");
+    double white_sum = 0, quiet_sum = 0;
+    for (std::size_t bin = 0; bin < offsets.size(); ++bin)
+        if (offsets[bin] > 100e3 && offsets[bin] < 1e6) {
+            white_sum += std::pow(10.0, white[bin] / 10);
+            quiet_sum += std::pow(10.0, quiet[bin] / 10);
+        }
+    CHECK(white_sum > quiet_sum);
+}
+
+TEST_CASE(ramp_holds_at_no_drift_and_drops_at_a_jump)
+{
+    std::string params = std::string(MODEL_LOGIC_CASES) + "/nominal.params";
+    auto still = run("ramp --params " + params + " --n 20 --drift 0 --seed 3");
+    CHECK(still.status == 0);
+    CHECK(still.figures["ramp_lock_held"] == 1);
+    CHECK(still.figures["ramp_phase_max_ps"] < 20);
+
+    // 20 % in ten cycles is far beyond what gear 5 follows
+    auto jump = run("ramp --params " + params + " --n 20 --drift -0.2 --ramp-cycles 10 --seed 3");
+    CHECK(jump.status == 0);
+    CHECK(jump.figures["ramp_lock_held"] == 0);
+    CHECK(jump.figures["ramp_drop_cycle"] >= 0);
+
+    CHECK(run("ramp --params " + params + " --drift 0.6").status != 0);
+    CHECK(run("ramp --params " + params + " --drift 0.01 --ramp-cycles 0").status != 0);
+    CHECK(run("ramp --params " + params + " --drift x").status != 0);
+    CHECK(run("ramp --params " + params).status != 0);
 }
