@@ -59,6 +59,18 @@ def cold(run, corners, starts):
     return results
 
 
+def ramp_summary(runs):
+    """Over the seeds of one ramp: the worst |phase error| while locked, the seeds where lock fell, the smallest
+    drift at which it fell, and the seeds locked again at the end."""
+    seed, worst = reports.worst({seed: figures["ramp_phase_max_ps"] for seed, figures in runs.items()})
+    dropped = {seed: figures["ramp_drop_drift_pct"] for seed, figures in runs.items() if figures["ramp_lock_held"] != 1}
+    drop_pct = None
+    if dropped:
+        drop_pct = dropped[min(dropped, key=lambda item: abs(dropped[item]))]
+    return {"worst_ps": worst, "seed": seed, "dropped": len(dropped), "drop_pct": drop_pct,
+            "relocked": sum(1 for item in dropped if runs[item]["ramp_lock_at_end"] == 1)}
+
+
 def ramps(run, corners):
     """The worst phase error of every ramp over the seeds, and whether lock held in every run."""
     results = {}
@@ -70,15 +82,14 @@ def ramps(run, corners):
                     runs[seed] = reports.model(
                         ["ramp", "--params", reports.parameter_file(run, corner), "--n", divide, "--drift", drift,
                          "--ramp-cycles", RAMP_CYCLES, "--seed", seed],
-                        ["ramp_lock_held", "ramp_phase_max_ps", "ramp_phase_before_max_ps"],
+                        ["ramp_lock_held", "ramp_phase_max_ps", "ramp_phase_before_max_ps", "ramp_drop_drift_pct",
+                         "ramp_lock_at_end"],
                         FOLDER / f"model_ramp_{corner}_n{divide}_{'hot' if drift < 0 else 'cold'}_{seed}.log")
-                seed, worst = reports.worst({seed: figures["ramp_phase_max_ps"] for seed, figures in runs.items()})
-                held = all(figures["ramp_lock_held"] == 1 for figures in runs.values())
-                results[(corner, divide, name)] = {"worst_ps": worst, "seed": seed, "held": held,
-                                                   "before_ps": max(figures["ramp_phase_before_max_ps"]
-                                                                    for figures in runs.values())}
-                print(f"{corner} N = {divide} ramp {name}: worst {worst:.2f} ps (seed {seed}), "
-                      f"lock {'held' if held else 'dropped'}")
+                results[(corner, divide, name)] = ramp_summary(runs)
+                entry = results[(corner, divide, name)]
+                print(f"{corner} N = {divide} ramp {name}: worst {entry['worst_ps']:.2f} ps (seed {entry['seed']}), "
+                      f"lock dropped in {entry['dropped']} of {len(runs)} seeds"
+                      + (f", first at {entry['drop_pct']:+.2f} %" if entry["dropped"] else ""))
     return results
 
 
@@ -147,29 +158,35 @@ def page(run, command, corners, parts, starts, results):
             "The logic bench's two ramps run on each corner's fitted table at every N: the DCO's frequency at fixed "
             "codes moves by the drift measured at tt from 25 °C to 125 °C (-15.6 %) or to -40 °C (+5.4 %) over "
             f"{RAMP_CYCLES} reference cycles (40 us), then holds for 1000 cycles. The drift was measured at tt "
-            f"alone and is used at every corner. Each cell is the worst |phase error| from the ramp's start over "
-            f"seeds {RAMP_SEEDS.start} to {RAMP_SEEDS.stop - 1} (model with the fitted noise estimate), against the "
-            f"loop bench's {PHASE_LIMIT_PS:g} ps.")
+            f"alone and is used at every corner. Each run starts cold with its own seed "
+            f"({RAMP_SEEDS.start} to {RAMP_SEEDS.stop - 1}) and carries the fitted noise estimate (model). "
+            f"A cell gives the worst |phase error| while lock held, against the loop bench's {PHASE_LIMIT_PS:g} ps, "
+            "the seeds in which lock fell, and the smallest frequency change at which it fell. TRACK keeps its "
+            "band, so lock falls when the fine code reaches an end of the band and the loss monitor sends the "
+            "logic back to SEARCH.")
         rows = []
         for corner in corners:
             for divide in reports.DIVIDES:
                 cells = [corner, divide]
                 for name in RAMPS:
                     entry = results["ramps"][(corner, divide, name)]
-                    cells.append(f"{entry['worst_ps']:.2f} (seed {entry['seed']}"
-                                 + ("" if entry["held"] else ", lock dropped") + ")")
+                    text = f"{entry['worst_ps']:.2f}"
+                    if entry["dropped"]:
+                        text += (f", fell in {entry['dropped']} at {entry['drop_pct']:+.2f} %, "
+                                 f"relocked in {entry['relocked']}")
+                    cells.append(text)
                 rows.append(cells)
-        blocks.append(reports.table(["corner", "N", *[f"ramp {name} (ps)" for name in RAMPS]], rows))
+        blocks.append(reports.table(["corner", "N", *[f"ramp {name}: ps, lock" for name in RAMPS]], rows))
         over = {f"{corner} at N = {divide}, ramp {name}": entry["worst_ps"]
                 for (corner, divide, name), entry in results["ramps"].items()}
         name, value = reports.worst(over)
         misses = [key for key, entry in over.items() if entry > PHASE_LIMIT_PS]
-        dropped = [f"{corner} at N = {divide}, ramp {name}"
-                   for (corner, divide, name), entry in results["ramps"].items() if not entry["held"]]
-        blocks.append(f"The largest is {value:.2f} ps ({name}). "
+        dropped = [key for key, entry in zip(over, results["ramps"].values()) if entry["dropped"]]
+        blocks.append(f"The largest phase error while locked is {value:.2f} ps ({name}). "
                       + (f"{len(misses)} of {len(over)} cells exceed {PHASE_LIMIT_PS:g} ps. " if misses
-                         else f"No cell exceeds {PHASE_LIMIT_PS:g} ps. ")
-                      + (f"Lock dropped in {', '.join(dropped)}." if dropped else "Lock held in every run."))
+                         else f"No cell exceeds {PHASE_LIMIT_PS:g} ps while locked. ")
+                      + (f"Lock fell in {len(dropped)} of {len(over)} cells." if dropped
+                         else "Lock held in every run."))
     else:
         blocks.append("Not run by this command.")
 

@@ -28,8 +28,8 @@ constexpr int reset_cycles = 4;
 constexpr long false_lock_cycles = 64;
 constexpr double false_lock_error = 20e-12;
 
-// jitter record: 2^19 div4_clk rises, three half-overlapping segments of 2^18 (4.8 kHz bins at 5 GHz)
-constexpr std::size_t jitter_edges = std::size_t{1} << 19;
+// jitter record: 2^19 div4_clk rises, three half-overlapping segments of 2^18 (4.8 kHz bins at 5 GHz);
+// at 6 GHz the segment doubles, so that the band still starts two bins up
 constexpr std::size_t jitter_segment = std::size_t{1} << 18;
 constexpr double band_low = 10e3;
 constexpr double band_high = 125e6;
@@ -125,6 +125,13 @@ JitterRun jitter_run(const Parameters& parameters, int divide, int gear5_step, S
     for (long count = 0; count < settle_cycles; ++count)
         loop.cycle();
 
+    double period = 4 / (divide * reference_hz);
+    double rate = 1 / period;
+    std::size_t segment = jitter_segment;
+    while (rate / static_cast<double>(segment) > band_low / 2)
+        segment *= 2;
+    const std::size_t jitter_edges = 2 * segment;
+
     std::vector<double> rises, dither;
     rises.reserve(jitter_edges + 16);
     dither.reserve(jitter_edges + 16);
@@ -138,9 +145,7 @@ JitterRun jitter_run(const Parameters& parameters, int divide, int gear5_step, S
     rises.resize(jitter_edges);
     dither.resize(jitter_edges);
 
-    double period = 4 / (divide * reference_hz);
-    double rate = 1 / period;
-    auto spectrum = meas::tie_spectrum(meas::time_interval_error(rises, period), rate, jitter_segment);
+    auto spectrum = meas::tie_spectrum(meas::time_interval_error(rises, period), rate, segment);
 
     // the dither's own phase around its mean over the neighbouring 64 div4_clk cycles
     const std::size_t half = 32;
@@ -166,7 +171,7 @@ JitterRun jitter_run(const Parameters& parameters, int divide, int gear5_step, S
     JitterRun result;
     result.spectrum = spectrum;
     result.rms = meas::integrated_jitter(spectrum, band_low, band_high);
-    result.dither = meas::tie_spectrum(phase, rate, jitter_segment);
+    result.dither = meas::tie_spectrum(phase, rate, segment);
     result.l1mhz = meas::phase_noise_dbc(spectrum, divide * reference_hz, 1e6);
     return result;
 }
@@ -468,13 +473,16 @@ Figures temperature_ramp(const Parameters& parameters, int divide, double drift,
         throw Error("the loop did not lock at N = " + std::to_string(divide) + " within " +
                     std::to_string(cold_limit_cycles) + " cycles");
 
-    // worst phase error with lock held, and the cycle after the ramp's start where lock first fell
+    // worst phase error while lock holds, the cycle where lock first fell and the lock at the end
+    bool locked_at_end = true;
     auto hold = [&](long count, double& worst, long& dropped) {
         for (long index = 0; index < count; ++index) {
             auto record = loop.cycle();
             if (!record.lock && dropped < 0)
                 dropped = index;
-            worst = std::max(worst, std::fabs(record.phase_error));
+            if (dropped < 0)
+                worst = std::max(worst, std::fabs(record.phase_error));
+            locked_at_end = record.lock;
         }
     };
     double before = 0, during = 0;
@@ -484,10 +492,13 @@ Figures temperature_ramp(const Parameters& parameters, int divide, double drift,
     loop.disturbance.ramp_end = loop.now() + cycles * reference_period;
     loop.disturbance.ramp = drift;
     hold(cycles + ramp_hold_cycles, during, dropped);
+    double reached = dropped < 0 ? drift : drift * std::min(1.0, static_cast<double>(dropped) / cycles);
     return {{"ramp_lock_held", dropped_before < 0 && dropped < 0 ? 1.0 : 0.0},
             {"ramp_phase_max_ps", during * 1e12},
             {"ramp_phase_before_max_ps", before * 1e12},
             {"ramp_drop_cycle", static_cast<double>(dropped)},
+            {"ramp_drop_drift_pct", reached * 100},
+            {"ramp_lock_at_end", locked_at_end ? 1.0 : 0.0},
             {"lock_cycle", static_cast<double>(lock_cycle)}};
 }
 

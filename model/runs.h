@@ -62,7 +62,8 @@ long run_to_lock(Loop& loop, long limit);
 Figures cold_starts(const Parameters& parameters, long starts, std::uint64_t seed, int gear5_step,
                     const Registers* written = nullptr);
 // a seeded cold start at N, held in lock, then a ramp of the DCO's frequency by drift over cycles reference
-// cycles at fixed codes; figures are the worst |phase error| before and from the ramp and whether lock held
+// cycles at fixed codes and 1000 cycles more; figures are the worst |phase error| before the ramp and from it
+// while lock holds, whether lock held, the drift reached when it first fell and the lock at the end
 Figures temperature_ramp(const Parameters& parameters, int divide, double drift, long cycles, std::uint64_t seed);
 // one cold start, every cycle written to a CSV file
 Figures trace(const Parameters& parameters, int divide, std::uint64_t seed, long cycles, const std::string& series,

@@ -192,6 +192,29 @@ class Folders(unittest.TestCase):
             report_sweep.parts_of("")
 
 
+class RampSummary(unittest.TestCase):
+    def test_worst_and_first_drop_in_both_orders(self):
+        held = {"ramp_lock_held": 1, "ramp_phase_max_ps": 12.0, "ramp_drop_drift_pct": 5.4, "ramp_lock_at_end": 1}
+        early = {"ramp_lock_held": 0, "ramp_phase_max_ps": 9.0, "ramp_drop_drift_pct": 3.1, "ramp_lock_at_end": 1}
+        late = {"ramp_lock_held": 0, "ramp_phase_max_ps": 15.0, "ramp_drop_drift_pct": 4.2, "ramp_lock_at_end": 0}
+        for runs in ({1: held, 2: early, 3: late}, {3: late, 2: early, 1: held}):
+            summary = report_sweep.ramp_summary(runs)
+            self.assertEqual((summary["seed"], summary["worst_ps"]), (3, 15.0))
+            self.assertEqual(summary["dropped"], 2)
+            self.assertEqual(summary["drop_pct"], 3.1)
+            self.assertEqual(summary["relocked"], 1)
+        negative = dict(early, ramp_drop_drift_pct=-2.0)
+        self.assertEqual(report_sweep.ramp_summary({1: negative, 2: dict(late, ramp_drop_drift_pct=-9.0)})["drop_pct"],
+                         -2.0)
+        self.assertIsNone(report_sweep.ramp_summary({1: held})["drop_pct"])
+
+    def test_garbled_run_fails(self):
+        with self.assertRaises(BenchError):
+            report_sweep.ramp_summary({1: {"ramp_lock_held": 1, "ramp_phase_max_ps": float("nan")}})
+        with self.assertRaises(BenchError):
+            report_sweep.ramp_summary({})
+
+
 class Table(unittest.TestCase):
     def test_columns_line_up(self):
         text = reports.table(["corner", "jitter"], [["tt", "1.41"], ["ss", "2.22"]])
