@@ -38,6 +38,8 @@ def noise_figures(text, origin):
         fail(f"{origin}: the noise bench printed no {', '.join(missing)}")
     match = re.search(r"\(estimate from the schematic's transistors, ([0-9.]+) CPU-minutes\)", text)
     figures["cpu_minutes"] = float(match.group(1)) if match else None
+    command = re.search(r'Command being timed: "([^"]+)"|^command: (.+)$', text, re.MULTILINE)
+    figures["command"] = (command.group(1) or command.group(2)).strip() if command else None
     code = re.search(r"dco noise at \S+, band (\d+) fine (\d+), ([0-9.]+) GHz", text)
     if not code:
         fail(f"{origin}: the noise bench named no code")
@@ -51,14 +53,17 @@ def noise(corner, logs):
         path = Path(logs) / f"noise_{corner}.log"
         if not path.is_file():
             fail(f"{path} is missing")
-        return noise_figures(path.read_text(), path), f"read from {path}"
+        figures = noise_figures(path.read_text(), path)
+        made = f"``{figures['command']}``" if figures["command"] else "the noise bench"
+        return figures, f"{made}, read from its log ({path.name}) and not run by this command"
     path = FOLDER / f"noise_{corner}.log"
     command = [sys.executable, str(ROOT / "bench" / "run.py"), "noise", "--corner", corner, "--workers", "1"]
     result = subprocess.run(command, capture_output=True, text=True, stdin=subprocess.DEVNULL, cwd=ROOT)
-    path.write_text(result.stdout + result.stderr)
+    typed = f"python3 bench/run.py noise --corner {corner} --workers 1"
+    path.write_text(f"command: {typed}\n" + result.stdout + result.stderr)
     if result.returncode != 0:
         fail(f"{' '.join(command)}: exit code {result.returncode}; see {path}")
-    return noise_figures(path.read_text(), path), f"``python3 bench/run.py noise --corner {corner} --workers 1``"
+    return noise_figures(path.read_text(), path), f"``{typed}``, run by this command"
 
 
 def decibels(figures, name):
@@ -101,6 +106,8 @@ def page(run, command, corners, noises, jitters, plotted):
           decibels(noises[corner][0], "flicker_l1mhz_dbc"), decibels(noises[corner][0], "header_l1mhz_dbc"),
           decibels(noises[corner][0], "phase_noise_l1mhz_dbc"), f"{noises[corner][0]['white_jitter_ps'] * 1e3:.1f}",
           f"{noises[corner][0]['free_running_jitter_ps']:.2f}"] for corner in corners]))
+    blocks.append("The free-running jitter over the band is almost all the bias's, near 10 kHz, where the loop "
+                  "removes it, so it says little about the closed loop.")
     blocks.append("Noise bench runs: " + "; ".join(
         f"{corner} {noises[corner][1]}"
         + (f" ({noises[corner][0]['cpu_minutes']:.1f} CPU-minutes)" if noises[corner][0]["cpu_minutes"] else "")
@@ -126,7 +133,7 @@ def page(run, command, corners, noises, jitters, plotted):
                          f"{figures['jitter_sigma_delta_ps']:.2f}", f"{figures['bandwidth_mhz']:.1f}",
                          f"{figures['transfer_peak_db']:.1f}"])
     blocks.append(reports.table(
-        ["corner", "N", "GHz", "jitter (ps rms)", "DCO white", "DCO 1/f, header, bias", "detector", "bang-bang",
+        ["corner", "N", "GHz", "jitter estimate (ps rms)", "DCO white", "DCO 1/f, header, bias", "detector", "bang-bang",
          "sigma-delta", "bandwidth (MHz)", "peak (dB)"], rows))
     at_five = {corner: jitters[(corner, 20)]["jitter_ps"] for corner in corners}
     name, value = reports.worst(at_five)

@@ -24,7 +24,7 @@ CROSSING_BENCHES = ("bias", "dco", "prescaler", "counter", "bbpd")
 
 # the logic bench's ramps: the drift bench's change of the DCO at fixed codes from 25 C, at tt on transistors
 # (5 GHz code), over 10000 reference cycles
-RAMPS = {"to 125 C": -0.156, "to -40 C": 0.054}
+RAMPS = {"to 125 °C": -0.156, "to -40 °C": 0.054}
 RAMP_CYCLES = 10000
 RAMP_SEEDS = range(1, 6)
 PHASE_LIMIT_PS = 20.0
@@ -139,16 +139,17 @@ def page(run, command, corners, parts, starts, results):
             f"Each corner runs {starts} seeded cold starts at each of N = 16, 20 and 24 (model with the fitted "
             "noise estimate), with a random reference phase, prescaler and counter state, noise and flop values. "
             "Lock time is counted from the release of reset to the lock flag, and a start that has not locked "
-            f"by 20 us counts as unlocked. The specification's limit is {LOCK_LIMIT_US:g} us at every corner.")
+            f"by 20 µs counts as unlocked. The specification's limit is {LOCK_LIMIT_US:g} µs at every corner.")
         blocks.append(reports.table(
-            ["corner", "starts", "worst (us)", "mean (us)", "N = 16", "N = 20", "N = 24", "unlocked", "false locks",
+            ["corner", "starts", "worst (µs)", "mean (µs)", "worst, N = 16", "worst, N = 20", "worst, N = 24",
+             "unlocked", "false locks",
              "cal_fail"],
             [[corner, f"{figures['starts']:g}", f"{figures['lock_us']:.3f}", f"{figures['lock_us_mean']:.3f}",
               f"{figures['lock_us_n16']:.3f}", f"{figures['lock_us_n20']:.3f}", f"{figures['lock_us_n24']:.3f}",
               f"{figures['unlocked']:g}", f"{figures['false_locks']:g}", f"{figures['cal_fail']:g}"]
              for corner, figures in results["cold"].items()]))
         name, value = reports.worst({corner: figures["lock_us"] for corner, figures in results["cold"].items()})
-        blocks.append(f"The worst lock time is {value:.3f} us at {name}.")
+        blocks.append(f"The worst lock time is {value:.3f} µs at {name}.")
     else:
         blocks.append("Not run by this command.")
 
@@ -157,7 +158,7 @@ def page(run, command, corners, parts, starts, results):
         blocks.append(
             "The logic bench's two ramps run on each corner's fitted table at every N: the DCO's frequency at fixed "
             "codes moves by the drift measured at tt from 25 °C to 125 °C (-15.6 %) or to -40 °C (+5.4 %) over "
-            f"{RAMP_CYCLES} reference cycles (40 us), then holds for 1000 cycles. The drift was measured at tt "
+            f"{RAMP_CYCLES} reference cycles (40 µs), then holds for 1000 cycles. The drift was measured at tt "
             f"alone and is used at every corner. Each run starts cold with its own seed "
             f"({RAMP_SEEDS.start} to {RAMP_SEEDS.stop - 1}) and carries the fitted noise estimate (model). "
             f"A cell gives the worst |phase error| while lock held, against the loop bench's {PHASE_LIMIT_PS:g} ps, "

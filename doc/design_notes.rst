@@ -361,3 +361,12 @@ Crossings
 
 DCO supply pushing at ss_cold (open)
    At ss, 0.665 V and -40 °C the DCO pushes 0.76 %/% (0.47 at band 0 rising to 0.76 at band 31) against the specification's 0.25 %/%, and the bias's header current pushes 1.04 %/% (transistors, ``python3 bench/run.py dco --corner ss_cold`` and ``bias --corner ss_cold``). With the rail at 0.476 V the replica is left 23 mV from triode and the amplifier's diode-side input is in triode, so the amplifier's input offset moves with the supply and unbalances the two near-triode replicas. The header's gate-source voltage moves only 0.8 mV for 1% of supply, so the header follows the replica and the error comes from the reference current itself. In probes of the bias alone, wider amplifier loads flipped the error to -1.17 %/%, and a lower stacked-diode node fixed ss_cold (-0.08 %/%) but gave +2.96 %/% at ss and lost the loop at the hot corners. The tt, ss and ff corners work because the two errors partly cancel. A fix needs the replica's drain regulated to the DCO's rail or a header whose current does not depend on its drain voltage, which changes the ports of the bias or the DCO. It is not built yet. The filtered header gate did not change it (0.773 %/%, ``python3 bench/run.py dco --corner ss_cold``), and the resistor reference of the temperature note cut it to 0.12 %/% but broke pushing at ss.
+
+Reports
+-------
+
+Jitter mode refused N = 24
+   The model's jitter mode took three half-overlapping segments of 2^18 div4_clk rises at every N, so at 6.0 GHz a bin was 5.7 kHz wide and the 10 kHz band edge fell below two bins, which the integration refuses. The segment now doubles until a bin is at most 5 kHz, which leaves N = 16 and 20 as they were (the tt figures of the last sign-off run, 1.405 ps and 11.16 MHz, came out again) and gives N = 24 bins of 2.9 kHz.
+
+Temperature ramp beyond the fine range (open)
+   The logic bench's two ramps were run on each corner's fitted table at every N with five seeds (model, ``make sweep PARTS=cold,ramps`` on the last sign-off run's parameter files). The hot ramp (-15.6 % over 40 µs) lost lock in every run, first at -3.5 to -7.3 % of frequency change, after the phase error had grown to 150 to 335 ps. The cold ramp (+5.4 %) lost lock in 6 of 9 cells, first at +3.7 to +5.1 %. The logic holds its band in TRACK, and a band's 64 fine units span about 10 % of frequency (0.155 % a unit at tt), so a lock code such as fine 27 at tt leaves about 4 % of room downwards and 6 % upwards. When the fine code stays at an end, the loss monitor sends the logic back to SEARCH, and with auto-relock the loop locked again within the 1000 cycles after the ramp in 69 of the 74 runs that lost lock. The logic bench's hot-ramp case stops at its first failure, the 20.4 ps phase error, and so does not show the loss that follows. A band hop in TRACK with the fine preset of the SEARCH register, or a DCO whose drift at fixed codes fits in the fine range (the plan's 16 units against the measured 141), would be needed. Neither is built.

@@ -71,11 +71,16 @@ def main():
         offsets, values = smoothed(columns["offset_hz"], columns[name])
         style = {"linewidth": 2.0, "color": "black"} if name == "phase_noise_dbc_hz" else {"linewidth": 1.0}
         axes.semilogx(offsets, values, label=label, **style)
+        if name == "phase_noise_dbc_hz":
+            bottom, top = min(values) - 35, max(values) + 5
+
+    # the sigma-delta's share falls far below the rest near the band's low end
+    axes.set_ylim(bottom, top)
     axes.set_xlim(LOW_HZ, HIGH_HZ)
     axes.set_xlabel("offset (Hz)")
     axes.set_ylabel(f"L(f) at {options.n * 0.25:.1f} GHz (dBc/Hz)")
     axes.set_title(f"closed loop, {options.corner}, N = {options.n}, model estimate\n"
-                   f"parameters of {Path(options.run).name}", fontsize=9)
+                   f"parameters of {'/'.join(Path(options.run).resolve().parts[-2:])}", fontsize=9)
     axes.grid(True, which="both", linewidth=0.3)
     axes.legend(fontsize=7, loc="lower left")
     figure.tight_layout()

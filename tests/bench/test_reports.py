@@ -164,6 +164,12 @@ class NoiseLog(unittest.TestCase):
         self.assertAlmostEqual(figures["white_l1mhz_dbc"], -93.1)
         self.assertAlmostEqual(figures["cpu_minutes"], 4.2)
         self.assertEqual(figures["code"], "band 19, fine 27, 5.001 GHz")
+        self.assertIsNone(figures["command"])
+        typed = report_jitter.noise_figures("command: python3 bench/run.py noise --corner tt\n" + NOISE_LOG, "log")
+        self.assertEqual(typed["command"], "python3 bench/run.py noise --corner tt")
+        timed = report_jitter.noise_figures('\tCommand being timed: "python3 bench/run.py noise --corner ss"\n'
+                                            + NOISE_LOG, "log")
+        self.assertEqual(timed["command"], "python3 bench/run.py noise --corner ss")
 
     def test_missing_figure_or_code_fails(self):
         with self.assertRaises(BenchError):
