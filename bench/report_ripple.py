@@ -25,6 +25,7 @@ RIPPLE_PEAK = fit.RIPPLE_PEAK
 # below this the tone run would need a microsecond or more of transistor time
 TONE_LOWEST_HZ = 5e6
 TONE_SHORTEST = 20e-9
+TONE_MARGIN = 1e-9
 HELD_STEP = 0.01
 FOLDER = reports.WORK / "ripple"
 PAGE = ROOT / "doc" / "ripple.rst"
@@ -93,9 +94,11 @@ def dco_responses(run, corner, frequencies, workers=1):
     rail = dco.settled_rail(sweep, nominal)
     note(f"ripple response at {corner}: band {band}, fine {fine}, {nominal['freq'] / 1e9:.4f} GHz, rail {rail:.5f} V")
 
-    # The bias holds its header gate behind a 1 kHz low-pass, so a supply offset with the bias preset at its
-    # nominal state gives the response below the rail's own corner, where a tone run would take microseconds.
+    # The header gate hangs on a 1 kHz low-pass whose capacitor goes to vdd, so between that corner and the
+    # rail's own the gate follows the supply. The offset run presets the gate moved with the supply and every
+    # other bias net at its nominal state, where a tone run would take microseconds.
     sweep.bias["high"] = dict(sweep.bias["nominal"])
+    sweep.bias["high"]["vbp"] += bench.vdd * fit.CONDITIONS["high"]
     held = sweep.run({"held": (band, fine, "high", rail, 1 / nominal["freq"])})["held"]
     held_response = supply_response(held["freq"] / nominal["freq"], fit.CONDITIONS["high"])
     note(f"held gate, +{100 * fit.CONDITIONS['high']:g} % supply: response {held_response:.4f}")
@@ -105,8 +108,9 @@ def dco_responses(run, corner, frequencies, workers=1):
         if frequency < TONE_LOWEST_HZ:
             rows.append({"ripple_hz": frequency, "response": held_response, "method": "held gate"})
             continue
+        # the tone fit spans rise to rise, so the run goes on a little past the last whole period
         periods = tone_periods(frequency)
-        stop = dco.KICK_SETTLE + periods / frequency
+        stop = dco.KICK_SETTLE + periods / frequency + TONE_MARGIN
         deck = sweep.toned_deck(band, fine, rail, stop, frequency)
         folder = bench.run_points([(f"ripple_{frequency / 1e6:.4f}mhz", deck, ["wave.txt"])])[0]
         tone = bench.measure("tone", folder / "wave.txt", "--signal", "v(out)", "--level", bench.vdd / 2,
@@ -154,12 +158,26 @@ def read_responses(path, frequencies):
 
 
 def model_ripple(run, corner, frequency, response, ends):
+    """The model's ripple figures, or None when the loop lost lock under the ripple."""
     given = ",".join(f"{delay:.6f}" for pair in ends for delay in pair)
     log = FOLDER / f"model_ripple_{corner}_{frequency / 1e6:.4f}mhz.log"
-    return reports.model(["ripple", "--params", reports.parameter_file(run, corner), "--n", DIVIDE,
-                          "--spine-ps", given, "--supply-step", SPINE_STEP, "--ripple-hz", f"{frequency:.12g}",
-                          "--dco-response", f"{response:.6g}"],
-                         ["ripple_jitter_ps", "ripple_dco_ps", "ripple_spine_ps", "ripple_total_ps"], log)
+    try:
+        return reports.model(["ripple", "--params", reports.parameter_file(run, corner), "--n", DIVIDE,
+                              "--spine-ps", given, "--supply-step", SPINE_STEP, "--ripple-hz", f"{frequency:.12g}",
+                              "--dco-response", f"{response:.6g}"],
+                             ["ripple_jitter_ps", "ripple_dco_ps", "ripple_spine_ps", "ripple_total_ps"], log)
+    except BenchError as error:
+        if "lock dropped" not in str(error):
+            raise
+        note(f"{corner} at {frequency / 1e6:.4f} MHz: {str(error).splitlines()[-1]}")
+        return None
+
+
+def cell(figures):
+    if figures is None:
+        return "lock lost"
+    return (f"{figures['ripple_jitter_ps']:.2f} / {figures['ripple_dco_ps']:.2f} / "
+            f"{figures['ripple_spine_ps']:.2f}")
 
 
 def page(run, command, corners, frequencies, responses, ripple, steps, ends, reused):
@@ -177,12 +195,13 @@ def page(run, command, corners, frequencies, responses, ripple, steps, ends, reu
         reports.heading("DCO supply response", "-"),
         "The DCO's relative frequency change per relative supply change was simulated on transistors at the "
         "code nearest 5.0 GHz in each corner's table, with the bias connected. From 10 MHz up it is the "
-        "frequency modulation of one run with the tone on the supply (the fit's own run at 100 MHz, over at "
-        "least 20 ns of whole ripple periods). Below that a tone run would take a microsecond or more of "
-        "transistor time, so the response there comes from one run at 1 % above the nominal supply with the "
-        "bias preset at its nominal state. That holds while the ripple is slow against the rail's own corner "
-        "(about 30 MHz at tt) and fast against the 1 kHz low-pass of the header gate. The model takes every "
-        "response in phase with the supply."
+        "frequency modulation of one run with the tone on the supply, the fit's own run at 100 MHz, over at "
+        "least 20 ns of whole ripple periods and 1 ns more. Below that a tone run would take a microsecond or "
+        "more of transistor time, so the response there comes from one run at 1 % above the nominal supply with "
+        "the header gate preset 1 % of vdd higher, as its filter capacitor to vdd holds it, and every other bias "
+        "net at its nominal state. That holds while the ripple is slow against the rail's own corner and fast "
+        "against the 1 kHz low-pass of the header gate. The model takes every response in phase with the "
+        "supply."
         + (" The responses were read from the file that the earlier run of this script wrote, and were not "
            "simulated again by this command." if reused else ""),
         reports.table(["frequency (MHz)"] + [f"{corner} response" for corner in corners],
@@ -200,16 +219,22 @@ def page(run, command, corners, frequencies, responses, ripple, steps, ends, reu
         "spine's insertion delay (about 0.3 to 0.5 ns), so the figures above 300 MHz are the least sure. The "
         "specification's limit is 12 ps peak to peak at 100 MHz.",
         reports.table(["frequency (MHz)"] + [f"{corner} total / DCO / spine (ps)" for corner in corners],
-                      [[f"{frequency / 1e6:.4f}"] + [
-                          f"{ripple[corner][index]['ripple_jitter_ps']:.2f} / "
-                          f"{ripple[corner][index]['ripple_dco_ps']:.2f} / "
-                          f"{ripple[corner][index]['ripple_spine_ps']:.2f}" for corner in corners]
+                      [[f"{frequency / 1e6:.4f}"] + [cell(ripple[corner][index]) for corner in corners]
                        for index, frequency in enumerate(frequencies)]),
     ]
-    worst = {corner: reports.worst({f"{frequency / 1e6:.4f} MHz": ripple[corner][index]["ripple_jitter_ps"]
-                                    for index, frequency in enumerate(frequencies)}) for corner in corners}
-    blocks.append("The worst frequency is " + "; ".join(
-        f"{name} at {corner} ({value:.2f} ps)" for corner, (name, value) in worst.items()) + ".")
+    worst = {}
+    for corner in corners:
+        held = {f"{frequency / 1e6:.4f} MHz": ripple[corner][index]["ripple_jitter_ps"]
+                for index, frequency in enumerate(frequencies) if ripple[corner][index] is not None}
+        if held:
+            worst[corner] = reports.worst(held)
+    if worst:
+        blocks.append("The largest figure with lock held is " + "; ".join(
+            f"{value:.2f} ps at {name} at {corner}" for corner, (name, value) in worst.items()) + ".")
+    lost = [f"{corner} at {frequency / 1e6:.4f} MHz" for corner in corners
+            for index, frequency in enumerate(frequencies) if ripple[corner][index] is None]
+    if lost:
+        blocks.append("The loop lost lock under the ripple at " + ", ".join(lost) + " (model).")
     blocks.append("Spine ends (insertion delay at 0.99 vdd and 1.01 vdd, in ps, end 0 on trunk A): " + "; ".join(
         f"{corner} " + ", ".join(f"{low:.2f} and {high:.2f}" for low, high in ends[corner]) for corner in corners)
         + ".")
@@ -261,9 +286,8 @@ def main():
                                            "--n", DIVIDE], ["step_excursion_ps", "step_lock_held"],
                                           FOLDER / f"model_supply_step_{corner}.log")
             for index, frequency in enumerate(frequencies):
-                figures = ripple[corner][index]
-                print(f"{corner} {frequency / 1e6:.4f} MHz: ripple_jitter_ps = {figures['ripple_jitter_ps']:.3f} "
-                      f"(dco {figures['ripple_dco_ps']:.3f}, spine {figures['ripple_spine_ps']:.3f})")
+                print(f"{corner} {frequency / 1e6:.4f} MHz: ripple_jitter_ps / dco / spine = "
+                      f"{cell(ripple[corner][index])}")
             print(f"{corner}: step_excursion_ps = {steps[corner]['step_excursion_ps']:.3f}, "
                   f"lock held {steps[corner]['step_lock_held']:g}")
         page(run, command, corners, frequencies, responses, ripple, steps, ends, options.reuse_responses)
