@@ -117,7 +117,8 @@ def dco_responses(run, corner, frequencies, workers=1):
                              "--tone-hz", frequency, "--from", dco.KICK_SETTLE)
         response = tone["fm_rel_amp"] / (RIPPLE_PEAK / bench.vdd)
         note(f"{frequency / 1e6:.4f} MHz, {periods} periods: response {response:.4f}")
-        rows.append({"ripple_hz": frequency, "response": response, "method": f"tone, {periods} periods"})
+        rows.append({"ripple_hz": frequency, "response": response,
+                     "method": f"tone, {periods} period{'s' if periods > 1 else ''}"})
     cpu = (fit.children_cpu() - start) / 60
     note(f"ripple response at {corner}: {cpu:.1f} CPU-minutes")
     return {"band": band, "fine": fine, "freq": nominal["freq"], "rows": rows, "cpu_minutes": cpu,
