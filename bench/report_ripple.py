@@ -196,15 +196,15 @@ def page(run, command, corners, frequencies, responses, ripple, steps, ends, reu
         reports.heading("DCO supply response", "-"),
         "The DCO's relative frequency change per relative supply change was simulated on transistors at the "
         "code nearest 5.0 GHz in each corner's table, with the bias connected. From 10 MHz up it is the "
-        "frequency modulation of one run with the tone on the supply, the fit's own run at 100 MHz, over at "
-        "least 20 ns of whole ripple periods and 1 ns more. Below that a tone run would take a microsecond or "
+        "frequency modulation of one run of the fit's deck with the tone on the supply, over at least 20 ns of "
+        "whole ripple periods and 1 ns more. Below that a tone run would take a microsecond or "
         "more of transistor time, so the response there comes from one run at 1 % above the nominal supply with "
         "the header gate preset 1 % of vdd higher, as its filter capacitor to vdd holds it, and every other bias "
         "net at its nominal state. That holds while the ripple is slow against the rail's own corner and fast "
         "against the 1 kHz low-pass of the header gate. The model takes every response in phase with the "
         "supply."
-        + (" The responses were read from the file that the earlier run of this script wrote, and were not "
-           "simulated again by this command." if reused else ""),
+        + (" The responses were read from the file that the last run of this script without --reuse-responses "
+           "wrote, and were not simulated again by this command." if reused else ""),
         reports.table(["frequency (MHz)"] + [f"{corner} response" for corner in corners],
                       [[f"{frequency / 1e6:.4f}"] + [f"{responses[corner]['rows'][index]['response']:.4f} "
                                                      f"({responses[corner]['rows'][index]['method']})"
@@ -219,6 +219,11 @@ def page(run, command, corners, frequencies, responses, ripple, steps, ends, reu
         "one from the spine deck at 0.99 vdd and vdd. That holds while the ripple period is long against the "
         "spine's insertion delay (about 0.3 to 0.5 ns), so the figures above 300 MHz are the least sure. The "
         "specification's limit is 12 ps peak to peak at 100 MHz.",
+        "Below the rail's corner the DCO swings by 0.13 to 0.25 % of its frequency, and gear 5 follows that "
+        "swing almost only through its integral step of 1/128 u a reference cycle (about 0.3 % a microsecond "
+        "at tt), because its proportional step of 1/32 u moves the frequency by 0.005 %. A 0.2 % swing at "
+        "1 MHz needs about 1.3 % a microsecond, so the loop falls behind and the figures grow as the ripple "
+        "frequency falls.",
         reports.table(["frequency (MHz)"] + [f"{corner} total / DCO / spine (ps)" for corner in corners],
                       [[f"{frequency / 1e6:.4f}"] + [cell(ripple[corner][index]) for corner in corners]
                        for index, frequency in enumerate(frequencies)]),

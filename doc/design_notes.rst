@@ -370,3 +370,6 @@ Jitter mode refused N = 24
 
 Temperature ramp beyond the fine range (open)
    The logic bench's two ramps were run on each corner's fitted table at every N with five seeds (model, ``make sweep PARTS=cold,ramps`` on the last sign-off run's parameter files). The hot ramp (-15.6 % over 40 µs) lost lock in every run, first at -3.5 to -7.3 % of frequency change, after the phase error had grown to 150 to 335 ps. The cold ramp (+5.4 %) lost lock in 6 of 9 cells, first at +3.7 to +5.1 %. The logic holds its band in TRACK, and a band's 64 fine units span about 10 % of frequency (0.155 % a unit at tt), so a lock code such as fine 27 at tt leaves about 4 % of room downwards and 6 % upwards. When the fine code stays at an end, the loss monitor sends the logic back to SEARCH, and with auto-relock the loop locked again within the 1000 cycles after the ramp in 69 of the 74 runs that lost lock. The logic bench's hot-ramp case stops at its first failure, the 20.4 ps phase error, and so does not show the loss that follows. A band hop in TRACK with the fine preset of the SEARCH register, or a DCO whose drift at fixed codes fits in the fine range (the plan's 16 units against the measured 141), would be needed. Neither is built.
+
+Supply ripple below the rail's corner (open)
+   With 7 mV of ripple the time interval error at the spine ends reached 18.0 / 18.6 / 13.3 ps peak to peak at 30 MHz, 64.8 / 76.7 / 42.9 ps at 10 MHz and 1131 / 1396 / 933 ps at 1 MHz at tt / ss / ff (model fed by transistor runs of the DCO at each frequency, ``python3 bench/report_ripple.py --run`` on the last sign-off run's parameter files). The specification's 12 ps holds at 100 MHz (6.36 / 10.05 / 3.95 ps) and above. The DCO's response to the supply is 0.047 / 0.023 / 0.052 at 100 MHz but 0.13 to 0.22 at 10 MHz (tone runs) and 0.20 / 0.25 / 0.15 with the header gate moved with the supply (offset runs), because the bias regulates only below the 1 kHz corner of the gate's filter and the rail's low-pass (5.3 ns at tt) no longer helps. The swing of 0.13 to 0.25 % of frequency is far beyond gear 5's proportional step (0.005 %) and faster than its integral step slews (about 0.3 % a microsecond at tt), so the loop falls behind. Lock held in every run. A DCO rail regulated against the supply up to a few tens of MHz, or a gear-5 integral step that follows the swing at the cost of random jitter, would be needed, and neither was tried.
