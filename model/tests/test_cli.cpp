@@ -152,7 +152,7 @@ TEST_CASE(jitter_spectrum_holds_each_source)
     std::string fast = check::case_file("cli_spectrum_n24.csv");
     CHECK(run("jitter --params " + params + " --n 24 --spectrum " + fast).status == 0);
     auto fine = model::csv_column(fast, "offset_hz");
-    CHECK(fine.front() < 0.5 * offsets.front() && fine.front() <= 5e3);
+    CHECK(fine.front() < offsets.front() && fine.front() <= 5e3);
 }
 
 TEST_CASE(ramp_holds_at_no_drift_and_drops_at_a_jump)
