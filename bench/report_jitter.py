@@ -160,10 +160,10 @@ def main():
                                              "instead of running it")
     options = parser.parse_args()
     command = reports.command_line()
-    run = reports.run_folder(options.run)
     corners = [corner for corner in options.corners.split(",") if corner]
     FOLDER.mkdir(parents=True, exist_ok=True)
     try:
+        run = reports.run_folder(options.run)
         for corner in corners:
             reports.parameter_file(run, corner)
         noises = {corner: noise(corner, options.noise_logs) for corner in corners}

@@ -263,10 +263,10 @@ def main():
                         help="read the DCO responses that the last run of this script wrote")
     options = parser.parse_args()
     command = reports.command_line()
-    run = reports.run_folder(options.run)
     corners = [corner for corner in options.corners.split(",") if corner]
     FOLDER.mkdir(parents=True, exist_ok=True)
     try:
+        run = reports.run_folder(options.run)
         frequencies = usable_frequencies(NAMED_HZ)
         note("ripple frequencies: " + ", ".join(f"{frequency / 1e6:.4f} MHz" for frequency in frequencies))
         ends, responses, ripple, steps = {}, {}, {}, {}
