@@ -511,10 +511,13 @@ class DcoFit:
                                   "--tone-hz", RIPPLE_HZ, "--from", dco.KICK_SETTLE)
         return tone["fm_rel_amp"] / (RIPPLE_PEAK / self.bench.vdd)
 
+    def nearest(self, target):
+        return nearest_code(self.table, target)
+
     def preset(self, target):
         """Band, fractional fine code, node presets and relative fine step for a target, from the fit."""
         table = self.table
-        band, _ = nearest_code(table, target)
+        band, _ = self.nearest(target)
         periods = [table[(band, fine)] for fine in range(FINE_MAX + 1)]
         for fine in range(FINE_MAX):
             if periods[fine] >= 1 / target >= periods[fine + 1]:

@@ -6,6 +6,8 @@ import os
 import resource
 from pathlib import Path
 
+import numpy
+
 import dco
 import fit
 import spine_path
@@ -348,35 +350,216 @@ def level_reader(wave, signal, threshold):
     return level
 
 
+# reduced DCO fit
+
+# The bench's band takes five fine codes and its neighbours the two ends, which leaves the fit two points
+# more than terms on the bench's band alone.
+CENTRE_FINES = (0, 16, fit.FINE_MID, 48, fit.FINE_MAX)
+NEIGHBOUR_FINES = (0, fit.FINE_MAX)
+
+
+def neighbourhood(band):
+    """The band and its two neighbours, shifted inwards at the ends of the bank."""
+    if not (isinstance(band, int) and 0 <= band < fit.BANDS):
+        fail(f"band {band!r} is not a band of the DCO")
+    low = min(max(band - 1, 0), fit.BANDS - 3)
+    return tuple(range(low, low + 3))
+
+
+def widened(bands, band):
+    """The bands with one more beyond band when band is at their edge and not at the bank's."""
+    if band == bands[0] and band > 0:
+        return (band - 1, *bands)
+    if band == bands[-1] and band < fit.BANDS - 1:
+        return (*bands, band + 1)
+    return tuple(bands)
+
+
+def checked_mid_periods(mid_periods):
+    """Measured mid-fine periods by band; fails unless there are two or more, each positive, falling with band."""
+    if len(mid_periods) < 2:
+        fail("dco fit: mid-fine periods of two bands or more are needed")
+    ordered = sorted(mid_periods.items())
+    for band, period in ordered:
+        if not (isinstance(band, int) and 0 <= band < fit.BANDS):
+            fail(f"dco fit: band {band!r} is not a band of the DCO")
+        if not (isinstance(period, (int, float)) and math.isfinite(period) and period > 0):
+            fail(f"dco fit: mid-fine period {period!r} at band {band} is not a positive number")
+    for (band, period), (_, later) in zip(ordered, ordered[1:]):
+        if later >= period:
+            fail(f"dco fit: the mid-fine period does not fall from band {band}")
+    return dict(ordered)
+
+
+def band_estimate(mid_periods, target):
+    """Band whose mid-fine period, piecewise linear in band between the measured bands, lies nearest the target's
+    period; the period is close to linear in the load left in."""
+    mid_periods = checked_mid_periods(mid_periods)
+    if not (math.isfinite(target) and target > 0):
+        fail(f"target {target!r} is not a positive frequency")
+    bands = range(min(mid_periods), max(mid_periods) + 1)
+    return min(bands, key=lambda band: abs(math.log(dco.interpolate(mid_periods, band) * target)))
+
+
+def local_features(bands, band, fine):
+    """The full fit's form over a few neighbouring bands: an offset and a fine slope for each band and one
+    fine bend."""
+    fine_load = fit.FINE_MAX - fine
+    own = [1.0 if band == other else 0.0 for other in bands]
+    return [*own, *(value * fine_load for value in own), fine_load ** 2]
+
+
+def local_period(coefficients, bands, band, fine):
+    return float(numpy.dot(coefficients, local_features(bands, band, fine)))
+
+
+def fit_local(points, bands):
+    """Least-squares coefficients of the period over the given bands, weighted for relative error."""
+    points = fit.check_points(points)
+    outside = sorted({band for band, _, _ in points} - set(bands))
+    if outside:
+        fail(f"dco fit: points at bands {outside} outside the fitted bands {list(bands)}")
+    terms = len(local_features(bands, bands[0], 0))
+    if len(points) < terms + 2:
+        fail(f"dco fit: {len(points)} points for {terms} terms")
+    matrix = numpy.array([local_features(bands, band, fine) for band, fine, _ in points])
+    periods = numpy.array([period for _, _, period in points])
+    if numpy.linalg.matrix_rank(matrix) < terms:
+        fail("dco fit: the points do not separate every term")
+    coefficients, *_ = numpy.linalg.lstsq(matrix / periods[:, None], numpy.ones(len(points)), rcond=None)
+    return coefficients
+
+
+def local_worst_error(coefficients, bands, points):
+    """Largest relative error of the reduced fit over the points, in percent, with its code."""
+    worst = None
+    for band, fine, period in fit.check_points(points):
+        error = 100 * (local_period(coefficients, bands, band, fine) / period - 1)
+        if worst is None or abs(error) > abs(worst[0]):
+            worst = (error, band, fine)
+    if worst is None:
+        fail("dco fit: no points")
+    return worst
+
+
+def local_table(coefficients, bands):
+    """Fitted period of every fine code of the fitted bands; fails unless it falls with every code step."""
+    table = {}
+    for band in bands:
+        for fine in range(fit.FINE_MAX + 1):
+            period = local_period(coefficients, bands, band, fine)
+            if not period > 0:
+                fail(f"dco fit: period {period:g} at band {band}, fine {fine}")
+            if fine and period >= table[(band, fine - 1)]:
+                fail(f"dco fit: the period does not fall from fine {fine - 1} to {fine} in band {band}")
+            table[(band, fine)] = period
+    for band in bands[1:]:
+        if table[(band, fit.FINE_MID)] >= table[(band - 1, fit.FINE_MID)]:
+            fail(f"dco fit: the period does not fall from band {band - 1} to {band}")
+    return table
+
+
+def nearest_in(table, target, bands):
+    """fit.nearest_code over the given bands only."""
+    best = None
+    for band in bands:
+        periods = [table[(band, fine)] for fine in range(fit.FINE_MAX + 1)]
+        if not periods[-1] <= 1 / target <= periods[0]:
+            continue
+        fine = min(range(fit.FINE_MAX + 1), key=lambda code: abs(periods[code] - 1 / target))
+        if best is None or abs(fine - fit.FINE_MID) < abs(best[1] - fit.FINE_MID):
+            best = (band, fine)
+    if best is None:
+        fail(f"no fitted band ({', '.join(map(str, bands))}) reaches {target / 1e9:.3f} GHz")
+    return best
+
+
+def filled_table(table, bands, band, mid_periods):
+    """Every band and fine code: the fitted bands as fitted, and every other band the fine curve of band scaled
+    to a mid-fine period interpolated between the measured bands.
+
+    The loop never leaves its preset band in these runs, so the other bands only complete the model's file.
+    """
+    nodes = {other: period for other, period in checked_mid_periods(mid_periods).items() if other not in bands}
+    nodes.update({other: table[(other, fit.FINE_MID)] for other in bands})
+    nodes = checked_mid_periods(nodes)
+    if min(nodes) > 0 or max(nodes) < fit.BANDS - 1:
+        fail("dco fit: the measured bands do not span the bank")
+    curve = [table[(band, fine)] / table[(band, fit.FINE_MID)] for fine in range(fit.FINE_MAX + 1)]
+    full = dict(table)
+    for other in range(fit.BANDS):
+        if other not in bands:
+            middle = dco.interpolate(nodes, other)
+            full.update({(other, fine): middle * share for fine, share in enumerate(curve)})
+    return full
+
+
 class LoopFit(fit.DcoFit):
-    """The DCO fit reduced to what the model's step run reads: the held bias at nominal supply, the
-    period table and the dither unit at the bench's code. No start-up, supply or ripple runs."""
+    """The DCO fit reduced to what the settling run and the model's step run read: the held bias at nominal
+    supply, the bench's band and its neighbours, and the dither unit at the bench's code. No start-up, supply
+    or ripple runs."""
 
     def start(self):
         self.sweep.bias_point(["nominal"])
+
+    def measure_codes(self, codes, mid_periods, rails):
+        sweep = self.sweep
+        requests = {}
+        for band, fine in codes:
+            if (band, fine, "nominal") not in self.results:
+                requests[(band, fine, "nominal")] = (band, fine, "nominal", dco.interpolate(rails, band),
+                                                     dco.interpolate(mid_periods, band))
+        self.results.update(sweep.run(requests))
+        for (band, fine, condition), result in self.results.items():
+            if fine == fit.FINE_MID and condition == "nominal":
+                mid_periods[band] = 1 / result["freq"]
+                rails[band] = dco.settled_rail(sweep, result)
+
+    def nearest(self, target):
+        return nearest_in(self.table, target, self.bands)
+
+    def anchors(self, rail, target):
+        """Mid fine at the anchor bands, one run each from the rail finder's value: periods and rail presets.
+
+        The first run's frequency came within 0.3 % of the settled run's (ff), against 2 to 6 % from one band
+        to the next, so these runs place the band without settling and are not points of the fit.
+        """
+        sweep = self.sweep
+        stop = dco.KICK_SETTLE + dco.WINDOW
+        points = [(f"{sweep.prefix}anchor_b{band:02d}",
+                   sweep.deck(band, fit.FINE_MID, "nominal", rail, 1 / target, stop), ["wave.txt"])
+                  for band in dco.ANCHORS]
+        periods, rails = {}, {}
+        for band, folder in zip(dco.ANCHORS, self.bench.run_points(points)):
+            result = sweep.measure(folder, "nominal")
+            periods[band] = 1 / result["freq"]
+            rails[band] = rail - result["drift"] / sweep.slope
+        return periods, rails
 
     def run(self, target=fit.TARGET_HZ):
         sweep = self.sweep
         guess = fit.rail_finder(sweep)
         note(f"dco fit: rail finder {guess:.5f} V")
-        requests = {(band, fine, "nominal"): (band, fine, "nominal", guess, 1 / target)
-                    for band, fine in fit.ANCHOR_POINTS}
-        self.results.update(sweep.run(requests, power=True))
-        rails = {fine: {band: self.results[(band, fine, "nominal")]["preset"] for band in dco.ANCHORS}
-                 for fine in (0, fit.FINE_MAX)}
-        periods = {fine: {band: 1 / self.results[(band, fine, "nominal")]["freq"] for band in dco.ANCHORS}
-                   for fine in (0, fit.FINE_MAX)}
-        requests = {}
-        for band, fine in fit.FIT_POINTS:
-            weight = fine / fit.FINE_MAX
-            rail = (1 - weight) * dco.interpolate(rails[0], band) + weight * dco.interpolate(rails[fit.FINE_MAX], band)
-            period = ((1 - weight) * dco.interpolate(periods[0], band)
-                      + weight * dco.interpolate(periods[fit.FINE_MAX], band))
-            requests[(band, fine, "nominal")] = (band, fine, "nominal", rail, period)
-        self.results.update(sweep.run(requests))
+        mid_periods, rails = self.anchors(guess, target)
+        centre = band_estimate(mid_periods, target)
+        bands = neighbourhood(centre)
+
+        # a code at the edge of the fitted bands takes the band beyond it as well
+        while True:
+            codes = [(band, fine) for band in bands for fine in NEIGHBOUR_FINES]
+            codes += [(centre, fine) for fine in CENTRE_FINES]
+            self.measure_codes(codes, mid_periods, rails)
+            points = [point for point in self.points() if point[0] in bands]
+            coefficients = fit_local(points, bands)
+            centre, _ = nearest_in(local_table(coefficients, bands), target, bands)
+            grown = widened(bands, centre)
+            if grown == bands and all((centre, fine, "nominal") in self.results for fine in CENTRE_FINES):
+                break
+            bands = grown
 
         # the bench's code at nominal supply, then the dither point from its settled rail
-        self.code = fit.nearest_code(fit.period_table(fit.fit_periods(self.points())), target)
+        self.bands = bands
+        self.code = nearest_in(local_table(coefficients, bands), target, bands)
         band, fine = self.code
         if (band, fine, "nominal") not in self.results:
             self.results.update(sweep.run({(band, fine, "nominal"): (band, fine, "nominal", self.rail_at(band, fine),
@@ -384,11 +567,15 @@ class LoopFit(fit.DcoFit):
         rail = dco.settled_rail(sweep, self.results[(band, fine, "nominal")])
         self.results.update(sweep.run({(band, fine, "dither"): (band, fine, "dither", rail, 1 / target)}))
 
-        self.coefficients = fit.fit_periods(self.points())
-        self.table = fit.period_table(self.coefficients)
-        self.error = fit.worst_error(self.coefficients, self.points())
+        points = [point for point in self.points() if point[0] in bands]
+        self.fitted_points = len(points)
+        self.coefficients = fit_local(points, bands)
+        fitted = local_table(self.coefficients, bands)
+        self.table = filled_table(fitted, bands, band, mid_periods)
+        self.error = local_worst_error(self.coefficients, bands, points)
         nominal = self.results[(band, fine, "nominal")]["freq"]
-        step = fit.fine_step(self.coefficients, band, fine)
+        base = min(fine, fit.FINE_MAX - 1)
+        step = fitted[(band, base)] - fitted[(band, base + 1)]
         self.dither_unit = (1 / nominal - 1 / self.results[(band, fine, "dither")]["freq"]) / step
         self.fine_unit = step * nominal
         return self
@@ -407,8 +594,10 @@ def fitted_model(bench, target):
     dco_fit.run(target=target)
     detector = detector.result()
     error, error_band, error_fine = dco_fit.error
-    note(f"dco fit: {len(dco_fit.points())} nominal points, worst error {error:+.4f} % at band {error_band}, "
-         f"fine {error_fine}; fine unit {100 * dco_fit.fine_unit:.4f} %, dither unit {dco_fit.dither_unit:.3f} u")
+    first, last = dco_fit.bands[0], dco_fit.bands[-1]
+    note(f"dco fit: bands {first} to {last}, {dco_fit.fitted_points} nominal points, worst error {error:+.4f} % at "
+         f"band {error_band}, fine {error_fine}; code band {dco_fit.code[0]}, fine {dco_fit.code[1]}; fine unit "
+         f"{100 * dco_fit.fine_unit:.4f} %, dither unit {dco_fit.dither_unit:.3f} u")
     note(f"detector: balance at div - ref = {detector.offset * 1e12:+.3f} ps, overlap {detector.window * 1e12:.3f} ps")
 
     values = {
@@ -420,7 +609,10 @@ def fitted_model(bench, target):
     comments = [f"model parameters at {bench.corner}, fitted by the loop bench from transistor runs of the schematic",
                 "no noise: the loop bench runs the model's noiseless step only",
                 "bias_settle_s, dco_pushing_dc and dco_pushing_100mhz are not fitted: the step run starts with "
-                "the DCO running and holds the supply"]
+                "the DCO running and holds the supply",
+                f"periods fitted at bands {first} to {last} only; every other band is band {dco_fit.code[0]}'s fine "
+                f"curve scaled to a mid-fine period interpolated between measured bands, and the runs from the "
+                f"bench's start never leave band {dco_fit.code[0]}"]
     return dco_fit, values, comments
 
 
@@ -626,7 +818,14 @@ def compare_model(bench, dco_fit, values, comments, probed, target, run, divide)
                           ("model_error_pct", "first_reversal", "compared_cycles"))
     note(f"model from {stepped['first_error_ps']:.3f} ps: {agreement['model_error_pct']:.2f} % of the step over "
          f"{agreement['compared_cycles']:g} cycles, first reversal at cycle {agreement['first_reversal']:g}")
+    for line in unjudged_parts((bench.dir / "model_compare.log").read_text()):
+        note(f"model limit cycle {line}")
     return agreement
+
+
+def unjudged_parts(log):
+    """The comparison's lines for limit-cycle parts that could not be judged, which gate nothing."""
+    return [line for line in log.splitlines() if line.startswith("not judged: ")]
 
 
 def settle_registers(options, preset, divide):

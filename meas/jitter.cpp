@@ -210,15 +210,25 @@ Agreement compare_phase(const std::vector<double>& model, const std::vector<doub
             centre += error[index];
         centre /= static_cast<double>(last);
         auto found = reversals(error, start, cycles, centre);
-        if (found.size() < 2)
-            throw Error(std::string("the ") + name + " phase error reverses " + std::to_string(found.size()) +
-                        " times in the last " + std::to_string(last) + " cycles, too few for an interval");
+        if (found.size() < 2) {
+            if (!agreement.unjudged.empty())
+                agreement.unjudged += "; ";
+            agreement.unjudged += std::string("the ") + name + " phase error reverses " +
+                                  std::to_string(found.size()) + " times in the last " + std::to_string(last) +
+                                  " cycles, too few for an interval";
+            return std::nan("");
+        }
         return static_cast<double>(found.back() - found.front()) / static_cast<double>(found.size() - 1);
     };
     double transistor_interval = interval(transistor, "transistor");
-    agreement.reversal_interval_pct = relative_pct(interval(model, "model"), transistor_interval);
-
-    agreement.worst_pct = std::max({agreement.start_pct, agreement.peak_to_peak_pct, agreement.reversal_interval_pct});
+    double model_interval = interval(model, "model");
+    agreement.worst_pct = std::max(agreement.start_pct, agreement.peak_to_peak_pct);
+    if (agreement.unjudged.empty()) {
+        agreement.reversal_interval_pct = relative_pct(model_interval, transistor_interval);
+        agreement.worst_pct = std::max(agreement.worst_pct, agreement.reversal_interval_pct);
+    } else {
+        agreement.reversal_interval_pct = std::nan("");
+    }
     return agreement;
 }
 

@@ -1,6 +1,7 @@
 #pragma once
 
 #include <cstddef>
+#include <string>
 #include <vector>
 
 namespace meas {
@@ -29,13 +30,16 @@ double phase_noise_dbc(const Spectrum& spectrum, double carrier_hz, double offse
 // model against transistors on one phase-step run: the worst of the mean
 // error up to the transistors' first zero crossing (relative to their first
 // error) and the relative errors of the peak-to-peak and of the mean
-// interval between crossings of each series' own mean over the last cycles
+// interval between crossings of each series' own mean over the last cycles.
+// A series that crosses its mean fewer than twice has no interval, so that
+// part is NaN, unjudged says why, and the worst is taken over the others.
 struct Agreement {
     std::size_t first_reversal = 0;
     double start_pct = 0;
     double peak_to_peak_pct = 0;
     double reversal_interval_pct = 0;
     double worst_pct = 0;
+    std::string unjudged;
 };
 
 Agreement compare_phase(const std::vector<double>& model, const std::vector<double>& transistor,

@@ -799,11 +799,19 @@ Figures compare(const std::string& model_csv, const std::string& transistor_csv)
                        {"first_reversal", static_cast<double>(agreement.first_reversal)},
                        {"compared_cycles", static_cast<double>(agreement.cycles)}};
 
-    // the limit cycle's parts need more than 20 cycles and gate nothing
+    // The limit cycle's parts need more than 20 cycles and gate nothing, so a part that cannot be judged is
+    // printed as such on a line of its own and never fails the comparison.
     if (transistor.size() > 20) {
-        auto limit = meas::compare_phase(model, transistor);
-        figures.push_back({"model_error_peak_to_peak_pct", limit.peak_to_peak_pct});
-        figures.push_back({"model_error_reversal_pct", limit.reversal_interval_pct});
+        try {
+            auto limit = meas::compare_phase(model, transistor);
+            figures.push_back({"model_error_peak_to_peak_pct", limit.peak_to_peak_pct});
+            if (limit.unjudged.empty())
+                figures.push_back({"model_error_reversal_pct", limit.reversal_interval_pct});
+            else
+                std::printf("not judged: reversal interval, %s\n", limit.unjudged.c_str());
+        } catch (const Error& error) {
+            std::printf("not judged: limit cycle, %s\n", error.what());
+        }
     }
     return figures;
 }

@@ -1,4 +1,6 @@
+#include <algorithm>
 #include <cmath>
+#include <string>
 
 #include "check.h"
 #include "jitter.h"
@@ -226,10 +228,36 @@ TEST_CASE(unusable_series_fail)
     auto zero = transistor;
     zero[0] = 0;
     CHECK_FAILS(compare_phase(transistor, zero), "starts at zero");
-    auto flat_model = transistor;
-    std::fill(flat_model.begin() + 30, flat_model.end(), 2 * ps);
-    CHECK_FAILS(compare_phase(flat_model, transistor), "model phase error reverses 0 times");
     auto broken = transistor;
     broken[12] = std::nan("");
     CHECK_FAILS(compare_phase(broken, transistor), "not a number");
+}
+
+TEST_CASE(interval_unjudged_with_too_few_reversals)
+{
+    auto transistor = step_response(4, 3, -2, 2);
+
+    // a model that stands still over the last 30 cycles: no interval, the other parts still judged
+    auto flat = transistor;
+    std::fill(flat.begin() + 30, flat.end(), 2 * ps);
+    auto agreement = compare_phase(flat, transistor);
+    CHECK(std::isnan(agreement.reversal_interval_pct));
+    CHECK(agreement.unjudged.find("model phase error reverses 0 times") != std::string::npos);
+    CHECK_NEAR(agreement.peak_to_peak_pct, 100, 1e-9);
+    CHECK_NEAR(agreement.worst_pct, std::max(agreement.start_pct, 100.0), 1e-9);
+
+    // one reversal in the last 20 cycles, from either side
+    auto once = transistor;
+    std::fill(once.begin() + 30, once.begin() + 50, -2 * ps);
+    std::fill(once.begin() + 50, once.end(), 3 * ps);
+    agreement = compare_phase(once, transistor);
+    CHECK(agreement.unjudged.find("model phase error reverses 1 times") != std::string::npos);
+    CHECK(agreement.unjudged.find("transistor") == std::string::npos);
+    CHECK_NEAR(agreement.peak_to_peak_pct, 0, 1e-9);
+    agreement = compare_phase(transistor, once);
+    CHECK(agreement.unjudged.find("transistor phase error reverses 1 times") != std::string::npos);
+    CHECK(std::isnan(agreement.reversal_interval_pct));
+
+    // a judged interval leaves nothing unjudged
+    CHECK(compare_phase(transistor, transistor).unjudged.empty());
 }

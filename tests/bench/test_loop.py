@@ -428,3 +428,125 @@ class ProbeScale(unittest.TestCase):
         for frequency in (0.0, -5e9, float("nan")):
             with self.assertRaises(BenchError):
                 loop.probe_scale(self.table, 19, 27.0, frequency)
+
+
+def local_points(coefficients, bands, codes):
+    return [(band, fine, loop.local_period(coefficients, bands, band, fine)) for band, fine in codes]
+
+
+class ReducedFit(unittest.TestCase):
+    bands = (18, 19, 20)
+    # 200 ps at band 19 with every fine element out, 6 ps a band, 0.3 ps a fine unit at band 19 with a
+    # bend of 1e-4 ps a unit squared
+    known = [206e-12, 200e-12, 194e-12, 0.31e-12, 0.30e-12, 0.29e-12, 1e-16]
+    codes = ([(band, fine) for band in (18, 20) for fine in loop.NEIGHBOUR_FINES]
+             + [(19, fine) for fine in loop.CENTRE_FINES])
+
+    def test_neighbours_inside_the_bank(self):
+        self.assertEqual(loop.neighbourhood(19), (18, 19, 20))
+        self.assertEqual(loop.neighbourhood(0), (0, 1, 2))
+        self.assertEqual(loop.neighbourhood(31), (29, 30, 31))
+        for band in (-1, 32, 1.5):
+            with self.assertRaises(BenchError):
+                loop.neighbourhood(band)
+
+    def test_widened_only_at_an_inner_edge(self):
+        self.assertEqual(loop.widened((18, 19, 20), 18), (17, 18, 19, 20))
+        self.assertEqual(loop.widened((18, 19, 20), 20), (18, 19, 20, 21))
+        self.assertEqual(loop.widened((18, 19, 20), 19), (18, 19, 20))
+        self.assertEqual(loop.widened((0, 1, 2), 0), (0, 1, 2))
+        self.assertEqual(loop.widened((29, 30, 31), 31), (29, 30, 31))
+
+    def test_band_from_the_anchors(self):
+        # periods falling 10 ps a band from 400 ps at band 0: 5 GHz lies at band 20
+        mid = {band: 400e-12 - 10e-12 * band for band in dco.ANCHORS}
+        self.assertEqual(loop.band_estimate(mid, 5e9), 20)
+        self.assertEqual(loop.band_estimate(mid, 2.5e9), 0)
+        self.assertEqual(loop.band_estimate(mid, 1 / 251e-12), 15)
+        self.assertEqual(loop.band_estimate(dict(reversed(list(mid.items()))), 5e9), 20)
+
+    def test_garbled_anchors_fail(self):
+        for mid in ({16: 240e-12}, {0: 400e-12, 16: float("nan")}, {0: 240e-12, 16: 400e-12},
+                    {0: 400e-12, 16: -1e-12}, {0: 400e-12, 40: 100e-12}):
+            with self.subTest(mid=mid), self.assertRaises(BenchError):
+                loop.band_estimate(mid, 5e9)
+
+    def test_known_table_recovered(self):
+        coefficients = loop.fit_local(local_points(self.known, self.bands, self.codes), self.bands)
+        table = loop.local_table(coefficients, self.bands)
+        self.assertAlmostEqual(table[(19, 63)] / 200e-12, 1, places=9)
+        self.assertAlmostEqual(table[(19, 0)] / (200e-12 + 63 * 0.30e-12 + 63 ** 2 * 1e-16), 1, places=9)
+        self.assertAlmostEqual(table[(20, 31)] / (194e-12 + 32 * 0.29e-12 + 32 ** 2 * 1e-16), 1, places=9)
+        self.assertEqual(len(table), 3 * 64)
+
+    def test_worst_error_in_both_orders(self):
+        points = local_points(self.known, self.bands, self.codes)
+        coefficients = loop.fit_local(points, self.bands)
+        # the fit reads 0.2 % high at one point and 0.4 % low at another
+        points[1] = (*points[1][:2], points[1][2] / 1.002)
+        points[4] = (*points[4][:2], points[4][2] / 0.996)
+        for order in (points, list(reversed(points))):
+            error, band, fine = loop.local_worst_error(coefficients, self.bands, order)
+            self.assertAlmostEqual(error, -0.4, places=6)
+            self.assertEqual((band, fine), points[4][:2])
+
+    def test_factor_of_two_in_the_fine_slope_is_seen(self):
+        doubled = self.known[:3] + [2 * value for value in self.known[3:6]] + self.known[6:]
+        coefficients = loop.fit_local(local_points(self.known, self.bands, self.codes), self.bands)
+        error, _, fine = loop.local_worst_error(coefficients, self.bands,
+                                                local_points(doubled, self.bands, self.codes))
+        self.assertLess(error, -5)
+        self.assertEqual(fine, 0)
+
+    def test_swapped_fine_sign_fails(self):
+        swapped = self.known[:3] + [-value for value in self.known[3:6]] + [0.0]
+        coefficients = loop.fit_local(local_points(swapped, self.bands, self.codes), self.bands)
+        with self.assertRaises(BenchError):
+            loop.local_table(coefficients, self.bands)
+
+    def test_unusable_points_fail(self):
+        points = local_points(self.known, self.bands, self.codes)
+        for bad in (points + [(21, 31, 190e-12)], points[:8], points + [(19, 5, float("nan"))],
+                    [point for point in points if point[0] != 20]):
+            with self.subTest(count=len(bad)), self.assertRaises(BenchError):
+                loop.fit_local(bad, self.bands)
+
+    def test_code_nearest_mid_fine_within_the_bands(self):
+        table = loop.local_table(self.known, self.bands)
+        band, fine = loop.nearest_in(table, 1 / 210e-12, self.bands)
+        self.assertEqual(band, 19)
+        self.assertLess(abs(table[(band, fine)] - 210e-12), 0.2e-12)
+        # 206 ps lies near fine 22 of band 20, 43 of band 19 and 63 of band 18
+        self.assertEqual(loop.nearest_in(table, 1 / 206e-12, self.bands), (20, 22))
+        with self.assertRaises(BenchError):
+            loop.nearest_in(table, 1 / 300e-12, self.bands)
+
+    def test_other_bands_filled_from_the_measured_mid_periods(self):
+        table = loop.local_table(self.known, self.bands)
+        mid = {0: 400e-12, 16: 240e-12, 31: 120e-12}
+        full = loop.filled_table(table, self.bands, 19, mid)
+        self.assertEqual(set(full), {(band, fine) for band in range(fit.BANDS) for fine in range(fit.FINE_MAX + 1)})
+        for code in table:
+            self.assertEqual(full[code], table[code])
+        self.assertAlmostEqual(full[(8, fit.FINE_MID)] / 320e-12, 1, places=9)
+        # band 24 lies between band 20's fitted mid period and band 31's
+        middle = table[(20, fit.FINE_MID)] + 4 / 11 * (120e-12 - table[(20, fit.FINE_MID)])
+        shape = table[(19, 0)] / table[(19, fit.FINE_MID)]
+        self.assertAlmostEqual(full[(24, 0)] / (middle * shape), 1, places=9)
+        self.assertTrue(all(full[(band, fit.FINE_MID)] > full[(band + 1, fit.FINE_MID)] for band in range(31)))
+
+    def test_filled_table_needs_the_whole_bank(self):
+        table = loop.local_table(self.known, self.bands)
+        with self.assertRaises(BenchError):
+            loop.filled_table(table, self.bands, 19, {0: 400e-12, 16: 240e-12})
+        with self.assertRaises(BenchError):
+            loop.filled_table(table, self.bands, 19, {0: 400e-12, 16: 240e-12, 31: 250e-12})
+
+
+class UnjudgedParts(unittest.TestCase):
+    def test_lines_of_the_comparison(self):
+        log = ("dart_model compare --model a --transistor b\n"
+               "not judged: reversal interval, the model phase error reverses 1 times in the last 20 cycles\n"
+               "model_error_pct = 3.2\nmodel_error_peak_to_peak_pct = 12\n")
+        self.assertEqual(loop.unjudged_parts(log), [log.splitlines()[1]])
+        self.assertEqual(loop.unjudged_parts("model_error_pct = 3.2\n"), [])
