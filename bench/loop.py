@@ -502,18 +502,33 @@ class LoopFit(fit.DcoFit):
     def start(self):
         self.sweep.bias_point(["nominal"])
 
-    def measure_codes(self, codes, mid_periods, rails):
-        sweep = self.sweep
+    def rail_preset(self, band, fine, reference, anchor_rails):
+        """Rail preset from the settled points of the reference band, fitted in fine and moved by the anchors'
+        change from that band; from the anchors alone before a point of that band has settled.
+
+        The rail moved about 1 mV from fine 0 to 63 and far less from one band to the next (ff), against the
+        56 uV within which a point settles in one run.
+        """
+        settled = [(code, dco.settled_rail(self.sweep, result)) for (other, code, condition), result
+                   in self.results.items() if other == reference and condition == "nominal"]
+        if not settled:
+            return dco.interpolate(anchor_rails, band)
+        nearest = sorted(settled, key=lambda item: abs(item[0] - fine))[:3]
+        codes, values = zip(*nearest)
+        curve = numpy.polyfit(codes, values, len(nearest) - 1)
+        shift = dco.interpolate(anchor_rails, band) - dco.interpolate(anchor_rails, reference)
+        return float(numpy.polyval(curve, fine)) + shift
+
+    def measure_codes(self, codes, reference, anchor_rails, mid_periods):
         requests = {}
         for band, fine in codes:
             if (band, fine, "nominal") not in self.results:
-                requests[(band, fine, "nominal")] = (band, fine, "nominal", dco.interpolate(rails, band),
-                                                     dco.interpolate(mid_periods, band))
-        self.results.update(sweep.run(requests))
+                rail = self.rail_preset(band, fine, reference, anchor_rails)
+                requests[(band, fine, "nominal")] = (band, fine, "nominal", rail, dco.interpolate(mid_periods, band))
+        self.results.update(self.sweep.run(requests))
         for (band, fine, condition), result in self.results.items():
             if fine == fit.FINE_MID and condition == "nominal":
                 mid_periods[band] = 1 / result["freq"]
-                rails[band] = dco.settled_rail(sweep, result)
 
     def nearest(self, target):
         return nearest_in(self.table, target, self.bands)
@@ -540,15 +555,18 @@ class LoopFit(fit.DcoFit):
         sweep = self.sweep
         guess = fit.rail_finder(sweep)
         note(f"dco fit: rail finder {guess:.5f} V")
-        mid_periods, rails = self.anchors(guess, target)
+        mid_periods, anchor_rails = self.anchors(guess, target)
         centre = band_estimate(mid_periods, target)
         bands = neighbourhood(centre)
 
-        # a code at the edge of the fitted bands takes the band beyond it as well
+        # The bench's band settles its ends and middle first, whose rails preset every other point. A code at
+        # the edge of the fitted bands takes the band beyond it as well.
         while True:
+            first = [(centre, fine) for fine in (0, fit.FINE_MID, fit.FINE_MAX)]
+            self.measure_codes(first, centre, anchor_rails, mid_periods)
             codes = [(band, fine) for band in bands for fine in NEIGHBOUR_FINES]
             codes += [(centre, fine) for fine in CENTRE_FINES]
-            self.measure_codes(codes, mid_periods, rails)
+            self.measure_codes(codes, centre, anchor_rails, mid_periods)
             points = [point for point in self.points() if point[0] in bands]
             coefficients = fit_local(points, bands)
             centre, _ = nearest_in(local_table(coefficients, bands), target, bands)
@@ -562,8 +580,8 @@ class LoopFit(fit.DcoFit):
         self.code = nearest_in(local_table(coefficients, bands), target, bands)
         band, fine = self.code
         if (band, fine, "nominal") not in self.results:
-            self.results.update(sweep.run({(band, fine, "nominal"): (band, fine, "nominal", self.rail_at(band, fine),
-                                                                     1 / target)}))
+            rail = self.rail_preset(band, fine, band, anchor_rails)
+            self.results.update(sweep.run({(band, fine, "nominal"): (band, fine, "nominal", rail, 1 / target)}))
         rail = dco.settled_rail(sweep, self.results[(band, fine, "nominal")])
         self.results.update(sweep.run({(band, fine, "dither"): (band, fine, "dither", rail, 1 / target)}))
 
