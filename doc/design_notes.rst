@@ -156,7 +156,7 @@ Time step too small in the settling run at ff
 Settling run over its CPU budget (open)
    The settling probe took 24 CPU-seconds for 18 ns at tt with div2 on transistors, which put the 60-cycle run at about 5.3 CPU-minutes. In the settling run div2 only loads the DCO model, whose output ignores its load, so div2 is behavioural there too, which halved the probe. The divider fit first ran twice, once to find the div edge and once with the reference centred on it. The reference moved div by 0.04 ps (23.70 against 23.65 ps from div4, tt), so the fit now runs once with the detector idle, at 30 CPU-seconds.
    The whole settling run then took 3.5 CPU-minutes at tt and 4.1 at ss, by hand, each beside one other simulation. On the final version, with the machine's load average near 9 on 8 cores, it took 4.6, 6.1 and 8.6 CPU-minutes at tt, ss and ff, the loop run taking 3.4, 4.5 and 6.9 of them. The ff figure includes the loop run stopped at 144 ns and repeated at 1.9 ps. A 4 ps maximum step for the behavioural runs failed the models check at tt: the bridges read the 1 ps edges 0.67 ps late, and the sweep's fine steps read up to 1.7 % off because the edges fell between time points.
-=======
+
 Step run from lock
    The step run starts every block on transistors in TRACK at gear 3 (Kp = 1 u), with a minimum gear count of 255 so that the gear stays there, the band and fine word that the probe corrected, the rail and bias nets at the probe's last values, and a 50 ps phase step at the first decision. It runs 13 reference cycles. At tt (``python3 bench/run.py loop --corner tt --workers 3``, transistors) every window held exactly one divider rise, and each of the 10 decisions whose code was applied within the run moved the DCO period by 0.12 to 0.20 % towards a smaller error. The error fell from 53.2 ps by 4.1 to 6.7 ps a cycle and reversed at cycle 10. At ss (N = 24) the same held, with the error falling from 57.5 ps and reversing at cycle 9. The decision is read from early three quarters of a cycle after its reference edge, because the detector retimes early on the falling edge of ref. Read at half a cycle, the last decision before the reversal showed the previous level and was judged wrong. With the 18 ns release the step read 74 ps at tt, because the divider edge was moved by the corrected frequency over its whole time from the start while the sigma-delta adds the word's fraction only from 2.9 ns after the release, so the edge is now moved over its time from the release. At ff the error fell by about 5 ps a cycle and reversed at cycle 11, which the comparison needs one cycle past, so the run has 13 cycles (``python3 bench/run.py loop --corner ff --workers 3``, transistors).
 
@@ -361,3 +361,14 @@ Crossings
 
 DCO supply pushing at ss_cold (open)
    At ss, 0.665 V and -40 °C the DCO pushes 0.76 %/% (0.47 at band 0 rising to 0.76 at band 31) against the specification's 0.25 %/%, and the bias's header current pushes 1.04 %/% (transistors, ``python3 bench/run.py dco --corner ss_cold`` and ``bias --corner ss_cold``). With the rail at 0.476 V the replica is left 23 mV from triode and the amplifier's diode-side input is in triode, so the amplifier's input offset moves with the supply and unbalances the two near-triode replicas. The header's gate-source voltage moves only 0.8 mV for 1% of supply, so the header follows the replica and the error comes from the reference current itself. In probes of the bias alone, wider amplifier loads flipped the error to -1.17 %/%, and a lower stacked-diode node fixed ss_cold (-0.08 %/%) but gave +2.96 %/% at ss and lost the loop at the hot corners. The tt, ss and ff corners work because the two errors partly cancel. A fix needs the replica's drain regulated to the DCO's rail or a header whose current does not depend on its drain voltage, which changes the ports of the bias or the DCO. It is not built yet. The filtered header gate did not change it (0.773 %/%, ``python3 bench/run.py dco --corner ss_cold``), and the resistor reference of the temperature note cut it to 0.12 %/% but broke pushing at ss.
+
+Loop bench CPU and the whole loop at ff
+---------------------------------------
+
+Fit of every band for one band's runs (open)
+   The loop bench's DCO fit made every period point of the model bench's fit, six anchors and 17 points over every band, although the settling run reads only the bench's band and the model's runs from the bench's start never leave it. In the clean-clone CI run of b3fce04 it took 10.8, 9.9 and 13.3 CPU-minutes at tt, ss and ff, and the bench 33.9, 35.9 and 37.3 against 30. The fit now runs mid fine at bands 0, 16 and 31 once each from the rail finder's value and takes the band whose period, interpolated between them, lies nearest the target's. Their first runs came within 0.3 % of the settled frequency at ff, while one band moves it by 2 to 6 %, so they are not settled and are not points of the fit. Fine 0, 31 and 63 of that band settle first. Their rails, fitted in fine and moved by the anchors' change from band to band, preset fine 16 and 48 of the band and both ends of each neighbour, and at ff each of those settled in its first run. The period is fitted over the three bands with an offset and a fine slope for each band and one fine bend, the full fit's form over three neighbouring bands, and a code that falls in an outer band adds the band beyond it. Every other band of the model's parameter file is the bench band's fine curve scaled to a mid-fine period interpolated between the measured bands. No run of the bench reads those bands, and the file says so.
+
+   At ff (``python3 bench/run.py loop --corner ff --workers 1``, by hand, transistors) the fit made 10 nominal points in 19 DCO runs and chose band 7, fine 35, as the full fit had, with a worst error of 0.0043 % over its points. It took 7.9 CPU-minutes, and the bench took 33.8 (probe 6.0, step, settling and spine runs 19.9) against the 26 aimed at by hand. The step run is bound by its step: 44,600 time points over 84 ns at 1.9 ps. Its 18 ns hold and the three reference cycles before the first decision are what keeps the drift with the codes held at 0.016 ps a cycle, and the settling run at ff stopped at 2 ps and ran again at 1.9 ps (next note). The bench is still over its budget at ff.
+
+Time step too small as the sense amplifier fires (open)
+   The settling run at ff stopped at 2 ps at 48.1667 ns in two runs of the bench on the same fit, so the stop is deterministic, and its deck reproduces it alone in 55 CPU-seconds. ngspice reported a last step of 2.5e-24 s, an eighth of its smallest step at a 2 ps maximum, and named no node or device ("cause unrecorded"). The last accepted point lies 5.6 ps after ref crossed mid-rail, with div's rise at the same instant: the sense amplifier's tail had just turned on, x1 and x2 were falling apart from an overshoot of 0.80 and 0.76 V above the 0.735 V supply, and the buffered div edges dp and dm were crossing. The ff step run's stops at 55.05 and 63.05 ns and the whole loop's at 47.09 and 67.31 ns also came within about 10 ps of a reference edge with the loop near balance. The stop therefore needs the latch to fire while its inputs are still switching, which happens only in lock. The detector's nets all carry their wire capacitance. The cause inside the latch's devices was not found within the time set for it, so the runs keep 95 % of the fit's step and the settling run's repeat at 1.9 and 1.5 ps.

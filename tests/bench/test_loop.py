@@ -550,3 +550,65 @@ class UnjudgedParts(unittest.TestCase):
                "model_error_pct = 3.2\nmodel_error_peak_to_peak_pct = 12\n")
         self.assertEqual(loop.unjudged_parts(log), [log.splitlines()[1]])
         self.assertEqual(loop.unjudged_parts("model_error_pct = 3.2\n"), [])
+
+
+class ReducedFitRuns(unittest.TestCase):
+    """LoopFit.run on a synthetic DCO whose rail is linear in band and fine."""
+
+    @staticmethod
+    def period(band, fine):
+        return 1 / (3.0e9 * 1.035 ** band * (1 + 0.0017 * fine))
+
+    @staticmethod
+    def rail(band, fine):
+        return 0.46 - 20e-6 * band + 16e-6 * fine
+
+    def run_fit(self, target):
+        test = self
+        requested = []
+
+        class Sweep:
+            slope = -1 / 7
+            prefix = "fit_"
+            bias = {"nominal": {"vbp": 0.5}}
+
+            def deck(self, band, fine, supply, rail, period, stop):
+                return band, fine, rail
+
+            def measure(self, folder, supply):
+                band, fine, rail = folder
+                return {"freq": 1 / test.period(band, fine), "drift": self.slope * (rail - test.rail(band, fine))}
+
+            def run(self, requests, power=False):
+                requested.append(requests)
+                # dither moves the period by exactly one fine unit
+                return {key: {"freq": 1 / test.period(band, fine + (supply == "dither")), "preset": rail,
+                              "drift": self.slope * (rail - test.rail(band, fine))}
+                        for key, (band, fine, supply, rail, _) in requests.items()}
+
+        dco_fit = loop.LoopFit.__new__(loop.LoopFit)
+        dco_fit.bench = types.SimpleNamespace(run_points=lambda points: [point[1] for point in points])
+        dco_fit.sweep, dco_fit.results = Sweep(), {}
+        with mock.patch.object(fit, "rail_finder", lambda sweep: 0.46):
+            dco_fit.run(target=target)
+        return dco_fit, requested
+
+    def test_bench_band_and_neighbours_only(self):
+        table = {(band, fine): self.period(band, fine) for band in range(fit.BANDS) for fine in range(64)}
+        for target in (4e9, 5e9, 6e9):
+            with self.subTest(target=target):
+                dco_fit, requested = self.run_fit(target)
+                self.assertEqual(dco_fit.code, fit.nearest_code(table, target))
+                band = dco_fit.code[0]
+                self.assertIn(band, dco_fit.bands[1:-1] if 0 < band < fit.BANDS - 1 else dco_fit.bands)
+                codes = {key[:2] for requests in requested for key in requests}
+                self.assertTrue(all(code[0] in dco_fit.bands for code in codes))
+                self.assertLess(abs(dco_fit.error[0]), 0.01)
+                self.assertAlmostEqual(dco_fit.dither_unit, 1.0, delta=0.01)
+                self.assertEqual(len(dco_fit.table), fit.BANDS * 64)
+
+    def test_settled_rails_preset_the_later_points(self):
+        _, requested = self.run_fit(5e9)
+        for requests in requested[1:]:
+            for band, fine, _, rail, _ in requests.values():
+                self.assertAlmostEqual(rail, self.rail(band, fine), delta=1e-9)
