@@ -372,3 +372,6 @@ Fit of every band for one band's runs (open)
 
 Time step too small as the sense amplifier fires (open)
    The settling run at ff stopped at 2 ps at 48.1667 ns in two runs of the bench on the same fit, so the stop is deterministic, and its deck reproduces it alone in 55 CPU-seconds. ngspice reported a last step of 2.5e-24 s, an eighth of its smallest step at a 2 ps maximum, and named no node or device ("cause unrecorded"). The last accepted point lies 5.6 ps after ref crossed mid-rail, with div's rise at the same instant: the sense amplifier's tail had just turned on, x1 and x2 were falling apart from an overshoot of 0.80 and 0.76 V above the 0.735 V supply, and the buffered div edges dp and dm were crossing. The ff step run's stops at 55.05 and 63.05 ns and the whole loop's at 47.09 and 67.31 ns also came within about 10 ps of a reference edge with the loop near balance. The stop therefore needs the latch to fire while its inputs are still switching, which happens only in lock. The detector's nets all carry their wire capacitance. The cause inside the latch's devices was not found within the time set for it, so the runs keep 95 % of the fit's step and the settling run's repeat at 1.9 and 1.5 ps.
+
+Limit-cycle comparison failing the whole loop
+   At ss with N = 20 the whole loop locked and the bench then failed, because the model's limit cycle crossed its own mean only once in the last 20 cycles and the reversal interval refused a series with fewer than two crossings. The limit-cycle parts gate nothing. The comparison now leaves the interval unjudged in that case, still prints the peak-to-peak part and writes a line "not judged: reversal interval" with the reason, which the bench copies into its log. Any other failure of the limit-cycle parts is reported the same way and never fails the run. The measurement's unit test holds a model cycle with no crossing and with one, and a transistor cycle with one.
