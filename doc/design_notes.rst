@@ -371,7 +371,37 @@ Fit of every band for one band's runs (open)
    At ff (``python3 bench/run.py loop --corner ff --workers 1``, by hand, transistors) the fit made 10 nominal points in 19 DCO runs and chose band 7, fine 35, as the full fit had, with a worst error of 0.0043 % over its points. It took 7.9 CPU-minutes, and the bench took 33.8 (probe 6.0, step, settling and spine runs 19.9) against the 26 aimed at by hand. The step run is bound by its step: 44,600 time points over 84 ns at 1.9 ps. Its 18 ns hold and the three reference cycles before the first decision are what keeps the drift with the codes held at 0.016 ps a cycle, and the settling run at ff stopped at 2 ps and ran again at 1.9 ps (next note). The bench is still over its budget at ff.
 
 Time step too small as the sense amplifier fires (open)
-   The settling run at ff stopped at 2 ps at 48.1667 ns in two runs of the bench on the same fit, so the stop is deterministic, and its deck reproduces it alone in 55 CPU-seconds. ngspice reported a last step of 2.5e-24 s, an eighth of its smallest step at a 2 ps maximum, and named no node or device ("cause unrecorded"). The last accepted point lies 5.6 ps after ref crossed mid-rail, with div's rise at the same instant: the sense amplifier's tail had just turned on, x1 and x2 were falling apart from an overshoot of 0.80 and 0.76 V above the 0.735 V supply, and the buffered div edges dp and dm were crossing. The ff step run's stops at 55.05 and 63.05 ns and the whole loop's at 47.09 and 67.31 ns also came within about 10 ps of a reference edge with the loop near balance. The stop therefore needs the latch to fire while its inputs are still switching, which happens only in lock. The detector's nets all carry their wire capacitance. The cause inside the latch's devices was not found within the time set for it, so the runs keep 95 % of the fit's step and the settling run's repeat at 1.9 and 1.5 ps.
+   The settling run at ff stopped at 2 ps at 48.1667 ns in two runs of the bench on the same fit, so the stop is deterministic, and its deck reproduces it alone in 55 CPU-seconds. ngspice reported a last step of 2.5e-24 s, an eighth of its smallest step at a 2 ps maximum, and named no node or device ("cause unrecorded"). The last accepted point lies 5.6 ps after ref crossed mid-rail, with div's rise at the same instant: the sense amplifier's tail had just turned on, x1 and x2 were falling apart from an overshoot of 0.80 and 0.76 V above the 0.735 V supply, and the buffered div edges dp and dm were crossing. The ff step run's stops at 55.05 and 63.05 ns and the whole loop's at 47.09 and 67.31 ns also came within about 10 ps of a reference edge with the loop near balance. The stop therefore needs the latch to fire while its inputs are still switching, which happens only in lock. The logic's only event near it was a gear output whose 10 ps ramp had begun 4.5 ps before, on a net that loads only a monitor, and the step run's stops came with the gear held. The detector's nets all carry their wire capacitance. The cause inside the latch's devices was not found within the time set for it, so the runs keep 95 % of the fit's step and the settling run's repeat at 1.9 and 1.5 ps.
 
 Limit-cycle comparison failing the whole loop
    At ss with N = 20 the whole loop locked and the bench then failed, because the model's limit cycle crossed its own mean only once in the last 20 cycles and the reversal interval refused a series with fewer than two crossings. The limit-cycle parts gate nothing. The comparison now leaves the interval unjudged in that case, still prints the peak-to-peak part and writes a line "not judged: reversal interval" with the reason, which the bench copies into its log. Any other failure of the limit-cycle parts is reported the same way and never fails the run. The measurement's unit test holds a model cycle with no crossing and with one, and a transistor cycle with one.
+
+Whole loop at ff with N = 16 and 20
+   The two whole-loop runs that had stopped on a time step too small at 2 ps were run again at 95 % of the fit's step, with the reduced fit (``BENCH_WORKERS=1 make loop CORNER=ff N=16`` and ``N=20`` at the lowest priority, on 374c31d, whose loop deck is the final one, transistors). Both ran their 60 cycles without a stop and locked with no slip:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - N
+        - Lock from cycle
+        - Phase error (last 20)
+        - Worst error (last 20)
+        - model_error_pct on the start
+        - Limit cycle, peak-to-peak / reversal interval
+        - CPU-minutes
+      * - 16 (4.0 GHz)
+        - 24.0
+        - +1.54 ps
+        - 3.49 ps
+        - 15.40 % of 10.9 ps over 5 cycles
+        - 4.1 % / 9.1 %
+        - 50.6
+      * - 20 (5.0 GHz)
+        - 24.0
+        - +1.76 ps
+        - 4.22 ps
+        - 22.19 % of 13.9 ps over 5 cycles
+        - 17.1 % / 16.7 %
+        - 54.0
+
+   The whole loop starts 15 ps from balance and reverses at cycle 3, so its start part averages only five cycles of a small step and reads far higher than the step run's figure (1.34 % of 46.4 ps at ff). It gates nothing here. At N = 20 the fit took band 14 as well, because the target's code fell in band 16 at the edge of the first three bands.
