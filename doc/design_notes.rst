@@ -404,4 +404,4 @@ Whole loop at ff with N = 16 and 20
         - 17.1 % / 16.7 %
         - 54.0
 
-   The whole loop starts 15 ps from balance and reverses at cycle 3, so its start part averages only five cycles of a small step and reads far higher than the step run's figure (1.34 % of 46.4 ps at ff). It gates nothing here. At N = 20 the fit took band 14 as well, because the target's code fell in band 16 at the edge of the first three bands.
+   The whole loop starts 15 ps from balance and reverses at cycle 3, so its start part averages only five cycles of a small step and reads far higher than the step run's figure (1.34 % of 46.4 ps at ff). It gates nothing here. At N = 20 the anchors placed the target in band 15, the code fell in band 16 at the edge of bands 14 to 16, and the fit took band 17 as well.
