@@ -368,7 +368,33 @@ Loop bench CPU and the whole loop at ff
 Fit of every band for one band's runs (open)
    The loop bench's DCO fit made every period point of the model bench's fit, six anchors and 17 points over every band, although the settling run reads only the bench's band and the model's runs from the bench's start never leave it. In the clean-clone CI run of b3fce04 it took 10.8, 9.9 and 13.3 CPU-minutes at tt, ss and ff, and the bench 33.9, 35.9 and 37.3 against 30. The fit now runs mid fine at bands 0, 16 and 31 once each from the rail finder's value and takes the band whose period, interpolated between them, lies nearest the target's. Their first runs came within 0.3 % of the settled frequency at ff, while one band moves it by 2 to 6 %, so they are not settled and are not points of the fit. Fine 0, 31 and 63 of that band settle first. Their rails, fitted in fine and moved by the anchors' change from band to band, preset fine 16 and 48 of the band and both ends of each neighbour, and at ff each of those settled in its first run. The period is fitted over the three bands with an offset and a fine slope for each band and one fine bend, the full fit's form over three neighbouring bands, and a code that falls in an outer band adds the band beyond it. Every other band of the model's parameter file is the bench band's fine curve scaled to a mid-fine period interpolated between the measured bands. No run of the bench reads those bands, and the file says so.
 
-   At ff (``python3 bench/run.py loop --corner ff --workers 1``, by hand, transistors) the fit made 10 nominal points in 19 DCO runs and chose band 7, fine 35, as the full fit had, with a worst error of 0.0043 % over its points. It took 7.9 CPU-minutes, and the bench took 33.8 (probe 6.0, step, settling and spine runs 19.9) against the 26 aimed at by hand. The step run is bound by its step: 44,600 time points over 84 ns at 1.9 ps. Its 18 ns hold and the three reference cycles before the first decision are what keeps the drift with the codes held at 0.016 ps a cycle, and the settling run at ff stopped at 2 ps and ran again at 1.9 ps (next note). The bench is still over its budget at ff.
+   By hand (``python3 bench/run.py loop --corner C --workers 1``, transistors, beside up to two whole-loop runs on a machine loaded to about 8 on 8 cores) the fit made 10 nominal points at each corner and chose the full fit's codes, band 19, fine 27 at tt, band 30, fine 29 at ss and band 7, fine 35 at ff, with worst errors of -0.0009, -0.0165 and +0.0043 % over its points. At ff it settled in 19 DCO runs. It took 7.0, 7.6 and 7.9 CPU-minutes against 10.8, 9.9 and 13.3 in the CI run:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - Fit
+        - Probe
+        - Step, settling and spine runs
+        - Bench, CPU-minutes
+      * - tt (N = 20)
+        - 7.0
+        - 4.4
+        - 17.9
+        - 29.3
+      * - ss (N = 24)
+        - 7.6
+        - 5.5
+        - 20.2
+        - 33.3
+      * - ff (N = 16)
+        - 7.9
+        - 6.0
+        - 19.9
+        - 33.8
+
+   Every row's figure was printed at each corner and every run passed (settling runs locked from cycle 24 with +1.99, +0.51 and +1.49 ps, step runs 11, 11 and 12 right of 11, 11 and 12 judged, model_error_pct 3.58, 1.15 and 1.34 %). The bench is still about 3 to 8 CPU-minutes over the 26 aimed at by hand. The runs after the fit did not change and are bound by their steps: the ff step run writes 44,600 time points over 84 ns at 1.9 ps, and its 18 ns hold and the three reference cycles before the first decision are what keep the drift with the codes held at 0.016 ps a cycle. The ff settling run also stopped at 2 ps and ran again at 1.9 ps (next note).
 
 Time step too small as the sense amplifier fires (open)
    The settling run at ff stopped at 2 ps at 48.1667 ns in two runs of the bench on the same fit, so the stop is deterministic, and its deck reproduces it alone in 55 CPU-seconds. ngspice reported a last step of 2.5e-24 s, an eighth of its smallest step at a 2 ps maximum, and named no node or device ("cause unrecorded"). The last accepted point lies 5.6 ps after ref crossed mid-rail, with div's rise at the same instant: the sense amplifier's tail had just turned on, x1 and x2 were falling apart from an overshoot of 0.80 and 0.76 V above the 0.735 V supply, and the buffered div edges dp and dm were crossing. The ff step run's stops at 55.05 and 63.05 ns and the whole loop's at 47.09 and 67.31 ns also came within about 10 ps of a reference edge with the loop near balance. The stop therefore needs the latch to fire while its inputs are still switching, which happens only in lock. The logic's only event near it was a gear output whose 10 ps ramp had begun 4.5 ps before, on a net that loads only a monitor, and the step run's stops came with the gear held. The detector's nets all carry their wire capacitance. The cause inside the latch's devices was not found within the time set for it, so the runs keep 95 % of the fit's step and the settling run's repeat at 1.9 and 1.5 ps.
