@@ -352,8 +352,8 @@ def level_reader(wave, signal, threshold):
 
 # reduced DCO fit
 
-# The bench's band takes five fine codes and its neighbours the two ends, which leaves the fit two points
-# more than terms on the bench's band alone.
+# The bench's band takes five fine codes and each neighbour its two ends, which leaves two points more than
+# the fit's terms, both on the bench's band.
 CENTRE_FINES = (0, 16, fit.FINE_MID, 48, fit.FINE_MAX)
 NEIGHBOUR_FINES = (0, fit.FINE_MAX)
 
