@@ -156,7 +156,7 @@ Time step too small in the settling run at ff
 Settling run over its CPU budget (open)
    The settling probe took 24 CPU-seconds for 18 ns at tt with div2 on transistors, which put the 60-cycle run at about 5.3 CPU-minutes. In the settling run div2 only loads the DCO model, whose output ignores its load, so div2 is behavioural there too, which halved the probe. The divider fit first ran twice, once to find the div edge and once with the reference centred on it. The reference moved div by 0.04 ps (23.70 against 23.65 ps from div4, tt), so the fit now runs once with the detector idle, at 30 CPU-seconds.
    The whole settling run then took 3.5 CPU-minutes at tt and 4.1 at ss, by hand, each beside one other simulation. On the final version, with the machine's load average near 9 on 8 cores, it took 4.6, 6.1 and 8.6 CPU-minutes at tt, ss and ff, the loop run taking 3.4, 4.5 and 6.9 of them. The ff figure includes the loop run stopped at 144 ns and repeated at 1.9 ps. A 4 ps maximum step for the behavioural runs failed the models check at tt: the bridges read the 1 ps edges 0.67 ps late, and the sweep's fine steps read up to 1.7 % off because the edges fell between time points.
-=======
+
 Step run from lock
    The step run starts every block on transistors in TRACK at gear 3 (Kp = 1 u), with a minimum gear count of 255 so that the gear stays there, the band and fine word that the probe corrected, the rail and bias nets at the probe's last values, and a 50 ps phase step at the first decision. It runs 13 reference cycles. At tt (``python3 bench/run.py loop --corner tt --workers 3``, transistors) every window held exactly one divider rise, and each of the 10 decisions whose code was applied within the run moved the DCO period by 0.12 to 0.20 % towards a smaller error. The error fell from 53.2 ps by 4.1 to 6.7 ps a cycle and reversed at cycle 10. At ss (N = 24) the same held, with the error falling from 57.5 ps and reversing at cycle 9. The decision is read from early three quarters of a cycle after its reference edge, because the detector retimes early on the falling edge of ref. Read at half a cycle, the last decision before the reversal showed the previous level and was judged wrong. With the 18 ns release the step read 74 ps at tt, because the divider edge was moved by the corrected frequency over its whole time from the start while the sigma-delta adds the word's fraction only from 2.9 ns after the release, so the edge is now moved over its time from the release. At ff the error fell by about 5 ps a cycle and reversed at cycle 11, which the comparison needs one cycle past, so the run has 13 cycles (``python3 bench/run.py loop --corner ff --workers 3``, transistors).
 
@@ -373,3 +373,73 @@ Temperature ramp beyond the fine range (open)
 
 Supply ripple below the rail's corner (open)
    With 7 mV of ripple the time interval error at the spine ends reached 18.0 / 18.6 / 13.3 ps peak to peak at 30 MHz, 64.8 / 76.7 / 42.9 ps at 10 MHz and 1131 / 1396 / 933 ps at 1 MHz at tt / ss / ff (model fed by transistor runs of the DCO at each frequency, ``python3 bench/report_ripple.py --run`` on the last sign-off run's parameter files). The specification's 12 ps holds at 100 MHz (6.36 / 10.05 / 3.95 ps) and above. The DCO's response to the supply is 0.047 / 0.023 / 0.052 at 100 MHz but 0.13 to 0.22 at 10 MHz (tone runs) and 0.20 / 0.25 / 0.15 with the header gate moved with the supply (offset runs), because the bias regulates only below the 1 kHz corner of the gate's filter and the rail's low-pass (5.3 ns at tt) no longer helps. The swing of 0.13 to 0.25 % of frequency is far beyond gear 5's proportional step (0.005 %) and faster than its integral step slews (about 0.3 % a microsecond at tt), so the loop falls behind. Lock held in every run. A DCO rail regulated against the supply up to a few tens of MHz, or a gear-5 integral step that follows the swing at the cost of random jitter, would be needed, and neither was tried.
+
+Loop bench CPU and the whole loop at ff
+---------------------------------------
+
+Fit of every band for one band's runs (open)
+   The loop bench's DCO fit made every period point of the model bench's fit, six anchors and 17 points over every band, although the settling run reads only the bench's band and the model's runs from the bench's start never leave it. In the clean-clone CI run of b3fce04 it took 10.8, 9.9 and 13.3 CPU-minutes at tt, ss and ff, and the bench 33.9, 35.9 and 37.3 against 30. The fit now runs mid fine at bands 0, 16 and 31 once each from the rail finder's value and takes the band whose period, interpolated between them, lies nearest the target's. Their first runs came within 0.3 % of the settled frequency at ff, while one band moves it by 2 to 6 %, so they are not settled and are not points of the fit. Fine 0, 31 and 63 of that band settle first. Their rails, fitted in fine and moved by the anchors' change from band to band, preset fine 16 and 48 of the band and both ends of each neighbour, and at ff each of those settled in its first run. The period is fitted over the three bands with an offset and a fine slope for each band and one fine bend, the full fit's form over three neighbouring bands, and a code that falls in an outer band adds the band beyond it. Every other band of the model's parameter file is the bench band's fine curve scaled to a mid-fine period interpolated between the measured bands. No run of the bench reads those bands, and the file says so.
+
+   By hand (``python3 bench/run.py loop --corner C --workers 1``, transistors, beside up to two whole-loop runs on a machine loaded to about 8 on 8 cores) the fit made 10 nominal points at each corner and chose the full fit's codes, band 19, fine 27 at tt, band 30, fine 29 at ss and band 7, fine 35 at ff, with worst errors of -0.0009, -0.0165 and +0.0043 % over its points. At ff it settled in 19 DCO runs. It took 7.0, 7.6 and 7.9 CPU-minutes against 10.8, 9.9 and 13.3 in the CI run:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - Fit
+        - Probe
+        - Step, settling and spine runs
+        - Bench, CPU-minutes
+      * - tt (N = 20)
+        - 7.0
+        - 4.4
+        - 17.9
+        - 29.3
+      * - ss (N = 24)
+        - 7.6
+        - 5.5
+        - 20.2
+        - 33.3
+      * - ff (N = 16)
+        - 7.9
+        - 6.0
+        - 19.9
+        - 33.8
+
+   Every row's figure was printed at each corner and every run passed (settling runs locked from cycle 24 with +1.99, +0.51 and +1.49 ps, step runs 11, 11 and 12 right of 11, 11 and 12 judged, model_error_pct 3.58, 1.15 and 1.34 %). The bench is still about 3 to 8 CPU-minutes over the 26 aimed at by hand. The runs after the fit did not change and are bound by their steps: the ff step run writes 44,600 time points over 84 ns at 1.9 ps, and its 18 ns hold and the three reference cycles before the first decision are what keep the drift with the codes held at 0.016 ps a cycle. The ff settling run also stopped at 2 ps and ran again at 1.9 ps (next note).
+
+Time step too small as the sense amplifier fires (open)
+   The settling run at ff stopped at 2 ps at 48.1667 ns in two runs of the bench on the same fit, so the stop is deterministic, and its deck reproduces it alone in 55 CPU-seconds. ngspice reported a last step of 2.5e-24 s, an eighth of its smallest step at a 2 ps maximum, and named no node or device ("cause unrecorded"). The last accepted point lies 5.6 ps after ref crossed mid-rail, with div's rise at the same instant: the sense amplifier's tail had just turned on, x1 and x2 were falling apart from an overshoot of 0.80 and 0.76 V above the 0.735 V supply, and the buffered div edges dp and dm were crossing. The ff step run's stops at 55.05 and 63.05 ns and the whole loop's at 47.09 and 67.31 ns also came within about 10 ps of a reference edge with the loop near balance. The stop therefore needs the latch to fire while its inputs are still switching, which happens only in lock. The logic's only event near it was a gear output whose 10 ps ramp had begun 4.5 ps before, on a net that loads only a monitor, and the step run's stops came with the gear held. The detector's nets all carry their wire capacitance. The cause inside the latch's devices was not found within the time set for it, so the runs keep 95 % of the fit's step and the settling run's repeat at 1.9 and 1.5 ps.
+
+Limit-cycle comparison failing the whole loop
+   At ss with N = 20 the whole loop locked and the bench then failed, because the model's limit cycle crossed its own mean only once in the last 20 cycles and the reversal interval refused a series with fewer than two crossings. The limit-cycle parts gate nothing. The comparison now leaves the interval unjudged in that case, still prints the peak-to-peak part and writes a line "not judged: reversal interval" with the reason, which the bench copies into its log. Any other failure of the limit-cycle parts is reported the same way and never fails the run. The measurement's unit test holds a model cycle with no crossing and with one, and a transistor cycle with one.
+
+Whole loop at ff with N = 16 and 20
+   The two whole-loop runs that had stopped on a time step too small at 2 ps were run again at 95 % of the fit's step, with the reduced fit (``BENCH_WORKERS=1 make loop CORNER=ff N=16`` and ``N=20`` at the lowest priority, on 374c31d, whose loop deck is the final one, transistors). Both ran their 60 cycles without a stop and locked with no slip:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - N
+        - Lock from cycle
+        - Phase error (last 20)
+        - Worst error (last 20)
+        - model_error_pct on the start
+        - Limit cycle, peak-to-peak / reversal interval
+        - CPU-minutes
+      * - 16 (4.0 GHz)
+        - 24.0
+        - +1.54 ps
+        - 3.49 ps
+        - 15.40 % of 10.9 ps over 5 cycles
+        - 4.1 % / 9.1 %
+        - 50.6
+      * - 20 (5.0 GHz)
+        - 24.0
+        - +1.76 ps
+        - 4.22 ps
+        - 22.19 % of 13.9 ps over 5 cycles
+        - 17.1 % / 16.7 %
+        - 54.0
+
+   The whole loop starts 15 ps from balance and reverses at cycle 3, so its start part averages only five cycles of a small step and reads far higher than the step run's figure (1.34 % of 46.4 ps at ff). It gates nothing here. At N = 20 the anchors placed the target in band 15, the code fell in band 16 at the edge of bands 14 to 16, and the fit took band 17 as well.
