@@ -4,7 +4,7 @@ PYTHON ?= python3
 JOBS ?= 4
 BLOCKS := dco bias prescaler counter bbpd spine_path delay_line skew_cmp
 
-.PHONY: all tools test blocks loop spine signoff wires clean
+.PHONY: all tools test blocks loop spine flow signoff wires clean
 
 all: tools cosim model
 
@@ -32,6 +32,10 @@ loop: tools cosim
 
 spine: tools model
 	$(PYTHON) bench/run.py spine --corner $(CORNER)
+
+# the logic through the stock OpenROAD flow, under build/flow
+flow:
+	$(PYTHON) bench/run.py flow
 
 signoff: all
 	signoff run signoff/dart_spine.toml

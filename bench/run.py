@@ -10,7 +10,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from common import BenchError  # noqa: E402
 
-BENCHES = ("dco", "bias", "prescaler", "counter", "bbpd", "loop", "model", "logic", "noise", "drift", "spine",
+BENCHES = ("dco", "bias", "prescaler", "counter", "bbpd", "loop", "model", "logic", "flow", "noise", "drift", "spine",
            "spine_path", "delay_line", "skew_cmp")
 
 
