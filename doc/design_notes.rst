@@ -361,3 +361,18 @@ Crossings
 
 DCO supply pushing at ss_cold (open)
    At ss, 0.665 V and -40 °C the DCO pushes 0.76 %/% (0.47 at band 0 rising to 0.76 at band 31) against the specification's 0.25 %/%, and the bias's header current pushes 1.04 %/% (transistors, ``python3 bench/run.py dco --corner ss_cold`` and ``bias --corner ss_cold``). With the rail at 0.476 V the replica is left 23 mV from triode and the amplifier's diode-side input is in triode, so the amplifier's input offset moves with the supply and unbalances the two near-triode replicas. The header's gate-source voltage moves only 0.8 mV for 1% of supply, so the header follows the replica and the error comes from the reference current itself. In probes of the bias alone, wider amplifier loads flipped the error to -1.17 %/%, and a lower stacked-diode node fixed ss_cold (-0.08 %/%) but gave +2.96 %/% at ss and lost the loop at the hot corners. The tt, ss and ff corners work because the two errors partly cancel. A fix needs the replica's drain regulated to the DCO's rail or a header whose current does not depend on its drain voltage, which changes the ports of the bias or the DCO. It is not built yet. The filtered header gate did not change it (0.773 %/%, ``python3 bench/run.py dco --corner ss_cold``), and the resistor reference of the temperature note cut it to 0.12 %/% but broke pushing at ss.
+
+Logic layout
+------------
+
+Pulse counter mapped to a half-adder ripple
+   The stock flow maps every sum to the kit's half- and full-adder cells. The 12-bit div4_clk pulse counter became a ripple of eleven half adders, 145 ps short of the 387.2 ps div4_clk period at the slow corner before placement (OpenSTA on the synthesised netlist, SS Liberty at 0.63 V and 100 °C, 5% derate). The flow now leaves those cells out (ADDER_MAP_FILE empty), and the counter met its period in the same check.
+
+Sigma-delta sum too slow at the band search's top rate
+   div4_clk is constrained at the DCO's top band at ff divided by 4 (10.328 GHz / 4), because the band search and the open-loop overrides run every register of that domain at that rate. abc mapped the 10-bit accumulator sum as a ripple of majority cells, 58 ps short after placement at the slow corner. A prefix tree written out in the RTL was turned back into the same ripple by abc. The upper five bits are now summed for both carries and selected by the lower half's carry, with keep on both sums so that synthesis does not merge them again. The function is unchanged (Yosys equivalence check against the plain sum), and in the routed layout the sum has 23.9 ps of setup slack at the slow corner and the counter 25.8 ps (OpenSTA on the final database and its extracted parasitics).
+
+Word load path over half a div4_clk period (open)
+   The word's toggle is taken on the falling div4_clk edge, and the fine and fraction registers must see the load on the next rising edge. At 387.2 ps that leaves 193.6 ps, and the path (synchroniser flop, XOR with toggle_seen, OR with running, a buffer for 17 loads and a two-level mux) missed by 65 ps after clock tree synthesis at the slow corner, of which about 30 ps is the inverted clock's later arrival at the falling-edge flop, and by 63.6 ps in the routed layout (``python3 bench/run.py flow``). It is the design's only negative setup slack, and the fast corner has 56.0 ps. Keep attributes that asked for a mux in place of the XOR and a one-level load mux were undone by abc (the miss was 40 ps before placement either way), so they are not in the product. The fix is in the crossing itself: forming the changed-toggle flag ahead of the falling-edge flop, so that its output drives the load with no logic, or a load one rising edge later, which adds a div4_clk period to the loop latency and must be rerun through the loop bench. The flow's figures stand until then.
+
+Flow over its time budget (open)
+   The whole flow took 51.6 minutes of wall time at two threads against the plan's 20, on this machine with a load average near 8. Detailed routing took 36.9 minutes (71 CPU-minutes): the first iteration left 2191 violations, mostly end-of-line keep-out on M2, and took 12.9 minutes, the second 10.9. Pin access ran twice, in global and in detailed routing, for about 4 minutes each. A core utilisation of 50% with a placement density of 0.65 left 2305 violations after the first iteration and was stopped. Lowering the cell count is the lever left, because the stock scripts always repeat pin access.
