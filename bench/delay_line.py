@@ -3,12 +3,17 @@ from fit import children_cpu, fill
 
 
 CODE_PERIOD = 0.4e-9
-# Each code is held from a preset start and read on the out rises of the second and third root cycles,
-# which must agree within SETTLED_SPREAD; the first rise after the start read up to 1 ps short (tt),
-# because the switched loads start discharged. The run ends just after the fourth root rise, so that
-# the supply current can be averaged over two whole cycles.
-CODE_STOP = 1.26e-9
-CODE_FROM = CODE_PERIOD + 20e-12
+# Each code is held from a preset start and read on the first out rise. The root clock starts after the
+# lines have settled from the all-zero start: with its first rise at 20 ps that rise read up to 1 ps short,
+# with 150 ps within 0.03 ps of the rises after it (tt and ss). The run of the fine codes at coarse 4 also
+# reads the second rise, and the two must agree within SETTLED_SPREAD. A run ends a tail after the last
+# root rise it reads, which covers its slowest code at ss with margin. When the line's supply power is
+# wanted, the run that holds coarse 4 at fine 0 runs two whole cycles, over which it is averaged.
+CODE_CLOCK = 0.15e-9
+CODE_FROM = CODE_CLOCK
+CODE_TAIL = 0.13e-9
+CODE_TAIL_COARSE = 15e-12
+CODE_TAIL_FINE = 3.5e-12
 LINES_PER_RUN = 8
 # 3 ps moved delays by 1 ps and steps by 3 % against 1 ps at tt; 1.5 ps is the compromise with CPU time
 MAX_STEP = 1.5e-12
@@ -19,7 +24,7 @@ TAIL = 0.5e-9
 
 CARRY_PERIOD = 1 / 3e9
 # a step that is not a whole number of periods moves the load toggle against the clock from one step to the next
-CARRY_STEP = 5.3 * CARRY_PERIOD
+CARRY_STEP = 4.3 * CARRY_PERIOD
 CARRY_FIRST = 0.2e-9
 CARRY_SETTLE_AFTER = 1.5e-9
 CARRY_NEXT_AFTER = 0.7e-9
@@ -27,6 +32,7 @@ CARRY_NEXT_AFTER = 0.7e-9
 # up to 8/3, fine steps down to 8/0 and the carry down to 7/5 (coarse/fine)
 CARRY_RUNS = {"carry": ((7, 7), (7, 8), (8, 3), (8, 2), (8, 1), (8, 0), (7, 5))}
 RUNT_FRACTION = 0.4
+
 
 
 # decks
@@ -56,10 +62,34 @@ def padded(codes):
     return codes + [codes[-1]] * (LINES_PER_RUN - len(codes))
 
 
-def codes_params(codes):
+def checked(codes):
+    """Whether a held-code run reads two rises of each line: the run of the fine codes at coarse 4."""
+    return all(coarse == MIDDLE_COARSE[0] and fine > 0 for coarse, fine in codes)
+
+
+def code_stop(codes, power=False):
+    """End of a held-code run: a tail after the last root rise it reads, longer for slower codes."""
+    tail = CODE_TAIL + max(CODE_TAIL_COARSE * coarse + CODE_TAIL_FINE * fine for coarse, fine in codes)
+    if power and (MIDDLE_COARSE[0], 0) in codes:
+        return CODE_CLOCK + 2 * CODE_PERIOD + 0.05e-9
+    if checked(codes):
+        return CODE_CLOCK + CODE_PERIOD + tail
+    return CODE_CLOCK + tail
+
+
+def first_delay(pairs, start, stop):
+    """The delay of the first out rise in [start, stop)."""
+    inside = [delay for time, delay in pairs if start <= time < stop]
+    if not inside:
+        fail(f"no out rise between {start * 1e9:.3f} and {stop * 1e9:.3f} ns")
+    return inside[0]
+
+
+def codes_params(codes, power=False):
     """.param values of the held-code deck, line k at the k-th code."""
-    params = {"period": CODE_PERIOD, "stop": CODE_STOP, "max_step": MAX_STEP}
-    for index, (coarse, fine) in enumerate(padded(codes)):
+    codes = padded(codes)
+    params = {"period": CODE_PERIOD, "clock_delay": CODE_CLOCK, "stop": code_stop(codes, power), "max_step": MAX_STEP}
+    for index, (coarse, fine) in enumerate(codes):
         if not (0 <= coarse <= 15 and 0 <= fine <= 8):
             fail(f"code {coarse}/{fine} is out of range")
         params.update({f"code{index}_coarse{bit}": coarse >> bit & 1 for bit in range(4)})
@@ -147,45 +177,51 @@ def pulse_figures(rises, falls, period, fine_step, marks):
 
 # runs
 
-def steps_points(bench):
+def steps_points(bench, power=False):
     """The held-code runs of steps(), as (name, deck, outputs) for Bench.run_points, and their codes."""
     codes = table_codes()
     groups = [codes[index:index + LINES_PER_RUN] for index in range(0, len(codes), LINES_PER_RUN)]
     points = []
     for number, group in enumerate(groups):
-        deck = fill("delay_codes", codes_params(group), codes_presets(group, bench.vdd), (bench.header, bench.netlist))
+        deck = fill("delay_codes", codes_params(group, power), codes_presets(group, bench.vdd),
+                    (bench.header, bench.netlist))
         points.append((f"codes{number}", deck, ["wave.txt"]))
     return points, groups
 
 
-def steps(bench):
-    """Delay from root to out of every coarse code at fine 0 and of every fine code at coarse 4 and 12.
+def steps(bench, power=False):
+    """Delay from root to out of every coarse code at fine 0 and of every fine code at coarse 4 and 12,
+    and with power the line's supply power at coarse 4, fine 0.
 
     Each code is held by its own line from preset code latches, eight lines to a run, at 2.5 GHz.
     """
     started = children_cpu()
-    points, groups = steps_points(bench)
-    result = steps_read(bench, list(zip(groups, bench.run_points(points))))
+    points, groups = steps_points(bench, power)
+    result = steps_read(bench, list(zip(groups, bench.run_points(points))), power)
     result["cpu_s"] = children_cpu() - started
     return result
 
 
-def steps_read(bench, runs):
+def steps_read(bench, runs, power=False):
     """The figures of steps() from (codes, folder) of each held-code run."""
     delays = {}
-    power = None
+    supply = None
     for codes, folder in runs:
         wave = folder / "wave.txt"
+        stop = code_stop(codes, power)
         for index, code in enumerate(codes):
             root = f"v(root{index})"
             pairs = pair_delays(bench.edge_times(wave, root), bench.edge_times(wave, f"v(out{index})"), CODE_PERIOD)
-            delays[code] = settled_delay(pairs, CODE_FROM, CODE_STOP)
-            if code == (MIDDLE_COARSE[0], 0):
+            if checked(codes):
+                delays[code] = settled_delay(pairs, CODE_FROM, stop)
+            else:
+                delays[code] = first_delay(pairs, CODE_FROM, stop)
+            if power and code == (MIDDLE_COARSE[0], 0):
                 current = bench.measure("average", wave, "--signal", f"i(vline{index})", "--clock", root,
-                                        "--level", bench.vdd / 2, "--from", CODE_FROM, "--to", CODE_STOP)
-                power = -current["mean"] * bench.vdd
+                                        "--level", bench.vdd / 2, "--from", CODE_FROM, "--to", stop)
+                supply = -current["mean"] * bench.vdd
     missing = [code for code in table_codes() if code not in delays]
-    if missing or power is None:
+    if missing or (power and supply is None):
         fail(f"the held-code runs lack codes {missing or [(MIDDLE_COARSE[0], 0)]}")
 
     coarse_steps = [delays[(code + 1, 0)] - delays[(code, 0)] for code in range(15)]
@@ -196,12 +232,12 @@ def steps_read(bench, runs):
     everything = coarse_steps + fine_steps[4] + fine_steps[12]
     if min(everything) <= 0:
         fail("the delay does not rise with the code")
-    result = {"delays": delays, "coarse_steps": coarse_steps, "fine_steps": fine_steps, "power": power,
+    result = {"delays": delays, "coarse_steps": coarse_steps, "fine_steps": fine_steps, "power": supply,
               "coarse_step_min": min(coarse_steps), "coarse_step_max": max(coarse_steps),
               "fine_step": max(fine_steps[4] + fine_steps[12]), "fine_step_min": min(fine_steps[4] + fine_steps[12]),
               "fine_range_ratio": min(ratios.values()), "ratios": ratios}
-    note(f"steps at {bench.corner} (transistors), root to out at 2.5 GHz; supply {result['power'] * 1e6:.1f} uW at "
-         "coarse 4, fine 0:")
+    note(f"steps at {bench.corner} (transistors), root to out at 2.5 GHz"
+         + (f"; supply {supply * 1e6:.1f} uW at coarse 4, fine 0:" if power else ":"))
     note("  coarse " + " ".join(f"{delays[(code, 0)] * 1e12:.2f}" for code in range(16)) + " ps")
     for coarse in MIDDLE_COARSE:
         note(f"  fine at coarse {coarse:2d}: " + " ".join(f"{delays[(coarse, fine)] * 1e12:.2f}" for fine in range(9))
@@ -307,7 +343,7 @@ def carry_read(bench, folders, fine_step=None):
 
 def main(corner=None, workers=None, argv=()):
     bench = Bench("delay_line", cells=["delay_line", "wire", "trunk_b"], corner=corner, workers=workers)
-    found = steps(bench)
+    found = steps(bench, power=True)
     note(f"steps: {found['cpu_s'] / 60:.1f} CPU-minutes")
     carry = carry_run(bench)
     note(f"carry run: {carry['cpu_s'] / 60:.1f} CPU-minutes")

@@ -15,18 +15,20 @@ A_DELAY = 200e-12
 # against 0.5 ps, a 2 ps limit on the time step moved the nominal offsets by 0.003 ps (tt)
 MAX_STEP = 2e-12
 
-# A coarse run brackets the flip, a falling run crosses the bracket and a rising run crosses the falling
-# run's flip back. Swap 1 starts from the mirror of swap 0's offset, because chopping leaves far less
-# than GUESS_SPAN of residual, and runs the whole search only when no flip lies there.
-COARSE_STEP = 2e-12
-COARSE_SPAN = 12e-12
-MIDDLE_STEP = 0.2e-12
-FINE_STEP = 0.1e-12
-MIDDLE_MARGIN = 0.3e-12
-FINE_MARGIN = 0.2e-12
-GUESS_SPAN = 0.6e-12
-# a rising run that misses is run again over this span either side
-WIDE_SPAN = 0.8e-12
+# One run finds the toggle point in one swap state: from the second cycle on, b's lead on a moves once a
+# cycle towards the toggle point by a step that halves from FIRST_STEP down to DITHER_STEP, and then
+# dithers about it. The move is made between GATE_DELAY and GATE_DELAY + GATE_WIDTH after a's rise,
+# after early has settled and before b's next edge. Swap 1 starts from the mirror of swap 0's toggle
+# point with GUESS_STEP, because chopping leaves far less residual than that, and runs again from zero
+# when its toggle point is not found there.
+FIRST_STEP = 6e-12
+GUESS_STEP = 0.5e-12
+DITHER_STEP = 0.05e-12
+DITHER_CYCLES = 3
+# the toggle point is read on the cycles from the step of TAIL_STEP on
+TAIL_STEP = 0.25e-12
+GATE_DELAY = 0.77 * PERIOD
+GATE_WIDTH = 0.13 * PERIOD
 
 # mismatch: sigma of the threshold offset per device, 30 mV / sqrt(nfin * nf),
 # drawn with numpy's default generator from each of these fixed seeds
@@ -75,7 +77,7 @@ def draw(devices, seed):
     return {hook: float(generator.normal(0.0, SIGMA_VT / math.sqrt(fins))) for _, hook, fins in devices}
 
 
-# reading a vernier run
+# reading a run
 
 def decisions(a_rises, b_rises, early_rises, early_falls, period, preset=None):
     """(a minus b, early) for every cycle of a, with early read late in the cycle.
@@ -86,24 +88,24 @@ def decisions(a_rises, b_rises, early_rises, early_falls, period, preset=None):
     """
     for value in (*a_rises, *b_rises, *early_rises, *early_falls, period):
         if not math.isfinite(value):
-            fail("vernier: an edge time is not a number")
+            fail("decisions: an edge time is not a number")
     if not a_rises:
-        fail("vernier: no edges at a")
+        fail("decisions: no edges at a")
     moves = sorted([(time, 1) for time in early_rises] + [(time, 0) for time in early_falls])
     if not moves and preset not in (0, 1):
-        fail("vernier: early never moved, so the flip lies outside the run")
+        fail("decisions: early never moved, so the flip lies outside the run")
     for (_, first), (_, second) in zip(moves, moves[1:]):
         if first == second:
-            fail("vernier: early rose or fell twice in a row")
+            fail("decisions: early rose or fell twice in a row")
     for time, _ in moves:
         if not any(MOVE_AFTER * period < time - rise < MOVE_BEFORE * period for rise in a_rises):
-            fail(f"vernier: early moved at {time * 1e9:.4f} ns, outside the retiming window")
+            fail(f"decisions: early moved at {time * 1e9:.4f} ns, outside the retiming window")
 
     pairs = []
     for rise in a_rises:
         near = [time for time in b_rises if abs(time - rise) < period / 4]
         if len(near) != 1:
-            fail(f"vernier: {len(near)} edges at b near the edge at a at {rise * 1e9:.4f} ns")
+            fail(f"decisions: {len(near)} edges at b near the edge at a at {rise * 1e9:.4f} ns")
         sample = rise + SAMPLE * period
         level = 1 - moves[0][1] if moves else preset
         for time, value in moves:
@@ -121,19 +123,19 @@ def flip(pairs, swap):
     way round, or the decision sign is wrong.
     """
     if swap not in (0, 1):
-        fail("vernier: swap must be 0 or 1")
+        fail("decisions: swap must be 0 or 1")
     pairs = list(pairs)
     for pair in pairs:
         if len(pair) != 2 or pair[1] not in (0, 1) or not math.isfinite(pair[0]):
-            fail(f"vernier: pair {pair!r} is not (skew, early)")
+            fail(f"decisions: pair {pair!r} is not (skew, early)")
     # early reads a first with swap low and b first with swap high
     a_first = [skew for skew, early in pairs if early != swap]
     b_first = [skew for skew, early in pairs if early == swap]
     if not a_first or not b_first:
-        fail("vernier: the decisions never changed, so the flip lies outside the probes")
+        fail("decisions: the decisions never changed, so the flip lies outside the probes")
     ordered = sorted(pairs)
     if ordered[0][1] == swap or ordered[-1][1] != swap:
-        fail(f"vernier: with swap {swap} early read {ordered[0][1]} where a led most "
+        fail(f"decisions: with swap {swap} early read {ordered[0][1]} where a led most "
              f"and {ordered[-1][1]} where b led most")
     highest, lowest = max(a_first), min(b_first)
     offset = (highest + lowest) / 2
@@ -153,47 +155,52 @@ def spread(values):
     return mean, sigma, worst
 
 
-def sweep(first, last, step):
-    """(start, step, cycles) of a vernier run whose decisions go from first to last a minus b in steps of
-    step, reaching or passing last; the run's own first cycle, which is discarded, lies one step before."""
-    if not step > 0 or not all(math.isfinite(value) for value in (first, last, step)) or first == last:
-        fail("sweep: needs two different ends and a positive step")
-    cycles = math.ceil(abs(first - last) / step - 1e-6) + 1
-    signed = step if first > last else -step
-    return first + signed, signed, cycles
-
-
 def crossed(pairs):
     """Whether the decisions of a run took both values."""
     return len({early for _, early in pairs}) == 2
 
 
-def flip_window(pairs, swap):
-    """(low, high) a minus b between which the flip of these pairs lies."""
-    offset, overlap, bracket = flip(pairs, swap)
-    half = max(overlap, bracket) / 2
-    return offset - half, offset + half
-
-
 # runs
 
-def params(offsets, swap, start, step, cycles):
-    """Deck parameters of one vernier run: a minus b goes from start down by step each cycle."""
-    values = {"period": f"{PERIOD:.6e}", "a_delay": f"{A_DELAY:.6e}", "b_delay": f"{A_DELAY - start:.6e}",
-              "b_period": f"{PERIOD + step:.9e}", "swap": swap,
-              "stop": f"{A_DELAY + (cycles + 1) * PERIOD:.6e}", "max_step": f"{MAX_STEP:.3e}"}
+def halvings(first_step, dither_step=DITHER_STEP):
+    """Cycles whose step is above the dither step when the step halves every cycle from first_step."""
+    if not first_step > 0 or not dither_step > 0:
+        fail("tracking: needs positive steps")
+    count = 0
+    while first_step * 0.5 ** count > dither_step:
+        count += 1
+    return count
+
+
+def tail_cycles(first_step, dither_step=DITHER_STEP, tail_step=TAIL_STEP, dither_cycles=DITHER_CYCLES):
+    """Decisions at the end of a tracking run from which its toggle point is read: those taken before a
+    step of tail_step or less, and the dither."""
+    return halvings(first_step, dither_step) - halvings(first_step, tail_step) + dither_cycles
+
+
+def params(offsets, swap, first_step, vdd):
+    """Deck parameters of one tracking run; the step is in ps, as is b's lead."""
+    cycles = 1 + halvings(first_step) + DITHER_CYCLES
+    values = {"period": f"{PERIOD:.6e}", "a_delay": f"{A_DELAY:.6e}", "half_period": f"{PERIOD / 2:.6e}",
+              "b_from": f"{A_DELAY - PERIOD / 4:.6e}", "gate_from": f"{A_DELAY + PERIOD + GATE_DELAY:.6e}",
+              "gate_width": f"{GATE_WIDTH:.6e}", "step_from": f"{A_DELAY + 1.5 * PERIOD:.6e}",
+              "first_step": f"{first_step * 1e12:.6g}", "dither_step": f"{DITHER_STEP * 1e12:.6g}",
+              "half_vdd": f"{vdd / 2:.6g}", "track_gain": f"{(1 - 2 * swap) * 1e-12 / (GATE_WIDTH + 5e-12):.6e}",
+              "swap": swap, "stop": f"{A_DELAY + (cycles + 1) * PERIOD:.6e}", "max_step": f"{MAX_STEP:.3e}"}
     values.update({hook: f"{value:.6e}" for hook, value in offsets.items()})
     return values
 
 
-def presets(bench):
-    # latch and retiming flop in a known state; every other node starts at 0 V and settles before a rises
+def presets(bench, lead):
+    # latch and retiming flop in a known state and b's first lead in ps; every other node starts at 0 V
+    # and settles before a rises
     vdd = bench.vdd
-    return [f".ic v(xcmp.q)=0 v(xcmp.qb)={vdd:g} v(xcmp.m)={vdd:g} v(xcmp.s)={vdd:g} v(early)=0"]
+    return [f".ic v(xcmp.q)=0 v(xcmp.qb)={vdd:g} v(xcmp.m)={vdd:g} v(xcmp.s)={vdd:g} v(early)=0 "
+            f"v(track)={lead * 1e12:.6g}"]
 
 
 class Comparator:
-    """Offset of the chopped comparator in each swap state, found by a vernier of b against a."""
+    """Offset of the chopped comparator in each swap state, found by b's lead tracking the toggle point."""
 
     def __init__(self, bench):
         self.bench = bench
@@ -203,19 +210,22 @@ class Comparator:
         self.first_error = None
         share_workers(bench)
 
-    def vernier(self, name, offsets, swap, start, step, cycles):
+    def track(self, name, offsets, swap, lead, first_step):
+        """Wave, a's rises and (a minus b, early) pairs of the tail of one tracking run."""
         if self.stopped.is_set():
             fail(f"{name}: not run after an earlier failure")
-        deck = bench_deck(self.bench, "skew_cmp", params(offsets, swap, start, step, cycles),
-                          presets(self.bench))
+        deck = bench_deck(self.bench, "skew_cmp", params(offsets, swap, first_step, self.bench.vdd),
+                          presets(self.bench, lead))
         folder = self.bench.run_points([(name, deck, ["wave.txt"])])[0]
         wave = folder / "wave.txt"
         edges = self.bench.edge_times
         rises = edges(wave, "v(a)", "rise", self.level)
         pairs = decisions(rises, edges(wave, "v(b)", "rise", self.level), edges(wave, "v(early)", "rise", self.level),
                           edges(wave, "v(early)", "fall", self.level), PERIOD, preset=0)
-        # the first cycle starts from the preset latch, not from a decision
-        return wave, rises[1:], pairs[1:]
+        tail = tail_cycles(first_step)
+        if len(pairs) < 1 + halvings(first_step) + DITHER_CYCLES:
+            fail(f"{name}: {len(pairs)} decisions")
+        return wave, rises[-tail:], pairs[-tail:]
 
     def resolve(self, wave, rises, pairs, swap):
         """Clock pin rise to the later of q and qb crossing mid-rail, in the cycle where early changed."""
@@ -246,34 +256,18 @@ class Comparator:
                 self.stopped.set()
             raise
 
-    def run(self, name, offsets, swap, first, last, step):
-        start, signed, cycles = sweep(first, last, step)
-        return self.vernier(name, offsets, swap, start, signed, cycles)
-
     def _state(self, label, seed, swap, guess):
         offsets = draw(self.devices, seed)
         prefix = f"{label}_swap{swap}"
-        falling = None
+        found = None
         if guess is not None:
-            falling = self.run(f"{prefix}_guess", offsets, swap, guess + GUESS_SPAN, guess - GUESS_SPAN, MIDDLE_STEP)
-            if not crossed(falling[2]):
-                falling = None
-        if falling is None:
-            _, _, pairs = self.run(f"{prefix}_coarse", offsets, swap, COARSE_SPAN, -COARSE_SPAN, COARSE_STEP)
-            low, high = flip_window(pairs, swap)
-            falling = self.run(f"{prefix}_falling", offsets, swap, high + MIDDLE_MARGIN, low - MIDDLE_MARGIN,
-                               MIDDLE_STEP)
-
-        low, high = flip_window(falling[2], swap)
-        rising = self.run(f"{prefix}_rising", offsets, swap, low - FINE_MARGIN, high + FINE_MARGIN, FINE_STEP)
-        if not crossed(rising[2]):
-            middle = (low + high) / 2
-            rising = self.run(f"{prefix}_rising_wide", offsets, swap, middle - WIDE_SPAN, middle + WIDE_SPAN,
-                              FINE_STEP)
-
-        offset, overlap, bracket = flip(falling[2] + rising[2], swap)
-        resolve = max(self.resolve(*run, swap) for run in (falling, rising))
-        return {"offset": offset, "overlap": overlap, "bracket": bracket, "resolve": resolve}
+            found = self.track(f"{prefix}_guess", offsets, swap, guess, GUESS_STEP)
+            if not crossed(found[2]):
+                found = None
+        if found is None:
+            found = self.track(f"{prefix}_track", offsets, swap, 0.0, FIRST_STEP)
+        offset, overlap, bracket = flip(found[2], swap)
+        return {"offset": offset, "overlap": overlap, "bracket": bracket, "resolve": self.resolve(*found, swap)}
 
 
 def offsets(bench, seeds=SEEDS):
@@ -294,7 +288,7 @@ def offsets(bench, seeds=SEEDS):
         except BaseException:
             # report the failure that stopped the others, not a run that was skipped after it
             raise comparator.first_error
-    result = {"step": FINE_STEP, "sigma_vt": SIGMA_VT, "seeds": tuple(seeds), "states": states,
+    result = {"step": DITHER_STEP, "sigma_vt": SIGMA_VT, "seeds": tuple(seeds), "states": states,
               "resolve": max(state["resolve"] for state in states.values()),
               "residual": {label: (states[(label, 0)]["offset"] + states[(label, 1)]["offset"]) / 2
                            for label, _ in labels}}
@@ -314,7 +308,7 @@ def main(corner=None, workers=None, argv=()):
         zero, one = states[(label, 0)], states[(label, 1)]
         note(f"{label:10s}  {zero['offset'] * 1e12:+13.2f}   {one['offset'] * 1e12:+13.2f}   "
              f"{found['residual'][label] * 1e12:+8.2f}   {zero['overlap'] * 1e12:.2f}/{one['overlap'] * 1e12:.2f}")
-    note(f"vernier step {found['step'] * 1e12:g} ps; {children_cpu():.0f} s of ngspice CPU")
+    note(f"dither step {found['step'] * 1e12:g} ps; {children_cpu():.0f} s of ngspice CPU")
 
     figure("offset0_ps", states[("nominal", 0)]["offset"] * 1e12)
     figure("offset1_ps", states[("nominal", 1)]["offset"] * 1e12)

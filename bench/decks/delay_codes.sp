@@ -7,7 +7,7 @@ vsupply vdd 0 {vdd}
 .subckt code_point vdd line_supply root out
 + level_coarse3=0 level_coarse2=0 level_coarse1=0 level_coarse0=0 level_fine7=0 level_fine6=0
 + level_fine5=0 level_fine4=0 level_fine3=0 level_fine2=0 level_fine1=0 level_fine0=0
-vclock clock_source 0 pulse(0 {vdd} 20p 15p 15p {period/2-15p} {period})
+vclock clock_source 0 pulse(0 {vdd} {clock_delay} 15p 15p {period/2-15p} {period})
 rclock clock_source clock_in {500*rscale}
 cclock clock_in 0 {1f*cscale}
 Nroot1 root_b clock_in vdd vdd pmos_lvt l=20n nfin=2

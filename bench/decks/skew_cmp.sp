@@ -1,11 +1,14 @@
-skew_cmp chopped skew comparator at the trunk ends, b on a vernier against a
+skew_cmp chopped skew comparator at the trunk ends, b tracking its toggle point against a
 
 * supplies
 vsupply vdd 0 {vdd}
 
 * trunk ends, each a source through its impedance, a predriver and an
-* inverter of the trunk's last repeater size with the 20 fF end load
-va a_source 0 pulse(0 {vdd} {a_delay} 15p 15p {period/2-15p} {period})
+* inverter of the trunk's last repeater size with the 20 fF end load; a and b
+* have edges of the same shape
+.func smooth(x) {x <= 0 ? 0 : (x >= 1 ? 1 : x*x*(3-2*x))}
+.func phase(t, lead) {t - a_delay + lead*1e-12 - period*floor((t - a_delay + lead*1e-12)/period)}
+ba a_source 0 v = {vdd}*u(time - {b_from})*(smooth(phase(time, 0)/15p) - smooth((phase(time, 0) - {half_period})/15p))
 ra a_source a_in {500*rscale}
 ca_in a_in 0 {1f*cscale}
 Na1n a_mid a_in 0 0 nmos_lvt l=20n nfin=4
@@ -15,7 +18,10 @@ Na2p a a_mid vdd vdd pmos_lvt l=20n nfin=16
 ca_mid a_mid 0 {0.15f*wscale}
 ca a 0 {20f*cscale*wscale}
 
-vb b_source 0 pulse(0 {vdd} {b_delay} 15p 15p {b_period/2-15p} {b_period})
+* b leads a by v(track) ps; both sources take plain parameters, because a sum in braces inside
+* them read wrong
+bb b_source 0 v = {vdd}*u(time - {b_from})*(smooth(phase(time, v(track))/15p)
++ - smooth((phase(time, v(track)) - {half_period})/15p))
 rb b_source b_in {500*rscale}
 cb_in b_in 0 {1f*cscale}
 Nb1n b_mid b_in 0 0 nmos_lvt l=20n nfin=4
@@ -24,6 +30,13 @@ Nb2n b b_mid 0 0 nmos_lvt l=20n nfin=16
 Nb2p b b_mid vdd vdd pmos_lvt l=20n nfin=16
 cb_mid b_mid 0 {0.15f*wscale}
 cb b 0 {20f*cscale*wscale}
+
+* Once a cycle, after early has settled and before b's next edge, the lead moves by the step towards
+* the toggle point: up while early reads a first. The steps halve down to a dither step.
+vgate gate 0 pulse(0 1 {gate_from} 5p 5p {gate_width} {period})
+bstep step 0 v = max({first_step}*pow(0.5, floor((time - {step_from})/{period})), {dither_step})
+ctrack track 0 1p
+btrack 0 track i = v(gate)*v(step)*(v(early) > {half_vdd} ? 1 : -1)*{track_gain}
 
 * swap held by the logic
 vswap swap_source 0 {swap*vdd}
@@ -58,7 +71,7 @@ cearly_load early_load 0 {0.15f*wscale}
 .control
 set numdgt=16
 run
-wrdata wave.txt v(a) v(b) v(early) v(xcmp.q) v(xcmp.qb) v(xcmp.ck) v(xcmp.dp) v(xcmp.dm)
+wrdata wave.txt v(a) v(b) v(early) v(track) v(xcmp.q) v(xcmp.qb) v(xcmp.ck) v(xcmp.dp) v(xcmp.dm)
 rusage time
 .endc
 .end

@@ -9,6 +9,7 @@ import fit  # noqa: E402
 from common import BenchError  # noqa: E402
 
 PERIOD = 400e-12
+PS = 1e-12
 
 
 def clock(count, start=100e-12, period=PERIOD):
@@ -210,6 +211,31 @@ class Stimulus(unittest.TestCase):
             fit.fill("delay_codes", {"nokit_value": 1})
         with self.assertRaises(BenchError):
             fit.fill("nokit", {})
+
+
+class HeldCodeRuns(unittest.TestCase):
+    def test_first_rise_in_the_window(self):
+        pairs = [(0.1e-9, 5e-12), (0.3e-9, 150e-12), (0.7e-9, 150.02e-12)]
+        self.assertAlmostEqual(delay_line.first_delay(pairs, 0.15e-9, 0.8e-9), 150e-12, delta=1e-18)
+        with self.assertRaises(BenchError):
+            delay_line.first_delay(pairs, 0.8e-9, 1.0e-9)
+
+    def test_only_the_fine_codes_at_coarse_4_read_two_rises(self):
+        groups = [codes for codes in (delay_line.table_codes()[index:index + 8] for index in range(0, 32, 8))]
+        self.assertEqual([delay_line.checked(codes) for codes in groups], [False, False, True, False])
+        stops = [delay_line.code_stop(codes) for codes in groups]
+        # a tail for the slowest code after the last root rise read: coarse 7, 15, 4/8 and 12/8
+        tails = [130 + 15 * 7, 130 + 15 * 15, 130 + 15 * 4 + 3.5 * 8, 130 + 15 * 12 + 3.5 * 8]
+        reads = [150, 150, 550, 150]
+        for stop, tail, read in zip(stops, tails, reads):
+            self.assertAlmostEqual(stop / PS, read + tail, delta=1e-6)
+
+    def test_power_run_covers_two_whole_cycles(self):
+        codes = delay_line.table_codes()[:8]
+        self.assertGreater(delay_line.code_stop(codes, power=True), delay_line.CODE_CLOCK + 2 * PERIOD)
+        self.assertEqual(delay_line.code_stop(codes[5:], power=True), delay_line.code_stop(codes[5:]))
+
+
 
 
 if __name__ == "__main__":

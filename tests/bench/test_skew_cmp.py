@@ -78,48 +78,54 @@ class Decisions(unittest.TestCase):
                 skew_cmp.decisions(*edges, PERIOD)
 
 
-class Search(unittest.TestCase):
-    def test_falling_sweep_reaches_both_ends(self):
-        start, step, cycles = skew_cmp.sweep(12 * PS, -12 * PS, 2 * PS)
-        skews = [start - cycle * step for cycle in range(1, cycles + 1)]
-        self.assertAlmostEqual(skews[0] / PS, 12, places=9)
-        self.assertAlmostEqual(skews[-1] / PS, -12, places=9)
-        self.assertEqual(cycles, 13)
+class Tracking(unittest.TestCase):
+    def test_halvings_down_to_the_dither_step(self):
+        # 8, 4, 2, 1, 0.5, 0.25, 0.125, 0.0625 ps are above 0.05 ps
+        self.assertEqual(skew_cmp.halvings(8 * PS, 0.05 * PS), 8)
+        self.assertEqual(skew_cmp.halvings(1 * PS, 0.05 * PS), 5)
+        self.assertEqual(skew_cmp.halvings(0.05 * PS, 0.05 * PS), 0)
 
-    def test_rising_sweep_passes_an_uneven_end(self):
-        start, step, cycles = skew_cmp.sweep(-0.5 * PS, 0.25 * PS, 0.1 * PS)
-        self.assertAlmostEqual(step / PS, -0.1, places=9)
-        skews = [start - cycle * step for cycle in range(1, cycles + 1)]
-        self.assertAlmostEqual(skews[0] / PS, -0.5, places=9)
-        self.assertGreaterEqual(skews[-1], 0.25 * PS)
-        self.assertLess(skews[-2], 0.25 * PS)
+    def test_tail_from_the_quarter_picosecond_step(self):
+        # steps of 0.25, 0.125 and 0.0625 ps and five dither cycles
+        self.assertEqual(skew_cmp.tail_cycles(8 * PS, 0.05 * PS, 0.25 * PS, 5), 8)
+        self.assertEqual(skew_cmp.tail_cycles(1 * PS, 0.05 * PS, 0.25 * PS, 5), 8)
 
-    def test_sweep_found_by_a_vernier(self):
-        # the sweep's decisions, read back from edges, bracket the flip in either direction
-        for first, last in ((1.0 * PS, -1.0 * PS), (-1.0 * PS, 1.0 * PS)):
-            start, step, cycles = skew_cmp.sweep(first, last, 0.2 * PS)
-            edges = vernier(start, step, cycles + 1, 0.33 * PS, 0)
-            pairs = skew_cmp.decisions(*edges, PERIOD)[1:]
-            low, high = skew_cmp.flip_window(pairs, 0)
-            self.assertAlmostEqual(low / PS, 0.2, places=6)
-            self.assertAlmostEqual(high / PS, 0.4, places=6)
+    def test_bad_steps_fail(self):
+        for first, dither in ((0.0, 0.05 * PS), (1 * PS, 0.0), (-1 * PS, 0.05 * PS), (math.nan, 0.05 * PS)):
+            with self.subTest(first=first, dither=dither), self.assertRaises(BenchError):
+                skew_cmp.halvings(first, dither)
 
-    def test_bad_sweeps_fail(self):
-        for first, last, step in ((1e-12, 1e-12, 1e-13), (1e-12, 0.0, 0.0), (1e-12, 0.0, -1e-13),
-                                  (math.nan, 0.0, 1e-13)):
-            with self.subTest(first=first, last=last, step=step), self.assertRaises(BenchError):
-                skew_cmp.sweep(first, last, step)
+    def test_bisection_read_by_the_flip(self):
+        # a noiseless comparator moved as the deck moves b's lead ends within one dither step of its flip
+        for swap, flip_at in ((0, -0.16 * PS), (1, 3.3 * PS), (0, -11.2 * PS)):
+            lead, pairs = 0.0, []
+            steps = [8 * PS * 0.5 ** k for k in range(skew_cmp.halvings(8 * PS))]
+            steps += [skew_cmp.DITHER_STEP] * skew_cmp.DITHER_CYCLES
+            for step in [None] + steps:
+                early = int((lead < flip_at) != bool(swap))
+                pairs.append((lead, early))
+                if step is not None:
+                    lead += step if early != swap else -step
+            tail = pairs[-skew_cmp.tail_cycles(8 * PS):]
+            self.assertTrue(skew_cmp.crossed(tail))
+            offset, overlap, bracket = skew_cmp.flip(tail, swap)
+            with self.subTest(swap=swap, flip_at=flip_at):
+                self.assertAlmostEqual(offset / PS, flip_at / PS, delta=skew_cmp.DITHER_STEP / PS)
+                self.assertEqual(overlap, 0)
+                self.assertLessEqual(bracket, skew_cmp.DITHER_STEP + 1e-18)
+
+    def test_gain_moves_the_lead_by_one_step_each_way(self):
+        for swap in (0, 1):
+            values = skew_cmp.params({}, swap, 8 * PS, 0.7)
+            area = float(values["gate_width"]) + 5e-12
+            self.assertAlmostEqual(float(values["track_gain"]) * area / 1e-12, 1 - 2 * swap, places=6)
+            self.assertAlmostEqual(float(values["step_from"]) - float(values["gate_from"]),
+                                   -(skew_cmp.GATE_DELAY - 0.5 * PERIOD), delta=1e-18)
 
     def test_crossed(self):
         self.assertTrue(skew_cmp.crossed([(1e-12, 0), (0.0, 1)]))
         self.assertFalse(skew_cmp.crossed([(1e-12, 1), (0.0, 1)]))
         self.assertFalse(skew_cmp.crossed([]))
-
-    def test_window_of_overlapping_decisions(self):
-        pairs = [(-2 * PS, 1), (-1 * PS, 1), (0.5 * PS, 1), (-0.5 * PS, 0), (1 * PS, 0), (2 * PS, 0)]
-        low, high = skew_cmp.flip_window(pairs, 0)
-        self.assertAlmostEqual(low / PS, -0.5, places=9)
-        self.assertAlmostEqual(high / PS, 0.5, places=9)
 
 
 class Flip(unittest.TestCase):
