@@ -33,6 +33,18 @@ CARRY_NEXT_AFTER = 0.7e-9
 CARRY_RUNS = {"carry": ((7, 7), (7, 8), (8, 3), (8, 2), (8, 1), (8, 0), (7, 5))}
 RUNT_FRACTION = 0.4
 
+# The start run ramps the supply from zero with no presets, releases start, writes a new code and toggles
+# load once; the logic's reset code is held on the pins until then.
+START_PERIOD = 0.4e-9
+START_RAMP = 0.3e-9
+START_CLOCK = 0.1e-9
+START_RELEASE = 0.9e-9
+START_CODE_TIME = 1.1e-9
+START_LOAD_TIME = 1.15e-9
+START_STOP = 3.7e-9
+START_CODES = ((4, 0), (12, 3))
+# the new code must move the line by the held-code table's change within this share of a coarse step
+START_TOLERANCE = 0.5
 
 
 # decks
@@ -173,6 +185,37 @@ def pulse_figures(rises, falls, period, fine_step, marks):
     lengths = [second - first for first, second in periods]
     return {"period_min": min(lengths), "period_max": max(lengths), "high_min": min(highs),
             "low_min": min(lows), "bad": bad}
+
+
+def start_figures(root_rises, out_rises, end_rises, period, release, load_time, stop, expected, coarse_step):
+    """First clock at the trunk end and the first load of a line started from the unpowered state.
+
+    The line's delay is read on the two out rises before load_time and the last two before stop, each
+    against the root rise before it. The trunk end must run at the root's period over its last two
+    periods, and the load must move the delay by expected within START_TOLERANCE of a coarse step.
+    """
+    if not coarse_step > 0 or not period > 0:
+        fail("start: needs a positive period and coarse step")
+    if not end_rises:
+        fail("start: no clock at the trunk end")
+    pairs = pair_delays(root_rises, out_rises, period)
+    before = [delay for time, delay in pairs if time < load_time]
+    after = [delay for time, delay in pairs if time < stop]
+    if len(before) < 2 or len(after) < 4:
+        fail(f"start: {len(before)} out rises before the load and {len(after)} in all")
+    settled_before = settled_delay(pairs, 0.0, load_time, SETTLED_SPREAD)
+    settled_after = settled_delay(pairs, load_time, stop, SETTLED_SPREAD)
+    last = [time for time in end_rises if time < stop][-3:]
+    if len(last) < 3:
+        fail(f"start: {len(last)} rises at the trunk end")
+    periods = [second - first for first, second in zip(last, last[1:])]
+    steady = all(abs(length - period) < SETTLED_SPREAD for length in periods)
+    change = settled_after - settled_before
+    loaded = abs(change - expected) < START_TOLERANCE * coarse_step
+    first = end_rises[0]
+    return {"first_clock": first, "before": settled_before, "after": settled_after, "change": change,
+            "expected": expected, "steady": steady, "loaded": loaded,
+            "ok": int(steady and loaded and first < release)}
 
 
 # runs
@@ -339,6 +382,46 @@ def carry_read(bench, folders, fine_step=None):
              f"low >= {result['low_min'] * 1e12:.2f} ps, {result['bad']} bad; carries move the delay "
              f"{result['carry_change'] * 1e12:+.2f} ps up and {result['carry_down_change'] * 1e12:+.2f} ps down")
     return figures
+
+
+def start_params(vdd, codes=START_CODES):
+    params = {"period": START_PERIOD, "clock_delay": START_CLOCK, "ramp": START_RAMP, "release": START_RELEASE,
+              "code_time": START_CODE_TIME, "load_time": START_LOAD_TIME, "stop": START_STOP, "max_step": MAX_STEP}
+    for step, (coarse, fine) in enumerate(codes):
+        params.update({f"level_coarse{bit}_{step}": vdd * (coarse >> bit & 1) for bit in range(4)})
+        params.update({f"level_fine{bit}_{step}": vdd * (bit < fine) for bit in range(8)})
+    return params
+
+
+def start_point(bench):
+    deck = fill("spine_start", start_params(bench.vdd), (), (bench.header, bench.netlist))
+    return ("start", deck, ["wave.txt"])
+
+
+def start_run(bench, table):
+    """Line A and trunk A from the unpowered state: a supply ramp, no .ic, start held by the logic until
+    release, then the first load with a new code. table: the held-code delays of steps()."""
+    started = children_cpu()
+    folder, = bench.run_points([start_point(bench)])
+    figures = start_read(bench, folder / "wave.txt", table)
+    figures["cpu_s"] = children_cpu() - started
+    return figures
+
+
+def start_read(bench, wave, table):
+    old, new = START_CODES
+    missing = [code for code in (old, new, (old[0] + 1, 0)) if code not in table]
+    if missing:
+        fail(f"start: the held-code table lacks {missing}")
+    edges = bench.edge_times
+    found = start_figures(edges(wave, "v(root)"), edges(wave, "v(out)"), edges(wave, "v(end)"), START_PERIOD,
+                          START_RELEASE, START_LOAD_TIME, START_STOP, table[new] - table[old],
+                          table[(old[0] + 1, 0)] - table[old])
+    note(f"start at {bench.corner} (transistors), supply from 0 V in {START_RAMP * 1e9:g} ns: first clock at the "
+         f"trunk end {found['first_clock'] * 1e9:.3f} ns, start released at {START_RELEASE * 1e9:g} ns; the load of "
+         f"{new[0]}/{new[1]} moved the line {found['change'] * 1e12:+.2f} ps against {found['expected'] * 1e12:+.2f} "
+         f"in the table; trunk end {'steady' if found['steady'] else 'not steady'}")
+    return found
 
 
 def main(corner=None, workers=None, argv=()):

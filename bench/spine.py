@@ -14,7 +14,8 @@ MODEL = Path(os.environ.get("DART_MODEL", ROOT / "build" / "bin" / "dart_model")
 WINDOWS = 300
 FINE_COARSE = (4, 12)
 PARTS = (("comparator", re.compile(r"(nominal|seed\d+)_swap[01]_\w+")), ("delay table", re.compile(r"codes\d+")),
-         ("carry run", re.compile(r"carry")), ("spine path", re.compile(r"default_[\d.]+")))
+         ("carry run", re.compile(r"carry")), ("spine path", re.compile(r"default_[\d.]+")),
+         ("start run", re.compile(r"start")))
 
 
 def b_path(steps, delay_b, code_b=spine_path.DEFAULT_A):
@@ -91,16 +92,21 @@ def main(corner=None, workers=None, argv=()):
     comparator = ThreadResult(skew_cmp.offsets, bench)
     steps = ThreadResult(delay_line.steps, bench)
     carry = ThreadResult(delay_line.carry_run, bench)
+    start = ThreadResult(bench.run_points, [delay_line.start_point(bench)])
     folder = spine_path.default_run(bench)
     delay_a, delay_b = spine_path.path_delay_pair(bench, folder)
     duties = spine_path.duty(bench, folder=folder)
     steps, carry, comparator = steps.result(), carry.result(), comparator.result()
+    started = delay_line.start_read(bench, start.result()[0] / "wave.txt", steps["delays"])
     note(f"paths at the default codes: a {delay_a * 1e12:.2f} ps, b {delay_b * 1e12:.2f} ps, trunks' own skew "
          f"{(delay_a - delay_b) * 1e12:+.2f} ps")
 
     bad = sum(carry[signal]["bad"] for signal in ("out", "end"))
     if bad:
         fail(f"{bad} runts or short periods in the run through coarse carries; see {bench.dir}")
+
+    if not started["ok"]:
+        fail(f"the line started from the unpowered state gave no steady clock or missed its first load; see {bench.dir}")
 
     table = b_path(steps, delay_b)
     table_file = bench.dir / "deskew_table.csv"
@@ -137,6 +143,9 @@ def main(corner=None, workers=None, argv=()):
     figure("carry_pulse_min_ps", min(min(carry[signal]["high_min"], carry[signal]["low_min"])
                                      for signal in ("out", "end")) * 1e12)
     figure("carry_bad_pulses", bad)
+    figure("startup_ok", started["ok"])
+    figure("startup_first_clock_ns", started["first_clock"] * 1e9)
+    figure("startup_load_change_ps", started["change"] * 1e12)
     logs = sorted((bench.dir / "points").glob("*/run.log"))
     parts = cpu_by_part((log.parent.name, analysis_seconds(log)) for log in logs)
     note(f"spine bench at {bench.corner}: {children_cpu() / 60:.1f} CPU-minutes in {len(logs)} runs, of which "

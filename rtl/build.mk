@@ -19,7 +19,7 @@ CORE_SOURCES := $(LOOP_SOURCES) rtl/pll_delay_load.sv rtl/pll_deskew.sv rtl/pll_
   rtl/pll_top.sv
 
 RTL_TESTS := tb_gear_shift tb_integral_mean tb_pi_filter tb_fine_encoder tb_word_cdc tb_lock \
-  tb_count_cdc tb_band_search tb_loss tb_start tb_apb tb_cold_start tb_deskew
+  tb_count_cdc tb_band_search tb_loss tb_start tb_apb tb_cold_start tb_deskew tb_delay_start
 RTL_TEST_BUILD := build/rtl-test
 RTL_JOBS ?= 2
 VERILATOR ?= verilator

@@ -29,7 +29,8 @@ module pll_top
   output logic        load_a,
   output logic [3:0]  coarse_b,
   output logic [7:0]  fine_b,
-  output logic        load_b
+  output logic        load_b,
+  output logic        delay_start
 );
 
   logic regs_rst_n;
@@ -106,6 +107,10 @@ module pll_top
     .search_count   (search_count),
     .monitor_count  (monitor_count)
   );
+
+  // Both delay lines pass their code pins while delay_start is high, so they
+  // hold the reset codes from power-up until the first load.
+  assign delay_start = !regs_rst_n;
 
   pll_delay_load u_delay_a (
     .clk       (ref_clk),

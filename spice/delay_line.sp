@@ -80,7 +80,7 @@ Ctail tail vss {0.15f*wscale}
 .ends delay_line_tspc
 
 .subckt delay_line vdd vss in coarse3 coarse2 coarse1 coarse0 fine7 fine6 fine5 fine4 fine3 fine2 fine1
-+ fine0 load out
++ fine0 load start out
 
 * input buffer and fifteen steps
 Xstep0 vdd vss in t0 delay_line_buffer
@@ -197,8 +197,12 @@ Nopen_p1 open_up differ vdd vdd pmos_lvt l=20n nfin=2 $ series pair
 Nopen_p2 open clock open_up vdd pmos_lvt l=20n nfin=2
 Nopen_n1 open differ vss vss nmos_lvt l=20n nfin=1
 Nopen_n2 open clock vss vss nmos_lvt l=20n nfin=1
-Ngb_p gb open vdd vdd pmos_lvt l=20n nfin=4 $ 24 latches
-Ngb_n gb open vss vss nmos_lvt l=20n nfin=4
+
+* start holds every latch open, so the selects and loads follow the code pins from power-up
+Ngb_p1 gb_up start vdd vdd pmos_lvt l=20n nfin=8 $ series pair, as strong as the 4-fin nmos
+Ngb_p2 gb open gb_up vdd pmos_lvt l=20n nfin=8
+Ngb_n1 gb open vss vss nmos_lvt l=20n nfin=4 $ 24 latches
+Ngb_n2 gb start vss vss nmos_lvt l=20n nfin=4
 Ng_p g gb vdd vdd pmos_lvt l=20n nfin=4 $ 24 latches
 Ng_n g gb vss vss nmos_lvt l=20n nfin=4
 
@@ -236,8 +240,8 @@ Xdecode13 vdd vss low1 high3 decoded13 delay_line_nand
 Xdecode14 vdd vss low2 high3 decoded14 delay_line_nand
 Xdecode15 vdd vss low3 high3 decoded15 delay_line_nand
 
-* The code latches have no reset. Until the first load after power-up the selects are arbitrary, and
-* with no tap selected, or two taps more than half a period apart, the line gives no clock to take a load.
+* The code latches have no reset of their own. The logic holds start high from power-up until its
+* reset is released, so that exactly one tap is selected before the line carries its first clock.
 Xcoarse0 vdd vss decoded0 g gb held0 select0 delay_line_latch
 Xcoarse1 vdd vss decoded1 g gb held1 select1 delay_line_latch
 Xcoarse2 vdd vss decoded2 g gb held2 select2 delay_line_latch
@@ -332,6 +336,7 @@ Cdiffer_down differ_down vss {0.15f*wscale}
 Cdiffer differ vss {0.15f*wscale}
 Copen_up open_up vss {0.15f*wscale}
 Copen open vss {0.15f*wscale}
+Cgb_up gb_up vss {0.15f*wscale}
 Cgb gb vss {0.15f*wscale}
 Cg g vss {0.15f*wscale}
 Ccoarse0_b coarse0_b vss {0.15f*wscale}

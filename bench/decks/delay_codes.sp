@@ -29,8 +29,9 @@ vfine2 fine2 0 {level_fine2*vdd}
 vfine1 fine1 0 {level_fine1*vdd}
 vfine0 fine0 0 {level_fine0*vdd}
 vload load 0 0
+vstart start 0 0
 
-xline line_supply 0 root coarse3 coarse2 coarse1 coarse0 fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0 load out delay_line
+xline line_supply 0 root coarse3 coarse2 coarse1 coarse0 fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0 load start out delay_line
 Ntrunk1 trunk out vdd vdd pmos_lvt l=20n nfin=7
 Ntrunk2 trunk out 0 0 nmos_lvt l=20n nfin=6
 ctrunk trunk 0 {0.15f*wscale}

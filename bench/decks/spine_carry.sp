@@ -113,8 +113,9 @@ vfine0 fine0_source 0 pwl(0 {level_fine0_0}
 rfine0 fine0_source fine0 {500*rscale}
 vload load_source 0 pulse(0 {vdd} {load_delay} 15p 15p {step_time-15p} {2*step_time})
 rload load_source load {500*rscale}
+vstart start 0 0
 
-xline vdd 0 root coarse3 coarse2 coarse1 coarse0 fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0 load out delay_line
+xline vdd 0 root coarse3 coarse2 coarse1 coarse0 fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0 load start out delay_line
 xtrunk vdd 0 out end trunk_b
 
 .tran 1p {stop} 0 {max_step} uic

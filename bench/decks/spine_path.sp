@@ -27,7 +27,7 @@ cprescaler_load prescaler_load 0 {0.15f*wscale}
 xdivider spine_supply 0 dco root div2
 croot root 0 {1f*cscale}
 
-* codes held by the logic; the bench presets the code latches, so load stays low
+* codes held by the logic; the bench presets the code latches, so load and start stay low
 va_coarse3 a_coarse3 0 {code_a_coarse3*vdd*scale}
 va_coarse2 a_coarse2 0 {code_a_coarse2*vdd*scale}
 va_coarse1 a_coarse1 0 {code_a_coarse1*vdd*scale}
@@ -53,9 +53,10 @@ vb_fine2 b_fine2 0 {code_b_fine2*vdd*scale}
 vb_fine1 b_fine1 0 {code_b_fine1*vdd*scale}
 vb_fine0 b_fine0 0 {code_b_fine0*vdd*scale}
 vload load 0 0
+vstart start 0 0
 
-xline_a spine_supply 0 root a_coarse3 a_coarse2 a_coarse1 a_coarse0 a_fine7 a_fine6 a_fine5 a_fine4 a_fine3 a_fine2 a_fine1 a_fine0 load line_a delay_line
-xline_b spine_supply 0 root b_coarse3 b_coarse2 b_coarse1 b_coarse0 b_fine7 b_fine6 b_fine5 b_fine4 b_fine3 b_fine2 b_fine1 b_fine0 load line_b delay_line
+xline_a spine_supply 0 root a_coarse3 a_coarse2 a_coarse1 a_coarse0 a_fine7 a_fine6 a_fine5 a_fine4 a_fine3 a_fine2 a_fine1 a_fine0 load start line_a delay_line
+xline_b spine_supply 0 root b_coarse3 b_coarse2 b_coarse1 b_coarse0 b_fine7 b_fine6 b_fine5 b_fine4 b_fine3 b_fine2 b_fine1 b_fine0 load start line_b delay_line
 
 * trunks with 20 fF of wire at each end
 cnear_a line_a 0 {20f*cscale*wscale}

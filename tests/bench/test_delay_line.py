@@ -236,6 +236,58 @@ class HeldCodeRuns(unittest.TestCase):
         self.assertEqual(delay_line.code_stop(codes[5:], power=True), delay_line.code_stop(codes[5:]))
 
 
+class StartFigures(unittest.TestCase):
+    # root at 2.5 GHz from 0.1 ns; the trunk end follows out by 300 ps
+    RELEASE, LOAD, STOP = 1.0e-9, 1.25e-9, 4.0e-9
+
+    def edges(self, before=110e-12, after=190e-12, applied=2.5e-9, trunk=300e-12, end_from=0.4e-9):
+        roots = clock(10, start=0.1e-9)
+        outs = [root + (before if root < applied else after) for root in roots]
+        ends = [out + trunk for out in outs if out + trunk >= end_from]
+        return roots, outs, ends
+
+    def figures(self, roots, outs, ends, expected=80e-12):
+        return delay_line.start_figures(roots, outs, ends, PERIOD, self.RELEASE, self.LOAD, self.STOP, expected,
+                                        10e-12)
+
+    def test_first_clock_and_load(self):
+        found = self.figures(*self.edges())
+        self.assertEqual(found["ok"], 1)
+        self.assertAlmostEqual(found["first_clock"], 0.1e-9 + 110e-12 + 300e-12, delta=1e-18)
+        self.assertAlmostEqual(found["before"], 110e-12, delta=1e-18)
+        self.assertAlmostEqual(found["change"], 80e-12, delta=1e-18)
+
+    def test_a_load_not_applied_or_applied_the_wrong_way_fails(self):
+        self.assertEqual(self.figures(*self.edges(after=110e-12))["ok"], 0)
+        self.assertEqual(self.figures(*self.edges(before=190e-12, after=110e-12))["ok"], 0)
+        # half an 8-step move, as a wrong coarse bit would give
+        self.assertEqual(self.figures(*self.edges(after=150e-12))["ok"], 0)
+
+    def test_first_clock_after_release_fails(self):
+        found = self.figures(*self.edges(end_from=1.2e-9))
+        self.assertEqual(found["ok"], 0)
+        self.assertGreater(found["first_clock"], self.RELEASE)
+
+    def test_unsteady_trunk_end_fails(self):
+        roots, outs, ends = self.edges()
+        ends[-2] += 30e-12
+        self.assertEqual(self.figures(roots, outs, ends)["ok"], 0)
+
+    def test_no_clock_or_too_few_edges_fail(self):
+        roots, outs, ends = self.edges()
+        with self.assertRaises(BenchError):
+            self.figures(roots, outs, [])
+        with self.assertRaises(BenchError):
+            self.figures(roots, outs[-3:], ends)
+        with self.assertRaises(BenchError):
+            self.figures(roots, outs, ends[:2])
+        with self.assertRaises(BenchError):
+            delay_line.start_figures(roots, outs, ends, PERIOD, self.RELEASE, self.LOAD, self.STOP, 80e-12, 0)
+
+    def test_every_parameter_reaches_the_deck(self):
+        deck = fit.fill("spine_start", delay_line.start_params(0.7))
+        self.assertIn("load start out delay_line", deck)
+        self.assertNotIn(".ic", deck)
 
 
 if __name__ == "__main__":

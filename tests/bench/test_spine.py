@@ -66,13 +66,14 @@ class Duty(unittest.TestCase):
 
 class Cpu(unittest.TestCase):
     def test_runs_add_up_by_part(self):
-        runs = [("nominal_swap0_coarse", 10.0), ("seed03_swap1_guess", 4.0), ("seed10_swap0_rising_wide", 1.0),
-                ("codes0", 100.0), ("codes3", 50.0), ("carry", 50.0), ("default_5.00", 7.0)]
+        runs = [("nominal_swap0_track", 10.0), ("seed03_swap1_guess", 4.0), ("seed10_swap1_track", 1.0),
+                ("codes0", 100.0), ("codes3", 50.0), ("carry", 50.0), ("default_5.00", 7.0), ("start", 3.0)]
         parts = spine.cpu_by_part(runs)
-        self.assertEqual(parts, {"comparator": 15.0, "delay table": 150.0, "carry run": 50.0, "spine path": 7.0})
+        self.assertEqual(parts, {"comparator": 15.0, "delay table": 150.0, "carry run": 50.0, "spine path": 7.0,
+                                 "start run": 3.0})
 
     def test_unknown_run_fails(self):
-        for name in ("path_c4_f0", "seed01_swap2_coarse", "codes", "carry_up"):
+        for name in ("path_c4_f0", "seed01_swap2_track", "codes", "carry_up", "start_a"):
             with self.subTest(name=name), self.assertRaises(BenchError):
                 spine.cpu_by_part([(name, 1.0)])
 

@@ -31,6 +31,7 @@ module tb_reset;
   logic [3:0] coarse_b;
   logic [7:0] fine_b;
   logic load_b;
+  logic delay_start;
 
   integer unknown_bits = 0;
 
@@ -63,7 +64,8 @@ module tb_reset;
     .load_a     (load_a),
     .coarse_b   (coarse_b),
     .fine_b     (fine_b),
-    .load_b     (load_b)
+    .load_b     (load_b),
+    .delay_start (delay_start)
   );
 
   always #2000 ref_clk = !ref_clk;
@@ -105,7 +107,8 @@ module tb_reset;
                  + unknown_in({31'd0, lock}) + unknown_in({31'd0, cal_fail}) + unknown_in({29'd0, state})
                  + unknown_in({29'd0, gear}) + unknown_in({31'd0, swap}) + unknown_in({28'd0, coarse_a})
                  + unknown_in({24'd0, fine_a}) + unknown_in({31'd0, load_a}) + unknown_in({28'd0, coarse_b})
-                 + unknown_in({24'd0, fine_b}) + unknown_in({31'd0, load_b});
+                 + unknown_in({24'd0, fine_b}) + unknown_in({31'd0, load_b})
+                 + unknown_in({31'd0, delay_start});
     for (int address = 0; address <= 8'h2C; address = address + 4) begin
       apb_access(1'b0, 8'(address), 32'h0, data);
       unknown_bits = unknown_bits + unknown_in(data);

@@ -34,6 +34,7 @@ module tb_apb;
   logic [3:0] coarse_b;
   logic [7:0] fine_b;
   logic load_b;
+  logic delay_start;
   real div4_period_ps = 800.0;
 
   pll_top dut (.*);
