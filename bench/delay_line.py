@@ -20,14 +20,15 @@ MAX_STEP = 1.5e-12
 SETTLED_SPREAD = 0.2e-12
 MIDDLE_COARSE = (4, 12)
 LOAD_AFTER = 0.1e-9
-TAIL = 0.5e-9
 
 CARRY_PERIOD = 1 / 3e9
 # a step that is not a whole number of periods moves the load toggle against the clock from one step to the next
-CARRY_STEP = 4.3 * CARRY_PERIOD
+CARRY_STEP = 4.8 * CARRY_PERIOD
 CARRY_FIRST = 0.2e-9
 CARRY_SETTLE_AFTER = 1.5e-9
 CARRY_NEXT_AFTER = 0.7e-9
+# the run ends two and a half cycles after the last code's settled window opens
+CARRY_TAIL = CARRY_SETTLE_AFTER + 2.5 * CARRY_PERIOD - CARRY_STEP
 # the deskew controller's own moves at its reset carry fine count of 3: a fine step up to 7/8, the carry
 # up to 8/3, fine steps down to 8/0 and the carry down to 7/5 (coarse/fine)
 CARRY_RUNS = {"carry": ((7, 7), (7, 8), (8, 3), (8, 2), (8, 1), (8, 0), (7, 5))}
@@ -301,7 +302,7 @@ def carry_points(bench):
     """The transients of carry_run(), as (name, deck, outputs) for Bench.run_points."""
     points = []
     for name, codes in CARRY_RUNS.items():
-        stop = CARRY_FIRST + len(codes) * CARRY_STEP + TAIL
+        stop = CARRY_FIRST + len(codes) * CARRY_STEP + CARRY_TAIL
         deck = fill("spine_carry", carry_params(codes, stop, bench.vdd), latch_presets(*codes[0], bench.vdd),
                     (bench.header, bench.netlist))
         points.append((name, deck, ["wave.txt"]))
