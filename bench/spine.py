@@ -16,6 +16,8 @@ FINE_COARSE = (4, 12)
 PARTS = (("comparator", re.compile(r"(nominal|seed\d+)_swap[01]_\w+")), ("delay table", re.compile(r"codes\d+")),
          ("carry run", re.compile(r"carry")), ("spine path", re.compile(r"default_[\d.]+")),
          ("start run", re.compile(r"start")))
+# a full swing spans at least this share of the supply, in %
+FULL_SWING = 98.0
 
 
 def b_path(steps, delay_b, code_b=spine_path.DEFAULT_A):
@@ -96,6 +98,8 @@ def main(corner=None, workers=None, argv=()):
     folder = spine_path.default_run(bench)
     delay_a, delay_b = spine_path.path_delay_pair(bench, folder)
     duties = spine_path.duty(bench, folder=folder)
+    levels = spine_path.swings(bench, folder=folder)
+    insertion = spine_path.insertion_delay(bench, 1.0, folder=folder)
     steps, carry, comparator = steps.result(), carry.result(), comparator.result()
     started = delay_line.start_read(bench, start.result()[0] / "wave.txt", steps["delays"])
     note(f"paths at the default codes: a {delay_a * 1e12:.2f} ps, b {delay_b * 1e12:.2f} ps, trunks' own skew "
@@ -107,6 +111,13 @@ def main(corner=None, workers=None, argv=()):
 
     if not started["ok"]:
         fail(f"the line started from the unpowered state gave no steady clock or missed its first load; see {bench.dir}")
+    for name, (low, high) in levels.items():
+        note(f"swing at {name}: {low:.1f} to {high:.1f} % of the supply")
+    line_swing, line_worst = spine_path.narrowest_swing({name: levels[name] for name in ("line_a", "line_b")})
+    end_swing, end_worst = spine_path.narrowest_swing({name: levels[name] for name in ("clk_a", "clk_b")})
+    if min(line_swing, end_swing) < FULL_SWING:
+        worst = line_worst if line_swing < end_swing else end_worst
+        fail(f"{worst} swings over {min(line_swing, end_swing):.1f} % of the supply, short of {FULL_SWING:g} %")
 
     table = b_path(steps, delay_b)
     table_file = bench.dir / "deskew_table.csv"
@@ -146,6 +157,10 @@ def main(corner=None, workers=None, argv=()):
     figure("startup_ok", started["ok"])
     figure("startup_first_clock_ns", started["first_clock"] * 1e9)
     figure("startup_load_change_ps", started["change"] * 1e12)
+    figure("insertion_a_ps", insertion["delay_a"] * 1e12)
+    figure("insertion_b_ps", insertion["delay_b"] * 1e12)
+    figure("swing_line_pct", line_swing)
+    figure("swing_end_pct", end_swing)
     logs = sorted((bench.dir / "points").glob("*/run.log"))
     parts = cpu_by_part((log.parent.name, analysis_seconds(log)) for log in logs)
     note(f"spine bench at {bench.corner}: {children_cpu() / 60:.1f} CPU-minutes in {len(logs)} runs, of which "

@@ -1,4 +1,7 @@
 import argparse
+import math
+
+import numpy
 
 import delay_line
 from common import Bench, BenchError, fail, figure, note
@@ -117,6 +120,44 @@ def worst_distance(duties_pct):
     return max(abs(duty - 50) for duty in duties_pct)
 
 
+def read_signals(wave, signals):
+    """{signal: (times, values)} from a wrdata file written with vector names."""
+    try:
+        with open(wave) as file:
+            names = file.readline().split()
+        table = numpy.loadtxt(wave, skiprows=1, ndmin=2)
+    except (OSError, ValueError) as error:
+        fail(f"{wave}: unreadable ({error})")
+    if not names or names[0] != "time" or table.shape[1] != len(names) or not numpy.isfinite(table).all():
+        fail(f"{wave}: unreadable table")
+    missing = [signal for signal in signals if signal not in names]
+    if missing:
+        fail(f"{wave} lacks {', '.join(missing)}")
+    return {signal: (table[:, 0], table[:, names.index(signal)]) for signal in signals}
+
+
+def swing(times, values, start, stop, vdd):
+    """Lowest and highest level of a signal in [start, stop], as percentages of the supply."""
+    if not vdd > 0 or not stop > start:
+        fail("swing: needs a positive supply and a window")
+    inside = (numpy.asarray(times) >= start) & (numpy.asarray(times) <= stop)
+    if inside.sum() < 2:
+        fail(f"swing: no samples between {start * 1e9:.3f} and {stop * 1e9:.3f} ns")
+    window = numpy.asarray(values)[inside]
+    return 100 * float(window.min()) / vdd, 100 * float(window.max()) / vdd
+
+
+def narrowest_swing(levels):
+    """The smallest high minus low of {signal: (low, high)} in %, and its signal."""
+    if not levels:
+        fail("no swings")
+    signal = min(levels, key=lambda name: levels[name][1] - levels[name][0])
+    low, high = levels[signal]
+    if not (math.isfinite(low) and math.isfinite(high)):
+        fail(f"swing of {signal} is not a number")
+    return high - low, signal
+
+
 def sensitivity(low, high, low_scale, high_scale):
     """Relative change of a delay per relative change of supply (% per %), from two supply points."""
     if high_scale <= low_scale or low <= 0 or high <= 0:
@@ -180,6 +221,16 @@ def duty(bench, dco_hz=2 * SPINE_HZ, folder=None):
         figures[f"duty_{line}_pct"] = found["duty"] * 100
     figures["duty_worst_pct"] = worst_distance([figures["duty_a_pct"], figures["duty_b_pct"]])
     return figures
+
+
+def swings(bench, dco_hz=2 * SPINE_HZ, folder=None):
+    """Lowest and highest level in % of the supply at both line outputs and both trunk ends over the
+    settled window of the default run."""
+    folder = folder or default_run(bench, dco_hz)
+    start = QUIET + SETTLE_CYCLES * 2 / dco_hz
+    stop = start + WINDOW_CYCLES * 2 / dco_hz
+    signals = read_signals(folder / "wave.txt", ("v(line_a)", "v(line_b)", "v(clk_a)", "v(clk_b)"))
+    return {name[2:-1]: swing(times, values, start, stop, bench.vdd) for name, (times, values) in signals.items()}
 
 
 def supply_power(bench, spine_hz=SPINE_HZ, folder=None):

@@ -138,10 +138,10 @@ Xpicked vdd vss octet0 octet1 picked delay_line_nor_even
 * fine stage and output
 Nfine_p fine picked vdd vdd pmos_lvt l=20n nfin=3 $ with the two-fin loads, gives a fine range of about 1.5 coarse steps
 Nfine_n fine picked vss vss nmos_lvt l=20n nfin=3
-Ndrive_p drive fine vdd vdd pmos_lvt l=20n nfin=4 $ fanout of about three and a half into the output and clock inverters
-Ndrive_n drive fine vss vss nmos_lvt l=20n nfin=4
-Nout_p out drive vdd vdd pmos_lvt l=20n nfin=12 $ 20 fF of wire at the trunk's near end and its first stage; 4 fins gave 60 to 80 ps edges
-Nout_n out drive vss vss nmos_lvt l=20n nfin=12
+Ndrive_p drive fine vdd vdd pmos_lvt l=20n nfin=6 $ fanout of about three and a half into the output and clock inverters
+Ndrive_n drive fine vss vss nmos_lvt l=20n nfin=6
+Nout_p out drive vdd vdd pmos_lvt l=20n nfin=20 $ 20 fF of wire at the trunk's near end and its first stage; 12 fins fell short of the rail at ss with the wire doubled
+Nout_n out drive vss vss nmos_lvt l=20n nfin=20
 Nclock_p clock drive vdd vdd pmos_lvt l=20n nfin=2 $ the line's own clock for three flops and the latch gate, in phase with out
 Nclock_n clock drive vss vss nmos_lvt l=20n nfin=2
 

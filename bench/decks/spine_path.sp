@@ -74,10 +74,10 @@ Nearly_p early_load early compare_supply compare_supply pmos_lvt l=20n nfin=2
 cearly early 0 {1f*cscale}
 cearly_load early_load 0 {0.15f*wscale}
 
-* At ff and 0.99 vdd the trapezoidal rule stopped on a time step too small at a repeater output,
-* and xmu 0.4 (0.5 by default) ran that point at the same CPU. At ff and 1.01 vdd it still stops
-* there, and ran only with chgtol=1e-18 at 3.7 times the CPU.
-.option xmu=0.4
+* At ff the trapezoidal rule stopped on a time step too small in the line's select tree and at
+* trunk repeaters from 40 to 110 ps, with xmu 0.4 and 0.5 alike, once the line's output stage and
+* the repeaters grew. The gear method ran that point at 1.1 times the CPU.
+.option method=gear
 .tran 0.1p {stop} 0 {max_step} uic
 .control
 set numdgt=16

@@ -165,5 +165,53 @@ class PathDelayPair(unittest.TestCase):
                 spine_path.path_delay_pair(Probe(), folder / "missing")
 
 
+class Swing(unittest.TestCase):
+    def test_levels_of_a_written_wave(self):
+        period = 400 * PS
+        stop = 4 * NS
+        with tempfile.TemporaryDirectory() as name:
+            folder = Path(name)
+            write_wave(folder, {"v(line_a)": square(period, 0, 0.1 * NS, stop),
+                                "v(clk_a)": [(0.0, 0.1), (stop, 0.9)]}, stop)
+            signals = spine_path.read_signals(folder / "wave.txt", ("v(line_a)", "v(clk_a)"))
+        low, high = spine_path.swing(*signals["v(line_a)"], 1 * NS, 3 * NS, 0.7)
+        self.assertAlmostEqual(low, 0, delta=0.01)
+        self.assertAlmostEqual(high, 100, delta=0.01)
+        # a ramp from 10 to 90 % over 4 ns reads 30 to 70 % between 1 and 3 ns
+        low, high = spine_path.swing(*signals["v(clk_a)"], 1 * NS, 3 * NS, 0.7)
+        self.assertAlmostEqual(low, 30, delta=0.1)
+        self.assertAlmostEqual(high, 70, delta=0.1)
+
+    def test_empty_window_and_bad_supply_fail(self):
+        times, values = [0.0, 1 * NS], [0.0, 0.7]
+        with self.assertRaises(BenchError):
+            spine_path.swing(times, values, 2 * NS, 3 * NS, 0.7)
+        with self.assertRaises(BenchError):
+            spine_path.swing(times, values, 0, 1 * NS, 0)
+        with self.assertRaises(BenchError):
+            spine_path.swing(times, values, 1 * NS, 0, 0.7)
+
+    def test_narrowest_in_both_orders(self):
+        short = {"line_a": (0.0, 95.0), "line_b": (0.1, 99.9)}
+        self.assertEqual(spine_path.narrowest_swing(short), (95.0, "line_a"))
+        self.assertEqual(spine_path.narrowest_swing(dict(reversed(list(short.items())))), (95.0, "line_a"))
+        # a low that stays up counts as much as a high that falls short
+        self.assertEqual(spine_path.narrowest_swing({"clk_a": (4.0, 100.0), "clk_b": (0.0, 97.0)})[1], "clk_a")
+        with self.assertRaises(BenchError):
+            spine_path.narrowest_swing({})
+
+    def test_missing_or_garbled_wave_fails(self):
+        with tempfile.TemporaryDirectory() as name:
+            folder = Path(name)
+            (folder / "wave.txt").write_text("time v(line_a)\n0 0\n1e-9 zero\n")
+            with self.assertRaises(BenchError):
+                spine_path.read_signals(folder / "wave.txt", ("v(line_a)",))
+            (folder / "wave.txt").write_text("time v(line_a)\n0 0\n1e-9 0.7\n")
+            with self.assertRaises(BenchError):
+                spine_path.read_signals(folder / "wave.txt", ("v(clk_a)",))
+            with self.assertRaises(BenchError):
+                spine_path.read_signals(folder / "missing.txt", ("v(line_a)",))
+
+
 if __name__ == "__main__":
     unittest.main()
