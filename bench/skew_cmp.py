@@ -17,18 +17,20 @@ MAX_STEP = 2e-12
 
 # One run finds the toggle point in one swap state: from the second cycle on, b's lead on a moves once a
 # cycle towards the toggle point by a step that halves from FIRST_STEP down to DITHER_STEP, and then
-# dithers about it. The move is made between GATE_DELAY and GATE_DELAY + GATE_WIDTH after a's rise,
-# after early has settled and before b's next edge. Swap 1 starts from the mirror of swap 0's toggle
-# point with GUESS_STEP, because chopping leaves far less residual than that, and runs again from zero
-# when its toggle point is not found there.
+# dithers about it. The move is made between GATE_DELAY and GATE_DELAY + GATE_WIDTH after a's source
+# edge, after early has settled and before b's next edge; at ss early settled up to 0.81 of a period
+# after a's source edge, inside the first window tried (from 0.77), and halved a step. Swap 1 starts
+# from the mirror of swap 0's toggle point with GUESS_STEP, because chopping leaves far less residual
+# than that. A run whose last decisions do not cross runs again from its last lead with RETRY_STEP.
 FIRST_STEP = 6e-12
 GUESS_STEP = 0.5e-12
+RETRY_STEP = 2e-12
 DITHER_STEP = 0.05e-12
 DITHER_CYCLES = 3
 # the toggle point is read on the cycles from the step of TAIL_STEP on
 TAIL_STEP = 0.25e-12
-GATE_DELAY = 0.77 * PERIOD
-GATE_WIDTH = 0.13 * PERIOD
+GATE_DELAY = 0.84 * PERIOD
+GATE_WIDTH = 0.08 * PERIOD
 
 # mismatch: sigma of the threshold offset per device, 30 mV / sqrt(nfin * nf),
 # drawn with numpy's default generator from each of these fixed seeds
@@ -266,6 +268,8 @@ class Comparator:
                 found = None
         if found is None:
             found = self.track(f"{prefix}_track", offsets, swap, 0.0, FIRST_STEP)
+            if not crossed(found[2]):
+                found = self.track(f"{prefix}_retry", offsets, swap, found[2][-1][0], RETRY_STEP)
         offset, overlap, bracket = flip(found[2], swap)
         return {"offset": offset, "overlap": overlap, "bracket": bracket, "resolve": self.resolve(*found, swap)}
 
