@@ -361,3 +361,18 @@ Crossings
 
 DCO supply pushing at ss_cold (open)
    At ss, 0.665 V and -40 °C the DCO pushes 0.76 %/% (0.47 at band 0 rising to 0.76 at band 31) against the specification's 0.25 %/%, and the bias's header current pushes 1.04 %/% (transistors, ``python3 bench/run.py dco --corner ss_cold`` and ``bias --corner ss_cold``). With the rail at 0.476 V the replica is left 23 mV from triode and the amplifier's diode-side input is in triode, so the amplifier's input offset moves with the supply and unbalances the two near-triode replicas. The header's gate-source voltage moves only 0.8 mV for 1% of supply, so the header follows the replica and the error comes from the reference current itself. In probes of the bias alone, wider amplifier loads flipped the error to -1.17 %/%, and a lower stacked-diode node fixed ss_cold (-0.08 %/%) but gave +2.96 %/% at ss and lost the loop at the hot corners. The tt, ss and ff corners work because the two errors partly cancel. A fix needs the replica's drain regulated to the DCO's rail or a header whose current does not depend on its drain voltage, which changes the ports of the bias or the DCO. It is not built yet. The filtered header gate did not change it (0.773 %/%, ``python3 bench/run.py dco --corner ss_cold``), and the resistor reference of the temperature note cut it to 0.12 %/% but broke pushing at ss.
+
+Spine start-up, doubled wires and bench time
+--------------------------------------------
+
+Delay line without a code at power-up
+   The code latches of the delay line have no reset, so a line could power up with no tap or two distant taps selected, carry no clock and never take its first load. The line now has a start input that holds every latch open (the inverter on the latch gate became a NOR of the open pulse and start), so the selects and loads follow the code pins. The logic drives start (``delay_start``) from the inverse of its synchronised reset. It rises with rst_n at once and falls on the second reference edge after release, while the code pins carry the reset codes, and the hand-over of A's reset code follows one edge later (Verilator test ``tb_delay_start``). The spine bench's start run ramps the supply of line A and trunk A from 0 V in 0.3 ns with no ``.ic``, releases start at 0.9 ns, writes 12/3 and toggles load once. On transistors the first clock reached the trunk end at 0.251, 0.272 and 0.230 ns at tt, ss and ff, before start was released, and the load moved the line by +80.81, +108.11 and +62.61 ps against +80.69, +107.93 and +62.42 ps in the held-code table.
+
+Trunk A lost the clock with doubled wire loads
+   At ss with wscale = 2 each 250 µm segment of trunk A carries 600 Ω against 120 fF behind a 36+42-fin repeater. In a probe of the trunk alone (ss, driven by the line's output stage) the last segment's far end swung only to 0.49 V and clk_a to 0.52 V of 0.665 V. Ten 100 µm segments with the same repeaters brought every segment end to the rail, but the 10+12-fin receiver then left clk_a at 0.625 V, and the line's 12-fin output reached only 0.638 V, because the 48 fF of doubled end wire is slow behind them. The trunks now have 100 µm segments (ten in A, eight in B) with 48+56-fin repeaters and an 8+9-fin and 20+23-fin receiver, and the line's output stage is 20+20 fins behind a 6+6-fin driver. In the probe the path from the line's fine node to clk_a took 247 ps at ss against 312 ps before with normal wires, and about 412 ps with doubled wires, at full swing. The insertion delay from the div2 input to the trunk ends fell from 311.1, 465.0 and 211.7 ps at end A and 280.9, 418.5 and 193.1 ps at end B (tt, ss and ff, spine path bench by hand) to 279.2, 404.0 and 199.3 ps at A and 256.9, 369.9 and 184.7 ps at B (spine bench). Its supply sensitivity was not measured again.
+
+Time step too small in the spine deck at ff
+   With the larger output stage and repeaters the spine deck at ff stopped on a time step too small 40 to 110 ps into the run, at nodes of the line's select tree and at trunk repeaters. It stopped with ``xmu`` at 0.4 or 0.5, with the old trunks or with the old output stage alike, and a supply ramp did not help. The gear method ran it, at 148 s of analysis against 135 s for the old design with the trapezoidal rule, so the deck uses gear. The held-code, carry and start decks keep the trapezoidal rule and ran at ff.
+
+Spine bench over its CPU cap
+   The spine bench took 29.5, 32.8 and 36.9 CPU-minutes at tt, ss and ff by hand, against the 21 aimed at for its cap of 24 inside CI. The comparator ran a vernier of three runs per swap state. Each toggle point now comes from one run per seed and swap state in which b's lead on a moves once a cycle towards the toggle point, by 6 ps halving down to 0.05 ps, and then dithers about it. The toggle point is read from the decisions taken from the 0.25 ps step on, and swap 1 starts from the mirror of swap 0's point with 0.5 ps. At ss the first window for the move (from 0.77 of a period) caught early still settling and halved a step, so the tail never crossed. The window now opens at 0.84, and a run whose tail does not cross runs again from its last lead. a and b come from sources with smooth 15 ps edges of the same shape, and at tt the nominal offsets read -0.16 and +0.25 ps against -0.25 and +0.10 ps from the vernier, whose sources had linear edges. ngspice read a sum in braces such as ``{a_delay+1.5*period}`` wrong inside these behavioural sources, so every such value is a parameter of its own. The delay table read the second and third rises of every line. With the root clock's first rise at 20 ps the first rise read 0.07 to 1.05 ps short at fine codes 1 to 8 (coarse 4, tt), and with the first rise at 150 ps it read within 0.026 ps of the later rises at tt and ss. Every code is now read on its first rise, and the run of the fine codes at coarse 4 still compares its first two rises. The measure tool averages the supply current over two whole cycles only, so the spine bench no longer asks for the line's power, and the delay line bench runs that group longer. The carry run steps every 4.8 cycles instead of 5.3, because 4.3 left settled windows with one rise. The bench then took 17.4, 17.5 and 20.5 CPU-minutes at tt, ss and ff by hand with two workers (at ff: delay table 8.9, comparator 4.0, carry run 4.1, spine path run 2.3, start run 1.3), the ff run before the window moved to 0.84.
