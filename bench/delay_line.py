@@ -80,9 +80,11 @@ def checked(codes):
     return all(coarse == MIDDLE_COARSE[0] and fine > 0 for coarse, fine in codes)
 
 
-def code_stop(codes, power=False):
-    """End of a held-code run: a tail after the last root rise it reads, longer for slower codes."""
+def code_stop(codes, power=False, wscale=1.0):
+    """End of a held-code run: a tail after the last root rise it reads, longer for slower codes and in
+    proportion to the local wire loads."""
     tail = CODE_TAIL + max(CODE_TAIL_COARSE * coarse + CODE_TAIL_FINE * fine for coarse, fine in codes)
+    tail *= max(1.0, wscale)
     if power and (MIDDLE_COARSE[0], 0) in codes:
         return CODE_CLOCK + 2 * CODE_PERIOD + 0.05e-9
     if checked(codes):
@@ -98,10 +100,11 @@ def first_delay(pairs, start, stop):
     return inside[0]
 
 
-def codes_params(codes, power=False):
+def codes_params(codes, power=False, wscale=1.0):
     """.param values of the held-code deck, line k at the k-th code."""
     codes = padded(codes)
-    params = {"period": CODE_PERIOD, "clock_delay": CODE_CLOCK, "stop": code_stop(codes, power), "max_step": MAX_STEP}
+    params = {"period": CODE_PERIOD, "clock_delay": CODE_CLOCK, "stop": code_stop(codes, power, wscale),
+              "max_step": MAX_STEP}
     for index, (coarse, fine) in enumerate(codes):
         if not (0 <= coarse <= 15 and 0 <= fine <= 8):
             fail(f"code {coarse}/{fine} is out of range")
@@ -227,7 +230,8 @@ def steps_points(bench, power=False):
     groups = [codes[index:index + LINES_PER_RUN] for index in range(0, len(codes), LINES_PER_RUN)]
     points = []
     for number, group in enumerate(groups):
-        deck = fill("delay_codes", codes_params(group, power), codes_presets(group, bench.vdd),
+        deck = fill("delay_codes", codes_params(group, power, bench.params.get("wscale", 1.0)),
+                    codes_presets(group, bench.vdd),
                     (bench.header, bench.netlist))
         points.append((f"codes{number}", deck, ["wave.txt"]))
     return points, groups
@@ -252,7 +256,7 @@ def steps_read(bench, runs, power=False):
     supply = None
     for codes, folder in runs:
         wave = folder / "wave.txt"
-        stop = code_stop(codes, power)
+        stop = code_stop(codes, power, bench.params.get("wscale", 1.0))
         for index, code in enumerate(codes):
             root = f"v(root{index})"
             pairs = pair_delays(bench.edge_times(wave, root), bench.edge_times(wave, f"v(out{index})"), CODE_PERIOD)

@@ -230,6 +230,11 @@ class HeldCodeRuns(unittest.TestCase):
         for stop, tail, read in zip(stops, tails, reads):
             self.assertAlmostEqual(stop / PS, read + tail, delta=1e-6)
 
+    def test_tail_grows_with_the_wire_loads(self):
+        codes = delay_line.table_codes()[8:16]
+        normal = delay_line.code_stop(codes) - delay_line.CODE_CLOCK
+        self.assertAlmostEqual(delay_line.code_stop(codes, wscale=2) - delay_line.CODE_CLOCK, 2 * normal, delta=1e-18)
+
     def test_power_run_covers_two_whole_cycles(self):
         codes = delay_line.table_codes()[:8]
         self.assertGreater(delay_line.code_stop(codes, power=True), delay_line.CODE_CLOCK + 2 * PERIOD)
