@@ -376,3 +376,6 @@ Time step too small in the spine deck at ff
 
 Spine bench over its CPU cap
    The spine bench took 29.5, 32.8 and 36.9 CPU-minutes at tt, ss and ff by hand, against the 21 aimed at for its cap of 24 inside CI. The comparator ran a vernier of three runs per swap state. Each toggle point now comes from one run per seed and swap state in which b's lead on a moves once a cycle towards the toggle point, by 6 ps halving down to 0.05 ps, and then dithers about it. The toggle point is read from the decisions taken from the 0.25 ps step on, and swap 1 starts from the mirror of swap 0's point with 0.5 ps. At ss the first window for the move (from 0.77 of a period) caught early still settling and halved a step, so the tail never crossed. The window now opens at 0.84, and a run whose tail does not cross runs again from its last lead. a and b come from sources with smooth 15 ps edges of the same shape, and at tt the nominal offsets read -0.16 and +0.25 ps against -0.25 and +0.10 ps from the vernier, whose sources had linear edges. ngspice read a sum in braces such as ``{a_delay+1.5*period}`` wrong inside these behavioural sources, so every such value is a parameter of its own. The delay table read the second and third rises of every line. With the root clock's first rise at 20 ps the first rise read 0.07 to 1.05 ps short at fine codes 1 to 8 (coarse 4, tt), and with the first rise at 150 ps it read within 0.026 ps of the later rises at tt and ss. Every code is now read on its first rise, and the run of the fine codes at coarse 4 still compares its first two rises. The measure tool averages the supply current over two whole cycles only, so the spine bench no longer asks for the line's power, and the delay line bench runs that group longer. The carry run steps every 4.8 cycles instead of 5.3, because 4.3 left settled windows with one rise. The bench then took 17.4, 17.5 and 20.5 CPU-minutes at tt, ss and ff by hand with two workers (at ff: delay table 8.9, comparator 4.0, carry run 4.1, spine path run 2.3, start run 1.3), the ff run before the window moved to 0.84.
+
+Carries with doubled wire loads (open)
+   At ss with wscale = 2 the run through the controller's carries at 3 GHz gave four bad periods at the line output and at the trunk end, from 299.6 to 366.4 ps, and a shortest high time of 116 ps (spine bench, ``BENCH_WSCALE=2``). The period moved by about ±22 ps at the carry up from 7/8 to 8/3 and by about ±33 ps at the carry down from 8/0 to 7/5, about one coarse step for one cycle, as if the tap select and the fine loads took the new code in different cycles. wscale doubles every local net's capacitor inside the line, so the latch gate's open pulse is slower there, and the start input's NOR added 4 fins on the open net. The cause is not separated and no fix is made. With normal wires the same run gives no bad period at tt, ss and ff.
