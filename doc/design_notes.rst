@@ -381,4 +381,4 @@ Carries with doubled wire loads (open)
    At ss with wscale = 2 the run through the controller's carries at 3 GHz gave four bad periods at the line output and at the trunk end, from 299.6 to 366.4 ps, and a shortest high time of 116 ps (spine bench, ``BENCH_WSCALE=2``). The period moved by about ±22 ps at the carry up from 7/8 to 8/3 and by about ±33 ps at the carry down from 8/0 to 7/5, about one coarse step for one cycle, as if the tap select and the fine loads took the new code in different cycles. wscale doubles every local net's capacitor inside the line, so the latch gate's open pulse is slower there, and the start input's NOR added 4 fins on the open net. The cause is not separated and no fix is made. With normal wires the same run gives no bad period at tt, ss and ff.
 
 Fine step and comparator with doubled wire loads (open)
-   In the same run at ss with wscale = 2 the fine steps at coarse 4 read 3.22 to 3.37 ps, over the specification's 3 ps. wscale also doubles the local capacitor on the fine node and on every switched load node, and how much of the step that explains was not separated. The comparator's tracking run then stopped, because early moved 1.7682 ns into a run, later than 0.75 of a period after a's rise, which the decision reader refuses. The bench gave no skew figure there. tt and ff were not run with wscale = 2.
+   In the same run at ss with wscale = 2 the fine steps at coarse 4 read 3.22 to 3.37 ps, over the specification's 3 ps. wscale also doubles the local capacitor on the fine node and on every switched load node, and how much of the step that explains was not separated. The comparator's tracking run then stopped, because early moved 1.7682 ns into a run, later than 0.75 of a period after a's rise, which the decision reader refuses. The bench gave no skew figure there. Read from that run's waves, the start run's two rises before the load differed (100.6 and 231.6 ps), because its timing was chosen for normal wires and the first rise came during the supply ramp. tt and ff were not run with wscale = 2.
