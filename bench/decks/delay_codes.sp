@@ -7,7 +7,7 @@ vsupply vdd 0 {vdd}
 .subckt code_point vdd line_supply root out
 + level_coarse3=0 level_coarse2=0 level_coarse1=0 level_coarse0=0 level_fine7=0 level_fine6=0
 + level_fine5=0 level_fine4=0 level_fine3=0 level_fine2=0 level_fine1=0 level_fine0=0
-vclock clock_source 0 pulse(0 {vdd} 20p 15p 15p {period/2-15p} {period})
+vclock clock_source 0 pulse(0 {vdd} {clock_delay} 15p 15p {period/2-15p} {period})
 rclock clock_source clock_in {500*rscale}
 cclock clock_in 0 {1f*cscale}
 Nroot1 root_b clock_in vdd vdd pmos_lvt l=20n nfin=2
@@ -29,8 +29,9 @@ vfine2 fine2 0 {level_fine2*vdd}
 vfine1 fine1 0 {level_fine1*vdd}
 vfine0 fine0 0 {level_fine0*vdd}
 vload load 0 0
+vstart start 0 0
 
-xline line_supply 0 root coarse3 coarse2 coarse1 coarse0 fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0 load out delay_line
+xline line_supply 0 root coarse3 coarse2 coarse1 coarse0 fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0 load start out delay_line
 Ntrunk1 trunk out vdd vdd pmos_lvt l=20n nfin=7
 Ntrunk2 trunk out 0 0 nmos_lvt l=20n nfin=6
 ctrunk trunk 0 {0.15f*wscale}

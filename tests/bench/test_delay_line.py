@@ -9,6 +9,7 @@ import fit  # noqa: E402
 from common import BenchError  # noqa: E402
 
 PERIOD = 400e-12
+PS = 1e-12
 
 
 def clock(count, start=100e-12, period=PERIOD):
@@ -210,6 +211,88 @@ class Stimulus(unittest.TestCase):
             fit.fill("delay_codes", {"nokit_value": 1})
         with self.assertRaises(BenchError):
             fit.fill("nokit", {})
+
+
+class HeldCodeRuns(unittest.TestCase):
+    def test_first_rise_in_the_window(self):
+        pairs = [(0.1e-9, 5e-12), (0.3e-9, 150e-12), (0.7e-9, 150.02e-12)]
+        self.assertAlmostEqual(delay_line.first_delay(pairs, 0.15e-9, 0.8e-9), 150e-12, delta=1e-18)
+        with self.assertRaises(BenchError):
+            delay_line.first_delay(pairs, 0.8e-9, 1.0e-9)
+
+    def test_only_the_fine_codes_at_coarse_4_read_two_rises(self):
+        groups = [codes for codes in (delay_line.table_codes()[index:index + 8] for index in range(0, 32, 8))]
+        self.assertEqual([delay_line.checked(codes) for codes in groups], [False, False, True, False])
+        stops = [delay_line.code_stop(codes) for codes in groups]
+        # a tail for the slowest code after the last root rise read: coarse 7, 15, 4/8 and 12/8
+        tails = [130 + 15 * 7, 130 + 15 * 15, 130 + 15 * 4 + 3.5 * 8, 130 + 15 * 12 + 3.5 * 8]
+        reads = [150, 150, 550, 150]
+        for stop, tail, read in zip(stops, tails, reads):
+            self.assertAlmostEqual(stop / PS, read + tail, delta=1e-6)
+
+    def test_tail_grows_with_the_wire_loads(self):
+        codes = delay_line.table_codes()[8:16]
+        normal = delay_line.code_stop(codes) - delay_line.CODE_CLOCK
+        self.assertAlmostEqual(delay_line.code_stop(codes, wscale=2) - delay_line.CODE_CLOCK, 2 * normal, delta=1e-18)
+
+    def test_power_run_covers_two_whole_cycles(self):
+        codes = delay_line.table_codes()[:8]
+        self.assertGreater(delay_line.code_stop(codes, power=True), delay_line.CODE_CLOCK + 2 * PERIOD)
+        self.assertEqual(delay_line.code_stop(codes[5:], power=True), delay_line.code_stop(codes[5:]))
+
+
+class StartFigures(unittest.TestCase):
+    # root at 2.5 GHz from 0.1 ns; the trunk end follows out by 300 ps
+    RELEASE, LOAD, STOP = 1.0e-9, 1.25e-9, 4.0e-9
+
+    def edges(self, before=110e-12, after=190e-12, applied=2.5e-9, trunk=300e-12, end_from=0.4e-9):
+        roots = clock(10, start=0.1e-9)
+        outs = [root + (before if root < applied else after) for root in roots]
+        ends = [out + trunk for out in outs if out + trunk >= end_from]
+        return roots, outs, ends
+
+    def figures(self, roots, outs, ends, expected=80e-12):
+        return delay_line.start_figures(roots, outs, ends, PERIOD, self.RELEASE, self.LOAD, self.STOP, expected,
+                                        10e-12)
+
+    def test_first_clock_and_load(self):
+        found = self.figures(*self.edges())
+        self.assertEqual(found["ok"], 1)
+        self.assertAlmostEqual(found["first_clock"], 0.1e-9 + 110e-12 + 300e-12, delta=1e-18)
+        self.assertAlmostEqual(found["before"], 110e-12, delta=1e-18)
+        self.assertAlmostEqual(found["change"], 80e-12, delta=1e-18)
+
+    def test_a_load_not_applied_or_applied_the_wrong_way_fails(self):
+        self.assertEqual(self.figures(*self.edges(after=110e-12))["ok"], 0)
+        self.assertEqual(self.figures(*self.edges(before=190e-12, after=110e-12))["ok"], 0)
+        # half an 8-step move, as a wrong coarse bit would give
+        self.assertEqual(self.figures(*self.edges(after=150e-12))["ok"], 0)
+
+    def test_first_clock_after_release_fails(self):
+        found = self.figures(*self.edges(end_from=1.2e-9))
+        self.assertEqual(found["ok"], 0)
+        self.assertGreater(found["first_clock"], self.RELEASE)
+
+    def test_unsteady_trunk_end_fails(self):
+        roots, outs, ends = self.edges()
+        ends[-2] += 30e-12
+        self.assertEqual(self.figures(roots, outs, ends)["ok"], 0)
+
+    def test_no_clock_or_too_few_edges_fail(self):
+        roots, outs, ends = self.edges()
+        with self.assertRaises(BenchError):
+            self.figures(roots, outs, [])
+        with self.assertRaises(BenchError):
+            self.figures(roots, outs[-3:], ends)
+        with self.assertRaises(BenchError):
+            self.figures(roots, outs, ends[:2])
+        with self.assertRaises(BenchError):
+            delay_line.start_figures(roots, outs, ends, PERIOD, self.RELEASE, self.LOAD, self.STOP, 80e-12, 0)
+
+    def test_every_parameter_reaches_the_deck(self):
+        deck = fit.fill("spine_start", delay_line.start_params(0.7))
+        self.assertIn("load start out delay_line", deck)
+        self.assertNotIn(".ic", deck)
 
 
 if __name__ == "__main__":
