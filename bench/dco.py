@@ -1,4 +1,4 @@
-"""DCO tuning table: every band at both ends of the fine bank, and mid fine at three supplies."""
+"""DCO tuning table: every band at both ends of the fine bank and at mid fine either side of the nominal supply."""
 
 import csv
 import math
@@ -47,6 +47,12 @@ RAIL_TAU = 7e-9
 # Three 4 ns windows from 2.5 ns extrapolate to within 1 uV of three 8 ns windows from 6 ns (tt), at half the run.
 FINDER_STOP = 14.5e-9
 FINDER_WINDOWS = (2.5e-9, 6.5e-9, 10.5e-9, 14.5e-9)
+
+# The finder starts about 30 mV from its settled rail, and the drift of its first window against that
+# error gives the slope for the first correction of every point: -0.199 at ff, against -0.186 to -0.208
+# from the secants of the anchors, where the fixed -1/7 overshot and every anchor took a third run.
+FINDER_SLOPE_ERROR = 2e-3
+FINDER_SLOPE_RANGE = (-0.5, -0.02)
 
 RIPPLE_PEAK = 7e-3
 RIPPLE_HZ = 100e6
@@ -324,10 +330,28 @@ def interpolate(anchors, band):
     fail(f"band {band} lies outside the anchors")
 
 
-def rail_finder(sweep):
+def finder_slope(preset, settled, drift):
+    """Drift of a point's window against its rail preset error, from the rail finder's first window.
+
+    Returns None when the finder started too near its settled rail to tell, or the slope is not one of a
+    relaxing rail.
+    """
+    for value in (preset, settled, drift):
+        if not math.isfinite(value):
+            fail("finder slope: a value is not a number")
+    if abs(preset - settled) < FINDER_SLOPE_ERROR:
+        return None
+    slope = drift / (preset - settled)
+    if not FINDER_SLOPE_RANGE[0] <= slope <= FINDER_SLOPE_RANGE[1]:
+        return None
+    return slope
+
+
+def rail_finder(sweep, slope=False):
     """One long run at mid band and nominal supply; the rail's settled value is extrapolated from three windows.
 
-    This gives the anchors a first preset within a few millivolts, from which four runs are enough.
+    This gives the anchors a first preset within a few millivolts, from which four runs are enough. With
+    slope, the finder's first window, read as a point's window, also sets the sweep's first correction.
     """
     guess = sweep.bias["nominal"]["xbias.vb"] - 0.04
     deck = sweep.deck(16, FINE_MID, "nominal", guess, 1 / 5e9, FINDER_STOP)
@@ -343,8 +367,25 @@ def rail_finder(sweep):
     first, second, third = means
     curvature = first + third - 2 * second
     if curvature == 0 or (second - first) * (third - second) <= 0:
-        return third
-    return third - (third - second) ** 2 / curvature
+        settled = third
+    else:
+        settled = third - (third - second) ** 2 / curvature
+    if slope:
+        take_finder_slope(sweep, folder / "wave.txt", guess, settled)
+    return settled
+
+
+def take_finder_slope(sweep, wave, guess, settled):
+    """Sets the sweep's first correction from the finder's window at the points' own span."""
+    window = sweep.bench.measure("average", wave, "--signal", "v(xdco.vr)", "--clock", "v(out)", "--level",
+                                 sweep.bench.vdd / 2, "--from", KICK_SETTLE, "--to", KICK_SETTLE + WINDOW)
+    found = finder_slope(guess, settled, window["drift"])
+    if found is None:
+        note(f"rail finder: drift slope {window['drift'] / (guess - settled):.3f} not taken, "
+             f"first corrections use {sweep.slope:.3f}")
+    else:
+        sweep.slope = found
+        note(f"rail finder: drift slope {found:.3f}")
 
 
 def anchor_sweep(sweep, supplies, fines=(FINE_MID,)):
@@ -415,6 +456,12 @@ def ripple_point(sweep, rail, period):
 
 SERIES = [(FINE_MID, "nominal"), (0, "nominal"), (FINE_MAX, "nominal"), (FINE_MID, "low"), (FINE_MID, "high")]
 
+# Mid fine at nominal supply is read only at the band nearest 5 GHz (power and the fine step's band) and as
+# the other series' start, so it runs at the anchors and the centre's candidates, not at every band.
+TABLE_SERIES = SERIES[1:]
+CENTRE_HZ = 5e9
+CENTRE_CANDIDATES = 2
+
 
 def settled_rail(sweep, result):
     """Rail that an accepted run would settle to, from its preset and the drift it still showed."""
@@ -442,27 +489,79 @@ def curve(values, band):
     return total
 
 
-def table_sweep(sweep):
-    """Every band of every series, settled in rounds that halve the gaps between settled bands.
+def band_pushing(low, high):
+    """Frequency change in % for 1 % of supply, from the points at -1 % and +1 %, against their mean."""
+    for value in (low, high):
+        if not (math.isfinite(value) and value > 0):
+            fail("pushing: a frequency is not a positive number")
+    return 100 * abs(high - low) / ((high + low) / 2) / 2
 
-    Mid fine at nominal supply goes first from the rail finder's value and gives the drift slope. The
-    other series start from its rails, and each later preset comes from the settled neighbours.
+
+def mid_positions(periods):
+    """Where mid fine lies between the fine ends, (P0 - P31) / (P0 - P63), at every band with all three.
+
+    periods: {(band, fine): period} at nominal supply.
     """
-    guess = rail_finder(sweep)
+    positions = {}
+    for band in sorted({band for band, fine in periods if fine == FINE_MID}):
+        ends = [periods.get((band, fine)) for fine in (0, FINE_MID, FINE_MAX)]
+        if None in ends:
+            continue
+        if not all(math.isfinite(value) and value > 0 for value in ends) or not ends[0] > ends[1] > ends[2]:
+            fail(f"band {band}: the period does not fall from fine 0 through {FINE_MID} to {FINE_MAX}")
+        positions[band] = (ends[0] - ends[1]) / (ends[0] - ends[2])
+    return positions
+
+
+def mid_position(positions, band):
+    """Mid position at a band, measured or from the curve through the measured bands, else the nearest one."""
+    if band in positions:
+        return positions[band]
+    if min(positions) < band < max(positions):
+        return curve(positions, band)
+    return positions[min(positions, key=lambda key: abs(key - band))]
+
+
+def centre_candidates(periods, target=CENTRE_HZ, count=CENTRE_CANDIDATES):
+    """Bands whose mid-fine frequency, placed between the fine ends as at the measured bands, lies nearest target.
+
+    periods: {(band, fine): period} at nominal supply, both fine ends at every band.
+    """
+    positions = mid_positions(periods)
+    if len(positions) < 2:
+        fail("fewer than two bands with mid fine measured")
+    estimate = {}
+    for band in range(BANDS):
+        if (band, 0) not in periods or (band, FINE_MAX) not in periods:
+            fail(f"band {band} lacks a fine end")
+        position = mid_position(positions, band)
+        estimate[band] = periods[(band, 0)] - position * (periods[(band, 0)] - periods[(band, FINE_MAX)])
+    return sorted(range(BANDS), key=lambda band: abs(1 / estimate[band] - target))[:count]
+
+
+def table_sweep(sweep):
+    """Every band of every table series, settled in rounds that halve the gaps between settled bands.
+
+    Mid fine at nominal supply goes first at the anchors from the rail finder's value and gives the drift
+    slope. The other series start from its rails, and each later preset comes from the settled neighbours.
+    """
+    guess = rail_finder(sweep, slope=True)
     note(f"rail finder: {guess:.5f} V")
     requests = {(band, FINE_MID, "nominal"): (band, FINE_MID, "nominal", guess, 1 / 5e9) for band in ANCHORS}
     results = sweep.run(requests, power=True, header=True)
 
     requests = {}
-    for fine, supply in SERIES[1:]:
+    for fine, supply in TABLE_SERIES:
         for band in ANCHORS:
             start = results[(band, FINE_MID, "nominal")]
             requests[(band, fine, supply)] = (band, fine, supply, settled_rail(sweep, start), 1 / start["freq"])
     results.update(sweep.run(requests, power=True, header=True))
 
+    # The curve's miss at a new band is nearly the same in every series (+37 to +60 uV at band 8, ff), so
+    # the lead series runs each round first and the others take its miss into their presets.
     while True:
         requests = {}
-        for fine, supply in SERIES:
+        for fine, supply in TABLE_SERIES:
             settled = {key[0]: value for key, value in results.items() if key[1:] == (fine, supply)}
             rails = {band: settled_rail(sweep, value) for band, value in settled.items()}
             periods = {band: 1 / value["freq"] for band, value in settled.items()}
@@ -473,7 +572,39 @@ def table_sweep(sweep):
                     requests[(band, fine, supply)] = (band, fine, supply, curve(rails, band), curve(periods, band))
         if not requests:
             return results
+        lead = {key: request for key, request in requests.items() if key[1:] == TABLE_SERIES[0]}
+        results.update(sweep.run(lead, power=True, header=True))
+        for key, (band, fine, supply, rail, period) in list(requests.items()):
+            if key in lead:
+                del requests[key]
+            elif (band, *TABLE_SERIES[0]) in lead:
+                miss = settled_rail(sweep, results[(band, *TABLE_SERIES[0])]) - lead[(band, *TABLE_SERIES[0])][3]
+                requests[key] = (band, fine, supply, rail + miss, period)
         results.update(sweep.run(requests, power=True, header=True))
+
+
+def centre_points(sweep, results):
+    """Mid fine at nominal supply at the candidates for the band nearest 5 GHz; returns that band.
+
+    Each candidate starts from the fine ends' settled rails at its band, weighted by the mid position.
+    """
+    periods = {(band, fine): 1 / value["freq"] for (band, fine, supply), value in results.items()
+               if supply == "nominal"}
+    positions = mid_positions(periods)
+    requests = {}
+    for band in centre_candidates(periods):
+        if (band, FINE_MID, "nominal") in results:
+            continue
+        position = mid_position(positions, band)
+        ends = [settled_rail(sweep, results[(band, fine, "nominal")]) for fine in (0, FINE_MAX)]
+        period = periods[(band, 0)] - position * (periods[(band, 0)] - periods[(band, FINE_MAX)])
+        requests[(band, FINE_MID, "nominal")] = (band, FINE_MID, "nominal",
+                                                 ends[0] + position * (ends[1] - ends[0]), period)
+    if requests:
+        results.update(sweep.run(requests, power=True, header=True))
+    middle = {band: value["freq"] for (band, fine, supply), value in results.items()
+              if (fine, supply) == (FINE_MID, "nominal")}
+    return min(middle, key=lambda band: abs(middle[band] - CENTRE_HZ))
 
 
 def main(corner=None, workers=None, argv=()):
@@ -482,13 +613,16 @@ def main(corner=None, workers=None, argv=()):
     sweep.bias_point(list(SUPPLIES))
     results = table_sweep(sweep)
     top = (BANDS - 1, FINE_MAX, "nominal")
-    if len(results) != BANDS * len(SERIES):
-        fail(f"{len(results)} points settled, {BANDS * len(SERIES)} expected")
+    table_points = BANDS * len(TABLE_SERIES) + len(ANCHORS)
+    if len(results) != table_points:
+        fail(f"{len(results)} points settled, {table_points} expected")
+    centre = centre_points(sweep, results)
 
     frequency = {key: value["freq"] for key, value in results.items()}
     low = [frequency[(band, 0, "nominal")] for band in range(BANDS)]
     high = [frequency[(band, FINE_MAX, "nominal")] for band in range(BANDS)]
-    middle = [frequency[(band, FINE_MID, "nominal")] for band in range(BANDS)]
+    middle = {band: frequency[(band, fine, supply)] for band, fine, supply in frequency
+              if (fine, supply) == (FINE_MID, "nominal")}
 
     with open(bench.dir / "dco_table.csv", "w", newline="") as handle:
         writer = csv.writer(handle)
@@ -501,8 +635,8 @@ def main(corner=None, workers=None, argv=()):
     if not overlaps:
         fail("no adjacent bands meet 4.0 to 6.0 GHz")
 
-    pushing = [100 * abs(frequency[(band, FINE_MID, "high")] - frequency[(band, FINE_MID, "low")])
-               / frequency[(band, FINE_MID, "nominal")] / 2 for band in range(BANDS)]
+    pushing = [band_pushing(frequency[(band, FINE_MID, "low")], frequency[(band, FINE_MID, "high")])
+               for band in range(BANDS)]
 
     # band steps are equal in capacitance, so DNL is taken on the period
     dnl = 0.0
@@ -511,21 +645,17 @@ def main(corner=None, workers=None, argv=()):
         step = (period[0] - period[-1]) / (BANDS - 1)
         dnl = max([dnl] + [abs((period[band] - period[band + 1]) / step - 1) for band in range(BANDS - 1)])
 
-    centre = min(range(BANDS), key=lambda band: abs(middle[band] - 5e9))
-    if "power" not in results[(centre, FINE_MID, "nominal")]:
-        results.update(sweep.run({(centre, FINE_MID, "nominal"): (
-            centre, FINE_MID, "nominal", results[(centre, FINE_MID, "nominal")]["preset"], 1 / middle[centre])},
-            power=True))
     power = results[(centre, FINE_MID, "nominal")]["power"]
     fine_lsb = 100 * ((high[centre] / low[centre]) ** (1 / FINE_MAX) - 1)
     ripple = ripple_point(sweep, results[(16, FINE_MID, "nominal")]["preset"], 1 / middle[16])
 
     runs = sum(value["runs"] for value in results.values())
-    note(f"dco at {bench.corner}: {len(results)} points, {runs} runs, {sweep.cpu / 60:.1f} CPU-minutes")
+    note(f"dco at {bench.corner}: {len(results)} points, {runs} runs, {sweep.cpu / 60:.1f} CPU-minutes; "
+         f"band {centre} nearest {CENTRE_HZ / 1e9:g} GHz at mid fine")
     note("band  fine0_ghz  fine31_ghz  fine63_ghz  pushing_pct")
     for band in range(BANDS):
-        note(f"{band:4d}  {low[band] / 1e9:9.4f}  {middle[band] / 1e9:10.4f}  {high[band] / 1e9:10.4f}"
-             f"  {pushing[band]:11.4f}")
+        mid = f"{middle[band] / 1e9:10.4f}" if band in middle else f"{'-':>10s}"
+        note(f"{band:4d}  {low[band] / 1e9:9.4f}  {mid}  {high[band] / 1e9:10.4f}  {pushing[band]:11.4f}")
 
     figure("fmin_ghz", low[0] / 1e9)
     figure("fmax_ghz", high[-1] / 1e9)

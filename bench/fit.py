@@ -416,15 +416,21 @@ def settled_from_windows(means):
     return third - (third - second) ** 2 / curvature
 
 
-def rail_finder(sweep):
-    """Settled rail at mid band from one run started at the bias's own guess."""
+def rail_finder(sweep, slope=False):
+    """Settled rail at mid band from one run started at the bias's own guess.
+
+    With slope, the finder's first window also sets the sweep's first correction (dco.take_finder_slope).
+    """
     guess = sweep.bias["nominal"]["xbias.vb"] - 0.04
     deck = sweep.deck(16, FINE_MID, "nominal", guess, 1 / TARGET_HZ, FINDER_WINDOWS[-1])
     wave = sweep.bench.run_points([(f"{sweep.prefix}rail_finder", deck, ["wave.txt"])])[0] / "wave.txt"
     means = [sweep.bench.measure("average", wave, "--signal", "v(xdco.vr)", "--clock", "v(out)", "--level",
                                  sweep.bench.vdd / 2, "--from", start, "--to", end)["mean"]
              for start, end in zip(FINDER_WINDOWS, FINDER_WINDOWS[1:])]
-    return settled_from_windows(means)
+    settled = settled_from_windows(means)
+    if slope:
+        dco.take_finder_slope(sweep, wave, guess, settled)
+    return settled
 
 
 class DcoFit:
@@ -446,7 +452,7 @@ class DcoFit:
         if not sweep.bias:
             self.start()
 
-        guess = rail_finder(sweep)
+        guess = rail_finder(sweep, slope=True)
         note(f"dco fit: rail finder {guess:.5f} V")
         requests = {(band, fine, "nominal"): (band, fine, "nominal", guess, 1 / target)
                     for band, fine in ANCHOR_POINTS}

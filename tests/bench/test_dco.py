@@ -100,5 +100,116 @@ class BypassOpen(unittest.TestCase):
                 dco.bypass_open(values, 0.7, "test")
 
 
+class FinderSlope(unittest.TestCase):
+    def test_known_slope(self):
+        # ff finder: preset 0.497187 V, settled 0.46372 V, first window drift -6.66 mV
+        self.assertAlmostEqual(dco.finder_slope(0.497187, 0.46372, -6.66e-3), -0.19900, places=4)
+        self.assertAlmostEqual(dco.finder_slope(0.43, 0.46, 3e-3), -0.1, places=12)
+
+    def test_rail_moving_away_or_too_near_is_not_taken(self):
+        self.assertIsNone(dco.finder_slope(0.497, 0.464, 6.6e-3))
+        self.assertIsNone(dco.finder_slope(0.4645, 0.464, -1e-4))
+        self.assertIsNone(dco.finder_slope(0.497, 0.464, -30e-3))
+
+    def test_garbled_fails(self):
+        for values in ((math.nan, 0.464, -6e-3), (0.497, math.inf, -6e-3), (0.497, 0.464, math.nan)):
+            with self.subTest(values=values), self.assertRaises(BenchError):
+                dco.finder_slope(*values)
+
+
+class BandPushing(unittest.TestCase):
+    def test_known_pushing_in_both_orders(self):
+        self.assertAlmostEqual(dco.band_pushing(4.99e9, 5.01e9), 0.2, places=12)
+        self.assertAlmostEqual(dco.band_pushing(5.01e9, 4.99e9), 0.2, places=12)
+        self.assertAlmostEqual(dco.band_pushing(5.0e9, 5.0018e9), 0.017997, places=6)
+
+    def test_garbled_fails(self):
+        for values in ((0.0, 5e9), (5e9, math.nan), (-5e9, 5e9)):
+            with self.subTest(values=values), self.assertRaises(BenchError):
+                dco.band_pushing(*values)
+
+
+def starved_ring(band, fine):
+    """Period of a ring whose load falls with both codes, the fine step growing towards the top band."""
+    return 1e-12 * (100 + 6 * (dco.BANDS - 1 - band) + (0.5 + 0.01 * band) * (dco.FINE_MAX - fine)
+                    + 0.002 * (dco.FINE_MAX - fine) ** 2)
+
+
+class CentreCandidates(unittest.TestCase):
+    def periods(self, mids=dco.ANCHORS):
+        periods = {(band, fine): starved_ring(band, fine) for band in range(dco.BANDS) for fine in (0, dco.FINE_MAX)}
+        periods.update({(band, dco.FINE_MID): starved_ring(band, dco.FINE_MID) for band in mids})
+        return periods
+
+    def test_nearest_bands_found(self):
+        middle = {band: 1 / starved_ring(band, dco.FINE_MID) for band in range(dco.BANDS)}
+        nearest = sorted(middle, key=lambda band: abs(middle[band] - 5e9))[:2]
+        self.assertEqual(sorted(dco.centre_candidates(self.periods())), sorted(nearest))
+        self.assertEqual(dco.centre_candidates(self.periods(), target=6.5e9, count=1),
+                         [min(middle, key=lambda band: abs(middle[band] - 6.5e9))])
+
+    def test_mid_position_between_the_ends(self):
+        position = dco.mid_positions(self.periods())[16]
+        expected = ((starved_ring(16, 0) - starved_ring(16, dco.FINE_MID))
+                    / (starved_ring(16, 0) - starved_ring(16, dco.FINE_MAX)))
+        self.assertAlmostEqual(position, expected, places=12)
+        self.assertTrue(0.5 < position < 0.7)
+
+    def test_swapped_fine_or_missing_end_fails(self):
+        periods = self.periods()
+        periods[(16, 0)], periods[(16, dco.FINE_MAX)] = periods[(16, dco.FINE_MAX)], periods[(16, 0)]
+        with self.assertRaises(BenchError):
+            dco.centre_candidates(periods)
+        periods = self.periods()
+        del periods[(7, 0)]
+        with self.assertRaises(BenchError):
+            dco.centre_candidates(periods)
+        with self.assertRaises(BenchError):
+            dco.centre_candidates(self.periods(mids=(16,)))
+
+
+class TableSweepPresets(unittest.TestCase):
+    """A stand-in sweep whose rails settle on a bent curve with a fixed offset for each series."""
+
+    offsets = {(0, "nominal"): -3e-4, (dco.FINE_MAX, "nominal"): 4e-4, (dco.FINE_MID, "low"): -1e-5,
+               (dco.FINE_MID, "high"): 2e-5, (dco.FINE_MID, "nominal"): 0.0}
+
+    class Sweep:
+        slope = -0.2
+
+        def __init__(self, rail):
+            self.rail, self.presets = rail, {}
+
+        def run(self, requests, **options):
+            results = {}
+            for key, (band, fine, supply, preset, period) in requests.items():
+                self.presets.setdefault(key, preset)
+                results[key] = {"preset": self.rail(band, fine, supply), "drift": 0.0, "freq": 1 / period, "runs": 1}
+            return results
+
+    def rail(self, band, fine, supply):
+        return 0.46 + 2e-3 * math.sin(band / 4) + self.offsets[(fine, supply)]
+
+    def test_series_take_the_lead_miss(self):
+        sweep = self.Sweep(self.rail)
+        finder = dco.rail_finder
+        dco.rail_finder = lambda sweep, slope=False: 0.46
+        try:
+            results = dco.table_sweep(sweep)
+        finally:
+            dco.rail_finder = finder
+        self.assertEqual(len(results), dco.BANDS * len(dco.TABLE_SERIES) + len(dco.ANCHORS))
+        lead_misses = []
+        for (band, fine, supply), preset in sweep.presets.items():
+            if band in dco.ANCHORS:
+                continue
+            miss = preset - self.rail(band, fine, supply)
+            if (fine, supply) == dco.TABLE_SERIES[0]:
+                lead_misses.append(abs(miss))
+            else:
+                self.assertAlmostEqual(miss, 0.0, places=12, msg=f"band {band}, fine {fine}, {supply}")
+        self.assertGreater(max(lead_misses), 1e-5)
+
+
 if __name__ == "__main__":
     unittest.main()
