@@ -73,11 +73,12 @@ def spine_delays(bench):
             for end in SPINE_ENDS}
 
 
-def noise_estimate(bench, band, fine, bias):
+def noise_estimate(bench, band, fine, bias, rail=None):
     """White period jitter and flicker phase noise of the DCO at the code, or None without the noise bench.
 
     The noise bench builds its own sweep, whose bias would start from the unpowered state again. Its
     sweep gets the fit's held bias instead, so that only the start-up fit depends on the start-up device.
+    rail, the fit's settled rail at the code, centres the estimate's rail runs.
     """
     try:
         import noise
@@ -91,7 +92,7 @@ def noise_estimate(bench, band, fine, bias):
     module = noise.dco
     noise.dco = types.SimpleNamespace(**{**vars(dco), "Sweep": HeldSweep})
     try:
-        return noise.dco_noise(bench, band, fine)
+        return noise.dco_noise(bench, band, fine, rail_guess=rail)
     finally:
         noise.dco = module
 
@@ -123,7 +124,10 @@ def main(corner=None, workers=None, argv=()):
     dco_fit.run()
     band, fine = dco_fit.code
     try:
-        noise = noise_estimate(bench, band, fine, dco_fit.sweep.bias["nominal"])
+        # The fit has settled the same code and circuit, so the estimate's rail runs start there and one
+        # pair brackets the rail, where a start 40 mV below vb took two pairs (ff).
+        rail = dco.settled_rail(dco_fit.sweep, dco_fit.results[(band, fine, "nominal")])
+        noise = noise_estimate(bench, band, fine, dco_fit.sweep.bias["nominal"], rail)
     except BenchError as error:
         # The estimate refuses a poor fit of the kick response or of the header and bias spectrum. The model
         # then has no noise to run with, and its rows get no figure. Any other failure fails the bench.

@@ -701,11 +701,12 @@ def isf_run(bench, sweep, band, fine, rail):
             "fraction": fraction}
 
 
-def dco_noise(bench, band, fine):
+def dco_noise(bench, band, fine, rail_guess=None):
     """Ring and bank period jitter, ring flicker, the header and bias processes and every group's share, at one code.
 
     Estimates from the schematic's transistors (see the module's note on the method). fine is rounded to
-    a whole code with the dither unit in.
+    a whole code with the dither unit in. rail_guess, a settled rail at the code from another run, centres
+    the first pair of rail runs.
     """
     cpu = children_cpu()
     fine = int(round(fine))
@@ -714,7 +715,7 @@ def dco_noise(bench, band, fine):
 
     sweep = dco.Sweep(bench, prefix="noise_")
     sweep.bias_point(["nominal"])
-    guess = sweep.bias["nominal"]["xbias.vb"] - 0.04
+    guess = sweep.bias["nominal"]["xbias.vb"] - 0.04 if rail_guess is None else rail_guess
     rail = rail_runs(sweep, band, fine, guess, rail_capacitance(netlist, bench.params["cscale"]))
     run = isf_run(bench, sweep, band, fine, rail)
     frequency = run["freq"]
