@@ -361,3 +361,66 @@ Crossings
 
 DCO supply pushing at ss_cold (open)
    At ss, 0.665 V and -40 °C the DCO pushes 0.76 %/% (0.47 at band 0 rising to 0.76 at band 31) against the specification's 0.25 %/%, and the bias's header current pushes 1.04 %/% (transistors, ``python3 bench/run.py dco --corner ss_cold`` and ``bias --corner ss_cold``). With the rail at 0.476 V the replica is left 23 mV from triode and the amplifier's diode-side input is in triode, so the amplifier's input offset moves with the supply and unbalances the two near-triode replicas. The header's gate-source voltage moves only 0.8 mV for 1% of supply, so the header follows the replica and the error comes from the reference current itself. In probes of the bias alone, wider amplifier loads flipped the error to -1.17 %/%, and a lower stacked-diode node fixed ss_cold (-0.08 %/%) but gave +2.96 %/% at ss and lost the loop at the hot corners. The tt, ss and ff corners work because the two errors partly cancel. A fix needs the replica's drain regulated to the DCO's rail or a header whose current does not depend on its drain voltage, which changes the ports of the bias or the DCO. It is not built yet. The filtered header gate did not change it (0.773 %/%, ``python3 bench/run.py dco --corner ss_cold``), and the resistor reference of the temperature note cut it to 0.12 %/% but broke pushing at ss.
+
+DCO and model bench CPU
+-----------------------
+
+Where the DCO and model benches spend their CPU
+   Both benches were run once at ff as they stood on 012de3c, by hand with one worker beside other simulations (``python3 bench/run.py dco --corner ff --workers 1`` and ``model``, transistors). Every DCO point runs at the 2 ps step limit, so a run costs about its simulated time: 9.5 to 11 CPU-seconds for the 2.5 ns of a point at nominal supply and 12.6 to 14 at ±1 % supply, where 100 steps a period shorten the step above 5 GHz. The DCO bench took about 42 CPU-minutes (39.5 counted by the bench, which leaves out the bias start-ups). The first runs of its 160 table points took 30.8 of them, 31 reruns 6.7, the three bias start-ups 2.2, the ripple point 1.3 and the rail finder 1.1. The model bench took 25.3 CPU-minutes: 9.4 for 43 DCO fit runs (18 of them reruns, 12 at the six anchors), 1.6 for the ripple point, 1.2 for the rail finder, 0.8 for the bias runs, 3.6 for the detector fit, 4.1 for the noise estimate (3.4 in its impulse-sensitivity run), 4.2 for the two spine insertion runs and 0.3 for the C++ model. The same run took up to 45 % more or less CPU from one bench run to the next (the rail finder 66.9 and 36.8 s), with the load beside it.
+
+Mid fine at nominal supply near 5 GHz only
+   No row reads the mid-fine frequency at nominal supply except at the band nearest 5 GHz (power and the fine step) and as the denominator of pushing. The table now runs that series at the anchor bands, where the other series start from it, and at the two bands whose mid-fine frequency, placed between the measured fine ends as at the anchors, lies nearest 5 GHz. At ff that estimate agreed with the measured frequency within 0.034 % at every band, against band steps of about 3 %. Pushing is taken against the mean of the low and high supply points, which moved the ff figure from 0.0180756 to 0.0180753 %/% on the same runs. The fine31 column of the bench's table now holds only the bands that were run.
+
+Lead series in the table rounds
+   Each round presets a new band from a quadratic through its settled neighbours, and the miss is nearly the same in every series (+37 to +60 µV at band 8 and -61 to -106 µV at band 23, ff), because the rail follows the band bits. A miss above about 40 µV leaves more than the 8 µV drift limit and costs a rerun, 14 of the 116 round points at ff. The fine-0 series now runs each round first, and the other series add its miss to their presets. Replayed on the settled rails of the ff run this left 3 reruns, and the bench then reran bands 23 and 30 only.
+
+First correction from the rail finder
+   A point's first correction used a drift slope of -1/7 until two runs of some point had measured one. At ff the anchors' secants gave -0.186 to -0.208, so every anchor overshot and took a third run. The rail finder starts about 33 mV from its settled rail, and the drift of its first 2.5 ns, read as a point's window against that error, gave -0.199 at ff. The DCO bench and the model bench's DCO fit take that slope for their first corrections. A finder slope outside -0.5 to -0.02, or a finder started within 2 mV of its rail, is not taken. The loop bench's fit, the bias and drift benches and the loop preset keep -1/7. At ff the DCO bench's mid-fine anchors then settled in two runs, and four of the model fit's six anchors did.
+
+Rail runs of the noise estimate from the fit
+   The model bench's noise estimate started its pair of rail runs 40 mV below vb, and at ff the first pair's settled rail fell outside its centre's 5 mV, so a second pair ran. The fit has settled the same code on the same circuit, so the pair now starts from that rail and one pair is run. The white period jitter moved from 53.9 to 53.4 fs at ff (the design note on the fit's rail presets records 62.6 to 63.9 fs at tt for the same change).
+
+DCO and model benches at ff after the changes
+   The DCO bench took 30.7 CPU-minutes at ff against about 42 (146 runs for 132 points against 191 for 160), and the model bench 22.6 against 25.3, by hand as above. Their figures, old and new:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Figure
+        - Before
+        - After
+      * - dco fmin_ghz / fmax_ghz
+        - 3.30188 / 10.328
+        - 3.30188 / 10.328
+      * - dco overlap_pct
+        - 5.39635
+        - 5.39666
+      * - dco pushing_pct
+        - 0.0180756
+        - 0.0158741
+      * - dco band_dnl / power_mw / fine_lsb_pct
+        - 0.0469547 / 1.05556 / 0.151252
+        - 0.0469232 / 1.05556 / 0.151253
+      * - dco header_margin_mv / pushing_ac_pct
+        - 208.054 / 0.0523589
+        - 208.054 / 0.0517433
+      * - model jitter_ps / ripple_jitter_ps / lock_us
+        - 1.11153 / 3.96283 / 2.882
+        - 1.08911 / 3.96042 / 2.874
+      * - model dco_fit_error_pct / dither_unit / pushing_ac_pct
+        - 0.0442216 / 1.10678 / 0.0521821
+        - 0.0453404 / 1.10536 / 0.0521852
+      * - model detector offset / window / resolve
+        - +1.745 / 0.019 / 33.36 ps
+        - unchanged
+      * - model step_excursion_ps
+        - 20.957
+        - 15.767
+
+   Pushing is the largest of 32 band differences that scatter by about 0.01 %/% (0.0001 to 0.0181 %/% at ff), so it moves by that much whenever a point settles from another preset. The model's jitter shares moved far more than its total (DCO white 0.746 to 0.593 ps, flicker 0.705 to 0.448, bang-bang 0.398 to 0.600) and its supply-step excursion by 25 %, for a 0.9 % change of the white jitter estimate and a 0.3 % change of the dither unit. One seeded model run does not resolve those figures to better than that.
+
+Model bench over its CPU cap (open)
+   At 22.6 CPU-minutes by hand the model bench is under its cap of 24 but over the 21 aimed at for a loaded CI run. The rest is in runs whose length sets what they measure: the noise estimate's impulse-sensitivity run (3.2), the spine insertion runs (4.3), the detector fit (3.7) and the ripple point (1.2 to 1.6).
+
+Tried and not taken
+   A shorter point window was not taken. A settled point's period wanders by about ±0.1 % from cycle to cycle with a period near 1 ns (ff, every band), so the 2 ns mean already carries about 0.01 % of that wander and a 1.5 ns window would carry more. A ripple point of 1.5 ripple periods instead of 2 read the modulation 5 % low on the ff wave. For the model fit's points, presets quadratic in band left 11 of 15 points beyond the drift limit on the DCO bench's settled rails at ff, and presets staged from fine 0 through fine 63 to mid fine left 8 or 10, against 8 for the present linear presets, so they were dropped. The noise estimate's impulse-sensitivity run at fewer than 160 steps a period and a narrower coarse run of the detector fit were not tried.
