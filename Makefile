@@ -4,7 +4,7 @@ PYTHON ?= python3
 JOBS ?= 4
 BLOCKS := dco bias prescaler counter bbpd spine_path delay_line skew_cmp
 
-.PHONY: all tools test blocks loop spine flow signoff wires jitter ripple sweep clean
+.PHONY: all tools test blocks loop spine flow flow-check signoff wires jitter ripple sweep clean
 
 all: tools cosim model
 
@@ -36,6 +36,10 @@ spine: tools model
 # the logic through the stock OpenROAD flow, under build/flow
 flow:
 	$(PYTHON) bench/run.py flow
+
+# the flow's clocks and crossing exceptions on its synthesised netlist, under build/flow_check
+flow-check:
+	$(PYTHON) bench/run.py flow --constraints
 
 signoff: all
 	signoff run signoff/dart_spine.toml

@@ -14,8 +14,14 @@ FLOW_HOME = Path(os.environ.get("FLOW_HOME", "/opt/orfs/flow"))
 CONFIG = ROOT / "flow" / "config.mk"
 WORK = ROOT / "build" / "flow"
 RESULTS = Path("asap7") / "pll_top" / "base"
-CORES = 2
+THREADS = int(os.environ.get("FLOW_THREADS", 4))
 CORNERS = ("slow", "fast")
+
+# the design's clocks, in the kit's time unit
+PERIODS = {"ref_clk": 4000.0, "div4_clk": 387.2}
+PERIOD_UNIT = "ps"
+CHECK_WORK = ROOT / "build" / "flow_check"
+CHECK_TCL = ROOT / "flow" / "constraint_check.tcl"
 
 NUMBER = r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)"
 UNITS = {"ps": 1e-3, "ns": 1.0}
@@ -62,6 +68,127 @@ def design_figures(metrics):
     return {name: float(metrics[key]) for name, key in keys.items()}
 
 
+def clock_periods(text):
+    """Clock periods from report_clock_properties, in the report's time unit."""
+    table = re.search(r"(?ms)^Clock\s+Period\s+Waveform\s*\n-+\s*\n(.*?)(?:^\s*$|\Z)", text)
+    if not table:
+        fail("no clock table in the constraint report")
+    periods = {}
+    for line in table.group(1).splitlines():
+        fields = line.split()
+        try:
+            periods[fields[0]] = float(fields[1])
+            [float(field) for field in fields[2:]]
+        except (IndexError, ValueError):
+            fail(f"garbled clock line '{line.strip()}' in the constraint report")
+    if not periods:
+        fail("the clock table of the constraint report is empty")
+    return periods
+
+
+def crossings(text):
+    """Path ends between the two clocks, as (check, from, to, kind, pin), with their stated counts checked."""
+    found = re.findall(r"(?m)^crossing (max|min) (\S+) (\S+) (\S+) (\S+)\s*$", text)
+    counts = re.findall(r"(?m)^crossings (max|min) (\S+) (\S+) (\d+)\s*$", text)
+    expected = {(check, source, target) for check in ("max", "min")
+                for source, target in (("ref_clk", "div4_clk"), ("div4_clk", "ref_clk"))}
+    stated = {(check, source, target): int(count) for check, source, target, count in counts}
+    if set(stated) != expected:
+        fail("the constraint report does not count the crossings of both clocks in both directions")
+    for key, count in stated.items():
+        listed = sum(1 for entry in found if entry[:3] == key)
+        if listed != count:
+            fail(f"{count} {key[0]} crossings from {key[1]} to {key[2]} stated, {listed} listed")
+    return found
+
+
+def setup_problems(text):
+    """Lines of check_setup, which must be empty."""
+    block = re.search(r"(?ms)^check_setup begin\s*\n(.*?)^check_setup end\s*$", text)
+    if not block:
+        fail("no check_setup section in the constraint report")
+    return [line.strip() for line in block.group(1).splitlines() if line.strip()]
+
+
+def constraint_faults(text):
+    """Mismatches between the constraint report and the design's clocks and crossing exceptions."""
+    unit = re.search(r"(?m)^time unit (\S+)\s*$", text)
+    if not unit:
+        fail("the constraint report gives no time unit")
+    faults = []
+    if unit.group(1) != PERIOD_UNIT:
+        faults.append(f"time unit {unit.group(1)}, the kit's is {PERIOD_UNIT}")
+    periods = clock_periods(text)
+    for name, period in PERIODS.items():
+        if name not in periods:
+            faults.append(f"clock {name} is not defined")
+        elif abs(periods[name] - period) > 0.01:
+            faults.append(f"clock period mismatch on {name} ({periods[name]:g} {unit.group(1)} "
+                          f"against {period:g} {PERIOD_UNIT})")
+    for name in sorted(set(periods) - set(PERIODS)):
+        faults.append(f"clock {name} is not one of the design's")
+
+    found = crossings(text)
+    for source, target in (("ref_clk", "div4_clk"), ("div4_clk", "ref_clk")):
+        if not any(entry[:3] == ("max", source, target) for entry in found):
+            faults.append(f"no crossing from {source} to {target} found")
+    for check, source, target, kind, pin in found:
+        if check == "max" and kind != "path_delay":
+            faults.append(f"crossing from {source} to {target} at {pin} has no max delay")
+        if check == "min":
+            faults.append(f"crossing from {source} to {target} at {pin} has a hold check")
+    faults += [f"check_setup: {line}" for line in setup_problems(text)]
+    return faults
+
+
+def flow_variable(name):
+    command = ["make", "-s", "-C", str(FLOW_HOME), f"DESIGN_CONFIG={CONFIG}", f"WORK_HOME={CHECK_WORK}",
+               f"print-{name}"]
+    output = subprocess.run(command, capture_output=True, text=True, stdin=subprocess.DEVNULL).stdout
+    value = re.search(rf"(?m)^{name}: (.*)$", output)
+    if not value or not value.group(1).split():
+        fail(f"the flow gives no {name}")
+    return value.group(1).split()
+
+
+def check_constraints():
+    """The flow's own synthesis, then OpenSTA on its netlist with the flow's Liberty and SDC."""
+    CHECK_WORK.mkdir(parents=True, exist_ok=True)
+    netlist = CHECK_WORK / "results" / RESULTS / "1_2_yosys.v"
+    log = CHECK_WORK / "synth.log"
+    command = ["make", "-C", str(FLOW_HOME), f"DESIGN_CONFIG={CONFIG}", f"WORK_HOME={CHECK_WORK}", str(netlist)]
+    note(" ".join(command))
+    with open(log, "w") as output:
+        code = subprocess.run(command, stdout=output, stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL).returncode
+    if code != 0 or not netlist.is_file():
+        fail(f"the flow's synthesis stopped with exit code {code}; see {log}")
+
+    environment = dict(os.environ, LIB_FILES=" ".join(flow_variable("LIB_FILES")), NETLIST=str(netlist),
+                       SDC_FILE=str(ROOT / "flow" / "pll_top.sdc"), DESIGN_NAME="pll_top")
+    result = subprocess.run(["sta", "-no_splash", "-exit", str(CHECK_TCL)], capture_output=True, text=True,
+                            env=environment, stdin=subprocess.DEVNULL)
+    report = CHECK_WORK / "constraints.rpt"
+    report.write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        fail(f"OpenSTA stopped with exit code {result.returncode}; see {report}")
+    text = result.stdout
+
+    unit = re.search(r"(?m)^time unit (\S+)\s*$", text)
+    for name, period in clock_periods(text).items():
+        note(f"clock {name} period {period:g} {unit.group(1) if unit else '?'}")
+    for check in ("max", "min"):
+        for source, target in (("ref_clk", "div4_clk"), ("div4_clk", "ref_clk")):
+            listed = [entry for entry in crossings(text) if entry[:3] == (check, source, target)]
+            kinds = sorted({entry[3] for entry in listed})
+            note(f"{check} crossings from {source} to {target}: {len(listed)} ({', '.join(kinds) or 'none'})")
+    faults = constraint_faults(text)
+    for line in faults:
+        print(line, flush=True)
+    if faults:
+        fail(f"{len(faults)} constraint faults, the first {faults[0]}; see {report}")
+    note("constraints match the design's clocks and crossings")
+
+
 def run_flow(log):
     """The stock flow up to its final report; the layout's GDS is not written."""
     if WORK.exists():
@@ -69,7 +196,7 @@ def run_flow(log):
     WORK.mkdir(parents=True)
     target = WORK / "logs" / RESULTS / "6_report.log"
     command = ["make", "-C", str(FLOW_HOME), f"DESIGN_CONFIG={CONFIG}", f"WORK_HOME={WORK}",
-               f"NUM_CORES={CORES}", str(target)]
+               f"NUM_CORES={THREADS}", str(target)]
     note(" ".join(command))
     with open(log, "w") as output:
         code = subprocess.run(command, stdout=output, stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL).returncode
@@ -85,8 +212,11 @@ def read(path):
 
 
 def main(corner=None, workers=None, argv=()):
+    if list(argv) == ["--constraints"]:
+        check_constraints()
+        return
     if argv:
-        fail(f"the flow bench takes no options, got {' '.join(argv)}")
+        fail(f"the flow bench takes only --constraints, got {' '.join(argv)}")
     if corner is not None:
         note(f"the flow bench times its own slow and fast corners; {corner} is ignored")
     if not FLOW_HOME.is_dir():

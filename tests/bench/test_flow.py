@@ -68,6 +68,83 @@ class Routing(unittest.TestCase):
             flow.route_violations("[INFO DRT-0198] Complete detail routing.\n")
 
 
+class Constraints(unittest.TestCase):
+    def setUp(self):
+        self.text = (CASES / "constraints.rpt").read_text()
+
+    def test_known_report(self):
+        self.assertEqual(flow.clock_periods(self.text), {"ref_clk": 4000.0, "div4_clk": 387.2})
+        found = flow.crossings(self.text)
+        self.assertEqual(sum(1 for entry in found if entry[:3] == ("max", "ref_clk", "div4_clk")), 23)
+        self.assertEqual(sum(1 for entry in found if entry[:3] == ("max", "div4_clk", "ref_clk")), 12)
+        self.assertEqual(flow.constraint_faults(self.text), [])
+
+    def test_periods_in_ns(self):
+        text = self.text.replace("4000.00        0.00   2000.00", "4.00        0.00   2.00")
+        text = text.replace("387.20        0.00    193.60", "0.39        0.00    0.19")
+        faults = flow.constraint_faults(text)
+        self.assertEqual(len(faults), 2)
+        self.assertTrue(all("clock period mismatch" in line for line in faults))
+
+    def test_swapped_periods(self):
+        text = self.text.replace("4000.00", "4000.xx").replace("387.20 ", "4000.00 ").replace("4000.xx", "387.20")
+        faults = flow.constraint_faults(text)
+        self.assertEqual(len(faults), 2)
+        self.assertIn("ref_clk", faults[0])
+
+    def test_div4_period_halved(self):
+        faults = flow.constraint_faults(self.text.replace("387.20 ", "193.60 "))
+        self.assertEqual(len(faults), 1)
+        self.assertIn("div4_clk", faults[0])
+
+    def test_unit_and_extra_clock(self):
+        text = self.text.replace("time unit ps", "time unit ns")
+        self.assertIn("time unit ns", flow.constraint_faults(text)[0])
+        text = self.text.replace("div4_clk                387.20", "div2_clk                387.20")
+        faults = flow.constraint_faults(text)
+        self.assertTrue(any("div4_clk is not defined" in line for line in faults))
+        self.assertTrue(any("div2_clk is not one of" in line for line in faults))
+
+    def test_crossing_without_exception(self):
+        line = "crossing max div4_clk ref_clk path_delay u_core.u_count.u_sync.meta[3]$_DFF_PN0_/D"
+        faults = flow.constraint_faults(self.text.replace(line, line.replace("path_delay", "check")))
+        self.assertEqual(len(faults), 1)
+        self.assertIn("meta[3]", faults[0])
+
+    def test_hold_crossing(self):
+        text = self.text.replace("crossings min ref_clk div4_clk 0",
+                                 "crossing min ref_clk div4_clk check u_core.u_fine.fine[0]$_DFFE_PP_/D\n"
+                                 "crossings min ref_clk div4_clk 1")
+        faults = flow.constraint_faults(text)
+        self.assertEqual(len(faults), 1)
+        self.assertIn("hold check", faults[0])
+
+    def test_missing_direction(self):
+        lines = [line for line in self.text.splitlines() if not line.startswith("crossing max div4_clk ref_clk")]
+        text = "\n".join(lines).replace("crossings max div4_clk ref_clk 12", "crossings max div4_clk ref_clk 0")
+        faults = flow.constraint_faults(text)
+        self.assertEqual(faults, ["no crossing from div4_clk to ref_clk found"])
+
+    def test_check_setup_warning(self):
+        text = self.text.replace("check_setup begin\n", "check_setup begin\nWarning: There are 3 unclocked register/latch pins.\n")
+        faults = flow.constraint_faults(text)
+        self.assertEqual(len(faults), 1)
+        self.assertIn("unclocked", faults[0])
+
+    def test_garbled_report_fails(self):
+        first = "crossing max ref_clk div4_clk path_delay u_core.u_fine.fine[9]$_DFFE_PP_/D\n"
+        for broken in (self.text.replace("time unit ps\n", ""),
+                       self.text.replace("Clock                   Period", "Clocks"),
+                       self.text.replace("4000.00        0.00", "four        0.00"),
+                       self.text.replace(first, ""),
+                       self.text.replace("crossings min div4_clk ref_clk 0\n", ""),
+                       self.text.replace("check_setup end", ""),
+                       self.text[:len(self.text) // 3],
+                       ""):
+            with self.assertRaises(BenchError):
+                flow.constraint_faults(broken)
+
+
 class Design(unittest.TestCase):
     def test_missing_metric_fails(self):
         metrics = {"finish__design__instance__count__stdcell": 9000,
