@@ -23,7 +23,7 @@ set ref_inputs [get_ports {early psel penable pwrite paddr[*] pwdata[*]}]
 set async_inputs [get_ports {rst_n skew_early}]
 set div4_outputs [get_ports {fine[*] dither}]
 set ref_outputs [get_ports {prdata[*] pready pslverr bias_en band[*] n_sel[*] lock cal_fail state[*] gear[*] \
-  swap coarse_a[*] fine_a[*] load_a coarse_b[*] fine_b[*] load_b}]
+  swap coarse_a[*] fine_a[*] load_a coarse_b[*] fine_b[*] load_b delay_start}]
 
 set_driving_cell -lib_cell BUFx2_ASAP7_75t_L -pin Y [concat $ref_inputs $async_inputs]
 set_load 2.0 [all_outputs]

@@ -31,7 +31,7 @@ Each figure names the run that made it. "Transistors" means the schematic netlis
 | static phase error | ±8 ps | +1.66 / +0.37 / +1.94 ps | tt / ss / ff | settling run | same run |
 | power, PLL and spine (power) | ≤ 20 mW | 1.51 mW (PLL 0.80, div2, delay lines and trunks 0.71); 1.25 mW at ss, 1.74 at ff | tt, 5.0 GHz (spine at 2.5 GHz) | transistors (step run and the spine's own run) | same run |
 | model against transistors on the phase step (model_agreement) | ≤ 20% | 20.7 / 24.7 / 1.8% in that run, with the model scaled at the target; 4.05 / 2.65 / 1.15% with the model scaled at the probe's code, as the bench now does, on that run's own transistor series | tt / ss / ff | model and transistors from the same start | same run; the rescaled figures by hand (design notes) |
-| whole transistor loop at every corner and N (`make loop`) | locked | locked at tt N = 16 / 20 / 24 (+1.44 / +1.72 / +1.16 ps, lock from cycle 24 / 26 / 28, 52.0 / 53.3 / 59.3 CPU-minutes), ss N = 16 / 20 / 24 (+0.68 / +0.66 / +0.91 ps, cycle 28 / 24 / 24, 51.1 / not printed / 58.4) and ff N = 24 at 6.0 GHz (+1.78 ps, cycle 24, 64.4), no slip and a worst error of 3.1 to 4.5 ps in each; ff N = 16 and 20 stopped on a time step too small at 2 ps (47.09 and 67.31 ns) and gave no figure; at ss N = 20 the bench failed after the loop had locked, because the model's limit cycle reversed once in the last 20 cycles and the interval part of the comparison refuses that; the comparisons of these runs used the model scaled at the target and are not quoted | tt / ss / ff | transistors, logic co-simulated | `python3 bench/run.py loop --corner C --n N --whole` on 430d97e, by hand |
+| whole transistor loop at every corner and N (`make loop`) | locked | locked with no slip in all nine: tt N = 16 / 20 / 24 (+1.44 / +1.72 / +1.16 ps, lock from cycle 24 / 26 / 28, 52.0 / 53.3 / 59.3 CPU-minutes), ss N = 16 / 24 (+0.68 / +0.91 ps, cycle 28 / 24, 51.1 / 58.4), ss N = 20 (+0.67 ps, cycle 24, 43.8, model comparison on its start 6.9 %), ff N = 16 / 20 / 24 (+1.54 / +1.76 / +1.78 ps, cycle 24 / 24 / 24, 50.6 / 54.0 / 64.4), with a worst error of 3.1 to 4.5 ps over the last 20 cycles in each; the limit-cycle parts of the model comparison print their figure or say that they could not be judged, and gate nothing | tt / ss / ff | transistors, logic co-simulated | `python3 bench/run.py loop --corner C --n N --whole`, by hand: tt and ss N = 16 and 24 and ff N = 24 on 430d97e at 2 ps, ff N = 16 and 20 on 374c31d at 95 % of the fit's step (1.9 ps), ss N = 20 on d7488e6 at 2 ps |
 | cold-start lock time (cold_start_lock) | ≤ 4 µs | 2.874 / 2.874 / 2.882 µs, worst of 900 seeded starts over N = 16, 20 and 24, none unlocked | tt / ss / ff | model with the fitted noise estimate | `.ci/run` on a clean clone of b3fce04 (signoff run) (model bench) |
 | integrated jitter, 10 kHz to 125 MHz at 5.0 GHz (integrated_jitter) | ≤ 4.5 ps rms | 1.41 / 2.22 / 1.12 ps (estimates; at tt 0.83 DCO white, 0.75 DCO flicker with header and bias, 0.50 bang-bang, 0.34 sigma-delta, 0.07 detector) | tt / ss / ff | model | same run |
 | loop bandwidth and jitter-transfer peak | about 10 MHz | 11.2 / 9.6 / 13.1 MHz; jitter-transfer peak 3.6 / 4.0 / 3.7 dB from model runs by hand on parameter files that the model bench fitted before this run | tt / ss / ff | model, gear 5 at 1/32 u with Ki 1/128 u (reset values) | same run; `dart_model jitter --params P --n 20` by hand |
@@ -112,66 +112,17 @@ make test          # unit tests of the measurements, the loop logic and the mode
 
 `make all` also builds the loop model, `build/bin/dart_model`, whose modes (`cold`, `jitter`, `step`, `supply-step`, `ripple`, `compare`, `deskew`, `bench`, `logic`) are listed when it is run without arguments. `python3 bench/run.py model --corner ss` fits its parameters at a corner and runs it, and `python3 bench/run.py logic` runs the logic bench and the Icarus reset test.
 
-`make loop CORNER=ss N=24` runs another corner and ratio; N must be 16, 20 or 24 and the corner tt, ss, ff or one of the crossings in `bench/crossings.toml`. `make blocks CORNER=tt` runs every block bench at one corner, and `make spine CORNER=tt` the spine bench: the delay line's steps, the comparator's offsets over 10 mismatch seeds, the deskew controller on both through the model, and a run through the controller's carries at 3 GHz. `make wires` reruns every bench of a specification row at every corner with every wire load doubled (wscale = 2) and prints each figure and its margin beside those of the last `make signoff`.
+`make loop CORNER=ss N=24` runs another corner and ratio; N must be 16, 20 or 24 and the corner tt, ss, ff or one of the crossings in `bench/crossings.toml`. `make blocks CORNER=tt` runs every block bench at one corner, and `make spine CORNER=tt` the spine bench: the delay line's steps, the comparator's offsets over 10 mismatch seeds, the deskew controller on both through the model, and a run through the controller's carries at 3 GHz. `make wires` reruns every bench of a specification row at every corner with every wire load doubled (wscale = 2) and prints each figure and its margin beside those of the last `make signoff`. `make flow` runs the logic through the stock OpenROAD flow at the slow and fast corners and prints the worst slack and the routing violations. `make jitter`, `make ripple` and `make sweep` write the reports `doc/jitter.rst`, `doc/ripple.rst` and `doc/sweep.rst` from the model parameters of the last `make signoff` (or of `RUN=FOLDER`): the random jitter by source at every corner and N, the ripple jitter against ripple frequency with the DCO's supply response measured at each frequency on transistors, and the longer runs (3000 cold starts a corner, the temperature ramps, the whole transistor loop at every corner and N, and the crossings).
 
 The loop bench that sign-off runs (`python3 bench/run.py loop`, tt at N = 20, ss at N = 24, ff at N = 16) takes the specification's two runs in place of the whole loop. After a reduced DCO fit and one probe with the codes held, a settling run co-simulates the logic with the DCO and dividers behavioural, fitted at the corner (the DCO's periods at every fine code of the bench's band and its dither unit, the dividers' delays and edges from a transistor run), and the detector on transistors. It starts in ACQUIRE at gear 3 with a 15 ps phase error and runs 60 reference cycles, and gives locked and the static phase error over the last 20. A step run has every block on transistors, starts in TRACK at gear 3 at the probe's code with a 50 ps phase step, and runs 13 cycles. It must show one divider edge in every reference window, a DCO period moved towards a smaller error at every decision, and a drift below 0.3 ps a cycle with the codes held. locked is 1 only when both runs pass. The model runs from the step run's start, and model_error_pct is its mean distance from the transistors' phase error, as a share of the step, up to one cycle past the transistors' first reversal. The settling run and the step run write the registers of the bench's own start (KI codes 11, 9, 3, 6, 5, a gear-5 step of 1/8 u, 4 cycles a gear, a lock window of 16 and a threshold of 4; the step run holds gear 3 with 255 cycles a gear), and the model's other runs use the reset values.
 
 ## Registers
 
-The loop logic (`pll_top`) is configured through an APB3 slave in the ref_clk domain. Every register is 32 bits wide at a byte address, transfers complete without wait states, and an access to any other address (an unaligned one included) answers with pslverr. Writes to STATUS, COUNT and DESKEW_STATUS are ignored. The reset values are the product values.
-
-| address | register | bits | field | reset |
-|---|---|---|---|---|
-| 0x00 | CTRL | 1:0 | n_sel: 0, 1, 2 for N = 16, 20, 24 (3 is taken as N = 24, as the counter decodes it) | 1 |
-| | | 2 | auto_relock | 1 |
-| | | 3 | reserved, reads 0 | 0 |
-| | | 4 | restart: a 1 restarts the core from START as after reset; reads 0 | 0 |
-| 0x04 | START | 2:0 | state the core starts in: 0 RESET (normal start), 1 SEARCH, 2 ACQUIRE, 3 TRACK; other values start in RESET | 0 |
-| | | 5:3 | gear | 1 |
-| | | 10:6 | band | 16 |
-| | | 26:11 | tuning word in u with 10 fraction bits | 32.0 u |
-| 0x08 | KI | 19:0 | integral step of gears 1 to 5 as log2 of word LSBs, 4 bits a gear, gear 1 lowest | 11, 9, 4, 4, 3 |
-| 0x0C | GEAR | 7:0 | minimum cycles in a gear | 40 |
-| | | 12:8 | shift threshold | 4 |
-| | | 14:13 | gear-5 proportional step: 0 for 1/16 u, 1 for 1/8 u, 2 for 1/32 u, 3 for 1/64 u | 2 |
-| | | 31:16 | ACQUIRE cycle limit | 450 |
-| 0x10 | LOCK | 6:0 | lock window | 64 |
-| | | 13:7 | lock threshold | 16 |
-| | | 20:14 | loss threshold | 32 |
-| 0x14 | SEARCH | 7:0 | RESET cycles | 48 |
-| | | 15:8 | fine units per band step, for the fine preset | 21 |
-| 0x18 | OVERRIDE | 0 | band override | 0 |
-| | | 5:1 | band | 16 |
-| | | 6 | fine override | 0 |
-| | | 22:7 | tuning word | 32.0 u |
-| 0x1C | DELAY_A | 3:0 | coarse code of delay line A | 4 |
-| | | 11:4 | fine thermometer code of delay line A, fine0 first | 0 |
-| 0x20 | STATUS | 2:0 | state: 0 RESET, 1 SEARCH, 2 ACQUIRE, 3 TRACK, 4 FAIL, 5 PARKED | |
-| | | 5:3 | gear | |
-| | | 10:6 | band | |
-| | | 16:11 | integer part of the tuning word | |
-| | | 17 | lock | |
-| | | 18 | cal_fail | |
-| | | 19 | bias_en | |
-| | | 20 | deskew run (lock and deskew enable) | |
-| 0x24 | COUNT | 11:0 | div4_clk count of the last search trial | |
-| | | 27:16 | div4_clk count of the last frequency-monitor window | |
-| 0x28 | DESKEW | 0 | deskew enable | 1 |
-| | | 7:4 | carry fine count k: fine code of B after a carry up (8 − k after a carry down) | 3 |
-| 0x2C | DESKEW_STATUS | 3:0 | coarse code of delay line B | |
-| | | 11:4 | fine thermometer code of delay line B | |
-| | | 12 | swap | |
-| | | 15:13 | deskew state: 0 IDLE, 1 SEARCH0, 2 SEARCH1, 3 MOVE, 4 HOLD | |
-| | | 16 | converged (HOLD) | |
-| | | 17 | at end: the search asked for a step past coarse 0, fine 0 or coarse 15, fine 8 | |
-
-The deskew controller runs while lock and the deskew enable are both set, and holds B's code and swap as soon as either falls. It finds B's toggling position with swap at 0 and again at 1, in windows of 16 comparator decisions after 4 discarded cycles, loads the midpoint of the two and then watches both swap states in alternate windows, searching again only when both ask for the same direction. B moves one fine step at a time. A carry up from fine 8 raises the coarse code and restarts fine at k, and a carry down from fine 0 restarts it at 8 − k, so k should be 9 minus the coarse step in fine steps. A new code of either line is presented on coarse and fine and handed over by a toggle of its load pin, and is held for at least 4 reference cycles after the toggle. A write to DELAY_A is handed over on the next reference cycle.
-
-A write to CTRL that changes n_sel, and any write to CTRL in FAIL or PARKED, restarts the band search from its first trial. To begin in ACQUIRE at a given gear with preset codes, START is written and then CTRL with restart set. The codes are held at the START values until the first decision, which is taken on the third reference edge after the one that completes the restart write.
+The loop logic (`pll_top`) is configured through an APB3 slave in the ref_clk domain, with the product values at reset. The register map, the start and lock sequence and the deskew controller's operation are described in the datasheet, sections Registers and Operation.
 
 ## Sign-off
 
-The project is signed off by `signoff`, a tool installed on the machine that this project needs and does not contain. `signoff run signoff/dart_spine.toml` runs the benches that the locked rows name (the DCO, loop, model, spine and logic benches) at the typical, slow and fast corners of the locked limits and judges each figure, and plants two faults in copies of the project: a register left without reset (caught by the reset test) and the bias start-up device left out (the model bench then stops after the bias runs, and cold_start_lock has no figure). A third, oversized fine loads in the delay line for the spine bench's fine step, is written in `tests/faults/` and left out of the configuration for CI time. The other block benches are run with `make blocks`. Only a run whose last line is `SIGNOFF PASS` is signed off. Rows not met yet and parts not built yet are listed with their reasons in `signoff/pending`, which CI prints.
+The project is signed off by `signoff`, a tool installed on the machine that this project needs and does not contain. `signoff run signoff/dart_spine.toml` runs the benches that the locked rows name (the DCO, loop, model, spine and logic benches and the flow) at the typical, slow and fast corners of the locked limits and judges each figure. It then plants four faults in copies of the project: a register left without reset (caught by the reset test), the bias start-up device left out (the model bench then stops after the bias runs, and cold_start_lock has no figure), fine loads of 4 fins in the delay line (the fine step at ss rises above 3 ps), and the clock periods of the logic's SDC written in ns where ASAP7 takes ps (caught by the flow's constraint check, `make flow-check`, which reads the synthesised netlist and the SDC in OpenSTA and compares the clocks and crossing exceptions with the design's, without placing or routing). The other block benches are run with `make blocks`. Only a run whose last line is `SIGNOFF PASS` is signed off. Rows not met yet and parts not built yet are listed with their reasons in `signoff/pending`, which CI prints.
 
 ## Tree
 
@@ -183,5 +134,5 @@ The project is signed off by `signoff`, a tool installed on the machine that thi
 | `bench/` | the bench script (`run.py`), one module per bench, the behavioural DCO and divider models of the settling run, the co-simulation wrapper |
 | `meas/` | C++ measurements (edges, periods, cycle means, duty, delay, ratio, phase error, tone, time interval error and integrated jitter) and the `measure` command |
 | `tests/` | RTL unit tests, the reset test, bench unit tests, fault patches; inputs written by tests go to `tests/cases/` |
-| `doc/` | design review table, design notes, plots and the scripts in `doc/plots/` that draw them from a named bench run (they need matplotlib, which CI does not use) |
+| `doc/` | datasheet, design review table, design notes, plots and the scripts in `doc/plots/` that draw them from a named bench run (they need matplotlib, which CI does not use) |
 | `signoff/` | sign-off configuration, copy of the locked limits, pending list |
