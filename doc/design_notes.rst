@@ -156,7 +156,6 @@ Time step too small in the settling run at ff
 Settling run over its CPU budget (open)
    The settling probe took 24 CPU-seconds for 18 ns at tt with div2 on transistors, which put the 60-cycle run at about 5.3 CPU-minutes. In the settling run div2 only loads the DCO model, whose output ignores its load, so div2 is behavioural there too, which halved the probe. The divider fit first ran twice, once to find the div edge and once with the reference centred on it. The reference moved div by 0.04 ps (23.70 against 23.65 ps from div4, tt), so the fit now runs once with the detector idle, at 30 CPU-seconds.
    The whole settling run then took 3.5 CPU-minutes at tt and 4.1 at ss, by hand, each beside one other simulation. On the final version, with the machine's load average near 9 on 8 cores, it took 4.6, 6.1 and 8.6 CPU-minutes at tt, ss and ff, the loop run taking 3.4, 4.5 and 6.9 of them. The ff figure includes the loop run stopped at 144 ns and repeated at 1.9 ps. A 4 ps maximum step for the behavioural runs failed the models check at tt: the bridges read the 1 ps edges 0.67 ps late, and the sweep's fine steps read up to 1.7 % off because the edges fell between time points.
-
 Step run from lock
    The step run starts every block on transistors in TRACK at gear 3 (Kp = 1 u), with a minimum gear count of 255 so that the gear stays there, the band and fine word that the probe corrected, the rail and bias nets at the probe's last values, and a 50 ps phase step at the first decision. It runs 13 reference cycles. At tt (``python3 bench/run.py loop --corner tt --workers 3``, transistors) every window held exactly one divider rise, and each of the 10 decisions whose code was applied within the run moved the DCO period by 0.12 to 0.20 % towards a smaller error. The error fell from 53.2 ps by 4.1 to 6.7 ps a cycle and reversed at cycle 10. At ss (N = 24) the same held, with the error falling from 57.5 ps and reversing at cycle 9. The decision is read from early three quarters of a cycle after its reference edge, because the detector retimes early on the falling edge of ref. Read at half a cycle, the last decision before the reversal showed the previous level and was judged wrong. With the 18 ns release the step read 74 ps at tt, because the divider edge was moved by the corrected frequency over its whole time from the start while the sigma-delta adds the word's fraction only from 2.9 ns after the release, so the edge is now moved over its time from the release. At ff the error fell by about 5 ps a cycle and reversed at cycle 11, which the comparison needs one cycle past, so the run has 13 cycles (``python3 bench/run.py loop --corner ff --workers 3``, transistors).
 
@@ -381,26 +380,6 @@ Fit of every band for one band's runs (open)
    The loop bench's DCO fit made every period point of the model bench's fit, six anchors and 17 points over every band, although the settling run reads only the bench's band and the model's runs from the bench's start never leave it. In the clean-clone CI run of b3fce04 it took 10.8, 9.9 and 13.3 CPU-minutes at tt, ss and ff, and the bench 33.9, 35.9 and 37.3 against 30. The fit now runs mid fine at bands 0, 16 and 31 once each from the rail finder's value and takes the band whose period, interpolated between them, lies nearest the target's. Their first runs came within 0.3 % of the settled frequency at ff, while one band moves it by 2 to 6 %, so they are not settled and are not points of the fit. Fine 0, 31 and 63 of that band settle first. Their rails, fitted in fine and moved by the anchors' change from band to band, preset fine 16 and 48 of the band and both ends of each neighbour, and at ff each of those settled in its first run. The period is fitted over the three bands with an offset and a fine slope for each band and one fine bend, the full fit's form over three neighbouring bands, and a code that falls in an outer band adds the band beyond it. Every other band of the model's parameter file is the bench band's fine curve scaled to a mid-fine period interpolated between the measured bands. No run of the bench reads those bands, and the file says so.
 
    By hand (``python3 bench/run.py loop --corner C --workers 1``, transistors, beside up to two whole-loop runs on a machine loaded to about 8 on 8 cores) the fit made 10 nominal points at each corner and chose the full fit's codes, band 19, fine 27 at tt, band 30, fine 29 at ss and band 7, fine 35 at ff, with worst errors of -0.0009, -0.0165 and +0.0043 % over its points. At ff it settled in 19 DCO runs. It took 7.0, 7.6 and 7.9 CPU-minutes against 10.8, 9.9 and 13.3 in the CI run:
-DCO and model bench CPU
------------------------
-
-Where the DCO and model benches spend their CPU
-   Both benches were run once at ff as they stood on 012de3c, by hand with one worker beside other simulations (``python3 bench/run.py dco --corner ff --workers 1`` and ``model``, transistors). Every DCO point runs at the 2 ps step limit, so a run costs about its simulated time: 9.5 to 11 CPU-seconds for the 2.5 ns of a point at nominal supply and 12.6 to 14 at ±1 % supply, where 100 steps a period shorten the step above 5 GHz. The DCO bench took about 42 CPU-minutes (39.5 counted by the bench, which leaves out the bias start-ups). The first runs of its 160 table points took 30.8 of them, 31 reruns 6.7, the three bias start-ups 2.2, the ripple point 1.3 and the rail finder 1.1. The model bench took 25.3 CPU-minutes: 9.4 for 43 DCO fit runs (18 of them reruns, 12 at the six anchors), 1.6 for the ripple point, 1.2 for the rail finder, 0.8 for the bias runs, 3.6 for the detector fit, 4.1 for the noise estimate (3.4 in its impulse-sensitivity run), 4.2 for the two spine insertion runs and 0.3 for the C++ model. The same run took up to 45 % more or less CPU from one bench run to the next (the rail finder 66.9 and 36.8 s), with the load beside it.
-
-Mid fine at nominal supply near 5 GHz only
-   No row reads the mid-fine frequency at nominal supply except at the band nearest 5 GHz (power and the fine step) and as the denominator of pushing. The table now runs that series at the anchor bands, where the other series start from it, and at the two bands whose mid-fine frequency, placed between the measured fine ends as at the anchors, lies nearest 5 GHz. At ff that estimate agreed with the measured frequency within 0.034 % at every band, against band steps of about 3 %. Pushing is taken against the mean of the low and high supply points, which moved the ff figure from 0.0180756 to 0.0180753 %/% on the same runs. The fine31 column of the bench's table now holds only the bands that were run.
-
-Lead series in the table rounds
-   Each round presets a new band from a quadratic through its settled neighbours, and the miss is nearly the same in every series (+37 to +60 µV at band 8 and -61 to -106 µV at band 23, ff), because the rail follows the band bits. A miss above about 40 µV leaves more than the 8 µV drift limit and costs a rerun, 14 of the 116 round points at ff. The fine-0 series now runs each round first, and the other series add its miss to their presets. Replayed on the settled rails of the ff run this left 3 reruns, and the bench then reran bands 23 and 30 only.
-
-First correction from the rail finder
-   A point's first correction used a drift slope of -1/7 until two runs of some point had measured one. At ff the anchors' secants gave -0.186 to -0.208, so every anchor overshot and took a third run. The rail finder starts about 33 mV from its settled rail, and the drift of its first 2.5 ns, read as a point's window against that error, gave -0.199 at ff. The DCO bench and the model bench's DCO fit take that slope for their first corrections. A finder slope outside -0.5 to -0.02, or a finder started within 2 mV of its rail, is not taken. The loop bench's fit, the bias and drift benches and the loop preset keep -1/7. At ff the DCO bench's mid-fine anchors then settled in two runs, and four of the model fit's six anchors did.
-
-Rail runs of the noise estimate from the fit
-   The model bench's noise estimate started its pair of rail runs 40 mV below vb, and at ff the first pair's settled rail fell outside its centre's 5 mV, so a second pair ran. The fit has settled the same code on the same circuit, so the pair now starts from that rail and one pair is run. The white period jitter moved from 53.9 to 53.4 fs at ff (the design note on the fit's rail presets records 62.6 to 63.9 fs at tt for the same change).
-
-DCO and model benches at ff after the changes
-   The DCO bench took 30.7 CPU-minutes at ff against about 42 (146 runs for 132 points against 191 for 160), and the model bench 22.6 against 25.3, by hand as above. Their figures, old and new:
 
    .. list-table::
       :header-rows: 1
@@ -463,40 +442,31 @@ Whole loop at ff with N = 16 and 20
         - 54.0
 
    The whole loop starts 15 ps from balance and reverses at cycle 3, so its start part averages only five cycles of a small step and reads far higher than the step run's figure (1.34 % of 46.4 ps at ff). It gates nothing here. At N = 20 the anchors placed the target in band 15, the code fell in band 16 at the edge of bands 14 to 16, and the fit took band 17 as well.
-Logic layout
-------------
 
-Pulse counter mapped to a half-adder ripple
-   The stock flow maps every sum to the kit's half- and full-adder cells. The 12-bit div4_clk pulse counter became a ripple of eleven half adders, 145 ps short of the 387.2 ps div4_clk period at the slow corner before placement (OpenSTA on the synthesised netlist, SS Liberty at 0.63 V and 100 °C, 5% derate). The flow now leaves those cells out (ADDER_MAP_FILE empty), and the counter met its period in the same check.
+DCO and model bench CPU
+-----------------------
 
-Sigma-delta sum too slow at the band search's top rate
-   div4_clk is constrained at the DCO's top band at ff divided by 4 (10.328 GHz / 4), because the band search and the open-loop overrides run every register of that domain at that rate. abc mapped the 10-bit accumulator sum as a ripple of majority cells, 58 ps short after placement at the slow corner. A prefix tree written out in the RTL was turned back into the same ripple by abc. The upper five bits are now summed for both carries and selected by the lower half's carry, with keep on both sums so that synthesis does not merge them again. The function is unchanged (Yosys equivalence check against the plain sum), and in the routed layout the sum has 23.9 ps of setup slack at the slow corner and the counter 25.8 ps (OpenSTA on the final database and its extracted parasitics).
+Where the DCO and model benches spend their CPU
+   Both benches were run once at ff as they stood on 012de3c, by hand with one worker beside other simulations (``python3 bench/run.py dco --corner ff --workers 1`` and ``model``, transistors). Every DCO point runs at the 2 ps step limit, so a run costs about its simulated time: 9.5 to 11 CPU-seconds for the 2.5 ns of a point at nominal supply and 12.6 to 14 at ±1 % supply, where 100 steps a period shorten the step above 5 GHz. The DCO bench took about 42 CPU-minutes (39.5 counted by the bench, which leaves out the bias start-ups). The first runs of its 160 table points took 30.8 of them, 31 reruns 6.7, the three bias start-ups 2.2, the ripple point 1.3 and the rail finder 1.1. The model bench took 25.3 CPU-minutes: 9.4 for 43 DCO fit runs (18 of them reruns, 12 at the six anchors), 1.6 for the ripple point, 1.2 for the rail finder, 0.8 for the bias runs, 3.6 for the detector fit, 4.1 for the noise estimate (3.4 in its impulse-sensitivity run), 4.2 for the two spine insertion runs and 0.3 for the C++ model. The same run took up to 45 % more or less CPU from one bench run to the next (the rail finder 66.9 and 36.8 s), with the load beside it.
 
-Word load path over half a div4_clk period (open)
-   The word's toggle is taken on the falling div4_clk edge, and the fine and fraction registers must see the load on the next rising edge. At 387.2 ps that leaves 193.6 ps, and the path (synchroniser flop, XOR with toggle_seen, OR with running, a buffer for 17 loads and a two-level mux) missed by 65 ps after clock tree synthesis at the slow corner, of which about 30 ps is the inverted clock's later arrival at the falling-edge flop, and by 63.6 ps in the routed layout (``python3 bench/run.py flow``). It is the design's only negative setup slack, and the fast corner has 56.0 ps. Keep attributes that asked for a mux in place of the XOR and a one-level load mux were undone by abc (the miss was 40 ps before placement either way), so they are not in the product. The fix is in the crossing itself: forming the changed-toggle flag ahead of the falling-edge flop, so that its output drives the load with no logic, or a load one rising edge later, which adds a div4_clk period to the loop latency and must be rerun through the loop bench. The flow's figures stand until then.
+Mid fine at nominal supply near 5 GHz only
+   No row reads the mid-fine frequency at nominal supply except at the band nearest 5 GHz (power and the fine step) and as the denominator of pushing. The table now runs that series at the anchor bands, where the other series start from it, and at the two bands whose mid-fine frequency, placed between the measured fine ends as at the anchors, lies nearest 5 GHz. At ff that estimate agreed with the measured frequency within 0.034 % at every band, against band steps of about 3 %. Pushing is taken against the mean of the low and high supply points, which moved the ff figure from 0.0180756 to 0.0180753 %/% on the same runs. The fine31 column of the bench's table now holds only the bands that were run.
 
-Flow over its time budget (open)
-   The whole flow took 51.6 minutes of wall time at two threads against the plan's 20, on this machine with a load average near 8. Detailed routing took 36.9 minutes (71 CPU-minutes): the first iteration left 2191 violations, mostly end-of-line keep-out on M2, and took 12.9 minutes, the second 10.9. Pin access ran twice, in global and in detailed routing, for about 4 minutes each. A core utilisation of 50% with a placement density of 0.65 left 2305 violations after the first iteration and was stopped. Lowering the cell count is the lever left, because the stock scripts always repeat pin access.
-Spine start-up, doubled wires and bench time
---------------------------------------------
+Lead series in the table rounds
+   Each round presets a new band from a quadratic through its settled neighbours, and the miss is nearly the same in every series (+37 to +60 µV at band 8 and -61 to -106 µV at band 23, ff), because the rail follows the band bits. A miss above about 40 µV leaves more than the 8 µV drift limit and costs a rerun, 14 of the 116 round points at ff. The fine-0 series now runs each round first, and the other series add its miss to their presets. Replayed on the settled rails of the ff run this left 3 reruns, and the bench then reran bands 23 and 30 only.
 
-Delay line without a code at power-up
-   The code latches of the delay line have no reset, so a line could power up with no tap or two distant taps selected, carry no clock and never take its first load. The line now has a start input that holds every latch open (the inverter on the latch gate became a NOR of the open pulse and start), so the selects and loads follow the code pins. The logic drives start (``delay_start``) from the inverse of its synchronised reset. It rises with rst_n at once and falls on the second reference edge after release, while the code pins carry the reset codes, and the hand-over of A's reset code follows one edge later (Verilator test ``tb_delay_start``). The spine bench's start run ramps the supply of line A and trunk A from 0 V in 0.3 ns with no ``.ic``, releases start at 0.9 ns, writes 12/3 and toggles load once. On transistors the first clock reached the trunk end at 0.251, 0.272 and 0.230 ns at tt, ss and ff, before start was released, and the load moved the line by +80.81, +108.11 and +62.61 ps against +80.69, +107.93 and +62.42 ps in the held-code table.
+First correction from the rail finder
+   A point's first correction used a drift slope of -1/7 until two runs of some point had measured one. At ff the anchors' secants gave -0.186 to -0.208, so every anchor overshot and took a third run. The rail finder starts about 33 mV from its settled rail, and the drift of its first 2.5 ns, read as a point's window against that error, gave -0.199 at ff. The DCO bench and the model bench's DCO fit take that slope for their first corrections. A finder slope outside -0.5 to -0.02, or a finder started within 2 mV of its rail, is not taken. The loop bench's fit, the bias and drift benches and the loop preset keep -1/7. At ff the DCO bench's mid-fine anchors then settled in two runs, and four of the model fit's six anchors did.
 
-Trunk A lost the clock with doubled wire loads
-   At ss with wscale = 2 each 250 µm segment of trunk A carries 600 Ω against 120 fF behind a 36+42-fin repeater. In a probe of the trunk alone (ss, driven by the line's output stage) the last segment's far end swung only to 0.49 V and clk_a to 0.52 V of 0.665 V. Ten 100 µm segments with the same repeaters brought every segment end to the rail, but the 10+12-fin receiver then left clk_a at 0.625 V, and the line's 12-fin output reached only 0.638 V, because the 48 fF of doubled end wire is slow behind them. The trunks now have 100 µm segments (ten in A, eight in B) with 48+56-fin repeaters and an 8+9-fin and 20+23-fin receiver, and the line's output stage is 20+20 fins behind a 6+6-fin driver. In the probe the path from the line's fine node to clk_a took 247 ps at ss against 312 ps before with normal wires, and about 412 ps with doubled wires, at full swing. The insertion delay from the div2 input to the trunk ends fell from 311.1, 465.0 and 211.7 ps at end A and 280.9, 418.5 and 193.1 ps at end B (tt, ss and ff, spine path bench by hand) to 279.2, 404.0 and 199.3 ps at A and 256.9, 369.9 and 184.7 ps at B (spine bench). Its supply sensitivity was not measured again.
+Rail runs of the noise estimate from the fit
+   The model bench's noise estimate started its pair of rail runs 40 mV below vb, and at ff the first pair's settled rail fell outside its centre's 5 mV, so a second pair ran. The fit has settled the same code on the same circuit, so the pair now starts from that rail and one pair is run. The white period jitter moved from 53.9 to 53.4 fs at ff (the design note on the fit's rail presets records 62.6 to 63.9 fs at tt for the same change).
 
-Time step too small in the spine deck at ff
-   With the larger output stage and repeaters the spine deck at ff stopped on a time step too small 40 to 110 ps into the run, at nodes of the line's select tree and at trunk repeaters. It stopped with ``xmu`` at 0.4 or 0.5, with the old trunks or with the old output stage alike, and a supply ramp did not help. The gear method ran it, at 148 s of analysis against 135 s for the old design with the trapezoidal rule, so the deck uses gear. The held-code, carry and start decks keep the trapezoidal rule and ran at ff.
+DCO and model benches at ff after the changes
+   The DCO bench took 30.7 CPU-minutes at ff against about 42 (146 runs for 132 points against 191 for 160), and the model bench 22.6 against 25.3, by hand as above. Their figures, old and new:
 
-Spine bench over its CPU cap
-   The spine bench took 29.5, 32.8 and 36.9 CPU-minutes at tt, ss and ff by hand, against the 21 aimed at for its cap of 24 inside CI. The comparator ran a vernier of three runs per swap state. Each toggle point now comes from one run per seed and swap state in which b's lead on a moves once a cycle towards the toggle point, by 6 ps halving down to 0.05 ps, and then dithers about it. The toggle point is read from the decisions taken from the 0.25 ps step on, and swap 1 starts from the mirror of swap 0's point with 0.5 ps. At ss the first window for the move (from 0.77 of a period) caught early still settling and halved a step, so the tail never crossed. The window now opens at 0.84, and a run whose tail does not cross runs again from its last lead. a and b come from sources with smooth 15 ps edges of the same shape, and at tt the nominal offsets read -0.16 and +0.25 ps against -0.25 and +0.10 ps from the vernier, whose sources had linear edges. ngspice read a sum in braces such as ``{a_delay+1.5*period}`` wrong inside these behavioural sources, so every such value is a parameter of its own. The delay table read the second and third rises of every line. With the root clock's first rise at 20 ps the first rise read 0.07 to 1.05 ps short at fine codes 1 to 8 (coarse 4, tt), and with the first rise at 150 ps it read within 0.026 ps of the later rises at tt and ss. Every code is now read on its first rise, and the run of the fine codes at coarse 4 still compares its first two rises. The measure tool averages the supply current over two whole cycles only, so the spine bench no longer asks for the line's power, and the delay line bench runs that group longer. The carry run steps every 4.8 cycles instead of 5.3, because 4.3 left settled windows with one rise. The bench then took 17.4, 17.5 and 20.5 CPU-minutes at tt, ss and ff by hand with two workers (at ff: delay table 8.9, comparator 4.0, carry run 4.1, spine path run 2.3, start run 1.3), the ff run before the window moved to 0.84.
+   .. list-table::
+      :header-rows: 1
 
-Carries with doubled wire loads (open)
-   At ss with wscale = 2 the run through the controller's carries at 3 GHz gave four bad periods at the line output and at the trunk end, from 299.6 to 366.4 ps, and a shortest high time of 116 ps (spine bench, ``BENCH_WSCALE=2``). The period moved by about ±22 ps at the carry up from 7/8 to 8/3 and by about ±33 ps at the carry down from 8/0 to 7/5, about one coarse step for one cycle, as if the tap select and the fine loads took the new code in different cycles. wscale doubles every local net's capacitor inside the line, so the latch gate's open pulse is slower there, and the start input's NOR added 4 fins on the open net. The cause is not separated and no fix is made. With normal wires the same run gives no bad period at tt, ss and ff.
-
-Fine step and comparator with doubled wire loads (open)
-   In the same run at ss with wscale = 2 the fine steps at coarse 4 read 3.22 to 3.37 ps, over the specification's 3 ps. wscale also doubles the local capacitor on the fine node and on every switched load node, and how much of the step that explains was not separated. The comparator's tracking run then stopped, because early moved 1.7682 ns into a run, later than 0.75 of a period after a's rise, which the decision reader refuses. The bench gave no skew figure there. Read from that run's waves, the start run's two rises before the load differed (100.6 and 231.6 ps), because its timing was chosen for normal wires and the first rise came during the supply ramp. tt and ff were not run with wscale = 2.
       * - Figure
         - Before
         - After
@@ -537,3 +507,48 @@ Model bench over its CPU cap (open)
 
 Tried and not taken
    A shorter point window was not taken. A settled point's period wanders by about ±0.1 % from cycle to cycle with a period near 1 ns (ff, every band), so the 2 ns mean already carries about 0.01 % of that wander and a 1.5 ns window would carry more. A ripple point of 1.5 ripple periods instead of 2 read the modulation 5 % low on the ff wave. For the model fit's points, presets quadratic in band left 11 of 15 points beyond the drift limit on the DCO bench's settled rails at ff, and presets staged from fine 0 through fine 63 to mid fine left 8 or 10, against 8 for the present linear presets, so they were dropped. The noise estimate's impulse-sensitivity run at fewer than 160 steps a period and a narrower coarse run of the detector fit were not tried.
+
+Logic layout
+------------
+
+Pulse counter mapped to a half-adder ripple
+   The stock flow maps every sum to the kit's half- and full-adder cells. The 12-bit div4_clk pulse counter became a ripple of eleven half adders, 145 ps short of the 387.2 ps div4_clk period at the slow corner before placement (OpenSTA on the synthesised netlist, SS Liberty at 0.63 V and 100 °C, 5% derate). The flow now leaves those cells out (ADDER_MAP_FILE empty), and the counter met its period in the same check.
+
+Sigma-delta sum too slow at the band search's top rate
+   div4_clk is constrained at the DCO's top band at ff divided by 4 (10.328 GHz / 4), because the band search and the open-loop overrides run every register of that domain at that rate. abc mapped the 10-bit accumulator sum as a ripple of majority cells, 58 ps short after placement at the slow corner. A prefix tree written out in the RTL was turned back into the same ripple by abc. The upper five bits are now summed for both carries and selected by the lower half's carry, with keep on both sums so that synthesis does not merge them again. The function is unchanged (Yosys equivalence check against the plain sum), and in the routed layout the sum has 23.9 ps of setup slack at the slow corner and the counter 25.8 ps (OpenSTA on the final database and its extracted parasitics).
+
+Word load path over half a div4_clk period (open)
+   The word's toggle is taken on the falling div4_clk edge, and the fine and fraction registers must see the load on the next rising edge. At 387.2 ps that leaves 193.6 ps, and the path (synchroniser flop, XOR with toggle_seen, OR with running, a buffer for 17 loads and a two-level mux) missed by 65 ps after clock tree synthesis at the slow corner, of which about 30 ps is the inverted clock's later arrival at the falling-edge flop, and by 63.6 ps in the routed layout (``python3 bench/run.py flow``). It is the design's only negative setup slack, and the fast corner has 56.0 ps. Keep attributes that asked for a mux in place of the XOR and a one-level load mux were undone by abc (the miss was 40 ps before placement either way), so they are not in the product. The fix is in the crossing itself: forming the changed-toggle flag ahead of the falling-edge flop, so that its output drives the load with no logic, or a load one rising edge later, which adds a div4_clk period to the loop latency and must be rerun through the loop bench. The flow's figures stand until then.
+
+Flow over its time budget (open)
+   The whole flow took 51.6 minutes of wall time at two threads against the plan's 20, on this machine with a load average near 8. Detailed routing took 36.9 minutes (71 CPU-minutes): the first iteration left 2191 violations, mostly end-of-line keep-out on M2, and took 12.9 minutes, the second 10.9. Pin access ran twice, in global and in detailed routing, for about 4 minutes each. A core utilisation of 50% with a placement density of 0.65 left 2305 violations after the first iteration and was stopped. Lowering the cell count is the lever left, because the stock scripts always repeat pin access.
+
+Faster placement for routing (trial)
+   A trial of the flow with GPL_ROUTABILITY_DRIVEN = 1, a core utilisation of 30% and a placement density of 0.40 at four threads, on the logic before the delay_start port, took 27.6 minutes of wall time (``python3 bench/run.py flow``, load average 5 to 8). Detailed routing took 16.2 minutes (56 CPU-minutes), global routing 3.2, placement 3.4 and clock tree synthesis 1.1. The first detailed routing iteration still left 1972 violations, and the next three brought them to 158, 69 and 0. It gave 10674 cells, 1277 µm² of cell area, 33% utilisation, setup slack -0.066 ns at slow and hold slack +0.014 ns at fast. The product's flow keeps 40% and 0.50 without routability-driven placement until a full sign-off run has been made with the trial settings. The stock asap7 design sets no routing layer or layer adjustment of its own, so the next levers are the layer adjustment and the cell count.
+
+Constraint check without layout
+   ``make flow-check`` runs the flow's own synthesis into build/flow_check and reads its netlist, the slow Liberty and the flow's SDC in OpenSTA (about 1.5 minutes). It fails unless the time unit is ps, ref_clk and div4_clk have their periods of 4000 ps and 387.2 ps and no other clock is defined, every setup path between the two clocks ends on a max delay, no hold path crosses between them, and check_setup reports nothing. Its first run on the merged logic failed on the new delay_start output, which had no output delay, and the SDC now lists it among the ref_clk outputs. On the product it finds 23 crossings from ref_clk to div4_clk and 12 back, all under max delays. A layout fault on the hold margin's sign needed a full flow of about 50 minutes to show, so the layout fault is the clock periods written in ns, which this check catches with "clock period mismatch" in about a minute.
+
+Spine start-up, doubled wires and bench time
+--------------------------------------------
+
+Delay line without a code at power-up
+   The code latches of the delay line have no reset, so a line could power up with no tap or two distant taps selected, carry no clock and never take its first load. The line now has a start input that holds every latch open (the inverter on the latch gate became a NOR of the open pulse and start), so the selects and loads follow the code pins. The logic drives start (``delay_start``) from the inverse of its synchronised reset. It rises with rst_n at once and falls on the second reference edge after release, while the code pins carry the reset codes, and the hand-over of A's reset code follows one edge later (Verilator test ``tb_delay_start``). The spine bench's start run ramps the supply of line A and trunk A from 0 V in 0.3 ns with no ``.ic``, releases start at 0.9 ns, writes 12/3 and toggles load once. On transistors the first clock reached the trunk end at 0.251, 0.272 and 0.230 ns at tt, ss and ff, before start was released, and the load moved the line by +80.81, +108.11 and +62.61 ps against +80.69, +107.93 and +62.42 ps in the held-code table.
+
+Trunk A lost the clock with doubled wire loads
+   At ss with wscale = 2 each 250 µm segment of trunk A carries 600 Ω against 120 fF behind a 36+42-fin repeater. In a probe of the trunk alone (ss, driven by the line's output stage) the last segment's far end swung only to 0.49 V and clk_a to 0.52 V of 0.665 V. Ten 100 µm segments with the same repeaters brought every segment end to the rail, but the 10+12-fin receiver then left clk_a at 0.625 V, and the line's 12-fin output reached only 0.638 V, because the 48 fF of doubled end wire is slow behind them. The trunks now have 100 µm segments (ten in A, eight in B) with 48+56-fin repeaters and an 8+9-fin and 20+23-fin receiver, and the line's output stage is 20+20 fins behind a 6+6-fin driver. In the probe the path from the line's fine node to clk_a took 247 ps at ss against 312 ps before with normal wires, and about 412 ps with doubled wires, at full swing. The insertion delay from the div2 input to the trunk ends fell from 311.1, 465.0 and 211.7 ps at end A and 280.9, 418.5 and 193.1 ps at end B (tt, ss and ff, spine path bench by hand) to 279.2, 404.0 and 199.3 ps at A and 256.9, 369.9 and 184.7 ps at B (spine bench). Its supply sensitivity was not measured again.
+
+Time step too small in the spine deck at ff
+   With the larger output stage and repeaters the spine deck at ff stopped on a time step too small 40 to 110 ps into the run, at nodes of the line's select tree and at trunk repeaters. It stopped with ``xmu`` at 0.4 or 0.5, with the old trunks or with the old output stage alike, and a supply ramp did not help. The gear method ran it, at 148 s of analysis against 135 s for the old design with the trapezoidal rule, so the deck uses gear. The held-code, carry and start decks keep the trapezoidal rule and ran at ff.
+
+Spine bench over its CPU cap
+   The spine bench took 29.5, 32.8 and 36.9 CPU-minutes at tt, ss and ff by hand, against the 21 aimed at for its cap of 24 inside CI. The comparator ran a vernier of three runs per swap state. Each toggle point now comes from one run per seed and swap state in which b's lead on a moves once a cycle towards the toggle point, by 6 ps halving down to 0.05 ps, and then dithers about it. The toggle point is read from the decisions taken from the 0.25 ps step on, and swap 1 starts from the mirror of swap 0's point with 0.5 ps. At ss the first window for the move (from 0.77 of a period) caught early still settling and halved a step, so the tail never crossed. The window now opens at 0.84, and a run whose tail does not cross runs again from its last lead. a and b come from sources with smooth 15 ps edges of the same shape, and at tt the nominal offsets read -0.16 and +0.25 ps against -0.25 and +0.10 ps from the vernier, whose sources had linear edges. ngspice read a sum in braces such as ``{a_delay+1.5*period}`` wrong inside these behavioural sources, so every such value is a parameter of its own. The delay table read the second and third rises of every line. With the root clock's first rise at 20 ps the first rise read 0.07 to 1.05 ps short at fine codes 1 to 8 (coarse 4, tt), and with the first rise at 150 ps it read within 0.026 ps of the later rises at tt and ss. Every code is now read on its first rise, and the run of the fine codes at coarse 4 still compares its first two rises. The measure tool averages the supply current over two whole cycles only, so the spine bench no longer asks for the line's power, and the delay line bench runs that group longer. The carry run steps every 4.8 cycles instead of 5.3, because 4.3 left settled windows with one rise. The bench then took 17.4, 17.5 and 20.5 CPU-minutes at tt, ss and ff by hand with two workers (at ff: delay table 8.9, comparator 4.0, carry run 4.1, spine path run 2.3, start run 1.3), the ff run before the window moved to 0.84.
+
+Carries with doubled wire loads (open)
+   At ss with wscale = 2 the run through the controller's carries at 3 GHz gave four bad periods at the line output and at the trunk end, from 299.6 to 366.4 ps, and a shortest high time of 116 ps (spine bench, ``BENCH_WSCALE=2``). The period moved by about ±22 ps at the carry up from 7/8 to 8/3 and by about ±33 ps at the carry down from 8/0 to 7/5, about one coarse step for one cycle, as if the tap select and the fine loads took the new code in different cycles. wscale doubles every local net's capacitor inside the line, so the latch gate's open pulse is slower there, and the start input's NOR added 4 fins on the open net. The cause is not separated and no fix is made. With normal wires the same run gives no bad period at tt, ss and ff.
+
+Fine step and comparator with doubled wire loads (open)
+   In the same run at ss with wscale = 2 the fine steps at coarse 4 read 3.22 to 3.37 ps, over the specification's 3 ps. wscale also doubles the local capacitor on the fine node and on every switched load node, and how much of the step that explains was not separated. The comparator's tracking run then stopped, because early moved 1.7682 ns into a run, later than 0.75 of a period after a's rise, which the decision reader refuses. The bench gave no skew figure there. Read from that run's waves, the start run's two rises before the load differed (100.6 and 231.6 ps), because its timing was chosen for normal wires and the first rise came during the supply ramp. tt and ff were not run with wscale = 2.
+
+Loop and model benches with doubled wire loads (open)
+   With every local capacitance doubled (``BENCH_WSCALE=2``), the loop bench at tt and the model bench at ss stopped in the detector fit: its rising-edge run, which sweeps the divider's edge through the reference's, saw a decision that never changed, so neither bench reached its loop or model runs (transistors, by hand on a5c959f). The likely cause, not yet checked, is that the doubled node capacitances move the counter's and the detector's edges beyond the sweep, which is set for normal loads. The sweep must then follow the measured edge times before ``make wires`` can give the loop's and the model's rows.

@@ -21,7 +21,7 @@ Findings on the plan
      - A 3.2 to 8.0 GHz range at typical, shifted by the usual ±25% over process, misses 3.88 GHz at ff and 6.18 GHz at ss, so the band search fails at ff with N = 16 and at ss with N = 24.
      - high
      - The range is at least 2.9:1 at typical, with its ends placed from the measured shift of the first-cut DCO at ss, ff and the crossings. The prescaler counts to 1.1 times the top band at every corner.
-     - DCO bench rows ``dco_low_end`` and ``dco_high_end`` at tt, ss and ff (met by hand, and run in CI); prescaler bench ``fmax_ghz`` at tt, ss and ff (at least 18 GHz, run by hand; the bench carries no locked row, so CI does not run it); DCO crossing runs (not yet run).
+     - DCO bench rows ``dco_low_end`` and ``dco_high_end`` at tt, ss and ff (met by hand, and run in CI); prescaler bench ``fmax_ghz`` at tt, ss and ff (at least 18 GHz, run by hand; the bench carries no locked row, so CI does not run it); DCO bench at the crossings ss_cold, ff_hot, ss_lowrc and ff_highrc (run by hand; lowest frequency 2.47 to 3.30 GHz and highest 6.82 to 10.33 GHz, README crossings table).
    * - 2
      - With cal_fail decided at mid fine, a target that band 0 or 31 reaches only near a fine end is declared out of range, although the loop could lock there.
      - high
@@ -41,12 +41,12 @@ Findings on the plan
      - A 7 mV supply step drives the decision sum over the loss threshold, so lock drops and the band search sweeps the system clock.
      - high
      - Past the loss threshold the loop falls back to gear 3 with lock held; lock drops only when the fine code sits at an end for 64 cycles or the frequency monitor is off by more than 2 counts.
-     - Loss rules in the RTL with Verilator tests (``tb_loss``); logic bench cases for both loss conditions and ±7 mV supply steps (run in CI); model bench ``step_lock_held`` and ``step_excursion_ps`` at every corner (218 ps with lock held at tt, model with the fitted noise).
+     - Loss rules in the RTL with Verilator tests (``tb_loss``); logic bench cases for both loss conditions and ±7 mV supply steps (run in CI); model bench ``step_lock_held`` and ``step_excursion_ps`` at every corner (24.6, 53.0 and 15.8 ps with lock held at tt, ss and ff in the clean-clone CI run of a5c959f, model with the fitted noise).
    * - 6
      - The skew comparator's systematic aperture offset (up to 3 ps, the same sign on every seed) breaks the 6 ps skew budget.
      - medium
      - The comparator is chopped by matched muxes on alternate 16-decision windows.
-     - Skew comparator bench (``python3 bench/run.py skew_cmp``) and spine bench at tt, ss and ff over 10 seeds with the comparator's mismatch: with chopping the worst residual is 0.13, 0.22 and 0.06 ps, and the deskew controller on the measured tables leaves at most 1.01 ps of skew at tt (by hand); ss and ff in the CI run. Row ``trunk_skew``.
+     - Skew comparator bench (``python3 bench/run.py skew_cmp``) and spine bench at tt, ss and ff over 10 seeds with the comparator's mismatch: with chopping the worst residual is 0.18, 0.17 and 0.09 ps, and the deskew controller on the measured tables leaves at most 1.16, 1.57 and 0.72 ps of skew at tt, ss and ff (clean-clone CI run of a5c959f). Row ``trunk_skew``.
    * - 7
      - The benches rerun the DCO sweep nine times with long settling, far over the CI budget.
      - high
@@ -148,14 +148,14 @@ Findings on revision 3
      - A ten-cycle transistor run at gear 5 cannot show the loop's response, because its step reaches the DCO only through the sigma-delta and is smaller than the detector offset and the rail's drift.
      - high
      - The transistor step run starts in TRACK at gear 3 (Kp = 1 u, integer code changes) with a 50 ps phase step, and the rail and bias preset from the probe's last values.
-     - Loop bench step run in the clean-clone CI run of b3fce04 (transistors, 13 cycles, tt, ss and ff): one divider rise in every window, and 11, 11 and 12 of 11, 11 and 12 judged decisions moved the DCO period the right way. With the preset codes held in reset until 18 ns the drift with the codes held is 0.032, 0.120 and 0.015 ps a cycle against 0.3 (it was 0.83 ps at tt with a 2 ns release, design notes).
+     - Loop bench step run in the clean-clone CI run of a5c959f (transistors, 13 cycles, tt, ss and ff): one divider rise in every window, and 11, 11 and 12 of 11, 11 and 12 judged decisions moved the DCO period the right way. With the preset codes held in reset until 18 ns the drift with the codes held is 0.032, 0.113 and 0.016 ps a cycle against 0.3 (it was 0.83 ps at tt with a 2 ns release, design notes). The model from the same start is within 3.58, 1.15 and 1.34% of the transistors' phase error up to one cycle past their first reversal (``model_agreement``).
    * - T2
      - Eight fine steps are longer than a coarse step, so a carry from fine 8 to fine 0 steps the delay back by 4 to 8 ps and the midpoint of the two toggle codes can load up to 7.7 ps of skew at ss.
      - medium
      - After a carry the controller restarts fine at the carry count k (register, reset 3) and takes the midpoint on positions along B's path, in which a carry moves by one.
-     - ``tb_deskew`` steps B through carries in both directions (``make test``). The spine bench's transistor run through the controller's carries at 3 GHz (7/7 to 8/3 and back down to 7/5) shows no runt and no period short by more than a fine step at tt, ss and ff, and its worst residual skew over nominal and 10 mismatch seeds is 1.01, 1.27 and 1.17 ps (``python3 bench/run.py spine --corner C``, transistor tables with the deskew RTL in the model, by hand).
+     - ``tb_deskew`` steps B through carries in both directions (``make test``). The spine bench's transistor run through the controller's carries at 3 GHz (7/7 to 8/3 and back down to 7/5) shows no runt and no period short by more than a fine step at tt, ss and ff, and its worst residual skew over nominal and 10 mismatch seeds is 1.16, 1.57 and 0.72 ps (spine bench in the clean-clone CI run of a5c959f, transistor tables with the deskew RTL in the model).
    * - T3
      - With caps of 20, 15, 15 and 15 CPU-minutes, CI holds 18 runs of at least 15 minutes, so three must share a core and no schedule ends under 45 minutes.
      - medium
      - The benches that the faults rerun are capped at 24 CPU-minutes a corner on the landing machine (dco 40, loop 30), and each bench's CPU is measured inside a full CI run.
-     - Clean-clone CI run of b3fce04 on this machine (README): 59 minutes in all, 54 of them in the specification's rows and 74 s for the two faults. Per corner (tt / ss / ff) the dco bench took 35.5 / 32.8 / 42.8 CPU-minutes, the model bench 23.6 / 23.3 / 26.5, the spine bench 34.8 / 31.8 / 36.5 and the loop bench 33.9 / 35.9 / 37.3, so the spine and loop benches, the dco bench at ff and the model bench at ff are over their caps (pending list).
+     - Clean-clone CI run of a5c959f on this machine (README): CITIME in all. Per corner (tt / ss / ff) the dco bench took 21.4 / 19.9 / 24.3 CPU-minutes, the model bench 17.6 / 16.2 / 20.9, the spine bench 16.2 / 14.9 / 18.4 and the loop bench 27.8 / 29.3 / 29.0, each within its cap. The flow, at about 24.9 minutes of wall time, is now the longest run (pending list).

@@ -26,42 +26,50 @@ Each figure names the run that made it. "Transistors" means the schematic netlis
 
 | figure | limit | value | corner | source | run |
 |---|---|---|---|---|---|
-| loop locked, typical (lock_typical) | 1 | 1 (settling run locked from cycle 24 of 60, no slip, worst 4.53 ps over the last 20 cycles; step run: one divider edge in each of 13 windows, 11 of 11 judged decisions moved the period the right way, drift 0.032 ps a cycle) | tt, N = 20 | settling run: behavioural DCO and dividers fitted at the corner, detector on transistors; step run: transistors; logic co-simulated in both | `.ci/run` on a clean clone of b3fce04 (signoff run) |
-| loop locked, every corner (lock_corners) | 1 | 1 / 1 / 1 (settling runs lock from cycle 24 with worst 4.53 / 3.00 / 3.51 ps; step runs pass with 11 / 11 / 12 right decisions and a drift of 0.032 / 0.120 / 0.015 ps a cycle) | tt (N = 20) / ss (N = 24) / ff (N = 16) | as above | same run |
-| static phase error | ±8 ps | +1.66 / +0.37 / +1.94 ps | tt / ss / ff | settling run | same run |
-| power, PLL and spine (power) | ≤ 20 mW | 1.51 mW (PLL 0.80, div2, delay lines and trunks 0.71); 1.25 mW at ss, 1.74 at ff | tt, 5.0 GHz (spine at 2.5 GHz) | transistors (step run and the spine's own run) | same run |
-| model against transistors on the phase step (model_agreement) | ≤ 20% | 20.7 / 24.7 / 1.8% in that run, with the model scaled at the target; 4.05 / 2.65 / 1.15% with the model scaled at the probe's code, as the bench now does, on that run's own transistor series | tt / ss / ff | model and transistors from the same start | same run; the rescaled figures by hand (design notes) |
+| loop locked, typical (lock_typical) | 1 | 1 (settling run locked from cycle 24.0 of 60, 0 slips, worst 3.98 ps over the last 20 cycles; step run: one divider edge in 13 of 13 windows, 11 of 11 judged decisions moved the period the right way, drift 0.032 ps a cycle) | tt, N = 20 | settling run: behavioural DCO and dividers fitted at the corner, detector on transistors; step run: transistors; logic co-simulated in both | `.ci/run` on a clean clone of a5c959f (signoff run) |
+| loop locked, every corner (lock_corners) | 1 | 1 / 1 / 1 (settling runs lock from cycle 24.0 / 24.0 / 24.0 with worst 3.98 / 3.40 / 3.15 ps; step runs pass with 11 / 11 / 12 right decisions and a drift of 0.032 / 0.113 / 0.016 ps a cycle) | tt (N = 20) / ss (N = 24) / ff (N = 16) | as above | same run |
+| static phase error | ±8 ps | +1.99 / +0.51 / +1.49 ps | tt / ss / ff | settling run | same run |
+| power, PLL and spine (power) | ≤ 20 mW | 1.65 mW (PLL 0.80, div2, delay lines and trunks 0.84); 1.36 mW at ss, 1.92 at ff | tt, 5.0 GHz (spine at 2.5 GHz) | transistors (step run and the spine's own run) | same run |
+| model against transistors on the phase step (model_agreement) | ≤ 20% | 3.58 / 1.15 / 1.34% (first reversal at cycle 9 / 7 / 10) | tt / ss / ff | model and transistors from the step run's start | same run |
 | whole transistor loop at every corner and N (`make loop`) | locked | locked with no slip in all nine: tt N = 16 / 20 / 24 (+1.44 / +1.72 / +1.16 ps, lock from cycle 24 / 26 / 28, 52.0 / 53.3 / 59.3 CPU-minutes), ss N = 16 / 24 (+0.68 / +0.91 ps, cycle 28 / 24, 51.1 / 58.4), ss N = 20 (+0.67 ps, cycle 24, 43.8, model comparison on its start 6.9 %), ff N = 16 / 20 / 24 (+1.54 / +1.76 / +1.78 ps, cycle 24 / 24 / 24, 50.6 / 54.0 / 64.4), with a worst error of 3.1 to 4.5 ps over the last 20 cycles in each; the limit-cycle parts of the model comparison print their figure or say that they could not be judged, and gate nothing | tt / ss / ff | transistors, logic co-simulated | `python3 bench/run.py loop --corner C --n N --whole`, by hand: tt and ss N = 16 and 24 and ff N = 24 on 430d97e at 2 ps, ff N = 16 and 20 on 374c31d at 95 % of the fit's step (1.9 ps), ss N = 20 on d7488e6 at 2 ps |
-| cold-start lock time (cold_start_lock) | ≤ 4 µs | 2.874 / 2.874 / 2.882 µs, worst of 900 seeded starts over N = 16, 20 and 24, none unlocked | tt / ss / ff | model with the fitted noise estimate | `.ci/run` on a clean clone of b3fce04 (signoff run) (model bench) |
-| integrated jitter, 10 kHz to 125 MHz at 5.0 GHz (integrated_jitter) | ≤ 4.5 ps rms | 1.41 / 2.22 / 1.12 ps (estimates; at tt 0.83 DCO white, 0.75 DCO flicker with header and bias, 0.50 bang-bang, 0.34 sigma-delta, 0.07 detector) | tt / ss / ff | model | same run |
-| loop bandwidth and jitter-transfer peak | about 10 MHz | 11.2 / 9.6 / 13.1 MHz; jitter-transfer peak 3.6 / 4.0 / 3.7 dB from model runs by hand on parameter files that the model bench fitted before this run | tt / ss / ff | model, gear 5 at 1/32 u with Ki 1/128 u (reset values) | same run; `dart_model jitter --params P --n 20` by hand |
-| ripple jitter at the spine ends, 7 mV at 100 MHz (ripple_jitter) | ≤ 12 ps pp | 6.36 / 10.06 / 3.96 ps (DCO share 1.48 / 0.86 / 1.58, spine share 6.26 / 10.01 / 3.65 ps; the whole record with the loop's own limit cycle and sigma-delta pattern reads 9.5 / 14.0 / 7.7 ps) | tt / ss / ff | model fed by transistor runs of the DCO and the spine; noise off | same run |
-| phase excursion, 7 mV supply step with a 100 ns edge | lock holds | 22.3 / 59.3 / 21.0 ps, lock held | tt / ss / ff | model | same run |
-| residual trunk skew after deskew, worst of nominal and 10 mismatch seeds (trunk_skew) | ≤ 6 ps | 1.01 / 1.27 / 1.17 ps | tt / ss / ff | deskew RTL in the model on transistor delay tables and comparator offsets | `.ci/run` on a clean clone of b3fce04 (signoff run) (spine bench) |
-| largest fine step of the delay lines (delay_fine_step) | ≤ 3 ps (2 ps plan) | 1.85 / 2.56 / 1.39 ps | tt / ss / ff | transistors | same run |
-| coarse step of the delay lines | 8 to 12 ps (plan) | 9.36 to 9.59 / 12.51 to 12.62 / 7.24 to 7.38 ps | tt / ss / ff | transistors | same run |
-| fine range over a coarse step | ≥ 1.3 (plan) | 1.51 / 1.57 / 1.48 | tt / ss / ff | transistors | same run |
-| deskew range of line B | ≥ 100 ps (plan, with doubled wires) | 155.6 / 208.4 / 120.5 ps with normal wires | tt / ss / ff | transistors | same run |
-| trunks' own skew at equal codes (A − B) | | +30.2 / +46.5 / +18.6 ps | tt / ss / ff | transistors | same run |
-| skew comparator offset, swap 0 / swap 1, no mismatch | | -0.25 / +0.10, -0.64 / +0.65, +0.05 / -0.05 ps | tt / ss / ff | transistors | same run |
-| comparator residual after chopping, worst of 10 seeds | 1.5 ps (3 sigma, plan) | 0.18 / 0.24 / 0.10 ps | tt / ss / ff | transistors, σ ΔVt = 30 mV / √nfin | same run |
-| duty at the trunk ends (stretch) | 50 ± 2% | 46.9 / 44.7 / 47.7% | tt / ss / ff | transistors | same run |
-| run through the controller's carries at 3 GHz | no runt, no period short by more than a fine step | 0 bad pulses; shortest period 331.4 / 330.7 / 331.9 ps against 333.3, shortest pulse 156.1 / 155.6 / 156.6 ps | tt / ss / ff | transistors | same run |
+| cold-start lock time (cold_start_lock) | ≤ 4 µs | 2.874 / 2.878 / 2.874 µs, worst of 900 seeded starts over N = 16, 20 and 24, 0 / 0 / 0 unlocked | tt / ss / ff | model with the fitted noise estimate | `.ci/run` on a clean clone of a5c959f (signoff run) (model bench) |
+| integrated jitter, 10 kHz to 125 MHz at 5.0 GHz (integrated_jitter) | ≤ 4.5 ps rms | 1.45 / 2.56 / 1.09 ps (estimates; at tt 0.85 DCO white, 0.78 DCO flicker with header and bias, 0.50 bang-bang, 0.34 sigma-delta, 0.07 detector) | tt / ss / ff | model | same run |
+| loop bandwidth and jitter-transfer peak | about 10 MHz | 11.2 / 9.7 / 13.0 MHz; jitter-transfer peak 4.6 / 4.9 / 4.5 dB | tt / ss / ff | model, gear 5 at 1/32 u with Ki 1/128 u (reset values) | same run |
+| ripple jitter at the spine ends, 7 mV at 100 MHz (ripple_jitter) | ≤ 12 ps pp | 5.68 / 9.07 / 3.87 ps (DCO share 1.48 / 0.83 / 1.54, spine share 5.54 / 9.02 / 3.54 ps; the whole record with the loop's own limit cycle and sigma-delta pattern reads 8.9 / 12.9 / 7.9 ps) | tt / ss / ff | model fed by transistor runs of the DCO and the spine; noise off | same run |
+| phase excursion, 7 mV supply step with a 100 ns edge | lock holds | 24.6 / 53.0 / 15.8 ps, lock held 1 / 1 / 1 | tt / ss / ff | model | same run |
+| residual trunk skew after deskew, worst of nominal and 10 mismatch seeds (trunk_skew) | ≤ 6 ps | 1.16 / 1.57 / 0.72 ps | tt / ss / ff | deskew RTL in the model on transistor delay tables and comparator offsets | `.ci/run` on a clean clone of a5c959f (signoff run) (spine bench) |
+| largest fine step of the delay lines (delay_fine_step) | ≤ 3 ps (2 ps plan) | 1.85 / 2.51 / 1.38 ps | tt / ss / ff | transistors | same run |
+| coarse step of the delay lines | 8 to 12 ps (plan) | 9.37 to 9.49 / 12.51 to 12.67 / 7.29 to 7.34 ps | tt / ss / ff | transistors | same run |
+| fine range over a coarse step | ≥ 1.3 (plan) | 1.48 / 1.55 / 1.44 | tt / ss / ff | transistors | same run |
+| deskew range of line B | ≥ 100 ps (plan, with doubled wires) | 155.3 / 208.0 / 120.3 ps with normal wires | tt / ss / ff | transistors | same run |
+| trunks' own skew at equal codes (A − B) | | +22.3 / +34.1 / +14.6 ps | tt / ss / ff | transistors | same run |
+| skew comparator offset, swap 0 / swap 1, no mismatch | | -0.20 / +0.24, -0.56 / +0.72, +0.11 / -0.03 ps | tt / ss / ff | transistors | same run |
+| comparator residual after chopping, worst of 10 seeds | 1.5 ps (3 sigma, plan) | 0.18 / 0.17 / 0.09 ps | tt / ss / ff | transistors, σ ΔVt = 30 mV / √nfin | same run |
+| duty at the trunk ends (stretch) | 50 ± 2% | 47.1 / 45.8 / 47.6% | tt / ss / ff | transistors | same run |
+| run through the controller's carries at 3 GHz | no runt, no period short by more than a fine step | 0 / 0 / 0 bad pulses; shortest period 331.5 / 330.8 / 331.9 ps against 333.3, shortest pulse 156.3 / 155.4 / 157.0 ps | tt / ss / ff | transistors | same run |
+| start from an unpowered supply, line A and trunk A | clock and first load | started 1 / 1 / 1; first clock at the trunk end 0.251 / 0.272 / 0.230 ns; the first load moved the line by +80.8 / +108.1 / +62.6 ps | tt / ss / ff | transistors, supply ramp, no .ic on the latches | same run |
+| spine insertion delay, A and B, and swing at the trunk ends | | 279 and 257 / 404 and 370 / 199 and 185 ps; swing 102.2 / 101.3 / 102.2% of the supply | tt / ss / ff | transistors | same run |
 | div2 duty over each corner's DCO range | 50 ± 1% (plan) | 49.8 to 50.2% | tt / ss / ff | transistors | `python3 bench/run.py spine_path --corner C` by hand, before the line's output stage grew |
-| spine with doubled wire loads | rows held | trunk A does not pass the 2.5 GHz clock at ss (clk_a stays low), so the spine bench gives no figure; other benches and corners not run | ss, wscale = 2 | transistors | `BENCH_WSCALE=2 python3 bench/run.py spine --corner ss` by hand |
+| spine with doubled wire loads (wscale = 2) | rows held | tt and ff: every spine row holds (residual skew 1.89 / 1.03 ps, fine step 2.41 / 1.79 ps, no bad period through the carries, start from an unpowered supply with the first clock at 0.285 / 0.253 ns, swing 101.1 / 101.6 % at the trunk ends, insertion delay A / B 416 / 379 and 282 / 259 ps); ss: the clock keeps its full swing (100.4 % at the trunk ends, insertion delay 626 / 566 ps), but the carry run shows 4 bad periods (299.6 to 366.4 ps), the fine step is 3.37 ps against 3, and the comparator run stops on a late early, so there is no skew figure; the spine's share of ripple jitter, about 2 × delay × sensitivity × 7 mV / vdd, would be near 14 ps at ss with doubled wires (estimate, the model was not run) | tt / ss / ff | transistors | `BENCH_WSCALE=2 python3 bench/run.py spine --corner C` by hand on 82fb5ae (tt, ff) and on the spine's last version before it (ss) |
+| DCO with doubled wire loads | rows held | lowest frequency 3.035 / 2.458 / 3.300 GHz, highest 8.865 / 6.781 / 10.31 GHz, overlap 5.73 / 6.61 / 5.38 %, pushing 0.029 / 0.055 / 0.011 %/% | tt / ss / ff | transistors | `make wires` for the DCO bench (`python3 bench/wires.py --bench dco`) by hand on 13ea817 |
+| loop and model benches with doubled wire loads | rows held | no figure: the detector fit's rising-edge run saw a decision that never changed, so both benches stopped before their loop and model runs | tt (loop) / ss (model) | transistors | `BENCH_WSCALE=2 python3 bench/run.py loop --corner tt` and `... model --corner ss` by hand on a5c959f |
 | DCO noise, ring and bank white period jitter per cycle | | 62.4 / 90.7 / 54.3 fs (estimate) | tt / ss / ff | .noise and impulse sensitivity on transistors | `python3 bench/run.py noise --corner C` on the filtered bias |
 | DCO phase noise at 1 MHz: ring flicker / ring white / header and bias / total | | -101.9 / -93.1 / -91.8 / -89.2 dBc/Hz at tt, total -86.1 at ss and -90.6 at ff (estimates) | tt / ss / ff | same | same |
-| logic bench failures (logic_bench) | 0 | 0 of 27 cases, one listed miss (the temperature ramp to 125 °C at the measured drift reached a 20.4 ps phase error against 20) | none | model on synthetic tables | `.ci/run` on a clean clone of b3fce04 (signoff run) (logic bench) |
+| logic bench failures (logic_bench) | 0 | 0 of 27 cases, 1 listed miss (the temperature ramp to 125 °C at the measured drift reached a 20.4 ps phase error against 20) | none | model on synthetic tables | `.ci/run` on a clean clone of a5c959f (signoff run) (logic bench) |
 | unknown output bits after reset (logic_reset) | 0 | 0 | none | Icarus | same |
+| logic setup slack (logic_setup_slack) | ≥ 0 | -0.065 ns, worst of slow and fast | slow and fast Liberty, 5% derate | the logic's routed layout, OpenSTA in the stock flow | `.ci/run` on a clean clone of a5c959f (signoff run) (flow bench) |
+| logic hold slack (logic_hold_slack) | ≥ 0 | +0.014 ns, worst of slow and fast | same | same | same |
+| routing violations after detailed routing (logic_route) | 0 | 0 | | same | same |
+| logic layout | | 10618 cells, 1279 µm² of cells, 43.7% utilisation; 24.9 minutes of wall time | | same | same |
 | model speed | ≥ 10^6 reference cycles a minute | 6.8 to 7.3 × 10^6 | | model | `dart_model bench` |
-| DCO lowest frequency | ≤ 3.88 GHz | 3.037 / 2.459 / 3.302 GHz | tt / ss / ff | transistors | `.ci/run` on a clean clone of b3fce04 (signoff run) (dco bench) |
+| DCO lowest frequency | ≤ 3.88 GHz | 3.037 / 2.459 / 3.302 GHz | tt / ss / ff | transistors | `.ci/run` on a clean clone of a5c959f (signoff run) (dco bench) |
 | DCO highest frequency | ≥ 6.18 GHz | 8.883 / 6.796 / 10.328 GHz | tt / ss / ff | transistors | same |
-| DCO band overlap | ≥ 3% | 5.74 / 6.63 / 5.40% | tt / ss / ff | transistors | same |
-| DCO supply pushing | ≤ 0.25 %/% | 0.028 / 0.051 / 0.018 %/% | tt / ss / ff | transistors | same |
+| DCO band overlap | ≥ 3% | 5.74 / 6.62 / 5.40% | tt / ss / ff | transistors | same |
+| DCO supply pushing | ≤ 0.25 %/% | 0.029 / 0.050 / 0.016 %/% | tt / ss / ff | transistors | same |
 | DCO pushing, 7 mV at 100 MHz | 0.15 %/% (budget) | 0.043 / 0.015 / 0.052 %/% | tt / ss / ff | transistors | same |
 | DCO and bias power at 5 GHz | 1.8 mW (budget) | 0.79 / 0.50 / 1.06 mW | tt / ss / ff | transistors | same |
 | DCO drift at fixed codes, -40 to 125 °C | ≤ 16 fine units (plan) | 141 u at the 5 GHz code (+5.4% at -40 °C, -15.6% at 125 °C); a resistor reference held 2.6 / 6.6 / 5.7 u at tt / ss / ff but pushed 0.293 %/% at ss, so it is not in the product | tt, 0.7 V | transistors | `python3 bench/run.py drift`; the resistor reference on copies of the bias |
-| DCO fit error (model bench) | 0.17% (one fine unit) | 0.051 / 0.039 / 0.044% fitted, 0.34 / 0.28 / 0.35% with each point left out | tt / ss / ff | fit of transistor runs | `.ci/run` on a clean clone of b3fce04 (signoff run) (model bench) |
+| DCO fit error (model bench) | 0.17% (one fine unit) | 0.051 / 0.046 / 0.045% fitted, 0.34 / 0.34 / 0.35% with each point left out | tt / ss / ff | fit of transistor runs | `.ci/run` on a clean clone of a5c959f (signoff run) (model bench) |
 | bias settling from power-up | < 192 ns (RESET) | 57.8 / 122.5 / 27.6 ns | tt / ss / ff | transistors | same |
 | detector offset, counter-driven | ≤ 3 ps (budget) | +1.49 / +0.68 / +1.75 ps | tt / ss / ff | transistors | same |
 | detector resolve time near balance (model bench) | < 50 ps at ss (budget) | 42.6 / 72.0 / 33.4 ps, each within its own fitted distance of the balance; 32.4 / 42.4 / 25.4 ps at 1 ps from balance in the detector bench | tt / ss / ff | transistors | same run; `python3 bench/run.py bbpd --corner C` |
@@ -89,17 +97,16 @@ The DCO misses its pushing row at ss_cold because the bias replica sits near tri
 
 ### Run time
 
-The last `.ci/run` (clean clone of b3fce04, empty HOME, shared/ beside it, 8 cores, this machine) took 3531 s (59 minutes): about 4 minutes to build and pass the 29 unit tests, 3219 s for the specification's rows and 74 s for the two faults, with SIGNOFF OPEN (15 of 19 items passed; the three flow rows and model_agreement open). Whole-loop runs started by hand shared the machine at the lowest priority for its first 31 minutes. The plan's budget is 80 minutes and the specification aims at 30, which the run misses. signoff starts the benches in the order of the rows, so the loop's corners started 22 to 32 minutes into the sign-off and took 20 to 22 minutes each. The spine bench, at the lowest priority, ran 51 to 53 minutes and ended last. The bias fault's three model benches took about a minute each, because the bench stops when the bias does not start. CPU time of each bench inside that run:
+The last `.ci/run` (clean clone of a5c959f, empty HOME, shared/ beside it, 8 cores, this machine) took CITIME: BUILDTIME to build and pass the 31 unit tests, SPECTIME for the specification's rows and FAULTTIME for the four faults, with SIGNOFFVERDICT. The plan's budget is 80 minutes and the specification aims at 30, which the run misses. Every bench but the flow had ended 52 minutes into the run. The flow, started 32 minutes in when a slot freed, took 24.9 minutes of wall time at four threads and was the critical path, and the spine bench's fault then reran the spine bench at every corner. Runs by hand (`make wires` and a trial of the flow) shared the machine at a lower priority during the run. CPU time of each bench inside that run:
 
 | bench | CPU-minutes at tt / ss / ff | cap on this machine |
 |---|---|---|
-| dco | 35.5 / 32.8 / 42.8 | 40 |
-| loop | 33.9 / 35.9 / 37.3 (reduced fit 10.8 / 9.9 / 13.3, probe with the settling run's start beside it 6.4 / 6.9 / 5.7, step, settling and spine runs 16.6 / 19.0 / 18.3) | 30 |
-| model | 23.6 / 23.3 / 26.5 (fits 18.5 / 18.2 / 21.4) | 24 |
-| spine | 34.8 / 31.8 / 36.5 | 24 |
+| dco | 21.4 / 19.9 / 24.3 | 40 |
+| loop | 27.8 / 29.3 / 29.0 (DCO fit 6.9 / 7.1 / 7.7, probe with the settling run's start beside it 5.7 / 9.8 / 6.2, step, settling and spine runs 15.2 / 12.4 / 15.1) | 30 |
+| model | 17.6 / 16.2 / 20.9 (fits 12.5 / 11.6 / 17.0) | 24 |
+| spine | 16.2 / 14.9 / 18.4 | 24 |
 | logic | under 1, no corner | 2 |
-
-The benches over their caps stand in `signoff/pending`. The spine bench's fault is still left out of the configuration, because it would rerun the spine bench at every corner.
+| flow | 24.9 minutes of wall time at four threads, no corner | 20 minutes of wall time (plan) |
 
 ## Getting started
 
@@ -112,9 +119,9 @@ make test          # unit tests of the measurements, the loop logic and the mode
 
 `make all` also builds the loop model, `build/bin/dart_model`, whose modes (`cold`, `jitter`, `step`, `supply-step`, `ripple`, `compare`, `deskew`, `bench`, `logic`) are listed when it is run without arguments. `python3 bench/run.py model --corner ss` fits its parameters at a corner and runs it, and `python3 bench/run.py logic` runs the logic bench and the Icarus reset test.
 
-`make loop CORNER=ss N=24` runs another corner and ratio; N must be 16, 20 or 24 and the corner tt, ss, ff or one of the crossings in `bench/crossings.toml`. `make blocks CORNER=tt` runs every block bench at one corner, and `make spine CORNER=tt` the spine bench: the delay line's steps, the comparator's offsets over 10 mismatch seeds, the deskew controller on both through the model, and a run through the controller's carries at 3 GHz. `make wires` reruns every bench of a specification row at every corner with every wire load doubled (wscale = 2) and prints each figure and its margin beside those of the last `make signoff`. `make flow` runs the logic through the stock OpenROAD flow at the slow and fast corners and prints the worst slack and the routing violations. `make jitter`, `make ripple` and `make sweep` write the reports `doc/jitter.rst`, `doc/ripple.rst` and `doc/sweep.rst` from the model parameters of the last `make signoff` (or of `RUN=FOLDER`): the random jitter by source at every corner and N, the ripple jitter against ripple frequency with the DCO's supply response measured at each frequency on transistors, and the longer runs (3000 cold starts a corner, the temperature ramps, the whole transistor loop at every corner and N, and the crossings).
+`make loop CORNER=ss N=24` runs another corner and ratio; N must be 16, 20 or 24 and the corner tt, ss, ff or one of the crossings in `bench/crossings.toml`. `make blocks CORNER=tt` runs every block bench at one corner, and `make spine CORNER=tt` the spine bench: the delay line's steps, the comparator's offsets over 10 mismatch seeds, the deskew controller on both through the model, a run through the controller's carries at 3 GHz, and a start of line A and trunk A from an unpowered supply that checks the first clock at the trunk end and the first load. `make wires` reruns every bench of a specification row at every corner with every wire load doubled (wscale = 2) and prints each figure and its margin beside those of the last `make signoff`. `make flow` runs the logic through the stock OpenROAD flow at the slow and fast corners and prints the worst slack and the routing violations. `make jitter`, `make ripple` and `make sweep` write the reports `doc/jitter.rst`, `doc/ripple.rst` and `doc/sweep.rst` from the model parameters of the last `make signoff` (or of `RUN=FOLDER`): the random jitter by source at every corner and N, the ripple jitter against ripple frequency with the DCO's supply response measured at each frequency on transistors, and the longer runs (3000 cold starts a corner, the temperature ramps, the whole transistor loop at every corner and N, and the crossings).
 
-The loop bench that sign-off runs (`python3 bench/run.py loop`, tt at N = 20, ss at N = 24, ff at N = 16) takes the specification's two runs in place of the whole loop. After a reduced DCO fit and one probe with the codes held, a settling run co-simulates the logic with the DCO and dividers behavioural, fitted at the corner (the DCO's periods at every fine code of the bench's band and its dither unit, the dividers' delays and edges from a transistor run), and the detector on transistors. It starts in ACQUIRE at gear 3 with a 15 ps phase error and runs 60 reference cycles, and gives locked and the static phase error over the last 20. A step run has every block on transistors, starts in TRACK at gear 3 at the probe's code with a 50 ps phase step, and runs 13 cycles. It must show one divider edge in every reference window, a DCO period moved towards a smaller error at every decision, and a drift below 0.3 ps a cycle with the codes held. locked is 1 only when both runs pass. The model runs from the step run's start, and model_error_pct is its mean distance from the transistors' phase error, as a share of the step, up to one cycle past the transistors' first reversal. The settling run and the step run write the registers of the bench's own start (KI codes 11, 9, 3, 6, 5, a gear-5 step of 1/8 u, 4 cycles a gear, a lock window of 16 and a threshold of 4; the step run holds gear 3 with 255 cycles a gear), and the model's other runs use the reset values.
+The loop bench that sign-off runs (`python3 bench/run.py loop`, tt at N = 20, ss at N = 24, ff at N = 16) takes the specification's two runs in place of the whole loop. After a DCO fit of the bench's band and its two neighbours (the band placed by one run of mid fine at bands 0, 16 and 31) and one probe with the codes held, a settling run co-simulates the logic with the DCO and dividers behavioural, fitted at the corner (the DCO's periods at every fine code of the bench's band and its dither unit, the dividers' delays and edges from a transistor run), and the detector on transistors. It starts in ACQUIRE at gear 3 with a 15 ps phase error and runs 60 reference cycles, and gives locked and the static phase error over the last 20. A step run has every block on transistors, starts in TRACK at gear 3 at the probe's code with a 50 ps phase step, and runs 13 cycles. It must show one divider edge in every reference window, a DCO period moved towards a smaller error at every decision, and a drift below 0.3 ps a cycle with the codes held. locked is 1 only when both runs pass. The model runs from the step run's start, and model_error_pct is its mean distance from the transistors' phase error, as a share of the step, up to one cycle past the transistors' first reversal. The settling run and the step run write the registers of the bench's own start (KI codes 11, 9, 3, 6, 5, a gear-5 step of 1/8 u, 4 cycles a gear, a lock window of 16 and a threshold of 4; the step run holds gear 3 with 255 cycles a gear), and the model's other runs use the reset values.
 
 ## Registers
 
