@@ -161,7 +161,7 @@ def page(run, command, corners, parts, starts, results):
             f"{RAMP_CYCLES} reference cycles (40 µs), then holds for 1000 cycles. The drift was measured at tt "
             f"alone and is used at every corner. Each run starts cold with its own seed "
             f"({RAMP_SEEDS.start} to {RAMP_SEEDS.stop - 1}) and carries the fitted noise estimate (model). "
-            f"A cell gives the worst |phase error| while lock held, against the loop bench's {PHASE_LIMIT_PS:g} ps, "
+            f"A cell gives the worst absolute phase error while lock held, against the loop bench's {PHASE_LIMIT_PS:g} ps, "
             "the seeds in which lock fell, and the smallest frequency change at which it fell. TRACK keeps its "
             "band, so lock falls when the fine code reaches an end of the band and the loss monitor sends the "
             "logic back to SEARCH.")

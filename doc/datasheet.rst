@@ -91,7 +91,7 @@ Operating conditions
 Operation
 ---------
 
-After ``rst_n`` is released the sequencer holds RESET for 48 reference cycles while the bias starts, then enters SEARCH. The band search counts ``div4_clk`` over 64 reference cycles for each trial of a binary search over the 32 bands, tries the neighbour of the last band, and presets the fine code by interpolating the two counts nearest the target. At band 0 or 31 it takes one more count at the fine end before it declares ``cal_fail``. ACQUIRE then runs gears 1 to 5 of the proportional-integral filter. A gear shifts after its minimum count once the last 16 decisions sum to within ±4, and the integral is loaded with the mean of its last 8 values at the shift. TRACK holds gear 5, with a proportional step of 1/32 u and an integral step of 1/128 u at reset, for a tracking bandwidth of 9.6 to 13.1 MHz (model).
+After ``rst_n`` is released the sequencer holds RESET for 48 reference cycles while the bias starts, then enters SEARCH. The band search counts ``div4_clk`` over 64 reference cycles for each trial of a binary search over the 32 bands, tries the neighbour of the last band, and presets the fine code by interpolating the two counts nearest the target. At band 0 or 31 it takes one more count at the fine end before it declares ``cal_fail``. ACQUIRE then runs gears 1 to 5 of the proportional-integral filter. A gear shifts after its minimum count once the last 16 decisions sum to within ±4, and the integral is loaded with the mean of its last 8 values at the shift. TRACK holds gear 5, with a proportional step of 1/32 u and an integral step of 1/128 u at reset, for a tracking bandwidth of 9.7 to 13.0 MHz at tt, ss and ff (model, clean-clone CI run of a5c959f).
 
 ``lock`` is asserted when the decisions of a 64-cycle window sum within the lock threshold. Lock is dropped, deskew is frozen and SEARCH is rerun (when auto_relock is set) if the fine code sits at an end for 64 cycles or the frequency monitor is off by more than two counts. A decision sum beyond the loss threshold in TRACK sends the loop back to gear 3 with lock held. A write that changes N restarts the search.
 
@@ -557,11 +557,11 @@ Open items
 
 The following are not met or not built. Each stands in the project's pending list with its reason and best figure.
 
-- Setup slack of the logic's layout: -0.064 ns at the slow corner on the half-cycle path of the tuning word's crossing into ``div4_clk``. The crossing itself must change.
-- The OpenROAD flow takes about 50 minutes of wall time, against the plan's 20.
-- With every wire load doubled the spine keeps a full-swing clock, but at ss the run through the controller's carries shows bad periods and the fine step rises to 3.37 ps. The loop and model benches have not been run with doubled wires.
+- Setup slack of the logic's layout: -0.065 ns at the slow corner on the half-cycle path of the tuning word's crossing into ``div4_clk``. The crossing itself must change.
+- The OpenROAD flow takes 25 minutes of wall time at four threads, against the plan's 20.
+- With every wire load doubled the spine keeps a full-swing clock, but at ss the run through the controller's carries shows bad periods and the fine step rises to 3.37 ps. With doubled wires the loop and model benches stop in their detector fit and give no figure, and the spine's ripple share at ss would be near 14 ps against 12 (estimate).
 - Supply ripple of 7 mV between 1 and 30 MHz gives 18 to 1400 ps peak to peak at the spine ends (model), because the bias regulates only below the 1 kHz corner of the header gate's filter. The specification's row at 100 MHz is met.
 - The DCO drifts 141 fine units at fixed codes from -40 to 125 °C, more than the 64 units of a band, and TRACK keeps its band, so a fast temperature ramp can drop lock (auto-relock recovers it). The DCO's supply pushing at ss_cold is 0.773 %/% against 0.25.
 - The duty at the trunk ends is 45.8 to 47.6 % against the stretch goal of 50 ± 2 %.
 - The coarse step of the delay lines is 12.5 to 12.7 ps at ss and 7.3 ps at ff, against the plan's 8 to 12 ps.
-- The loop bench takes about 33 CPU-minutes a corner, over the plan's 30.
+- The ff settling run of the loop bench stops once on a time step too small at 2 ps and is repeated at 1.9 ps. The cause is not found.

@@ -1,5 +1,5 @@
 Design notes
-=====
+============
 
 Each note records a failure met while building the design: what failed, why, and the fix. Figures name the run that gave them and whether they come from transistors, behavioural models or logic simulation.
 
@@ -156,6 +156,7 @@ Time step too small in the settling run at ff
 Settling run over its CPU budget (open)
    The settling probe took 24 CPU-seconds for 18 ns at tt with div2 on transistors, which put the 60-cycle run at about 5.3 CPU-minutes. In the settling run div2 only loads the DCO model, whose output ignores its load, so div2 is behavioural there too, which halved the probe. The divider fit first ran twice, once to find the div edge and once with the reference centred on it. The reference moved div by 0.04 ps (23.70 against 23.65 ps from div4, tt), so the fit now runs once with the detector idle, at 30 CPU-seconds.
    The whole settling run then took 3.5 CPU-minutes at tt and 4.1 at ss, by hand, each beside one other simulation. On the final version, with the machine's load average near 9 on 8 cores, it took 4.6, 6.1 and 8.6 CPU-minutes at tt, ss and ff, the loop run taking 3.4, 4.5 and 6.9 of them. The ff figure includes the loop run stopped at 144 ns and repeated at 1.9 ps. A 4 ps maximum step for the behavioural runs failed the models check at tt: the bridges read the 1 ps edges 0.67 ps late, and the sweep's fine steps read up to 1.7 % off because the edges fell between time points.
+
 Step run from lock
    The step run starts every block on transistors in TRACK at gear 3 (Kp = 1 u), with a minimum gear count of 255 so that the gear stays there, the band and fine word that the probe corrected, the rail and bias nets at the probe's last values, and a 50 ps phase step at the first decision. It runs 13 reference cycles. At tt (``python3 bench/run.py loop --corner tt --workers 3``, transistors) every window held exactly one divider rise, and each of the 10 decisions whose code was applied within the run moved the DCO period by 0.12 to 0.20 % towards a smaller error. The error fell from 53.2 ps by 4.1 to 6.7 ps a cycle and reversed at cycle 10. At ss (N = 24) the same held, with the error falling from 57.5 ps and reversing at cycle 9. The decision is read from early three quarters of a cycle after its reference edge, because the detector retimes early on the falling edge of ref. Read at half a cycle, the last decision before the reversal showed the previous level and was judged wrong. With the 18 ns release the step read 74 ps at tt, because the divider edge was moved by the corrected frequency over its whole time from the start while the sigma-delta adds the word's fraction only from 2.9 ns after the release, so the edge is now moved over its time from the release. At ff the error fell by about 5 ps a cycle and reversed at cycle 11, which the comparison needs one cycle past, so the run has 13 cycles (``python3 bench/run.py loop --corner ff --workers 3``, transistors).
 

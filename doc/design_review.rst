@@ -158,4 +158,4 @@ Findings on revision 3
      - With caps of 20, 15, 15 and 15 CPU-minutes, CI holds 18 runs of at least 15 minutes, so three must share a core and no schedule ends under 45 minutes.
      - medium
      - The benches that the faults rerun are capped at 24 CPU-minutes a corner on the landing machine (dco 40, loop 30), and each bench's CPU is measured inside a full CI run.
-     - Clean-clone CI run of a5c959f on this machine (README): CITIME in all. Per corner (tt / ss / ff) the dco bench took 21.4 / 19.9 / 24.3 CPU-minutes, the model bench 17.6 / 16.2 / 20.9, the spine bench 16.2 / 14.9 / 18.4 and the loop bench 27.8 / 29.3 / 29.0, each within its cap. The flow, at about 24.9 minutes of wall time, is now the longest run (pending list).
+     - Clean-clone CI run of a5c959f on this machine (README): 71 minutes in all, 52 of them in the specification's rows and 15 in the four faults. Per corner (tt / ss / ff) the dco bench took 21.4 / 19.9 / 24.3 CPU-minutes, the model bench 17.6 / 16.2 / 20.9, the spine bench 16.2 / 14.9 / 18.4 and the loop bench 27.8 / 29.3 / 29.0, each within its cap. The flow, at about 24.9 minutes of wall time, is now the longest run (pending list).

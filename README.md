@@ -55,6 +55,10 @@ Each figure names the run that made it. "Transistors" means the schematic netlis
 | loop and model benches with doubled wire loads | rows held | no figure: the detector fit's rising-edge run saw a decision that never changed, so both benches stopped before their loop and model runs | tt (loop) / ss (model) | transistors | `BENCH_WSCALE=2 python3 bench/run.py loop --corner tt` and `... model --corner ss` by hand on a5c959f |
 | DCO noise, ring and bank white period jitter per cycle | | 62.4 / 90.7 / 54.3 fs (estimate) | tt / ss / ff | .noise and impulse sensitivity on transistors | `python3 bench/run.py noise --corner C` on the filtered bias |
 | DCO phase noise at 1 MHz: ring flicker / ring white / header and bias / total | | -101.9 / -93.1 / -91.8 / -89.2 dBc/Hz at tt, total -86.1 at ss and -90.6 at ff (estimates) | tt / ss / ff | same | same |
+| integrated jitter at every N (`make jitter`) | ≤ 4.5 ps rms at 5.0 GHz | 1.20 / 1.41 / 1.37 ps at tt, 2.48 / 2.22 / 2.16 ps at ss, 1.13 / 1.12 / 1.15 ps at ff for N = 16 / 20 / 24 (estimates) | tt / ss / ff | model | `make jitter` on the parameter files of the clean-clone CI run of b3fce04 (page `doc/jitter.rst`) |
+| ripple jitter against ripple frequency, 7 mV (`make ripple`) | 12 ps pp at 100 MHz | 1131 / 1396 / 933 ps at 1 MHz, 64.8 / 76.7 / 42.9 ps at 10 MHz, 18.0 / 18.6 / 13.3 ps at 30 MHz, 6.36 / 10.05 / 3.95 ps at 100 MHz, 5.49 / 8.95 / 3.39 ps at 500 MHz, lock held in every run | tt / ss / ff | model fed by transistor runs of the DCO's supply response at each frequency | `make ripple` on the same parameter files (page `doc/ripple.rst`) |
+| cold starts, 3000 a corner (`make sweep`) | ≤ 4 µs | worst 2.874 / 2.890 / 2.882 µs, none unlocked | tt / ss / ff | model | `make sweep PARTS=cold,ramps` on the same parameter files (page `doc/sweep.rst`) |
+| temperature ramps on the fitted tables (`make sweep`) | lock holds | the ramp to 125 °C lost lock in every corner and N (first at -3.5 to -7.3 % of frequency), the ramp to -40 °C in 6 of 9; auto-relock recovered 69 of the 74 runs that lost lock | tt / ss / ff | model | same |
 | logic bench failures (logic_bench) | 0 | 0 of 27 cases, 1 listed miss (the temperature ramp to 125 °C at the measured drift reached a 20.4 ps phase error against 20) | none | model on synthetic tables | `.ci/run` on a clean clone of a5c959f (signoff run) (logic bench) |
 | unknown output bits after reset (logic_reset) | 0 | 0 | none | Icarus | same |
 | logic setup slack (logic_setup_slack) | ≥ 0 | -0.065 ns, worst of slow and fast | slow and fast Liberty, 5% derate | the logic's routed layout, OpenSTA in the stock flow | `.ci/run` on a clean clone of a5c959f (signoff run) (flow bench) |
@@ -97,7 +101,7 @@ The DCO misses its pushing row at ss_cold because the bias replica sits near tri
 
 ### Run time
 
-The last `.ci/run` (clean clone of a5c959f, empty HOME, shared/ beside it, 8 cores, this machine) took CITIME: BUILDTIME to build and pass the 31 unit tests, SPECTIME for the specification's rows and FAULTTIME for the four faults, with SIGNOFFVERDICT. The plan's budget is 80 minutes and the specification aims at 30, which the run misses. Every bench but the flow had ended 52 minutes into the run. The flow, started 32 minutes in when a slot freed, took 24.9 minutes of wall time at four threads and was the critical path, and the spine bench's fault then reran the spine bench at every corner. Runs by hand (`make wires` and a trial of the flow) shared the machine at a lower priority during the run. CPU time of each bench inside that run:
+The last `.ci/run` (clean clone of a5c959f, empty HOME, shared/ beside it, 8 cores, this machine) took 4271 s (71 minutes): about 4 minutes to build and pass the 31 unit tests, 3112 s for the specification's rows and 910 s for the four faults, with SIGNOFF OPEN (18 of 19 specification items passed, logic_setup_slack open; 4 of 4 faults caught). The plan's budget is 80 minutes and the specification aims at 30, which the run misses. Every bench but the flow had ended 44 minutes into the run. The flow, started 31 minutes in when a slot freed, took 24.9 minutes of wall time at four threads and ended at 56 minutes, so it was the critical path. The four faults then took 15 minutes, most of them the spine bench's fault rerunning the spine bench at every corner. Runs by hand (`make wires` and a trial of the flow) shared the machine at a lower priority during the run. CPU time of each bench inside that run:
 
 | bench | CPU-minutes at tt / ss / ff | cap on this machine |
 |---|---|---|
