@@ -345,11 +345,11 @@ def fitted_period(coefficients, band, fine):
     return float(numpy.dot(coefficients, features(band, fine)))
 
 
-def worst_error(coefficients, points):
+def worst_error(coefficients, points, period_of=fitted_period):
     """Largest relative error of the fit over the points, in percent, with its code."""
     worst = None
     for band, fine, period in check_points(points):
-        error = 100 * (fitted_period(coefficients, band, fine) / period - 1)
+        error = 100 * (period_of(coefficients, band, fine) / period - 1)
         if worst is None or abs(error) > abs(worst[0]):
             worst = (error, band, fine)
     if worst is None:
@@ -357,19 +357,26 @@ def worst_error(coefficients, points):
     return worst
 
 
+def checked_table(table, bands):
+    """The table, which must hold a positive period falling with every fine code and every step of the bands."""
+    for band in bands:
+        for fine in range(FINE_MAX + 1):
+            period = table[(band, fine)]
+            if not period > 0:
+                fail(f"dco fit: period {period:g} at band {band}, fine {fine}")
+            if fine and period >= table[(band, fine - 1)]:
+                fail(f"dco fit: the period does not fall from fine {fine - 1} to {fine} in band {band}")
+    for band in bands[1:]:
+        if table[(band, FINE_MID)] >= table[(band - 1, FINE_MID)]:
+            fail(f"dco fit: the period does not fall from band {band - 1} to {band}")
+    return table
+
+
 def period_table(coefficients):
     """Fitted period of every band and fine code; fails unless the period falls with every code step."""
     table = {(band, fine): fitted_period(coefficients, band, fine) for band in range(BANDS)
              for fine in range(FINE_MAX + 1)}
-    for (band, fine), period in table.items():
-        if not period > 0:
-            fail(f"dco fit: period {period:g} at band {band}, fine {fine}")
-        if fine and period >= table[(band, fine - 1)]:
-            fail(f"dco fit: the period does not fall from fine {fine - 1} to {fine} in band {band}")
-    for band in range(1, BANDS):
-        if table[(band, FINE_MID)] >= table[(band - 1, FINE_MID)]:
-            fail(f"dco fit: the period does not fall from band {band - 1} to {band}")
-    return table
+    return checked_table(table, range(BANDS))
 
 
 def fine_step(coefficients, band, fine):
@@ -377,10 +384,10 @@ def fine_step(coefficients, band, fine):
     return fitted_period(coefficients, band, fine) - fitted_period(coefficients, band, fine + 1)
 
 
-def nearest_code(table, target):
-    """Band whose fine code for the target lies nearest mid fine, and that fine code rounded."""
+def nearest_code(table, target, bands=range(BANDS)):
+    """Band of the given ones whose fine code for the target lies nearest mid fine, and that fine code rounded."""
     best = None
-    for band in range(BANDS):
+    for band in bands:
         periods = [table[(band, fine)] for fine in range(FINE_MAX + 1)]
         if not periods[-1] <= 1 / target <= periods[0]:
             continue

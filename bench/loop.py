@@ -432,46 +432,15 @@ def fit_local(points, bands):
 
 def local_worst_error(coefficients, bands, points):
     """Largest relative error of the reduced fit over the points, in percent, with its code."""
-    worst = None
-    for band, fine, period in fit.check_points(points):
-        error = 100 * (local_period(coefficients, bands, band, fine) / period - 1)
-        if worst is None or abs(error) > abs(worst[0]):
-            worst = (error, band, fine)
-    if worst is None:
-        fail("dco fit: no points")
-    return worst
+    return fit.worst_error(coefficients, points,
+                           lambda values, band, fine: local_period(values, bands, band, fine))
 
 
 def local_table(coefficients, bands):
     """Fitted period of every fine code of the fitted bands; fails unless it falls with every code step."""
-    table = {}
-    for band in bands:
-        for fine in range(fit.FINE_MAX + 1):
-            period = local_period(coefficients, bands, band, fine)
-            if not period > 0:
-                fail(f"dco fit: period {period:g} at band {band}, fine {fine}")
-            if fine and period >= table[(band, fine - 1)]:
-                fail(f"dco fit: the period does not fall from fine {fine - 1} to {fine} in band {band}")
-            table[(band, fine)] = period
-    for band in bands[1:]:
-        if table[(band, fit.FINE_MID)] >= table[(band - 1, fit.FINE_MID)]:
-            fail(f"dco fit: the period does not fall from band {band - 1} to {band}")
-    return table
-
-
-def nearest_in(table, target, bands):
-    """fit.nearest_code over the given bands only."""
-    best = None
-    for band in bands:
-        periods = [table[(band, fine)] for fine in range(fit.FINE_MAX + 1)]
-        if not periods[-1] <= 1 / target <= periods[0]:
-            continue
-        fine = min(range(fit.FINE_MAX + 1), key=lambda code: abs(periods[code] - 1 / target))
-        if best is None or abs(fine - fit.FINE_MID) < abs(best[1] - fit.FINE_MID):
-            best = (band, fine)
-    if best is None:
-        fail(f"no fitted band ({', '.join(map(str, bands))}) reaches {target / 1e9:.3f} GHz")
-    return best
+    table = {(band, fine): local_period(coefficients, bands, band, fine) for band in bands
+             for fine in range(fit.FINE_MAX + 1)}
+    return fit.checked_table(table, bands)
 
 
 def filled_table(table, bands, band, mid_periods):
@@ -531,7 +500,7 @@ class LoopFit(fit.DcoFit):
                 mid_periods[band] = 1 / result["freq"]
 
     def nearest(self, target):
-        return nearest_in(self.table, target, self.bands)
+        return fit.nearest_code(self.table, target, self.bands)
 
     def anchors(self, rail, target):
         """Mid fine at the anchor bands, one run each from the rail finder's value: periods and rail presets.
@@ -569,7 +538,8 @@ class LoopFit(fit.DcoFit):
             self.measure_codes(codes, centre, anchor_rails, mid_periods)
             points = [point for point in self.points() if point[0] in bands]
             coefficients = fit_local(points, bands)
-            centre, _ = nearest_in(local_table(coefficients, bands), target, bands)
+            code = fit.nearest_code(local_table(coefficients, bands), target, bands)
+            centre = code[0]
             grown = widened(bands, centre)
             if grown == bands and all((centre, fine, "nominal") in self.results for fine in CENTRE_FINES):
                 break
@@ -577,7 +547,7 @@ class LoopFit(fit.DcoFit):
 
         # the bench's code at nominal supply, then the dither point from its settled rail
         self.bands = bands
-        self.code = nearest_in(local_table(coefficients, bands), target, bands)
+        self.code = code
         band, fine = self.code
         if (band, fine, "nominal") not in self.results:
             rail = self.rail_preset(band, fine, band, anchor_rails)

@@ -513,13 +513,13 @@ class ReducedFit(unittest.TestCase):
 
     def test_code_nearest_mid_fine_within_the_bands(self):
         table = loop.local_table(self.known, self.bands)
-        band, fine = loop.nearest_in(table, 1 / 210e-12, self.bands)
+        band, fine = fit.nearest_code(table, 1 / 210e-12, self.bands)
         self.assertEqual(band, 19)
         self.assertLess(abs(table[(band, fine)] - 210e-12), 0.2e-12)
         # 206 ps lies near fine 22 of band 20, 43 of band 19 and 63 of band 18
-        self.assertEqual(loop.nearest_in(table, 1 / 206e-12, self.bands), (20, 22))
+        self.assertEqual(fit.nearest_code(table, 1 / 206e-12, self.bands), (20, 22))
         with self.assertRaises(BenchError):
-            loop.nearest_in(table, 1 / 300e-12, self.bands)
+            fit.nearest_code(table, 1 / 300e-12, self.bands)
 
     def test_other_bands_filled_from_the_measured_mid_periods(self):
         table = loop.local_table(self.known, self.bands)
