@@ -20,6 +20,7 @@ CORNERS = ("slow", "fast")
 # the design's clocks, in the kit's time unit
 PERIODS = {"ref_clk": 4000.0, "div4_clk": 387.2}
 PERIOD_UNIT = "ps"
+DIRECTIONS = (("ref_clk", "div4_clk"), ("div4_clk", "ref_clk"))
 CHECK_WORK = ROOT / "build" / "flow_check"
 CHECK_TCL = ROOT / "flow" / "constraint_check.tcl"
 
@@ -27,12 +28,18 @@ NUMBER = r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)"
 UNITS = {"ps": 1e-3, "ns": 1.0}
 
 
+def time_unit(text):
+    """The time unit a report states, or None."""
+    unit = re.search(r"(?m)^time unit (\S+)\s*$", text)
+    return unit.group(1) if unit else None
+
+
 def corner_slacks(text):
     """Worst setup (max) and hold (min) slack of each corner, in ns, from the flow's corner report."""
-    unit = re.search(r"(?m)^time unit (\S+)\s*$", text)
-    if not unit or unit.group(1) not in UNITS:
+    unit = time_unit(text)
+    if unit not in UNITS:
         fail("the corner report gives no time unit in ps or ns")
-    scale = UNITS[unit.group(1)]
+    scale = UNITS[unit]
     slacks = {"max": {}, "min": {}}
     for corner, check, value in re.findall(rf"(?m)^corner (\S+) worst slack (max|min) {NUMBER}\s*$", text):
         slacks[check][corner] = float(value) * scale
@@ -90,8 +97,7 @@ def crossings(text):
     """Path ends between the two clocks, as (check, from, to, kind, pin), with their stated counts checked."""
     found = re.findall(r"(?m)^crossing (max|min) (\S+) (\S+) (\S+) (\S+)\s*$", text)
     counts = re.findall(r"(?m)^crossings (max|min) (\S+) (\S+) (\d+)\s*$", text)
-    expected = {(check, source, target) for check in ("max", "min")
-                for source, target in (("ref_clk", "div4_clk"), ("div4_clk", "ref_clk"))}
+    expected = {(check, source, target) for check in ("max", "min") for source, target in DIRECTIONS}
     stated = {(check, source, target): int(count) for check, source, target, count in counts}
     if set(stated) != expected:
         fail("the constraint report does not count the crossings of both clocks in both directions")
@@ -110,26 +116,27 @@ def setup_problems(text):
     return [line.strip() for line in block.group(1).splitlines() if line.strip()]
 
 
-def constraint_faults(text):
-    """Mismatches between the constraint report and the design's clocks and crossing exceptions."""
-    unit = re.search(r"(?m)^time unit (\S+)\s*$", text)
+def constraint_faults(text, periods=None, found=None):
+    """Mismatches between the constraint report and the design's clocks and crossing exceptions; the report's
+    clock periods and crossings are read from it unless given."""
+    unit = time_unit(text)
     if not unit:
         fail("the constraint report gives no time unit")
     faults = []
-    if unit.group(1) != PERIOD_UNIT:
-        faults.append(f"time unit {unit.group(1)}, the kit's is {PERIOD_UNIT}")
-    periods = clock_periods(text)
+    if unit != PERIOD_UNIT:
+        faults.append(f"time unit {unit}, the kit's is {PERIOD_UNIT}")
+    periods = clock_periods(text) if periods is None else periods
     for name, period in PERIODS.items():
         if name not in periods:
             faults.append(f"clock {name} is not defined")
         elif abs(periods[name] - period) > 0.01:
-            faults.append(f"clock period mismatch on {name} ({periods[name]:g} {unit.group(1)} "
+            faults.append(f"clock period mismatch on {name} ({periods[name]:g} {unit} "
                           f"against {period:g} {PERIOD_UNIT})")
     for name in sorted(set(periods) - set(PERIODS)):
         faults.append(f"clock {name} is not one of the design's")
 
-    found = crossings(text)
-    for source, target in (("ref_clk", "div4_clk"), ("div4_clk", "ref_clk")):
+    found = crossings(text) if found is None else found
+    for source, target in DIRECTIONS:
         if not any(entry[:3] == ("max", source, target) for entry in found):
             faults.append(f"no crossing from {source} to {target} found")
     for check, source, target, kind, pin in found:
@@ -173,15 +180,17 @@ def check_constraints():
         fail(f"OpenSTA stopped with exit code {result.returncode}; see {report}")
     text = result.stdout
 
-    unit = re.search(r"(?m)^time unit (\S+)\s*$", text)
-    for name, period in clock_periods(text).items():
-        note(f"clock {name} period {period:g} {unit.group(1) if unit else '?'}")
+    unit = time_unit(text) or "?"
+    periods = clock_periods(text)
+    for name, period in periods.items():
+        note(f"clock {name} period {period:g} {unit}")
+    found = crossings(text)
     for check in ("max", "min"):
-        for source, target in (("ref_clk", "div4_clk"), ("div4_clk", "ref_clk")):
-            listed = [entry for entry in crossings(text) if entry[:3] == (check, source, target)]
+        for source, target in DIRECTIONS:
+            listed = [entry for entry in found if entry[:3] == (check, source, target)]
             kinds = sorted({entry[3] for entry in listed})
             note(f"{check} crossings from {source} to {target}: {len(listed)} ({', '.join(kinds) or 'none'})")
-    faults = constraint_faults(text)
+    faults = constraint_faults(text, periods, found)
     for line in faults:
         print(line, flush=True)
     if faults:
