@@ -5,11 +5,11 @@ usage: python3 doc/plots/agreement.py BENCH_FOLDER --run TEXT [--output doc/loop
 """
 
 import argparse
-import csv
-import math
 import re
 import sys
 from pathlib import Path
+
+from columns import columns
 
 import matplotlib
 
@@ -20,20 +20,7 @@ ROOT = Path(__file__).resolve().parents[2]
 
 
 def column(path, name):
-    with open(path, newline="") as stream:
-        rows = list(csv.DictReader(stream))
-    if not rows or name not in rows[0]:
-        sys.exit(f"{path}: no column {name}")
-    values = []
-    for row in rows:
-        try:
-            value = float(row[name])
-        except (TypeError, ValueError):
-            sys.exit(f"{path}: '{row[name]}' is not a number")
-        if not math.isfinite(value):
-            sys.exit(f"{path}: a value is not a number")
-        values.append(value)
-    return values
+    return columns(path, [name])[name]
 
 
 def keys(path, pattern):

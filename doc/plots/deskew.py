@@ -8,10 +8,10 @@ deskew_seedNN.csv that the bench writes.
 """
 
 import argparse
-import csv
-import math
 import sys
 from pathlib import Path
+
+from columns import columns
 
 import matplotlib
 
@@ -23,17 +23,10 @@ LIMIT_PS = 6.0
 
 
 def series(path):
-    with open(path, newline="") as stream:
-        rows = list(csv.DictReader(stream))
-    if not rows or not {"window", "skew_ps"} <= set(rows[0]):
-        sys.exit(f"{path}: no window and skew_ps columns")
-    try:
-        pairs = [(int(row["window"]), float(row["skew_ps"])) for row in rows]
-    except ValueError as error:
-        sys.exit(f"{path}: {error}")
-    if not all(math.isfinite(skew) for _, skew in pairs):
-        sys.exit(f"{path}: a skew is not a number")
-    return pairs
+    table = columns(path, ["window", "skew_ps"])
+    if not all(window.is_integer() for window in table["window"]):
+        sys.exit(f"{path}: a window is not a whole number")
+    return [(int(window), skew) for window, skew in zip(table["window"], table["skew_ps"])]
 
 
 def main():

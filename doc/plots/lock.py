@@ -8,10 +8,10 @@ and wave.txt.
 """
 
 import argparse
-import csv
-import math
 import sys
 from pathlib import Path
+
+from columns import columns
 
 import matplotlib
 
@@ -25,19 +25,8 @@ THIN = 50
 
 
 def phase_errors(path):
-    if not path.is_file():
-        sys.exit(f"{path} is missing")
-    with open(path, newline="") as stream:
-        rows = list(csv.DictReader(stream))
-    if not rows or not {"time_s", "error_s"} <= set(rows[0]):
-        sys.exit(f"{path}: no time_s and error_s columns")
-    try:
-        pairs = [(float(row["time_s"]), float(row["error_s"])) for row in rows]
-    except ValueError as error:
-        sys.exit(f"{path}: {error}")
-    if not all(math.isfinite(value) for pair in pairs for value in pair):
-        sys.exit(f"{path}: a value is not a number")
-    return pairs
+    table = columns(path, ["time_s", "error_s"])
+    return list(zip(table["time_s"], table["error_s"]))
 
 
 def waveform(path):

@@ -5,10 +5,10 @@ usage: python3 doc/plots/phase_noise.py SPECTRUM_CSV --run RUN [--corner tt] [--
 """
 
 import argparse
-import csv
 import math
-import sys
 from pathlib import Path
+
+from columns import columns
 
 import matplotlib
 
@@ -26,19 +26,7 @@ PER_DECADE = 20
 
 
 def read(path):
-    with open(path, newline="") as stream:
-        rows = list(csv.DictReader(stream))
-    names = ["offset_hz"] + [name for name, _ in CURVES]
-    if not rows or any(name not in rows[0] for name in names):
-        sys.exit(f"{path}: needs the columns {', '.join(names)}")
-    columns = {name: [] for name in names}
-    for row in rows:
-        for name in names:
-            try:
-                columns[name].append(float(row[name]))
-            except (TypeError, ValueError):
-                sys.exit(f"{path}: '{row[name]}' in {name} is not a number")
-    return columns
+    return columns(path, ["offset_hz"] + [name for name, _ in CURVES], finite=False)
 
 
 def smoothed(offsets, values):
