@@ -5,36 +5,7 @@ module tb_apb;
   `include "tb_common.svh"
   import pll_pkg::*;
 
-  logic ref_clk = 1'b0;
-  logic div4_clk = 1'b0;
-  logic rst_n = 1'b0;
-  logic early = 1'b0;
-  logic psel = 1'b0;
-  logic penable = 1'b0;
-  logic pwrite = 1'b0;
-  logic [7:0] paddr = '0;
-  logic [31:0] pwdata = '0;
-  logic [31:0] prdata;
-  logic pready;
-  logic pslverr;
-  logic bias_en;
-  logic [4:0] band;
-  logic [9:0] fine;
-  logic dither;
-  logic [1:0] n_sel;
-  logic lock;
-  logic cal_fail;
-  logic [2:0] state;
-  logic [2:0] gear;
-  logic skew_early = 1'b0;
-  logic swap;
-  logic [3:0] coarse_a;
-  logic [7:0] fine_a;
-  logic load_a;
-  logic [3:0] coarse_b;
-  logic [7:0] fine_b;
-  logic load_b;
-  logic delay_start;
+  `include "pll_top_signals.svh"
   real div4_period_ps = 800.0;
 
   pll_top dut (.*);
