@@ -40,9 +40,13 @@ START_PERIOD = 0.4e-9
 START_RAMP = 0.3e-9
 START_CLOCK = 0.1e-9
 START_RELEASE = 0.9e-9
-START_CODE_TIME = 1.1e-9
-START_LOAD_TIME = 1.15e-9
-START_STOP = 3.7e-9
+# The delay before the load is read on the last two out rises before load_time. At ss with every wire
+# load doubled the third out rise came at 1.156 ns, so with the load at 1.15 ns the rise during the
+# supply ramp (101 ps after its root rise, against 236 ps) was one of the two; the load now comes a
+# period later.
+START_CODE_TIME = 1.5e-9
+START_LOAD_TIME = 1.55e-9
+START_STOP = 4.1e-9
 START_CODES = ((4, 0), (12, 3))
 # the new code must move the line by the held-code table's change within this share of a coarse step
 START_TOLERANCE = 0.5

@@ -57,9 +57,14 @@ CLOCK_DELAY = 20e-12
 DETECTOR_RATIO = 5
 # a 4 ps limit on the time step moved the div edge by 0.03 ps against 1 ps and halved the CPU (tt)
 DETECTOR_MAX_STEP = 4e-12
-# vernier runs: (step per cycle, cycles); the coarse run brackets the flip, the fine runs cross it both ways
+# vernier runs: (step per cycle, cycles); the coarse run brackets the flip to within half its step of the
+# midpoint, and each fine run counts its probes from one fine step beyond that bracket on one side to one
+# fine step beyond it on the other. The fine runs first began at 0.375 ps below the midpoint on the rising
+# side, and with every wire load doubled at tt the flip lay 0.42 ps below it, so that run never saw the
+# decision change.
 COARSE = (1e-12, 11)
-FINE = (0.125e-12, 10)
+FINE = (0.125e-12, 11)
+FINE_SPAN = COARSE[0] / 2 + 2 * FINE[0]
 # The balance sat at +0.7, +1.6 and +1.8 ps at ss, tt and ff, so the coarse run's counted probes go from
 # -3 to +7 ps. A flip outside them fails the fit.
 COARSE_START = -4e-12
@@ -617,6 +622,16 @@ def boundary(pairs):
     return offset, window, bracket
 
 
+def fine_runs(coarse):
+    """(name, start, step) of the two fine vernier runs about the coarse run's balance point.
+
+    Each run takes FINE[1] + 1 cycles and drops its first, so its probes lie at start + k * step for
+    k = 1 to FINE[1]: from one fine step below the coarse bracket to one above it, each way.
+    """
+    step = FINE[0]
+    return (("rising", coarse - FINE_SPAN, step), ("falling", coarse + FINE_SPAN, -step))
+
+
 class DetectorFit:
     """Aperture offset, decision window and resolve time of the detector fed by the counter."""
 
@@ -679,10 +694,9 @@ class DetectorFit:
         _, _, pairs = self.vernier("coarse", COARSE_START, step, cycles)
         coarse, _, _ = boundary(pairs)
         step, cycles = FINE
-        span = step * (cycles - 2) / 2
         runs = {}
         threads = {}
-        for name, start, direction in (("rising", coarse - span, step), ("falling", coarse + span, -step)):
+        for name, start, direction in fine_runs(coarse):
             threads[name] = ThreadResult(self.vernier, name, start, direction, cycles + 1)
         for name, thread in threads.items():
             runs[name] = thread.result()

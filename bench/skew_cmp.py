@@ -10,7 +10,10 @@ from fit import DECKS, ThreadResult, bench_deck, children_cpu, share_workers
 
 CELL = Path(__file__).resolve().parents[1] / "spice" / "skew_cmp.sp"
 
-PERIOD = 400e-12
+# The trunk ends run at 2 GHz here, the spine's lowest rate, so that a move gate fits between early's
+# settling and b's next edge (see GATE_DELAY). The logic samples early through a synchroniser on ref_clk,
+# so in the product early may move after the next edge at the higher rates.
+PERIOD = 500e-12
 A_DELAY = 200e-12
 # against 0.5 ps, a 2 ps limit on the time step moved the nominal offsets by 0.003 ps (tt)
 MAX_STEP = 2e-12
@@ -29,8 +32,14 @@ DITHER_STEP = 0.05e-12
 DITHER_CYCLES = 3
 # the toggle point is read on the cycles from the step of TAIL_STEP on
 TAIL_STEP = 0.25e-12
-GATE_DELAY = 0.84 * PERIOD
-GATE_WIDTH = 0.08 * PERIOD
+# With every wire load doubled at ss, a and b cross mid-rail 67 ps after their source edges, and early
+# moves up to 104 ps after the clock input's fall crosses mid-rail: 348 to 371 ps after a's source edge at
+# a 400 ps period, in or after the gate's 336 to 368 ps, so moves came out short or wrong and runs never
+# crossed, and up to 421.5 ps at 500 ps (seed 3). The gate now opens at 450 ps and closes at 480 ps, before
+# b's next source edge for any lead of b below 20 ps. Every move of early is checked against the gate's
+# opening and every lead of b against its close.
+GATE_DELAY = 0.90 * PERIOD
+GATE_WIDTH = 0.06 * PERIOD
 
 # mismatch: sigma of the threshold offset per device, 30 mV / sqrt(nfin * nf),
 # drawn with numpy's default generator from each of these fixed seeds
@@ -80,6 +89,24 @@ def draw(devices, seed):
 
 
 # reading a run
+
+def moves_in_gate(times, a_delay=A_DELAY, period=PERIOD, gate_delay=GATE_DELAY):
+    """The moves of early that come at or after the gate's opening in their cycle of a's source.
+
+    A move counts in the cycle of a's source edge at a_delay + k * period before it; one at a phase of
+    gate_delay or later (up to the next source edge) came too late for the gate to read it.
+    """
+    if not period > 0 or not 0 < gate_delay < period:
+        fail("gate: needs a positive period and a gate inside it")
+    late = []
+    for time in times:
+        if not math.isfinite(time):
+            fail("gate: a move time is not a number")
+        phase = (time - a_delay) % period
+        if phase >= gate_delay:
+            late.append(time)
+    return late
+
 
 def decisions(a_rises, b_rises, early_rises, early_falls, period, preset=None):
     """(a minus b, early) for every cycle of a, with early read late in the cycle.
@@ -222,8 +249,13 @@ class Comparator:
         wave = folder / "wave.txt"
         edges = self.bench.edge_times
         rises = edges(wave, "v(a)", "rise", self.level)
-        pairs = decisions(rises, edges(wave, "v(b)", "rise", self.level), edges(wave, "v(early)", "rise", self.level),
-                          edges(wave, "v(early)", "fall", self.level), PERIOD, preset=0)
+        early_rises, early_falls = edges(wave, "v(early)", "rise", self.level), edges(wave, "v(early)", "fall", self.level)
+        late = moves_in_gate(early_rises + early_falls)
+        if late:
+            fail(f"{name}: early moved at {min(late) * 1e9:.4f} ns, after the tracking gate had opened")
+        pairs = decisions(rises, edges(wave, "v(b)", "rise", self.level), early_rises, early_falls, PERIOD, preset=0)
+        if max(abs(skew) for skew, _ in pairs) >= PERIOD - GATE_DELAY - GATE_WIDTH:
+            fail(f"{name}: b's lead reached the tracking gate's close")
         tail = tail_cycles(first_step)
         if len(pairs) < 1 + halvings(first_step) + DITHER_CYCLES:
             fail(f"{name}: {len(pairs)} decisions")

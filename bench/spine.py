@@ -105,26 +105,28 @@ def main(corner=None, workers=None, argv=()):
     note(f"paths at the default codes: a {delay_a * 1e12:.2f} ps, b {delay_b * 1e12:.2f} ps, trunks' own skew "
          f"{(delay_a - delay_b) * 1e12:+.2f} ps")
 
+    # a part that fails is reported after every figure is printed, and then fails the bench
+    problems = []
     bad = sum(carry[signal]["bad"] for signal in ("out", "end"))
     if bad:
-        fail(f"{bad} runts or short periods in the run through coarse carries; see {bench.dir}")
-
+        problems.append(f"{bad} runts or short periods in the run through coarse carries")
     if not started["ok"]:
-        fail(f"the line started from the unpowered state gave no steady clock or missed its first load; see {bench.dir}")
+        problems.append("the line started from the unpowered state gave no steady clock or missed its first load")
     for name, (low, high) in levels.items():
         note(f"swing at {name}: {low:.1f} to {high:.1f} % of the supply")
     line_swing, line_worst = spine_path.narrowest_swing({name: levels[name] for name in ("line_a", "line_b")})
     end_swing, end_worst = spine_path.narrowest_swing({name: levels[name] for name in ("clk_a", "clk_b")})
     if min(line_swing, end_swing) < FULL_SWING:
         worst = line_worst if line_swing < end_swing else end_worst
-        fail(f"{worst} swings over {min(line_swing, end_swing):.1f} % of the supply, short of {FULL_SWING:g} %")
+        problems.append(f"{worst} swings over {min(line_swing, end_swing):.1f} % of the supply, short of {FULL_SWING:g} %")
 
     table = b_path(steps, delay_b)
     table_file = bench.dir / "deskew_table.csv"
     table_file.write_text(table_text(table, spine_path.DEFAULT_A, delay_a))
     low, high = table[(0, 0)], table[(15, 8)]
     if not low < delay_a < high:
-        fail(f"A's path ({delay_a * 1e12:.2f} ps) lies outside B's range ({low * 1e12:.2f} to {high * 1e12:.2f} ps)")
+        problems.append(f"A's path ({delay_a * 1e12:.2f} ps) lies outside B's range ({low * 1e12:.2f} to "
+                        f"{high * 1e12:.2f} ps)")
 
     residuals = {}
     states = comparator["states"]
@@ -165,3 +167,5 @@ def main(corner=None, workers=None, argv=()):
     parts = cpu_by_part((log.parent.name, analysis_seconds(log)) for log in logs)
     note(f"spine bench at {bench.corner}: {children_cpu() / 60:.1f} CPU-minutes in {len(logs)} runs, of which "
          "ngspice analysis " + ", ".join(f"{part} {seconds / 60:.1f}" for part, seconds in parts.items()))
+    if problems:
+        fail("; ".join(problems) + f"; see {bench.dir}")

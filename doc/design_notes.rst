@@ -545,11 +545,17 @@ Time step too small in the spine deck at ff
 Spine bench over its CPU cap
    The spine bench took 29.5, 32.8 and 36.9 CPU-minutes at tt, ss and ff by hand, against the 21 aimed at for its cap of 24 inside CI. The comparator ran a vernier of three runs per swap state. Each toggle point now comes from one run per seed and swap state in which b's lead on a moves once a cycle towards the toggle point, by 6 ps halving down to 0.05 ps, and then dithers about it. The toggle point is read from the decisions taken from the 0.25 ps step on, and swap 1 starts from the mirror of swap 0's point with 0.5 ps. At ss the first window for the move (from 0.77 of a period) caught early still settling and halved a step, so the tail never crossed. The window now opens at 0.84, and a run whose tail does not cross runs again from its last lead. a and b come from sources with smooth 15 ps edges of the same shape, and at tt the nominal offsets read -0.16 and +0.25 ps against -0.25 and +0.10 ps from the vernier, whose sources had linear edges. ngspice read a sum in braces such as ``{a_delay+1.5*period}`` wrong inside these behavioural sources, so every such value is a parameter of its own. The delay table read the second and third rises of every line. With the root clock's first rise at 20 ps the first rise read 0.07 to 1.05 ps short at fine codes 1 to 8 (coarse 4, tt), and with the first rise at 150 ps it read within 0.026 ps of the later rises at tt and ss. Every code is now read on its first rise, and the run of the fine codes at coarse 4 still compares its first two rises. The measure tool averages the supply current over two whole cycles only, so the spine bench no longer asks for the line's power, and the delay line bench runs that group longer. The carry run steps every 4.8 cycles instead of 5.3, because 4.3 left settled windows with one rise. The bench then took 17.4, 17.5 and 20.5 CPU-minutes at tt, ss and ff by hand with two workers (at ff: delay table 8.9, comparator 4.0, carry run 4.1, spine path run 2.3, start run 1.3), the ff run before the window moved to 0.84.
 
-Carries with doubled wire loads (open)
-   At ss with wscale = 2 the run through the controller's carries at 3 GHz gave four bad periods at the line output and at the trunk end, from 299.6 to 366.4 ps, and a shortest high time of 116 ps (spine bench, ``BENCH_WSCALE=2``). The period moved by about ±22 ps at the carry up from 7/8 to 8/3 and by about ±33 ps at the carry down from 8/0 to 7/5, about one coarse step for one cycle, as if the tap select and the fine loads took the new code in different cycles. wscale doubles every local net's capacitor inside the line, so the latch gate's open pulse is slower there, and the start input's NOR added 4 fins on the open net. The cause is not separated and no fix is made. With normal wires the same run gives no bad period at tt, ss and ff.
+Carries with doubled wire loads
+   At ss with wscale = 2 the run through the controller's carries at 3 GHz gave four bad periods at the line output and at the trunk end, from 299.6 to 366.4 ps (spine bench, ``BENCH_WSCALE=2``): one period grew by about 22 ps at the carry up from 7/8 to 8/3 and by about 33 ps at the carry down from 8/0 to 7/5. A copy of the carry deck that also wrote the line's internal nodes (ss, wscale = 2, by hand) showed why. The latches opened 46 ps after the line's clock fell, and the line's clock came from the output driver, about 55 ps after the select tree's output; select 8 rose 13 ps after tap 8's next rising edge had reached its gate, so that edge waited for the select. The selects must settle while the old and the new tap are both low, and at a carry down that time ends a coarse step earlier, when the new, earlier tap rises. Taking the clock from the select tree's output left the carry up clean and the carry down 18 ps long. Stronger open, gb and g stages alone gave 11 ps, and 2-fin latch pass gates and outputs about 4 ps more. The line now takes its clock from the select tree's output through a 3-fin inverter, the rising open edge comes from an 8-fin series pair, gb falls through 8 fins, g is a 12-fin inverter, and each latch has 2-fin pass gates and a 2-fin output. In the copy the new select then settled 19 ps before the earlier tap rose at the carry down. The spine bench at ss with wscale = 2 gave no bad period, with periods of 329.6 to 336.4 ps. At tt with normal wires the fine step grew from 1.85 to 1.97 ps and the insertion delay at end A from 279.2 to 282.6 ps, from the extra load on the select tree's output.
 
-Fine step and comparator with doubled wire loads (open)
-   In the same run at ss with wscale = 2 the fine steps at coarse 4 read 3.22 to 3.37 ps, over the specification's 3 ps. wscale also doubles the local capacitor on the fine node and on every switched load node, and how much of the step that explains was not separated. The comparator's tracking run then stopped, because early moved 1.7682 ns into a run, later than 0.75 of a period after a's rise, which the decision reader refuses. The bench gave no skew figure there. Read from that run's waves, the start run's two rises before the load differed (100.6 and 231.6 ps), because its timing was chosen for normal wires and the first rise came during the supply ramp. tt and ff were not run with wscale = 2.
+Fine step with doubled wire loads (open)
+   At ss with wscale = 2 the largest fine step read 3.37 ps, and reads 3.56 ps with the clock taken from the select tree and the larger latches (``make wires``), over the specification's 3 ps. wscale doubles the local capacitor on the fine node and on every switched load node, and the switched nodes set the step. No fix is made: the fine step at ss with normal wires is 2.51 ps, and a smaller load would shrink the fine range, 1.55 coarse steps at ss, towards the coarse step at ff.
 
-Loop and model benches with doubled wire loads (open)
-   With every local capacitance doubled (``BENCH_WSCALE=2``), the loop bench at tt and the model bench at ss stopped in the detector fit: its rising-edge run, which sweeps the divider's edge through the reference's, saw a decision that never changed, so neither bench reached its loop or model runs (transistors, by hand on a5c959f). The likely cause, not yet checked, is that the doubled node capacitances move the counter's and the detector's edges beyond the sweep, which is set for normal loads. The sweep must then follow the measured edge times before ``make wires`` can give the loop's and the model's rows.
+Start run read during the supply ramp
+   At ss with wscale = 2 the start run failed because the delay before the first load was not settled: 101.2 ps, then 235.9 ps. The delay is read on the last two out rises before the load toggles at 1.15 ns. With doubled wires the third out rise came at 1.156 ns, after the toggle, so the first rise, 0.25 ns into the run while the supply was still ramping, was one of the two. The code and the load now come one 400 ps period later (1.5 and 1.55 ns), and the run is 0.4 ns longer. The spine bench at ss with wscale = 2 then read 235.9 ps on both rises and started the line (``make wires``).
+
+Comparator tracking with doubled wire loads
+   At ss with wscale = 2 the comparator's tracking run did not cross its toggle point. a and b crossed mid-rail 67 ps after their source edges, and early moved up to 104 ps after the clock input's fall: 348 to 371 ps after a's source edge at a 400 ps period. The bench moved b's lead in a gate from 336 to 368 ps, so early changed during the gate or after it, the moves came out short or in the wrong direction, and in one run (nominal, swap 0) the lead ran to 1.6 ps beside a toggle point near 0 and the run stopped. The gate cannot open much later, because it must close before b's next source edge. The comparator now runs at 2 GHz, the spine's lowest rate, with the gate from 450 to 480 ps. At 2 GHz early moved up to 421.5 ps after a's source edge (seed 3), so the first trial at 420 ps failed. The bench now fails a run in which early moves after the gate has opened, or b's lead reaches the gate's close. In the product the logic samples early through a synchroniser on ref_clk, so the point in the cycle where early moves does not matter there.
+
+Loop and model benches with doubled wire loads
+   With every local capacitance doubled (``BENCH_WSCALE=2``), the loop bench at tt and the model bench at ss stopped in the detector fit, whose rising-edge run saw no change of decision (transistors, by hand on a5c959f). The coarse vernier had placed the balance point at +2.52 ps, midway between an early probe at +2.02 ps and a late one at +3.03 ps. The rising fine run's probes began 0.375 ps below that point, while the flip lay at +2.10 ps, 0.42 ps below it. The fine runs took too small a span for the coarse run's 1 ps bracket. Each fine run now starts one fine step beyond the bracket and ends one fine step past it on the other side, which takes 11 probes instead of 10. With 16 probes in a trial, the loop bench at tt with wscale = 2 locked from cycle 24 with a static phase error of +2.50 ps, and the model bench at ss gave every figure.

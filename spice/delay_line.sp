@@ -49,10 +49,10 @@ Cstack stack vss {0.15f*wscale}
 
 * static latch, open while g is high; q follows d and qn is its complement
 .subckt delay_line_latch vdd vss d g gb q qn
-Npass_n d g q vss nmos_lvt l=20n nfin=1
-Npass_p d gb q vdd pmos_lvt l=20n nfin=1
-Nout_p qn q vdd vdd pmos_lvt l=20n nfin=1
-Nout_n qn q vss vss nmos_lvt l=20n nfin=1
+Npass_n d g q vss nmos_lvt l=20n nfin=2 $ 2 fins, so that a select settles within a tap's low time at 3 GHz (ss, doubled wires)
+Npass_p d gb q vdd pmos_lvt l=20n nfin=2
+Nout_p qn q vdd vdd pmos_lvt l=20n nfin=2 $ drives the tap gate and its wire
+Nout_n qn q vss vss nmos_lvt l=20n nfin=2
 Nhold_p1 up qn vdd vdd pmos_lvt l=20n nfin=1
 Nhold_p2 q g up vdd pmos_lvt l=20n nfin=1
 Nhold_n2 q gb down vss nmos_lvt l=20n nfin=1
@@ -142,8 +142,8 @@ Ndrive_p drive fine vdd vdd pmos_lvt l=20n nfin=6 $ fanout of about three and a 
 Ndrive_n drive fine vss vss nmos_lvt l=20n nfin=6
 Nout_p out drive vdd vdd pmos_lvt l=20n nfin=20 $ 20 fF of wire at the trunk's near end and its first stage; 12 fins fell short of the rail at ss with the wire doubled
 Nout_n out drive vss vss nmos_lvt l=20n nfin=20
-Nclock_p clock drive vdd vdd pmos_lvt l=20n nfin=2 $ the line's own clock for three flops and the latch gate, in phase with out
-Nclock_n clock drive vss vss nmos_lvt l=20n nfin=2
+Nclock_p clock picked vdd vdd pmos_lvt l=20n nfin=3 $ the line's own clock for three flops and the latch gate, in phase with out; taken from picked, 40 ps ahead of out at ss
+Nclock_n clock picked vss vss nmos_lvt l=20n nfin=3
 
 * thermometer loads on fine
 Nswitch0_n fine fine_on0 load0 vss nmos_lvt l=20n nfin=1
@@ -192,19 +192,24 @@ Ndiffer_n2 differ_down sync3 vss vss nmos_lvt l=20n nfin=1
 Ndiffer_n3 differ neither vss vss nmos_lvt l=20n nfin=1
 
 * The code latches open while the clock is low in the cycle of apply, so the selects and loads move
-* after the falling edge of out, while the old and the new tap are both low.
-Nopen_p1 open_up differ vdd vdd pmos_lvt l=20n nfin=2 $ series pair
-Nopen_p2 open clock open_up vdd pmos_lvt l=20n nfin=2
-Nopen_n1 open differ vss vss nmos_lvt l=20n nfin=1
-Nopen_n2 open clock vss vss nmos_lvt l=20n nfin=1
+* once the falling edge of the selected tap has passed the select tree, while the old and the new tap
+* are both low. That low time ends a coarse step early at a carry down, when the new tap is the earlier
+* one. At ss with every wire load doubled at 3 GHz, a clock from the output driver and the first sizes
+* settled the selects up to 13 ps after the next rising edge reached the taps and stretched a period by
+* up to 33 ps at each carry. With the clock from picked and the opening edge sized through open, gb, g
+* and the latches, the new select settles 19 ps before it at a carry down (transistors, by hand).
+Nopen_p1 open_up differ vdd vdd pmos_lvt l=20n nfin=8 $ series pair; its rise opens the latches
+Nopen_p2 open clock open_up vdd pmos_lvt l=20n nfin=8
+Nopen_n1 open differ vss vss nmos_lvt l=20n nfin=2
+Nopen_n2 open clock vss vss nmos_lvt l=20n nfin=2
 
 * start holds every latch open, so the selects and loads follow the code pins from power-up
-Ngb_p1 gb_up start vdd vdd pmos_lvt l=20n nfin=8 $ series pair, as strong as the 4-fin nmos
-Ngb_p2 gb open gb_up vdd pmos_lvt l=20n nfin=8
-Ngb_n1 gb open vss vss nmos_lvt l=20n nfin=4 $ 24 latches
-Ngb_n2 gb start vss vss nmos_lvt l=20n nfin=4
-Ng_p g gb vdd vdd pmos_lvt l=20n nfin=4 $ 24 latches
-Ng_n g gb vss vss nmos_lvt l=20n nfin=4
+Ngb_p1 gb_up start vdd vdd pmos_lvt l=20n nfin=4 $ series pair; closes the latches, whose inputs are settled then
+Ngb_p2 gb open gb_up vdd pmos_lvt l=20n nfin=4
+Ngb_n1 gb open vss vss nmos_lvt l=20n nfin=8 $ opening edge, into the 24-fin g driver
+Ngb_n2 gb start vss vss nmos_lvt l=20n nfin=2 $ holds the latches open from power-up only
+Ng_p g gb vdd vdd pmos_lvt l=20n nfin=12 $ 24 latches of 2-fin pass gates
+Ng_n g gb vss vss nmos_lvt l=20n nfin=12
 
 * coarse decoder ahead of the latches, so that a carry changes two selects and no others
 Ninv0_p coarse0_b coarse0 vdd vdd pmos_lvt l=20n nfin=1

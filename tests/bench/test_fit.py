@@ -363,5 +363,23 @@ class Decks(unittest.TestCase):
             fit.fill("fit_nokit", {})
 
 
+class FineRuns(unittest.TestCase):
+    def test_probes_reach_a_fine_step_beyond_the_coarse_bracket_each_way(self):
+        step, cycles = fit.FINE
+        for coarse in (-1.3e-12, 2.52e-12):
+            runs = dict((name, (start, direction)) for name, start, direction in fit.fine_runs(coarse))
+            self.assertEqual(set(runs), {"rising", "falling"})
+            for name, (start, direction) in runs.items():
+                probes = [start + k * direction for k in range(1, cycles + 1)]
+                with self.subTest(name=name, coarse=coarse):
+                    self.assertLessEqual(min(probes), coarse - fit.COARSE[0] / 2 - step + 1e-18)
+                    self.assertGreaterEqual(max(probes), coarse + fit.COARSE[0] / 2 + step - 1e-18)
+            # the rising run steps up from below, the falling run down from above
+            self.assertLess(runs["rising"][0], coarse)
+            self.assertGreater(runs["rising"][1], 0)
+            self.assertGreater(runs["falling"][0], coarse)
+            self.assertLess(runs["falling"][1], 0)
+
+
 if __name__ == "__main__":
     unittest.main()

@@ -122,6 +122,22 @@ class Tracking(unittest.TestCase):
             self.assertAlmostEqual(float(values["step_from"]) - float(values["gate_from"]),
                                    -(skew_cmp.GATE_DELAY - 0.5 * PERIOD), delta=1e-18)
 
+    def test_moves_before_the_gate_pass_and_later_ones_are_listed(self):
+        source = skew_cmp.A_DELAY + 3 * PERIOD
+        before = source + skew_cmp.GATE_DELAY - 2 * PS
+        after = source + skew_cmp.GATE_DELAY + 2 * PS
+        self.assertEqual(skew_cmp.moves_in_gate([before]), [])
+        self.assertEqual(skew_cmp.moves_in_gate([after, before]), [after])
+        self.assertEqual(skew_cmp.moves_in_gate([before, after]), [after])
+        # a move just after a source edge belongs to the new cycle and is early in it
+        self.assertEqual(skew_cmp.moves_in_gate([source + PERIOD + 5 * PS]), [])
+
+    def test_gate_check_fails_on_garbled_input(self):
+        with self.assertRaises(BenchError):
+            skew_cmp.moves_in_gate([math.nan])
+        with self.assertRaises(BenchError):
+            skew_cmp.moves_in_gate([1e-9], gate_delay=PERIOD)
+
     def test_crossed(self):
         self.assertTrue(skew_cmp.crossed([(1e-12, 0), (0.0, 1)]))
         self.assertFalse(skew_cmp.crossed([(1e-12, 1), (0.0, 1)]))
