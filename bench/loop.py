@@ -655,7 +655,7 @@ def parse(argv):
                         help="the whole 60-cycle transistor loop instead of the settling and step runs")
     parser.add_argument("--models", default="",
                         help="dividers replaced by behavioural models in the whole loop, e.g. prescaler,counter")
-    parser.add_argument("--cycles", type=int, default=None, help="cycles of the whole loop (60) or the step run (12)")
+    parser.add_argument("--cycles", type=int, default=None, help="cycles of the whole loop (60) or the step run (13)")
     parser.add_argument("--start-gear", type=int, default=START_GEAR)
     parser.add_argument("--gear-cycles", type=int, default=GEAR_MIN_CYCLES)
     parser.add_argument("--gear5-kp", type=int, default=GEAR5_KP_SELECT, choices=(0, 1))

@@ -16,6 +16,9 @@ LIMITS = ROOT / "signoff" / "dart_spine.limits.toml"
 CONFIG = ROOT / "signoff" / "dart_spine.toml"
 SIGNOFF_RUN = ROOT / "build" / "signoff" / "dart_spine" / "spec"
 WSCALE = 2.0
+# With doubled wires the loop bench's step run at ff started 68 ps out instead of 46 ps and had not
+# reversed after its 13 cycles, so the model comparison had no reversal to stop at; 18 cycles reach it.
+EXTRA = {"loop": ("--cycles", "18")}
 
 
 def rows(limits):
@@ -56,7 +59,7 @@ def run_doubled(bench, corner, folder, workers):
     folder.parent.mkdir(parents=True, exist_ok=True)
     with open(log, "w") as output:
         code = subprocess.run([sys.executable, str(ROOT / "bench" / "run.py"), bench, "--corner", corner,
-                               "--workers", str(workers)], stdout=output, stderr=subprocess.STDOUT,
+                               "--workers", str(workers), *EXTRA.get(bench, ())], stdout=output, stderr=subprocess.STDOUT,
                               env=environment, stdin=subprocess.DEVNULL).returncode
     figures = parse_figures(log.read_text(errors="replace"))
     return figures if code == 0 else {**figures, "failed": 1}
