@@ -551,6 +551,9 @@ Carries with doubled wire loads
 Fine step with doubled wire loads (open)
    At ss with wscale = 2 the largest fine step read 3.37 ps, and reads 3.56 ps with the clock taken from the select tree and the larger latches (``make wires``), over the specification's 3 ps. wscale doubles the local capacitor on the fine node and on every switched load node, and the switched nodes set the step. No fix is made: the fine step at ss with normal wires is 2.51 ps, and a smaller load would shrink the fine range, 1.55 coarse steps at ss, towards the coarse step at ff.
 
+Time step too small in the spine deck at ff, again
+   The clean-clone CI run of c67afbc stopped the spine deck at ff on a time step too small at 110 ps, at a repeater of trunk A, in the spine bench, in the loop bench's power run and in the model bench's insertion-delay run, so that none of them gave a figure at ff. The deck had used the gear method since the trapezoidal rule stopped there (see above); the larger latch stages and the latch clock from the select tree brought the stop back under gear. By hand at ff, gear with a 50 ps supply ramp stopped at 1.93 ns, gear with a 1 TOhm shunt on every node at 2.13 ns, and gear at a 1 ps step ran at 2.2 times the CPU. The trapezoidal rule ran the deck at ff, at tt and ss, and at tt, ss and ff with doubled wires, at 172 to 202 s of analysis each on a loaded machine, so the deck uses it again. The run through ``make wires`` above was made with gear.
+
 Start run read during the supply ramp
    At ss with wscale = 2 the start run failed because the delay before the first load was not settled: 101.2 ps, then 235.9 ps. The delay is read on the last two out rises before the load toggles at 1.15 ns. With doubled wires the third out rise came at 1.156 ns, after the toggle, so the first rise, 0.25 ns into the run while the supply was still ramping, was one of the two. The code and the load now come one 400 ps period later (1.5 and 1.55 ns), and the run is 0.4 ns longer. The spine bench at ss with wscale = 2 then read 235.9 ps on both rises and started the line (``make wires``).
 

@@ -76,8 +76,10 @@ cearly_load early_load 0 {0.15f*wscale}
 
 * At ff the trapezoidal rule stopped on a time step too small in the line's select tree and at
 * trunk repeaters from 40 to 110 ps, with xmu 0.4 and 0.5 alike, once the line's output stage and
-* the repeaters grew. The gear method ran that point at 1.1 times the CPU.
-.option method=gear
+* the repeaters grew, and the gear method ran. Once the line's latch clock came from its select tree,
+* gear stopped at ff at 110 ps at a trunk repeater, and at 1.9 and 2.1 ns with a supply ramp or a
+* 1 TOhm shunt on every node, while the trapezoidal rule ran at tt, ss and ff with normal and doubled
+* wires. ngspice's default method is the trapezoidal rule.
 .tran 0.1p {stop} 0 {max_step} uic
 .control
 set numdgt=16
