@@ -17,7 +17,10 @@ CODE_TAIL_FINE = 3.5e-12
 LINES_PER_RUN = 8
 # 3 ps moved delays by 1 ps and steps by 3 % against 1 ps at tt; 1.5 ps is the compromise with CPU time
 MAX_STEP = 1.5e-12
-SETTLED_SPREAD = 0.2e-12
+# Held delays scatter by about 0.1 ps from one cycle to the next at out (ff, the integration's own), and
+# the trunk end read 187.976 then 188.205 ps 1.5 ns after a carry at ff, so 0.2 ps failed a settled run;
+# 0.5 ps, the spine path bench's tolerance, is still under half the smallest fine step (1.4 ps at ff).
+SETTLED_SPREAD = 0.5e-12
 MIDDLE_COARSE = (4, 12)
 LOAD_AFTER = 0.1e-9
 

@@ -554,6 +554,9 @@ Fine step with doubled wire loads (open)
 Time step too small in the spine deck at ff, again
    The clean-clone CI run of c67afbc stopped the spine deck at ff on a time step too small at 110 ps, at a repeater of trunk A, in the spine bench, in the loop bench's power run and in the model bench's insertion-delay run, so that none of them gave a figure at ff. The deck had used the gear method since the trapezoidal rule stopped there (see above); the larger latch stages and the latch clock from the select tree brought the stop back under gear. By hand at ff, gear with a 50 ps supply ramp stopped at 1.93 ns, gear with a 1 TOhm shunt on every node at 2.13 ns, and gear at a 1 ps step ran at 2.2 times the CPU. The trapezoidal rule ran the deck at ff, at tt and ss, and at tt, ss and ff with doubled wires, at 172 to 202 s of analysis each on a loaded machine, so the deck uses it again. The run through ``make wires`` above was made with gear.
 
+Settled delay read within the integration's scatter
+   The clean-clone CI run of 61885c6 stopped the spine bench at ff in the run through the carries: the trunk end read 187.976 and then 188.205 ps on the two rises before the window's end, 1.5 ns after the code 8/3 was loaded, against the bench's 0.2 ps for a settled delay. At out the held delays in that run scatter by about 0.1 ps from one cycle to the next with no code change (116.57 to 116.77 ps from 0.5 to 2.5 ns), which is the integration's own scatter at a 1.5 ps step. The delay line bench now takes 0.5 ps, the spine path bench's tolerance and under half the smallest fine step (1.4 ps at ff), for a settled delay and a steady period.
+
 Start run read during the supply ramp
    At ss with wscale = 2 the start run failed because the delay before the first load was not settled: 101.2 ps, then 235.9 ps. The delay is read on the last two out rises before the load toggles at 1.15 ns. With doubled wires the third out rise came at 1.156 ns, after the toggle, so the first rise, 0.25 ns into the run while the supply was still ramping, was one of the two. The code and the load now come one 400 ps period later (1.5 and 1.55 ns), and the run is 0.4 ns longer. The spine bench at ss with wscale = 2 then read 235.9 ps on both rises and started the line (``make wires``).
 
