@@ -497,12 +497,26 @@ Unless noted, the figures come from the clean-clone CI run of a5c959f at tt, ss 
      - 50 ± 2 (stretch)
      - transistors
    * - Residual trunk skew with doubled wire loads
-     - 1.03
-     - 1.89
-     - 1.89
+     - 0.17
+     - 0.17
+     - 2.35
      - ps
      - ≤ 6
-     - tt and ff only (ss gave no figure), by hand
+     - transistor tables with the deskew RTL, ``make wires`` on 01c224d
+   * - Largest fine step with doubled wire loads
+     - 1.89
+     - 2.53
+     - 3.56
+     - ps
+     - ≤ 3 (missed at ss)
+     - transistors, ``make wires`` on 01c224d
+   * - Ripple jitter with doubled wire loads, 7 mV at 100 MHz
+     - 5.16
+     - 8.66
+     - 14.15
+     - ps pp
+     - ≤ 12 (missed at ss)
+     - model fed by transistor runs, ``make wires`` on 01c224d
    * - Logic setup slack, slow and fast
      - -0.065
      -
@@ -559,7 +573,7 @@ The following are not met or not built. Each stands in the project's pending lis
 
 - Setup slack of the logic's layout: -0.065 ns at the slow corner on the half-cycle path of the tuning word's crossing into ``div4_clk``. The crossing itself must change.
 - The OpenROAD flow takes 25 minutes of wall time at four threads, against the plan's 20.
-- With every wire load doubled the spine keeps a full-swing clock, but at ss the run through the controller's carries shows bad periods and the fine step rises to 3.37 ps. With doubled wires the loop and model benches stop in their detector fit and give no figure, and the spine's ripple share at ss would be near 14 ps against 12 (estimate).
+- With every wire load doubled (``make wires``) every specification row holds at every corner except two at ss: the largest fine step of the delay lines is 3.56 ps against 3, and the ripple jitter at the spine ends is 14.15 ps against 12 (model fed by transistor runs), because the spine's insertion delay grows to 630 ps.
 - Supply ripple of 7 mV between 1 and 30 MHz gives 18 to 1400 ps peak to peak at the spine ends (model), because the bias regulates only below the 1 kHz corner of the header gate's filter. The specification's row at 100 MHz is met.
 - The DCO drifts 141 fine units at fixed codes from -40 to 125 °C, more than the 64 units of a band, and TRACK keeps its band, so a fast temperature ramp can drop lock (auto-relock recovers it). The DCO's supply pushing at ss_cold is 0.773 %/% against 0.25.
 - The duty at the trunk ends is 45.8 to 47.6 % against the stretch goal of 50 ± 2 %.
