@@ -322,7 +322,7 @@ A write to CTRL that changes n_sel, and any write to CTRL in FAIL or PARKED, res
 Characteristics
 ---------------
 
-Unless noted, the figures come from the clean-clone CI run of a5c959f at tt, ss and ff (typ is tt). The transistor loop's lock, phase error and power come from the loop bench's settling and step runs (tt at N = 20, ss at N = 24, ff at N = 16). A limit marked (plan) is a budget of the architecture, not of the specification.
+Unless noted, the figures come from the clean-clone CI run of a5c959f at tt, ss and ff (typ is tt). The delay line's latch stages changed after that run; the README lists what the later runs gave for the changed design (residual skew 1.48 / 1.57 ps and largest fine step 1.97 / 2.69 ps at tt / ss, among others). The transistor loop's lock, phase error and power come from the loop bench's settling and step runs (tt at N = 20, ss at N = 24, ff at N = 16). A limit marked (plan) is a budget of the architecture, not of the specification.
 
 .. list-table::
    :header-rows: 1

@@ -153,7 +153,7 @@ Findings on revision 3
      - Eight fine steps are longer than a coarse step, so a carry from fine 8 to fine 0 steps the delay back by 4 to 8 ps and the midpoint of the two toggle codes can load up to 7.7 ps of skew at ss.
      - medium
      - After a carry the controller restarts fine at the carry count k (register, reset 3) and takes the midpoint on positions along B's path, in which a carry moves by one.
-     - ``tb_deskew`` steps B through carries in both directions (``make test``). The spine bench's transistor run through the controller's carries at 3 GHz (7/7 to 8/3 and back down to 7/5) shows no runt and no period short by more than a fine step at tt, ss and ff, and its worst residual skew over nominal and 10 mismatch seeds is 1.16, 1.57 and 0.72 ps (spine bench in the clean-clone CI run of a5c959f, transistor tables with the deskew RTL in the model).
+     - ``tb_deskew`` steps B through carries in both directions (``make test``). The spine bench's transistor run through the controller's carries at 3 GHz (7/7 to 8/3 and back down to 7/5) shows no runt and no period short by more than a fine step at tt, ss and ff, and its worst residual skew over nominal and 10 mismatch seeds is 1.16, 1.57 and 0.72 ps (spine bench in the clean-clone CI run of a5c959f, transistor tables with the deskew RTL in the model). With every wire load doubled the same carry run gave bad periods at ss (up to 33 ps long), and after the latch clock moved to the select tree and the latch stages grew it gives none at tt, ss and ff, with residual skew 0.17, 2.35 and 1.51 ps (``make wires`` on 01c224d); with normal wires the changed line gives none at tt and ss (bench folders of the clean-clone run of 61885c6), and at ff the same run's carry wave, read again with the 0.5 ps tolerance for a settled delay, gives none.
    * - T3
      - With caps of 20, 15, 15 and 15 CPU-minutes, CI holds 18 runs of at least 15 minutes, so three must share a core and no schedule ends under 45 minutes.
      - medium

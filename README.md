@@ -24,6 +24,8 @@ The analog blocks are hand-written SPICE subcircuits, the loop logic is synthesi
 
 Each figure names the run that made it. "Transistors" means the schematic netlists of this repository simulated in ngspice with the ASAP7 models; nothing is drawn or extracted. "Model" means the C++ loop model with parameters fitted at that corner from transistor runs; its noise figures are estimates from .noise and the impulse sensitivity function, not from a noisy transient. Rows not met and parts not built stand in `signoff/pending` with their reasons.
 
+The table's figures from `.ci/run` come from the last run that ended, on a5c959f. After it the delay line took its latch clock from its select tree with larger latch stages, the comparator bench moved to 2 GHz, the detector fit took an eleventh fine probe and the spine deck went back to the trapezoidal rule (design notes). The bench folders of the later clean-clone run of 61885c6, which did not end, gave for the changed design at tt / ss: residual trunk skew 1.48 / 1.57 ps, largest fine step 1.97 / 2.69 ps, coarse step 9.34 to 9.55 / 12.50 to 12.67 ps, duty 47.1 / 46.0 %, no bad period through the carries, start from an unpowered supply, insertion delay A 280.0 / 406.2 ps (spine bench, its ff run failed as described under Run time); at tt / ss / ff: locked 1 / 1 / 1, static phase error +1.99 / +0.51 / +1.49 ps, power 1.65 / 1.36 / 1.91 mW, model agreement 3.58 / 1.15 / 1.34 % (loop bench); ripple jitter 5.79 / 9.18 / 3.64 ps, integrated jitter 1.47 / 2.53 / 1.09 ps, cold-start lock 2.874 / 2.878 / 2.882 µs (model bench).
+
 | figure | limit | value | corner | source | run |
 |---|---|---|---|---|---|
 | loop locked, typical (lock_typical) | 1 | 1 (settling run locked from cycle 24.0 of 60, 0 slips, worst 3.98 ps over the last 20 cycles; step run: one divider edge in 13 of 13 windows, 11 of 11 judged decisions moved the period the right way, drift 0.032 ps a cycle) | tt, N = 20 | settling run: behavioural DCO and dividers fitted at the corner, detector on transistors; step run: transistors; logic co-simulated in both | `.ci/run` on a clean clone of a5c959f (signoff run) |
@@ -50,9 +52,7 @@ Each figure names the run that made it. "Transistors" means the schematic netlis
 | start from an unpowered supply, line A and trunk A | clock and first load | started 1 / 1 / 1; first clock at the trunk end 0.251 / 0.272 / 0.230 ns; the first load moved the line by +80.8 / +108.1 / +62.6 ps | tt / ss / ff | transistors, supply ramp, no .ic on the latches | same run |
 | spine insertion delay, A and B, and swing at the trunk ends | | 279 and 257 / 404 and 370 / 199 and 185 ps; swing 102.2 / 101.3 / 102.2% of the supply | tt / ss / ff | transistors | same run |
 | div2 duty over each corner's DCO range | 50 ± 1% (plan) | 49.8 to 50.2% | tt / ss / ff | transistors | `python3 bench/run.py spine_path --corner C` by hand, before the line's output stage grew |
-| spine with doubled wire loads (wscale = 2) | rows held | tt and ff: every spine row holds (residual skew 1.89 / 1.03 ps, fine step 2.41 / 1.79 ps, no bad period through the carries, start from an unpowered supply with the first clock at 0.285 / 0.253 ns, swing 101.1 / 101.6 % at the trunk ends, insertion delay A / B 416 / 379 and 282 / 259 ps); ss: the clock keeps its full swing (100.4 % at the trunk ends, insertion delay 626 / 566 ps), but the carry run shows 4 bad periods (299.6 to 366.4 ps), the fine step is 3.37 ps against 3, and the comparator run stops on a late early, so there is no skew figure; the spine's share of ripple jitter, about 2 × delay × sensitivity × 7 mV / vdd, would be near 14 ps at ss with doubled wires (estimate, the model was not run) | tt / ss / ff | transistors | `BENCH_WSCALE=2 python3 bench/run.py spine --corner C` by hand on 82fb5ae (tt, ff) and on the spine's last version before it (ss) |
-| DCO with doubled wire loads | rows held | lowest frequency 3.035 / 2.458 / 3.300 GHz, highest 8.865 / 6.781 / 10.31 GHz, overlap 5.73 / 6.61 / 5.38 %, pushing 0.029 / 0.055 / 0.011 %/% | tt / ss / ff | transistors | `make wires` for the DCO bench (`python3 bench/wires.py --bench dco`) by hand on 13ea817 |
-| loop and model benches with doubled wire loads | rows held | no figure: the detector fit's rising-edge run saw a decision that never changed, so both benches stopped before their loop and model runs | tt (loop) / ss (model) | transistors | `BENCH_WSCALE=2 python3 bench/run.py loop --corner tt` and `... model --corner ss` by hand on a5c959f |
+| every specification row with every wire load doubled (`make wires`) | rows held | every figure at every corner; every row holds except delay_fine_step at ss (3.56 ps against 3) and ripple_jitter at ss (14.15 ps against 12); table under "Wire loads doubled" | tt / ss / ff | transistors, and the model fed by transistor runs | `make wires` on 01c224d, the loop at ff by hand on c67afbc |
 | DCO noise, ring and bank white period jitter per cycle | | 62.4 / 90.7 / 54.3 fs (estimate) | tt / ss / ff | .noise and impulse sensitivity on transistors | `python3 bench/run.py noise --corner C` on the filtered bias |
 | DCO phase noise at 1 MHz: ring flicker / ring white / header and bias / total | | -101.9 / -93.1 / -91.8 / -89.2 dBc/Hz at tt, total -86.1 at ss and -90.6 at ff (estimates) | tt / ss / ff | same | same |
 | integrated jitter at every N (`make jitter`) | ≤ 4.5 ps rms at 5.0 GHz | 1.20 / 1.41 / 1.37 ps at tt, 2.48 / 2.22 / 2.16 ps at ss, 1.13 / 1.12 / 1.15 ps at ff for N = 16 / 20 / 24 (estimates) | tt / ss / ff | model | `make jitter` on the parameter files of the clean-clone CI run of b3fce04 (page `doc/jitter.rst`) |
@@ -82,6 +82,62 @@ Each figure names the run that made it. "Transistors" means the schematic netlis
 
 The detector offset of the model bench comes from the real counter driving div and div_b. It predicts the settling run's mean phase error within 0.31 ps at every corner (+1.49 against +1.66 ps, +0.68 against +0.37 ps, +1.75 against +1.94 ps), and the whole transistor loop's within 0.3 ps at tt and ss in the earlier runs (+1.25 and +0.38 ps). The older detector bench, driven by ideal edges through 500 Ω, gives -0.16 ps.
 
+### Wire loads doubled
+
+`make wires` reran every bench of a specification row at every corner with every local wire capacitance doubled (wscale = 2): the DCO, loop, model and spine benches on the content of 01c224d, and the loop bench at ff again by hand on c67afbc with an 18-cycle step run, because its 13-cycle run ended before the first reversal that the model comparison stops at (`BENCH_WSCALE=2 python3 bench/run.py loop --corner ff --cycles 18`; `make wires` now passes `--cycles 18` itself). In these runs the spine deck (the path, power and insertion-delay runs of the spine, loop and model benches) still used the gear method, which it no longer does, because gear stopped at ff with normal wires (design notes); the trapezoidal rule ran the spine bench's path deck with doubled wires at tt, ss and ff by hand, but `make wires` was not run again. The normal-wire figures are those of `.ci/run` on a clean clone of a5c959f, the last run that ended, before the delay line's latch stages changed (the later figures for the changed design are listed above the results table). Every figure came out at every corner. Every row holds with doubled wires except two at ss: the largest fine step of the delay lines, 3.56 ps against 3, because the doubled capacitance of the switched load nodes is what sets the step, and the ripple jitter at the spine ends, 14.15 ps against 12, because the spine's insertion delay grows to 630 ps at end A. Both stand in the pending list (`wires`). Sources are as in the results table: transistors for the DCO, loop and spine rows, the model fed by transistor runs for the jitter, ripple and lock-time rows.
+
+| row | limit | corner | normal wires | margin | doubled wires | margin |
+|---|---|---|---|---|---|---|
+| dco_low_end | ≤ 3.88 | tt | 3.037 | +0.843 | 3.035 | +0.845 |
+| dco_low_end | ≤ 3.88 | ss | 2.459 | +1.42 | 2.458 | +1.42 |
+| dco_low_end | ≤ 3.88 | ff | 3.302 | +0.578 | 3.3 | +0.58 |
+| dco_high_end | ≥ 6.18 | tt | 8.883 | +2.7 | 8.865 | +2.69 |
+| dco_high_end | ≥ 6.18 | ss | 6.796 | +0.616 | 6.781 | +0.601 |
+| dco_high_end | ≥ 6.18 | ff | 10.33 | +4.15 | 10.31 | +4.13 |
+| dco_band_overlap | ≥ 3 | tt | 5.735 | +2.74 | 5.727 | +2.73 |
+| dco_band_overlap | ≥ 3 | ss | 6.624 | +3.62 | 6.603 | +3.6 |
+| dco_band_overlap | ≥ 3 | ff | 5.397 | +2.4 | 5.383 | +2.38 |
+| dco_supply_pushing | ≤ 0.25 | tt | 0.02853 | +0.221 | 0.03111 | +0.219 |
+| dco_supply_pushing | ≤ 0.25 | ss | 0.05049 | +0.2 | 0.05467 | +0.195 |
+| dco_supply_pushing | ≤ 0.25 | ff | 0.01587 | +0.234 | 0.01066 | +0.239 |
+| trunk_skew | ≤ 6 | tt | 1.159 | +4.84 | 0.1684 | +5.83 |
+| trunk_skew | ≤ 6 | ss | 1.574 | +4.43 | 2.35 | +3.65 |
+| trunk_skew | ≤ 6 | ff | 0.7177 | +5.28 | 1.509 | +4.49 |
+| delay_fine_step | ≤ 3 | tt | 1.849 | +1.15 | 2.527 | +0.473 |
+| delay_fine_step | ≤ 3 | ss | 2.511 | +0.489 | 3.556 | -0.556 |
+| delay_fine_step | ≤ 3 | ff | 1.384 | +1.62 | 1.89 | +1.11 |
+| spine_duty_low (stretch) | ≥ 48 | tt | 47.1 | -0.898 | 45.29 | -2.71 |
+| spine_duty_low (stretch) | ≥ 48 | ss | 45.79 | -2.21 | 42.48 | -5.52 |
+| spine_duty_low (stretch) | ≥ 48 | ff | 47.63 | -0.366 | 46.45 | -1.55 |
+| spine_duty_high (stretch) | ≤ 52 | tt | 47.1 | +4.9 | 45.29 | +6.71 |
+| spine_duty_high (stretch) | ≤ 52 | ss | 45.79 | +6.21 | 42.48 | +9.52 |
+| spine_duty_high (stretch) | ≤ 52 | ff | 47.63 | +4.37 | 46.45 | +5.55 |
+| integrated_jitter | ≤ 4.5 | tt | 1.445 | +3.05 | 1.426 | +3.07 |
+| integrated_jitter | ≤ 4.5 | ss | 2.561 | +1.94 | 2.199 | +2.3 |
+| integrated_jitter | ≤ 4.5 | ff | 1.089 | +3.41 | 1.273 | +3.23 |
+| integrated_jitter_stretch (stretch) | ≤ 3.5 | tt | 1.445 | +2.05 | 1.426 | +2.07 |
+| integrated_jitter_stretch (stretch) | ≤ 3.5 | ss | 2.561 | +0.939 | 2.199 | +1.3 |
+| integrated_jitter_stretch (stretch) | ≤ 3.5 | ff | 1.089 | +2.41 | 1.273 | +2.23 |
+| ripple_jitter | ≤ 12 | tt | 5.684 | +6.32 | 8.658 | +3.34 |
+| ripple_jitter | ≤ 12 | ss | 9.074 | +2.93 | 14.15 | -2.15 |
+| ripple_jitter | ≤ 12 | ff | 3.871 | +8.13 | 5.161 | +6.84 |
+| cold_start_lock | ≤ 4 | tt | 2.874 | +1.13 | 2.874 | +1.13 |
+| cold_start_lock | ≤ 4 | ss | 2.878 | +1.12 | 2.878 | +1.12 |
+| cold_start_lock | ≤ 4 | ff | 2.874 | +1.13 | 2.886 | +1.11 |
+| lock_typical | ≥ 1 | tt | 1 | +0 | 1 | +0 |
+| lock_corners | ≥ 1 | tt | 1 | +0 | 1 | +0 |
+| lock_corners | ≥ 1 | ss | 1 | +0 | 1 | +0 |
+| lock_corners | ≥ 1 | ff | 1 | +0 | 1 | +0 |
+| static_phase_error | -8 to 8 | tt | 1.991 | +6.01 | 2.495 | +5.5 |
+| static_phase_error | -8 to 8 | ss | 0.506 | +7.49 | 0.39 | +7.61 |
+| static_phase_error | -8 to 8 | ff | 1.491 | +6.51 | 2.454 | +5.55 |
+| model_agreement | ≤ 20 | tt | 3.579 | +16.4 | 3.335 | +16.7 |
+| model_agreement | ≤ 20 | ss | 1.149 | +18.9 | 5.995 | +14 |
+| model_agreement | ≤ 20 | ff | 1.337 | +18.7 | 0.6036 | +19.4 |
+| power | ≤ 20 | tt | 1.646 | +18.4 | 2.233 | +17.8 |
+
+The spine bench's other figures with doubled wires, at tt / ss / ff: residual skew 0.17 / 2.35 / 1.51 ps; coarse step 12.68 to 12.86 / 17.30 to 17.49 / 9.57 to 9.72 ps; deskew range 211.0 / 288.0 / 159.1 ps; no bad period through the carries at 3 GHz (shortest period 330.6 / 329.5 / 331.3 ps); the line started from an unpowered supply at every corner, with the first clock at the trunk end at 0.285 / 0.326 / 0.253 ns; swing at the trunk ends 101.2 / 100.4 / 101.6% of the supply; insertion delay A and B 419.6 and 382.0 / 630.3 and 570.7 / 285.2 and 261.9 ps. The loop locked at every corner from cycle 24 with no slip, and its power at tt was 2.23 mW. The model's cold starts locked within 2.874 / 2.878 / 2.886 µs.
+
 ### Crossings
 
 Each block's shortest bench was run once by hand at the crossings of `bench/crossings.toml` (transistors, `python3 bench/run.py NAME --corner C`). The bias and DCO rows are with the filtered header gate, except where marked.
@@ -100,6 +156,8 @@ Each block's shortest bench was run once by hand at the crossings of `bench/cros
 The DCO misses its pushing row at ss_cold because the bias replica sits near triode there (design notes). The only reference found that mends it makes the current follow rscale and breaks pushing at ss, so it is not in the product.
 
 ### Run time
+
+Two later `.ci/run`s on clean clones, after the delay line's latch clock and stages changed, did not end green, and both were stopped by hand once a failure was certain. The run of c67afbc stopped the spine deck at ff on a time step too small (spine, loop and model benches), and the run of 61885c6 failed the spine bench's run through the carries at ff on its 0.2 ps tolerance for a settled delay (design notes). Both were slower than the run of a5c959f below: the DCO bench, whose circuits and bench had not changed, took 26.9 / 24.8 / 29.3 and 31.4 / 28.6 / 34.2 CPU-minutes at tt / ss / ff against 21.4 / 19.9 / 24.3, the loop bench 31.7 / 32.5 / - and 35.0 / 38.9 / 35.7 against its cap of 30, the model bench 24.5 / 22.8 / 27.6 in the second against its cap of 24, and the spine bench 19.4 / 17.9 / - and 22.4 / 20.8 / - against 24. In the run of 61885c6 the flow started 37 minutes in. A run on 5b502cd, with both failures mended, had not ended when this was written.
 
 The last `.ci/run` (clean clone of a5c959f, empty HOME, shared/ beside it, 8 cores, this machine) took 4271 s (71 minutes): about 4 minutes to build and pass the 31 unit tests, 3112 s for the specification's rows and 910 s for the four faults, with SIGNOFF OPEN (18 of 19 specification items passed, logic_setup_slack open; 4 of 4 faults caught). The plan's budget is 80 minutes and the specification aims at 30, which the run misses. Every bench but the flow had ended 44 minutes into the run. The flow, started 31 minutes in when a slot freed, took 24.9 minutes of wall time at four threads and ended at 56 minutes, so it was the critical path. The four faults then took 15 minutes, most of them the spine bench's fault rerunning the spine bench at every corner. Runs by hand (`make wires` and a trial of the flow) shared the machine at a lower priority during the run. CPU time of each bench inside that run:
 
