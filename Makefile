@@ -4,7 +4,7 @@ PYTHON ?= python3
 JOBS ?= 4
 BLOCKS := dco bias prescaler counter bbpd spine_path delay_line skew_cmp
 
-.PHONY: all tools test blocks loop spine flow flow-check signoff wires jitter ripple sweep clean
+.PHONY: all tools test blocks loop spine flow flow-check signoff wires results jitter ripple sweep clean
 
 all: tools cosim model
 
@@ -48,10 +48,14 @@ signoff: all
 wires: all
 	$(PYTHON) bench/wires.py --jobs $(JOBS)
 
-# reports on the model parameters of a run folder, by default the last make signoff's
+# results table and reports from a run folder, by default the last make signoff's, named by RUN_NAME
 RUN ?=
+RUN_NAME ?=
 PARTS ?= cold,ramps,loop,crossings
-REPORT_RUN = $(if $(RUN),--run $(RUN))
+REPORT_RUN = $(if $(RUN),--run $(RUN)) --run-name "$(RUN_NAME)"
+
+results:
+	$(PYTHON) bench/results.py --run "$(RUN_NAME)" $(if $(RUN),--folder $(RUN))
 
 jitter: tools model
 	$(PYTHON) bench/report_jitter.py $(REPORT_RUN) $(if $(NOISE_LOGS),--noise-logs $(NOISE_LOGS))

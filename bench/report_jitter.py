@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """DCO phase noise by source and the loop's integrated jitter at every corner and N.
 
-usage: python3 bench/report_jitter.py [--run RUN] [--corners tt,ss,ff] [--noise-logs DIR]
+usage: python3 bench/report_jitter.py --run-name TEXT [--run RUN] [--corners tt,ss,ff] [--noise-logs DIR]
 """
 
 import argparse
@@ -71,7 +71,7 @@ def decibels(figures, name):
     return "" if value is None else f"{value:.1f}"
 
 
-def page(run, command, corners, noises, jitters, plotted):
+def page(run_name, command, corners, noises, jitters, plotted):
     carriers = {16: "4.0", 20: "5.0", 24: "6.0"}
     blocks = [
         "The loop's random jitter comes from the DCO's own devices, its header and bias, the detector's "
@@ -79,7 +79,7 @@ def page(run, command, corners, noises, jitters, plotted):
         "analysis and its devices are silent in transient, so every figure on this page is an estimate. The DCO "
         "noise comes from .noise at the cycle's bias points weighted by the impulse sensitivity function, and "
         "the model applies it as seeded period jitter and frequency noise around an ideal reference.",
-        reports.origin(run, command),
+        reports.origin(run_name, command, "jitter"),
         reports.heading("DCO phase noise by source", "-"),
         "The noise bench's estimate at the code for 5.0 GHz, free-running, in dBc/Hz at 1 MHz offset, with "
         "each group's share of the free-running jitter variance from 10 kHz to 125 MHz. The ring's devices "
@@ -155,6 +155,7 @@ def page(run, command, corners, noises, jitters, plotted):
 def main():
     parser = argparse.ArgumentParser(prog="report_jitter")
     parser.add_argument("--run", help="run folder with model/CORNER/model_parameters.txt (default: last make signoff)")
+    parser.add_argument("--run-name", help="the run as the page names it, for example \"clean-clone CI run of abc1234\"")
     parser.add_argument("--corners", default=",".join(reports.CORNERS))
     parser.add_argument("--noise-logs", help="folder with noise_CORNER.log printed by the noise bench, "
                                              "instead of running it")
@@ -163,6 +164,7 @@ def main():
     corners = [corner for corner in options.corners.split(",") if corner]
     FOLDER.mkdir(parents=True, exist_ok=True)
     try:
+        run_name = reports.run_name(options.run_name)
         run = reports.run_folder(options.run)
         for corner in corners:
             reports.parameter_file(run, corner)
@@ -181,13 +183,13 @@ def main():
         plotted = False
         if PLOT_CORNER in corners:
             curve = FOLDER / f"spectrum_{PLOT_CORNER}_n{PLOT_DIVIDE}.csv"
-            result = subprocess.run([sys.executable, str(PLOT_SCRIPT), str(curve), "--run", str(run),
+            result = subprocess.run([sys.executable, str(PLOT_SCRIPT), str(curve), "--run", run_name,
                                      "--corner", PLOT_CORNER, "--n", str(PLOT_DIVIDE), "--output", str(PLOT)],
                                     capture_output=True, text=True, stdin=subprocess.DEVNULL)
             if result.returncode != 0:
                 fail(f"{PLOT_SCRIPT} failed: {result.stderr.strip()[-400:]}")
             plotted = True
-        page(run, command, corners, noises, jitters, plotted)
+        page(run_name, command, corners, noises, jitters, plotted)
     except BenchError as error:
         print(f"report_jitter: {error}", file=sys.stderr)
         return 1

@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """Ripple jitter at the spine ends against the ripple frequency, and the 7 mV supply step, at every corner.
 
-usage: python3 bench/report_ripple.py [--run RUN] [--corners tt,ss,ff] [--reuse-responses]
+usage: python3 bench/report_ripple.py --run-name TEXT [--run RUN] [--corners tt,ss,ff] [--reuse-responses]
 """
 
 import argparse
@@ -181,14 +181,14 @@ def cell(figures):
             f"{figures['ripple_spine_ps']:.2f}")
 
 
-def page(run, command, corners, frequencies, responses, ripple, steps, ends, reused):
+def page(run_name, command, corners, frequencies, responses, ripple, steps, ends, reused):
     blocks = [
         "The supply ripple reaches the spine ends in two ways. The DCO's frequency follows the supply and the "
         "loop corrects only what lies inside its bandwidth, and the spine's insertion delay moves with the "
         "supply on every edge. The model adds both to the loop's own edges with noise sources off and keeps "
         "what repeats with the ripple. The ripple is 7 mV peak on the 0.7 V supply at N = 20, so the spine "
         "runs at 2.5 GHz.",
-        reports.origin(run, command),
+        reports.origin(run_name, command, "ripple"),
         reports.heading("Frequencies", "-"),
         "The model needs a whole number of spine edges in each ripple period and a period common to the ripple "
         "and the reference, so each named frequency is replaced by the nearest one that has both: "
@@ -258,6 +258,7 @@ def page(run, command, corners, frequencies, responses, ripple, steps, ends, reu
 def main():
     parser = argparse.ArgumentParser(prog="report_ripple")
     parser.add_argument("--run", help="run folder with model/CORNER/model_parameters.txt (default: last make signoff)")
+    parser.add_argument("--run-name", help="the run as the page names it, for example \"clean-clone CI run of abc1234\"")
     parser.add_argument("--corners", default=",".join(reports.CORNERS))
     parser.add_argument("--reuse-responses", action="store_true",
                         help="read the DCO responses that the last run of this script wrote")
@@ -266,6 +267,7 @@ def main():
     corners = [corner for corner in options.corners.split(",") if corner]
     FOLDER.mkdir(parents=True, exist_ok=True)
     try:
+        run_name = reports.run_name(options.run_name)
         run = reports.run_folder(options.run)
         frequencies = usable_frequencies(NAMED_HZ)
         note("ripple frequencies: " + ", ".join(f"{frequency / 1e6:.4f} MHz" for frequency in frequencies))
@@ -296,7 +298,7 @@ def main():
                       f"{cell(ripple[corner][index])}")
             print(f"{corner}: step_excursion_ps = {steps[corner]['step_excursion_ps']:.3f}, "
                   f"lock held {steps[corner]['step_lock_held']:g}")
-        page(run, command, corners, frequencies, responses, ripple, steps, ends, options.reuse_responses)
+        page(run_name, command, corners, frequencies, responses, ripple, steps, ends, options.reuse_responses)
     except BenchError as error:
         print(f"report_ripple: {error}", file=sys.stderr)
         return 1

@@ -2,7 +2,7 @@
 """The longer recorded runs: seeded cold starts and temperature ramps in the model, the whole transistor loop at
 every corner and N, and each block's shortest bench at the crossings.
 
-usage: python3 bench/report_sweep.py [--run RUN] [--parts cold,ramps,loop,crossings] [--starts 1000]
+usage: python3 bench/report_sweep.py --run-name TEXT [--run RUN] [--parts cold,ramps,loop,crossings] [--starts 1000]
 """
 
 import argparse
@@ -126,12 +126,12 @@ def crossing_runs():
     return results
 
 
-def page(run, command, corners, parts, starts, results):
+def page(run_name, command, corners, parts, starts, results):
     blocks = [
         "These runs are too long for CI and are recorded here, failures too: cold starts and temperature "
         "ramps in the model at every corner, the whole transistor loop at every corner and N, and each block's "
         "shortest bench at the crossings of the specification's ranges.",
-        reports.origin(run, command),
+        reports.origin(run_name, command, "sweep"),
         reports.heading("Cold starts", "-"),
     ]
     if "cold" in parts:
@@ -202,8 +202,8 @@ def page(run, command, corners, parts, starts, results):
                       "--corner C --n N --whole``.")
         blocks.append(reports.table(["corner", "N", "exit", "locked", "phase error (ps)", "minutes"], rows))
     else:
-        blocks.append("The whole transistor loop was not run by this command here. Its last results stand in the "
-                      "README's row for the whole transistor loop at every corner and N, from runs by hand of "
+        blocks.append("The whole transistor loop was not run by this command. Its last results are in the "
+                      "datasheet's section on the whole transistor loop, from runs by hand of "
                       "``python3 bench/run.py loop --corner C --n N --whole``.")
 
     blocks.append(reports.heading("Crossings", "-"))
@@ -214,7 +214,7 @@ def page(run, command, corners, parts, starts, results):
             rows.append([name, corner, outcome["status"], figures or "none"])
         blocks.append(reports.table(["bench", "crossing", "exit", "figures"], rows))
     else:
-        blocks.append("The crossings were not run by this command here. Their last results stand in the README's "
+        blocks.append("The crossings were not run by this command. Their last results are in the datasheet's "
                       "crossings table, from each block's shortest bench run once by hand at every crossing of "
                       "``bench/crossings.toml``.")
     reports.write_page(PAGE, "Long runs", blocks)
@@ -223,6 +223,7 @@ def page(run, command, corners, parts, starts, results):
 def main():
     parser = argparse.ArgumentParser(prog="report_sweep")
     parser.add_argument("--run", help="run folder with model/CORNER/model_parameters.txt (default: last make signoff)")
+    parser.add_argument("--run-name", help="the run as the page names it, for example \"clean-clone CI run of abc1234\"")
     parser.add_argument("--corners", default=",".join(reports.CORNERS))
     parser.add_argument("--parts", default=",".join(PARTS))
     parser.add_argument("--starts", type=int, default=1000, help="cold starts at each N and corner")
@@ -233,6 +234,7 @@ def main():
         parts = parts_of(options.parts)
         if options.starts < 334:
             fail("at least 1000 cold starts a corner are needed, so --starts must be 334 or more")
+        run_name = reports.run_name(options.run_name)
         run = reports.run_folder(options.run)
         corners = [corner for corner in options.corners.split(",") if corner]
         for corner in corners:
@@ -246,7 +248,7 @@ def main():
             results["loop"] = loop(corners)
         if "crossings" in parts:
             results["crossings"] = crossing_runs()
-        page(run, command, corners, parts, options.starts, results)
+        page(run_name, command, corners, parts, options.starts, results)
         failed = [key for part in ("loop", "crossings") for key, outcome in results.get(part, {}).items()
                   if outcome["status"] != 0]
         if failed:

@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """Closed-loop phase noise by source from one spectrum file of the model's jitter mode.
 
-usage: python3 doc/plots/phase_noise.py SPECTRUM_CSV --run RUN [--corner tt] [--n 20] [--output doc/phase_noise.png]
+usage: python3 doc/plots/phase_noise.py SPECTRUM_CSV --run TEXT [--corner tt] [--n 20] [--output doc/phase_noise.png]
 """
 
 import argparse
@@ -47,7 +47,7 @@ def smoothed(offsets, values):
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("spectrum", type=Path)
-    parser.add_argument("--run", required=True, help="the run whose parameter files fed the model")
+    parser.add_argument("--run", required=True, help="the run whose parameter files fed the model, as the title names it")
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--n", type=int, default=20)
     parser.add_argument("--output", type=Path, default=ROOT / "doc" / "phase_noise.png")
@@ -68,7 +68,7 @@ def main():
     axes.set_xlabel("offset (Hz)")
     axes.set_ylabel(f"L(f) at {options.n * 0.25:.1f} GHz (dBc/Hz)")
     axes.set_title(f"closed loop, {options.corner}, N = {options.n}, model estimate\n"
-                   f"parameters of {'/'.join(Path(options.run).resolve().parts[-2:])}", fontsize=9)
+                   f"parameters of the {options.run}", fontsize=9)
     axes.grid(True, which="both", linewidth=0.3)
     axes.legend(fontsize=7, loc="lower left")
     figure.tight_layout()

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""DCO frequency against band at fine 0, 31 and 63 from the DCO bench's tables at each corner.
+"""DCO frequency against band at fine 0, 31 and 63, as the DCO bench measured them at each corner.
 
 usage: python3 doc/plots/tuning.py RUN_FOLDER --run TEXT [--output doc/dco_tuning.png]
 
@@ -51,6 +51,19 @@ def table(path):
     return curves
 
 
+def neighbours(bands):
+    """Runs of two or more adjacent bands, the only points joined by a line. Fine 31 is measured at a few
+    bands only, and a line between distant bands would cross the measured fine 0 and 63 curves."""
+    runs, current = [], []
+    for band in sorted(bands):
+        if current and band != current[-1] + 1:
+            runs.append(current)
+            current = []
+        current.append(band)
+    runs.append(current)
+    return [run for run in runs if len(run) > 1]
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("folder", type=Path, help="the DCO bench's folder with one folder a corner")
@@ -61,10 +74,13 @@ def main():
     figure, axes = pyplot.subplots(1, len(CORNERS), figsize=(7.2, 2.8), dpi=100, sharey=True)
     for axis, corner in zip(axes, CORNERS):
         curves = table(arguments.folder / corner / "dco_table.csv")
-        for fine in FINES:
+        for index, fine in enumerate(FINES):
+            color = f"C{index}"
             bands = sorted(curves[fine])
-            axis.plot(bands, [curves[fine][band] / 1e9 for band in bands], ".-", markersize=3,
-                      linewidth=0.8, label=f"fine {fine}")
+            axis.plot(bands, [curves[fine][band] / 1e9 for band in bands], "o", markersize=2.5, color=color,
+                      label=f"fine {fine}")
+            for run in neighbours(bands):
+                axis.plot(run, [curves[fine][band] / 1e9 for band in run], "-", linewidth=0.8, color=color)
         for target in TARGETS_GHZ:
             axis.axhline(target, color="grey", linewidth=0.5, linestyle=":")
         axis.set_title(corner, fontsize=9)
@@ -72,8 +88,9 @@ def main():
         axis.grid(alpha=0.3)
     axes[0].set_ylabel("frequency (GHz)")
     axes[0].legend(fontsize=7)
-    figure.text(0.01, 0.01, f"made by doc/plots/tuning.py from the DCO bench of {arguments.run}; transistors, at each corner's "
-                            "supply (0.7, 0.665, 0.735 V)", fontsize=6, color="grey")
+    figure.text(0.01, 0.01, f"made by doc/plots/tuning.py from the DCO bench of the {arguments.run}; transistors, "
+                            "measured points, lines only between adjacent bands, at each corner's supply "
+                            "(0.7, 0.665, 0.735 V)", fontsize=6, color="grey")
     figure.tight_layout(rect=(0, 0.03, 1, 1))
     figure.savefig(arguments.output)
     print(f"wrote {arguments.output}")
