@@ -322,7 +322,7 @@ A write to CTRL that changes n_sel, and any write to CTRL in FAIL or PARKED, res
 Characteristics
 ---------------
 
-Unless noted, the figures come from the clean-clone CI run of a5c959f at tt, ss and ff (typ is tt). The delay line's latch stages changed after that run; the README lists what the later runs gave for the changed design (residual skew 1.48 / 1.57 ps and largest fine step 1.97 / 2.69 ps at tt / ss, among others). The transistor loop's lock, phase error and power come from the loop bench's settling and step runs (tt at N = 20, ss at N = 24, ff at N = 16). A limit marked (plan) is a budget of the architecture, not of the specification.
+Unless noted, the figures come from the clean-clone CI run of a5c959f at tt, ss and ff (typ is tt). The delay line's latch stages changed after that run, and what the changed line gave at tt and ss is recorded in the design notes (changed delay line in the stopped CI run). The transistor loop's lock, phase error and power come from the loop bench's settling and step runs (tt at N = 20, ss at N = 24, ff at N = 16). A limit marked (plan) is a budget of the architecture, not of the specification.
 
 .. list-table::
    :header-rows: 1
@@ -539,7 +539,162 @@ Unless noted, the figures come from the clean-clone CI run of a5c959f at tt, ss 
      - 0
      - detailed routing
 
-Integrated jitter at N = 16 and 24, the closed-loop phase noise by source, the ripple jitter against ripple frequency and the 3000 cold starts a corner are in the reports (random jitter, supply ripple and long runs, in ``doc/``). The whole transistor loop locked at every corner with every N, with a static phase error of +0.67 to +1.78 ps (README).
+.. csv-table:: Further characteristics (clean-clone CI run of a5c959f unless noted)
+   :header: "Parameter", "Min", "Typ", "Max", "Unit", "Limit", "Source"
+   :widths: 34, 8, 8, 8, 8, 16, 18
+
+   "DCO white period jitter per cycle, ring and bank (estimate)", "54.3", "62.4", "90.7", "fs", "", "noise bench on transistors"
+   "DCO phase noise at 1 MHz, total (estimate)", "-90.6", "-89.2", "-86.1", "dBc/Hz", "", "noise bench on transistors"
+   "DCO fit error, fitted points", "0.045", "0.051", "0.051", "%", "0.17 (plan)", "fit of transistor runs"
+   "DCO fit error, each point left out", "0.34", "0.34", "0.35", "%", "", "fit of transistor runs"
+   "Detector offset, counter-driven", "+0.68", "+1.49", "+1.75", "ps", "≤ 3 (plan)", "transistors"
+   "Detector resolve time near balance", "33.4", "42.6", "72.0", "ps", "", "transistors, model bench fit"
+   "Detector resolve time at 1 ps from balance", "25.4", "32.4", "42.4", "ps", "< 50 at ss (plan)", "transistors, detector bench"
+   "Jitter-transfer peak", "4.5", "4.6", "4.9", "dB", "", "model"
+   "Trunks' skew at equal codes (A − B)", "+14.6", "+22.3", "+34.1", "ps", "", "transistors"
+   "Comparator offset without mismatch, swap 0", "-0.56", "-0.20", "+0.11", "ps", "", "transistors"
+   "Comparator offset without mismatch, swap 1", "-0.03", "+0.24", "+0.72", "ps", "", "transistors"
+   "Comparator residual after chopping, worst of 10 seeds", "0.09", "0.18", "0.18", "ps", "1.5, 3 sigma (plan)", "transistors"
+   "Shortest period through the carries at 3 GHz", "330.8", "331.5", "331.9", "ps", "333.3 less a fine step", "transistors"
+   "Shortest pulse through the carries at 3 GHz", "155.4", "156.3", "157.0", "ps", "no runt", "transistors"
+   "First clock at the trunk end from an unpowered supply", "0.230", "0.251", "0.272", "ns", "", "transistors"
+   "Move of line A at the first load after start", "+62.6", "+80.8", "+108.1", "ps", "", "transistors"
+   "Spine insertion delay, end A", "199", "279", "404", "ps", "", "transistors"
+   "Spine insertion delay, end B", "185", "257", "370", "ps", "", "transistors"
+   "Swing at the trunk ends", "101.3", "102.2", "102.2", "% of vdd", "", "transistors"
+   "div2 duty over each corner's DCO range", "49.8", "", "50.2", "%", "50 ± 1 (plan)", "transistors, spine path bench by hand before the line's output stage grew"
+
+The run through the controller's carries gave no bad pulse at any corner. Of the 1.65 mW at tt, the PLL takes 0.80 mW and div2, the delay lines and the trunks 0.84 mW. The DCO's frequency at fixed codes (tt, 0.7 V, the 5 GHz code) moves +5.4 % at -40 °C and -15.6 % at 125 °C, a span of 141 fine units against the plan's 16 (``python3 bench/run.py drift``, transistors). The prescaler counts to at least 18 GHz and the counter to at least 11 GHz at tt, ss and ff, the tops of their benches' ladders, against 1.1 times the top band and 2.8 GHz (``python3 bench/run.py prescaler`` and ``counter``, transistors, by hand). The model runs 6.8 to 7.3 million reference cycles a minute (``dart_model bench``), against the plan's one million. The logic's routed layout holds 10618 cells and 1279 µm² of cells at 43.7 % utilisation, and the flow took 24.9 minutes of wall time in that CI run.
+
+The detector offset that the model bench measures with the real counter driving div and div_b predicts the settling run's mean phase error within 0.31 ps at every corner (+1.49 against +1.66 ps at tt, +0.68 against +0.37 ps at ss, +1.75 against +1.94 ps at ff). The older detector bench, driven by ideal edges through 500 Ω, gives -0.16 ps.
+
+Loop bench
+----------
+
+Sign-off runs the specification's two runs in place of the whole loop (``python3 bench/run.py loop``, tt at N = 20, ss at N = 24, ff at N = 16). A DCO fit of the bench's band and its two neighbours comes first, with the band placed by one run of mid fine at bands 0, 16 and 31, and then one probe with the codes held. The settling run co-simulates the logic with the DCO and dividers behavioural, fitted at the corner, and the detector on transistors. It starts in ACQUIRE at gear 3 with a 15 ps phase error and runs 60 reference cycles, and gives locked and the static phase error over the last 20. The step run has every block on transistors, starts in TRACK at gear 3 at the probe's code with a 50 ps phase step, and runs 13 cycles. It must show one divider edge in every reference window, a DCO period moved towards a smaller error at every decision, and a drift below 0.3 ps a cycle with the codes held. locked is 1 only when both runs pass. The model runs from the step run's start, and model_error_pct is its mean distance from the transistors' phase error, as a share of the step, up to one cycle past the transistors' first reversal. Both runs write the registers of the bench's start (KI codes 11, 9, 3, 6, 5, a gear-5 step of 1/8 u, 4 cycles a gear, a lock window of 16 and a threshold of 4, with 255 cycles a gear in the step run), and the model's other runs use the reset values.
+
+.. csv-table:: Loop bench runs in the clean-clone CI run of a5c959f
+   :header: "Figure", "tt (N = 20)", "ss (N = 24)", "ff (N = 16)"
+
+   "Settling run: lock from cycle, of 60", "24.0", "24.0", "24.0"
+   "Settling run: worst error over the last 20 cycles (ps)", "3.98", "3.40", "3.15"
+   "Step run: decisions that moved the period the right way", "11 of 11", "11 of 11", "12 of 12"
+   "Step run: drift with the codes held (ps a cycle)", "0.032", "0.113", "0.016"
+   "Model comparison: transistors' first reversal at cycle", "9", "7", "10"
+
+No run slipped a cycle, and every step-run window held exactly one divider edge.
+
+Whole transistor loop
+---------------------
+
+The whole 60-cycle loop (``python3 bench/run.py loop --corner C --n N --whole``, every block on transistors, logic co-simulated) was run by hand at every corner and N. It locked with no slip in all nine runs, with a worst error of 3.1 to 4.5 ps over the last 20 cycles in each. The limit-cycle parts of its model comparison print their figure or say that they could not be judged, and gate nothing.
+
+.. csv-table::
+   :header: "Corner", "N", "Phase error (ps)", "Lock from cycle", "CPU-minutes", "Run"
+
+   "tt", "16", "+1.44", "24", "52.0", "430d97e at 2 ps"
+   "tt", "20", "+1.72", "26", "53.3", "430d97e at 2 ps"
+   "tt", "24", "+1.16", "28", "59.3", "430d97e at 2 ps"
+   "ss", "16", "+0.68", "28", "51.1", "430d97e at 2 ps"
+   "ss", "20", "+0.67", "24", "43.8", "d7488e6 at 2 ps, model comparison on its start 6.9 %"
+   "ss", "24", "+0.91", "24", "58.4", "430d97e at 2 ps"
+   "ff", "16", "+1.54", "24", "50.6", "374c31d at 95 % of the fit's step (1.9 ps)"
+   "ff", "20", "+1.76", "24", "54.0", "374c31d at 95 % of the fit's step (1.9 ps)"
+   "ff", "24", "+1.78", "24", "64.4", "430d97e at 2 ps"
+
+Reports
+-------
+
+``make jitter``, ``make ripple`` and ``make sweep`` write the pages ``doc/jitter.rst``, ``doc/ripple.rst`` and ``doc/sweep.rst``. The pages in the repository were generated on the model parameter files of the clean-clone CI run of b3fce04, and ``make sweep`` ran only its cold starts and ramps (``PARTS=cold,ramps``). Their main figures:
+
+.. csv-table::
+   :header: "Figure", "tt", "ss", "ff", "Source"
+
+   "Integrated jitter at N = 16 / 20 / 24 (ps rms, estimate)", "1.20 / 1.41 / 1.37", "2.48 / 2.22 / 2.16", "1.13 / 1.12 / 1.15", "model"
+   "Ripple jitter for 7 mV at 1 MHz (ps pp)", "1131", "1396", "933", "model fed by transistor runs"
+   "Ripple jitter for 7 mV at 10 MHz (ps pp)", "64.8", "76.7", "42.9", "model fed by transistor runs"
+   "Ripple jitter for 7 mV at 30 MHz (ps pp)", "18.0", "18.6", "13.3", "model fed by transistor runs"
+   "Ripple jitter for 7 mV at 100 MHz (ps pp)", "6.36", "10.05", "3.95", "model fed by transistor runs"
+   "Ripple jitter for 7 mV at 500 MHz (ps pp)", "5.49", "8.95", "3.39", "model fed by transistor runs"
+   "Worst of 3000 cold starts (µs), none unlocked", "2.874", "2.890", "2.882", "model"
+
+Lock held in every ripple run. The temperature ramp to 125 °C lost lock at every corner and N (first at -3.5 to -7.3 % of frequency) and the ramp to -40 °C in 6 of 9 cells, and auto-relock recovered 69 of the 74 runs that lost lock (model).
+
+Wire loads doubled
+------------------
+
+``make wires`` reran every bench of a specification row at every corner with every local wire capacitance doubled (wscale = 2): the DCO, loop, model and spine benches on 01c224d, and the loop bench at ff again by hand on c67afbc with an 18-cycle step run (``BENCH_WSCALE=2 python3 bench/run.py loop --corner ff --cycles 18``), because its 13-cycle run ended before the first reversal that the model comparison stops at. ``make wires`` now passes ``--cycles 18`` itself. In these runs the spine deck (the path, power and insertion-delay runs of the spine, loop and model benches) used the gear method. The deck has since gone back to the trapezoidal rule, which ran the spine bench's path deck with doubled wires at tt, ss and ff by hand, and ``make wires`` has not been run again. The normal-wire figures are those of the clean-clone CI run of a5c959f. Sources are as in the README's results table.
+
+.. csv-table::
+   :header: "Row", "Limit", "Corner", "Normal wires", "Margin", "Doubled wires", "Margin"
+
+   "dco_low_end", "≤ 3.88", "tt", "3.037", "+0.843", "3.035", "+0.845"
+   "dco_low_end", "≤ 3.88", "ss", "2.459", "+1.42", "2.458", "+1.42"
+   "dco_low_end", "≤ 3.88", "ff", "3.302", "+0.578", "3.3", "+0.58"
+   "dco_high_end", "≥ 6.18", "tt", "8.883", "+2.7", "8.865", "+2.69"
+   "dco_high_end", "≥ 6.18", "ss", "6.796", "+0.616", "6.781", "+0.601"
+   "dco_high_end", "≥ 6.18", "ff", "10.33", "+4.15", "10.31", "+4.13"
+   "dco_band_overlap", "≥ 3", "tt", "5.735", "+2.74", "5.727", "+2.73"
+   "dco_band_overlap", "≥ 3", "ss", "6.624", "+3.62", "6.603", "+3.6"
+   "dco_band_overlap", "≥ 3", "ff", "5.397", "+2.4", "5.383", "+2.38"
+   "dco_supply_pushing", "≤ 0.25", "tt", "0.02853", "+0.221", "0.03111", "+0.219"
+   "dco_supply_pushing", "≤ 0.25", "ss", "0.05049", "+0.2", "0.05467", "+0.195"
+   "dco_supply_pushing", "≤ 0.25", "ff", "0.01587", "+0.234", "0.01066", "+0.239"
+   "trunk_skew", "≤ 6", "tt", "1.159", "+4.84", "0.1684", "+5.83"
+   "trunk_skew", "≤ 6", "ss", "1.574", "+4.43", "2.35", "+3.65"
+   "trunk_skew", "≤ 6", "ff", "0.7177", "+5.28", "1.509", "+4.49"
+   "delay_fine_step", "≤ 3", "tt", "1.849", "+1.15", "2.527", "+0.473"
+   "delay_fine_step", "≤ 3", "ss", "2.511", "+0.489", "3.556", "-0.556"
+   "delay_fine_step", "≤ 3", "ff", "1.384", "+1.62", "1.89", "+1.11"
+   "spine_duty_low (stretch)", "≥ 48", "tt", "47.1", "-0.898", "45.29", "-2.71"
+   "spine_duty_low (stretch)", "≥ 48", "ss", "45.79", "-2.21", "42.48", "-5.52"
+   "spine_duty_low (stretch)", "≥ 48", "ff", "47.63", "-0.366", "46.45", "-1.55"
+   "spine_duty_high (stretch)", "≤ 52", "tt", "47.1", "+4.9", "45.29", "+6.71"
+   "spine_duty_high (stretch)", "≤ 52", "ss", "45.79", "+6.21", "42.48", "+9.52"
+   "spine_duty_high (stretch)", "≤ 52", "ff", "47.63", "+4.37", "46.45", "+5.55"
+   "integrated_jitter", "≤ 4.5", "tt", "1.445", "+3.05", "1.426", "+3.07"
+   "integrated_jitter", "≤ 4.5", "ss", "2.561", "+1.94", "2.199", "+2.3"
+   "integrated_jitter", "≤ 4.5", "ff", "1.089", "+3.41", "1.273", "+3.23"
+   "integrated_jitter_stretch (stretch)", "≤ 3.5", "tt", "1.445", "+2.05", "1.426", "+2.07"
+   "integrated_jitter_stretch (stretch)", "≤ 3.5", "ss", "2.561", "+0.939", "2.199", "+1.3"
+   "integrated_jitter_stretch (stretch)", "≤ 3.5", "ff", "1.089", "+2.41", "1.273", "+2.23"
+   "ripple_jitter", "≤ 12", "tt", "5.684", "+6.32", "8.658", "+3.34"
+   "ripple_jitter", "≤ 12", "ss", "9.074", "+2.93", "14.15", "-2.15"
+   "ripple_jitter", "≤ 12", "ff", "3.871", "+8.13", "5.161", "+6.84"
+   "cold_start_lock", "≤ 4", "tt", "2.874", "+1.13", "2.874", "+1.13"
+   "cold_start_lock", "≤ 4", "ss", "2.878", "+1.12", "2.878", "+1.12"
+   "cold_start_lock", "≤ 4", "ff", "2.874", "+1.13", "2.886", "+1.11"
+   "lock_typical", "≥ 1", "tt", "1", "+0", "1", "+0"
+   "lock_corners", "≥ 1", "tt", "1", "+0", "1", "+0"
+   "lock_corners", "≥ 1", "ss", "1", "+0", "1", "+0"
+   "lock_corners", "≥ 1", "ff", "1", "+0", "1", "+0"
+   "static_phase_error", "-8 to 8", "tt", "1.991", "+6.01", "2.495", "+5.5"
+   "static_phase_error", "-8 to 8", "ss", "0.506", "+7.49", "0.39", "+7.61"
+   "static_phase_error", "-8 to 8", "ff", "1.491", "+6.51", "2.454", "+5.55"
+   "model_agreement", "≤ 20", "tt", "3.579", "+16.4", "3.335", "+16.7"
+   "model_agreement", "≤ 20", "ss", "1.149", "+18.9", "5.995", "+14"
+   "model_agreement", "≤ 20", "ff", "1.337", "+18.7", "0.6036", "+19.4"
+   "power", "≤ 20", "tt", "1.646", "+18.4", "2.233", "+17.8"
+
+The spine bench's other figures with doubled wires, at tt / ss / ff, were: residual skew 0.17 / 2.35 / 1.51 ps, coarse step 12.68 to 12.86 / 17.30 to 17.49 / 9.57 to 9.72 ps, deskew range 211.0 / 288.0 / 159.1 ps, and swing at the trunk ends 101.2 / 100.4 / 101.6 % of the supply. The run through the carries at 3 GHz gave no bad period (shortest period 330.6 / 329.5 / 331.3 ps), and the line started from an unpowered supply at every corner, with the first clock at the trunk end at 0.285 / 0.326 / 0.253 ns. The insertion delay at ends A and B was 419.6 and 382.0 / 630.3 and 570.7 / 285.2 and 261.9 ps. The loop locked at every corner from cycle 24 with no slip, and the model's cold starts locked within 2.874 / 2.878 / 2.886 µs.
+
+Crossings
+---------
+
+Each block's shortest bench was run once by hand at the crossings of ``bench/crossings.toml`` (transistors, ``python3 bench/run.py NAME --corner C``). The bias and DCO rows are with the filtered header gate.
+
+.. csv-table::
+   :header: "Bench", "ss_cold", "ff_hot", "ss_lowrc", "ff_highrc"
+
+   "bias settling after en / bypass opens", "89.1 / 230 ns", "53.5 / 103 ns", "81.7 / 104 ns", "41.5 / 224 ns"
+   "bias header-current pushing", "1.04 %/%", "0.046 %/%", "-0.017 %/%", "-0.021 %/%"
+   "bias gate offset (vbp above vbr)", "0.58 mV", "0.70 mV", "1.06 mV", "0.30 mV"
+   "dco fmin / fmax / overlap", "3.08 / 7.75 GHz / 5.24 %", "2.59 / 8.46 GHz / 6.80 %", "2.47 / 6.82 GHz / 6.63 %", "3.30 / 10.33 GHz / 5.40 %"
+   "dco pushing (limit 0.25 %/%)", "0.773 %/% (missed)", "0.035 %/%", "0.010 %/%", "0.019 %/%"
+   "prescaler top frequency", "≥ 18 GHz", "≥ 18 GHz", "≥ 18 GHz", "≥ 18 GHz"
+   "counter top frequency", "≥ 11 GHz", "≥ 11 GHz", "≥ 11 GHz", "≥ 11 GHz"
+   "detector offset / resolve", "+0.73 / 38.7 ps", "-0.99 / 31.5 ps", "-0.29 / 42.4 ps", "-0.33 / 25.4 ps"
+
 
 Plots
 -----
