@@ -557,6 +557,9 @@ Time step too small in the spine deck at ff, again
 Settled delay read within the integration's scatter
    The clean-clone CI run of 61885c6 stopped the spine bench at ff in the run through the carries: the trunk end read 187.976 and then 188.205 ps on the two rises before the window's end, 1.5 ns after the code 8/3 was loaded, against the bench's 0.2 ps for a settled delay. At out the held delays in that run scatter by about 0.1 ps from one cycle to the next with no code change (116.57 to 116.77 ps from 0.5 to 2.5 ns), which is the integration's own scatter at a 1.5 ps step. The delay line bench now takes 0.5 ps, the spine path bench's tolerance and under half the smallest fine step (1.4 ps at ff), for a settled delay and a steady period.
 
+Changed delay line in the stopped CI run
+   The clean-clone CI run of 61885c6 was stopped before its end (previous note), but its bench folders hold the first CI figures of the delay line with the latch clock from the select tree and the larger latch stages, with normal wires. At tt / ss the spine bench gave a residual trunk skew of 1.48 / 1.57 ps, a largest fine step of 1.97 / 2.69 ps, a coarse step of 9.34 to 9.55 / 12.50 to 12.67 ps, a duty of 47.1 / 46.0 % and an insertion delay at end A of 280.0 / 406.2 ps. It found no bad period through the carries and started the line from an unpowered supply. At tt / ss / ff the loop bench locked at every corner with a static phase error of +1.99 / +0.51 / +1.49 ps, a power of 1.65 / 1.36 / 1.91 mW and a model agreement of 3.58 / 1.15 / 1.34 %. The model bench gave a ripple jitter of 5.79 / 9.18 / 3.64 ps, an integrated jitter of 1.47 / 2.53 / 1.09 ps (estimates) and a cold-start lock of 2.874 / 2.878 / 2.882 µs.
+
 Start run read during the supply ramp
    At ss with wscale = 2 the start run failed because the delay before the first load was not settled: 101.2 ps, then 235.9 ps. The delay is read on the last two out rises before the load toggles at 1.15 ns. With doubled wires the third out rise came at 1.156 ns, after the toggle, so the first rise, 0.25 ns into the run while the supply was still ramping, was one of the two. The code and the load now come one 400 ps period later (1.5 and 1.55 ns), and the run is 0.4 ns longer. The spine bench at ss with wscale = 2 then read 235.9 ps on both rises and started the line (``make wires``).
 
@@ -565,3 +568,141 @@ Comparator tracking with doubled wire loads
 
 Loop and model benches with doubled wire loads
    With every local capacitance doubled (``BENCH_WSCALE=2``), the loop bench at tt and the model bench at ss stopped in the detector fit, whose rising-edge run saw no change of decision (transistors, by hand on a5c959f). The coarse vernier had placed the balance point at +2.52 ps, midway between an early probe at +2.02 ps and a late one at +3.03 ps. The rising fine run's probes began 0.375 ps below that point, while the flip lay at +2.10 ps, 0.42 ps below it. The fine runs took too small a span for the coarse run's 1 ps bracket. Each fine run now starts one fine step beyond the bracket and ends one fine step past it on the other side, which takes 11 probes instead of 10. With 16 probes in a trial, the loop bench at tt with wscale = 2 locked from cycle 24 with a static phase error of +2.50 ps, and the model bench at ss gave every figure.
+
+CI run time
+-----------
+
+Clean-clone CI run of a5c959f
+   The last CI run that ended (``.ci/run`` on a clean clone of a5c959f, empty HOME, the shared folder beside it, 8 cores of this machine) took 4271 s (71 minutes) and ended SIGNOFF OPEN, with 18 of 19 specification items passed (logic_setup_slack open) and 4 of 4 faults caught. Building and passing the 31 unit tests took about 4 minutes, the specification's rows 3112 s and the four faults 910 s. The plan's budget is 80 minutes and the specification aims at 30. Every bench but the flow had ended 44 minutes into the run. The flow started 31 minutes in, when a slot freed, took 24.9 minutes of wall time at four threads and ended at 56 minutes, so it was the critical path. Most of the 15 minutes of faults went to the spine bench's fault, which reruns the spine bench at every corner. Runs by hand (``make wires`` and a trial of the flow) shared the machine at a lower priority during the run. The CPU time of each bench inside that run:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Bench
+        - CPU-minutes at tt / ss / ff
+        - Cap on this machine
+      * - dco
+        - 21.4 / 19.9 / 24.3
+        - 40
+      * - loop
+        - 27.8 / 29.3 / 29.0 (DCO fit 6.9 / 7.1 / 7.7, probe with the settling run's start beside it 5.7 / 9.8 / 6.2, step, settling and spine runs 15.2 / 12.4 / 15.1)
+        - 30
+      * - model
+        - 17.6 / 16.2 / 20.9 (fits 12.5 / 11.6 / 17.0)
+        - 24
+      * - spine
+        - 16.2 / 14.9 / 18.4
+        - 24
+      * - logic
+        - under 1, no corner
+        - 2
+      * - flow
+        - 24.9 minutes of wall time at four threads, no corner
+        - 20 minutes of wall time (plan)
+
+Stopped CI runs
+   Two later clean-clone CI runs, after the delay line's latch clock and stages changed, did not end and were stopped once a failure was certain. The run of c67afbc stopped the spine deck at ff on a time step too small (spine, loop and model benches), and the run of 61885c6 failed the spine bench's carry run at ff on its 0.2 ps tolerance for a settled delay (Spine start-up, doubled wires and bench time). Both were slower than the run of a5c959f. The DCO bench, whose circuits and bench had not changed, took 26.9 / 24.8 / 29.3 and 31.4 / 28.6 / 34.2 CPU-minutes at tt / ss / ff against 21.4 / 19.9 / 24.3. The loop bench took 31.7 / 32.5 at tt / ss (no ff figure) and 35.0 / 38.9 / 35.7 against its cap of 30, the model bench 24.5 / 22.8 / 27.6 in the second run against its cap of 24, and the spine bench 19.4 / 17.9 and 22.4 / 20.8 at tt / ss against 24. The flow started 33 and 37 minutes into these runs. A run on 5b502cd, with both failures mended, had not ended when these notes were written.
+
+Open rows
+---------
+
+Every row of ``signoff/pending`` is listed here with the attempts on record in these notes and in the commit history. A row that is still missed after three recorded attempts stays open with its best figure and the analysis. RUN-OF-THIS-ROUND and RESULT-OF-THIS-ROUND mark the result of the final clean-clone CI run, which is not in yet.
+
+logic_setup_slack
+   Best figure: -0.065 ns at the slow corner (+0.053 ns at fast) in the clean-clone CI run of a5c959f, on the half-cycle path from the word toggle's falling-edge synchroniser in pll_word_cdc to the fine and fraction registers, at the div4_clk period of 387.2 ps in the routed layout. Six attempts are on record (Logic layout):
+
+   #. The 12-bit div4_clk pulse counter was left out of the adder mapping (ADDER_MAP_FILE empty). It had been 145 ps short before placement and then met its period.
+   #. A prefix tree for the sigma-delta sum, written out in the RTL, was turned back into the same ripple by abc (58 ps short after placement).
+   #. The sigma-delta sum as a carry select with keep on both sums gave 23.9 ps of slack in the routed layout.
+   #. Keep attributes that asked for a mux in place of the XOR on the word load path were undone by abc (40 ps short before placement).
+   #. A one-level load mux was undone by abc in the same way.
+   #. Routability-driven placement at 30 % utilisation, a trial of the flow, gave -0.066 ns at slow.
+
+   The first and the third mended their paths and the second was undone. The word load path kept its miss through the last three, because the half div4_clk period (193.6 ps) holds the synchroniser flop, the XOR, the OR, a buffer for 17 loads and a two-level mux, and the inverted clock arrives about 30 ps late at the falling-edge flop. In this round the load and word paths of the crossing are constrained at the lock rate (div4_clk 1.75 GHz, 571.4 ps), because the word changes only at the lock rate, and a new logic bench case checks that a word captured wrong while div4_clk runs faster, during SEARCH, never reaches a count or the preset. The crossing's latency is unchanged.
+
+   Result in the clean-clone CI run of RUN-OF-THIS-ROUND: RESULT-OF-THIS-ROUND.
+
+flow
+   Best figure: 24.9 minutes of wall time at four threads in the clean-clone CI run of a5c959f, against the plan's 20, with hold slack of +0.014 ns and no routing violation. Four attempts are on record (Logic layout):
+
+   #. The stock flow at two threads took 51.6 minutes on a machine loaded near 8. Detailed routing took 36.9 of them, and its first iteration left 2191 violations.
+   #. A core utilisation of 50 % with a placement density of 0.65 left 2305 violations after the first iteration and was stopped.
+   #. Four threads (FLOW_THREADS) gave the 24.9 minutes above.
+   #. Routability-driven placement at 30 % utilisation and a density of 0.40, at four threads, took 27.6 minutes on a loaded machine, and its first detailed routing iteration still left 1972 violations.
+
+   Detailed routing takes most of the time, mostly on end-of-line keep-out on M2, and the stock scripts repeat pin access in global and detailed routing (about 4 minutes each). The levers left are the layer adjustment and the cell count. This round aims the flow at 20 minutes of wall time with setup and hold slack of at least 0.
+
+   Result in the clean-clone CI run of RUN-OF-THIS-ROUND: RESULT-OF-THIS-ROUND.
+
+loop_timestep
+   The ff settling run of the loop bench stops at 2 ps on a time step too small at 48.17 ns, 5.6 ps after the reference edge, as the sense amplifier fires with div's buffered edges still switching. The bench repeats the run at 1.9 ps, which costs about 1 CPU-minute, and every figure comes out. Seven attempts at this family of stops are on record (Loop bench):
+
+   #. Bridge and logic delays of 2.3 and 5.4 ps ended the ss stop at 5.53 ns.
+   #. 500 Ω·rscale between every logic output and its net ended the tt stop at 7.31 ns.
+   #. The 0.15 fF load on div4_b ended the ff probe's stop at 1.06 ns.
+   #. The detector fit's load on early moved the ff step run's stop from 55.05 to 63.05 ns.
+   #. An adc_bridge with a 0.45 to 0.55 vdd band on the logic inputs stopped at the same point.
+   #. 95 % of the fit's step ran the ff step run through 63.05 ns.
+   #. Loading div4_b and early in the settling run's divider deck did not end its stops at ff (144.2 ns, then 40.16 ns, and now 48.17 ns).
+
+   The remaining stop is deterministic, reproduces alone in 55 CPU-seconds and names no node or device. It needs the latch to fire while its inputs are still switching, which happens only in lock. The cause inside the latch's devices was not found, so the row stays open with the repeat at 1.9 and 1.5 ps as its workaround.
+
+wires
+   With every wire load doubled (``make wires`` on 01c224d, the loop at ff on c67afbc) every figure comes out at every corner, and every row holds except two at ss: delay_fine_step at 3.56 ps against 3 (2.51 ps with normal wires) and ripple_jitter at 14.15 ps against 12 (9.07 ps). The attempts on record made the figures come out: trunks of 100 µm segments, the latch clock from the select tree, the start run a period later, the comparator at 2 GHz, the detector fit's wider fine runs and the 18-cycle step run (Spine start-up, doubled wires and bench time). No attempt at either of the two misses is on record. The fine step is set by the switched load nodes, whose capacitance wscale doubles, and a smaller load would shrink the fine range (1.55 coarse steps at ss) towards the coarse step. The architecture pays a smaller step with more steps (16 thermometer steps and a wider fine code in the deskew controller) or a smaller coarse step. The ripple figure follows the insertion delay at end A, which grows from 404 to 630 ps at ss, against the architecture's 420 ps with doubled wires (design review, finding U1).
+
+reports
+   ``make jitter``, ``make ripple`` and ``make sweep`` are built, and their pages were generated on the model parameter files of the clean-clone CI run of b3fce04. No run of ``make sweep`` with its whole-loop or crossing parts is on record. Their last results come from the same benches run by hand: the whole transistor loop at every corner and N on 430d97e, 374c31d and d7488e6 (datasheet, Whole transistor loop) and each block's shortest bench at the four crossings (datasheet, Crossings).
+
+ripple_low_frequency
+   Best figures, for 7 mV of ripple at tt / ss / ff: 18.0 / 18.6 / 13.3 ps peak to peak at 30 MHz, 64.8 / 76.7 / 42.9 ps at 10 MHz and 1131 / 1396 / 933 ps at 1 MHz, with lock held (model fed by transistor runs of the DCO at each frequency, ``make ripple`` on the parameter files of the clean-clone CI run of b3fce04). The specification's row at 100 MHz is met. No attempt is on record. Below the rail's corner the DCO answers 0.13 to 0.25 %/%, because the bias regulates only below the 1 kHz corner of the header gate's filter, and gear 5's integral step slews only about 0.3 % a microsecond (Reports, supply ripple below the rail's corner). The architecture's remedy is a header regulated up to where the rail's capacitor takes over, about 0.03 %/% at 1 to 30 MHz (design review, finding U1), which is later work.
+
+crossings
+   Every block's shortest bench ran at ss_cold, ff_hot, ss_lowrc and ff_highrc, the bias and DCO with the filtered header gate, and every row holds there except the DCO's supply pushing at ss_cold, 0.773 %/% against 0.25. Four attempts are on record (Crossings, and DCO drift over temperature):
+
+   #. Wider amplifier loads in the bias flipped the error to -1.17 %/% (bias alone).
+   #. A lower stacked-diode node gave -0.08 %/% at ss_cold but +2.96 %/% at ss and lost the loop at the hot corners.
+   #. The filtered header gate left it at 0.773 %/%.
+   #. The resistor-degenerated reference cut it to 0.12 %/% but pushed 0.293 %/% at ss, because its current follows rscale.
+
+   The row is still missed after more than three attempts. Its best figure in the product is 0.773 %/%, and the best seen is 0.12 %/% with a reference that is not in the product. At -40 °C and 0.665 V the replica is left 23 mV from triode and the amplifier's diode-side input is in triode, so the amplifier's offset moves with the supply. A fix needs the replica's drain regulated to the DCO's rail or a header whose current does not depend on its drain voltage, which changes the ports of the bias or the DCO.
+
+review_temperature_drift
+   Best figure in the product: 141 fine units from -40 to 125 °C at fixed codes (tt, 0.7 V, the 5 GHz code), against 16 u. Six attempts are on record (Blocks, DCO drift over temperature, and Loop logic):
+
+   #. A triode in series with a resistor (6 to 24 fins, 200 to 1500 Ω) held 125 °C but lost 9 to 12 % of current at -40 °C.
+   #. A resistor from va to vss had the wrong sign, and one from vb to vss beside the triode kept the triode's hot bend.
+   #. Rdeg (3 kΩ) with Rvb (52 kΩ) held the code within 2.6 / 6.6 / 5.7 u at tt / ss / ff, but the DCO pushed 0.293 %/% at ss and 0.98 %/% at ss_lowrc.
+   #. Wider headers (720 to 9600 fins) gained only about 0.05 V of margin per doubling.
+   #. Rdeg and Rvb scaled by 1.25 with a 4800-fin header met pushing at ss and ss_lowrc, but the code drifted 37 u at tt and band 31 at ss_cold ended only 1.4 % above 6.18 GHz.
+   #. In the logic, gear 5's integral step of 1/128 u let the cold ramp pass, and the hot ramp stays a listed miss at 20.4 ps.
+
+   The row is still missed after more than three attempts. The best seen is 2.6 / 6.6 / 5.7 u with the resistor reference, which is not in the product because it breaks pushing at ss. On the fitted tables the ramps lose lock when the fine code reaches the band's end (the hot ramp in 9 of 9 corner and N cells, the cold ramp in 6 of 9), and auto-relock recovered 69 of the 74 runs that lost lock (``make sweep PARTS=cold,ramps``). The filtered gate's leakage offset (0.76 mV at tt, 1.6 mV at ss) is a further slow drift, not yet measured. The architecture sets 16 u at the N = 16 lock code at tt, ss and ff, with a band hop in TRACK as the backstop (design review, finding U2), which is later work.
+
+block_goals
+   signoff's [[goal]] takes only the figures of specification rows, so the model bench's bias start and settling, detector offset and resolve time and fit error cannot be bounded by goals. One attempt is on record: goals on the fits came with the model bench (11f86a0) and were taken out again (5aefe6f). The model bench prints those figures at every corner, and the datasheet sets them beside the plan's budgets. The prescaler and counter benches stay make targets, run by hand. The row is a limit of the tool.
+
+ci_time
+   Best figure: 71 minutes for the clean-clone CI run of a5c959f on this machine, within the plan's 80 and over the specification's aim of 30 (CI run time). Five attempts that cut a bench's time are on record:
+
+   #. The DCO table settles in rounds from plain decks, and its rail finder and mid-fine series were shortened (42.7 to 24.8 CPU-minutes at tt under the same load, and about 42 to 30.7 at ff by hand).
+   #. The loop bench runs the specification's two runs in place of the whole loop, and its fit measures only the bench's band and its neighbours (10.8 to 7.0 CPU-minutes at tt for the fit).
+   #. The spine bench holds each table code on a line of its own and finds each comparator toggle in one run (45.7 to 17.4 CPU-minutes at tt by hand).
+   #. The layout fault became the constraint check, about 1 minute against about 50 for a whole flow.
+   #. The flow runs at four threads.
+
+   The run still misses the aim after more than three attempts. The flow set its critical path, and the loop bench ran at 27.8 to 29.3 CPU-minutes a corner. In the two stopped runs of c67afbc and 61885c6 the unchanged DCO bench took up to 34.2 CPU-minutes against 24.3, so this machine's throughput varied by about 40 % between runs.
+
+dco_bench_load
+   The DCO bench and the fits load the DCO with an inverter of 3 and 3 fins on its own supply, not with the prescaler and div2. One attempt is on record (Loop bench, DCO bench load with div2): an inverter of their clock-pin fins (17 n, 15 p) stopped the fit's rail finder at ff on a time step too small and a singular matrix, and a fit point at tt on a time step too small, twice each, so the stand-in was put back. The loop bench drives the real prescaler and div2 and scales the model to its probe, so the loop and the model see the real load, and the DCO bench's figures do not.
+
+delay_coarse_step
+   Best figure: 12.51 to 12.67 ps at ss and 7.29 to 7.34 ps at ff against the plan's 8 to 12 ps (9.37 to 9.49 ps at tt). One attempt is on record (Spine, coarse step across corners): the buffer was sized to centre the step across the corners. A static buffer's delay moves about 1.8:1 from ff to ss, so no single size holds 8 to 12 ps at both ends. A cell compensated for process, voltage and temperature was not tried. The deskew range and the fine step limit hold.
+
+spine_duty
+   Stretch rows. Best figure: 47.1 / 45.8 / 47.6 % at tt / ss / ff (spine bench, clean-clone CI run of a5c959f) against 50 ± 2 %. Three attempts are on record (Spine):
+
+   #. div2's third stage was resized, which took its own duty from 47.7 to 49.4 % to 49.8 to 50.2 %.
+   #. The line's output stage became 12+12 fins behind a 4+4-fin driver, which took the trunk ends from 45.4 / 34.6 / 47.5 % to 46.9 / 44.7 / 47.7 %.
+   #. The output stage became 20+20 fins behind a 6+6-fin driver, made for the doubled wire loads, and the duty stayed near 47 % (47.1 / 45.8 / 47.6 %).
+
+   The rows are still missed after three attempts. The rest comes from the delay line's own output, whose high time at 3 GHz is 155.8 to 157.4 ps against the root's 167.1 to 167.8 ps at every corner. The cause in the select tree's series stacks or in the fine node's uneven gate loads is not separated. Stretch rows gate nothing.
