@@ -21,7 +21,7 @@ Findings on the plan
      - A 3.2 to 8.0 GHz range at typical, shifted by the usual ±25% over process, misses 3.88 GHz at ff and 6.18 GHz at ss, so the band search fails at ff with N = 16 and at ss with N = 24.
      - high
      - The range is at least 2.9:1 at typical, with its ends placed from the measured shift of the first-cut DCO at ss, ff and the crossings. The prescaler counts to 1.1 times the top band at every corner.
-     - DCO bench rows ``dco_low_end`` and ``dco_high_end`` at tt, ss and ff (met by hand, and run in CI); prescaler bench ``fmax_ghz`` at tt, ss and ff (at least 18 GHz, run by hand; the bench carries no locked row, so CI does not run it); DCO bench at the crossings ss_cold, ff_hot, ss_lowrc and ff_highrc (run by hand; lowest frequency 2.47 to 3.30 GHz and highest 6.82 to 10.33 GHz, README crossings table).
+     - DCO bench rows ``dco_low_end`` and ``dco_high_end`` at tt, ss and ff (met by hand, and run in CI); prescaler bench ``fmax_ghz`` at tt, ss and ff (at least 18 GHz, run by hand; the bench carries no locked row, so CI does not run it); DCO bench at the crossings ss_cold, ff_hot, ss_lowrc and ff_highrc (run by hand; lowest frequency 2.47 to 3.30 GHz and highest 6.82 to 10.33 GHz, datasheet, Crossings).
    * - 2
      - With cal_fail decided at mid fine, a target that band 0 or 31 reaches only near a fine end is declared out of range, although the loop could lock there.
      - high
@@ -51,7 +51,7 @@ Findings on the plan
      - The benches rerun the DCO sweep nine times with long settling, far over the CI budget.
      - high
      - Loop and model benches fit from reduced sets, rails and bias are preset with .ic, points run in parallel, and each bench's CPU time is recorded.
-     - CPU time per bench in the README's results table (recorded from the runs named there).
+     - CPU time per bench in the design notes (CI run time), recorded inside the clean-clone CI run of a5c959f.
    * - 8
      - The sigma-delta's share and a gear-5 step below the ring's random walk push integrated jitter towards the limit.
      - medium
@@ -158,4 +158,44 @@ Findings on revision 3
      - With caps of 20, 15, 15 and 15 CPU-minutes, CI holds 18 runs of at least 15 minutes, so three must share a core and no schedule ends under 45 minutes.
      - medium
      - The benches that the faults rerun are capped at 24 CPU-minutes a corner on the landing machine (dco 40, loop 30), and each bench's CPU is measured inside a full CI run.
-     - Clean-clone CI run of a5c959f on this machine (README): 71 minutes in all, 52 of them in the specification's rows and 15 in the four faults. Per corner (tt / ss / ff) the dco bench took 21.4 / 19.9 / 24.3 CPU-minutes, the model bench 17.6 / 16.2 / 20.9, the spine bench 16.2 / 14.9 / 18.4 and the loop bench 27.8 / 29.3 / 29.0, each within its cap. The flow, at about 24.9 minutes of wall time, is now the longest run (pending list).
+     - Clean-clone CI run of a5c959f on this machine (design notes, CI run time): 71 minutes in all, 52 of them in the specification's rows and 15 in the four faults. Per corner (tt / ss / ff) the dco bench took 21.4 / 19.9 / 24.3 CPU-minutes, the model bench 17.6 / 16.2 / 20.9, the spine bench 16.2 / 14.9 / 18.4 and the loop bench 27.8 / 29.3 / 29.0, each within its cap. The flow, at about 24.9 minutes of wall time, is now the longest run (pending list).
+
+Findings on revision 4
+----------------------
+
+Revision 4 followed the first complete build. One reviewer with only the specification and the plan worked its cases by hand from the plan's figures and those of the design notes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - U1
+     - With 0.1 %/% of pushing from DC to 100 MHz, 7 mV (1.05 % of 0.665 V) moves the frequency by 0.105 %, and a 10 MHz ripple then swings the DCO's phase by 33 ps pp, which the loop cannot reduce near its own bandwidth (about 42 ps with its peak). A lower jitter-transfer peak needs Ki near 1/512 u, whose slew of 0.08 % a microsecond is eight times short of the 0.66 % a microsecond that 1 MHz needs. An insertion delay of 450 ps gives 9.5 to 10.1 ps, over the spine's 9 ps share.
+     - high
+     - The header is regulated up to where the rail's capacitor takes over, about 0.03 %/% at 1 to 30 MHz. The ripple targets are 12 ps pp from 30 to 500 MHz and 25 ps pp from 1 to 10 MHz, the peak is lowered only together with the supply rejection, and the insertion delay is at most 420 ps at ss with doubled wires.
+     - Later work, not yet run: ``make ripple`` at 1, 3, 10, 30, 100 and 500 MHz at tt, ss and ff with doubled wires, the DCO bench's pushing at 1, 10 and 30 MHz, and the spine bench's insertion delay with doubled wires. Today's figures stand in ``signoff/pending`` (``ripple_low_frequency``, ``wires``).
+   * - U2
+     - A drift target of 16 u at the 5 GHz code is about 20 u at N = 16, because the fine unit is a fixed step of period (0.155 % at 5 GHz, 0.124 % at 4 GHz) while the drift is the same share of frequency at every code. With one count of preset error (3.1 u at N = 16) about 19.5 u are left, so the fine code reaches its end. A band hop from gear 3 with lock held is 1.5 to 2.3 u off and walks the phase by 3.4 to 8.8 ps a cycle for 32 to 83 cycles.
+     - high
+     - The drift target is set at the N = 16 lock code and measured at the lock codes of N = 16, 20 and 24, with the header gate's leakage offset counted. A hop, if one is needed, follows R5: a relock from gear 2 with lock low and deskew frozen.
+     - Later work, not yet run: the drift bench at the three lock codes at tt, ss and ff, the ramps of ``make sweep`` at N = 16, and a logic bench case with a hop once one is built. Today's drift stands in ``signoff/pending`` (``review_temperature_drift``).
+   * - U3
+     - With 16 fine steps spanning R coarse steps, a carry from fine 16 to the carry count k = 3 moves the delay by C(1 − 13R/16), which is -0.17C to -0.29C for R = 1.44 to 1.59 and about -5 ps at ss with doubled wires. B's positions then step back at every carry, and the two-state midpoint loads several ps of skew (T2 again).
+     - medium
+     - k is placed near n + 1 − n/R (6 for 16 steps), with R held in the window that one k serves at every corner and wire load, or k is taken from the measured table.
+     - Later work, not yet run, because the line still has 8 fine steps: ``tb_deskew`` carries in both directions on 16-step tables with R = 1.3, 1.44 and 1.6, and the spine bench's carry run and worst skew over seeds that straddle a carry, at ss with doubled wires.
+   * - U4
+     - A load flag formed inside the falling-edge flop's stage still drives the rising-edge fine and fraction registers from a falling-edge flop in half a period, which the crossing rule forbids. The toggle taken one edge later adds up to 1 ns at N = 16 and takes the latency to about 1.5 to 1.62 cycles, past the 1.5 cycles on which finding 4 fitted the gear table.
+     - medium
+     - Only two ways hold: the toggle one edge later with the gear table and the bench's Ki refitted at N = 16's latency, or a constraint at the lock rate with a case showing that a word captured wrong during SEARCH never reaches a count or the preset. The second is taken. The load and word paths of the crossing are constrained at div4_clk 1.75 GHz (571.4 ps), because the word changes only at the lock rate, and the crossing's latency is unchanged.
+     - The flow bench's setup slack at slow and fast with the lock-rate constraint, the logic bench case for a word captured wrong while div4_clk runs faster during SEARCH, and the model bench's print of the fastest div4_clk rate at which a word change was loaded, in the clean-clone CI run of RUN-OF-THIS-ROUND.
+   * - U5
+     - Ten detector seeds, each searched for its own offset in about 14 ngspice runs, add 5 to 40 CPU-minutes to a loop bench that already takes 27.8 to 38.9 against its cap of 30.
+     - medium
+     - Ten seeded detector copies in one deck are driven by one staircase of ref-to-div delay, and each copy's toggle is read from the same run. phase_error_ps becomes the settling run's mean plus the worst seed's offset change, with both signs judged.
+     - The loop bench at tt, ss and ff, with its CPU by part, in the clean-clone CI run of RUN-OF-THIS-ROUND.
