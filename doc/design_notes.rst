@@ -501,7 +501,7 @@ DCO and model benches at ff after the changes
 
    Pushing is the largest of 32 band differences that scatter by about 0.01 %/% (0.0001 to 0.0181 %/% at ff), so it moves by that much whenever a point settles from another preset. The model's jitter shares moved far more than its total (DCO white 0.746 to 0.593 ps, flicker 0.705 to 0.448, bang-bang 0.398 to 0.600) and its supply-step excursion by 25 %, for a 0.9 % change of the white jitter estimate and a 0.3 % change of the dither unit. One seeded model run does not resolve those figures to better than that.
 
-   At ss the DCO bench took 26.0 CPU-minutes by hand (``python3 bench/run.py dco --corner ss --workers 1``, 149 runs for 133 points), against 32.8 in the clean-clone CI run of b3fce04. The finder's slope was -0.080, where the anchors' secants had given -0.084, and band 26, which is not an anchor, was the one nearest 5 GHz. Its figures agree with that CI run's at the digits the README gives: fmin 2.45946 GHz, fmax 6.7956 GHz, overlap 6.62359 %, pushing 0.05049 %/%, power 0.496 mW and 100 MHz pushing 0.0152 %/%. The DCO bench at tt and the model bench at tt and ss were not run after the changes.
+   At ss the DCO bench took 26.0 CPU-minutes by hand (``python3 bench/run.py dco --corner ss --workers 1``, 149 runs for 133 points), against 32.8 in the clean-clone CI run of b3fce04. The finder's slope was -0.080, where the anchors' secants had given -0.084, and band 26, which is not an anchor, was the one nearest 5 GHz. Its figures agree with that CI run's: fmin 2.45946 GHz, fmax 6.7956 GHz, overlap 6.62359 %, pushing 0.05049 %/%, power 0.496 mW and 100 MHz pushing 0.0152 %/%. The DCO bench at tt and the model bench at tt and ss were not run after the changes.
 
 Model bench over its CPU cap (open)
    At 22.6 CPU-minutes by hand the model bench is under its cap of 24 but over the 21 aimed at for a loaded CI run. The rest is in runs whose length sets what they measure: the noise estimate's impulse-sensitivity run (3.2), the spine insertion runs (4.3), the detector fit (3.7) and the ripple point (1.2 to 1.6).

@@ -53,7 +53,7 @@ The figures come from the clean-clone CI run of a5c959f, the last one that ended
 
 ### Wire loads doubled
 
-`make wires` reran every bench of a specification row at every corner with every local wire capacitance doubled (wscale = 2), on 01c224d, with the loop at ff run again by hand on c67afbc with an 18-cycle step run. The spine deck still used the gear method in those runs. Every figure came out, and two rows miss at ss. The table gives each row at its worst corner, and every figure is in the datasheet.
+`make wires` reran every bench of a specification row at every corner with every local wire capacitance doubled (wscale = 2), on 01c224d, with the loop at ff run again by hand on c67afbc with an 18-cycle step run. The spine deck used the gear method in those runs and has since gone back to the trapezoidal rule. Every figure came out, and two rows miss at ss. The table gives each row at its worst corner, and every figure is in the datasheet.
 
 | row | worst figure | margin | corner |
 |---|---|---|---|
@@ -97,16 +97,16 @@ The DCO misses its pushing row at ss_cold because the bias replica sits near tri
 
 ## Getting started
 
-The project needs CMake, a C++17 compiler, Python 3.11 with numpy, Verilator 5, Icarus Verilog, ngspice 45 with OSDI and d_cosim, and the ASAP7 kit under `$PDK_ROOT`. `.ci/run` installs what is missing from the distribution's packages, but Debian's ngspice package is 44.2, so ngspice 45 must be built where it is missing. From a clean clone:
+The project needs CMake, a C++17 compiler, Python 3.11 with numpy, Verilator 5, Icarus Verilog, ngspice 45 with OSDI and d_cosim, and the ASAP7 kit under `$PDK_ROOT`. `.ci/run` installs what is missing from the distribution's packages, but Debian's ngspice package (44.2 in trixie) is older, so ngspice 45 must be built where it is missing. From a clean clone:
 
 ```
-make -j4 all     # measurements, loop model, RTL tests and co-simulation library, under build/
-make -j4 test    # unit tests of the measurements, the loop logic, the model and the bench scripts
+make -j4 all     # measurements, loop model and co-simulation library, under build/
+make -j4 test    # RTL tests, and unit tests of the measurements, the model and the bench scripts
 ```
 
 | target | runs |
 |---|---|
-| `make loop CORNER=ss N=24` | the whole PLL on transistors for 60 reference cycles (tt, N = 20 by default; about 50 CPU-minutes) |
+| `make loop CORNER=ss N=24` | the whole PLL on transistors for 60 reference cycles (tt and N = 20 by default, about 50 CPU-minutes) |
 | `make blocks CORNER=tt` | every block bench at one corner or crossing |
 | `make spine CORNER=tt` | the spine bench: delay line steps, comparator offsets over 10 seeds, deskew, carries and start from an unpowered supply |
 | `make flow`, `make flow-check` | the logic through the stock OpenROAD flow, or only its constraints on the synthesised netlist |
@@ -119,7 +119,7 @@ make -j4 test    # unit tests of the measurements, the loop logic, the model and
 
 ## Sign-off
 
-The project is signed off by `signoff`, a tool installed on the machine that the project needs and does not contain. `signoff run signoff/dart_spine.toml` runs the DCO, loop, model and spine benches at the typical, slow and fast corners of the locked limits, and the logic bench and the flow once, and judges each figure. It then plants four faults in copies of the project, each of which must be caught:
+The project is signed off by `signoff`, a tool that the project needs and does not contain, installed on the machine. `signoff run signoff/dart_spine.toml` runs the DCO, loop, model and spine benches at the typical, slow and fast corners of the locked limits, and the logic bench and the flow once, and judges each figure. It then plants four faults in copies of the project, each of which must be caught:
 
 | fault | caught by |
 |---|---|
