@@ -32,7 +32,8 @@ Loop::Loop(const Parameters& parameters, Logic& logic, const Settings& settings)
       settings_(settings),
       noise_(parameters.white_jitter, parameters.flicker_l1mhz_dbc, settings.carrier_hz, 4 / settings.carrier_hz,
              settings.seed * 2 + 1, parameters.header_fm_variances),
-      detector_random_(settings.seed * 2 + 2)
+      detector_random_(settings.seed * 2 + 2),
+      capture_random_(settings.seed ^ 0x9E3779B97F4A7C15u)
 {
     if (settings.prescaler_phase < 1 || settings.prescaler_phase > 4)
         throw meas::Error("the prescaler phase must be 1 to 4 DCO cycles");
@@ -117,6 +118,7 @@ void Loop::start_dco()
     dco_running_ = true;
     div4_high_ = false;
     counter_ = settings_.counter_start;
+    last_div4_rise_ = -never;
     int band = clamp_code(logic_.out.band, band_count - 1);
     int fine = clamp_code(logic_.out.fine, fine_count - 1);
     double period = period_[band][fine] / frequency_factor(now_);
@@ -234,9 +236,26 @@ void Loop::reference_fall()
 
 void Loop::div4_rise()
 {
+    if (disturbance.wrong_capture && !(disturbance.capture_period > 0 && std::isfinite(disturbance.capture_period)))
+        throw meas::Error("the wrong-capture period must be positive and finite, not " +
+                          std::to_string(disturbance.capture_period) + " s");
+
+    bool load = logic_.crossing_load();
+    std::uint32_t word = logic_.crossing_word();
+    double interval = last_div4_rise_ > -never ? now_ - last_div4_rise_ : div4_period_;
+    last_div4_rise_ = now_;
+
     logic_.in.div4_clk = true;
     logic_.eval();
     div4_high_ = true;
+
+    // a changed word at a load
+    if (load && word_loaded_ && word != loaded_word_)
+        word_changed(interval);
+    if (load) {
+        word_loaded_ = true;
+        loaded_word_ = word;
+    }
 
     int modulus = 4 + clamp_code(logic_.out.n_sel, 2);
     if (++counter_ >= modulus) {
@@ -274,6 +293,23 @@ void Loop::div4_rise()
         next_div4_fall_ = now_ + 0.5 * (divider_target_ - now_);
         divider_target_ = never;
     }
+}
+
+void Loop::word_changed(double interval)
+{
+    const Disturbance& d = disturbance;
+    ++word_changes_.loads;
+    word_changes_.rate_max = std::max(word_changes_.rate_max, 1 / interval);
+    if (!d.wrong_capture || interval >= d.capture_period)
+        return;
+
+    // any pattern of the bank's elements and any fraction, held until the next load
+    std::uniform_int_distribution<std::uint32_t> code(0, 0x3FF);
+    std::uint32_t fine = code(capture_random_);
+    std::uint32_t fraction = code(capture_random_);
+    logic_.overwrite_fine(fine, fraction);
+    logic_.eval();
+    ++word_changes_.wrong;
 }
 
 void Loop::div4_fall()

@@ -31,6 +31,20 @@ struct Disturbance {
     double ripple_hz = 0;
     double ripple_start = never;
     double ripple_pushing = 0;
+
+    // The word crossing's load and word paths are timed at the lock rate only. With wrong_capture set, every
+    // load of a changed word while div4_clk's last period is shorter than capture_period leaves the fine and
+    // fraction registers at seeded random codes until the next load.
+    bool wrong_capture = false;
+    double capture_period = 1 / 1.75e9;
+};
+
+// loads of a changed word into the div4_clk registers
+struct WordChanges {
+    long loads = 0;
+    long wrong = 0;
+    // fastest div4_clk rate at such a load, in Hz
+    double rate_max = 0;
 };
 
 struct Settings {
@@ -92,6 +106,7 @@ public:
 
     double now() const { return now_; }
     const Cycle& last() const { return record_; }
+    const WordChanges& word_changes() const { return word_changes_; }
 
     Disturbance disturbance;
 
@@ -107,6 +122,7 @@ private:
     void reference_fall();
     void div4_rise();
     void div4_fall();
+    void word_changed(double interval);
     void start_dco();
     double frequency_factor(double time) const;
     double ripple_factor(double time) const;
@@ -120,6 +136,7 @@ private:
     std::mt19937_64 detector_random_;
     double pushing_ = 0;
     std::uniform_real_distribution<double> uniform_{0.0, 1.0};
+    std::mt19937_64 capture_random_;
 
     // periods with the dither off and on, [band][fine units]
     std::array<std::array<double, fine_count>, band_count> period_{};
@@ -137,6 +154,10 @@ private:
     double next_div4_rise_ = never;
     double next_div4_fall_ = never;
     double div4_period_ = 0;
+    double last_div4_rise_ = -never;
+    bool word_loaded_ = false;
+    std::uint32_t loaded_word_ = 0;
+    WordChanges word_changes_;
     int counter_ = 0;
     double divider_target_ = never;
     std::array<double, 4> div_rises_{};

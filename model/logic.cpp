@@ -2,8 +2,8 @@
 
 #include <verilated.h>
 
-
 #include "Vpll_top.h"
+#include "Vpll_top___024root.h"
 
 namespace model {
 
@@ -72,7 +72,21 @@ public:
         out.gear = top_->gear;
     }
 
+    // these signals are made public by model/pll_top.vlt
+    bool crossing_load() const override { return root()->pll_top__DOT__u_core__DOT__u_word_cdc__DOT__load; }
+    std::uint32_t crossing_word() const override { return root()->pll_top__DOT__u_core__DOT__u_word_cdc__DOT__word; }
+    int search_count() const override { return root()->pll_top__DOT__u_core__DOT__u_search__DOT__last_count; }
+    std::uint32_t search_word() const override { return root()->pll_top__DOT__u_core__DOT__u_search__DOT__word; }
+
+    void overwrite_fine(std::uint32_t code, std::uint32_t fraction) override
+    {
+        root()->pll_top__DOT__u_core__DOT__u_fine__DOT__fine = static_cast<std::uint16_t>(code & 0x3FF);
+        root()->pll_top__DOT__u_core__DOT__u_fine__DOT__fraction = static_cast<std::uint16_t>(fraction & 0x3FF);
+    }
+
 private:
+    Vpll_top___024root* root() const { return top_->rootp; }
+
     std::unique_ptr<VerilatedContext> context_;
     std::unique_ptr<Vpll_top> top_;
 };

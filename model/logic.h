@@ -77,6 +77,16 @@ public:
     virtual ~Logic() = default;
     virtual void eval() = 0;
 
+    // the word crossing's load and word as the next div4_clk rise sees them, and the search's own registers
+    virtual bool crossing_load() const = 0;
+    virtual std::uint32_t crossing_word() const = 0;
+    virtual int search_count() const = 0;
+    virtual std::uint32_t search_word() const = 0;
+
+    // the fine encoder's registers written directly, as a capture that failed setup would leave them;
+    // eval() must follow
+    virtual void overwrite_fine(std::uint32_t code, std::uint32_t fraction) = 0;
+
     LogicInputs in;
     LogicOutputs out;
 };

@@ -182,3 +182,66 @@ TEST_CASE(supply_step_pushes_through_the_larger_pushing)
         CHECK_NEAR(4 * parameters.period[16][32] / period - 1, pushing * 0.01, pushing * 0.01 * 0.01);
     }
 }
+
+namespace {
+
+// the open-loop override at the band with fine 20u, then 40u; the word change of each write is loaded at
+// the band's rate
+struct Overridden {
+    WordChanges changes;
+    std::vector<int> fines;
+};
+
+Overridden overridden(int band, bool wrong_capture, double capture_period = 1 / 1.75e9)
+{
+    auto parameters = cases::parameters("nominal");
+    auto run = make_run(parameters, quiet(), 1);
+    Loop& loop = *run.loop;
+    release_reset(loop);
+    for (int count = 0; count < 20 && !loop.last().dco_running; ++count)
+        loop.cycle();
+    loop.disturbance.wrong_capture = wrong_capture;
+    loop.disturbance.capture_period = capture_period;
+    Overridden result;
+    for (std::uint32_t units : {20u, 40u}) {
+        loop.write(reg::override_codes, 1u | static_cast<std::uint32_t>(band) << 1 | 1u << 6 | (units << 10) << 7);
+        for (int count = 0; count < 6; ++count)
+            result.fines.push_back(loop.cycle().fine);
+    }
+    result.changes = loop.word_changes();
+    return result;
+}
+
+}  // namespace
+
+TEST_CASE(word_change_at_a_fast_rate_is_captured_wrong)
+{
+    // band 31 runs div4_clk near 2.4 GHz and band 5 near 0.9 GHz, on either side of 1.75 GHz; both changes are
+    // loaded at the band's rate, the faster one at fine 32u before the first write
+    auto parameters = cases::parameters("nominal");
+    for (int band : {31, 5}) {
+        auto clean = overridden(band, false);
+        auto disturbed = overridden(band, true);
+        CHECK(clean.changes.loads == 2);
+        CHECK(disturbed.changes.loads == 2);
+        CHECK(clean.changes.wrong == 0);
+        CHECK(disturbed.changes.wrong == (band == 31 ? 2 : 0));
+        CHECK_NEAR(clean.changes.rate_max, 0.25 / parameters.period[band][32], 0.0025 / parameters.period[band][32]);
+
+        // each wrong code holds for one reference cycle, and the loop's own codes return after it
+        int differing = 0;
+        for (std::size_t index = 0; index < clean.fines.size(); ++index)
+            differing += clean.fines[index] != disturbed.fines[index] ? 1 : 0;
+        CHECK(differing <= disturbed.changes.wrong);
+        CHECK(differing >= (band == 31 ? 1 : 0));
+        CHECK(disturbed.fines.back() == 40);
+    }
+}
+
+TEST_CASE(wrong_capture_needs_a_positive_period)
+{
+    CHECK_FAILS(overridden(31, true, 0), "wrong-capture period");
+    CHECK_FAILS(overridden(31, true, -1e-9), "wrong-capture period");
+    auto off = overridden(31, false, 0);
+    CHECK(off.changes.wrong == 0);
+}
