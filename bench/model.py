@@ -16,7 +16,7 @@ MODEL = Path(os.environ.get("DART_MODEL", ROOT / "build" / "bin" / "dart_model")
 SAMPLES_N = 20
 
 RUNS = {
-    "cold": (["cold"], ("lock_us", "unlocked", "starts")),
+    "cold": (["cold"], ("lock_us", "unlocked", "starts", "word_change_max_ghz")),
     "jitter": (["jitter", "--n", str(SAMPLES_N)],
                ("jitter_ps", "jitter_dco_white_ps", "jitter_dco_flicker_ps", "jitter_detector_ps",
                 "jitter_sigma_delta_ps", "jitter_bang_bang_ps", "bandwidth_mhz")),
@@ -25,6 +25,9 @@ RUNS = {
                ("ripple_jitter_ps", "ripple_dco_ps", "ripple_spine_ps", "ripple_loop_ps", "ripple_total_ps",
                 "ripple_total_dco_ps", "ripple_total_spine_ps", "ripple_total_loop_ps", "ripple_end")),
 }
+
+# div4_clk rate at which the SDC times the word crossing's load and word paths
+WORD_CHANGE_LIMIT_GHZ = 1.75
 
 # supply step of the spine's delay against vdd, and the trunk ends in the spine deck's answer
 SPINE_STEP = 0.01
@@ -220,8 +223,9 @@ def main(corner=None, workers=None, argv=()):
                  f"with the supply, noise sources off; {(fit.children_cpu() - ripple_start) / 60:.2f} "
                  f"CPU-minutes of the model")
     note(f"cold starts: {figures['starts']:g}, unlocked {figures['unlocked']:g}")
-    for name in ("lock_us", "unlocked", "jitter_ps", "jitter_dco_white_ps", "jitter_dco_flicker_ps",
-                 "jitter_detector_ps", "jitter_sigma_delta_ps", "jitter_bang_bang_ps", "bandwidth_mhz",
+    for name in ("lock_us", "unlocked", "word_change_max_ghz", "jitter_ps", "jitter_dco_white_ps",
+                 "jitter_dco_flicker_ps", "jitter_detector_ps", "jitter_sigma_delta_ps", "jitter_bang_bang_ps",
+                 "bandwidth_mhz",
                  "step_excursion_ps", "step_lock_held", "jitter_locked", "supply_step_locked",
                  "ripple_jitter_ps", "ripple_dco_ps", "ripple_spine_ps", "ripple_loop_ps", "ripple_total_ps",
                  "ripple_total_dco_ps", "ripple_total_spine_ps", "ripple_total_loop_ps"):
@@ -229,3 +233,9 @@ def main(corner=None, workers=None, argv=()):
             figure(name, figures[name])
     note(f"model bench at {bench.corner}: {fitted / 60:.1f} CPU-minutes of fits, "
          f"{(fit.children_cpu() - start) / 60:.1f} in all")
+
+    # The crossing's exception holds only while every word change is loaded at or below the lock rate, so a
+    # faster one fails the bench.
+    if figures["word_change_max_ghz"] > WORD_CHANGE_LIMIT_GHZ:
+        fail(f"a word change was loaded at {figures['word_change_max_ghz']:.3f} GHz of div4_clk in the cold starts, "
+             f"above the {WORD_CHANGE_LIMIT_GHZ} GHz at which the SDC times the word crossing")

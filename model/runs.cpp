@@ -407,7 +407,7 @@ Figures cold_starts(const Parameters& parameters, long starts, std::uint64_t see
     if (starts < 1)
         throw Error("--starts must be at least 1");
     const double limit_us = cold_limit_cycles * reference_period * 1e6;
-    double worst = 0, total = 0;
+    double worst = 0, total = 0, change_rate = 0;
     long unlocked = 0, failed = 0, false_locks = 0, count = 0;
     Figures per_divide;
     for (int divide : {16, 20, 24}) {
@@ -442,6 +442,7 @@ Figures cold_starts(const Parameters& parameters, long starts, std::uint64_t see
                 }
             }
             failed += cal_fail ? 1 : 0;
+            change_rate = std::max(change_rate, loop.word_changes().rate_max);
             worst = std::max(worst, lock_us);
             divide_worst = std::max(divide_worst, lock_us);
             total += lock_us;
@@ -453,7 +454,8 @@ Figures cold_starts(const Parameters& parameters, long starts, std::uint64_t see
     Figures figures = {{"lock_us", worst}, {"lock_us_mean", total / static_cast<double>(count)},
                        {"unlocked", static_cast<double>(unlocked)}, {"cal_fail", static_cast<double>(failed)},
                        {"false_locks", static_cast<double>(false_locks)},
-                       {"starts", static_cast<double>(count)}, {"limit_us", limit_us}};
+                       {"starts", static_cast<double>(count)}, {"limit_us", limit_us},
+                       {"word_change_max_ghz", change_rate / 1e9}};
     figures.insert(figures.end(), per_divide.begin(), per_divide.end());
     return figures;
 }

@@ -96,6 +96,17 @@ TEST_CASE(step_starts_in_track)
               " --cycles 12").status != 0);
 }
 
+TEST_CASE(cold_starts_give_the_fastest_word_change)
+{
+    // the word changes only near the lock rate, and N = 24 locks div4_clk at 1.5 GHz
+    std::string params = std::string(MODEL_LOGIC_CASES) + "/nominal.params";
+    auto result = run("cold --params " + params + " --starts 1");
+    CHECK(result.status == 0);
+    CHECK(result.figures.count("word_change_max_ghz") == 1);
+    CHECK(result.figures["word_change_max_ghz"] > 1.45);
+    CHECK(result.figures["word_change_max_ghz"] < 1.75);
+}
+
 TEST_CASE(bad_commands_fail)
 {
     std::string params = std::string(MODEL_LOGIC_CASES) + "/nominal.params";
