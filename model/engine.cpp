@@ -107,6 +107,8 @@ Cycle Loop::cycle()
         } else {
             now_ = reference;
             reference_fall();
+            if (records)
+                records->push_back(record_);
             return record_;
         }
     }
@@ -150,6 +152,8 @@ void Loop::reference_rise()
     record_.gear = out.gear;
     record_.band = out.band;
     record_.fine = out.fine;
+    record_.search_count = logic_.search_count();
+    record_.search_word = logic_.search_word();
 
     // bias settling; the DCO stops with the bias
     if (out.bias_en && !bias_seen_) {
@@ -251,7 +255,7 @@ void Loop::div4_rise()
 
     // a changed word at a load
     if (load && word_loaded_ && word != loaded_word_)
-        word_changed(interval);
+        word_changed(word, interval);
     if (load) {
         word_loaded_ = true;
         loaded_word_ = word;
@@ -295,7 +299,7 @@ void Loop::div4_rise()
     }
 }
 
-void Loop::word_changed(double interval)
+void Loop::word_changed(std::uint32_t word, double interval)
 {
     const Disturbance& d = disturbance;
     ++word_changes_.loads;
@@ -303,9 +307,12 @@ void Loop::word_changed(double interval)
     if (!d.wrong_capture || interval >= d.capture_period)
         return;
 
-    // any pattern of the bank's elements and any fraction, held until the next load
+    // any pattern of the bank's elements that sets other units than the word, and any fraction, held until
+    // the next load
     std::uniform_int_distribution<std::uint32_t> code(0, 0x3FF);
     std::uint32_t fine = code(capture_random_);
+    while (fine_units(fine) == static_cast<int>(word >> 10))
+        fine = code(capture_random_);
     std::uint32_t fraction = code(capture_random_);
     logic_.overwrite_fine(fine, fraction);
     logic_.eval();

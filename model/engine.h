@@ -84,6 +84,8 @@ struct Cycle {
     int gear = 0;
     int band = 0;
     int fine = 0;
+    int search_count = 0;
+    std::uint32_t search_word = 0;
 };
 
 class Loop {
@@ -117,12 +119,15 @@ public:
     // every second DCO rise, as the spine's div2 makes them: the div4_clk rises and falls
     std::vector<double>* div2_rises = nullptr;
 
+    // every cycle's record, when set
+    std::vector<Cycle>* records = nullptr;
+
 private:
     void reference_rise();
     void reference_fall();
     void div4_rise();
     void div4_fall();
-    void word_changed(double interval);
+    void word_changed(std::uint32_t word, double interval);
     void start_dco();
     double frequency_factor(double time) const;
     double ripple_factor(double time) const;

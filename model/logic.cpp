@@ -78,10 +78,13 @@ public:
     int search_count() const override { return root()->pll_top__DOT__u_core__DOT__u_search__DOT__last_count; }
     std::uint32_t search_word() const override { return root()->pll_top__DOT__u_core__DOT__u_search__DOT__word; }
 
+    // Verilator keeps the fine register as the output port itself and the fraction register under the core's
+    // net. They are written there rather than made public, because public copies take other seeded start
+    // values and would move every seeded run of the model.
     void overwrite_fine(std::uint32_t code, std::uint32_t fraction) override
     {
-        root()->pll_top__DOT__u_core__DOT__u_fine__DOT__fine = static_cast<std::uint16_t>(code & 0x3FF);
-        root()->pll_top__DOT__u_core__DOT__u_fine__DOT__fraction = static_cast<std::uint16_t>(fraction & 0x3FF);
+        top_->fine = static_cast<std::uint16_t>(code & 0x3FF);
+        root()->pll_top__DOT__u_core__DOT__fraction = static_cast<std::uint16_t>(fraction & 0x3FF);
     }
 
 private:

@@ -5,6 +5,7 @@
 #include <iostream>
 #include <map>
 #include <sstream>
+#include <tuple>
 
 #include "deskew.h"
 #include "error.h"
@@ -34,6 +35,13 @@ const std::map<std::string, std::string>& listed_misses()
     static const std::map<std::string, std::string> misses = {
         {"temperature_ramp_hot", "at the measured drift (-15.6 % from 25 to 125 C over 40 us) gear 5 lags and the "
                                  "phase error reached 20.4 ps against 20"},
+        {"wrong_capture_relock_from_fast_band",
+         "the search's start loads mid fine at band 16 near 2.0 GHz of div4_clk, and the wrong code ends before "
+         "the first window opens, but the phase it leaves moves a later count (band 4) from 330 to 329 pulses"},
+        {"wrong_capture_fail_above_every_band",
+         "the fine-end load at band 0 near 1.94 GHz of div4_clk is captured wrong for a cycle that ends before the "
+         "window opens, but its phase advance moves the count from 461 to 460 pulses (target 256), so FAIL and "
+         "cal_fail are the same"},
     };
     return misses;
 }
@@ -625,6 +633,102 @@ std::string deskew_status(const std::string& folder)
     return "";
 }
 
+// a run of the loop written down as the decisions that a wrong capture must not reach: each trial's band and
+// the search's count register, the band and preset handed to ACQUIRE, cal_fail and lock
+struct Decisions {
+    std::vector<std::string> events;
+    WordChanges changes;
+};
+
+std::vector<std::string> decisions(const std::vector<Cycle>& records)
+{
+    std::vector<std::string> events;
+    Cycle previous;
+    for (std::size_t index = 0; index < records.size(); ++index) {
+        const Cycle& record = records[index];
+        std::string at = "cycle " + std::to_string(index) + ": ";
+        if (record.state == search_state &&
+            (previous.state != search_state || record.band != previous.band ||
+             record.search_count != previous.search_count))
+            events.push_back(at + "band " + std::to_string(record.band) + " count " +
+                             std::to_string(record.search_count));
+        if (record.state == acquire_state && previous.state != acquire_state)
+            events.push_back(at + "ACQUIRE in band " + std::to_string(record.band) + " preset " +
+                             text(record.search_word / 1024.0) + " u");
+        if (record.cal_fail != previous.cal_fail)
+            events.push_back(at + (record.cal_fail ? "cal_fail" : "cal_fail cleared"));
+        if (record.lock != previous.lock)
+            events.push_back(at + (record.lock ? "lock" : "lock lost"));
+        previous = record;
+    }
+    return events;
+}
+
+constexpr long capture_cycles = 3000;
+
+// after the cold start: nothing more, a 3% jump 100 cycles after lock, which the loss rules answer with a new
+// search, or N = 24 written 100 cycles into the search
+enum class Script { cold, relock, n_written };
+
+Decisions capture_run(const std::string& folder, const std::string& table, int divide, std::uint64_t seed,
+                      Script script, bool wrong_capture)
+{
+    Case bench(folder, table, divide, seed);
+    std::vector<Cycle> records;
+    Loop& loop = bench.loop();
+    loop.records = &records;
+    loop.disturbance.wrong_capture = wrong_capture;
+    bench.start();
+    if (script == Script::relock) {
+        bench.until_lock();
+        for (int count = 0; count < 100; ++count)
+            loop.cycle();
+        loop.disturbance.jump_time = loop.now();
+        loop.disturbance.jump = jump;
+    } else if (script == Script::n_written) {
+        for (long count = 0; count < 2000 && loop.last().state != search_state; ++count)
+            loop.cycle();
+        for (int count = 0; count < 100; ++count)
+            loop.cycle();
+        Registers registers;
+        registers.n_sel = n_select(24);
+        loop.write(reg::ctrl, registers.ctrl_word());
+    }
+    for (long count = 0; count < capture_cycles; ++count)
+        loop.cycle();
+    loop.records = nullptr;
+    return {decisions(records), loop.word_changes()};
+}
+
+// the same seeded run clean and with every fast load of a changed word captured wrong must take the same
+// decisions; a run written to load a word change above 1.75 GHz of div4_clk must really capture one wrong
+std::string wrong_capture(const std::string& folder, const std::string& name, const std::string& table, int divide,
+                          Script script, bool corrupts)
+{
+    std::uint64_t seed = 110 + static_cast<std::uint64_t>(divide);
+    auto clean = capture_run(folder, table, divide, seed, script, false);
+    auto disturbed = capture_run(folder, table, divide, seed, script, true);
+    std::cerr << "  " << name << ": " << clean.changes.loads << " word changes, fastest at "
+              << text(clean.changes.rate_max / 1e9) << " GHz of div4_clk; disturbed " << disturbed.changes.wrong
+              << " of " << disturbed.changes.loads << " captured wrong, fastest at "
+              << text(disturbed.changes.rate_max / 1e9) << " GHz\n";
+
+    if (clean.changes.wrong != 0)
+        return "the clean run captured a word wrong";
+    if (corrupts && disturbed.changes.wrong == 0)
+        return "no word change was captured wrong, so the run shows nothing";
+    if (clean.events.empty())
+        return "the run took no decision";
+    std::size_t count = std::min(clean.events.size(), disturbed.events.size());
+    for (std::size_t index = 0; index < count; ++index)
+        if (clean.events[index] != disturbed.events[index])
+            return "clean " + clean.events[index] + ", disturbed " + disturbed.events[index];
+    if (clean.events.size() != disturbed.events.size())
+        return "clean run " + std::to_string(clean.events.size()) + " decisions, disturbed " +
+               std::to_string(disturbed.events.size());
+    return "";
+}
+
 }  // namespace
 
 Figures logic_bench(const std::string& folder)
@@ -658,6 +762,25 @@ Figures logic_bench(const std::string& folder)
         {"deskew_freeze_on_loss", Body(deskew_freeze)},
         {"deskew_status", Body(deskew_status)},
     };
+
+    // the word crossing's wrong captures, each run clean and disturbed; the last two load a word change above
+    // 1.75 GHz of div4_clk
+    const std::vector<std::tuple<std::string, std::string, int, Script, bool>> captures = {
+        {"lock_n16", "nominal", 16, Script::cold, false},
+        {"lock_n20", "nominal", 20, Script::cold, false},
+        {"lock_n24", "nominal", 24, Script::cold, false},
+        {"end_band_low", "end_low", 16, Script::cold, false},
+        {"end_band_high", "end_high", 24, Script::cold, false},
+        {"target_beyond_bands", "beyond", 24, Script::cold, false},
+        {"n_written_in_search", "nominal", 20, Script::n_written, false},
+        {"relock", "nominal", 20, Script::relock, false},
+        {"relock_from_fast_band", "fast", 20, Script::relock, true},
+        {"fail_above_every_band", "above", 16, Script::cold, true},
+    };
+    for (const auto& [name, table, divide, script, corrupts] : captures)
+        cases.emplace_back("wrong_capture_" + name, Body([=](const std::string& f) {
+                               return wrong_capture(f, name, table, divide, script, corrupts);
+                           }));
 
     long failures = 0, misses = 0;
     for (const auto& [name, body] : cases) {

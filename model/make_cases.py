@@ -55,6 +55,9 @@ CASES = {
     "beyond": ("every band below 6.0 GHz: band 31 at fine 63 is 5.8 GHz",
                dict(NOMINAL, fzero=fzero_for(5.8e9, 31, 63)), {}),
     "no_bias": ("the nominal ring with a bias that never starts", NOMINAL, {"bias_settle_s": "none"}),
+    "fast": ("5.0 GHz at fine 32 of band 4, so that band 16 runs above 7 GHz",
+             dict(NOMINAL, fzero=fzero_for(5.0e9, 4, 32)), {}),
+    "above": ("every band above 7 GHz: band 0 at fine 0 is 7.2 GHz", dict(NOMINAL, fzero=7.2e9), {}),
 }
 
 

@@ -51,6 +51,12 @@ module pll_word_cdc
   // until this domain leaves reset the word is sampled on every edge; it is
   // still the static preset then, because the loop takes its first decision
   // on the fourth reference edge after rst_n rises
+  //
+  // The load and word paths to the fine and fraction registers are timed at
+  // the lock rate (div4_clk 1.75 GHz, half a period 285.7 ps), not at the
+  // band search's top rate. The word only changes near the lock rate,
+  // because SEARCH holds mid fine while it moves the band and loads a fine
+  // end only when the target lies beyond that band.
   assign load = !running || toggle_sync != toggle_seen;
 
 endmodule
