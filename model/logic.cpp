@@ -72,11 +72,18 @@ public:
         out.gear = top_->gear;
     }
 
-    // these signals are made public by model/pll_top.vlt
-    bool crossing_load() const override { return root()->pll_top__DOT__u_core__DOT__u_word_cdc__DOT__load; }
-    std::uint32_t crossing_word() const override { return root()->pll_top__DOT__u_core__DOT__u_word_cdc__DOT__word; }
-    int search_count() const override { return root()->pll_top__DOT__u_core__DOT__u_search__DOT__last_count; }
-    std::uint32_t search_word() const override { return root()->pll_top__DOT__u_core__DOT__u_search__DOT__word; }
+    // Read from the model's own state, not through public marks: public scopes took other seeded start values,
+    // and a model holding them could hang in Verilator's scope removal when it was destroyed.
+    bool crossing_load() const override
+    {
+        auto* state = root();
+        return !state->pll_top__DOT__u_core__DOT__u_word_cdc__DOT__running ||
+               state->pll_top__DOT__u_core__DOT__u_word_cdc__DOT__toggle_sync !=
+                   state->pll_top__DOT__u_core__DOT__u_word_cdc__DOT__toggle_seen;
+    }
+    std::uint32_t crossing_word() const override { return root()->pll_top__DOT__u_core__DOT__word; }
+    int search_count() const override { return root()->pll_top__DOT__search_count; }
+    std::uint32_t search_word() const override { return root()->pll_top__DOT__u_core__DOT__search_word; }
 
     // Verilator keeps the fine register as the output port itself and the fraction register under the core's
     // net. They are written there rather than made public, because public copies take other seeded start

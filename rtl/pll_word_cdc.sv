@@ -55,8 +55,9 @@ module pll_word_cdc
   // The load and word paths to the fine and fraction registers are timed at
   // the lock rate (div4_clk 1.75 GHz, half a period 285.7 ps), not at the
   // band search's top rate. The word only changes near the lock rate,
-  // because SEARCH holds mid fine while it moves the band and loads a fine
-  // end only when the target lies beyond that band.
+  // because SEARCH holds mid fine while it moves the band, loads a fine end
+  // only when the target lies beyond that band, and enters at band 16
+  // (about 5.1 GHz at ff).
   assign load = !running || toggle_sync != toggle_seen;
 
 endmodule
