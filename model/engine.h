@@ -31,6 +31,20 @@ struct Disturbance {
     double ripple_hz = 0;
     double ripple_start = never;
     double ripple_pushing = 0;
+
+    // The word crossing's load and word paths are timed at the lock rate only. With wrong_capture set, every
+    // load of a changed word while div4_clk's last period is shorter than capture_period leaves the fine and
+    // fraction registers at seeded random codes until the next load.
+    bool wrong_capture = false;
+    double capture_period = 1 / 1.75e9;
+};
+
+// loads of a changed word into the div4_clk registers
+struct WordChanges {
+    long loads = 0;
+    long wrong = 0;
+    // fastest div4_clk rate at such a load, in Hz
+    double rate_max = 0;
 };
 
 struct Settings {
@@ -70,6 +84,8 @@ struct Cycle {
     int gear = 0;
     int band = 0;
     int fine = 0;
+    int search_count = 0;
+    std::uint32_t search_word = 0;
 };
 
 class Loop {
@@ -92,6 +108,7 @@ public:
 
     double now() const { return now_; }
     const Cycle& last() const { return record_; }
+    const WordChanges& word_changes() const { return word_changes_; }
 
     Disturbance disturbance;
 
@@ -102,11 +119,15 @@ public:
     // every second DCO rise, as the spine's div2 makes them: the div4_clk rises and falls
     std::vector<double>* div2_rises = nullptr;
 
+    // every cycle's record, when set
+    std::vector<Cycle>* records = nullptr;
+
 private:
     void reference_rise();
     void reference_fall();
     void div4_rise();
     void div4_fall();
+    void word_changed(std::uint32_t word, double interval);
     void start_dco();
     double frequency_factor(double time) const;
     double ripple_factor(double time) const;
@@ -120,6 +141,7 @@ private:
     std::mt19937_64 detector_random_;
     double pushing_ = 0;
     std::uniform_real_distribution<double> uniform_{0.0, 1.0};
+    std::mt19937_64 capture_random_;
 
     // periods with the dither off and on, [band][fine units]
     std::array<std::array<double, fine_count>, band_count> period_{};
@@ -137,6 +159,10 @@ private:
     double next_div4_rise_ = never;
     double next_div4_fall_ = never;
     double div4_period_ = 0;
+    double last_div4_rise_ = -never;
+    bool word_loaded_ = false;
+    std::uint32_t loaded_word_ = 0;
+    WordChanges word_changes_;
     int counter_ = 0;
     double divider_target_ = never;
     std::array<double, 4> div_rises_{};

@@ -2,8 +2,8 @@
 
 #include <verilated.h>
 
-
 #include "Vpll_top.h"
+#include "Vpll_top___024root.h"
 
 namespace model {
 
@@ -72,7 +72,31 @@ public:
         out.gear = top_->gear;
     }
 
+    // Read from the model's own state, not through public marks: public scopes took other seeded start values,
+    // and a model holding them could hang in Verilator's scope removal when it was destroyed.
+    bool crossing_load() const override
+    {
+        auto* state = root();
+        return !state->pll_top__DOT__u_core__DOT__u_word_cdc__DOT__running ||
+               state->pll_top__DOT__u_core__DOT__u_word_cdc__DOT__toggle_sync !=
+                   state->pll_top__DOT__u_core__DOT__u_word_cdc__DOT__toggle_seen;
+    }
+    std::uint32_t crossing_word() const override { return root()->pll_top__DOT__u_core__DOT__word; }
+    int search_count() const override { return root()->pll_top__DOT__search_count; }
+    std::uint32_t search_word() const override { return root()->pll_top__DOT__u_core__DOT__search_word; }
+
+    // Verilator keeps the fine register as the output port itself and the fraction register under the core's
+    // net. They are written there rather than made public, because public copies take other seeded start
+    // values and would move every seeded run of the model.
+    void overwrite_fine(std::uint32_t code, std::uint32_t fraction) override
+    {
+        top_->fine = static_cast<std::uint16_t>(code & 0x3FF);
+        root()->pll_top__DOT__u_core__DOT__fraction = static_cast<std::uint16_t>(fraction & 0x3FF);
+    }
+
 private:
+    Vpll_top___024root* root() const { return top_->rootp; }
+
     std::unique_ptr<VerilatedContext> context_;
     std::unique_ptr<Vpll_top> top_;
 };
