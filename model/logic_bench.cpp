@@ -35,9 +35,6 @@ const std::map<std::string, std::string>& listed_misses()
     static const std::map<std::string, std::string> misses = {
         {"temperature_ramp_hot", "at the measured drift (-15.6 % from 25 to 125 C over 40 us) gear 5 lags and the "
                                  "phase error reached 20.4 ps against 20"},
-        {"wrong_capture_relock_from_fast_band",
-         "the search's start loads mid fine at band 16 near 2.0 GHz of div4_clk, and the wrong code ends before "
-         "the first window opens, but the phase it leaves moves a later count (band 4) from 330 to 329 pulses"},
         {"wrong_capture_fail_above_every_band",
          "the fine-end load at band 0 near 1.94 GHz of div4_clk is captured wrong for a cycle that ends before the "
          "window opens, but its phase advance moves the count from 461 to 460 pulses (target 256), so FAIL and "
@@ -670,6 +667,10 @@ constexpr long capture_cycles = 3000;
 // search, or N = 24 written 100 cycles into the search
 enum class Script { cold, relock, n_written };
 
+// what a run must show besides equal decisions: nothing, a word really captured wrong, or every word change
+// loaded below the lock rate although a faster band follows
+enum class Expect { same, corrupted, lock_rate };
+
 Decisions capture_run(const std::string& folder, const std::string& table, int divide, std::uint64_t seed,
                       Script script, bool wrong_capture)
 {
@@ -701,9 +702,9 @@ Decisions capture_run(const std::string& folder, const std::string& table, int d
 }
 
 // the same seeded run clean and with every fast load of a changed word captured wrong must take the same
-// decisions; a run written to load a word change above 1.75 GHz of div4_clk must really capture one wrong
+// decisions
 std::string wrong_capture(const std::string& folder, const std::string& name, const std::string& table, int divide,
-                          Script script, bool corrupts)
+                          Script script, Expect expect)
 {
     std::uint64_t seed = 110 + static_cast<std::uint64_t>(divide);
     auto clean = capture_run(folder, table, divide, seed, script, false);
@@ -715,8 +716,11 @@ std::string wrong_capture(const std::string& folder, const std::string& name, co
 
     if (clean.changes.wrong != 0)
         return "the clean run captured a word wrong";
-    if (corrupts && disturbed.changes.wrong == 0)
+    if (expect == Expect::corrupted && disturbed.changes.wrong == 0)
         return "no word change was captured wrong, so the run shows nothing";
+    if (expect == Expect::lock_rate && !(clean.changes.rate_max * Disturbance{}.capture_period < 1))
+        return "a word change was loaded at " + text(clean.changes.rate_max / 1e9) +
+               " GHz of div4_clk, above the lock rate";
     if (clean.events.empty())
         return "the run took no decision";
     std::size_t count = std::min(clean.events.size(), disturbed.events.size());
@@ -763,23 +767,23 @@ Figures logic_bench(const std::string& folder)
         {"deskew_status", Body(deskew_status)},
     };
 
-    // the word crossing's wrong captures, each run clean and disturbed; the last two load a word change above
-    // 1.75 GHz of div4_clk
-    const std::vector<std::tuple<std::string, std::string, int, Script, bool>> captures = {
-        {"lock_n16", "nominal", 16, Script::cold, false},
-        {"lock_n20", "nominal", 20, Script::cold, false},
-        {"lock_n24", "nominal", 24, Script::cold, false},
-        {"end_band_low", "end_low", 16, Script::cold, false},
-        {"end_band_high", "end_high", 24, Script::cold, false},
-        {"target_beyond_bands", "beyond", 24, Script::cold, false},
-        {"n_written_in_search", "nominal", 20, Script::n_written, false},
-        {"relock", "nominal", 20, Script::relock, false},
-        {"relock_from_fast_band", "fast", 20, Script::relock, true},
-        {"fail_above_every_band", "above", 16, Script::cold, true},
+    // the word crossing's wrong captures, each run clean and disturbed. The relock from a fast band starts its
+    // search at band 16 above 1.75 GHz of div4_clk, and every band of the last table runs faster than that.
+    const std::vector<std::tuple<std::string, std::string, int, Script, Expect>> captures = {
+        {"lock_n16", "nominal", 16, Script::cold, Expect::same},
+        {"lock_n20", "nominal", 20, Script::cold, Expect::same},
+        {"lock_n24", "nominal", 24, Script::cold, Expect::same},
+        {"end_band_low", "end_low", 16, Script::cold, Expect::same},
+        {"end_band_high", "end_high", 24, Script::cold, Expect::same},
+        {"target_beyond_bands", "beyond", 24, Script::cold, Expect::same},
+        {"n_written_in_search", "nominal", 20, Script::n_written, Expect::same},
+        {"relock", "nominal", 20, Script::relock, Expect::same},
+        {"relock_from_fast_band", "fast", 20, Script::relock, Expect::lock_rate},
+        {"fail_above_every_band", "above", 16, Script::cold, Expect::corrupted},
     };
-    for (const auto& [name, table, divide, script, corrupts] : captures)
+    for (const auto& [name, table, divide, script, expect] : captures)
         cases.emplace_back("wrong_capture_" + name, Body([=](const std::string& f) {
-                               return wrong_capture(f, name, table, divide, script, corrupts);
+                               return wrong_capture(f, name, table, divide, script, expect);
                            }));
 
     long failures = 0, misses = 0;

@@ -33,7 +33,9 @@ module pll_core
   logic [StateBits-1:0] state_next;
   logic [15:0] cycles;
   logic run;
+  logic search_enter;
   logic search_go;
+  logic search_wait;
   logic relock;
   logic loss;
   logic fallback;
@@ -179,7 +181,17 @@ module pll_core
   end
 
   // every entry into SEARCH starts from the first trial
-  assign search_go = state_next == StateSearch && (state != StateSearch || search_restart) && !restart;
+  assign search_enter = state_next == StateSearch && (state != StateSearch || search_restart) && !restart;
+
+  // From a running loop the search starts one edge late. SEARCH first loads
+  // mid fine at the loop's own band, so that the word crossing, which is
+  // timed at the lock rate, never loads a changed word at a faster band.
+  assign search_go = (search_enter && !run) || search_wait;
+
+  always_ff @(posedge ref_clk or negedge ref_rst_n) begin
+    if (!ref_rst_n) search_wait <= 1'b0;
+    else search_wait <= search_enter && run;
+  end
 
   // started is low through reset and for one edge after a restart. Its
   // reset value is 0 so that a co-simulation, whose flops start at 0 before
@@ -221,6 +233,9 @@ module pll_core
     if (!started) begin
       band_code = start_band;
       preset_word = start_word;
+    end else if (state == StateSearch && search_wait) begin
+      band_code = band_hold;
+      preset_word = WordMid;
     end else if (state == StateSearch) begin
       band_code = search_band;
       preset_word = search_word;
