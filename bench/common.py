@@ -184,7 +184,10 @@ def parse_figures(text):
     for line in text.splitlines():
         match = re.fullmatch(r"\s*([A-Za-z_][\w.]*)\s*=\s*([-+0-9.eEinfa]+)\s*", line)
         if match:
-            figures[match.group(1)] = float(match.group(2))
+            try:
+                figures[match.group(1)] = float(match.group(2))
+            except ValueError:
+                fail(f"garbled figure line '{line.strip()}'")
     return figures
 
 

@@ -39,10 +39,9 @@ def figures(folder, bench, corner):
     if not path.is_file():
         fail(f"{path} is missing")
 
-    # parse_figures takes any run of digits and signs, so a garbled number surfaces here
     try:
         return wires.read_figures(path)
-    except ValueError as error:
+    except BenchError as error:
         fail(f"{path}: {error}")
 
 

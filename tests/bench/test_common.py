@@ -31,6 +31,10 @@ class Figures(unittest.TestCase):
         text = "fmax_ghz = 18\nnote: done\nratio_ok = 1.0\npower_uw = 6.2e+00\n"
         self.assertEqual(parse_figures(text), {"fmax_ghz": 18.0, "ratio_ok": 1.0, "power_uw": 6.2})
 
+    def test_garbled_number_fails(self):
+        with self.assertRaises(BenchError):
+            parse_figures("fmax_ghz = 1.2.3\n")
+
 
 class RunFigures(unittest.TestCase):
     def test_figures_and_log(self):
