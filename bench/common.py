@@ -49,6 +49,7 @@ class Bench:
             self._standalone(corner or "tt")
         self.params.update(self.extra.pop("params", {}))
         self.dir.mkdir(parents=True, exist_ok=True)
+        self.point_cpu = {}
 
     def _standalone(self, corner):
         limits = tomllib.loads((ROOT / "signoff" / "dart_spine.limits.toml").read_text())
@@ -102,8 +103,12 @@ class Bench:
             "set wr_singlescale\nset wr_vecnames\nset numdgt=12\n")
         (folder / "deck.sp").write_text(deck)
         with open(folder / "run.log", "w") as log:
-            code = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, stdout=log,
-                                  stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL).returncode
+            process = subprocess.Popen(["ngspice", "-b", "deck.sp"], cwd=folder, stdout=log,
+                                       stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
+            # reaped here for the run's own CPU, which a bench with runs side by side cannot tell apart
+            _, status, usage = os.wait4(process.pid, 0)
+            process.returncode = code = os.waitstatus_to_exitcode(status)
+        self.point_cpu[point] = usage.ru_utime + usage.ru_stime
         text = (folder / "run.log").read_text(errors="replace")
         if code != 0:
             fail(f"{point}: ngspice exit code {code}; see {folder / 'run.log'}")

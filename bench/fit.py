@@ -70,6 +70,11 @@ FINE_SPAN = COARSE[0] / 2 + 2 * FINE[0]
 COARSE_START = -4e-12
 SAMPLE_DELAY = 1e-9
 
+# mismatch of the seeded comparator and detector copies: sigma of the threshold offset per device,
+# 30 mV / sqrt(nfin * nf), drawn with numpy's default generator from each of these fixed seeds
+SIGMA_VT = 30e-3
+SEEDS = tuple(range(1, 11))
+
 
 # decks
 
@@ -560,11 +565,13 @@ def detector_params(bench, ref_delay, step, cycles):
             "max_step": f"{DETECTOR_MAX_STEP:.3e}"}
 
 
-def detector_presets(bench):
-    # a state of the /5 sequence for the counter, and the latch in its reset state
+def detector_presets(bench, detectors=(("xdetector", "early"),), counter=True):
+    # a state of the /5 sequence for the counter, and every detector's latch in its reset state
     vdd = bench.vdd
-    return [f".ic v(xcounter.oa)={vdd:g} v(xcounter.ob)=0 v(xcounter.oc)=0 v(xdetector.q)=0 "
-            f"v(xdetector.qb)={vdd:g} v(xdetector.m)={vdd:g} v(xdetector.s)={vdd:g} v(early)=0"]
+    nodes = [f"v(xcounter.oa)={vdd:g} v(xcounter.ob)=0 v(xcounter.oc)=0"] if counter else []
+    nodes += [f"v({name}.q)=0 v({name}.qb)={vdd:g} v({name}.m)={vdd:g} v({name}.s)={vdd:g} v({early})=0"
+              for name, early in detectors]
+    return [".ic " + " ".join(nodes)]
 
 
 def cycle_pairs(ref_rises, ref_falls, div_rises, early_rises, early_falls, initial, sample_delay, period):
@@ -678,8 +685,8 @@ class DetectorFit:
                 return max(delays), abs(pairs[index][0] - self.offset)
         fail(f"{wave}: the decision never changed")
 
-    def run(self):
-        # div edge time from the counter, which the reference does not disturb
+    def probe(self):
+        """Time of the counter's first div edge, which the reference does not disturb."""
         probe = bench_deck(self.bench, "fit_detector", detector_params(self.bench, 1e-9, 0, 1),
                            detector_presets(self.bench))
         folder = self.bench.run_points([(f"{self.prefix}probe", probe, ["wave.txt"])])[0]
@@ -689,7 +696,10 @@ class DetectorFit:
             fail(f"{folder}: no div edge from the counter or no reference edge")
         # ref crosses mid-rail behind its source impedance some picoseconds after the source's edge
         self.div_time = divs[0] - (refs[0] - 1e-9)
+        return self.div_time
 
+    def run(self):
+        self.probe()
         step, cycles = COARSE
         _, _, pairs = self.vernier("coarse", COARSE_START, step, cycles)
         coarse, _, _ = boundary(pairs)
@@ -728,6 +738,42 @@ class ThreadResult:
         if self.error is not None:
             raise self.error
         return self.value
+
+
+# mismatch
+
+def hooks(text):
+    """(device, hook parameter, nfin * nf) for every transistor of the cell; every one must carry a hook."""
+    devices = []
+    for number, line in enumerate(text.splitlines(), 1):
+        if not re.match(r"^N\w+\s", line):
+            continue
+        words = line.split("$", 1)[0].split()
+        fields = dict(word.split("=", 1) for word in words[5:] if "=" in word)
+        hook = re.fullmatch(r"\{(dvt_\w+)\}", fields.get("delvtrand", ""))
+        if not hook:
+            fail(f"line {number}: {words[0]} has no delvtrand hook")
+        try:
+            fins = int(fields["nfin"]) * int(fields.get("nf", "1"))
+        except (KeyError, ValueError):
+            fail(f"line {number}: {words[0]} has no integer nfin")
+        if fins < 1:
+            fail(f"line {number}: {words[0]} has {fins} fins")
+        devices.append((words[0], hook.group(1), fins))
+    if not devices:
+        fail("no transistors in the cell")
+    names = [hook for _, hook, _ in devices]
+    if len(set(names)) != len(names):
+        fail("two devices share a delvtrand hook")
+    return devices
+
+
+def draw(devices, seed):
+    """{hook: threshold offset in V} for one seed; seed None gives the nominal cell."""
+    if seed is None:
+        return {hook: 0.0 for _, hook, _ in devices}
+    generator = numpy.random.default_rng(seed)
+    return {hook: float(generator.normal(0.0, SIGMA_VT / math.sqrt(fins))) for _, hook, fins in devices}
 
 
 # parameter file

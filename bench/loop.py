@@ -846,17 +846,21 @@ def main(corner=None, workers=None, argv=()):
     fitted = cpu_minutes()
     note(f"preset band {preset[0]}, fine {preset[1]:.3f}, {fitted:.1f} CPU-minutes so far")
 
-    # the settling run needs only the fit, so it starts beside the probes
+    # The settling run and the detector copies need only the fits and the divider timing, so they start beside
+    # the probes. The copies take the settling run's div and div_b edges, so that the seeds' offset changes apply
+    # to the detector as the settling run drives it.
     if not options.whole:
+        import detector_seeds
         import settle
+        timing = settle.divider_fit(bench, divide)
         settled = fit.ThreadResult(settle.settling_run, bench, settle_registers(options, preset, divide), divide,
-                                   dco_fit, PHASE_ERROR, CYCLES)
+                                   dco_fit, PHASE_ERROR, CYCLES, timing)
+        seeded = fit.ThreadResult(detector_seeds.Seeds(bench, timing, divide).run)
 
     # The probe holds a whole fine code, so that the sigma-delta stays off and each divider period shows the
     # settling alone. A fractional word moved single periods by up to 0.39 ps at tt.
     held = (preset[0], float(round(preset[1])), *preset[2:])
     probed = probe(bench, options, held, divide, target)
-    after_probe = cpu_minutes()
 
     # the spine's own supply power at 2.5 GHz, in a short run beside the loop's runs
     spine_power = fit.ThreadResult(spine_path.supply_power, bench)
@@ -873,9 +877,22 @@ def main(corner=None, workers=None, argv=()):
         settling = settled.result()
         note(f"settling run: lock from cycle {settling['lock_cycle']}, slips {settling['slips']:g}, worst "
              f"{settling['phase_error_max_abs_s'] * 1e12:.2f} ps, {settling['cpu_minutes']:.1f} CPU-minutes")
+        seeds = seeded.result()
+        mean = settling["phase_error_s"]
+        worst = detector_seeds.worst_change(mean, seeds.changes.values())
+        note(f"detector copies: nominal balance at div - ref = {seeds.nominal * 1e12:+.3f} ps with the settling run's "
+             f"edges, {(seeds.nominal - fitted_values['detector_offset_s']) * 1e12:+.3f} ps from the fit with the "
+             f"counter's own; widest overlap {max(found['window'] for found in seeds.found.values()) * 1e12:.3f} ps; "
+             f"sigma dVt {fit.SIGMA_VT * 1e3:g} mV / sqrt(nfin * nf); {seeds.cpu_minutes:.2f} CPU-minutes")
         judged = [row for row in run["rows"] if row["right"] is not None]
         figure("locked", 1 if run["passed"] and settling["locked"] else 0)
-        figure("phase_error_ps", settling["phase_error_s"] * 1e12)
+        figure("phase_error_ps", (mean + worst) * 1e12)
+        figure("phase_error_mean_ps", mean * 1e12)
+        figure("detector_offset_ps", seeds.nominal * 1e12)
+        for seed in fit.SEEDS:
+            figure(f"detector_seed_{seed}_ps", seeds.found[seed]["offset"] * 1e12)
+        figure("detector_worst_change_ps", worst * 1e12)
+        figure("detector_resolution_ps", detector_seeds.RESOLUTION * 1e12)
         figure("phase_error_max_ps", settling["phase_error_max_abs_s"] * 1e12)
         figure("slips", settling["slips"])
         figure("settle_locked", settling["locked"])
@@ -897,11 +914,20 @@ def main(corner=None, workers=None, argv=()):
         return
     agreement = compare_model(bench, dco_fit, fitted_values, comments, probed, target, run, divide)
     done = cpu_minutes()
-    note(f"CPU-minutes: fit and preset {fitted:.1f}, probe {after_probe - fitted:.1f}, "
-         f"{'loop run' if options.whole else 'step, settling and spine runs'} {ran - after_probe:.1f}, "
-         f"model {done - ran:.2f}, in all {done:.1f}")
+
+    # the probe and the detector copies by their own runs' CPU, because other runs go on beside them
+    probe_cpu = bench.point_cpu["probe"] / 60
+    parts = [("fit and preset", fitted), ("probe", probe_cpu)]
+    if options.whole:
+        parts.append(("loop run", ran - fitted - probe_cpu))
+    else:
+        parts += [("step, settling and spine runs", ran - fitted - probe_cpu - seeds.cpu_minutes),
+                  ("detector copies", seeds.cpu_minutes)]
+    parts.append(("model", done - ran))
+    note("CPU-minutes: " + ", ".join(f"{name} {minutes:.2f}" for name, minutes in parts) + f", in all {done:.2f}")
     figure("model_error_pct", agreement["model_error_pct"])
     figure("model_first_reversal", agreement["first_reversal"])
-    for part in ("model_error_peak_to_peak_pct", "model_error_reversal_pct"):
+    limit_cycle = {"peak to peak": "model_error_peak_to_peak_pct", "reversal interval": "model_error_reversal_pct"}
+    for name, part in limit_cycle.items():
         if part in agreement:
-            figure(part, agreement[part])
+            note(f"model limit cycle, {name}: {agreement[part]:.1f} % (information, gates nothing)")

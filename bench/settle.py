@@ -328,9 +328,13 @@ def compare_timing(model, transistors):
 
 # runs
 
-def divider_fit(bench, divide, step):
-    """Divider timing on transistors at the bench's corner, with the detector idle as the load."""
+def divider_fit(bench, divide, step=None):
+    """Divider timing on transistors at the bench's corner, with the detector idle as the load, by default at the
+    loop deck's step."""
+    started = fit.children_cpu()
     clock_period = 1 / (divide * loop.REFERENCE_HZ)
+    if step is None:
+        step = loop.STEP_SCALE * fit.dco_step(clock_period)
     start = SETTLE_CYCLES * loop.REFERENCE_PERIOD
     stop = (SETTLE_CYCLES + MEASURED_CYCLES) * loop.REFERENCE_PERIOD
     params = {"clock_delay": "20p", "clock_period": f"{clock_period:.9e}", "n_sel": loop.N_SELECT[divide],
@@ -342,7 +346,15 @@ def divider_fit(bench, divide, step):
                ".nodeset " + " ".join(f"v({node})={level:.6g}" for node, level in guessed.items())]
     deck = fit.bench_deck(bench, "settle_divider", dict(params, maximum_step=f"{step:.4e}"), presets)
     folder = bench.run_points([("settle_divider", deck, ["wave.txt"])])[0]
-    return divider_timing(bench, folder / "wave.txt", clock_period, start, stop)
+    timing = divider_timing(bench, folder / "wave.txt", clock_period, start, stop)
+    note(f"dividers at {bench.corner}, N = {divide}: DCO to div4 {timing['prescaler_rise'] * 1e12:.2f} / "
+         f"{timing['prescaler_fall'] * 1e12:.2f} ps (rise / fall), div4 to div {timing['div_rise'] * 1e12:.2f} / "
+         f"{timing['div_fall'] * 1e12:.2f} ps, to div_b {timing['div_b_rise'] * 1e12:.2f} / "
+         f"{timing['div_b_fall'] * 1e12:.2f} ps; 20-80 % edges div {timing['div_rise_time'] * 1e12:.2f} / "
+         f"{timing['div_fall_time'] * 1e12:.2f} ps, div_b {timing['div_b_rise_time'] * 1e12:.2f} / "
+         f"{timing['div_b_fall_time'] * 1e12:.2f} ps; high for {timing['high_cycles']} div4 periods; "
+         f"{(fit.children_cpu() - started) / 60:.2f} CPU-minutes")
+    return timing
 
 
 def run_stepped(bench, name, deck_for_step):
@@ -447,9 +459,10 @@ def dithered_period(periods, fine, share, dither_unit):
     return 1 / ((1 - share) / low + share / high)
 
 
-def settling_run(bench, registers, divide, dco_fit, phase_error, cycles=60):
+def settling_run(bench, registers, divide, dco_fit, phase_error, cycles=60, timing=None):
     """The loop deck with the DCO, prescaler and counter behavioural and fitted at the bench's corner, started
-    from the registers with the given phase error; returns lock, phase error and CPU.
+    from the registers with the given phase error; returns lock, phase error and CPU. timing is the divider fit's
+    when the caller has run it.
 
     cpu_minutes counts every child process that ended during the call, so it includes any other point that the
     caller runs alongside.
@@ -469,15 +482,9 @@ def settling_run(bench, registers, divide, dco_fit, phase_error, cycles=60):
     parameters = dco_parameters(dco_fit.table, band, dco_fit.dither_unit)
 
     # dividers on transistors at the corner, at the loop deck's step
-    timing = divider_fit(bench, divide, loop.STEP_SCALE * fit.dco_step(clock_period))
+    if timing is None:
+        timing = divider_fit(bench, divide)
     parameters.update(divider_parameters(timing))
-    note(f"dividers at {bench.corner}, N = {divide}: DCO to div4 {timing['prescaler_rise'] * 1e12:.2f} / "
-         f"{timing['prescaler_fall'] * 1e12:.2f} ps (rise / fall), div4 to div {timing['div_rise'] * 1e12:.2f} / "
-         f"{timing['div_fall'] * 1e12:.2f} ps, to div_b {timing['div_b_rise'] * 1e12:.2f} / "
-         f"{timing['div_b_fall'] * 1e12:.2f} ps; 20-80 % edges div {timing['div_rise_time'] * 1e12:.2f} / "
-         f"{timing['div_fall_time'] * 1e12:.2f} ps, div_b {timing['div_b_rise_time'] * 1e12:.2f} / "
-         f"{timing['div_b_fall_time'] * 1e12:.2f} ps; high for {timing['high_cycles']} div4 periods; "
-         f"{(fit.children_cpu() - started) / 60:.2f} CPU-minutes")
 
     options, preset = deck_options(registers, divide, parameters)
     missing = model_parameter_names() - set(parameters)

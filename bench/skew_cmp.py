@@ -1,12 +1,9 @@
 import math
-import re
 import threading
 from pathlib import Path
 
-import numpy
-
 from common import Bench, fail, figure, note
-from fit import DECKS, ThreadResult, bench_deck, children_cpu, share_workers
+from fit import DECKS, SEEDS, SIGMA_VT, ThreadResult, bench_deck, children_cpu, draw, hooks, share_workers
 
 CELL = Path(__file__).resolve().parents[1] / "spice" / "skew_cmp.sp"
 
@@ -41,51 +38,11 @@ TAIL_STEP = 0.25e-12
 GATE_DELAY = 0.90 * PERIOD
 GATE_WIDTH = 0.06 * PERIOD
 
-# mismatch: sigma of the threshold offset per device, 30 mV / sqrt(nfin * nf),
-# drawn with numpy's default generator from each of these fixed seeds
-SIGMA_VT = 30e-3
-SEEDS = tuple(range(1, 11))
 
 # early is read late in each cycle, after the retiming flop's edge on the clock fall
 SAMPLE = 0.875
 MOVE_AFTER = 0.4
 MOVE_BEFORE = 0.75
-
-
-# mismatch hooks
-
-def hooks(text):
-    """(device, hook parameter, nfin * nf) for every transistor of the cell; every one must carry a hook."""
-    devices = []
-    for number, line in enumerate(text.splitlines(), 1):
-        if not re.match(r"^N\w+\s", line):
-            continue
-        words = line.split("$", 1)[0].split()
-        fields = dict(word.split("=", 1) for word in words[5:] if "=" in word)
-        hook = re.fullmatch(r"\{(dvt_\w+)\}", fields.get("delvtrand", ""))
-        if not hook:
-            fail(f"line {number}: {words[0]} has no delvtrand hook")
-        try:
-            fins = int(fields["nfin"]) * int(fields.get("nf", "1"))
-        except (KeyError, ValueError):
-            fail(f"line {number}: {words[0]} has no integer nfin")
-        if fins < 1:
-            fail(f"line {number}: {words[0]} has {fins} fins")
-        devices.append((words[0], hook.group(1), fins))
-    if not devices:
-        fail("no transistors in the cell")
-    names = [hook for _, hook, _ in devices]
-    if len(set(names)) != len(names):
-        fail("two devices share a delvtrand hook")
-    return devices
-
-
-def draw(devices, seed):
-    """{hook: threshold offset in V} for one seed; seed None gives the nominal cell."""
-    if seed is None:
-        return {hook: 0.0 for _, hook, _ in devices}
-    generator = numpy.random.default_rng(seed)
-    return {hook: float(generator.normal(0.0, SIGMA_VT / math.sqrt(fins))) for _, hook, fins in devices}
 
 
 # reading a run

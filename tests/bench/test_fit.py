@@ -1,4 +1,5 @@
 import math
+import statistics
 import sys
 import tempfile
 import unittest
@@ -379,6 +380,50 @@ class FineRuns(unittest.TestCase):
             self.assertGreater(runs["rising"][1], 0)
             self.assertGreater(runs["falling"][0], coarse)
             self.assertLess(runs["falling"][1], 0)
+
+
+CELL = """.subckt cell vdd vss a y dvt_one=0 dvt_two=0
+None y a vss vss nmos_lvt l=20n nfin=4 delvtrand={dvt_one} $ four fins
+Ntwo y a vdd vdd pmos_lvt l=40n nfin=1 nf=2 delvtrand={dvt_two}
+Cy y vss {0.15f*wscale}
+.ends cell
+"""
+
+
+class Hooks(unittest.TestCase):
+    def test_devices_fins_and_hooks(self):
+        self.assertEqual(fit.hooks(CELL), [("None", "dvt_one", 4), ("Ntwo", "dvt_two", 2)])
+
+    def test_missing_hook_or_fins_fails(self):
+        for broken in (CELL.replace(" delvtrand={dvt_one}", ""), CELL.replace("nfin=4", "nfin=four"),
+                       CELL.replace(" nfin=4", ""), CELL.replace("{dvt_two}", "{dvt_one}"), "* no devices\n"):
+            with self.subTest(broken=broken), self.assertRaises(BenchError):
+                fit.hooks(broken)
+
+
+class Draw(unittest.TestCase):
+    devices = [("Nwide", "dvt_wide", 4), ("Nnarrow", "dvt_narrow", 1)]
+
+    def test_nominal_is_zero(self):
+        self.assertEqual(fit.draw(self.devices, None), {"dvt_wide": 0.0, "dvt_narrow": 0.0})
+
+    def test_seed_one_draws(self):
+        # numpy's default generator from seed 1, scaled by 15 and 30 mV
+        offsets = fit.draw(self.devices, 1)
+        self.assertAlmostEqual(offsets["dvt_wide"], 0.00518376288097179, delta=1e-15)
+        self.assertAlmostEqual(offsets["dvt_narrow"], 0.02464854430503475, delta=1e-15)
+
+    def test_fixed_seed_repeats(self):
+        self.assertEqual(fit.draw(self.devices, 3), fit.draw(self.devices, 3))
+        self.assertNotEqual(fit.draw(self.devices, 3), fit.draw(self.devices, 4))
+
+    def test_sigma_follows_the_fins(self):
+        # 30 mV on one fin, 15 mV on four; 2000 seeds put the sample sigma within 5 %
+        wide = [fit.draw(self.devices, seed)["dvt_wide"] for seed in range(2000)]
+        narrow = [fit.draw(self.devices, seed)["dvt_narrow"] for seed in range(2000)]
+        self.assertAlmostEqual(statistics.stdev(wide) / 15e-3, 1, delta=0.05)
+        self.assertAlmostEqual(statistics.stdev(narrow) / 30e-3, 1, delta=0.05)
+        self.assertAlmostEqual(statistics.mean(wide) / 15e-3, 0, delta=0.1)
 
 
 if __name__ == "__main__":

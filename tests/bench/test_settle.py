@@ -120,7 +120,7 @@ class ModelsAgainstTable(unittest.TestCase):
     def setUpClass(cls):
         cls.folder = tempfile.TemporaryDirectory()
         bench = Bench.__new__(Bench)
-        bench.vdd, bench.workers, bench.dir = 0.7, 1, Path(cls.folder.name)
+        bench.vdd, bench.workers, bench.dir, bench.point_cpu = 0.7, 1, Path(cls.folder.name), {}
         bench.header = bench.dir / "header.spice"
         bench.header.write_text(".param vdd=0.7\n.param rscale=1\n.param cscale=1\n.param wscale=1\n")
         parameters = settle.dco_parameters(TABLE, 19, 0.6)
