@@ -444,6 +444,15 @@ Whole loop at ff with N = 16 and 20
 
    The whole loop starts 15 ps from balance and reverses at cycle 3, so its start part averages only five cycles of a small step and reads far higher than the step run's figure (1.34 % of 46.4 ps at ff). It gates nothing here. At N = 20 the anchors placed the target in band 15, the code fell in band 16 at the edge of bands 14 to 16, and the fit took band 17 as well.
 
+Detector mismatch in the static phase error
+   The static phase error had been the settling run's mean alone, with the nominal detector, although the specification asks for it with no trim. The loop bench now runs the nominal detector and ten seeded copies in one deck, each device of a copy with its own delvtrand at σΔVt = 30 mV / √(nfin·nf) (the bbpd subcircuit carries a hook on each of its 54 devices, default 0). A coarse stair at 1 ps brackets each copy's flip, and a rising and a falling stair at 0.25 ps, half a step apart, locate it to 0.125 ps. The copies take the settling run's div and div_b from the divider fit. phase_error_ps is the settling mean plus the seed change that moves it furthest from zero. By hand (``python3 bench/run.py loop --corner C --workers 2``, transistors, beside an OpenROAD flow) it gave +3.498 / +2.511 / +2.505 ps at tt / ss / ff, with worst changes of +1.507 / +2.005 / +1.013 ps (seed 5, 5 and 8) and a seed sigma of 0.73 / 1.05 / 0.56 ps. The same ten draws are used at every corner, so the seeds' mean change is positive at all three (+0.50 / +0.54 / +0.22 ps).
+
+Nominal copy against the detector fit
+   With the divider fit's edges the nominal copy's offset is +1.205 / +0.451 / +1.455 ps, 0.36 / 0.23 / 0.30 ps below the model bench's detector fit, which takes the counter's own output. A trial at tt with the counter on transistors driving every copy brought the nominal copy within 0.025 ps of the fit and moved the worst change by 0.013 ps, but the copies then cost 12.2 CPU-minutes against 4.1, which would take the loop bench past its cap. The change is applied to a mean from a detector driven by the same edges, so the bench keeps the divider fit's edges.
+
+Seed deck stopped on a time step too small
+   With the default charge tolerance the seed deck stopped at the first div edge at ss (1.52 ns, at the reference source) and at ff (1.51 ns, in the nominal copy's sense amplifier). It runs with chgtol = 1e-18. A 20 ps maximum step gave the same decision as 4 ps at every probe of every copy at tt, at 4.4 against 7.9 CPU-minutes. The copies cost 4.1 / 3.3 / 3.9 CPU-minutes, and the loop bench 25.3 / 27.0 / 25.0 in all against its cap of 30 (fit 5.8 / 6.1 / 6.0, probe 3.0 / 3.5 / 3.0, step, settling and spine runs 12.4 / 14.0 / 12.1).
+
 DCO and model bench CPU
 -----------------------
 
