@@ -571,7 +571,7 @@ The detector offset that the model bench measures with the real counter driving 
 Loop bench
 ----------
 
-Sign-off runs the specification's two runs in place of the whole loop (``python3 bench/run.py loop``, tt at N = 20, ss at N = 24, ff at N = 16). A DCO fit of the bench's band and its two neighbours comes first, with the band placed by one run of mid fine at bands 0, 16 and 31, and then one probe with the codes held. The settling run co-simulates the logic with the DCO and dividers behavioural, fitted at the corner, and the detector on transistors. It starts in ACQUIRE at gear 3 with a 15 ps phase error and runs 60 reference cycles, and gives locked and the static phase error over the last 20. The step run has every block on transistors, starts in TRACK at gear 3 at the probe's code with a 50 ps phase step, and runs 13 cycles. It must show one divider edge in every reference window, a DCO period moved towards a smaller error at every decision, and a drift below 0.3 ps a cycle with the codes held. locked is 1 only when both runs pass. The model runs from the step run's start, and model_error_pct is its mean distance from the transistors' phase error, as a share of the step, up to one cycle past the transistors' first reversal. Both runs write the registers of the bench's start (KI codes 11, 9, 3, 6, 5, a gear-5 step of 1/8 u, 4 cycles a gear, a lock window of 16 and a threshold of 4, with 255 cycles a gear in the step run), and the model's other runs use the reset values.
+Sign-off runs the specification's two runs in place of the whole loop (``python3 bench/run.py loop``, tt at N = 20, ss at N = 24, ff at N = 16). A DCO fit of the bench's band and its two neighbours comes first, with the band placed by one run of mid fine at bands 0, 16 and 31, and then one probe with the codes held. The settling run co-simulates the logic with the DCO and dividers behavioural, fitted at the corner, and the detector on transistors. It starts in ACQUIRE at gear 3 with a 15 ps phase error and runs 60 reference cycles, and gives locked and the static phase error over the last 20. The step run has every block on transistors, starts in TRACK at gear 3 at the probe's code with a 50 ps phase step, and runs 13 cycles. It must show one divider edge in every reference window, a DCO period moved towards a smaller error at every decision, and a drift below 0.3 ps a cycle with the codes held. locked is 1 only when both runs pass. Beside them, the nominal detector and ten copies with seeded mismatch (σΔVt = 30 mV / √(nfin·nf) on each device) run in one deck on the settling run's divider edges, and each copy's offset is read to 0.125 ps. The static phase error is the settling run's mean plus the change from the nominal offset of the seed that moves it furthest from zero. The model runs from the step run's start, and model_error_pct is its mean distance from the transistors' phase error, as a share of the step, up to one cycle past the transistors' first reversal. Both runs write the registers of the bench's start (KI codes 11, 9, 3, 6, 5, a gear-5 step of 1/8 u, 4 cycles a gear, a lock window of 16 and a threshold of 4, with 255 cycles a gear in the step run), and the model's other runs use the reset values.
 
 .. csv-table:: Loop bench runs in the clean-clone CI run of a5c959f
    :header: "Figure", "tt (N = 20)", "ss (N = 24)", "ff (N = 16)"
