@@ -24,6 +24,10 @@ DIRECTIONS = (("ref_clk", "div4_clk"), ("div4_clk", "ref_clk"))
 CHECK_WORK = ROOT / "build" / "flow_check"
 CHECK_TCL = ROOT / "flow" / "constraint_check.tcl"
 
+# the word crossing is timed at the lock rate, div4_clk at 1.75 GHz
+LOCK_DIV4_PERIOD = 571.4
+WORD_GROUPS = ("load", "bus", "fall")
+
 NUMBER = r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)"
 UNITS = {"ps": 1e-3, "ns": 1.0}
 
@@ -108,6 +112,42 @@ def crossings(text):
     return found
 
 
+def word_paths(text):
+    """Path ends into the fine and fraction registers, as (group, kind, time, pin), with their stated counts
+    checked; time is the exception's delay of a path_delay end and the edges' gap of a clock check."""
+    found = []
+    for group, kind, value, pin in re.findall(r"(?m)^word_path (\S+) (\S+) (\S+) (\S+)\s*$", text):
+        if group not in WORD_GROUPS:
+            fail(f"unknown group {group} on the word path to {pin}")
+        try:
+            found.append((group, kind, float(value), pin))
+        except ValueError:
+            fail(f"garbled time '{value}' on the word path to {pin}")
+    counts = dict(re.findall(r"(?m)^word_paths (\S+) (\d+)\s*$", text))
+    if sorted(counts) != sorted(WORD_GROUPS):
+        fail("the constraint report does not count the load, bus and falling-edge paths into the fine registers")
+    for group in WORD_GROUPS:
+        listed = sum(1 for entry in found if entry[0] == group)
+        if listed != int(counts[group]):
+            fail(f"{counts[group]} {group} paths into the fine registers stated, {listed} listed")
+    return found
+
+
+def word_faults(found):
+    """Word crossing paths that are missing or not held to half a lock-rate period."""
+    half = LOCK_DIV4_PERIOD / 2
+    faults = [f"no {group} path into the fine registers found" for group in ("load", "bus")
+              if not any(entry[0] == group for entry in found)]
+    for group, kind, time, pin in found:
+        if kind != "path_delay":
+            faults.append(f"{group} path to {pin} is timed by its clock edges ({time:g} {PERIOD_UNIT}), "
+                          f"not at the lock rate")
+        elif abs(time - half) > 0.01:
+            faults.append(f"{group} path to {pin} has a max delay of {time:g} {PERIOD_UNIT}, "
+                          f"not half the lock-rate period ({half:g} {PERIOD_UNIT})")
+    return faults
+
+
 def setup_problems(text):
     """Lines of check_setup, which must be empty."""
     block = re.search(r"(?ms)^check_setup begin\s*\n(.*?)^check_setup end\s*$", text)
@@ -116,9 +156,9 @@ def setup_problems(text):
     return [line.strip() for line in block.group(1).splitlines() if line.strip()]
 
 
-def constraint_faults(text, periods=None, found=None):
+def constraint_faults(text, periods=None, found=None, word=None):
     """Mismatches between the constraint report and the design's clocks and crossing exceptions; the report's
-    clock periods and crossings are read from it unless given."""
+    clock periods, crossings and word paths are read from it unless given."""
     unit = time_unit(text)
     if not unit:
         fail("the constraint report gives no time unit")
@@ -144,6 +184,7 @@ def constraint_faults(text, periods=None, found=None):
             faults.append(f"crossing from {source} to {target} at {pin} has no max delay")
         if check == "min":
             faults.append(f"crossing from {source} to {target} at {pin} has a hold check")
+    faults += word_faults(word_paths(text) if word is None else word)
     faults += [f"check_setup: {line}" for line in setup_problems(text)]
     return faults
 
@@ -190,7 +231,12 @@ def check_constraints():
             listed = [entry for entry in found if entry[:3] == (check, source, target)]
             kinds = sorted({entry[3] for entry in listed})
             note(f"{check} crossings from {source} to {target}: {len(listed)} ({', '.join(kinds) or 'none'})")
-    faults = constraint_faults(text, periods, found)
+    word = word_paths(text)
+    for group in WORD_GROUPS:
+        listed = [entry for entry in word if entry[0] == group]
+        times = ", ".join(f"{kind} {time:g}" for kind, time in sorted({entry[1:3] for entry in listed}))
+        note(f"{group} paths into the fine registers: {len(listed)} ({times or 'none'} {unit})")
+    faults = constraint_faults(text, periods, found, word)
     for line in faults:
         print(line, flush=True)
     if faults:
@@ -212,6 +258,26 @@ def run_flow(log):
     if code != 0:
         tail = "".join(Path(log).read_text(errors="replace").splitlines(keepends=True)[-15:])
         fail(f"the flow stopped with exit code {code}; see {log}\n{tail}")
+
+
+def step_seconds(text, name="a step"):
+    """Wall time of one flow step, from the single elapsed line that the flow writes into its log."""
+    lines = re.findall(r"(?m)^Elapsed time: (.*)$", text)
+    if len(lines) != 1:
+        fail(f"{len(lines)} elapsed lines in the log of {name}, one expected")
+    parts = re.fullmatch(r"(?:(\d+):)?(\d+):(\d+(?:\.\d+)?)\[h:\]min:sec\. .*", lines[0])
+    if not parts:
+        fail(f"garbled elapsed line '{lines[0]}'")
+    hours, minutes, seconds = parts.groups()
+    return 3600 * int(hours or 0) + 60 * int(minutes) + float(seconds)
+
+
+def step_times(folder):
+    """Wall time of each flow step in seconds, by log name, in the flow's order."""
+    logs = sorted(Path(folder).glob("*.log"))
+    if not logs:
+        fail(f"no step logs in {folder}")
+    return {path.stem: step_seconds(read(path), path.stem) for path in logs}
 
 
 def read(path):
@@ -239,6 +305,11 @@ def main(corner=None, workers=None, argv=()):
     slacks = corner_slacks(read(WORK / "reports" / RESULTS / "6_corner_slack.rpt"))
     violations = route_violations(read(WORK / "logs" / RESULTS / "5_2_route.log"))
     design = design_figures(json.loads(read(WORK / "logs" / RESULTS / "6_report.json")))
+    steps = step_times(WORK / "logs" / RESULTS)
+
+    for name, seconds in steps.items():
+        note(f"step {name} {seconds:.0f} s")
+    note(f"steps {sum(steps.values()) / 60:.2f} min in all")
 
     for check in ("max", "min"):
         note(" ".join(f"{corner} {check} {slacks[check][corner]:+.4f} ns" for corner in CORNERS))

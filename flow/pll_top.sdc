@@ -49,12 +49,26 @@ set_max_delay -ignore_clock_latency -from [get_cells u_core.u_count.gray*] \
   -to [get_cells u_core.u_count.u_sync.meta*] $div4_period
 set_false_path -hold -from [get_cells u_core.u_count.gray*] -to [get_cells u_core.u_count.u_sync.meta*]
 
-# the word's toggle is taken on the falling div4_clk edge, and the word
-# itself has the following half period to reach the fine registers, so both
-# are held to half a div4_clk period
+# the word's toggle is taken on the falling div4_clk edge, and the
+# synchroniser flop has the following half period to settle
 set_max_delay -ignore_clock_latency -from [get_cells {u_core.u_word_cdc.toggle$*}] \
   -to [get_cells {u_core.u_word_cdc.u_toggle_sync.q$*}] $half_div4
 set_false_path -hold -from [get_cells {u_core.u_word_cdc.toggle$*}] -to [get_cells {u_core.u_word_cdc.u_toggle_sync.q$*}]
-set_max_delay -ignore_clock_latency -from [get_cells u_core.u_word_cdc.word*] \
-  -to [get_cells {u_core.u_fine.fine* u_core.u_fine.fraction*}] $half_div4
-set_false_path -hold -from [get_cells u_core.u_word_cdc.word*] -to [get_cells {u_core.u_fine.fine* u_core.u_fine.fraction*}]
+
+# word crossing at the lock rate (div4_clk 1.75 GHz)
+set lock_div4_period 571.4
+set half_lock_div4 [expr {$lock_div4_period / 2.0}]
+set word_targets [get_cells {u_core.u_fine.fine* u_core.u_fine.fraction*}]
+
+# The load built from the falling-edge toggle flop and the word bus are held
+# to half a lock-rate period, not half of div4_clk's constrained period. A
+# word change is only loaded at or below the lock rate, and a word captured
+# wrong above it never reaches a count or the preset, as the logic bench
+# shows.
+#
+# The load path stays within div4_clk, so its clock latencies are kept: it is
+# timed like the falling-to-rising check at the lock rate, with the skew and
+# setup uncertainty of the tree, and its hold check is the normal one.
+set_max_delay -from [get_cells {u_core.u_word_cdc.u_toggle_sync.q$*}] -to $word_targets $half_lock_div4
+set_max_delay -ignore_clock_latency -from [get_cells u_core.u_word_cdc.word*] -to $word_targets $half_lock_div4
+set_false_path -hold -from [get_cells u_core.u_word_cdc.word*] -to $word_targets

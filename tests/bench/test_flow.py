@@ -1,4 +1,5 @@
 import sys
+import tempfile
 import unittest
 from pathlib import Path
 
@@ -143,6 +144,97 @@ class Constraints(unittest.TestCase):
                        ""):
             with self.assertRaises(BenchError):
                 flow.constraint_faults(broken)
+
+
+class WordPaths(unittest.TestCase):
+    def setUp(self):
+        self.text = (CASES / "constraints.rpt").read_text()
+
+    def test_known_report(self):
+        found = flow.word_paths(self.text)
+        for group in ("load", "bus", "fall"):
+            listed = [entry for entry in found if entry[0] == group]
+            self.assertEqual(len(listed), 20)
+            self.assertTrue(all(entry[1:3] == ("path_delay", 285.7) for entry in listed))
+        self.assertIn(("load", "path_delay", 285.7, "u_core.u_fine.fraction[9]$_DFFE_PP_/D"), found)
+        self.assertEqual(flow.word_faults(found), [])
+
+    def test_one_of_each(self):
+        found = [("load", "path_delay", 285.7, "fine[0]"), ("bus", "path_delay", 571.4, "fine[1]"),
+                 ("fall", "check", 193.6, "fine[2]")]
+        faults = flow.word_faults(found)
+        self.assertEqual(len(faults), 2)
+        self.assertIn("fine[1] has a max delay of 571.4 ps", faults[0])
+        self.assertIn("fine[2] is timed by its clock edges (193.6 ps)", faults[1])
+        self.assertEqual(flow.word_faults(found[::-1]), faults[::-1])
+
+    def test_load_without_exception(self):
+        text = self.text.replace("word_path load path_delay 285.700", "word_path load check 193.600")
+        text = text.replace("word_path fall path_delay 285.700", "word_path fall check 193.600")
+        faults = flow.constraint_faults(text)
+        self.assertEqual(len(faults), 40)
+        self.assertTrue(all("clock edges (193.6 ps)" in line for line in faults))
+
+    def test_delays_in_ns(self):
+        faults = flow.constraint_faults(self.text.replace(" 285.700 ", " 0.286 "))
+        self.assertEqual(len(faults), 60)
+        self.assertTrue(all("max delay of 0.286 ps" in line for line in faults))
+
+    def test_half_of_fast_period(self):
+        text = self.text.replace("word_path bus path_delay 285.700", "word_path bus path_delay 193.600")
+        faults = flow.constraint_faults(text)
+        self.assertEqual(len(faults), 20)
+        self.assertTrue(all(line.startswith("bus path") for line in faults))
+
+    def test_missing_group(self):
+        lines = [line for line in self.text.splitlines() if not line.startswith("word_path bus ")]
+        text = "\n".join(lines).replace("word_paths bus 20", "word_paths bus 0")
+        self.assertEqual(flow.constraint_faults(text), ["no bus path into the fine registers found"])
+
+    def test_garbled_report_fails(self):
+        first = "word_path load path_delay 285.700 u_core.u_fine.fine[0]$_DFFE_PP_/D"
+        for broken in (self.text.replace(first, first.replace("285.700", "28x.700")),
+                       self.text.replace(first + "\n", ""),
+                       self.text.replace("word_paths fall 20\n", ""),
+                       self.text.replace("word_paths bus 20", "word_paths bus twenty"),
+                       self.text.replace(first, first.replace(" load ", " lode ")),
+                       ""):
+            with self.assertRaises(BenchError):
+                flow.word_paths(broken)
+
+
+class StepTimes(unittest.TestCase):
+    LINE = "Elapsed time: {}[h:]min:sec. CPU time: user 39.39 sys 0.49 (101%). Peak memory: 180080KB.\n"
+
+    def log(self, elapsed):
+        return "[INFO] step\n" + self.LINE.format(elapsed) + "cp a b\n"
+
+    def test_known_lines(self):
+        self.assertAlmostEqual(flow.step_seconds(self.log("0:39.33")), 39.33, places=9)
+        self.assertAlmostEqual(flow.step_seconds(self.log("15:42.50")), 942.5, places=9)
+        self.assertAlmostEqual(flow.step_seconds(self.log("1:02:03.25")), 3723.25, places=9)
+
+    def test_folder_in_flow_order(self):
+        with tempfile.TemporaryDirectory() as folder:
+            Path(folder, "5_2_route.log").write_text(self.log("15:42.50"))
+            Path(folder, "1_2_yosys.log").write_text(self.log("0:39.33"))
+            Path(folder, "2_1_floorplan.json").write_text("{}")
+            times = flow.step_times(folder)
+        self.assertEqual(list(times), ["1_2_yosys", "5_2_route"])
+        self.assertAlmostEqual(times["5_2_route"], 942.5, places=9)
+
+    def test_garbled_log_fails(self):
+        for broken in ("[INFO] step\n", self.log("0:39.33") * 2, self.log("0:3x.33"), self.log("39.33"),
+                       self.log("0:39.33").replace("[h:]min:sec.", "s.")):
+            with self.assertRaises(BenchError):
+                flow.step_seconds(broken)
+        with tempfile.TemporaryDirectory() as folder:
+            with self.assertRaises(BenchError):
+                flow.step_times(folder)
+            Path(folder, "4_1_cts.log").write_text(self.log("2:01.00"))
+            Path(folder, "4_2_cts.tmp.log").write_text("[INFO] step\n")
+            with self.assertRaises(BenchError):
+                flow.step_times(folder)
 
 
 class Design(unittest.TestCase):
