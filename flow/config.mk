@@ -24,15 +24,25 @@ export ADDER_MAP_FILE =
 # abc maps against the div4_clk period, the tighter of the two clocks
 export ABC_CLOCK_PERIOD_IN_PS = 387
 
-export CORE_UTILIZATION = 40
+# floorplan and placement
+export CORE_UTILIZATION = 50
 export CORE_ASPECT_RATIO = 1
 export CORE_MARGIN = 2
-export PLACE_DENSITY = 0.50
+export PLACE_DENSITY_LB_ADDON = 0.05
+export GPL_ROUTABILITY_DRIVEN = 1
 
-export HOLD_SLACK_MARGIN = 15
+# One site of padding on each side of every cell, in global and detailed
+# placement, spreads the pins that the detailed router reaches on M2, where
+# most of its first-pass violations are end-of-line keep-out.
+export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 1
+export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
+
+# global routing
+export FASTROUTE_TCL = $(PROJECT_ROOT)/flow/fastroute.tcl
+
+# timing repair
+export HOLD_SLACK_MARGIN = 10
 export SETUP_SLACK_MARGIN = 10
-
-export GPL_ROUTABILITY_DRIVEN = 0
 
 # per-corner slack for the flow bench, in the final report's own session
 export POST_FINAL_REPORT_TCL = $(PROJECT_ROOT)/flow/corner_slack.tcl
