@@ -521,6 +521,9 @@ Tried and not taken
 Relock loaded mid fine at band 16 above the lock rate
    The word crossing is timed at the lock rate, div4_clk 1.75 GHz. On a relock the search set band 16 and mid fine on the same edge, so mid fine reached the fine registers at band 16's rate. On a synthetic table whose band 16 runs at 7.2 to 8.3 GHz (tests/cases/logic/fast.params) that load came at 2.0 GHz of div4_clk, and with it captured wrong for one reference cycle a later count of the search read 329 pulses instead of 330 (logic bench, model). From a running loop the search now starts one edge late: SEARCH first loads mid fine at the loop's own band, and the trial then moves the band. The same run loads its fastest word change at 1.30 GHz of div4_clk and takes the same decisions clean and disturbed. The first trial keeps its settling time, and a relock takes one reference cycle longer.
 
+Wrong capture on a table above every band (listed miss)
+   The logic bench runs each search clean and with every load of a changed word above 1.75 GHz of div4_clk captured wrong for a reference cycle, and both runs must take the same decisions. On the synthetic table whose every band runs above the target (tests/cases/logic/above.params) the search reaches band 0 and loads a fine end there at about 1.94 GHz of div4_clk. The wrong code lasts a cycle that ends before the count window opens, but its phase advance moves the next count from 461 to 460 pulses against a target of 256, and the two runs end in FAIL with cal_fail alike. A count moves by one pulse with the phase at which its window opens, so the case reads a difference within the count's own quantisation. It stays in as a listed miss.
+
 Model hung in Verilator's scope removal
    The model first read the crossing's load and word and the search's count through Verilator public marks. The logic bench then hung now and then while a model was destroyed at the end of a deskew case, blocked on a mutex in the code that removes the public scopes, and the public copies also took other seeded start values, which moved every seeded run. The model now reads those registers from the Verilated model's own state and computes the load from the toggle flops, so no scope is registered and every seeded run is as before.
 
@@ -536,11 +539,54 @@ Sigma-delta sum too slow at the band search's top rate
 Word load path over half a div4_clk period
    The word's toggle is taken on the falling div4_clk edge, and the fine and fraction registers must see the load on the next rising edge. At 387.2 ps that leaves 193.6 ps, and the path (synchroniser flop, XOR with toggle_seen, OR with running, a buffer for 17 loads and a two-level mux) missed by 65 ps after clock tree synthesis at the slow corner, of which about 30 ps is the inverted clock's later arrival at the falling-edge flop, and by 63.6 ps in the routed layout (``python3 bench/run.py flow``). It is the design's only negative setup slack, and the fast corner has 56.0 ps. Keep attributes that asked for a mux in place of the XOR and a one-level load mux were undone by abc (the miss was 40 ps before placement either way), so they are not in the product. The fix is in the crossing itself: forming the changed-toggle flag ahead of the falling-edge flop, so that its output drives the load with no logic, or a load one rising edge later, which adds a div4_clk period to the loop latency and must be rerun through the loop bench. The flow's figures stand until then.
 
-Flow over its time budget (open)
+   The crossing now keeps its latency, and its load and word paths are timed at the lock rate instead. A word change is loaded only at or below div4_clk 1.75 GHz (the sequencer holds mid fine while the search moves the band, and the model bench fails when a cold start loads a word change faster), and the logic bench shows that a word captured wrong above that rate takes the same decisions. The SDC holds both paths to half a lock-rate period, 285.7 ps, while div4_clk stays at 387.2 ps for every other path. The load path's max delay keeps the clock latency, because the falling edge reaches its flop through the clock inverter, about 24 ps later than the rising edge reaches the fine registers. The word bus ignores it, as the other crossings do. ``make flow-check`` prints every path into the fine and fraction registers and fails when one of them is timed by its clock edges or carries another delay. In the routed layout (``python3 bench/run.py flow`` by hand, slow corner with extracted parasitics and the 5 % derate) the load path has +24.4 ps of slack, with 74.3 ps of launch latency and 50.4 ps at capture, and the word bus +107.0 ps. The worst setup path is now the pulse counter into its Gray code register, +20.9 ps at slow.
+
+Flow over its time budget
    The whole flow took 51.6 minutes of wall time at two threads against the plan's 20, on this machine with a load average near 8. Detailed routing took 36.9 minutes (71 CPU-minutes): the first iteration left 2191 violations, mostly end-of-line keep-out on M2, and took 12.9 minutes, the second 10.9. Pin access ran twice, in global and in detailed routing, for about 4 minutes each. A core utilisation of 50% with a placement density of 0.65 left 2305 violations after the first iteration and was stopped. Lowering the cell count is the lever left, because the stock scripts always repeat pin access.
 
 Faster placement for routing (trial)
    A trial of the flow with GPL_ROUTABILITY_DRIVEN = 1, a core utilisation of 30% and a placement density of 0.40 at four threads, on the logic before the delay_start port, took 27.6 minutes of wall time (``python3 bench/run.py flow``, load average 5 to 8). Detailed routing took 16.2 minutes (56 CPU-minutes), global routing 3.2, placement 3.4 and clock tree synthesis 1.1. The first detailed routing iteration still left 1972 violations, and the next three brought them to 158, 69 and 0. It gave 10674 cells, 1277 µm² of cell area, 33% utilisation, setup slack -0.066 ns at slow and hold slack +0.014 ns at fast. The product's flow keeps 40% and 0.50 without routability-driven placement until a full sign-off run has been made with the trial settings. The stock asap7 design sets no routing layer or layer adjustment of its own, so the next levers are the layer adjustment and the cell count.
+
+Flow within 20 minutes
+   Seven configurations of the stock flow were run by hand with the lock-rate SDC (``python3 bench/run.py flow``, four threads unless noted). The first three detailed routing passes each touch nearly the whole block, so density and padding gained little, and halving the global router's capacity on M2 and M3 on top of the kit's adjustment gave the clearest saving.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Run
+        - Configuration
+        - Threads, load
+        - Result
+      * - A
+        - utilisation 45 %, density addon 0.10, padding 2 and 1 sites, stock routing
+        - 4, beside B
+        - 19.2 min, detailed routing 790 s (2376 violations after the first pass), setup +0.0185 ns, hold +0.0136 ns, 10903 cells
+      * - B
+        - utilisation 50 %, addon 0.05, padding 1 and 1, M2 and M3 at 0.5, hold margin 15 ps
+        - 2, beside A and C
+        - 26.7 min, detailed routing 34 CPU-minutes, setup +0.0202 ns, hold +0.0151 ns
+      * - C
+        - utilisation 55 %, addon 0.05, padding 1 and 1, stock routing
+        - 4, beside B and D
+        - 19.9 min, detailed routing 783 s, setup +0.0184 ns, hold +0.0156 ns
+      * - D
+        - C with M2 and M3 at 0.5 and a hold margin of 10 ps
+        - 2
+        - stopped during routing to free cores
+      * - E
+        - B with a hold margin of 10 ps
+        - 4, beside D
+        - 18.7 min, detailed routing 646 s
+      * - F
+        - E
+        - 4, alone
+        - 16.2 min, detailed routing 564 s (2045, 99, 41, 4 and 0 violations), setup +0.0209 ns, hold +0.0112 ns
+      * - G
+        - F with M2 and M3 at 0.65
+        - 4, alone
+        - 18.8 min, more routing passes, setup +0.0206 ns, hold +0.0104 ns
+
+   The product takes E and F's configuration: 50 % utilisation, a density addon of 0.05, one site of padding in both placements, routability-driven placement, M2 and M3 at half capacity in global routing (``flow/fastroute.tcl``) and a hold margin of 10 ps, which removed about 20 of some 450 hold buffers. Run F gave 10724 cells, 1303.23 µm² and 53.85 % utilisation. The flow bench prints each step's wall time from the flow's logs (in F: synthesis 61 s, floorplan 41 s, placement 112 s, clock tree 43 s, global routing 54 s, detailed routing 564 s, fill 20 s, final report 52 s).
 
 Constraint check without layout
    ``make flow-check`` runs the flow's own synthesis into build/flow_check and reads its netlist, the slow Liberty and the flow's SDC in OpenSTA (about 1.5 minutes). It fails unless the time unit is ps, ref_clk and div4_clk have their periods of 4000 ps and 387.2 ps and no other clock is defined, every setup path between the two clocks ends on a max delay, no hold path crosses between them, and check_setup reports nothing. Its first run on the merged logic failed on the new delay_start output, which had no output delay, and the SDC now lists it among the ref_clk outputs. On the product it finds 23 crossings from ref_clk to div4_clk and 12 back, all under max delays. A layout fault on the hold margin's sign needed a full flow of about 50 minutes to show, so the layout fault is the clock periods written in ns, which this check catches with "clock period mismatch" in about a minute.
