@@ -322,7 +322,7 @@ A write to CTRL that changes n_sel, and any write to CTRL in FAIL or PARKED, res
 Characteristics
 ---------------
 
-Unless noted, the figures come from the clean-clone CI run of a5c959f at tt, ss and ff (typ is tt). The delay line's latch stages changed after that run, and what the changed line gave at tt and ss is recorded in the design notes (changed delay line in the stopped CI run). The transistor loop's lock, phase error and power come from the loop bench's settling and step runs (tt at N = 20, ss at N = 24, ff at N = 16). A limit marked (plan) is a budget of the architecture, not of the specification.
+Unless noted, the figures come from the clean-clone CI run of a5c959f at tt, ss and ff (typ is tt). The static phase error and the logic's layout come from the clean-clone CI run of 2780f26, whose other specification figures are in the README. The delay line's latch stages changed after that run, and what the changed line gave at tt and ss is recorded in the design notes (changed delay line in the stopped CI run). The transistor loop's lock, phase error and power come from the loop bench's settling and step runs (tt at N = 20, ss at N = 24, ff at N = 16). A limit marked (plan) is a budget of the architecture, not of the specification.
 
 .. list-table::
    :header-rows: 1
@@ -398,13 +398,13 @@ Unless noted, the figures come from the clean-clone CI run of a5c959f at tt, ss 
      - µs
      - ≤ 4
      - model
-   * - Static phase error
-     - 0.51
-     - 1.99
-     - 1.99
+   * - Static phase error, with the detector's mismatch
+     - 2.51
+     - 3.50
+     - 3.50
      - ps
      - ±8
-     - settling run
+     - settling run and ten seeded detector copies, clean-clone CI run of 2780f26
    * - Model against transistors, phase step
      - 1.1
      - 3.6
@@ -518,26 +518,26 @@ Unless noted, the figures come from the clean-clone CI run of a5c959f at tt, ss 
      - ≤ 12 (missed at ss)
      - model fed by transistor runs, ``make wires`` on 01c224d
    * - Logic setup slack, slow and fast
-     - -0.065
+     - +0.021
      -
      -
      - ns
      - ≥ 0
-     - routed layout, OpenSTA
+     - routed layout, OpenSTA, clean-clone CI run of 2780f26
    * - Logic hold slack, slow and fast
-     - +0.014
+     - +0.011
      -
      -
      - ns
      - ≥ 0
-     - routed layout, OpenSTA
+     - routed layout, OpenSTA, clean-clone CI run of 2780f26
    * - Routing violations
      - 0
      -
      -
      -
      - 0
-     - detailed routing
+     - detailed routing, clean-clone CI run of 2780f26
 
 .. csv-table:: Further characteristics (clean-clone CI run of a5c959f unless noted)
    :header: "Parameter", "Min", "Typ", "Max", "Unit", "Limit", "Source"
@@ -564,7 +564,7 @@ Unless noted, the figures come from the clean-clone CI run of a5c959f at tt, ss 
    "Swing at the trunk ends", "101.3", "102.2", "102.2", "% of vdd", "", "transistors"
    "div2 duty over each corner's DCO range", "49.8", "", "50.2", "%", "50 ± 1 (plan)", "transistors, spine path bench by hand before the line's output stage grew"
 
-The run through the controller's carries gave no bad pulse at any corner. Of the 1.65 mW at tt, the PLL takes 0.80 mW and div2, the delay lines and the trunks 0.84 mW. The DCO's frequency at fixed codes (tt, 0.7 V, the 5 GHz code) moves +5.4 % at -40 °C and -15.6 % at 125 °C, a span of 141 fine units against the plan's 16 (``python3 bench/run.py drift``, transistors). The prescaler counts to at least 18 GHz and the counter to at least 11 GHz at tt, ss and ff, the tops of their benches' ladders, against 1.1 times the top band and 2.8 GHz (``python3 bench/run.py prescaler`` and ``counter``, transistors, by hand). The model runs 6.8 to 7.3 million reference cycles a minute (``dart_model bench``), against the plan's one million. The logic's routed layout holds 10618 cells and 1279 µm² of cells at 43.7 % utilisation, and the flow took 24.9 minutes of wall time in that CI run.
+The run through the controller's carries gave no bad pulse at any corner. Of the 1.65 mW at tt, the PLL takes 0.80 mW and div2, the delay lines and the trunks 0.84 mW. The DCO's frequency at fixed codes (tt, 0.7 V, the 5 GHz code) moves +5.4 % at -40 °C and -15.6 % at 125 °C, a span of 141 fine units against the plan's 16 (``python3 bench/run.py drift``, transistors). The prescaler counts to at least 18 GHz and the counter to at least 11 GHz at tt, ss and ff, the tops of their benches' ladders, against 1.1 times the top band and 2.8 GHz (``python3 bench/run.py prescaler`` and ``counter``, transistors, by hand). The model runs 6.8 to 7.3 million reference cycles a minute (``dart_model bench``), against the plan's one million. The logic's routed layout holds 10724 cells and 1303 µm² of cells at 53.9 % utilisation, and the flow took 19.7 minutes of wall time at four threads (clean-clone CI run of 2780f26). The word crossing's load and word paths are timed at the lock rate, div4_clk 1.75 GHz, and over 900 cold starts a corner the model loaded its fastest word change at 1.590 / 1.617 / 1.593 GHz of div4_clk at tt / ss / ff (same run).
 
 The detector offset that the model bench measures with the real counter driving div and div_b predicts the settling run's mean phase error within 0.31 ps at every corner (+1.49 against +1.66 ps at tt, +0.68 against +0.37 ps at ss, +1.75 against +1.94 ps at ff). The older detector bench, driven by ideal edges through 500 Ω, gives -0.16 ps.
 
@@ -703,7 +703,7 @@ Each plot is drawn by a script in ``doc/plots/`` from the run named in its capti
 
 .. figure:: dco_tuning.png
 
-   DCO frequency against band at fine 0, 31 and 63 at tt, ss and ff (transistors, DCO bench of the clean-clone CI run of a5c959f; ``python3 doc/plots/tuning.py``).
+   DCO frequency against band at fine 0, 31 and 63 at tt, ss and ff (transistors, measured points only, DCO bench of the clean-clone CI run of 2780f26; ``python3 doc/plots/tuning.py``).
 
 .. figure:: lock_transient.png
 
@@ -711,11 +711,11 @@ Each plot is drawn by a script in ``doc/plots/`` from the run named in its capti
 
 .. figure:: loop_agreement.png
 
-   Model against transistors on the loop bench's step run at tt, N = 20, from TRACK at gear 3 with a 50 ps phase step (loop bench of the clean-clone CI run of a5c959f; ``python3 doc/plots/agreement.py``).
+   Model against transistors on the loop bench's step run at tt, N = 20, from TRACK at gear 3 with a 50 ps phase step (loop bench of the clean-clone CI run of 2780f26; ``python3 doc/plots/agreement.py``).
 
 .. figure:: deskew.png
 
-   Residual skew against deskew window at ss, without mismatch and for 10 mismatch seeds (deskew RTL in the model on transistor delay tables and comparator offsets, spine bench of the clean-clone CI run of a5c959f; ``python3 doc/plots/deskew.py``).
+   Residual skew against deskew window at ss, without mismatch and for 10 mismatch seeds (deskew RTL in the model on transistor delay tables and comparator offsets, spine bench of the clean-clone CI run of 2780f26; ``python3 doc/plots/deskew.py``).
 
 .. figure:: phase_noise.png
 
@@ -726,8 +726,6 @@ Open items
 
 The following are not met or not built. Each stands in the project's pending list with its reason and best figure.
 
-- Setup slack of the logic's layout: -0.065 ns at the slow corner on the half-cycle path of the tuning word's crossing into ``div4_clk``. The crossing itself must change.
-- The OpenROAD flow takes 25 minutes of wall time at four threads, against the plan's 20.
 - With every wire load doubled (``make wires``) every specification row holds at every corner except two at ss: the largest fine step of the delay lines is 3.56 ps against 3, and the ripple jitter at the spine ends is 14.15 ps against 12 (model fed by transistor runs), because the spine's insertion delay grows to 630 ps.
 - Supply ripple of 7 mV between 1 and 30 MHz gives 18 to 1400 ps peak to peak at the spine ends (model), because the bias regulates only below the 1 kHz corner of the header gate's filter. The specification's row at 100 MHz is met.
 - The DCO drifts 141 fine units at fixed codes from -40 to 125 °C, more than the 64 units of a band, and TRACK keeps its band, so a fast temperature ramp can drop lock (auto-relock recovers it). The DCO's supply pushing at ss_cold is 0.773 %/% against 0.25.

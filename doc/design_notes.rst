@@ -633,6 +633,9 @@ Loop and model benches with doubled wire loads
 CI run time
 -----------
 
+Clean-clone CI run of 2780f26
+   ``.ci/run`` on a clean clone of 2780f26 (empty HOME, the shared folder beside it, 8 cores of this machine) took 3779 s (63 minutes) and ended SIGNOFF PASS, with 19 of 19 specification rows met and 4 of 4 faults caught. The build and unit tests took about 3 minutes, the specification rows 2777 s and the faults 802 s. The flow started 30 minutes in and took 19.7 minutes, so it ended the specification rows. By bench, in CPU-minutes at tt / ss / ff: DCO 20.2 / 18.8 / 23.6, loop 32.7 / 34.3 / 34.7 (cap 30), model 16.7 / 15.9 / 20.3, spine 16.2 / 15.1 / 17.7.
+
 Clean-clone CI run of a5c959f
    The last CI run that ended (``.ci/run`` on a clean clone of a5c959f, empty HOME, the shared folder beside it, 8 cores of this machine) took 4271 s (71 minutes) and ended SIGNOFF OPEN, with 18 of 19 specification items passed (logic_setup_slack open) and 4 of 4 faults caught. Building and passing the 31 unit tests took about 4 minutes, the specification's rows 3112 s and the four faults 910 s. The plan's budget is 80 minutes and the specification aims at 30. Every bench but the flow had ended 44 minutes into the run. The flow started 31 minutes in, when a slot freed, took 24.9 minutes of wall time at four threads and ended at 56 minutes, so it was the critical path. Most of the 15 minutes of faults went to the spine bench's fault, which reruns the spine bench at every corner. Runs by hand (``make wires`` and a trial of the flow) shared the machine at a lower priority during the run. The CPU time of each bench inside that run:
 
@@ -667,10 +670,10 @@ Stopped CI runs
 Open rows
 ---------
 
-Every row of ``signoff/pending`` is listed here with the attempts on record in these notes and in the commit history. A row that is still missed after three recorded attempts stays open with its best figure and the analysis. RUN-OF-THIS-ROUND and RESULT-OF-THIS-ROUND mark the result of the final clean-clone CI run, which is not in yet.
+Every row of ``signoff/pending`` is listed here with the attempts on record in these notes and in the commit history. A row that is still missed after three recorded attempts stays open with its best figure and the analysis. The two rows met in the clean-clone CI run of 2780f26, which ended SIGNOFF PASS, keep their entries here with that result.
 
 logic_setup_slack
-   Best figure: -0.065 ns at the slow corner (+0.053 ns at fast) in the clean-clone CI run of a5c959f, on the half-cycle path from the word toggle's falling-edge synchroniser in pll_word_cdc to the fine and fraction registers, at the div4_clk period of 387.2 ps in the routed layout. Six attempts are on record (Logic layout):
+   Figure before: -0.065 ns at the slow corner (+0.053 ns at fast) in the clean-clone CI run of a5c959f, on the half-cycle path from the word toggle's falling-edge synchroniser in pll_word_cdc to the fine and fraction registers, at the div4_clk period of 387.2 ps in the routed layout. Six attempts are on record (Logic layout):
 
    #. The 12-bit div4_clk pulse counter was left out of the adder mapping (ADDER_MAP_FILE empty). It had been 145 ps short before placement and then met its period.
    #. A prefix tree for the sigma-delta sum, written out in the RTL, was turned back into the same ripple by abc (58 ps short after placement).
@@ -679,21 +682,22 @@ logic_setup_slack
    #. A one-level load mux was undone by abc in the same way.
    #. Routability-driven placement at 30 % utilisation, a trial of the flow, gave -0.066 ns at slow.
 
-   The first and the third mended their paths and the second was undone. The word load path kept its miss through the last three, because the half div4_clk period (193.6 ps) holds the synchroniser flop, the XOR, the OR, a buffer for 17 loads and a two-level mux, and the inverted clock arrives about 30 ps late at the falling-edge flop. In this round the load and word paths of the crossing are constrained at the lock rate (div4_clk 1.75 GHz, 571.4 ps), because the word changes only at the lock rate, and a new logic bench case checks that a word captured wrong while div4_clk runs faster, during SEARCH, never reaches a count or the preset. The crossing's latency is unchanged.
+   The first and the third mended their paths and the second was undone. The word load path kept its miss through the last three, because the half div4_clk period (193.6 ps) holds the synchroniser flop, the XOR, the OR, a buffer for 17 loads and a two-level mux, and the inverted clock arrives about 30 ps late at the falling-edge flop.
 
-   Result in the clean-clone CI run of RUN-OF-THIS-ROUND: RESULT-OF-THIS-ROUND.
+   The seventh attempt changed the constraint instead of the path. The load and word paths of the crossing are timed at the lock rate (div4_clk 1.75 GHz, half a period 285.7 ps), because the word changes only at or below that rate, and logic bench cases check that a word captured wrong above it takes the same decisions (Word load path over half a div4_clk period). The crossing's latency is unchanged.
+
+   Met in the clean-clone CI run of 2780f26: setup slack +0.021 ns at slow and +0.126 ns at fast, hold slack +0.011 ns, no routing violation. The worst setup path is now the pulse counter into its Gray code register. The row has left the pending list.
 
 flow
-   Best figure: 24.9 minutes of wall time at four threads in the clean-clone CI run of a5c959f, against the plan's 20, with hold slack of +0.014 ns and no routing violation. Four attempts are on record (Logic layout):
+   Figure before: 24.9 minutes of wall time at four threads in the clean-clone CI run of a5c959f, against the plan's 20, with hold slack of +0.014 ns and no routing violation. Five attempts are on record (Logic layout):
 
    #. The stock flow at two threads took 51.6 minutes on a machine loaded near 8. Detailed routing took 36.9 of them, and its first iteration left 2191 violations.
    #. A core utilisation of 50 % with a placement density of 0.65 left 2305 violations after the first iteration and was stopped.
    #. Four threads (FLOW_THREADS) gave the 24.9 minutes above.
    #. Routability-driven placement at 30 % utilisation and a density of 0.40, at four threads, took 27.6 minutes on a loaded machine, and its first detailed routing iteration still left 1972 violations.
+   #. Seven configurations with the lock-rate SDC (Flow within 20 minutes) brought it to 16.2 minutes alone on the machine, with routability-driven placement at 50 % utilisation, one site of padding and M2 and M3 at half capacity in global routing.
 
-   Detailed routing takes most of the time, mostly on end-of-line keep-out on M2, and the stock scripts repeat pin access in global and detailed routing (about 4 minutes each). The levers left are the layer adjustment and the cell count. This round aims the flow at 20 minutes of wall time with setup and hold slack of at least 0.
-
-   Result in the clean-clone CI run of RUN-OF-THIS-ROUND: RESULT-OF-THIS-ROUND.
+   Met in the clean-clone CI run of 2780f26: 19.7 minutes of wall time at four threads, beside the corner benches, with 10724 cells, 1303.23 µm² and 53.85 % utilisation. The row has left the pending list. The margin is small, and the flow started 30 minutes into that run although it is listed first (ci_time).
 
 loop_timestep
    The ff settling run of the loop bench stops at 2 ps on a time step too small at 48.17 ns, 5.6 ps after the reference edge, as the sense amplifier fires with div's buffered edges still switching. The bench repeats the run at 1.9 ps, which costs about 1 CPU-minute, and every figure comes out. Seven attempts at this family of stops are on record (Loop bench):
@@ -707,6 +711,9 @@ loop_timestep
    #. Loading div4_b and early in the settling run's divider deck did not end its stops at ff (144.2 ns, then 40.16 ns, and now 48.17 ns).
 
    The remaining stop is deterministic, reproduces alone in 55 CPU-seconds and names no node or device. It needs the latch to fire while its inputs are still switching, which happens only in lock. The cause inside the latch's devices was not found, so the row stays open with the repeat at 1.9 and 1.5 ps as its workaround.
+
+word_capture_above_every_band
+   The logic bench's case wrong_capture_fail_above_every_band is a listed miss (Wrong capture on a table above every band). On a synthetic table whose every band runs above the target, the search's fine-end load at band 0 comes at 1.943 GHz of div4_clk, and with that load captured wrong the next count reads 460 pulses instead of 461, within the count's own quantisation, while both runs end in FAIL with cal_fail. No attempt at it is on record. In the clean-clone CI run of 2780f26 the model bench's cold starts loaded their fastest word change at 1.590 / 1.617 / 1.593 GHz of div4_clk at tt / ss / ff, below the lock rate of 1.75 GHz, and the logic bench's nine other wrong-capture cases took the same decisions clean and disturbed.
 
 wires
    With every wire load doubled (``make wires`` on 01c224d, the loop at ff on c67afbc) every figure comes out at every corner, and every row holds except two at ss: delay_fine_step at 3.56 ps against 3 (2.51 ps with normal wires) and ripple_jitter at 14.15 ps against 12 (9.07 ps). The attempts on record made the figures come out: trunks of 100 µm segments, the latch clock from the select tree, the start run a period later, the comparator at 2 GHz, the detector fit's wider fine runs and the 18-cycle step run (Spine start-up, doubled wires and bench time). No attempt at either of the two misses is on record. The fine step is set by the switched load nodes, whose capacitance wscale doubles, and a smaller load would shrink the fine range (1.55 coarse steps at ss) towards the coarse step. The architecture pays a smaller step with more steps (16 thermometer steps and a wider fine code in the deskew controller) or a smaller coarse step. The ripple figure follows the insertion delay at end A, which grows from 404 to 630 ps at ss, against the architecture's 420 ps with doubled wires (design review, finding U1).
@@ -743,15 +750,16 @@ block_goals
    signoff's [[goal]] takes only the figures of specification rows, so the model bench's bias start and settling, detector offset and resolve time and fit error cannot be bounded by goals. One attempt is on record: goals on the fits came with the model bench (11f86a0) and were taken out again (5aefe6f). The model bench prints those figures at every corner, and the datasheet sets them beside the plan's budgets. The prescaler and counter benches stay make targets, run by hand. The row is a limit of the tool.
 
 ci_time
-   Best figure: 71 minutes for the clean-clone CI run of a5c959f on this machine, within the plan's 80 and over the specification's aim of 30 (CI run time). Five attempts that cut a bench's time are on record:
+   Best figure: 63 minutes for the clean-clone CI run of 2780f26 on this machine (build and unit tests 3, specification rows 46, four faults 13), within the plan's 80 and over the specification's aim of 30 (CI run time). Six attempts that cut a bench's time are on record:
 
    #. The DCO table settles in rounds from plain decks, and its rail finder and mid-fine series were shortened (42.7 to 24.8 CPU-minutes at tt under the same load, and about 42 to 30.7 at ff by hand).
    #. The loop bench runs the specification's two runs in place of the whole loop, and its fit measures only the bench's band and its neighbours (10.8 to 7.0 CPU-minutes at tt for the fit).
    #. The spine bench holds each table code on a line of its own and finds each comparator toggle in one run (45.7 to 17.4 CPU-minutes at tt by hand).
    #. The layout fault became the constraint check, about 1 minute against about 50 for a whole flow.
    #. The flow runs at four threads.
+   #. The flow's configuration for routing (Flow within 20 minutes) took it from 24.9 to 19.7 minutes inside the CI run.
 
-   The run still misses the aim after more than three attempts. The flow set its critical path, and the loop bench ran at 27.8 to 29.3 CPU-minutes a corner. In the two stopped runs of c67afbc and 61885c6 the unchanged DCO bench took up to 34.2 CPU-minutes against 24.3, so this machine's throughput varied by about 40 % between runs.
+   The run still misses the aim after more than three attempts. The flow set its critical path, and the loop bench ran at 27.8 to 29.3 CPU-minutes a corner. In the two stopped runs of c67afbc and 61885c6 the unchanged DCO bench took up to 34.2 CPU-minutes against 24.3, so this machine's throughput varied by about 40 % between runs. In the run of 2780f26 the flow started 30 minutes in, although the configuration lists it first, and it ended the specification rows. The loop bench took 32.7 / 34.3 / 34.7 CPU-minutes at tt / ss / ff against its cap of 30, of which the ten seeded detector copies took 5.5 / 4.7 / 6.0, while the same bench took 25.3 / 27.0 / 25.0 by hand beside one flow. The step, settling and spine runs took 17.4 / 18.4 / 17.5 CPU-minutes in CI against 12.4 / 14.0 / 12.1 by hand, so the same work costs about 40 % more CPU on this machine when every core is busy.
 
 dco_bench_load
    The DCO bench and the fits load the DCO with an inverter of 3 and 3 fins on its own supply, not with the prescaler and div2. One attempt is on record (Loop bench, DCO bench load with div2): an inverter of their clock-pin fins (17 n, 15 p) stopped the fit's rail finder at ff on a time step too small and a singular matrix, and a fit point at tt on a time step too small, twice each, so the stand-in was put back. The loop bench drives the real prescaler and div2 and scales the model to its probe, so the loop and the model see the real load, and the DCO bench's figures do not.

@@ -193,9 +193,9 @@ Revision 4 followed the first complete build. One reviewer with only the specifi
      - A load flag formed inside the falling-edge flop's stage still drives the rising-edge fine and fraction registers from a falling-edge flop in half a period, which the crossing rule forbids. The toggle taken one edge later adds up to 1 ns at N = 16 and takes the latency to about 1.5 to 1.62 cycles, past the 1.5 cycles on which finding 4 fitted the gear table.
      - medium
      - Only two ways hold: the toggle one edge later with the gear table and the bench's Ki refitted at N = 16's latency, or a constraint at the lock rate with a case showing that a word captured wrong during SEARCH never reaches a count or the preset. The second is taken. The load and word paths of the crossing are constrained at div4_clk 1.75 GHz (571.4 ps), because the word changes only at the lock rate, and the crossing's latency is unchanged.
-     - The flow bench's setup slack at slow and fast with the lock-rate constraint, the logic bench case for a word captured wrong while div4_clk runs faster during SEARCH, and the model bench's print of the fastest div4_clk rate at which a word change was loaded, in the clean-clone CI run of RUN-OF-THIS-ROUND.
+     - Covered in the clean-clone CI run of 2780f26: the flow bench's setup slack with the lock-rate constraint (+0.021 ns at slow, +0.126 ns at fast, hold +0.011 ns, no routing violation), the logic bench's ten cases of a word captured wrong above the lock rate (the same decisions in nine, and a one-pulse count change on the table above every band, a listed miss), and the model bench's fastest div4_clk rate at which a word change was loaded over 900 cold starts (1.590 / 1.617 / 1.593 GHz at tt / ss / ff, against 1.75).
    * - U5
      - Ten detector seeds, each searched for its own offset in about 14 ngspice runs, add 5 to 40 CPU-minutes to a loop bench that already takes 27.8 to 38.9 against its cap of 30.
      - medium
      - Ten seeded detector copies in one deck are driven by one staircase of ref-to-div delay, and each copy's toggle is read from the same run. phase_error_ps becomes the settling run's mean plus the worst seed's offset change, with both signs judged.
-     - The loop bench at tt, ss and ff, with its CPU by part, in the clean-clone CI run of RUN-OF-THIS-ROUND.
+     - Covered in the clean-clone CI run of 2780f26: the loop bench at tt, ss and ff gave a static phase error of +3.498 / +2.511 / +2.505 ps with the ten copies, which cost 5.5 / 4.7 / 6.0 CPU-minutes. The bench took 32.7 / 34.3 / 34.7 CPU-minutes in all against its cap of 30 (25.3 / 27.0 / 25.0 by hand), so the cap is not held inside a loaded CI run.

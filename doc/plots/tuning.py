@@ -89,9 +89,9 @@ def main():
     axes[0].set_ylabel("frequency (GHz)")
     axes[0].legend(fontsize=7)
     figure.text(0.01, 0.01, f"made by doc/plots/tuning.py from the DCO bench of the {arguments.run}; transistors, "
-                            "measured points, lines only between adjacent bands, at each corner's supply "
+                            "measured points,\nlines only between adjacent bands, at each corner's supply "
                             "(0.7, 0.665, 0.735 V)", fontsize=6, color="grey")
-    figure.tight_layout(rect=(0, 0.03, 1, 1))
+    figure.tight_layout(rect=(0, 0.06, 1, 1))
     figure.savefig(arguments.output)
     print(f"wrote {arguments.output}")
 

@@ -22,34 +22,34 @@ The analog blocks are hand-written SPICE subcircuits simulated in ngspice with t
 
 ## Results
 
-The table has one line for each row of the specification's limits (`signoff/dart_spine.limits.toml`). "Transistors" means the schematic netlists of this repository in ngspice. "Model fed by transistor runs" means the C++ loop model with its parameters fitted at that corner, and its jitter is an estimate from .noise and the impulse sensitivity function, not from a noisy transient. The loop rows come from a settling run, whose DCO and dividers are behavioural models fitted at the corner while the detector is on transistors, and from a step run with every block on transistors. The spine's skew is the deskew RTL run in the model on the spine's transistor delay tables and comparator offsets. The worst margin is the distance to the nearer limit at the worst corner, and a stretch row gates nothing. Rows not met and parts not built stand in `signoff/pending` with their reasons.
+The table has one line for each row of the specification's limits (`signoff/dart_spine.limits.toml`). "Transistors" means the schematic netlists of this repository in ngspice. "Model fed by transistor runs" means the C++ loop model with its parameters fitted at that corner, and its jitter is an estimate from .noise and the impulse sensitivity function, not from a noisy transient. The loop rows come from a settling run, whose DCO and dividers are behavioural models fitted at the corner while the detector is on transistors, and from a step run with every block on transistors. The static phase error adds to the settling run's mean the largest offset change of ten detector copies with seeded mismatch. The spine's skew is the deskew RTL run in the model on the spine's transistor delay tables and comparator offsets. The worst margin is the distance to the nearer limit at the worst corner, and a stretch row gates nothing. Rows not met and parts not built stand in `signoff/pending` with their reasons.
 
-The figures come from the clean-clone CI run of a5c959f, the last one that ended (SIGNOFF OPEN, with logic_setup_slack open). The delay line's latch stages, the comparator bench and the detector fit changed after it, and two later CI runs were stopped at ff (design notes, CI run time). `make results RUN_NAME="clean-clone CI run of COMMIT"` prints this table from the figures of the last `make signoff`.
+The figures come from the clean-clone CI run of 2780f26 with an empty HOME on this machine (8 cores), which ended SIGNOFF PASS in 63 minutes (3779 s) with 4 of 4 faults caught. Later commits change only documents. `make results RUN_NAME="clean-clone CI run of COMMIT"` prints this table from the figures of the last `make signoff`.
 
 | row | limit | tt | ss | ff | worst margin | source | run |
 |---|---|---|---|---|---|---|---|
-| dco_low_end | ≤ 3.88 GHz | 3.037 | 2.459 | 3.302 | +0.578 (ff) | transistors | clean-clone CI run of a5c959f |
-| dco_high_end | ≥ 6.18 GHz | 8.883 | 6.796 | 10.33 | +0.616 (ss) | transistors | clean-clone CI run of a5c959f |
-| dco_band_overlap | ≥ 3 % | 5.735 | 6.624 | 5.397 | +2.397 (ff) | transistors | clean-clone CI run of a5c959f |
-| dco_supply_pushing | ≤ 0.25 %/% | 0.02853 | 0.05049 | 0.01587 | +0.1995 (ss) | transistors | clean-clone CI run of a5c959f |
-| trunk_skew | ≤ 6 ps | 1.159 | 1.574 | 0.7177 | +4.426 (ss) | transistors, deskew in the model | clean-clone CI run of a5c959f |
-| delay_fine_step | ≤ 3 ps | 1.849 | 2.511 | 1.384 | +0.489 (ss) | transistors, deskew in the model | clean-clone CI run of a5c959f |
-| spine_duty_low (stretch) | ≥ 48 % | 47.1 | 45.79 | 47.63 | -2.21 (ss) | transistors, deskew in the model | clean-clone CI run of a5c959f |
-| spine_duty_high (stretch) | ≤ 52 % | 47.1 | 45.79 | 47.63 | +4.37 (ff) | transistors, deskew in the model | clean-clone CI run of a5c959f |
-| integrated_jitter | ≤ 4.5 ps rms | 1.445 | 2.561 | 1.089 | +1.939 (ss) | model fed by transistor runs | clean-clone CI run of a5c959f |
-| integrated_jitter_stretch (stretch) | ≤ 3.5 ps rms | 1.445 | 2.561 | 1.089 | +0.939 (ss) | model fed by transistor runs | clean-clone CI run of a5c959f |
-| ripple_jitter | ≤ 12 ps pp | 5.684 | 9.074 | 3.871 | +2.926 (ss) | model fed by transistor runs | clean-clone CI run of a5c959f |
-| cold_start_lock | ≤ 4 µs | 2.874 | 2.878 | 2.874 | +1.122 (ss) | model fed by transistor runs | clean-clone CI run of a5c959f |
-| lock_typical | ≥ 1 | 1 |  |  | +0 | transistors, fitted DCO in the settling run | clean-clone CI run of a5c959f |
-| lock_corners | ≥ 1 | 1 | 1 | 1 | +0 (tt) | transistors, fitted DCO in the settling run | clean-clone CI run of a5c959f |
-| static_phase_error | -8 to 8 ps | 1.991 | 0.506 | 1.491 | +6.009 (tt) | transistors, fitted DCO in the settling run | clean-clone CI run of a5c959f |
-| model_agreement | ≤ 20 % | 3.579 | 1.149 | 1.337 | +16.42 (tt) | transistors, fitted DCO in the settling run | clean-clone CI run of a5c959f |
-| power | ≤ 20 mW | 1.646 |  |  | +18.35 | transistors, fitted DCO in the settling run | clean-clone CI run of a5c959f |
-| logic_bench | ≤ 0 | 0 |  |  | +0 | logic simulation | clean-clone CI run of a5c959f |
-| logic_reset | ≤ 0 | 0 |  |  | +0 | logic simulation | clean-clone CI run of a5c959f |
-| logic_setup_slack | ≥ 0 | -0.065 |  |  | -0.065 | routed layout, OpenSTA | clean-clone CI run of a5c959f |
-| logic_hold_slack | ≥ 0 | 0.014 |  |  | +0.014 | routed layout, OpenSTA | clean-clone CI run of a5c959f |
-| logic_route | ≤ 0 | 0 |  |  | +0 | routed layout, OpenSTA | clean-clone CI run of a5c959f |
+| dco_low_end | ≤ 3.88 GHz | 3.037 | 2.459 | 3.302 | +0.5781 (ff) | transistors | clean-clone CI run of 2780f26 |
+| dco_high_end | ≥ 6.18 GHz | 8.883 | 6.796 | 10.33 | +0.6156 (ss) | transistors | clean-clone CI run of 2780f26 |
+| dco_band_overlap | ≥ 3 % | 5.735 | 6.624 | 5.397 | +2.397 (ff) | transistors | clean-clone CI run of 2780f26 |
+| dco_supply_pushing | ≤ 0.25 %/% | 0.02853 | 0.05049 | 0.01587 | +0.1995 (ss) | transistors | clean-clone CI run of 2780f26 |
+| trunk_skew | ≤ 6 ps | 1.478 | 1.572 | 1.289 | +4.428 (ss) | transistors, deskew in the model | clean-clone CI run of 2780f26 |
+| delay_fine_step | ≤ 3 ps | 1.965 | 2.694 | 1.458 | +0.3056 (ss) | transistors, deskew in the model | clean-clone CI run of 2780f26 |
+| spine_duty_low (stretch) | ≥ 48 % | 47.13 | 45.99 | 47.66 | -2.012 (ss) | transistors, deskew in the model | clean-clone CI run of 2780f26 |
+| spine_duty_high (stretch) | ≤ 52 % | 47.13 | 45.99 | 47.66 | +4.341 (ff) | transistors, deskew in the model | clean-clone CI run of 2780f26 |
+| integrated_jitter | ≤ 4.5 ps rms | 1.478 | 2.575 | 1.084 | +1.925 (ss) | model fed by transistor runs | clean-clone CI run of 2780f26 |
+| integrated_jitter_stretch (stretch) | ≤ 3.5 ps rms | 1.478 | 2.575 | 1.084 | +0.9246 (ss) | model fed by transistor runs | clean-clone CI run of 2780f26 |
+| ripple_jitter | ≤ 12 ps pp | 5.787 | 9.179 | 3.64 | +2.821 (ss) | model fed by transistor runs | clean-clone CI run of 2780f26 |
+| cold_start_lock | ≤ 4 µs | 2.874 | 2.878 | 2.882 | +1.118 (ff) | model fed by transistor runs | clean-clone CI run of 2780f26 |
+| lock_typical | ≥ 1 | 1 |  |  | +0 | transistors, fitted DCO in the settling run | clean-clone CI run of 2780f26 |
+| lock_corners | ≥ 1 | 1 | 1 | 1 | +0 (tt) | transistors, fitted DCO in the settling run | clean-clone CI run of 2780f26 |
+| static_phase_error | -8 to 8 ps | 3.498 | 2.511 | 2.505 | +4.502 (tt) | transistors, fitted DCO in the settling run | clean-clone CI run of 2780f26 |
+| model_agreement | ≤ 20 % | 3.579 | 1.149 | 1.337 | +16.42 (tt) | transistors, fitted DCO in the settling run | clean-clone CI run of 2780f26 |
+| power | ≤ 20 mW | 1.645 |  |  | +18.35 | transistors, fitted DCO in the settling run | clean-clone CI run of 2780f26 |
+| logic_bench | ≤ 0 | 0 |  |  | +0 | logic simulation | clean-clone CI run of 2780f26 |
+| logic_reset | ≤ 0 | 0 |  |  | +0 | logic simulation | clean-clone CI run of 2780f26 |
+| logic_setup_slack | ≥ 0 | 0.02091 |  |  | +0.02091 | routed layout, OpenSTA | clean-clone CI run of 2780f26 |
+| logic_hold_slack | ≥ 0 | 0.01118 |  |  | +0.01118 | routed layout, OpenSTA | clean-clone CI run of 2780f26 |
+| logic_route | ≤ 0 | 0 |  |  | +0 | routed layout, OpenSTA | clean-clone CI run of 2780f26 |
 
 ### Wire loads doubled
 
