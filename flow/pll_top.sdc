@@ -62,9 +62,10 @@ set word_targets [get_cells {u_core.u_fine.fine* u_core.u_fine.fraction*}]
 
 # The load built from the falling-edge toggle flop and the word bus are held
 # to half a lock-rate period, not half of div4_clk's constrained period. A
-# word change is only loaded at or below the lock rate, and a word captured
-# wrong above it never reaches a count or the preset, as the logic bench
-# shows.
+# word change is only loaded at or below the lock rate on the kit's tables.
+# In the logic bench a word captured wrong above it leaves the search's
+# decisions as they were, and on a table above every band it moves one
+# count by a pulse before FAIL.
 #
 # The load path stays within div4_clk, so its clock latencies are kept: it is
 # timed like the falling-to-rising check at the lock rate, with the skew and
