@@ -1,6 +1,9 @@
 module pll_delay_load
   import pll_pkg::*;
-(
+#(
+  parameter logic [CoarseBits-1:0]      ResetCoarse = ResetDelayCoarseA,
+  parameter logic [ThermometerBits-1:0] ResetFine = ResetDelayFineA
+) (
   input  logic                       clk,
   input  logic                       rst_n,
   input  logic [CoarseBits-1:0]      coarse_in,
@@ -18,8 +21,8 @@ module pll_delay_load
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      coarse <= ResetDelayCoarse;
-      fine <= ResetDelayFine;
+      coarse <= ResetCoarse;
+      fine <= ResetFine;
       load <= 1'b0;
       pending <= 1'b1;
       hold <= '0;

@@ -5,7 +5,7 @@ module pll_deskew
   input  logic                       rst_n,
   input  logic                       run,
   input  logic                       skew_early,
-  input  logic [3:0]                 carry_fine,
+  input  logic [FineCountBits-1:0]   carry_fine,
   output logic                       swap,
   output logic [CoarseBits-1:0]      coarse_b,
   output logic [ThermometerBits-1:0] fine_b,
@@ -16,21 +16,21 @@ module pll_deskew
 );
 
   // a position counts fine steps along B's path: a coarse step is worth
-  // 9 - carry positions, so a carry moves the position by exactly one
-  localparam int unsigned PositionBits = 8;
+  // 17 - carry positions, so a carry moves the position by exactly one
+  localparam int unsigned PositionBits = 9;
   localparam int unsigned HalfBits = PositionBits + 2;
   localparam int unsigned SlotBits = 5;
   localparam logic [SlotBits-1:0] SlotLast = SlotBits'(DeskewSettle + DeskewWindow);
 
   typedef struct packed {
-    logic [CoarseBits-1:0] coarse;
-    logic [3:0]            fine;
+    logic [CoarseBits-1:0]    coarse;
+    logic [FineCountBits-1:0] fine;
   } code_t;
 
   logic early_sync;
   logic a_first;
-  logic [3:0] carry;
-  logic [3:0] coarse_span;
+  logic [FineCountBits-1:0] carry;
+  logic [FineCountBits-1:0] coarse_span;
 
   code_t code;
   code_t shown;
@@ -64,16 +64,16 @@ module pll_deskew
   assign a_first = swap ? !early_sync : early_sync;
 
   assign carry = carry_fine > FineCountMax ? FineCountMax : carry_fine;
-  assign coarse_span = 4'd9 - carry;
+  assign coarse_span = FineCountMax + 5'd1 - carry;
   assign position = PositionBits'(code.coarse) * PositionBits'(coarse_span) + PositionBits'(code.fine);
 
   // one position up or down, held at both ends
   always_comb begin
     code_up = code;
     code_down = code;
-    if (code.fine != FineCountMax) code_up.fine = code.fine + 4'd1;
+    if (code.fine != FineCountMax) code_up.fine = code.fine + 5'd1;
     else if (code.coarse != CoarseMax) code_up = {code.coarse + 4'd1, carry};
-    if (code.fine != '0) code_down.fine = code.fine - 4'd1;
+    if (code.fine != '0) code_down.fine = code.fine - 5'd1;
     else if (code.coarse != '0) code_down = {code.coarse - 4'd1, FineCountMax - carry};
   end
 
@@ -96,10 +96,10 @@ module pll_deskew
     if (!rst_n) begin
       state <= DeskewIdle;
       swap <= 1'b0;
-      code <= {ResetDelayCoarse, 4'd0};
-      shown <= {ResetDelayCoarse, 4'd0};
-      coarse_b <= ResetDelayCoarse;
-      fine_b <= '0;
+      code <= {ResetDelayCoarseB, ResetFineCountB};
+      shown <= {ResetDelayCoarseB, ResetFineCountB};
+      coarse_b <= ResetDelayCoarseB;
+      fine_b <= ResetDelayFineB;
       load_b <= 1'b0;
       pending <= 1'b1;
       slot <= '0;

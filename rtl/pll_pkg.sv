@@ -151,17 +151,28 @@ package pll_pkg;
 
   // delay line codes: coarse binary, fine a thermometer filled from fine0
   localparam int unsigned CoarseBits = 4;
-  localparam int unsigned ThermometerBits = 8;
+  localparam int unsigned ThermometerBits = 16;
+  localparam int unsigned FineCountBits = 5;
   localparam logic [CoarseBits-1:0] CoarseMax = 4'd15;
-  localparam logic [3:0] FineCountMax = 4'd8;
+  localparam logic [FineCountBits-1:0] FineCountMax = 5'd16;
 
-  localparam logic [CoarseBits-1:0] ResetDelayCoarse = 4'd4;
-  localparam logic [ThermometerBits-1:0] ResetDelayFine = 8'h00;
+  // Trunk A is the longer, so B always carries the extra delay and line A
+  // rests at the code of least delay.
+  localparam logic [CoarseBits-1:0] ResetDelayCoarseA = 4'd0;
+  localparam logic [ThermometerBits-1:0] ResetDelayFineA = '0;
+  localparam logic [CoarseBits-1:0] ResetDelayCoarseB = 4'd4;
+  localparam logic [FineCountBits-1:0] ResetFineCountB = 5'd0;
+  localparam logic [ThermometerBits-1:0] ResetDelayFineB = ThermometerBits'((17'd1 << ResetFineCountB) - 17'd1);
 
-  // fine count taken after a carry up, 9 - coarse step / fine step; the delay
-  // line's coarse step is 5.0 to 5.3 fine steps at tt, ss and ff, so a carry
-  // moves B by a third of a fine step
-  localparam logic [3:0] ResetCarryFine = 4'd3;
+  // Fine count taken after a carry up. With n fine steps spanning R coarse
+  // steps of C, a carry from fine n to k moves the delay by
+  // C (1 - (n - k) R / n), so k = n + 1 - n / R. k = 6 serves R from
+  // 16 / 12 = 1.33 to 16 / 10 = 1.6, where a carry moves B by 0 to 2 fine
+  // steps, and the delay line is sized to keep R inside that window at
+  // every corner and wire load. A carry of m > 1 fine steps lets the
+  // deskew midpoint land up to (1 + m) / 2 fine steps off, so a residual
+  // within one fine step also needs R >= 16 / 11 = 1.45.
+  localparam logic [FineCountBits-1:0] ResetCarryFine = 5'd6;
 
   // deskew window: decisions summed, and edges dropped after a new code or
   // swap state while the synchroniser may still hold the old one
@@ -180,7 +191,7 @@ package pll_pkg;
   localparam logic [DeskewStateBits-1:0] DeskewHold = 3'd4;
 
   typedef struct packed {
-    logic [3:0]                 carry_fine;
+    logic [FineCountBits-1:0]   carry_fine;
     logic [CoarseBits-1:0]      coarse_a;
     logic [ThermometerBits-1:0] fine_a;
   } deskew_config_t;
@@ -188,13 +199,13 @@ package pll_pkg;
   function automatic deskew_config_t reset_deskew_config();
     deskew_config_t value;
     value.carry_fine = ResetCarryFine;
-    value.coarse_a = ResetDelayCoarse;
-    value.fine_a = ResetDelayFine;
+    value.coarse_a = ResetDelayCoarseA;
+    value.fine_a = ResetDelayFineA;
     return value;
   endfunction
 
-  function automatic logic [ThermometerBits-1:0] thermometer_of(logic [3:0] count);
-    return count >= 4'd8 ? '1 : ThermometerBits'((9'd1 << count) - 9'd1);
+  function automatic logic [ThermometerBits-1:0] thermometer_of(logic [FineCountBits-1:0] count);
+    return count >= FineCountMax ? '1 : ThermometerBits'((17'd1 << count) - 17'd1);
   endfunction
 
   // div4_clk pulses in 64 reference cycles at the target, 16 N; n_sel 3 is

@@ -115,11 +115,11 @@ module pll_regs
           end
           AddrDelayA: begin
             deskew_cfg.coarse_a <= pwdata[3:0];
-            deskew_cfg.fine_a <= pwdata[11:4];
+            deskew_cfg.fine_a <= pwdata[19:4];
           end
           AddrDeskew: begin
             cfg.deskew_en <= pwdata[0];
-            deskew_cfg.carry_fine <= pwdata[7:4];
+            deskew_cfg.carry_fine <= pwdata[8:4];
           end
           default: ;
         endcase
@@ -139,11 +139,11 @@ module pll_regs
       AddrSearch: read_value[15:0] = {cfg.band_step_units, cfg.reset_cycles};
       AddrOverride: read_value[22:0] = {cfg.override_word, cfg.fine_override, cfg.override_band,
                                         cfg.band_override};
-      AddrDelayA: read_value[11:0] = {deskew_cfg.fine_a, deskew_cfg.coarse_a};
+      AddrDelayA: read_value[19:0] = {deskew_cfg.fine_a, deskew_cfg.coarse_a};
       AddrStatus: read_value[20:0] = {deskew_run, bias_en, cal_fail, lock, fine_int, band, gear, state};
       AddrCount: read_value = {4'd0, monitor_count, 4'd0, search_count};
-      AddrDeskew: read_value[7:0] = {deskew_cfg.carry_fine, 3'd0, cfg.deskew_en};
-      AddrDeskewStatus: read_value[17:0] = {deskew_at_end, deskew_converged, deskew_state, swap, fine_b,
+      AddrDeskew: read_value[8:0] = {deskew_cfg.carry_fine, 3'd0, cfg.deskew_en};
+      AddrDeskewStatus: read_value[25:0] = {deskew_at_end, deskew_converged, deskew_state, swap, fine_b,
                                             coarse_b};
       default: ;
     endcase

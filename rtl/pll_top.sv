@@ -25,10 +25,10 @@ module pll_top
   input  logic        skew_early,
   output logic        swap,
   output logic [3:0]  coarse_a,
-  output logic [7:0]  fine_a,
+  output logic [15:0] fine_a,
   output logic        load_a,
   output logic [3:0]  coarse_b,
-  output logic [7:0]  fine_b,
+  output logic [15:0] fine_b,
   output logic        load_b,
   output logic        delay_start
 );
@@ -112,7 +112,10 @@ module pll_top
   // hold the reset codes from power-up until the first load.
   assign delay_start = !regs_rst_n;
 
-  pll_delay_load u_delay_a (
+  pll_delay_load #(
+    .ResetCoarse (ResetDelayCoarseA),
+    .ResetFine   (ResetDelayFineA)
+  ) u_delay_a (
     .clk       (ref_clk),
     .rst_n     (regs_rst_n),
     .coarse_in (deskew_cfg.coarse_a),

@@ -26,10 +26,10 @@ module tb_reset;
   logic skew_early = 1'b0;
   logic swap;
   logic [3:0] coarse_a;
-  logic [7:0] fine_a;
+  logic [15:0] fine_a;
   logic load_a;
   logic [3:0] coarse_b;
-  logic [7:0] fine_b;
+  logic [15:0] fine_b;
   logic load_b;
   logic delay_start;
 
@@ -106,8 +106,8 @@ module tb_reset;
                  + unknown_in({22'd0, fine}) + unknown_in({31'd0, dither}) + unknown_in({30'd0, n_sel})
                  + unknown_in({31'd0, lock}) + unknown_in({31'd0, cal_fail}) + unknown_in({29'd0, state})
                  + unknown_in({29'd0, gear}) + unknown_in({31'd0, swap}) + unknown_in({28'd0, coarse_a})
-                 + unknown_in({24'd0, fine_a}) + unknown_in({31'd0, load_a}) + unknown_in({28'd0, coarse_b})
-                 + unknown_in({24'd0, fine_b}) + unknown_in({31'd0, load_b})
+                 + unknown_in({16'd0, fine_a}) + unknown_in({31'd0, load_a}) + unknown_in({28'd0, coarse_b})
+                 + unknown_in({16'd0, fine_b}) + unknown_in({31'd0, load_b})
                  + unknown_in({31'd0, delay_start});
     for (int address = 0; address <= 8'h2C; address = address + 4) begin
       apb_access(1'b0, 8'(address), 32'h0, data);
@@ -126,7 +126,7 @@ module tb_reset;
     // the deskew register and the start register: ACQUIRE at gear 3, band
     // 20, 30.5 u, after a restart
     apb_access(1'b1, 8'h28, 32'h0000_0051, ignored);
-    apb_access(1'b1, 8'h1C, 32'h0000_0F17, ignored);
+    apb_access(1'b1, 8'h1C, 32'h0007_FFF7, ignored);
     skew_early = 1'b1;
     apb_access(1'b1, 8'h04, {5'd0, 16'd31232, 5'd20, 3'd3, 3'd2}, ignored);
     apb_access(1'b1, 8'h00, 32'h0000_0015, ignored);

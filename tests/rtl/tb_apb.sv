@@ -36,8 +36,8 @@ module tb_apb;
     '{"LOCK", 8'h10, 32'h001F_FFFF, 32'h0008_0840},
     '{"SEARCH", 8'h14, 32'h0000_FFFF, 32'h0000_1530},
     '{"OVERRIDE", 8'h18, 32'h007F_FFFF, 32'h0040_0020},
-    '{"DELAY_A", 8'h1C, 32'h0000_0FFF, 32'h0000_0004},
-    '{"DESKEW", 8'h28, 32'h0000_00F1, 32'h0000_0031}
+    '{"DELAY_A", 8'h1C, 32'h000F_FFFF, 32'h0000_0000},
+    '{"DESKEW", 8'h28, 32'h0000_01F1, 32'h0000_0061}
   };
 
   localparam logic [7:0] AddrStatus = 8'h20;
@@ -244,8 +244,8 @@ module tb_apb;
   int last_toggle_a = -100;
   int hold_faults_a = 0;
   int edge_index = 0;
-  logic [11:0] seen_a = 12'h004;
-  logic [11:0] seen_b = 12'h004;
+  logic [19:0] seen_a = 20'h0_0000;
+  logic [19:0] seen_b = 20'h0_0004;
   logic seen_load_a = 1'b0;
   logic seen_load_b = 1'b0;
 
@@ -272,20 +272,20 @@ module tb_apb;
     logic error;
     int toggles_before;
     reset_all();
-    check_equal("after reset: coarse_a", coarse_a, 4);
+    check_equal("after reset: coarse_a", coarse_a, 0);
     check_equal("after reset: fine_a", fine_a, 0);
     check_equal("after reset: one hand-over of the reset code", load_a, 1);
     toggles_before = toggles_a;
-    apb_write(8'h1C, {20'd0, 8'h0F, 4'd9}, error);
-    apb_write(8'h1C, {20'd0, 8'h01, 4'd2}, error);
+    apb_write(8'h1C, {12'd0, 16'h00FF, 4'd9}, error);
+    apb_write(8'h1C, {12'd0, 16'h0FFF, 4'd2}, error);
     wait_edges(12);
     check_equal("DELAY_A: coarse_a", coarse_a, 2);
-    check_equal("DELAY_A: fine_a", fine_a, 8'h01);
+    check_equal("DELAY_A: fine_a", fine_a, 16'h0FFF);
     check_equal("DELAY_A: two toggles", toggles_a - toggles_before, 2);
     check_equal("DELAY_A: codes held 4 edges after each toggle", hold_faults_a, 0);
     apb_read(8'h1C, data, error);
-    check_equal("DELAY_A read back", data, 32'h0000_0012);
-    apb_write(8'h1C, 32'h0000_0004, error);
+    check_equal("DELAY_A read back", data, 32'h0000_FFF2);
+    apb_write(8'h1C, 32'h0000_0000, error);
     wait_edges(8);
   endtask
 
@@ -314,12 +314,12 @@ module tb_apb;
     check_equal("write to DESKEW_STATUS ignored", data, 32'h0000_0004);
 
     // the status follows the controller
-    apb_write(8'h28, 32'h0000_0051, error);
-    check_equal("DESKEW: carry fine reaches the controller", dut.u_deskew.carry_fine, 5);
+    apb_write(8'h28, 32'h0000_0101, error);
+    check_equal("DESKEW: carry fine reaches the controller", dut.u_deskew.carry_fine, 16);
     apb_read(AddrDeskewStatus, data, error);
     check_equal("DESKEW_STATUS matches the controller", data,
-                {14'd0, dut.u_deskew.at_end, dut.u_deskew.converged, dut.u_deskew.state, swap, fine_b, coarse_b});
-    apb_write(8'h28, 32'h0000_0031, error);
+                {6'd0, dut.u_deskew.at_end, dut.u_deskew.converged, dut.u_deskew.state, swap, fine_b, coarse_b});
+    apb_write(8'h28, 32'h0000_0061, error);
   endtask
 
   initial begin

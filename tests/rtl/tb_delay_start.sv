@@ -24,12 +24,12 @@ module tb_delay_start;
   end
   always @(negedge delay_start) start_falls++;
 
-  task automatic write_delay_a(logic [3:0] coarse, logic [7:0] thermometer);
+  task automatic write_delay_a(logic [3:0] coarse, logic [15:0] thermometer);
     @(negedge ref_clk);
     psel = 1'b1;
     pwrite = 1'b1;
     paddr = AddrDelayA;
-    pwdata = {20'd0, thermometer, coarse};
+    pwdata = {12'd0, thermometer, coarse};
     @(negedge ref_clk);
     penable = 1'b1;
     @(negedge ref_clk);
@@ -40,10 +40,10 @@ module tb_delay_start;
 
   task automatic check_reset_codes(string name);
     check_equal({name, ": delay_start high"}, delay_start, 1);
-    check_equal({name, ": coarse_a at its reset code"}, coarse_a, ResetDelayCoarse);
-    check_equal({name, ": fine_a at its reset code"}, fine_a, ResetDelayFine);
-    check_equal({name, ": coarse_b at its reset code"}, coarse_b, ResetDelayCoarse);
-    check_equal({name, ": fine_b at its reset code"}, fine_b, 0);
+    check_equal({name, ": coarse_a at its reset code"}, coarse_a, ResetDelayCoarseA);
+    check_equal({name, ": fine_a at its reset code"}, fine_a, ResetDelayFineA);
+    check_equal({name, ": coarse_b at its reset code"}, coarse_b, ResetDelayCoarseB);
+    check_equal({name, ": fine_b at its reset code"}, fine_b, ResetDelayFineB);
   endtask
 
   initial begin
@@ -77,11 +77,11 @@ module tb_delay_start;
     check_equal("start fell once", start_falls, 1);
 
     // a new code for A moves the pins and toggles load with start low
-    write_delay_a(4'd9, 8'h07);
+    write_delay_a(4'd9, 16'h07FF);
     repeat (8) @(posedge ref_clk);
     #(1ps);
     check_equal("written code: coarse_a", coarse_a, 9);
-    check_equal("written code: fine_a", fine_a, 8'h07);
+    check_equal("written code: fine_a", fine_a, 16'h07FF);
     check_equal("written code: second toggle", load_toggles, 2);
     check_equal("written code: start stays low", delay_start, 0);
 

@@ -9,10 +9,10 @@ module tb_deskew;
   logic rst_n = 1'b0;
   logic run = 1'b0;
   logic skew_early = 1'b0;
-  logic [3:0] carry_fine = ResetCarryFine;
+  logic [4:0] carry_fine = ResetCarryFine;
   logic swap;
   logic [3:0] coarse_b;
-  logic [7:0] fine_b;
+  logic [15:0] fine_b;
   logic load_b;
   logic [2:0] state;
   logic converged;
@@ -39,15 +39,15 @@ module tb_deskew;
   // line applies a code 1 ns after the toggle, as its two flops at the
   // spine clock would
   real coarse_ps = 10.0;
-  real fine_ps = 2.0;
+  real fine_ps = 1.0;
   real a_ps = 40.0;
   real drift_ps = 0.0;
   real offset0_ps = 0.0;
   real offset1_ps = 0.0;
-  logic [3:0] applied_coarse = ResetDelayCoarse;
-  logic [7:0] applied_fine = '0;
+  logic [3:0] applied_coarse = ResetDelayCoarseB;
+  logic [15:0] applied_fine = ResetDelayFineB;
 
-  function automatic real b_ps(logic [3:0] coarse, logic [7:0] fine);
+  function automatic real b_ps(logic [3:0] coarse, logic [15:0] fine);
     return coarse_ps * real'(coarse) + fine_ps * real'($countones(fine));
   endfunction
 
@@ -57,7 +57,7 @@ module tb_deskew;
 
   always @(load_b) begin
     logic [3:0] coarse_now;
-    logic [7:0] fine_now;
+    logic [15:0] fine_now;
     coarse_now = coarse_b;
     fine_now = fine_b;
     #(1000ps);
@@ -73,8 +73,8 @@ module tb_deskew;
   // on the toggle edge or within 4 edges after it
   int edge_count = 0;
   int last_toggle_edge = -100;
-  logic [3:0] seen_coarse = ResetDelayCoarse;
-  logic [7:0] seen_fine = '0;
+  logic [3:0] seen_coarse = ResetDelayCoarseB;
+  logic [15:0] seen_fine = ResetDelayFineB;
   logic seen_load = 1'b0;
   int toggles = 0;
   int changes = 0;
@@ -83,13 +83,22 @@ module tb_deskew;
   int thermometer_faults = 0;
   int order_faults = 0;
 
-  function automatic int position_of(logic [3:0] coarse, logic [7:0] fine);
-    int carry = int'(carry_fine) > 8 ? 8 : int'(carry_fine);
-    return int'(coarse) * (9 - carry) + $countones(fine);
+  // carries on B's path while searching, with each carry's delay move in fine steps
+  int carry_ups = 0;
+  int carry_downs = 0;
+  int landing_faults = 0;
+  int reversals = 0;
+  real carry_move_least = 1.0e9;
+  real carry_move_most = -1.0e9;
+
+  function automatic int position_of(logic [3:0] coarse, logic [15:0] fine);
+    int carry = int'(carry_fine) > 16 ? 16 : int'(carry_fine);
+    return int'(coarse) * (17 - carry) + $countones(fine);
   endfunction
 
   always @(posedge ref_clk) begin
     int distance;
+    real move;
     #1ps;
     edge_count++;
     if (!rst_n) begin
@@ -97,13 +106,27 @@ module tb_deskew;
       seen_fine = fine_b;
       seen_load = load_b;
     end
-    if (fine_b != thermometer_of(4'($countones(fine_b)))) thermometer_faults++;
+    if (fine_b != thermometer_of(5'($countones(fine_b)))) thermometer_faults++;
     if (coarse_b != seen_coarse || fine_b != seen_fine) begin
       changes++;
       if (edge_count - last_toggle_edge <= DelayHoldCycles) hold_faults++;
       if (state != DeskewMove && state != DeskewHold) begin
         distance = position_of(coarse_b, fine_b) - position_of(seen_coarse, seen_fine);
         if (distance != 1 && distance != -1) step_faults++;
+        move = (b_ps(coarse_b, fine_b) - b_ps(seen_coarse, seen_fine)) / fine_ps * real'(distance);
+        if (move < -1.0e-9) reversals++;
+        if (coarse_b == seen_coarse + 4'd1) begin
+          carry_ups++;
+          if ($countones(seen_fine) != 16 || $countones(fine_b) != carry_fine) landing_faults++;
+        end
+        if (coarse_b == seen_coarse - 4'd1) begin
+          carry_downs++;
+          if ($countones(seen_fine) != 0 || $countones(fine_b) != 16 - carry_fine) landing_faults++;
+        end
+        if (coarse_b != seen_coarse) begin
+          if (move < carry_move_least) carry_move_least = move;
+          if (move > carry_move_most) carry_move_most = move;
+        end
       end
       if (load_b != seen_load) order_faults++;
     end
@@ -129,8 +152,8 @@ module tb_deskew;
     wait_edges(3);
     @(negedge ref_clk);
     rst_n = 1'b1;
-    applied_coarse = ResetDelayCoarse;
-    applied_fine = '0;
+    applied_coarse = ResetDelayCoarseB;
+    applied_fine = ResetDelayFineB;
     wait_edges(2);
   endtask
 
@@ -197,23 +220,25 @@ module tb_deskew;
              skew_ps(), coarse_b, $countones(fine_b), changes - changes_before, hold_windows);
   endtask
 
-  // A far above B's reset delay: B climbs, carrying up through coarse
+  // A far above B's reset delay: B climbs, carrying up through coarse. A
+  // lies half a fine step off every code, so that without offsets the two
+  // swap states agree on both sides of it.
   task automatic from_below_case();
-    converge_case("from below", 121.0, 3.0, -3.0, 12);
-    converge_case("from below, no offset", 121.0, 0.0, 0.0, 12, 1'b0);
+    converge_case("from below", 121.5, 3.0, -3.0, 12);
+    converge_case("from below, no offset", 121.5, 0.0, 0.0, 12, 1'b0);
   endtask
 
   // A far below: B descends, carrying down
   task automatic from_above_case();
-    converge_case("from above", 5.0, 3.0, -3.0, 12);
-    converge_case("from above, no offset", 5.0, 0.0, 0.0, 12, 1'b0);
+    converge_case("from above", 5.5, 3.0, -3.0, 12);
+    converge_case("from above, no offset", 5.5, 0.0, 0.0, 12, 1'b0);
   endtask
 
-  // with 2 ps steps and a coarse step of 9 - 4 = 5 fine steps the path is
-  // linear; the residual must come to (o0 + o1) / 2 in both orders
+  // with 1 ps steps and a 10 ps coarse step a carry at the reset count moves
+  // B by nothing; the residual must come to (o0 + o1) / 2 in both orders
   task automatic offsets_case();
     coarse_ps = 10.0;
-    fine_ps = 2.0;
+    fine_ps = 1.0;
     converge_case("offsets +4/-2", 60.0, 4.0, -2.0, 12);
     converge_case("offsets -2/+4", 60.0, -2.0, 4.0, 12);
     converge_case("offsets +4/-3.5", 61.0, 4.0, -3.5, 12);
@@ -256,9 +281,9 @@ module tb_deskew;
     int ups = 0;
     int downs = 0;
     logic [3:0] last_coarse;
-    logic [7:0] last_fine;
-    carry_fine = 4'(carry);
-    coarse_ps = fine_ps * real'(9 - carry);
+    logic [15:0] last_fine;
+    carry_fine = 5'(carry);
+    coarse_ps = fine_ps * real'(17 - carry);
     for (int direction = 0; direction < 2; direction++) begin
       start_case(direction == 0 ? 101.0 : 3.0, 0.0, 0.0);
       last_coarse = coarse_b;
@@ -267,13 +292,13 @@ module tb_deskew;
         wait_edges(1);
         if (state != DeskewHold && coarse_b == last_coarse + 4'd1) begin
           ups++;
-          check_equal($sformatf("carry %0d up: fine before", carry), $countones(last_fine), 8);
+          check_equal($sformatf("carry %0d up: fine before", carry), $countones(last_fine), 16);
           check_equal($sformatf("carry %0d up: fine after", carry), $countones(fine_b), carry);
         end
         if (state != DeskewHold && coarse_b == last_coarse - 4'd1) begin
           downs++;
           check_equal($sformatf("carry %0d down: fine before", carry), $countones(last_fine), 0);
-          check_equal($sformatf("carry %0d down: fine after", carry), $countones(fine_b), 8 - carry);
+          check_equal($sformatf("carry %0d down: fine after", carry), $countones(fine_b), 16 - carry);
         end
         last_coarse = coarse_b;
         last_fine = fine_b;
@@ -286,12 +311,101 @@ module tb_deskew;
     coarse_ps = 10.0;
   endtask
 
+  function automatic real off_by(real value, real reference);
+    return value > reference ? value - reference : reference - value;
+  endfunction
+
+  function automatic void judge(string name, logic condition, bit listed);
+    if (listed) check_known_miss(name, condition);
+    else check(name, condition);
+  endfunction
+
+  // Sixteen fine steps span ratio coarse steps of 10 ps. The targets lie
+  // around one carry far above B's reset code (11 to 12) and one far below it
+  // (2 to 1), eleven points half a fine step apart across each carry, with
+  // offsets of +2 and -1.5 ps. The listed checks are known misses.
+  //
+  // A carry that moves B by m > 1 fine steps widens the position grid there,
+  // so the midpoint can land up to (1 + m) / 2 fine steps from the offsets'
+  // mean. That bound is checked on every table, the one-step limit only
+  // where it is not listed.
+  task automatic table_case(real ratio, int carry, bit least_listed = 1'b0, bit most_listed = 1'b0,
+                            bit residual_listed = 1'b0);
+    string name;
+    real mean = 0.25;
+    real centre;
+    real worst = 0.0;
+    real held_worst = 0.0;
+    real bound;
+    int windows;
+    int slowest = 0;
+    int unreached = 0;
+    int unheld = 0;
+    int changes_before;
+    name = $sformatf("R %.2f, k %0d", ratio, carry);
+    carry_fine = 5'(carry);
+    coarse_ps = 10.0;
+    fine_ps = ratio * coarse_ps / 16.0;
+    carry_ups = 0;
+    carry_downs = 0;
+    landing_faults = 0;
+    reversals = 0;
+    carry_move_least = 1.0e9;
+    carry_move_most = -1.0e9;
+
+    for (int direction = 0; direction < 2; direction++) begin
+      if (direction == 0) centre = (11.0 * coarse_ps + 16.0 * fine_ps + 12.0 * coarse_ps + real'(carry) * fine_ps) / 2.0;
+      else centre = (2.0 * coarse_ps + 1.0 * coarse_ps + real'(16 - carry) * fine_ps) / 2.0;
+      for (int point = 0; point < 11; point++) begin
+        start_case(centre + (real'(point) - 5.0) * 0.5 * fine_ps + mean, 2.0, -1.5);
+        run_to_hold(200, windows);
+        if (windows < 0) begin
+          unreached++;
+          continue;
+        end
+        if (windows > slowest) slowest = windows;
+        wait_edges(4);
+        if (off_by(skew_ps(), mean) > worst) worst = off_by(skew_ps(), mean);
+        changes_before = changes;
+        for (int count = 0; count < 4 * WindowEdges; count++) begin
+          wait_edges(1);
+          if (off_by(skew_ps(), mean) > held_worst) held_worst = off_by(skew_ps(), mean);
+        end
+        if (changes != changes_before || !converged) unheld++;
+      end
+    end
+
+    check({name, ": carried up"}, carry_ups >= 6);
+    check({name, ": carried down"}, carry_downs >= 2);
+    check_equal({name, ": every carry lands on its fine count"}, landing_faults, 0);
+    check_equal({name, ": B's delay monotonic along its path"}, reversals, 0);
+    judge({name, $sformatf(": least carry move %.2f fine steps above 0", carry_move_least)},
+          carry_move_least > 1.0e-9, least_listed);
+    judge({name, $sformatf(": largest carry move %.2f fine steps at most 2", carry_move_most)},
+          carry_move_most <= 2.0 + 1.0e-9, most_listed);
+    check_equal({name, ": every target converged"}, unreached, 0);
+    judge({name, $sformatf(": residual %.2f ps within one fine step (%.2f ps) of the offsets' mean", worst, fine_ps)},
+          worst <= fine_ps + 1.0e-9, residual_listed);
+    judge({name, $sformatf(": held skew %.2f ps within one fine step", held_worst)}, held_worst <= fine_ps + 1.0e-9,
+          residual_listed);
+    bound = (1.0 + (carry_move_most > 1.0 ? carry_move_most : 1.0)) / 2.0 * fine_ps;
+    check({name, $sformatf(": residual %.2f ps within (1 + m) / 2 fine steps (%.2f ps)", held_worst, bound)},
+          worst <= bound + 1.0e-9 && held_worst <= bound + 1.0e-9);
+    check_equal({name, ": B held after every load"}, unheld, 0);
+    $display("%s: %0d carries up, %0d down, carry moves %.2f to %.2f fine steps, residual %.2f ps (%.2f fine steps), held %.2f ps, hold within %0d windows",
+             name, carry_ups, carry_downs, carry_move_least, carry_move_most, worst, worst / fine_ps, held_worst,
+             slowest);
+    carry_fine = ResetCarryFine;
+    coarse_ps = 10.0;
+    fine_ps = 1.0;
+  endtask
+
   // B walks into its top end: held there and flagged
   task automatic end_case();
     start_case(400.0, 0.0, 0.0);
     wait_edges(150 * WindowEdges);
     check_equal("top end: coarse", coarse_b, 15);
-    check_equal("top end: fine", $countones(fine_b), 8);
+    check_equal("top end: fine", $countones(fine_b), 16);
     check("top end: flagged", at_end);
     check("top end: not converged", !converged);
   endtask
@@ -302,7 +416,7 @@ module tb_deskew;
     int frozen_changes;
     int frozen_toggles;
     logic [3:0] coarse_then;
-    logic [7:0] fine_then;
+    logic [15:0] fine_then;
     start_case(120.0, 0.0, 0.0);
     wait_edges(6 * WindowEdges + 3);
     check("freeze: moving before the loss", changes > 2);
@@ -367,7 +481,7 @@ module tb_deskew;
     wait_edges(10 * WindowEdges);
     check_equal("before run: toggles", toggles, 0);
     check_equal("before run: state", state, DeskewIdle);
-    check("before run: reset code", coarse_b == ResetDelayCoarse && fine_b == ResetDelayFine);
+    check("before run: reset code", coarse_b == ResetDelayCoarseB && fine_b == ResetDelayFineB);
   endtask
 
   initial begin
@@ -379,6 +493,11 @@ module tb_deskew;
     carry_case(4);
     carry_case(3);
     carry_case(5);
+    table_case(1.3, 5, .residual_listed(1'b1));
+    table_case(1.44, 6);
+    table_case(1.6, 7);
+    table_case(1.3, 6, .most_listed(1'b1), .residual_listed(1'b1));
+    table_case(1.6, 6, .least_listed(1'b1));
     end_case();
     freeze_case();
     check_equal("codes were thermometers", thermometer_faults, 0);
