@@ -78,7 +78,7 @@ SpineTable parse_spine_table(std::string_view text, const std::string& origin)
         if (!parse_code(fields[1], coarse_codes - 1, coarse))
             throw Error(where + "coarse code '" + fields[1] + "' is not 0 to 15");
         if (!parse_code(fields[2], fine_counts - 1, fine))
-            throw Error(where + "fine count '" + fields[2] + "' is not 0 to 8");
+            throw Error(where + "fine count '" + fields[2] + "' is not 0 to 16");
         if (!meas::parse_number(fields[3], delay))
             throw Error(where + "delay '" + fields[3] + "' is not a number");
         delay *= 1e-12;
@@ -117,10 +117,11 @@ SpineTable parse_spine_table(std::string_view text, const std::string& origin)
     if (full && split)
         throw Error(origin + ": rows of kind b mixed with coarse and fine rows");
     if (full && b_rows.size() != static_cast<std::size_t>(coarse_codes * fine_counts))
-        throw Error(origin + ": " + std::to_string(b_rows.size()) + " of 144 codes of B");
+        throw Error(origin + ": " + std::to_string(b_rows.size()) + " of " +
+                    std::to_string(coarse_codes * fine_counts) + " codes of B");
     if (!full) {
         if (coarse_rows.size() != coarse_codes || fine_rows.size() != fine_counts)
-            throw Error(origin + ": B needs 16 coarse rows and 9 fine rows");
+            throw Error(origin + ": B needs 16 coarse rows and 17 fine rows");
         if (std::fabs(fine_delay[0]) > 1e-15)
             throw Error(origin + ": fine count 0 must add no delay");
         for (int coarse = 0; coarse < coarse_codes; ++coarse)
@@ -204,7 +205,7 @@ void DeskewLogic::cycle(bool run, bool skew_early)
     top.ref_clk = 0;
     top.run = run;
     top.skew_early = skew_early;
-    top.carry_fine = static_cast<std::uint8_t>(carry_fine & 15);
+    top.carry_fine = static_cast<std::uint8_t>(carry_fine & 31);
     top.eval();
     top.ref_clk = 1;
     top.eval();

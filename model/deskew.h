@@ -11,7 +11,10 @@
 namespace model {
 
 constexpr int coarse_codes = 16;
-constexpr int fine_counts = 9;
+constexpr int fine_counts = 17;
+
+// DESKEW's reset carry fine count in pll_pkg
+constexpr int reset_carry_fine = 6;
 
 // deskew registers of pll_top
 namespace reg {
@@ -25,12 +28,12 @@ enum DeskewState { deskew_idle = 0, deskew_search0 = 1, deskew_search1 = 2, desk
 struct SpineTable {
     std::array<std::array<double, fine_counts>, coarse_codes> b{};
     double a = 0;
-    int a_coarse = 4;
+    int a_coarse = 0;
     int a_fine = 0;
 };
 
 // CSV with the header kind,coarse,fine,delay_ps. B is given either as every
-// code (kind b) or as 16 coarse rows at fine 0 plus 9 fine rows, each the
+// code (kind b) or as 16 coarse rows at fine 0 plus 17 fine rows, each the
 // delay that fine count adds (kind fine, its coarse column naming the code it
 // was measured at); one row of kind a gives A's path at A's code.
 SpineTable parse_spine_table(std::string_view text, const std::string& origin);
@@ -56,7 +59,7 @@ public:
     void reset();
     void cycle(bool run, bool skew_early);
 
-    int carry_fine = 3;
+    int carry_fine = reset_carry_fine;
     bool swap() const;
     int coarse() const;
     int fine() const;
@@ -119,7 +122,7 @@ struct DeskewSettings {
     long after_windows = 10;
     // added to A's delay per window, from the first window
     double drift_per_window = 0;
-    int carry_fine = 3;
+    int carry_fine = reset_carry_fine;
     std::uint64_t seed = 1;
 };
 

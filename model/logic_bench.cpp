@@ -423,14 +423,14 @@ std::string bench_start(const std::string& folder)
     return "";
 }
 
-// B's path with 9 ps coarse and 1.6 ps fine steps, so a carry at the reset
-// carry fine count of 3 moves it by 1.0 ps; A's path at the given delay
+// B's path with 9 ps coarse and 0.8 ps fine steps, so a carry at the reset
+// carry fine count of 6 moves it by 1.0 ps; A's path at the given delay
 SpineTable bench_spine(double a)
 {
     SpineTable table;
     for (int coarse = 0; coarse < coarse_codes; ++coarse)
         for (int fine = 0; fine < fine_counts; ++fine)
-            table.b[coarse][fine] = 9e-12 * coarse + 1.6e-12 * fine;
+            table.b[coarse][fine] = 9e-12 * coarse + 0.8e-12 * fine;
     table.a = a;
     return table;
 }
@@ -442,7 +442,7 @@ constexpr long deskew_window_limit = 150;
 class DeskewCase {
 public:
     DeskewCase(const std::string& folder, std::uint64_t seed, double a, const Comparator& comparator)
-        : bench_(folder, "nominal", 20, seed), table_(bench_spine(a)), spine_(table_, comparator, 4, seed + 1)
+        : bench_(folder, "nominal", 20, seed), table_(bench_spine(a)), spine_(table_, comparator, reset_carry_fine, seed + 1)
     {
         bench_.start();
     }
@@ -606,8 +606,8 @@ std::string deskew_status(const std::string& folder)
     Case bench(folder, "nominal", 20, 95);
     bench.start();
     Loop& loop = bench.loop();
-    if ((loop.read(reg::deskew) & 0xF1) != 0x31)
-        return "DESKEW does not read enabled with carry fine 3";
+    if ((loop.read(reg::deskew) & 0x1F1) != (static_cast<std::uint32_t>(reset_carry_fine) << 4 | 1))
+        return "DESKEW does not read enabled with carry fine " + std::to_string(reset_carry_fine);
     bool locked = false;
     for (long count = 0; count < lock_limit_cycles && !locked; ++count) {
         bool lock_before = loop.last().lock;
@@ -621,11 +621,11 @@ std::string deskew_status(const std::string& folder)
     for (int count = 0; count < 30; ++count)
         loop.cycle();
     std::uint32_t status = loop.read(reg::deskew_status);
-    if ((status >> 13 & 7) == deskew_idle)
+    if ((status >> 21 & 7) == deskew_idle)
         return "idle in lock";
     loop.write(reg::deskew, 0x40);
     status = loop.read(reg::deskew_status);
-    if ((status >> 13 & 7) != deskew_idle || !loop.last().lock)
+    if ((status >> 21 & 7) != deskew_idle || !loop.last().lock)
         return "not idle with deskew disabled";
     return "";
 }

@@ -176,16 +176,16 @@ const std::vector<Mode>& modes()
              return benchmark(read_parameters(path), a.whole("cycles", 1000000));
          }},
         {"logic", "--cases DIR", {"cases"}, [](const Arguments& a) { return logic_bench(a.text("cases")); }},
-        {"deskew", "--table CSV --offsets O0,O1 [--windows 300] [--drift-ps D] [--carry-fine 3] [--seed S] [--series CSV]",
+        {"deskew", "--table CSV --offsets O0,O1 [--windows 300] [--drift-ps D] [--carry-fine 6] [--seed S] [--series CSV]",
          {"table", "offsets", "windows", "drift-ps", "carry-fine", "seed", "series"},
          [](const Arguments& a) {
              DeskewSettings settings;
              settings.comparator = parse_offsets(a.text("offsets"));
              settings.windows = a.whole("windows", 300);
              settings.drift_per_window = a.number("drift-ps", 0) * 1e-12;
-             settings.carry_fine = static_cast<int>(a.whole("carry-fine", 3));
-             if (settings.carry_fine < 0 || settings.carry_fine > 8)
-                 throw meas::Error("--carry-fine must lie in 0 to 8");
+             settings.carry_fine = static_cast<int>(a.whole("carry-fine", reset_carry_fine));
+             if (settings.carry_fine < 0 || settings.carry_fine > fine_counts - 1)
+                 throw meas::Error("--carry-fine must lie in 0 to 16");
              settings.seed = seed_of(a);
              return deskew_figures(read_spine_table(a.text("table")), settings, a.has("series") ? a.text("series") : "");
          }},
