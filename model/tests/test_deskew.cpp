@@ -4,9 +4,11 @@
 #include <map>
 #include <sstream>
 
+#include "cases.h"
 #include "check.h"
 #include "cli.h"
 #include "deskew.h"
+#include "runs.h"
 
 namespace {
 
@@ -120,6 +122,22 @@ TEST_CASE(bad_tables_fail)
     CHECK_FAILS(model::parse_spine_table(good + "fine,4,1\n", "short"), "4 fields");
     std::string partial = "kind,coarse,fine,delay_ps\na,4,0,50\nb,0,0,0\n";
     CHECK_FAILS(model::parse_spine_table(partial, "partial"), "1 of 272");
+}
+
+// the model's default carry count is the one pll_top's DESKEW resets to
+TEST_CASE(carry_default_is_the_reset_value)
+{
+    model::Settings settings;
+    settings.white = false;
+    settings.flicker = false;
+    settings.detector_noise = false;
+    auto run = model::make_run(cases::parameters("nominal"), settings, 1);
+    model::release_reset(*run.loop);
+    std::uint32_t deskew = run.loop->read(model::reg::deskew);
+    CHECK(!run.loop->last_error());
+    CHECK((deskew >> 4 & 31) == static_cast<std::uint32_t>(model::reset_carry_fine));
+    CHECK(model::DeskewSettings{}.carry_fine == model::reset_carry_fine);
+    CHECK(model::DeskewLogic(1).carry_fine == model::reset_carry_fine);
 }
 
 TEST_CASE(worst_skew_keeps_sign)
