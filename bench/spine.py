@@ -12,7 +12,6 @@ from fit import ThreadResult, children_cpu, share_workers
 
 MODEL = Path(os.environ.get("DART_MODEL", ROOT / "build" / "bin" / "dart_model"))
 WINDOWS = 300
-FINE_COARSE = (4, 12)
 PARTS = (("comparator", re.compile(r"(nominal|seed\d+)_swap[01]_\w+")), ("delay table", re.compile(r"codes\d+")),
          ("carry run", re.compile(r"carry")), ("spine path", re.compile(r"default_[\d.]+")),
          ("start run", re.compile(r"start")))
@@ -27,15 +26,16 @@ def b_path(steps, delay_b, code_b=spine_path.DEFAULT_A):
     measured at two coarse codes and are interpolated linearly in the coarse code between them.
     """
     line = steps["delays"]
-    low, high = FINE_COARSE
-    needed = [(coarse, 0) for coarse in range(16)] + [(coarse, fine) for coarse in FINE_COARSE for fine in range(9)]
+    low, high = delay_line.MIDDLE_COARSE
+    fines = range(delay_line.FINE_STEPS + 1)
+    needed = [(coarse, 0) for coarse in range(16)] + [(coarse, fine) for coarse in (low, high) for fine in fines]
     missing = [code for code in needed if code not in line]
     if missing:
         fail(f"the line's steps lack codes {missing}")
     own = {}
     for coarse in range(16):
         weight = (coarse - low) / (high - low)
-        for fine in range(9):
+        for fine in fines:
             added = ((1 - weight) * (line[(low, fine)] - line[(low, 0)])
                      + weight * (line[(high, fine)] - line[(high, 0)]))
             own[(coarse, fine)] = line[(coarse, 0)] + added
@@ -123,7 +123,7 @@ def main(corner=None, workers=None, argv=()):
     table = b_path(steps, delay_b)
     table_file = bench.dir / "deskew_table.csv"
     table_file.write_text(table_text(table, spine_path.DEFAULT_A, delay_a))
-    low, high = table[(0, 0)], table[(15, 8)]
+    low, high = table[(0, 0)], table[(15, delay_line.FINE_STEPS)]
     if not low < delay_a < high:
         problems.append(f"A's path ({delay_a * 1e12:.2f} ps) lies outside B's range ({low * 1e12:.2f} to "
                         f"{high * 1e12:.2f} ps)")

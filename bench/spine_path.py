@@ -8,7 +8,7 @@ from common import Bench, BenchError, fail, figure, note
 from fit import children_cpu, fill
 
 CELLS = ("div2", "wire", "trunk_a", "trunk_b", "delay_line", "skew_cmp")
-DEFAULT_A = (4, 0)
+DEFAULT_A = (0, 0)
 SPINE_HZ = 2.5e9
 # Against 1 ps, a 2 ps limit moved both path delays by 1.4 ps and their difference by 0.01 ps (tt), and
 # 4 ps moved them by 4.2 ps; the controller works from differences.
@@ -36,10 +36,10 @@ STARTS = {
 # decks
 
 def code_params(line, coarse, fine):
-    if not (0 <= coarse <= 15 and 0 <= fine <= 8):
+    if not (0 <= coarse <= 15 and 0 <= fine <= delay_line.FINE_STEPS):
         fail(f"code {coarse}, {fine} of line {line} is out of range")
     params = {f"code_{line}_coarse{bit}": coarse >> bit & 1 for bit in range(4)}
-    params.update({f"code_{line}_fine{bit}": int(bit < fine) for bit in range(8)})
+    params.update({f"code_{line}_fine{bit}": int(bit < fine) for bit in range(delay_line.FINE_STEPS)})
     return params
 
 
@@ -330,7 +330,8 @@ def main(corner=None, workers=None, argv=()):
         figure("path_b_ps", row["delay_b"] * 1e12)
         figure("trunk_skew_ps", (row["delay_a"] - row["delay_b"]) * 1e12)
     if part == "table":
-        codes = [(coarse, 0) for coarse in range(16)] + [(coarse, fine) for coarse in (4, 12) for fine in range(1, 9)]
+        codes = [(coarse, 0) for coarse in range(16)]
+        codes += [(coarse, fine) for coarse in (4, 12) for fine in range(1, delay_line.FINE_STEPS + 1)]
         for row in timed("path_delays", path_delays, bench, codes):
             note(f"b coarse {row['code'][0]:2d} fine {row['code'][1]}: a {row['delay_a'] * 1e12:8.3f} ps  "
                  f"b {row['delay_b'] * 1e12:8.3f} ps")

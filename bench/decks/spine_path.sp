@@ -32,6 +32,14 @@ va_coarse3 a_coarse3 0 {code_a_coarse3*vdd*scale}
 va_coarse2 a_coarse2 0 {code_a_coarse2*vdd*scale}
 va_coarse1 a_coarse1 0 {code_a_coarse1*vdd*scale}
 va_coarse0 a_coarse0 0 {code_a_coarse0*vdd*scale}
+va_fine15 a_fine15 0 {code_a_fine15*vdd*scale}
+va_fine14 a_fine14 0 {code_a_fine14*vdd*scale}
+va_fine13 a_fine13 0 {code_a_fine13*vdd*scale}
+va_fine12 a_fine12 0 {code_a_fine12*vdd*scale}
+va_fine11 a_fine11 0 {code_a_fine11*vdd*scale}
+va_fine10 a_fine10 0 {code_a_fine10*vdd*scale}
+va_fine9 a_fine9 0 {code_a_fine9*vdd*scale}
+va_fine8 a_fine8 0 {code_a_fine8*vdd*scale}
 va_fine7 a_fine7 0 {code_a_fine7*vdd*scale}
 va_fine6 a_fine6 0 {code_a_fine6*vdd*scale}
 va_fine5 a_fine5 0 {code_a_fine5*vdd*scale}
@@ -44,6 +52,14 @@ vb_coarse3 b_coarse3 0 {code_b_coarse3*vdd*scale}
 vb_coarse2 b_coarse2 0 {code_b_coarse2*vdd*scale}
 vb_coarse1 b_coarse1 0 {code_b_coarse1*vdd*scale}
 vb_coarse0 b_coarse0 0 {code_b_coarse0*vdd*scale}
+vb_fine15 b_fine15 0 {code_b_fine15*vdd*scale}
+vb_fine14 b_fine14 0 {code_b_fine14*vdd*scale}
+vb_fine13 b_fine13 0 {code_b_fine13*vdd*scale}
+vb_fine12 b_fine12 0 {code_b_fine12*vdd*scale}
+vb_fine11 b_fine11 0 {code_b_fine11*vdd*scale}
+vb_fine10 b_fine10 0 {code_b_fine10*vdd*scale}
+vb_fine9 b_fine9 0 {code_b_fine9*vdd*scale}
+vb_fine8 b_fine8 0 {code_b_fine8*vdd*scale}
 vb_fine7 b_fine7 0 {code_b_fine7*vdd*scale}
 vb_fine6 b_fine6 0 {code_b_fine6*vdd*scale}
 vb_fine5 b_fine5 0 {code_b_fine5*vdd*scale}
@@ -55,8 +71,8 @@ vb_fine0 b_fine0 0 {code_b_fine0*vdd*scale}
 vload load 0 0
 vstart start 0 0
 
-xline_a spine_supply 0 root a_coarse3 a_coarse2 a_coarse1 a_coarse0 a_fine7 a_fine6 a_fine5 a_fine4 a_fine3 a_fine2 a_fine1 a_fine0 load start line_a delay_line
-xline_b spine_supply 0 root b_coarse3 b_coarse2 b_coarse1 b_coarse0 b_fine7 b_fine6 b_fine5 b_fine4 b_fine3 b_fine2 b_fine1 b_fine0 load start line_b delay_line
+xline_a spine_supply 0 root a_coarse3 a_coarse2 a_coarse1 a_coarse0 a_fine15 a_fine14 a_fine13 a_fine12 a_fine11 a_fine10 a_fine9 a_fine8 a_fine7 a_fine6 a_fine5 a_fine4 a_fine3 a_fine2 a_fine1 a_fine0 load start line_a delay_line
+xline_b spine_supply 0 root b_coarse3 b_coarse2 b_coarse1 b_coarse0 b_fine15 b_fine14 b_fine13 b_fine12 b_fine11 b_fine10 b_fine9 b_fine8 b_fine7 b_fine6 b_fine5 b_fine4 b_fine3 b_fine2 b_fine1 b_fine0 load start line_b delay_line
 
 * trunks with 20 fF of wire at each end
 cnear_a line_a 0 {20f*cscale*wscale}

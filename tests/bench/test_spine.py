@@ -13,7 +13,7 @@ def line_steps(coarse_ps=10.0, fine_low_ps=2.0, fine_high_ps=1.0):
     """A line with even coarse steps and fine steps of one size at coarse 4 and another at coarse 12."""
     delays = {(coarse, 0): 50e-12 + coarse * coarse_ps * 1e-12 for coarse in range(16)}
     for coarse, step in ((4, fine_low_ps), (12, fine_high_ps)):
-        for fine in range(1, 9):
+        for fine in range(1, 17):
             delays[(coarse, fine)] = delays[(coarse, 0)] + fine * step * 1e-12
     return {"delays": delays}
 
@@ -21,7 +21,7 @@ def line_steps(coarse_ps=10.0, fine_low_ps=2.0, fine_high_ps=1.0):
 class BPath(unittest.TestCase):
     def test_default_code_reads_the_measured_path(self):
         table = spine.b_path(line_steps(), 300e-12)
-        self.assertAlmostEqual(table[(4, 0)], 300e-12, delta=1e-16)
+        self.assertAlmostEqual(table[(0, 0)], 300e-12, delta=1e-16)
 
     def test_coarse_and_fine_steps_add(self):
         table = spine.b_path(line_steps(), 300e-12)
@@ -33,6 +33,7 @@ class BPath(unittest.TestCase):
         table = spine.b_path(line_steps(), 300e-12)
         self.assertAlmostEqual(table[(8, 8)] - table[(8, 0)], 12e-12, delta=1e-16)
         self.assertAlmostEqual(table[(0, 8)] - table[(0, 0)], 20e-12, delta=1e-16)
+        self.assertAlmostEqual(table[(15, 16)] - table[(15, 0)], 16 * 0.625e-12, delta=1e-16)
 
     def test_path_moves_with_the_measured_code(self):
         table = spine.b_path(line_steps(), 300e-12, code_b=(6, 2))

@@ -131,13 +131,14 @@ class Codes(unittest.TestCase):
     def test_binary_coarse_and_thermometer_fine(self):
         params = spine_path.code_params("b", 5, 3)
         self.assertEqual([params[f"code_b_coarse{bit}"] for bit in range(4)], [1, 0, 1, 0])
-        self.assertEqual([params[f"code_b_fine{bit}"] for bit in range(8)], [1, 1, 1, 0, 0, 0, 0, 0])
+        self.assertEqual([params[f"code_b_fine{bit}"] for bit in range(16)], [1] * 3 + [0] * 13)
+        self.assertEqual(sum(spine_path.code_params("b", 5, 16)[f"code_b_fine{bit}"] for bit in range(16)), 16)
 
     def test_out_of_range_fails(self):
         with self.assertRaises(BenchError):
             spine_path.code_params("a", 16, 0)
         with self.assertRaises(BenchError):
-            spine_path.code_params("a", 4, 9)
+            spine_path.code_params("a", 4, 17)
 
 
 class PathDelayPair(unittest.TestCase):
