@@ -4,7 +4,7 @@ PYTHON ?= python3
 JOBS ?= 4
 BLOCKS := dco bias prescaler counter bbpd spine_path delay_line skew_cmp
 
-.PHONY: all tools test blocks loop spine flow flow-check signoff wires results jitter ripple sweep clean
+.PHONY: all tools test blocks loop spine delay-steps flow flow-check signoff wires results jitter ripple sweep clean
 
 all: tools cosim model
 
@@ -32,6 +32,18 @@ loop: tools cosim
 
 spine: tools model
 	$(PYTHON) bench/run.py spine --corner $(CORNER)
+
+# the delay line's held-code steps at every corner with normal and doubled wires, under build/delay_steps;
+# run with -j6, one ngspice run each
+STEP_RUNS := tt-1 ss-1 ff-1 tt-2 ss-2 ff-2
+delay-steps: $(addprefix delay-steps-,$(STEP_RUNS))
+
+delay-steps-%:
+	@mkdir -p build/delay_steps
+	@BENCH_WSCALE=$(word 2,$(subst -, ,$*)) BENCH_FOLDER=build/delay_steps/$* \
+	    $(PYTHON) bench/run.py delay_line --corner $(word 1,$(subst -, ,$*)) --workers 1 > build/delay_steps/$*.log 2>&1; \
+	    code=$$?; echo "== delay line steps at $(word 1,$(subst -, ,$*)), wscale $(word 2,$(subst -, ,$*))"; \
+	    cat build/delay_steps/$*.log; exit $$code
 
 # the logic through the stock OpenROAD flow, under build/flow
 flow:
