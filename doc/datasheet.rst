@@ -220,10 +220,10 @@ The register block is an APB3 slave in the ``ref_clk`` domain. Every register is
      - DELAY_A
      - 3:0
      - coarse code of delay line A
-     - 4
+     - 0
    * -
      -
-     - 11:4
+     - 19:4
      - fine thermometer code of delay line A, fine0 first
      - 0
    * - 0x20
@@ -283,9 +283,9 @@ The register block is an APB3 slave in the ``ref_clk`` domain. Every register is
      - 1
    * -
      -
-     - 7:4
-     - carry fine count k: fine code of B after a carry up (8 − k after a carry down)
-     - 3
+     - 8:4
+     - carry fine count k: fine count of B after a carry up (16 − k after a carry down)
+     - 6
    * - 0x2C
      - DESKEW_STATUS
      - 3:0
@@ -293,28 +293,28 @@ The register block is an APB3 slave in the ``ref_clk`` domain. Every register is
      -
    * -
      -
-     - 11:4
+     - 19:4
      - fine thermometer code of delay line B
      -
    * -
      -
-     - 12
+     - 20
      - swap
      -
    * -
      -
-     - 15:13
+     - 23:21
      - deskew state: 0 IDLE, 1 SEARCH0, 2 SEARCH1, 3 MOVE, 4 HOLD
      -
    * -
      -
-     - 16
+     - 24
      - converged (HOLD)
      -
    * -
      -
-     - 17
-     - at end: the search asked for a step past coarse 0, fine 0 or coarse 15, fine 8
+     - 25
+     - at end: the search asked for a step past coarse 0, fine 0 or coarse 15, fine 16
      -
 
 A write to CTRL that changes n_sel, and any write to CTRL in FAIL or PARKED, restarts the band search from its first trial. To begin in ACQUIRE at a given gear with preset codes, START is written and then CTRL with restart set. The codes are held at the START values until the first decision, which is taken on the third reference edge after the one that completes the restart write. A new code of either delay line is held for at least 4 reference cycles after its load toggle, and a write to DELAY_A is handed over on the next reference cycle.
