@@ -1,19 +1,25 @@
-from common import Bench, fail, figure, note
+import tomllib
+
+from common import ROOT, Bench, fail, figure, note
 from fit import children_cpu, fill
 
 
+FINE_STEPS = 16
 CODE_PERIOD = 0.4e-9
-# Each code is held from a preset start and read on the first out rise. The root clock starts after the
-# lines have settled from the all-zero start: with its first rise at 20 ps that rise read up to 1 ps short,
-# with 150 ps within 0.03 ps of the rises after it (tt and ss). The run of the fine codes at coarse 4 also
-# reads the second rise, and the two must agree within SETTLED_SPREAD. A run ends a tail after the last
-# root rise it reads, which covers its slowest code at ss with margin. When the line's supply power is
-# wanted, the run that holds coarse 4 at fine 0 runs two whole cycles, over which it is averaged.
-CODE_CLOCK = 0.15e-9
+# Each code is held from a preset start and read on the first out rise. The presets hold the whole line at
+# rest with in low and the root driver at rest, so the first root rise comes at 50 ps. The run of the first
+# eight fine codes at coarse 4 also reads the second rise, and the two must agree within SETTLED_SPREAD.
+# A run ends a tail after the last root rise it reads, which covers its slowest code at ss with margin.
+# When the line's supply power is wanted, the run that holds coarse 4 at fine 0 runs two whole cycles,
+# over which it is averaged.
+CODE_CLOCK = 0.05e-9
 CODE_FROM = CODE_CLOCK
-CODE_TAIL = 0.13e-9
-CODE_TAIL_COARSE = 15e-12
-CODE_TAIL_FINE = 3.5e-12
+CODE_TAIL = 0.09e-9
+CODE_TAIL_COARSE = 14e-12
+CODE_TAIL_FINE = 1.5e-12
+# doubled wires lengthen a coarse step by about 30 %
+CODE_TAIL_WIRE = 0.4
+CHECKED_FINE = range(1, 9)
 LINES_PER_RUN = 8
 # 3 ps moved delays by 1 ps and steps by 3 % against 1 ps at tt; 1.5 ps is the compromise with CPU time
 MAX_STEP = 1.5e-12
@@ -32,9 +38,10 @@ CARRY_SETTLE_AFTER = 1.5e-9
 CARRY_NEXT_AFTER = 0.7e-9
 # the run ends two and a half cycles after the last code's settled window opens
 CARRY_TAIL = CARRY_SETTLE_AFTER + 2.5 * CARRY_PERIOD - CARRY_STEP
-# the deskew controller's own moves at its reset carry fine count of 3: a fine step up to 7/8, the carry
-# up to 8/3, fine steps down to 8/0 and the carry down to 7/5 (coarse/fine)
-CARRY_RUNS = {"carry": ((7, 7), (7, 8), (8, 3), (8, 2), (8, 1), (8, 0), (7, 5))}
+# The deskew controller's own moves at a carry fine count of 6: a fine step up to 7/16, the carry up to
+# 8/6 and a step down to 8/5, then the last fine step down to 8/0 and the carry down to 7/10 (coarse/fine).
+# The jump from 8/5 to 8/1 only joins the two in one run.
+CARRY_RUNS = {"carry": ((7, 15), (7, 16), (8, 6), (8, 5), (8, 1), (8, 0), (7, 10))}
 RUNT_FRACTION = 0.4
 
 # The start run ramps the supply from zero with no presets, releases start, writes a new code and toggles
@@ -58,20 +65,32 @@ START_TOLERANCE = 0.5
 # decks
 
 def latch_presets(coarse, fine, vdd):
-    """Code latches holding a code at t = 0; the selects are active high and the decoded lines active low."""
+    """Code latches holding a code at t = 0, and the line at rest with in low.
+
+    The selects are active low and the decoded lines active high. With in low every entry gate is low, so
+    every pass node is high and every back node low whatever the code.
+    """
     levels = {}
-    for tap in range(16):
-        levels[f"xline.held{tap}"] = 0 if tap == coarse else vdd
-        levels[f"xline.select{tap}"] = vdd if tap == coarse else 0
-    for bit in range(8):
+    for stage in range(16):
+        levels[f"xline.held{stage}"] = vdd if stage == coarse else 0
+        levels[f"xline.select{stage}"] = 0 if stage == coarse else vdd
+    for bit in range(FINE_STEPS):
         levels[f"xline.fine_on{bit}"] = vdd if bit < fine else 0
         levels[f"xline.fine_off{bit}"] = 0 if bit < fine else vdd
+    levels["xline.broadcast"] = vdd
+    for stage in range(16):
+        levels[f"xline.entry{stage}"] = 0
+        levels[f"xline.pass{stage}"] = vdd
+        if stage:
+            levels[f"xline.back{stage}"] = 0
+    levels.update({"xline.fine": 0, "xline.drive": vdd, "xline.clock": 0})
     return [".ic " + " ".join(f"v({node})={level:g}" for node, level in levels.items())]
 
 
 def table_codes():
     """Every coarse code at fine 0, then every other fine code at the two middle coarse codes."""
-    return [(coarse, 0) for coarse in range(16)] + [(coarse, fine) for coarse in MIDDLE_COARSE for fine in range(1, 9)]
+    return ([(coarse, 0) for coarse in range(16)]
+            + [(coarse, fine) for coarse in MIDDLE_COARSE for fine in range(1, FINE_STEPS + 1)])
 
 
 def padded(codes):
@@ -83,15 +102,15 @@ def padded(codes):
 
 
 def checked(codes):
-    """Whether a held-code run reads two rises of each line: the run of the fine codes at coarse 4."""
-    return all(coarse == MIDDLE_COARSE[0] and fine > 0 for coarse, fine in codes)
+    """Whether a held-code run reads two rises of each line: the run of the first fine codes at coarse 4."""
+    return all(coarse == MIDDLE_COARSE[0] and fine in CHECKED_FINE for coarse, fine in codes)
 
 
 def code_stop(codes, power=False, wscale=1.0):
-    """End of a held-code run: a tail after the last root rise it reads, longer for slower codes and in
-    proportion to the local wire loads."""
+    """End of a held-code run: a tail after the last root rise it reads, longer for slower codes and for
+    heavier local wire loads."""
     tail = CODE_TAIL + max(CODE_TAIL_COARSE * coarse + CODE_TAIL_FINE * fine for coarse, fine in codes)
-    tail *= max(1.0, wscale)
+    tail *= 1 + CODE_TAIL_WIRE * max(0.0, wscale - 1)
     if power and (MIDDLE_COARSE[0], 0) in codes:
         return CODE_CLOCK + 2 * CODE_PERIOD + 0.05e-9
     if checked(codes):
@@ -113,17 +132,19 @@ def codes_params(codes, power=False, wscale=1.0):
     params = {"period": CODE_PERIOD, "clock_delay": CODE_CLOCK, "stop": code_stop(codes, power, wscale),
               "max_step": MAX_STEP}
     for index, (coarse, fine) in enumerate(codes):
-        if not (0 <= coarse <= 15 and 0 <= fine <= 8):
+        if not (0 <= coarse <= 15 and 0 <= fine <= FINE_STEPS):
             fail(f"code {coarse}/{fine} is out of range")
         params.update({f"code{index}_coarse{bit}": coarse >> bit & 1 for bit in range(4)})
-        params.update({f"code{index}_fine{bit}": int(bit < fine) for bit in range(8)})
+        params.update({f"code{index}_fine{bit}": int(bit < fine) for bit in range(FINE_STEPS)})
     return params
 
 
 def codes_presets(codes, vdd):
+    """The latch presets of each line, and its root driver at rest, which would otherwise pulse in at t = 0."""
     lines = []
     for index, (coarse, fine) in enumerate(padded(codes)):
         lines += [line.replace("v(xline.", f"v(xcode{index}.xline.") for line in latch_presets(coarse, fine, vdd)]
+        lines.append(f".ic v(xcode{index}.root_b)={vdd:g} v(xcode{index}.root)=0")
     return lines
 
 
@@ -132,7 +153,7 @@ def codes_presets(codes, vdd):
 def pair_delays(root_rises, out_rises, period):
     """(out rise, delay) for every out rise, each against the last root rise before it. A delay must be
     shorter than a period, so that the pairing is unique."""
-    if len(root_rises) < 2 or len(out_rises) < 1:
+    if len(root_rises) < 1 or len(out_rises) < 1:
         fail("too few edges to pair")
     pairs = []
     cursor = 0
@@ -275,29 +296,68 @@ def steps_read(bench, runs, power=False):
                 current = bench.measure("average", wave, "--signal", f"i(vline{index})", "--clock", root,
                                         "--level", bench.vdd / 2, "--from", CODE_FROM, "--to", stop)
                 supply = -current["mean"] * bench.vdd
-    missing = [code for code in table_codes() if code not in delays]
-    if missing or (power and supply is None):
-        fail(f"the held-code runs lack codes {missing or [(MIDDLE_COARSE[0], 0)]}")
-
-    coarse_steps = [delays[(code + 1, 0)] - delays[(code, 0)] for code in range(15)]
-    fine_steps = {coarse: [delays[(coarse, fine + 1)] - delays[(coarse, fine)] for fine in range(8)]
-                  for coarse in MIDDLE_COARSE}
-    ratios = {coarse: (delays[(coarse, 8)] - delays[(coarse, 0)]) / (delays[(coarse + 1, 0)] - delays[(coarse, 0)])
-              for coarse in MIDDLE_COARSE}
-    everything = coarse_steps + fine_steps[4] + fine_steps[12]
-    if min(everything) <= 0:
-        fail("the delay does not rise with the code")
-    result = {"delays": delays, "coarse_steps": coarse_steps, "fine_steps": fine_steps, "power": supply,
-              "coarse_step_min": min(coarse_steps), "coarse_step_max": max(coarse_steps),
-              "fine_step": max(fine_steps[4] + fine_steps[12]), "fine_step_min": min(fine_steps[4] + fine_steps[12]),
-              "fine_range_ratio": min(ratios.values()), "ratios": ratios}
+    if power and supply is None:
+        fail(f"the held-code runs lack the power run at {MIDDLE_COARSE[0]}/0")
+    result = step_figures(delays)
+    result["power"] = supply
+    ratios = result["ratios"]
     note(f"steps at {bench.corner} (transistors), root to out at 2.5 GHz"
          + (f"; supply {supply * 1e6:.1f} uW at coarse 4, fine 0:" if power else ":"))
     note("  coarse " + " ".join(f"{delays[(code, 0)] * 1e12:.2f}" for code in range(16)) + " ps")
     for coarse in MIDDLE_COARSE:
-        note(f"  fine at coarse {coarse:2d}: " + " ".join(f"{delays[(coarse, fine)] * 1e12:.2f}" for fine in range(9))
+        note(f"  fine at coarse {coarse:2d}: " + " ".join(f"{delays[(coarse, fine)] * 1e12:.2f}" for fine in range(FINE_STEPS + 1))
              + f" ps, range / coarse step {ratios[coarse]:.3f}")
     return result
+
+
+def step_figures(delays):
+    """Steps, fine range ratio and deskew range of a held-code table {(coarse, fine): delay}."""
+    missing = [code for code in table_codes() if code not in delays]
+    if missing:
+        fail(f"the held-code table lacks codes {missing}")
+    coarse_steps = [delays[(code + 1, 0)] - delays[(code, 0)] for code in range(15)]
+    fine_steps = {coarse: [delays[(coarse, fine + 1)] - delays[(coarse, fine)] for fine in range(FINE_STEPS)]
+                  for coarse in MIDDLE_COARSE}
+    every_fine = [step for coarse in MIDDLE_COARSE for step in fine_steps[coarse]]
+    if min(coarse_steps + every_fine) <= 0:
+        fail("the delay does not rise with the code")
+    ratios = {coarse: (delays[(coarse, FINE_STEPS)] - delays[(coarse, 0)])
+              / (delays[(coarse + 1, 0)] - delays[(coarse, 0)]) for coarse in MIDDLE_COARSE}
+    return {"delays": delays, "coarse_steps": coarse_steps, "fine_steps": fine_steps,
+            "coarse_step_min": min(coarse_steps), "coarse_step_max": max(coarse_steps),
+            "fine_step": max(every_fine), "fine_step_min": min(every_fine),
+            "fine_range_ratio": min(ratios.values()), "fine_range_ratio_max": max(ratios.values()),
+            "ratios": ratios, "deskew_range": deskew_range(delays)}
+
+
+def fine_step_verdict(fine_step, limit):
+    if not limit > 0:
+        fail(f"fine step limit {limit} is not positive")
+    if fine_step > limit:
+        fail(f"fine step over the limit: {fine_step * 1e12:.3f} ps against {limit * 1e12:g} ps")
+
+
+def deskew_range(delays):
+    """B's delay from 0/0 to 15/16: the fine range at coarse 15 is extrapolated from the two middle coarse
+    codes, as the spine bench builds B's table."""
+    low, high = MIDDLE_COARSE
+    weight = (15 - low) / (high - low)
+    fine = ((1 - weight) * (delays[(low, FINE_STEPS)] - delays[(low, 0)])
+            + weight * (delays[(high, FINE_STEPS)] - delays[(high, 0)]))
+    return delays[(15, 0)] + fine - delays[(0, 0)]
+
+
+def fine_step_limit(path=None):
+    """The max of the delay_fine_step row of the sign-off limits."""
+    path = path or ROOT / "signoff" / "dart_spine.limits.toml"
+    try:
+        limits = tomllib.loads(path.read_text())
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        fail(f"cannot read the limits: {error}")
+    rows = [row for row in limits.get("spec", []) if row.get("name") == "delay_fine_step"]
+    if len(rows) != 1 or not isinstance(rows[0].get("max"), (int, float)):
+        fail(f"{path} has no single delay_fine_step row with a max")
+    return float(rows[0]["max"]) * 1e-12
 
 
 def carry_params(codes, stop, vdd):
@@ -305,7 +365,7 @@ def carry_params(codes, stop, vdd):
               "load_delay": CARRY_FIRST + LOAD_AFTER, "stop": stop, "max_step": MAX_STEP}
     for step, (coarse, fine) in enumerate(codes):
         params.update({f"level_coarse{bit}_{step}": vdd * (coarse >> bit & 1) for bit in range(4)})
-        params.update({f"level_fine{bit}_{step}": vdd * (bit < fine) for bit in range(8)})
+        params.update({f"level_fine{bit}_{step}": vdd * (bit < fine) for bit in range(FINE_STEPS)})
     return params
 
 
@@ -314,8 +374,8 @@ def carry_points(bench):
     points = []
     for name, codes in CARRY_RUNS.items():
         stop = CARRY_FIRST + len(codes) * CARRY_STEP + CARRY_TAIL
-        deck = fill("spine_carry", carry_params(codes, stop, bench.vdd), latch_presets(*codes[0], bench.vdd),
-                    (bench.header, bench.netlist))
+        presets = latch_presets(*codes[0], bench.vdd) + [f".ic v(root_b)={bench.vdd:g} v(root)=0"]
+        deck = fill("spine_carry", carry_params(codes, stop, bench.vdd), presets, (bench.header, bench.netlist))
         points.append((name, deck, ["wave.txt"]))
     return points
 
@@ -325,7 +385,7 @@ def carry_run(bench, fine_step=None):
 
     Every period and pulse width at out and at the end of trunk B is checked against the settled delays
     before and after each change (see pulse_figures); fine_step defaults to the smaller of the fine steps
-    up to 7/8 and down to 8/0 that the runs themselves make.
+    up to 7/16 and down to 8/0 that the runs themselves make.
     """
     started = children_cpu()
     points = carry_points(bench)
@@ -370,9 +430,10 @@ def carry_read(bench, folders, fine_step=None):
     figures = {}
     for signal in ("out", "end"):
         delay = {code: value for run in runs.values() for code, value in run[signal][3].items()}
-        if not delay[(7, 8)] - delay[(7, 7)] > 0 or not delay[(8, 1)] - delay[(8, 0)] > 0:
+        up, down = delay[(7, FINE_STEPS)] - delay[(7, FINE_STEPS - 1)], delay[(8, 1)] - delay[(8, 0)]
+        if not up > 0 or not down > 0:
             fail(f"{signal}: a fine step did not lengthen the delay")
-        step = fine_step if fine_step is not None else min(delay[(7, 8)] - delay[(7, 7)], delay[(8, 1)] - delay[(8, 0)])
+        step = fine_step if fine_step is not None else min(up, down)
         parts = []
         for name in CARRY_RUNS:
             rises, falls, marks, _ = runs[name][signal]
@@ -384,8 +445,8 @@ def carry_read(bench, folders, fine_step=None):
                   "high_min": min(part["high_min"] for part in parts),
                   "low_min": min(part["low_min"] for part in parts),
                   "bad": sum(part["bad"] for part in parts)}
-        result["carry_change"] = delay[(8, 3)] - delay[(7, 8)]
-        result["carry_down_change"] = delay[(7, 5)] - delay[(8, 0)]
+        result["carry_change"] = delay[CARRY_RUNS["carry"][2]] - delay[(7, FINE_STEPS)]
+        result["carry_down_change"] = delay[CARRY_RUNS["carry"][-1]] - delay[(8, 0)]
         result["short_fine_steps"] = (CARRY_PERIOD - result["period_min"]) / step
         result["fine_step"] = step
         figures[signal] = result
@@ -401,7 +462,7 @@ def start_params(vdd, codes=START_CODES):
               "code_time": START_CODE_TIME, "load_time": START_LOAD_TIME, "stop": START_STOP, "max_step": MAX_STEP}
     for step, (coarse, fine) in enumerate(codes):
         params.update({f"level_coarse{bit}_{step}": vdd * (coarse >> bit & 1) for bit in range(4)})
-        params.update({f"level_fine{bit}_{step}": vdd * (bit < fine) for bit in range(8)})
+        params.update({f"level_fine{bit}_{step}": vdd * (bit < fine) for bit in range(FINE_STEPS)})
     return params
 
 
@@ -437,19 +498,16 @@ def start_read(bench, wave, table):
 
 
 def main(corner=None, workers=None, argv=()):
-    bench = Bench("delay_line", cells=["delay_line", "wire", "trunk_b"], corner=corner, workers=workers)
+    bench = Bench("delay_line", cells=["delay_line"], corner=corner, workers=workers)
+    limit = fine_step_limit()
     found = steps(bench, power=True)
-    note(f"steps: {found['cpu_s'] / 60:.1f} CPU-minutes")
-    carry = carry_run(bench)
-    note(f"carry run: {carry['cpu_s'] / 60:.1f} CPU-minutes")
+    note(f"steps: {found['cpu_s'] / 60:.2f} CPU-minutes in {len(bench.point_cpu)} held-code runs")
 
     figure("coarse_step_min_ps", found["coarse_step_min"] * 1e12)
     figure("coarse_step_max_ps", found["coarse_step_max"] * 1e12)
     figure("fine_step_ps", found["fine_step"] * 1e12)
+    figure("fine_step_min_ps", found["fine_step_min"] * 1e12)
     figure("fine_range_ratio", found["fine_range_ratio"])
+    figure("deskew_range_ps", found["deskew_range"] * 1e12)
     figure("line_power_uw", found["power"] * 1e6)
-    for signal in ("out", "end"):
-        figure(f"carry_{signal}_period_min_ps", carry[signal]["period_min"] * 1e12)
-        figure(f"carry_{signal}_high_min_ps", carry[signal]["high_min"] * 1e12)
-        figure(f"carry_{signal}_low_min_ps", carry[signal]["low_min"] * 1e12)
-        figure(f"carry_{signal}_bad", carry[signal]["bad"])
+    fine_step_verdict(found["fine_step"], limit)

@@ -47,6 +47,70 @@ vcoarse0 coarse0_source 0 pwl(0 {level_coarse0_0}
 + {first_step+5*step_time} {level_coarse0_4} {first_step+5*step_time+15p} {level_coarse0_5}
 + {first_step+6*step_time} {level_coarse0_5} {first_step+6*step_time+15p} {level_coarse0_6})
 rcoarse0 coarse0_source coarse0 {500*rscale}
+vfine15 fine15_source 0 pwl(0 {level_fine15_0}
++ {first_step+1*step_time} {level_fine15_0} {first_step+1*step_time+15p} {level_fine15_1}
++ {first_step+2*step_time} {level_fine15_1} {first_step+2*step_time+15p} {level_fine15_2}
++ {first_step+3*step_time} {level_fine15_2} {first_step+3*step_time+15p} {level_fine15_3}
++ {first_step+4*step_time} {level_fine15_3} {first_step+4*step_time+15p} {level_fine15_4}
++ {first_step+5*step_time} {level_fine15_4} {first_step+5*step_time+15p} {level_fine15_5}
++ {first_step+6*step_time} {level_fine15_5} {first_step+6*step_time+15p} {level_fine15_6})
+rfine15 fine15_source fine15 {500*rscale}
+vfine14 fine14_source 0 pwl(0 {level_fine14_0}
++ {first_step+1*step_time} {level_fine14_0} {first_step+1*step_time+15p} {level_fine14_1}
++ {first_step+2*step_time} {level_fine14_1} {first_step+2*step_time+15p} {level_fine14_2}
++ {first_step+3*step_time} {level_fine14_2} {first_step+3*step_time+15p} {level_fine14_3}
++ {first_step+4*step_time} {level_fine14_3} {first_step+4*step_time+15p} {level_fine14_4}
++ {first_step+5*step_time} {level_fine14_4} {first_step+5*step_time+15p} {level_fine14_5}
++ {first_step+6*step_time} {level_fine14_5} {first_step+6*step_time+15p} {level_fine14_6})
+rfine14 fine14_source fine14 {500*rscale}
+vfine13 fine13_source 0 pwl(0 {level_fine13_0}
++ {first_step+1*step_time} {level_fine13_0} {first_step+1*step_time+15p} {level_fine13_1}
++ {first_step+2*step_time} {level_fine13_1} {first_step+2*step_time+15p} {level_fine13_2}
++ {first_step+3*step_time} {level_fine13_2} {first_step+3*step_time+15p} {level_fine13_3}
++ {first_step+4*step_time} {level_fine13_3} {first_step+4*step_time+15p} {level_fine13_4}
++ {first_step+5*step_time} {level_fine13_4} {first_step+5*step_time+15p} {level_fine13_5}
++ {first_step+6*step_time} {level_fine13_5} {first_step+6*step_time+15p} {level_fine13_6})
+rfine13 fine13_source fine13 {500*rscale}
+vfine12 fine12_source 0 pwl(0 {level_fine12_0}
++ {first_step+1*step_time} {level_fine12_0} {first_step+1*step_time+15p} {level_fine12_1}
++ {first_step+2*step_time} {level_fine12_1} {first_step+2*step_time+15p} {level_fine12_2}
++ {first_step+3*step_time} {level_fine12_2} {first_step+3*step_time+15p} {level_fine12_3}
++ {first_step+4*step_time} {level_fine12_3} {first_step+4*step_time+15p} {level_fine12_4}
++ {first_step+5*step_time} {level_fine12_4} {first_step+5*step_time+15p} {level_fine12_5}
++ {first_step+6*step_time} {level_fine12_5} {first_step+6*step_time+15p} {level_fine12_6})
+rfine12 fine12_source fine12 {500*rscale}
+vfine11 fine11_source 0 pwl(0 {level_fine11_0}
++ {first_step+1*step_time} {level_fine11_0} {first_step+1*step_time+15p} {level_fine11_1}
++ {first_step+2*step_time} {level_fine11_1} {first_step+2*step_time+15p} {level_fine11_2}
++ {first_step+3*step_time} {level_fine11_2} {first_step+3*step_time+15p} {level_fine11_3}
++ {first_step+4*step_time} {level_fine11_3} {first_step+4*step_time+15p} {level_fine11_4}
++ {first_step+5*step_time} {level_fine11_4} {first_step+5*step_time+15p} {level_fine11_5}
++ {first_step+6*step_time} {level_fine11_5} {first_step+6*step_time+15p} {level_fine11_6})
+rfine11 fine11_source fine11 {500*rscale}
+vfine10 fine10_source 0 pwl(0 {level_fine10_0}
++ {first_step+1*step_time} {level_fine10_0} {first_step+1*step_time+15p} {level_fine10_1}
++ {first_step+2*step_time} {level_fine10_1} {first_step+2*step_time+15p} {level_fine10_2}
++ {first_step+3*step_time} {level_fine10_2} {first_step+3*step_time+15p} {level_fine10_3}
++ {first_step+4*step_time} {level_fine10_3} {first_step+4*step_time+15p} {level_fine10_4}
++ {first_step+5*step_time} {level_fine10_4} {first_step+5*step_time+15p} {level_fine10_5}
++ {first_step+6*step_time} {level_fine10_5} {first_step+6*step_time+15p} {level_fine10_6})
+rfine10 fine10_source fine10 {500*rscale}
+vfine9 fine9_source 0 pwl(0 {level_fine9_0}
++ {first_step+1*step_time} {level_fine9_0} {first_step+1*step_time+15p} {level_fine9_1}
++ {first_step+2*step_time} {level_fine9_1} {first_step+2*step_time+15p} {level_fine9_2}
++ {first_step+3*step_time} {level_fine9_2} {first_step+3*step_time+15p} {level_fine9_3}
++ {first_step+4*step_time} {level_fine9_3} {first_step+4*step_time+15p} {level_fine9_4}
++ {first_step+5*step_time} {level_fine9_4} {first_step+5*step_time+15p} {level_fine9_5}
++ {first_step+6*step_time} {level_fine9_5} {first_step+6*step_time+15p} {level_fine9_6})
+rfine9 fine9_source fine9 {500*rscale}
+vfine8 fine8_source 0 pwl(0 {level_fine8_0}
++ {first_step+1*step_time} {level_fine8_0} {first_step+1*step_time+15p} {level_fine8_1}
++ {first_step+2*step_time} {level_fine8_1} {first_step+2*step_time+15p} {level_fine8_2}
++ {first_step+3*step_time} {level_fine8_2} {first_step+3*step_time+15p} {level_fine8_3}
++ {first_step+4*step_time} {level_fine8_3} {first_step+4*step_time+15p} {level_fine8_4}
++ {first_step+5*step_time} {level_fine8_4} {first_step+5*step_time+15p} {level_fine8_5}
++ {first_step+6*step_time} {level_fine8_5} {first_step+6*step_time+15p} {level_fine8_6})
+rfine8 fine8_source fine8 {500*rscale}
 vfine7 fine7_source 0 pwl(0 {level_fine7_0}
 + {first_step+1*step_time} {level_fine7_0} {first_step+1*step_time+15p} {level_fine7_1}
 + {first_step+2*step_time} {level_fine7_1} {first_step+2*step_time+15p} {level_fine7_2}
@@ -115,7 +179,8 @@ vload load_source 0 pulse(0 {vdd} {load_delay} 15p 15p {step_time-15p} {2*step_t
 rload load_source load {500*rscale}
 vstart start 0 0
 
-xline vdd 0 root coarse3 coarse2 coarse1 coarse0 fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0 load start out delay_line
+xline vdd 0 root coarse3 coarse2 coarse1 coarse0 fine15 fine14 fine13 fine12 fine11 fine10 fine9 fine8
++ fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0 load start out delay_line
 xtrunk vdd 0 out end trunk_b
 
 .tran 1p {stop} 0 {max_step} uic

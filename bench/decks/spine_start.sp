@@ -28,6 +28,22 @@ vcoarse1 coarse1_source 0 pwl(0 0 {ramp} {level_coarse1_0} {code_time} {level_co
 rcoarse1 coarse1_source coarse1 {500*rscale}
 vcoarse0 coarse0_source 0 pwl(0 0 {ramp} {level_coarse0_0} {code_time} {level_coarse0_0} {code_time+15p} {level_coarse0_1})
 rcoarse0 coarse0_source coarse0 {500*rscale}
+vfine15 fine15_source 0 pwl(0 0 {ramp} {level_fine15_0} {code_time} {level_fine15_0} {code_time+15p} {level_fine15_1})
+rfine15 fine15_source fine15 {500*rscale}
+vfine14 fine14_source 0 pwl(0 0 {ramp} {level_fine14_0} {code_time} {level_fine14_0} {code_time+15p} {level_fine14_1})
+rfine14 fine14_source fine14 {500*rscale}
+vfine13 fine13_source 0 pwl(0 0 {ramp} {level_fine13_0} {code_time} {level_fine13_0} {code_time+15p} {level_fine13_1})
+rfine13 fine13_source fine13 {500*rscale}
+vfine12 fine12_source 0 pwl(0 0 {ramp} {level_fine12_0} {code_time} {level_fine12_0} {code_time+15p} {level_fine12_1})
+rfine12 fine12_source fine12 {500*rscale}
+vfine11 fine11_source 0 pwl(0 0 {ramp} {level_fine11_0} {code_time} {level_fine11_0} {code_time+15p} {level_fine11_1})
+rfine11 fine11_source fine11 {500*rscale}
+vfine10 fine10_source 0 pwl(0 0 {ramp} {level_fine10_0} {code_time} {level_fine10_0} {code_time+15p} {level_fine10_1})
+rfine10 fine10_source fine10 {500*rscale}
+vfine9 fine9_source 0 pwl(0 0 {ramp} {level_fine9_0} {code_time} {level_fine9_0} {code_time+15p} {level_fine9_1})
+rfine9 fine9_source fine9 {500*rscale}
+vfine8 fine8_source 0 pwl(0 0 {ramp} {level_fine8_0} {code_time} {level_fine8_0} {code_time+15p} {level_fine8_1})
+rfine8 fine8_source fine8 {500*rscale}
 vfine7 fine7_source 0 pwl(0 0 {ramp} {level_fine7_0} {code_time} {level_fine7_0} {code_time+15p} {level_fine7_1})
 rfine7 fine7_source fine7 {500*rscale}
 vfine6 fine6_source 0 pwl(0 0 {ramp} {level_fine6_0} {code_time} {level_fine6_0} {code_time+15p} {level_fine6_1})
@@ -46,7 +62,8 @@ vfine0 fine0_source 0 pwl(0 0 {ramp} {level_fine0_0} {code_time} {level_fine0_0}
 rfine0 fine0_source fine0 {500*rscale}
 
 * line A and trunk A with 20 fF of wire at each end, and the comparator's input on the far end
-xline vdd 0 root coarse3 coarse2 coarse1 coarse0 fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0 load start out delay_line
+xline vdd 0 root coarse3 coarse2 coarse1 coarse0 fine15 fine14 fine13 fine12 fine11 fine10 fine9 fine8
++ fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0 load start out delay_line
 cnear out 0 {20f*cscale*wscale}
 xtrunk vdd 0 out end trunk_a
 cfar end 0 {20f*cscale*wscale}
