@@ -8,8 +8,9 @@ Nin2_p drive taper vdd vdd pmos_lvt l=20n nfin=48
 
 * segment 1, 100 um in two sections
 * At ff the spine bench stopped on a time step too small in single runs with repeaters of 120,
-* 200 and 240 fins, and ran every point with 190. Two of the stopped runs ran with a 1 ps step
-* limit. A size change here therefore needs the whole spine bench rerun at ff.
+* 200 and 240 fins and ran every point with 190. Its +1 % supply run with doubled wires stopped
+* with 190 and with the earlier 48-fin repeaters alike. The stopped runs that were retried with
+* a 1 ps step limit all ran.
 Nr1n s1_0 drive vss vss nmos_lvt l=20n nfin=190 $ least delay at ss with the wire loads doubled, flat within 2 ps from 170 to 240 fins
 Nr1p s1_0 drive vdd vdd pmos_lvt l=20n nfin=190 $ equal to the nmos, because rise and fall cancel over each pair of repeaters
 Xw1_0 vss s1_0 s1_1 wire
