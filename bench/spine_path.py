@@ -1,5 +1,7 @@
 import argparse
 import math
+import re
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy
 
@@ -13,6 +15,10 @@ SPINE_HZ = 2.5e9
 # Against 1 ps, a 2 ps limit moved both path delays by 1.4 ps and their difference by 0.01 ps (tt), and
 # 4 ps moved them by 4.2 ps; the controller works from differences.
 MAX_STEP = 2e-12
+# At ff with 190-fin repeaters single runs stopped on a time step too small at 2 ps (the default run at
+# 918 ps, the run at 1.01 vdd with doubled wires at 924 ps) and ran at 1 ps, so a run that stops there is
+# repeated once at this step.
+RETRY_STEP = 1e-12
 
 # The clock starts after the spine has settled from its all-zero start, so that the k-th root rise after
 # QUIET is the one that makes the k-th rise at each trunk end.
@@ -170,6 +176,39 @@ def spine_run(bench, name, dco_hz, code_b, code_a=DEFAULT_A, scale=1.0, start="z
     return (name, spine_deck(bench, dco_hz, code_b, code_a, scale, start), ["wave.txt"])
 
 
+def retry_deck(deck, step=RETRY_STEP):
+    """The deck with its max_step parameter set to step."""
+    lines = deck.split("\n")
+    found = [index for index, line in enumerate(lines) if re.fullmatch(r"\.param max_step=\S+", line)]
+    if len(found) != 1:
+        fail(f"{len(found)} max_step parameters in the spine deck")
+    lines[found[0]] = f".param max_step={step * 1e12:g}p"
+    return "\n".join(lines)
+
+
+def stopped_on_step(folder):
+    """Whether an ngspice run in folder stopped on a time step too small."""
+    log = folder / "run.log"
+    return log.is_file() and re.search(r"(?i)timestep too small", log.read_text(errors="replace")) is not None
+
+
+def run_spine_points(bench, points):
+    """bench.run_points for spine decks, with a run that stops on a time step too small repeated once at
+    RETRY_STEP."""
+    def run(name, deck, outputs):
+        try:
+            return bench.run_point(name, deck, outputs)
+        except BenchError:
+            if not stopped_on_step(bench.dir / "points" / name):
+                raise
+        note(f"{name}: time step too small at {MAX_STEP * 1e12:g} ps, repeated at {RETRY_STEP * 1e12:g} ps")
+        return bench.run_point(name, retry_deck(deck), outputs)
+
+    with ThreadPoolExecutor(bench.workers) as pool:
+        futures = [pool.submit(run, *point) for point in points]
+    return [future.result() for future in futures]
+
+
 def path_delay_pair(bench, folder, scale=1.0):
     """Settled delays root to clk_a and root to clk_b of one run."""
     wave = folder / "wave.txt"
@@ -193,7 +232,7 @@ def path_delays(bench, codes, dco_hz=2 * SPINE_HZ):
         fail("no codes")
     runs = [spine_run(bench, f"path_c{coarse}_f{fine}", dco_hz, (coarse, fine)) for coarse, fine in codes]
     table = []
-    for code, folder in zip(codes, bench.run_points(runs)):
+    for code, folder in zip(codes, run_spine_points(bench, runs)):
         delay_a, delay_b = path_delay_pair(bench, folder)
         table.append({"code": code, "delay_a": delay_a, "delay_b": delay_b})
     return table
@@ -202,7 +241,7 @@ def path_delays(bench, codes, dco_hz=2 * SPINE_HZ):
 def default_run(bench, dco_hz=2 * SPINE_HZ):
     """One run with both lines at A's default code and the nominal supply; duty, supply_power,
     insertion_delay and divider_duty can all read it instead of running their own."""
-    folder, = bench.run_points([spine_run(bench, f"default_{dco_hz / 1e9:.2f}", dco_hz, DEFAULT_A)])
+    folder, = run_spine_points(bench, [spine_run(bench, f"default_{dco_hz / 1e9:.2f}", dco_hz, DEFAULT_A)])
     return folder
 
 
@@ -253,7 +292,7 @@ def insertion_delay(bench, supply_scale, dco_hz=2 * SPINE_HZ, folder=None):
     given must hold a run at this supply scale."""
     if folder is None:
         name = f"insertion_{supply_scale:.4f}"
-        folder, = bench.run_points([spine_run(bench, name, dco_hz, DEFAULT_A, scale=supply_scale)])
+        folder, = run_spine_points(bench, [spine_run(bench, name, dco_hz, DEFAULT_A, scale=supply_scale)])
     wave = folder / "wave.txt"
     level = bench.vdd * supply_scale / 2
     root = [time for time in bench.edge_times(wave, "v(root)", "rise", level) if time >= QUIET]
@@ -269,7 +308,7 @@ def supply_sensitivity(bench, step=0.01):
     scales = (1 - step, 1 + step)
     runs = [spine_run(bench, f"insertion_{scale:.4f}", 2 * SPINE_HZ, DEFAULT_A, scale=scale) for scale in scales]
     low, high = (insertion_delay(bench, scale, folder=folder)
-                 for scale, folder in zip(scales, bench.run_points(runs)))
+                 for scale, folder in zip(scales, run_spine_points(bench, runs)))
     return {line: sensitivity(low[f"delay_{line}"], high[f"delay_{line}"], 1 - step, 1 + step) for line in ("a", "b")}
 
 
@@ -283,7 +322,7 @@ def divider_duty(bench, folder=None):
     cases = [(low, "zero"), (5e9, "zero"), (high, "zero"), (high, "half"), (high, "clash")]
     runs = [spine_run(bench, f"div2_{dco_hz / 1e9:.2f}_{start}", dco_hz, DEFAULT_A, start=start)
             for dco_hz, start in cases if folder is None or (dco_hz, start) != (5e9, "zero")]
-    folders = bench.run_points(runs)
+    folders = run_spine_points(bench, runs)
     if folder is not None:
         folders.insert(1, folder)
     results = []

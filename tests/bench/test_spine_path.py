@@ -216,3 +216,25 @@ class Swing(unittest.TestCase):
 
 if __name__ == "__main__":
     unittest.main()
+
+
+class Retry(unittest.TestCase):
+    def test_max_step_line_is_replaced(self):
+        deck = "title\n.param stop=900p\n.param max_step=2p\n.tran 0.1p {stop} 0 {max_step} uic\n"
+        self.assertEqual(spine_path.retry_deck(deck, 1e-12).split("\n")[2], ".param max_step=1p")
+        self.assertIn("{max_step} uic", spine_path.retry_deck(deck, 1e-12))
+
+    def test_deck_without_or_with_two_max_steps_fails(self):
+        with self.assertRaises(BenchError):
+            spine_path.retry_deck("title\n.param stop=900p\n")
+        with self.assertRaises(BenchError):
+            spine_path.retry_deck("title\n.param max_step=2p\n.param max_step=3p\n")
+
+    def test_only_a_time_step_stop_is_retried(self):
+        with tempfile.TemporaryDirectory() as folder:
+            folder = Path(folder)
+            self.assertFalse(spine_path.stopped_on_step(folder))
+            (folder / "run.log").write_text("doAnalyses: TRAN:  Timestep too small; time = 9.24e-10\n")
+            self.assertTrue(spine_path.stopped_on_step(folder))
+            (folder / "run.log").write_text("Error: singular matrix\n")
+            self.assertFalse(spine_path.stopped_on_step(folder))
