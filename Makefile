@@ -40,7 +40,7 @@ delay-steps: $(addprefix delay-steps-,$(STEP_RUNS))
 
 delay-steps-%:
 	@mkdir -p build/delay_steps
-	@BENCH_WSCALE=$(word 2,$(subst -, ,$*)) BENCH_FOLDER=build/delay_steps/$* \
+	@BENCH_WSCALE=$(word 2,$(subst -, ,$*)) BENCH_FOLDER=$(CURDIR)/build/delay_steps/$* \
 	    $(PYTHON) bench/run.py delay_line --corner $(word 1,$(subst -, ,$*)) --workers 1 > build/delay_steps/$*.log 2>&1; \
 	    code=$$?; echo "== delay line steps at $(word 1,$(subst -, ,$*)), wscale $(word 2,$(subst -, ,$*))"; \
 	    cat build/delay_steps/$*.log; exit $$code

@@ -5,7 +5,7 @@ dart-spine generates a 4.0, 5.0 or 6.0 GHz clock from a 250 MHz reference and de
 
 The PLL is a gear-shifted bang-bang digital loop. A three-stage current-starved ring oscillator (DCO) runs on a decoupled virtual rail under a PMOS header, whose current is held against the supply by a replica bias loop. The DCO is tuned by 32 bands and a 64-unit fine bank, and a sigma-delta dithers the fine code for a 10-bit fractional word. A prescaler and counter divide by N = 16, 20 or 24, and a sense-amplifier detector compares the divider with the reference. The logic runs at the reference rate. It starts the bias, finds the band by a binary search of frequency counts, presets the fine code, and acquires through five gears of a proportional-integral filter, the last of which tracks at a bandwidth of about 10 MHz.
 
-A TSPC divider feeds the spine at half the DCO rate. Each trunk is a delay line of 16 coarse buffer steps and 8 switched-load fine steps, followed by repeaters driving 1 mm (trunk A) or 0.8 mm (trunk B) of wire. A chopped sense-amplifier comparator at the trunk ends tells the deskew controller which end is early. Deskew runs only while the PLL reports lock, so the two loops never acquire together.
+A TSPC divider feeds the spine at half the DCO rate. Each trunk is an entry-point delay line of 16 coarse steps and 16 switched-load fine steps, followed by repeaters driving 1 mm (trunk A) or 0.8 mm (trunk B) of wire every 100 µm. A chopped sense-amplifier comparator at the trunk ends tells the deskew controller which end is early. Deskew runs only while the PLL reports lock, so the two loops never acquire together.
 
 Figures below name their source and the run that made them. "Transistors" means the schematic netlists simulated in ngspice. "Model" means the event-driven C++ loop model with parameters fitted at the corner from transistor runs. Noise figures are estimates from .noise and the impulse sensitivity function, not from a noisy transient.
 

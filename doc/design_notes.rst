@@ -282,7 +282,7 @@ Mixed codes at a carry
    A binary code decoded after the code latches glitches onto taps that are still high during a carry. The 4-to-16 decoder sits ahead of the latches, so a carry changes two select lines, and the latches open only while the line's output is low in the cycle after the synchronised load toggle.
 
 Carries that shorten a period
-   The fine range is about 1.5 coarse steps, so a carry from 7/8 to 8/0 cut the delay by 4.97, 7.54 and 3.63 ps at tt, ss and ff, 2.5 to 3 fine steps. The controller restarts fine at its carry count after a carry, and the coarse step is 5.0 to 5.3 fine steps at every corner, so the reset carry count is 3, which moves the delay by about a third of a fine step at a carry. The transistor run through carries now follows the controller's own moves.
+   The fine range is about 1.5 coarse steps, so a carry from 7/8 to 8/0 cut the delay by 4.97, 7.54 and 3.63 ps at tt, ss and ff, 2.5 to 3 fine steps. The controller restarts fine at its carry count after a carry, and the coarse step is 5.0 to 5.3 fine steps at every corner, so the reset carry count is 3, which moves the delay by about a third of a fine step at a carry. The transistor run through carries now follows the controller's own moves. With sixteen fine steps the reset carry count is 6 (Residual skew near an uneven carry).
 
 Duty cycle of the line
    At 3 GHz the root's high time is 167.1 to 167.8 ps and the line's output high time 155.8 to 157.4 ps, about 47 % duty at every corner. The cause (the series stacks of the select tree or the uneven gate loads of the fine node) is not separated yet.
@@ -609,8 +609,8 @@ Spine bench over its CPU cap
 Carries with doubled wire loads
    At ss with wscale = 2 the run through the controller's carries at 3 GHz gave four bad periods at the line output and at the trunk end, from 299.6 to 366.4 ps (spine bench, ``BENCH_WSCALE=2``): one period grew by about 22 ps at the carry up from 7/8 to 8/3 and by about 33 ps at the carry down from 8/0 to 7/5. A copy of the carry deck that also wrote the line's internal nodes (ss, wscale = 2, by hand) showed why. The latches opened 46 ps after the line's clock fell, and the line's clock came from the output driver, about 55 ps after the select tree's output; select 8 rose 13 ps after tap 8's next rising edge had reached its gate, so that edge waited for the select. The selects must settle while the old and the new tap are both low, and at a carry down that time ends a coarse step earlier, when the new, earlier tap rises. Taking the clock from the select tree's output left the carry up clean and the carry down 18 ps long. Stronger open, gb and g stages alone gave 11 ps, and 2-fin latch pass gates and outputs about 4 ps more. The line now takes its clock from the select tree's output through a 3-fin inverter, the rising open edge comes from an 8-fin series pair, gb falls through 8 fins, g is a 12-fin inverter, and each latch has 2-fin pass gates and a 2-fin output. In the copy the new select then settled 19 ps before the earlier tap rose at the carry down. The spine bench at ss with wscale = 2 gave no bad period, with periods of 329.6 to 336.4 ps. At tt with normal wires the fine step grew from 1.85 to 1.97 ps and the insertion delay at end A from 279.2 to 282.6 ps, from the extra load on the select tree's output.
 
-Fine step with doubled wire loads (open)
-   At ss with wscale = 2 the largest fine step read 3.37 ps, and reads 3.56 ps with the clock taken from the select tree and the larger latches (``make wires``), over the specification's 3 ps. wscale doubles the local capacitor on the fine node and on every switched load node, and the switched nodes set the step. No fix is made: the fine step at ss with normal wires is 2.51 ps, and a smaller load would shrink the fine range, 1.55 coarse steps at ss, towards the coarse step at ff.
+Fine step with doubled wire loads
+   At ss with wscale = 2 the largest fine step read 3.37 ps, and reads 3.56 ps with the clock taken from the select tree and the larger latches (``make wires``), over the specification's 3 ps. wscale doubles the local capacitor on the fine node and on every switched load node, and the switched nodes set the step. No fix is made: the fine step at ss with normal wires is 2.51 ps, and a smaller load would shrink the fine range, 1.55 coarse steps at ss, towards the coarse step at ff. The line now has sixteen smaller steps (Wire loads doubled: fine step, insertion delay and duty).
 
 Time step too small in the spine deck at ff, again
    The clean-clone CI run of c67afbc stopped the spine deck at ff on a time step too small at 110 ps, at a repeater of trunk A, in the spine bench, in the loop bench's power run and in the model bench's insertion-delay run, so that none of them gave a figure at ff. The deck had used the gear method since the trapezoidal rule stopped there (see above); the larger latch stages and the latch clock from the select tree brought the stop back under gear. By hand at ff, gear with a 50 ps supply ramp stopped at 1.93 ns, gear with a 1 TOhm shunt on every node at 2.13 ns, and gear at a 1 ps step ran at 2.2 times the CPU. The trapezoidal rule ran the deck at ff, at tt and ss, and at tt, ss and ff with doubled wires, at 172 to 202 s of analysis each on a loaded machine, so the deck uses it again. The run through ``make wires`` above was made with gear.
@@ -629,6 +629,39 @@ Comparator tracking with doubled wire loads
 
 Loop and model benches with doubled wire loads
    With every local capacitance doubled (``BENCH_WSCALE=2``), the loop bench at tt and the model bench at ss stopped in the detector fit, whose rising-edge run saw no change of decision (transistors, by hand on a5c959f). The coarse vernier had placed the balance point at +2.52 ps, midway between an early probe at +2.02 ps and a late one at +3.03 ps. The rising fine run's probes began 0.375 ps below that point, while the flip lay at +2.10 ps, 0.42 ps below it. The fine runs took too small a span for the coarse run's 1 ps bracket. Each fine run now starts one fine step beyond the bracket and ends one fine step past it on the other side, which takes 11 probes instead of 10. With 16 probes in a trial, the loop bench at tt with wscale = 2 locked from cycle 24 with a static phase error of +2.50 ps, and the model bench at ss gave every figure.
+
+Wire loads doubled: fine step, insertion delay and duty
+-------------------------------------------------------
+
+Insertion delay before the change
+   With every wire load doubled the spine path bench (``--part insertion``, ``BENCH_WSCALE=2``, by hand on f235be4, transistors) gave 417.4 / 628.6 / 282.6 ps from the div2 input to end A and 379.9 / 569.0 / 259.3 ps to end B at tt / ss / ff, with line A at 4/0. The delay moved 1.053 / 1.074 % for 1 % of supply at end A and 1.055 / 1.077 % at end B at tt / ss. At ff the run at 1.01 vdd stopped on a time step too small at 0.92 ns at the clock source's input node, so no sensitivity came out there. With normal wires the model bench in the clean-clone CI run of 2780f26 gave 280.0 / 406.2 / 199.1 ps at end A (1.01 / 1.07 / 0.86 %/%) and 257.8 / 372.1 / 184.7 ps at end B.
+
+Where the line lost its high time
+   A run that wrote every internal node of the old line at code 0/0 (transistors, by hand) showed the rising edge lagging the falling one by 12.2 ps in all at tt with normal wires and by 28.1 ps at ss with doubled wires. Of the latter the select tree took 21.8 ps (pair 8.0, octet 5.9, quad 3.0, pick 2.8, picked 2.1) and the 20+20-fin output stage 7.6 ps. The pair and octet gates pulled up through one 1-fin pmos but down through two parallel stacks, and the two NOR levels pulled up through stacked 1-fin pmos, so the edge that follows a root rise was the slow one at every level. The tree is gone (next note), and the new path has one stacked pull-up and one single pull-down in every chain stage, with the inverters paired so that their imbalance cancels. At 3 GHz the line's output now runs at 49.88 to 50.08 / 50.36 to 50.65 / 49.44 to 49.84 % at tt / ss / ff and 49.77 to 50.04 / 50.17 to 50.60 / 49.30 to 49.75 % with doubled wires, over codes 0/0, 4/0, 4/16 and 0/16, against 46.3 / 45.2 / 47.1 % and 44.4 / 41.6 / 45.7 % before (probe with 20 fF × wscale and the trunk's first stage, by hand).
+
+Entry-point delay line
+   The tapped chain with its five-level select tree put ten gates in the path at code 0/0 and the tree's imbalance into the duty. The line is now an entry-point chain. The input is broadcast to one entry NOR per stage, the selected stage lets the clock into a chain of NOR links that runs to a fixed output, and the other stages pass the chain along, so the path at code 0/0 holds six gates. The code latches open in the low phase of the input, in which every entry gate is held low, so a new select cannot inject a pulse, and a pulse already in the chain runs out. Line A sits at 0/0, because trunk A is the longer and B always carries the extra delay. The code-0/0 delay into 20 fF × wscale and the trunk's first stage fell from 82.6 / 115.1 / 62.0 ps to 51.3 / 69.9 / 39.3 ps at tt / ss / ff and from 115.6 / 166.5 / 83.4 ps to 66.4 / 93.1 / 49.2 ps with doubled wires (probe by hand). The line's input loads the root with 11 fins instead of 2.
+
+Sixteen fine steps
+   The fine node carries sixteen loads, each a 2-fin transmission gate in front of 3+3 fins of gate, behind an 8+9-fin driver. The held-code bench (by hand, transistors) gave a largest fine step of 1.015 / 1.324 / 0.793 ps at tt / ss / ff and 1.197 / 1.640 / 0.930 ps with doubled wires, against 1.97 / 2.69 / 1.46 and 2.53 / 3.56 / 1.89 ps with eight steps. R, the fine range over a coarse step, runs from 1.413 to 1.483 in all six cases, inside the window of 1.33 to 1.6 that the reset carry count of 6 serves. The deskew range is 124.2 to 277.5 ps. Two sizes failed on the way. Chain links of 1+2 fins made a 22.2 ps coarse step at ss with doubled wires, which would have pushed the fine step over 2 ps, so the links are 2+3 fins (16.9 ps there, 7.5 ps at ff). With 2+4-fin links and 1-fin loads R ran from 1.38 at ff to 1.75 at ss with doubled wires, because the chain no longer followed the wire load while the loads did. 3-fin loads behind 2-fin switches hold R between 1.41 and 1.48.
+
+Delay line steps as a bench of its own
+   The spine's fault reran the whole spine bench at every corner. The held-code table is now also a bench of its own (``python3 bench/run.py delay_line``), which fails with "fine step over the limit" when the largest fine step passes the delay_fine_step row's limit, and ``make -j6 delay-steps`` runs it at tt, ss and ff with normal and doubled wires. A run took 6.8 to 8.1 CPU-minutes. Its first version read too little: the supply average needs two whole cycles, and the delay pairing needed two root rises, which the shortened runs no longer have. Doubling the new loads no longer breaks the limit, because the switch's resistance hides part of each extra load: 6-fin loads gave 2.16 ps at ss with doubled wires and loads and switches both doubled 2.68 ps. The planted fault is now the fine-node driver drawn at 4+4 fins instead of 8+9, which gave 3.338 ps and R = 2.97 at ss with doubled wires.
+
+Residual skew near an uneven carry
+   The controller takes the midpoint on positions, so where a carry moves B by m fine steps with m above 1 the grid is wider there, and the midpoint can land up to (1 + m)/2 fine steps from the offsets' mean. ``tb_deskew`` on 16-step tables with 10 ps coarse steps (Verilator, offsets +2 and -1.5 ps, 22 targets across a carry far above and far below B's reset) gave carry moves of 1.31 / 1.11 / 1.00 fine steps and worst residuals of 1.15 / 0.94 / 0.50 fine steps for R = 1.3 / 1.44 / 1.6 with k = 5 / 6 / 7. With the reset k = 6, R = 1.3 moved 2.31 steps (residual 1.65 steps) and R = 1.6 moved 0 (residual 0.50). Every carry landed on the right fine count and no carry moved B backwards. The bench checks the (1 + m)/2 bound on every table and keeps the one-step residual at R = 1.3 and the two reset-k cases as listed misses. No controller change can remove this, because it does not know the delays. The line holds R at 1.41 to 1.48, where k = 6 moves B by 16/R - 10, 0.81 to 1.35 fine steps, at a carry.
+
+Deskew targets on a code
+   On the 16-step table of ``tb_deskew`` with 1 ps fine steps the old targets of 121 and 5 ps sat exactly on a code, so the cases without offset never reversed and failed. They moved to 121.5 and 5.5 ps, because the case needs its toggle point between two codes.
+
+Trunk repeaters sized for doubled wires
+   In a deck of the trunks alone, driven by the line's output stage at 2.5 GHz with 20 fF × wscale at each end (transistors, by hand), trunk A took 212.4 ps at ss and 359.1 ps at ss with doubled wires with 48+56-fin repeaters, a 6+7 and 14+16-fin input taper and an 8+9 and 20+23-fin receiver. The receiver was the largest loss, because its 20+23-fin stage drove 48 fF at ss with doubled wires: dropping it took A from 229 to 207 ps in a trial, and a receiver put back with the taper stage that its polarity then needs cost 11 to 16 ps. Segments of 50, 100, 150, 200 and 250 µm were tried at ss with doubled wires, and 100 µm was best (50 µm 5 to 8 ps worse, 150 µm 16 to 26 ps worse). With 100 µm segments the delay per segment fell from 30 ps at 48 fins to 17.4 ps at 200 fins and stayed within 2 ps from 170 to 240 fins. The trunks now have 190+190-fin repeaters every 100 µm, a taper of 18+15 then 56+48 fins and no receiver, so the last repeater drives the far end. Trunk A then takes 106.4 / 142.9 / 80.7 ps at tt / ss / ff and 145.3 / 203.7 / 104.3 ps with doubled wires, trunk B 88.0 / 118.6 / 66.5 and 120.1 / 168.7 / 86.1 ps, and the repeated chain alone about 175 ps/mm at ss with doubled wires. The delay moves 0.50 to 0.76 % for 1 % of supply, against 0.89 to 1.07 % before, because the repeaters' own delay is now a smaller share. The trunks' supply power rose by about 40 %, to 0.68 to 1.02 mW for A.
+
+Duty lost in the trunk's taper
+   A taper leaning to the pmos (15+18 then 48+56 fins) lost 0.70 % of duty at ss with doubled wires, and duty read at every segment end put the whole loss in the taper and the first segment, none in the chain. A repeater ratio of 1.45 instead of 1.17 moved it by only 0.1 %. Both taper stages leaning to the nmos (18+15 and 56+48 fins) changed the duty by -0.12 to +0.09 % in all six cases. The figure depends on the input edge: behind a 6+7-fin driver, whose edges take 165 ps from 20 to 80 % at ss with doubled wires, it changed by +0.5 to +1.9 %, so the trunk is sized for the line's output stage, which must stay near a p/n ratio of 1 at 14 to 30 fins.
+
+Time step too small in the spine deck at ff with large repeaters
+   At ff single spine deck runs stopped on a time step too small at the 2 ps step limit with some repeater sizes: 200+220 fins in the default run at 918 ps (line A's tree), 120+132 fins at 4.7 ps (the clock source's input), 240+264 fins at 37 ps (a trunk A repeater), and 200+200 fins with div2 at 10.33 GHz at 864 ps. With 190+190 fins every run at ff with normal wires ran, but at ff with doubled wires the run at 1.01 vdd stopped at 924 ps at the clock source's input, with the new trunks and with the old 48-fin trunks alike. Every stopped run ran at a 1 ps step. The spine decks now repeat a run that stops on a time step too small once at 1 ps, and the bench notes it.
 
 CI run time
 -----------

@@ -152,7 +152,7 @@ Findings on revision 3
    * - T2
      - Eight fine steps are longer than a coarse step, so a carry from fine 8 to fine 0 steps the delay back by 4 to 8 ps and the midpoint of the two toggle codes can load up to 7.7 ps of skew at ss.
      - medium
-     - After a carry the controller restarts fine at the carry count k (register, reset 3) and takes the midpoint on positions along B's path, in which a carry moves by one.
+     - After a carry the controller restarts fine at the carry count k (register, reset 3 with eight fine steps, 6 with sixteen) and takes the midpoint on positions along B's path, in which a carry moves by one.
      - ``tb_deskew`` steps B through carries in both directions (``make test``). The spine bench's transistor run through the controller's carries at 3 GHz (7/7 to 8/3 and back down to 7/5) shows no runt and no period short by more than a fine step at tt, ss and ff, and its worst residual skew over nominal and 10 mismatch seeds is 1.16, 1.57 and 0.72 ps (spine bench in the clean-clone CI run of a5c959f, transistor tables with the deskew RTL in the model). With every wire load doubled the same carry run gave bad periods at ss (up to 33 ps long), and after the latch clock moved to the select tree and the latch stages grew it gives none at tt, ss and ff, with residual skew 0.17, 2.35 and 1.51 ps (``make wires`` on 01c224d); with normal wires the changed line gives none at tt and ss (bench folders of the clean-clone run of 61885c6), and at ff the same run's carry wave, read again with the 0.5 ps tolerance for a settled delay, gives none.
    * - T3
      - With caps of 20, 15, 15 and 15 CPU-minutes, CI holds 18 runs of at least 15 minutes, so three must share a core and no schedule ends under 45 minutes.
@@ -188,7 +188,7 @@ Revision 4 followed the first complete build. One reviewer with only the specifi
      - With 16 fine steps spanning R coarse steps, a carry from fine 16 to the carry count k = 3 moves the delay by C(1 − 13R/16), which is -0.17C to -0.29C for R = 1.44 to 1.59 and about -5 ps at ss with doubled wires. B's positions then step back at every carry, and the two-state midpoint loads several ps of skew (T2 again).
      - medium
      - k is placed near n + 1 − n/R (6 for 16 steps), with R held in the window that one k serves at every corner and wire load, or k is taken from the measured table.
-     - Later work, not yet run, because the line still has 8 fine steps: ``tb_deskew`` carries in both directions on 16-step tables with R = 1.3, 1.44 and 1.6, and the spine bench's carry run and worst skew over seeds that straddle a carry, at ss with doubled wires.
+     - ``tb_deskew`` (Verilator, ``make test``) carries B in both directions on 16-step tables with R = 1.3, 1.44 and 1.6 at k = 5, 6 and 7: every carry lands on its fine count, B never moves backwards, and a carry moves B by 1.31, 1.11 and 1.00 fine steps, with a worst residual of 1.15, 0.94 and 0.50 fine steps (the first a listed miss against one step, within the (1 + m)/2 bound that the bench checks). With the reset k = 6, R = 1.3 moves 2.31 steps and R = 1.6 none (listed misses). The line has 16 fine steps with R from 1.41 to 1.48 at tt, ss and ff with normal and doubled wires (held-code bench by hand), inside the window of 1.33 to 1.6 that k = 6 serves. The spine bench at ss with doubled wires (by hand on 8edefbd) ran the carries 7/16 to 8/6 and 8/0 to 7/10 at 3 GHz with no bad period (the carries moved the line +2.03 and -1.20 ps), and its worst residual skew over nominal and 10 seeds was 1.26 ps.
    * - U4
      - A load flag formed inside the falling-edge flop's stage still drives the rising-edge fine and fraction registers from a falling-edge flop in half a period, which the crossing rule forbids. The toggle taken one edge later adds up to 1 ns at N = 16 and takes the latency to about 1.5 to 1.62 cycles, past the 1.5 cycles on which finding 4 fitted the gear table.
      - medium

@@ -1,6 +1,6 @@
 # dart-spine
 
-dart-spine is clock-generator IP for ASAP7 LVT FinFETs at 0.7 V ±5% and -40 to 125 °C. A gear-shifted bang-bang digital PLL multiplies a 250 MHz reference to 4.0, 5.0 or 6.0 GHz (N = 16, 20, 24), and a TSPC divider feeds a two-trunk clock spine at half that rate. The DCO is a three-stage current-starved ring on a decoupled virtual rail, whose header current is held against the supply by a replica bias loop through a 1 kHz low-pass. The loop logic starts the PLL by itself: it enables the bias, finds the band by a binary search of frequency counts, presets the fine code and acquires through five gears, with lock and loss-of-lock detection and an APB register block. Each trunk is driven through a delay line of 16 coarse and 8 fine steps, and a chopped comparator at the trunk ends drives a deskew controller that runs only while the PLL reports lock.
+dart-spine is clock-generator IP for ASAP7 LVT FinFETs at 0.7 V ±5% and -40 to 125 °C. A gear-shifted bang-bang digital PLL multiplies a 250 MHz reference to 4.0, 5.0 or 6.0 GHz (N = 16, 20, 24), and a TSPC divider feeds a two-trunk clock spine at half that rate. The DCO is a three-stage current-starved ring on a decoupled virtual rail, whose header current is held against the supply by a replica bias loop through a 1 kHz low-pass. The loop logic starts the PLL by itself: it enables the bias, finds the band by a binary search of frequency counts, presets the fine code and acquires through five gears, with lock and loss-of-lock detection and an APB register block. Each trunk is driven through an entry-point delay line of 16 coarse and 16 fine steps, and a chopped comparator at the trunk ends drives a deskew controller that runs only while the PLL reports lock.
 
 The analog blocks are hand-written SPICE subcircuits simulated in ngspice with the ASAP7 models. Nothing is drawn or extracted. The loop logic is synthesisable SystemVerilog, co-simulated with the transistors through d_cosim and Verilator, and an event-driven C++ model runs the same Verilated logic with DCO, detector and bias parameters fitted at each corner from transistor runs. Pins, registers, operation and every characteristic are given in `doc/datasheet.rst`, and the failures met and the open rows in `doc/design_notes.rst`.
 
@@ -109,6 +109,7 @@ make -j4 test    # RTL tests, and unit tests of the measurements, the model and 
 | `make loop CORNER=ss N=24` | the whole PLL on transistors for 60 reference cycles (tt and N = 20 by default, about 50 CPU-minutes) |
 | `make blocks CORNER=tt` | every block bench at one corner or crossing |
 | `make spine CORNER=tt` | the spine bench: delay line steps, comparator offsets over 10 seeds, deskew, carries and start from an unpowered supply |
+| `make -j6 delay-steps` | the delay line's held-code steps at tt, ss and ff with normal and doubled wires, failed by a fine step over the delay_fine_step row's limit |
 | `make flow`, `make flow-check` | the logic through the stock OpenROAD flow, or only its constraints on the synthesised netlist |
 | `make signoff` | the sign-off below |
 | `make wires` | every bench of a specification row with doubled wire loads, beside the last `make signoff` |
@@ -125,7 +126,7 @@ The project is signed off by `signoff`, a tool that the project needs and does n
 |---|---|
 | a register left without reset | the Icarus reset test (logic_reset) |
 | the bias start-up device left out | the model bench, which stops after the bias runs, so cold_start_lock has no figure |
-| fine loads of 4 fins in the delay line | the fine step at ss, above 3 ps (delay_fine_step) |
+| the delay line's fine-node driver at half its fins | the line's own steps bench (`make -j6 delay-steps`, tt, ss and ff with normal and doubled wires), whose fine step passes the delay_fine_step row's 3 ps at ss with doubled wires |
 | the SDC's clock periods written in ns where ASAP7 takes ps | `make flow-check`, which compares the clocks and crossing exceptions in OpenSTA with the design's |
 
 The last line of a run is its verdict. Only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`, and `SIGNOFF FAIL` that something else failed. CI (`.ci/run`) builds, runs the unit tests and the sign-off of every configuration, and prints the pending list.
