@@ -322,7 +322,7 @@ A write to CTRL that changes n_sel, and any write to CTRL in FAIL or PARKED, res
 Characteristics
 ---------------
 
-Unless noted, the figures come from the clean-clone CI run of a5c959f at tt, ss and ff (typ is tt). The static phase error and the logic's layout come from the clean-clone CI run of 2780f26, whose other specification figures are in the README. The delay line's latch stages changed after that run, and what the changed line gave at tt and ss is recorded in the design notes (changed delay line in the stopped CI run). The transistor loop's lock, phase error and power come from the loop bench's settling and step runs (tt at N = 20, ss at N = 24, ff at N = 16). A limit marked (plan) is a budget of the architecture, not of the specification.
+Unless noted, the figures come from the clean-clone CI run of a5c959f at tt, ss and ff (typ is tt). The static phase error and the logic's layout come from the clean-clone CI run of 2780f26, whose other specification figures are in the README. The spine's figures, the ripple jitter and the power come from the clean-clone CI run of f7beecf, made after the delay line and the trunks were redesigned, and say so. The transistor loop's lock, phase error and power come from the loop bench's settling and step runs (tt at N = 20, ss at N = 24, ff at N = 16). A limit marked (plan) is a budget of the architecture, not of the specification.
 
 .. list-table::
    :header-rows: 1
@@ -427,12 +427,12 @@ Unless noted, the figures come from the clean-clone CI run of a5c959f at tt, ss 
      - about 10
      - model
    * - Ripple jitter at the spine ends, 7 mV at 100 MHz
-     - 3.87
-     - 5.68
-     - 9.07
+     - 2.27
+     - 3.10
+     - 4.37
      - ps pp
      - ≤ 12
-     - model fed by transistor runs
+     - model fed by transistor runs, clean-clone CI run of f7beecf
    * - Phase excursion, 7 mV supply step
      - 15.8
      - 24.6
@@ -441,61 +441,61 @@ Unless noted, the figures come from the clean-clone CI run of a5c959f at tt, ss 
      - lock holds
      - model
    * - Power, PLL and spine (5.0 GHz at tt, 6.0 at ss, 4.0 at ff)
-     - 1.36
-     - 1.65
-     - 1.92
+     - 1.85
+     - 2.18
+     - 2.57
      - mW
      - ≤ 20
-     - transistors
+     - transistors, clean-clone CI run of f7beecf
    * - Residual trunk skew, worst of 11
-     - 0.72
-     - 1.16
-     - 1.57
+     - 0.19
+     - 0.55
+     - 0.55
      - ps
      - ≤ 6
-     - deskew RTL on transistor tables
-   * - Delay line fine step, largest
-     - 1.38
-     - 1.85
-     - 2.51
+     - deskew RTL on transistor tables, clean-clone CI run of f7beecf
+   * - Delay line fine step, largest of 16
+     - 0.79
+     - 1.02
+     - 1.32
      - ps
-     - ≤ 3
-     - transistors
+     - ≤ 3 (≤ 2 plan)
+     - transistors, clean-clone CI run of f7beecf
    * - Delay line coarse step, smallest
-     - 7.29
-     - 9.37
-     - 12.51
+     - 7.53
+     - 9.73
+     - 13.16
      - ps
      - 8 to 12 (plan)
-     - transistors
+     - transistors, clean-clone CI run of f7beecf
    * - Delay line coarse step, largest
-     - 7.34
-     - 9.49
-     - 12.67
+     - 7.62
+     - 9.83
+     - 13.24
      - ps
      - 8 to 12 (plan)
-     - transistors
+     - transistors, clean-clone CI run of f7beecf
    * - Fine range over a coarse step
-     - 1.44
+     - 1.46
+     - 1.46
      - 1.48
-     - 1.55
      - 
-     - ≥ 1.3 (plan)
-     - transistors
+     - 1.33 to 1.6 for the carry count 6
+     - transistors, clean-clone CI run of f7beecf
    * - Deskew range of line B
-     - 120.3
-     - 155.3
-     - 208.0
+     - 124.2
+     - 160.7
+     - 217.6
      - ps
      - ≥ 100 (plan)
-     - transistors
+     - transistors, clean-clone CI run of f7beecf
    * - Duty at the trunk ends, line A
-     - 45.8
-     - 47.1
-     - 47.7
+     - 49.4
+     - 49.7
+     - 50.0
      - %
      - 50 ± 2 (stretch)
-     - transistors
+     - transistors, clean-clone CI run of f7beecf
    * - Residual trunk skew with doubled wire loads
      - 0.17
      - 0.17
@@ -551,20 +551,21 @@ Unless noted, the figures come from the clean-clone CI run of a5c959f at tt, ss 
    "Detector resolve time near balance", "33.4", "42.6", "72.0", "ps", "", "transistors, model bench fit"
    "Detector resolve time at 1 ps from balance", "25.4", "32.4", "42.4", "ps", "< 50 at ss (plan)", "transistors, detector bench"
    "Jitter-transfer peak", "4.5", "4.6", "4.9", "dB", "", "model"
-   "Trunks' skew at equal codes (A − B)", "+14.6", "+22.3", "+34.1", "ps", "", "transistors"
+   "Trunks' skew at equal codes (A − B)", "+14.2", "+18.5", "+24.4", "ps", "", "transistors, clean-clone CI run of f7beecf"
    "Comparator offset without mismatch, swap 0", "-0.56", "-0.20", "+0.11", "ps", "", "transistors"
    "Comparator offset without mismatch, swap 1", "-0.03", "+0.24", "+0.72", "ps", "", "transistors"
    "Comparator residual after chopping, worst of 10 seeds", "0.09", "0.18", "0.18", "ps", "1.5, 3 sigma (plan)", "transistors"
-   "Shortest period through the carries at 3 GHz", "330.8", "331.5", "331.9", "ps", "333.3 less a fine step", "transistors"
-   "Shortest pulse through the carries at 3 GHz", "155.4", "156.3", "157.0", "ps", "no runt", "transistors"
-   "First clock at the trunk end from an unpowered supply", "0.230", "0.251", "0.272", "ns", "", "transistors"
-   "Move of line A at the first load after start", "+62.6", "+80.8", "+108.1", "ps", "", "transistors"
-   "Spine insertion delay, end A", "199", "279", "404", "ps", "", "transistors"
-   "Spine insertion delay, end B", "185", "257", "370", "ps", "", "transistors"
-   "Swing at the trunk ends", "101.3", "102.2", "102.2", "% of vdd", "", "transistors"
+   "Shortest period through the carries at 3 GHz", "328.1", "329.5", "330.3", "ps", "333.3 less the carry's own move and a fine step", "transistors, clean-clone CI run of f7beecf"
+   "Shortest pulse through the carries at 3 GHz", "150.4", "156.7", "158.4", "ps", "no runt", "transistors, clean-clone CI run of f7beecf"
+   "First clock at the trunk end from an unpowered supply", "0.218", "0.220", "0.290", "ns", "", "transistors, clean-clone CI run of f7beecf"
+   "Move of line A at the first load after start", "+62.6", "+81.0", "+109.6", "ps", "", "transistors, clean-clone CI run of f7beecf"
+   "Spine insertion delay, end A", "135", "177", "238", "ps", "", "transistors, clean-clone CI run of f7beecf"
+   "Spine insertion delay, end B", "121", "158", "214", "ps", "", "transistors, clean-clone CI run of f7beecf"
+   "Insertion delay against supply, end A", "0.63", "0.78", "0.86", "% per %", "", "transistors, model bench in the clean-clone CI run of f7beecf"
+   "Swing at the trunk ends", "101.4", "101.8", "102.5", "% of vdd", "", "transistors, clean-clone CI run of f7beecf"
    "div2 duty over each corner's DCO range", "49.8", "", "50.2", "%", "50 ± 1 (plan)", "transistors, spine path bench by hand before the line's output stage grew"
 
-The run through the controller's carries gave no bad pulse at any corner. Of the 1.65 mW at tt, the PLL takes 0.80 mW and div2, the delay lines and the trunks 0.84 mW. The DCO's frequency at fixed codes (tt, 0.7 V, the 5 GHz code) moves +5.4 % at -40 °C and -15.6 % at 125 °C, a span of 141 fine units against the plan's 16 (``python3 bench/run.py drift``, transistors). The prescaler counts to at least 18 GHz and the counter to at least 11 GHz at tt, ss and ff, the tops of their benches' ladders, against 1.1 times the top band and 2.8 GHz (``python3 bench/run.py prescaler`` and ``counter``, transistors, by hand). The model runs 6.8 to 7.3 million reference cycles a minute (``dart_model bench``), against the plan's one million. The logic's routed layout holds 10724 cells and 1303 µm² of cells at 53.9 % utilisation, and the flow took 19.7 minutes of wall time at four threads (clean-clone CI run of 2780f26). The word crossing's load and word paths are timed at the lock rate, div4_clk 1.75 GHz, and over 900 cold starts a corner the model loaded its fastest word change at 1.590 / 1.617 / 1.593 GHz of div4_clk at tt / ss / ff (same run).
+The run through the controller's carries gave no bad pulse at any corner. Of the 2.18 mW at tt, the PLL takes 0.80 mW and div2, the delay lines and the trunks 1.37 mW (clean-clone CI run of f7beecf). The DCO's frequency at fixed codes (tt, 0.7 V, the 5 GHz code) moves +5.4 % at -40 °C and -15.6 % at 125 °C, a span of 141 fine units against the plan's 16 (``python3 bench/run.py drift``, transistors). The prescaler counts to at least 18 GHz and the counter to at least 11 GHz at tt, ss and ff, the tops of their benches' ladders, against 1.1 times the top band and 2.8 GHz (``python3 bench/run.py prescaler`` and ``counter``, transistors, by hand). The model runs 6.8 to 7.3 million reference cycles a minute (``dart_model bench``), against the plan's one million. The logic's routed layout holds 10724 cells and 1303 µm² of cells at 53.9 % utilisation, and the flow took 19.7 minutes of wall time at four threads (clean-clone CI run of 2780f26). The word crossing's load and word paths are timed at the lock rate, div4_clk 1.75 GHz, and over 900 cold starts a corner the model loaded its fastest word change at 1.590 / 1.617 / 1.593 GHz of div4_clk at tt / ss / ff (same run).
 
 The detector offset that the model bench measures with the real counter driving div and div_b predicts the settling run's mean phase error within 0.31 ps at every corner (+1.49 against +1.66 ps at tt, +0.68 against +0.37 ps at ss, +1.75 against +1.94 ps at ff). The older detector bench, driven by ideal edges through 500 Ω, gives -0.16 ps.
 

@@ -798,13 +798,7 @@ dco_bench_load
    The DCO bench and the fits load the DCO with an inverter of 3 and 3 fins on its own supply, not with the prescaler and div2. One attempt is on record (Loop bench, DCO bench load with div2): an inverter of their clock-pin fins (17 n, 15 p) stopped the fit's rail finder at ff on a time step too small and a singular matrix, and a fit point at tt on a time step too small, twice each, so the stand-in was put back. The loop bench drives the real prescaler and div2 and scales the model to its probe, so the loop and the model see the real load, and the DCO bench's figures do not.
 
 delay_coarse_step
-   Best figure: 12.51 to 12.67 ps at ss and 7.29 to 7.34 ps at ff against the plan's 8 to 12 ps (9.37 to 9.49 ps at tt). One attempt is on record (Spine, coarse step across corners): the buffer was sized to centre the step across the corners. A static buffer's delay moves about 1.8:1 from ff to ss, so no single size holds 8 to 12 ps at both ends. A cell compensated for process, voltage and temperature was not tried. The deskew range and the fine step limit hold.
+   Best figure: 13.16 to 13.24 ps at ss and 7.53 to 7.62 ps at ff against the plan's 8 to 12 ps (9.73 to 9.83 ps at tt, spine bench in the clean-clone CI run of f7beecf), and 16.83 to 16.92 ps at ss with doubled wires. Two attempts are on record: the buffer sized to centre the step across the corners (Spine, coarse step across corners), and the entry-point chain's 2+3-fin links (Sixteen fine steps). A static gate's delay moves about 1.75:1 from ff to ss, and 1.8:1 with doubled wires, while 8 to 12 ps allows 1.5:1, so no single size holds both ends. A cell compensated for process, voltage and temperature was not tried. The fine step, the fine range's window for the carry count and the deskew range hold at every corner with both wire loads.
 
 spine_duty
-   Stretch rows. Best figure: 47.1 / 45.8 / 47.6 % at tt / ss / ff (spine bench, clean-clone CI run of a5c959f) against 50 ± 2 %. Three attempts are on record (Spine):
-
-   #. div2's third stage was resized, which took its own duty from 47.7 to 49.4 % to 49.8 to 50.2 %.
-   #. The line's output stage became 12+12 fins behind a 4+4-fin driver, which took the trunk ends from 45.4 / 34.6 / 47.5 % to 46.9 / 44.7 / 47.7 %.
-   #. The output stage became 20+20 fins behind a 6+6-fin driver, made for the doubled wire loads, and the duty stayed near 47 % (47.1 / 45.8 / 47.6 %).
-
-   The rows are still missed after three attempts. The rest comes from the delay line's own output, whose high time at 3 GHz is 155.8 to 157.4 ps against the root's 167.1 to 167.8 ps at every corner. The cause in the select tree's series stacks or in the fine node's uneven gate loads is not separated. Stretch rows gate nothing.
+   Stretch rows, met. The duty at the trunk ends was 47.1 / 45.8 / 47.6 % at tt / ss / ff after three attempts (div2's third stage, and two sizes of the line's output stage, Spine). A fourth found the cause in the select tree's stacks and the output stage (Where the line lost its high time), and the entry-point line gives 49.69 / 49.95 / 49.43 % (spine bench in the clean-clone CI run of f7beecf) and DUTY_DOUBLED with doubled wires (``make wires``). The row has left the pending list.

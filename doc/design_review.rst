@@ -153,7 +153,7 @@ Findings on revision 3
      - Eight fine steps are longer than a coarse step, so a carry from fine 8 to fine 0 steps the delay back by 4 to 8 ps and the midpoint of the two toggle codes can load up to 7.7 ps of skew at ss.
      - medium
      - After a carry the controller restarts fine at the carry count k (register, reset 3 with eight fine steps, 6 with sixteen) and takes the midpoint on positions along B's path, in which a carry moves by one.
-     - ``tb_deskew`` steps B through carries in both directions (``make test``). The spine bench's transistor run through the controller's carries at 3 GHz (7/7 to 8/3 and back down to 7/5) shows no runt and no period short by more than a fine step at tt, ss and ff, and its worst residual skew over nominal and 10 mismatch seeds is 1.16, 1.57 and 0.72 ps (spine bench in the clean-clone CI run of a5c959f, transistor tables with the deskew RTL in the model). With every wire load doubled the same carry run gave bad periods at ss (up to 33 ps long), and after the latch clock moved to the select tree and the latch stages grew it gives none at tt, ss and ff, with residual skew 0.17, 2.35 and 1.51 ps (``make wires`` on 01c224d); with normal wires the changed line gives none at tt and ss (bench folders of the clean-clone run of 61885c6), and at ff the same run's carry wave, read again with the 0.5 ps tolerance for a settled delay, gives none.
+     - ``tb_deskew`` steps B through carries in both directions on 16-step tables (``make test``, finding U3). With the 16-step entry-point line the spine bench's transistor run through the controller's carries at 3 GHz (7/15 to 7/16 to 8/6 and 8/1 to 8/0 to 7/10, the moves of k = 6) shows no runt and no period short by more than the carry's own move and a fine step at tt, ss and ff with normal and with doubled wires, and its worst residual skew over nominal and 10 mismatch seeds is 0.55 / 0.19 / 0.48 ps at tt / ss / ff (clean-clone CI run of f7beecf) and SKEW_DOUBLED ps with doubled wires (``make wires`` on 8edefbd), transistor tables with the deskew RTL in the model.
    * - T3
      - With caps of 20, 15, 15 and 15 CPU-minutes, CI holds 18 runs of at least 15 minutes, so three must share a core and no schedule ends under 45 minutes.
      - medium
@@ -178,7 +178,7 @@ Revision 4 followed the first complete build. One reviewer with only the specifi
      - With 0.1 %/% of pushing from DC to 100 MHz, 7 mV (1.05 % of 0.665 V) moves the frequency by 0.105 %, and a 10 MHz ripple then swings the DCO's phase by 33 ps pp, which the loop cannot reduce near its own bandwidth (about 42 ps with its peak). A lower jitter-transfer peak needs Ki near 1/512 u, whose slew of 0.08 % a microsecond is eight times short of the 0.66 % a microsecond that 1 MHz needs. An insertion delay of 450 ps gives 9.5 to 10.1 ps, over the spine's 9 ps share.
      - high
      - The header is regulated up to where the rail's capacitor takes over, about 0.03 %/% at 1 to 30 MHz. The ripple targets are 12 ps pp from 30 to 500 MHz and 25 ps pp from 1 to 10 MHz, the peak is lowered only together with the supply rejection, and the insertion delay is at most 420 ps at ss with doubled wires.
-     - Later work, not yet run: ``make ripple`` at 1, 3, 10, 30, 100 and 500 MHz at tt, ss and ff with doubled wires, the DCO bench's pushing at 1, 10 and 30 MHz, and the spine bench's insertion delay with doubled wires. Today's figures stand in ``signoff/pending`` (``ripple_low_frequency``, ``wires``).
+     - The insertion delay from div2's input to end A is 326.5 ps at ss with doubled wires (233.6 / 170.4 ps at tt / ff), and 238.5 ps with normal wires, against 628.6 and 406.2 ps before, and it moves 0.87 % for 1 % of supply there (model bench with ``make wires`` on 8edefbd, and the clean-clone CI run of f7beecf, transistors). The spine's share of ripple jitter at 100 MHz is 5.97 ps at ss with doubled wires, within its 9 ps, and ripple_jitter is 4.37 / 5.90 ps at ss with normal / doubled wires. Later work, not yet run: ``make ripple`` at 1, 3, 10, 30, 100 and 500 MHz with doubled wires, and the DCO bench's pushing at 1, 10 and 30 MHz. Those figures stand in ``signoff/pending`` (``ripple_low_frequency``).
    * - U2
      - A drift target of 16 u at the 5 GHz code is about 20 u at N = 16, because the fine unit is a fixed step of period (0.155 % at 5 GHz, 0.124 % at 4 GHz) while the drift is the same share of frequency at every code. With one count of preset error (3.1 u at N = 16) about 19.5 u are left, so the fine code reaches its end. A band hop from gear 3 with lock held is 1.5 to 2.3 u off and walks the phase by 3.4 to 8.8 ps a cycle for 32 to 83 cycles.
      - high
