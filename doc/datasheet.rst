@@ -624,7 +624,7 @@ Lock held in every ripple run. The temperature ramp to 125 °C lost lock at ever
 Wire loads doubled
 ------------------
 
-``make wires`` reran every bench of a specification row at every corner with every local wire capacitance doubled (wscale = 2): the DCO, loop, model and spine benches on 01c224d, and the loop bench at ff again by hand on c67afbc with an 18-cycle step run (``BENCH_WSCALE=2 python3 bench/run.py loop --corner ff --cycles 18``), because its 13-cycle run ended before the first reversal that the model comparison stops at. ``make wires`` now passes ``--cycles 18`` itself. In these runs the spine deck (the path, power and insertion-delay runs of the spine, loop and model benches) used the gear method. The deck has since gone back to the trapezoidal rule, which ran the spine bench's path deck with doubled wires at tt, ss and ff by hand, and ``make wires`` has not been run again. The normal-wire figures are those of the clean-clone CI run of a5c959f. Sources are as in the README's results table.
+``make wires`` reran the spine and model benches at tt, ss and ff with every local wire capacitance doubled (wscale = 2) on 8edefbd, beside the normal-wire figures of the clean-clone CI run of 8edefbd, which equal those of f7beecf. The DCO rows below come from the earlier ``make wires`` on 01c224d, beside the clean-clone CI run of a5c959f, because the DCO's cells and bench have not changed since. The loop bench was not rerun with doubled wires after the spine changed (its figures from 01c224d and c67afbc are in the design notes). Sources are as in the README's results table.
 
 .. csv-table::
    :header: "Row", "Limit", "Corner", "Normal wires", "Margin", "Doubled wires", "Margin"
@@ -641,43 +641,32 @@ Wire loads doubled
    "dco_supply_pushing", "≤ 0.25", "tt", "0.02853", "+0.221", "0.03111", "+0.219"
    "dco_supply_pushing", "≤ 0.25", "ss", "0.05049", "+0.2", "0.05467", "+0.195"
    "dco_supply_pushing", "≤ 0.25", "ff", "0.01587", "+0.234", "0.01066", "+0.239"
-   "trunk_skew", "≤ 6", "tt", "1.159", "+4.84", "0.1684", "+5.83"
-   "trunk_skew", "≤ 6", "ss", "1.574", "+4.43", "2.35", "+3.65"
-   "trunk_skew", "≤ 6", "ff", "0.7177", "+5.28", "1.509", "+4.49"
-   "delay_fine_step", "≤ 3", "tt", "1.849", "+1.15", "2.527", "+0.473"
-   "delay_fine_step", "≤ 3", "ss", "2.511", "+0.489", "3.556", "-0.556"
-   "delay_fine_step", "≤ 3", "ff", "1.384", "+1.62", "1.89", "+1.11"
-   "spine_duty_low (stretch)", "≥ 48", "tt", "47.1", "-0.898", "45.29", "-2.71"
-   "spine_duty_low (stretch)", "≥ 48", "ss", "45.79", "-2.21", "42.48", "-5.52"
-   "spine_duty_low (stretch)", "≥ 48", "ff", "47.63", "-0.366", "46.45", "-1.55"
-   "spine_duty_high (stretch)", "≤ 52", "tt", "47.1", "+4.9", "45.29", "+6.71"
-   "spine_duty_high (stretch)", "≤ 52", "ss", "45.79", "+6.21", "42.48", "+9.52"
-   "spine_duty_high (stretch)", "≤ 52", "ff", "47.63", "+4.37", "46.45", "+5.55"
-   "integrated_jitter", "≤ 4.5", "tt", "1.445", "+3.05", "1.426", "+3.07"
-   "integrated_jitter", "≤ 4.5", "ss", "2.561", "+1.94", "2.199", "+2.3"
-   "integrated_jitter", "≤ 4.5", "ff", "1.089", "+3.41", "1.273", "+3.23"
-   "integrated_jitter_stretch (stretch)", "≤ 3.5", "tt", "1.445", "+2.05", "1.426", "+2.07"
-   "integrated_jitter_stretch (stretch)", "≤ 3.5", "ss", "2.561", "+0.939", "2.199", "+1.3"
-   "integrated_jitter_stretch (stretch)", "≤ 3.5", "ff", "1.089", "+2.41", "1.273", "+2.23"
-   "ripple_jitter", "≤ 12", "tt", "5.684", "+6.32", "8.658", "+3.34"
-   "ripple_jitter", "≤ 12", "ss", "9.074", "+2.93", "14.15", "-2.15"
-   "ripple_jitter", "≤ 12", "ff", "3.871", "+8.13", "5.161", "+6.84"
-   "cold_start_lock", "≤ 4", "tt", "2.874", "+1.13", "2.874", "+1.13"
-   "cold_start_lock", "≤ 4", "ss", "2.878", "+1.12", "2.878", "+1.12"
-   "cold_start_lock", "≤ 4", "ff", "2.874", "+1.13", "2.886", "+1.11"
-   "lock_typical", "≥ 1", "tt", "1", "+0", "1", "+0"
-   "lock_corners", "≥ 1", "tt", "1", "+0", "1", "+0"
-   "lock_corners", "≥ 1", "ss", "1", "+0", "1", "+0"
-   "lock_corners", "≥ 1", "ff", "1", "+0", "1", "+0"
-   "static_phase_error", "-8 to 8", "tt", "1.991", "+6.01", "2.495", "+5.5"
-   "static_phase_error", "-8 to 8", "ss", "0.506", "+7.49", "0.39", "+7.61"
-   "static_phase_error", "-8 to 8", "ff", "1.491", "+6.51", "2.454", "+5.55"
-   "model_agreement", "≤ 20", "tt", "3.579", "+16.4", "3.335", "+16.7"
-   "model_agreement", "≤ 20", "ss", "1.149", "+18.9", "5.995", "+14"
-   "model_agreement", "≤ 20", "ff", "1.337", "+18.7", "0.6036", "+19.4"
-   "power", "≤ 20", "tt", "1.646", "+18.4", "2.233", "+17.8"
+   "trunk_skew", "≤ 6", "tt", "0.5531", "+5.447", "0.6544", "+5.346"
+   "trunk_skew", "≤ 6", "ss", "0.1889", "+5.811", "1.259", "+4.741"
+   "trunk_skew", "≤ 6", "ff", "0.4782", "+5.522", "0.4726", "+5.527"
+   "delay_fine_step", "≤ 3", "tt", "1.015", "+1.985", "1.197", "+1.803"
+   "delay_fine_step", "≤ 3", "ss", "1.324", "+1.676", "1.64", "+1.36"
+   "delay_fine_step", "≤ 3", "ff", "0.7935", "+2.207", "0.9297", "+2.07"
+   "spine_duty_low (stretch)", "≥ 48", "tt", "49.69", "+1.685", "49.35", "+1.353"
+   "spine_duty_low (stretch)", "≥ 48", "ss", "49.95", "+1.954", "49.51", "+1.509"
+   "spine_duty_low (stretch)", "≥ 48", "ff", "49.43", "+1.434", "49.18", "+1.182"
+   "spine_duty_high (stretch)", "≤ 52", "tt", "49.69", "+2.315", "49.35", "+2.647"
+   "spine_duty_high (stretch)", "≤ 52", "ss", "49.95", "+2.046", "49.51", "+2.491"
+   "spine_duty_high (stretch)", "≤ 52", "ff", "49.43", "+2.566", "49.18", "+2.818"
+   "integrated_jitter", "≤ 4.5", "tt", "1.478", "+3.022", "1.44", "+3.06"
+   "integrated_jitter", "≤ 4.5", "ss", "2.575", "+1.925", "2.241", "+2.259"
+   "integrated_jitter", "≤ 4.5", "ff", "1.084", "+3.416", "1.307", "+3.193"
+   "integrated_jitter_stretch (stretch)", "≤ 3.5", "tt", "1.478", "+2.022", "1.44", "+2.06"
+   "integrated_jitter_stretch (stretch)", "≤ 3.5", "ss", "2.575", "+0.9246", "2.241", "+1.259"
+   "integrated_jitter_stretch (stretch)", "≤ 3.5", "ff", "1.084", "+2.416", "1.307", "+2.193"
+   "ripple_jitter", "≤ 12", "tt", "3.098", "+8.902", "4.03", "+7.97"
+   "ripple_jitter", "≤ 12", "ss", "4.37", "+7.63", "5.896", "+6.104"
+   "ripple_jitter", "≤ 12", "ff", "2.272", "+9.728", "2.76", "+9.24"
+   "cold_start_lock", "≤ 4", "tt", "2.874", "+1.126", "2.874", "+1.126"
+   "cold_start_lock", "≤ 4", "ss", "2.878", "+1.122", "2.878", "+1.122"
+   "cold_start_lock", "≤ 4", "ff", "2.882", "+1.118", "2.886", "+1.114"
 
-The spine bench's other figures with doubled wires, at tt / ss / ff, were: residual skew 0.17 / 2.35 / 1.51 ps, coarse step 12.68 to 12.86 / 17.30 to 17.49 / 9.57 to 9.72 ps, deskew range 211.0 / 288.0 / 159.1 ps, and swing at the trunk ends 101.2 / 100.4 / 101.6 % of the supply. The run through the carries at 3 GHz gave no bad period (shortest period 330.6 / 329.5 / 331.3 ps), and the line started from an unpowered supply at every corner, with the first clock at the trunk end at 0.285 / 0.326 / 0.253 ns. The insertion delay at ends A and B was 419.6 and 382.0 / 630.3 and 570.7 / 285.2 and 261.9 ps. The loop locked at every corner from cycle 24 with no slip, and the model's cold starts locked within 2.874 / 2.878 / 2.886 µs.
+The spine bench's other figures with doubled wires, at tt / ss / ff, were: coarse step 12.22 to 12.37 / 16.83 to 16.92 / 9.25 to 9.36 ps, fine range 1.418 / 1.437 / 1.413 coarse steps, deskew range 201.8 / 277.5 / 152.7 ps, and swing at the trunk ends 101.0 / 100.7 / 101.3 % of the supply. The run through the carries at 3 GHz gave no bad period (shortest period 328.7 / 326.8 / 329.7 ps), and the line started from an unpowered supply at every corner. The insertion delay at ends A and B was 233.6 and 208.3 / 326.5 and 291.5 / 170.4 and 152.1 ps, and it moved 0.82 / 0.87 / 0.71 % for 1 % of supply at end A (model bench). The spine's supply power with doubled wires is 1.96 / 1.99 / 2.02 mW (spine path bench by hand on 8edefbd).
 
 Crossings
 ---------
@@ -716,7 +705,7 @@ Each plot is drawn by a script in ``doc/plots/`` from the run named in its capti
 
 .. figure:: deskew.png
 
-   Residual skew against deskew window at ss, without mismatch and for 10 mismatch seeds (deskew RTL in the model on transistor delay tables and comparator offsets, spine bench of the clean-clone CI run of 2780f26; ``python3 doc/plots/deskew.py``).
+   Residual skew against deskew window at ss, without mismatch and for 10 mismatch seeds (deskew RTL in the model on transistor delay tables and comparator offsets, spine bench of the clean-clone CI run of f7beecf; ``python3 doc/plots/deskew.py``).
 
 .. figure:: phase_noise.png
 
@@ -727,9 +716,8 @@ Open items
 
 The following are not met or not built. Each stands in the project's pending list with its reason and best figure.
 
-- With every wire load doubled (``make wires``) every specification row holds at every corner except two at ss: the largest fine step of the delay lines is 3.56 ps against 3, and the ripple jitter at the spine ends is 14.15 ps against 12 (model fed by transistor runs), because the spine's insertion delay grows to 630 ps.
+- With every wire load doubled the spine and model benches hold every row at every corner (``make wires`` on 8edefbd). The loop bench was not rerun with doubled wires after the spine changed.
 - Supply ripple of 7 mV between 1 and 30 MHz gives 18 to 1400 ps peak to peak at the spine ends (model), because the bias regulates only below the 1 kHz corner of the header gate's filter. The specification's row at 100 MHz is met.
 - The DCO drifts 141 fine units at fixed codes from -40 to 125 °C, more than the 64 units of a band, and TRACK keeps its band, so a fast temperature ramp can drop lock (auto-relock recovers it). The DCO's supply pushing at ss_cold is 0.773 %/% against 0.25.
-- The duty at the trunk ends is 45.8 to 47.6 % against the stretch goal of 50 ± 2 %.
-- The coarse step of the delay lines is 12.5 to 12.7 ps at ss and 7.3 ps at ff, against the plan's 8 to 12 ps.
+- The coarse step of the delay lines is 13.2 ps at ss and 7.5 to 7.6 ps at ff, against the plan's 8 to 12 ps.
 - The ff settling run of the loop bench stops once on a time step too small at 2 ps and is repeated at 1.9 ps. The cause is not found.

@@ -666,6 +666,9 @@ Time step too small in the spine deck at ff with large repeaters
 CI run time
 -----------
 
+Clean-clone CI run of f7beecf
+   ``.ci/run`` on a clean clone of f7beecf (empty HOME, the shared folder beside it, 8 cores of this machine) took 4190 s (70 minutes) and ended SIGNOFF PASS, with 19 of 19 specification rows met and 4 of 4 faults caught. The specification rows took 2880 s and the faults 1113 s. ``make wires`` shared the machine at a lower priority through the whole run. The flow took 25.2 minutes of wall time and ended the specification rows. The delay line's fault is judged by ``make -j6 delay-steps``, which printed "fine step over the limit: 3.338 ps against 3 ps" at ss with doubled wires. By bench, in CPU-minutes at tt / ss / ff: DCO 19.9 / 18.6 / 21.7, loop 23.5 / 25.8 / 26.6, model 16.3 / 15.6 / 17.0, spine 14.8 / 13.5 / 15.4. An earlier run of 8edefbd gave the same figures but failed the fault, because ``make delay-steps`` gave the bench a relative run folder and ngspice, which runs in each point's folder, could not find the header. The run folders are now absolute.
+
 Clean-clone CI run of 2780f26
    ``.ci/run`` on a clean clone of 2780f26 (empty HOME, the shared folder beside it, 8 cores of this machine) took 3779 s (63 minutes) and ended SIGNOFF PASS, with 19 of 19 specification rows met and 4 of 4 faults caught. The build and unit tests took about 3 minutes, the specification rows 2777 s and the faults 802 s. The flow started 30 minutes in and took 19.7 minutes, so it ended the specification rows. By bench, in CPU-minutes at tt / ss / ff: DCO 20.2 / 18.8 / 23.6, loop 32.7 / 34.3 / 34.7 (cap 30), model 16.7 / 15.9 / 20.3, spine 16.2 / 15.1 / 17.7.
 
@@ -749,7 +752,7 @@ word_capture_above_every_band
    The logic bench's case wrong_capture_fail_above_every_band is a listed miss (Wrong capture on a table above every band). On a synthetic table whose every band runs above the target, the search's fine-end load at band 0 comes at 1.943 GHz of div4_clk, and with that load captured wrong the next count reads 460 pulses instead of 461, within the count's own quantisation, while both runs end in FAIL with cal_fail. No attempt at it is on record. In the clean-clone CI run of 2780f26 the model bench's cold starts loaded their fastest word change at 1.590 / 1.617 / 1.593 GHz of div4_clk at tt / ss / ff, below the lock rate of 1.75 GHz, and the logic bench's nine other wrong-capture cases took the same decisions clean and disturbed.
 
 wires
-   With every wire load doubled (``make wires`` on 01c224d, the loop at ff on c67afbc) every figure comes out at every corner, and every row holds except two at ss: delay_fine_step at 3.56 ps against 3 (2.51 ps with normal wires) and ripple_jitter at 14.15 ps against 12 (9.07 ps). The attempts on record made the figures come out: trunks of 100 µm segments, the latch clock from the select tree, the start run a period later, the comparator at 2 GHz, the detector fit's wider fine runs and the 18-cycle step run (Spine start-up, doubled wires and bench time). No attempt at either of the two misses is on record. The fine step is set by the switched load nodes, whose capacitance wscale doubles, and a smaller load would shrink the fine range (1.55 coarse steps at ss) towards the coarse step. The architecture pays a smaller step with more steps (16 thermometer steps and a wider fine code in the deskew controller) or a smaller coarse step. The ripple figure follows the insertion delay at end A, which grows from 404 to 630 ps at ss, against the architecture's 420 ps with doubled wires (design review, finding U1).
+   Before: with every wire load doubled (``make wires`` on 01c224d, the loop at ff on c67afbc) every row held except delay_fine_step at 3.56 ps and ripple_jitter at 14.15 ps at ss. After the entry-point line with sixteen fine steps and the new trunks (Wire loads doubled: fine step, insertion delay and duty), ``make wires`` on 8edefbd gave every figure of the spine and model benches at tt, ss and ff, and every row holds: the largest fine step is 1.64 ps at ss, ripple_jitter 5.90 ps at ss with an insertion delay of 326.5 ps to end A, the residual skew 1.26 ps and the duty 49.18 to 49.51 %. Still open: the loop bench's doubled run after the change was started and stopped for time, so its doubled figures are those of 01c224d and c67afbc. Its settling and step runs hold no spine circuit and div2 is unchanged, and the spine's own supply power with doubled wires is 1.96 / 1.99 / 2.02 mW (spine path bench by hand). The DCO bench was not rerun, because its cells and bench are unchanged since 01c224d.
 
 reports
    ``make jitter``, ``make ripple`` and ``make sweep`` are built, and their pages were generated on the model parameter files of the clean-clone CI run of b3fce04. No run of ``make sweep`` with its whole-loop or crossing parts is on record. Their last results come from the same benches run by hand: the whole transistor loop at every corner and N on 430d97e, 374c31d and d7488e6 (datasheet, Whole transistor loop) and each block's shortest bench at the four crossings (datasheet, Crossings).
@@ -783,7 +786,7 @@ block_goals
    signoff's [[goal]] takes only the figures of specification rows, so the model bench's bias start and settling, detector offset and resolve time and fit error cannot be bounded by goals. One attempt is on record: goals on the fits came with the model bench (11f86a0) and were taken out again (5aefe6f). The model bench prints those figures at every corner, and the datasheet sets them beside the plan's budgets. The prescaler and counter benches stay make targets, run by hand. The row is a limit of the tool.
 
 ci_time
-   Best figure: 63 minutes for the clean-clone CI run of 2780f26 on this machine (build and unit tests 3, specification rows 46, four faults 13), within the plan's 80 and over the specification's aim of 30 (CI run time). Six attempts that cut a bench's time are on record:
+   Best figure: 63 minutes for the clean-clone CI run of 2780f26, and 70 minutes for that of f7beecf, which shared the machine with ``make wires``, on this machine (CI run time). In the run of f7beecf the flow took 25.2 minutes of wall time against 19.7 before, with 105 more cells for the 16-step fine codes, and the delay line's fault cost about 8 minutes of wall time twice. Six attempts that cut a bench's time are on record:
 
    #. The DCO table settles in rounds from plain decks, and its rail finder and mid-fine series were shortened (42.7 to 24.8 CPU-minutes at tt under the same load, and about 42 to 30.7 at ff by hand).
    #. The loop bench runs the specification's two runs in place of the whole loop, and its fit measures only the bench's band and its neighbours (10.8 to 7.0 CPU-minutes at tt for the fit).
@@ -801,4 +804,4 @@ delay_coarse_step
    Best figure: 13.16 to 13.24 ps at ss and 7.53 to 7.62 ps at ff against the plan's 8 to 12 ps (9.73 to 9.83 ps at tt, spine bench in the clean-clone CI run of f7beecf), and 16.83 to 16.92 ps at ss with doubled wires. Two attempts are on record: the buffer sized to centre the step across the corners (Spine, coarse step across corners), and the entry-point chain's 2+3-fin links (Sixteen fine steps). A static gate's delay moves about 1.75:1 from ff to ss, and 1.8:1 with doubled wires, while 8 to 12 ps allows 1.5:1, so no single size holds both ends. A cell compensated for process, voltage and temperature was not tried. The fine step, the fine range's window for the carry count and the deskew range hold at every corner with both wire loads.
 
 spine_duty
-   Stretch rows, met. The duty at the trunk ends was 47.1 / 45.8 / 47.6 % at tt / ss / ff after three attempts (div2's third stage, and two sizes of the line's output stage, Spine). A fourth found the cause in the select tree's stacks and the output stage (Where the line lost its high time), and the entry-point line gives 49.69 / 49.95 / 49.43 % (spine bench in the clean-clone CI run of f7beecf) and DUTY_DOUBLED with doubled wires (``make wires``). The row has left the pending list.
+   Stretch rows, met. The duty at the trunk ends was 47.1 / 45.8 / 47.6 % at tt / ss / ff after three attempts (div2's third stage, and two sizes of the line's output stage, Spine). A fourth found the cause in the select tree's stacks and the output stage (Where the line lost its high time), and the entry-point line gives 49.69 / 49.95 / 49.43 % (spine bench in the clean-clone CI run of f7beecf) and 49.35 / 49.51 / 49.18 % with doubled wires (``make wires`` on 8edefbd). The row has left the pending list.

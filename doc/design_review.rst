@@ -153,7 +153,7 @@ Findings on revision 3
      - Eight fine steps are longer than a coarse step, so a carry from fine 8 to fine 0 steps the delay back by 4 to 8 ps and the midpoint of the two toggle codes can load up to 7.7 ps of skew at ss.
      - medium
      - After a carry the controller restarts fine at the carry count k (register, reset 3 with eight fine steps, 6 with sixteen) and takes the midpoint on positions along B's path, in which a carry moves by one.
-     - ``tb_deskew`` steps B through carries in both directions on 16-step tables (``make test``, finding U3). With the 16-step entry-point line the spine bench's transistor run through the controller's carries at 3 GHz (7/15 to 7/16 to 8/6 and 8/1 to 8/0 to 7/10, the moves of k = 6) shows no runt and no period short by more than the carry's own move and a fine step at tt, ss and ff with normal and with doubled wires, and its worst residual skew over nominal and 10 mismatch seeds is 0.55 / 0.19 / 0.48 ps at tt / ss / ff (clean-clone CI run of f7beecf) and SKEW_DOUBLED ps with doubled wires (``make wires`` on 8edefbd), transistor tables with the deskew RTL in the model.
+     - ``tb_deskew`` steps B through carries in both directions on 16-step tables (``make test``, finding U3). With the 16-step entry-point line the spine bench's transistor run through the controller's carries at 3 GHz (7/15 to 7/16 to 8/6 and 8/1 to 8/0 to 7/10, the moves of k = 6) shows no runt and no period short by more than the carry's own move and a fine step at tt, ss and ff with normal and with doubled wires, and its worst residual skew over nominal and 10 mismatch seeds is 0.55 / 0.19 / 0.48 ps at tt / ss / ff (clean-clone CI run of f7beecf) and 0.65 / 1.26 / 0.47 ps with doubled wires (``make wires`` on 8edefbd), transistor tables with the deskew RTL in the model.
    * - T3
      - With caps of 20, 15, 15 and 15 CPU-minutes, CI holds 18 runs of at least 15 minutes, so three must share a core and no schedule ends under 45 minutes.
      - medium

@@ -24,58 +24,49 @@ The analog blocks are hand-written SPICE subcircuits simulated in ngspice with t
 
 The table has one line for each row of the specification's limits (`signoff/dart_spine.limits.toml`). "Transistors" means the schematic netlists of this repository in ngspice. "Model fed by transistor runs" means the C++ loop model with its parameters fitted at that corner, and its jitter is an estimate from .noise and the impulse sensitivity function, not from a noisy transient. The loop rows come from a settling run, whose DCO and dividers are behavioural models fitted at the corner while the detector is on transistors, and from a step run with every block on transistors. The static phase error adds to the settling run's mean the largest offset change of ten detector copies with seeded mismatch. The spine's skew is the deskew RTL run in the model on the spine's transistor delay tables and comparator offsets. The worst margin is the distance to the nearer limit at the worst corner, and a stretch row gates nothing. Rows not met and parts not built stand in `signoff/pending` with their reasons.
 
-The figures come from the clean-clone CI run of 2780f26 with an empty HOME on this machine (8 cores), which ended SIGNOFF PASS in 63 minutes (3779 s) with 4 of 4 faults caught. Later commits change only documents. `make results RUN_NAME="clean-clone CI run of COMMIT"` prints this table from the figures of the last `make signoff`.
+The figures come from the clean-clone CI run of f7beecf with an empty HOME on this machine (8 cores), which ended SIGNOFF PASS in 70 minutes (4190 s) with 4 of 4 faults caught, while `make wires` shared the machine at a lower priority. Later commits change only documents and the pending list. `make results RUN_NAME="clean-clone CI run of COMMIT"` prints this table from the figures of the last `make signoff`.
 
 | row | limit | tt | ss | ff | worst margin | source | run |
 |---|---|---|---|---|---|---|---|
-| dco_low_end | ≤ 3.88 GHz | 3.037 | 2.459 | 3.302 | +0.5781 (ff) | transistors | clean-clone CI run of 2780f26 |
-| dco_high_end | ≥ 6.18 GHz | 8.883 | 6.796 | 10.33 | +0.6156 (ss) | transistors | clean-clone CI run of 2780f26 |
-| dco_band_overlap | ≥ 3 % | 5.735 | 6.624 | 5.397 | +2.397 (ff) | transistors | clean-clone CI run of 2780f26 |
-| dco_supply_pushing | ≤ 0.25 %/% | 0.02853 | 0.05049 | 0.01587 | +0.1995 (ss) | transistors | clean-clone CI run of 2780f26 |
-| trunk_skew | ≤ 6 ps | 1.478 | 1.572 | 1.289 | +4.428 (ss) | transistors, deskew in the model | clean-clone CI run of 2780f26 |
-| delay_fine_step | ≤ 3 ps | 1.965 | 2.694 | 1.458 | +0.3056 (ss) | transistors, deskew in the model | clean-clone CI run of 2780f26 |
-| spine_duty_low (stretch) | ≥ 48 % | 47.13 | 45.99 | 47.66 | -2.012 (ss) | transistors, deskew in the model | clean-clone CI run of 2780f26 |
-| spine_duty_high (stretch) | ≤ 52 % | 47.13 | 45.99 | 47.66 | +4.341 (ff) | transistors, deskew in the model | clean-clone CI run of 2780f26 |
-| integrated_jitter | ≤ 4.5 ps rms | 1.478 | 2.575 | 1.084 | +1.925 (ss) | model fed by transistor runs | clean-clone CI run of 2780f26 |
-| integrated_jitter_stretch (stretch) | ≤ 3.5 ps rms | 1.478 | 2.575 | 1.084 | +0.9246 (ss) | model fed by transistor runs | clean-clone CI run of 2780f26 |
-| ripple_jitter | ≤ 12 ps pp | 5.787 | 9.179 | 3.64 | +2.821 (ss) | model fed by transistor runs | clean-clone CI run of 2780f26 |
-| cold_start_lock | ≤ 4 µs | 2.874 | 2.878 | 2.882 | +1.118 (ff) | model fed by transistor runs | clean-clone CI run of 2780f26 |
-| lock_typical | ≥ 1 | 1 |  |  | +0 | transistors, fitted DCO in the settling run | clean-clone CI run of 2780f26 |
-| lock_corners | ≥ 1 | 1 | 1 | 1 | +0 (tt) | transistors, fitted DCO in the settling run | clean-clone CI run of 2780f26 |
-| static_phase_error | -8 to 8 ps | 3.498 | 2.511 | 2.505 | +4.502 (tt) | transistors, fitted DCO in the settling run | clean-clone CI run of 2780f26 |
-| model_agreement | ≤ 20 % | 3.579 | 1.149 | 1.337 | +16.42 (tt) | transistors, fitted DCO in the settling run | clean-clone CI run of 2780f26 |
-| power | ≤ 20 mW | 1.645 |  |  | +18.35 | transistors, fitted DCO in the settling run | clean-clone CI run of 2780f26 |
-| logic_bench | ≤ 0 | 0 |  |  | +0 | logic simulation | clean-clone CI run of 2780f26 |
-| logic_reset | ≤ 0 | 0 |  |  | +0 | logic simulation | clean-clone CI run of 2780f26 |
-| logic_setup_slack | ≥ 0 | 0.02091 |  |  | +0.02091 | routed layout, OpenSTA | clean-clone CI run of 2780f26 |
-| logic_hold_slack | ≥ 0 | 0.01118 |  |  | +0.01118 | routed layout, OpenSTA | clean-clone CI run of 2780f26 |
-| logic_route | ≤ 0 | 0 |  |  | +0 | routed layout, OpenSTA | clean-clone CI run of 2780f26 |
+| dco_low_end | ≤ 3.88 GHz | 3.037 | 2.459 | 3.302 | +0.5781 (ff) | transistors | clean-clone CI run of f7beecf |
+| dco_high_end | ≥ 6.18 GHz | 8.883 | 6.796 | 10.33 | +0.6156 (ss) | transistors | clean-clone CI run of f7beecf |
+| dco_band_overlap | ≥ 3 % | 5.735 | 6.624 | 5.397 | +2.397 (ff) | transistors | clean-clone CI run of f7beecf |
+| dco_supply_pushing | ≤ 0.25 %/% | 0.02853 | 0.05049 | 0.01587 | +0.1995 (ss) | transistors | clean-clone CI run of f7beecf |
+| trunk_skew | ≤ 6 ps | 0.5531 | 0.1889 | 0.4782 | +5.447 (tt) | transistors, deskew in the model | clean-clone CI run of f7beecf |
+| delay_fine_step | ≤ 3 ps | 1.015 | 1.324 | 0.7935 | +1.676 (ss) | transistors, deskew in the model | clean-clone CI run of f7beecf |
+| spine_duty_low (stretch) | ≥ 48 % | 49.69 | 49.95 | 49.43 | +1.434 (ff) | transistors, deskew in the model | clean-clone CI run of f7beecf |
+| spine_duty_high (stretch) | ≤ 52 % | 49.69 | 49.95 | 49.43 | +2.046 (ss) | transistors, deskew in the model | clean-clone CI run of f7beecf |
+| integrated_jitter | ≤ 4.5 ps rms | 1.478 | 2.575 | 1.084 | +1.925 (ss) | model fed by transistor runs | clean-clone CI run of f7beecf |
+| integrated_jitter_stretch (stretch) | ≤ 3.5 ps rms | 1.478 | 2.575 | 1.084 | +0.9246 (ss) | model fed by transistor runs | clean-clone CI run of f7beecf |
+| ripple_jitter | ≤ 12 ps pp | 3.098 | 4.37 | 2.272 | +7.63 (ss) | model fed by transistor runs | clean-clone CI run of f7beecf |
+| cold_start_lock | ≤ 4 µs | 2.874 | 2.878 | 2.882 | +1.118 (ff) | model fed by transistor runs | clean-clone CI run of f7beecf |
+| lock_typical | ≥ 1 | 1 |  |  | +0 | transistors, fitted DCO in the settling run | clean-clone CI run of f7beecf |
+| lock_corners | ≥ 1 | 1 | 1 | 1 | +0 (tt) | transistors, fitted DCO in the settling run | clean-clone CI run of f7beecf |
+| static_phase_error | -8 to 8 ps | 3.498 | 2.511 | 2.505 | +4.502 (tt) | transistors, fitted DCO in the settling run | clean-clone CI run of f7beecf |
+| model_agreement | ≤ 20 % | 3.579 | 1.149 | 1.337 | +16.42 (tt) | transistors, fitted DCO in the settling run | clean-clone CI run of f7beecf |
+| power | ≤ 20 mW | 2.176 |  |  | +17.82 | transistors, fitted DCO in the settling run | clean-clone CI run of f7beecf |
+| logic_bench | ≤ 0 | 0 |  |  | +0 | logic simulation | clean-clone CI run of f7beecf |
+| logic_reset | ≤ 0 | 0 |  |  | +0 | logic simulation | clean-clone CI run of f7beecf |
+| logic_setup_slack | ≥ 0 | 0.01523 |  |  | +0.01523 | routed layout, OpenSTA | clean-clone CI run of f7beecf |
+| logic_hold_slack | ≥ 0 | 0.01361 |  |  | +0.01361 | routed layout, OpenSTA | clean-clone CI run of f7beecf |
+| logic_route | ≤ 0 | 0 |  |  | +0 | routed layout, OpenSTA | clean-clone CI run of f7beecf |
 
 ### Wire loads doubled
 
-`make wires` reran every bench of a specification row at every corner with every local wire capacitance doubled (wscale = 2), on 01c224d, with the loop at ff run again by hand on c67afbc with an 18-cycle step run. The spine deck used the gear method in those runs and has since gone back to the trapezoidal rule. Every figure came out, and two rows miss at ss. The table gives each row at its worst corner, and every figure is in the datasheet.
+`make wires` reran the spine and model benches at tt, ss and ff with every local wire capacitance and every trunk wire doubled (wscale = 2) on 8edefbd, beside the normal figures of the clean-clone CI run of 8edefbd (the same figures as that of f7beecf, whose only change was the Makefile's run folders). Every row of those benches holds. The table gives each row at its worst corner with doubled wires, with both figures and margins, and the datasheet gives every corner.
 
-| row | worst figure | margin | corner |
-|---|---|---|---|
-| dco_low_end | 3.3 GHz | +0.58 | ff |
-| dco_high_end | 6.781 GHz | +0.601 | ss |
-| dco_band_overlap | 5.383 % | +2.38 | ff |
-| dco_supply_pushing | 0.05467 %/% | +0.195 | ss |
-| trunk_skew | 2.35 ps | +3.65 | ss |
-| delay_fine_step | 3.556 ps | -0.556 | ss |
-| spine_duty_low (stretch) | 42.48 % | -5.52 | ss |
-| spine_duty_high (stretch) | 46.45 % | +5.55 | ff |
-| integrated_jitter | 2.199 ps rms | +2.3 | ss |
-| integrated_jitter_stretch (stretch) | 2.199 ps rms | +1.3 | ss |
-| ripple_jitter | 14.15 ps pp | -2.15 | ss |
-| cold_start_lock | 2.886 µs | +1.11 | ff |
-| lock_typical | 1 | +0 | tt |
-| lock_corners | 1 | +0 | tt, ss, ff |
-| static_phase_error | 2.495 ps | +5.5 | tt |
-| model_agreement | 5.995 % | +14 | ss |
-| power | 2.233 mW | +17.8 | tt |
+| row | corner | normal wires | margin | doubled wires | margin |
+|---|---|---|---|---|---|
+| trunk_skew | ss | 0.1889 | +5.811 | 1.259 | +4.741 |
+| delay_fine_step | ss | 1.324 | +1.676 | 1.64 | +1.36 |
+| spine_duty_low (stretch) | ff | 49.43 | +1.434 | 49.18 | +1.182 |
+| spine_duty_high (stretch) | ss | 49.95 | +2.046 | 49.51 | +2.491 |
+| integrated_jitter | ss | 2.575 | +1.925 | 2.241 | +2.259 |
+| integrated_jitter_stretch (stretch) | ss | 2.575 | +0.9246 | 2.241 | +1.259 |
+| ripple_jitter | ss | 4.37 | +7.63 | 5.896 | +6.104 |
+| cold_start_lock | ff | 2.882 | +1.118 | 2.886 | +1.114 |
 
-The fine step misses because wscale doubles the capacitance of the switched load nodes that set it. The ripple jitter misses because the spine's insertion delay at end A grows from 404 to 630 ps at ss. Both stand in `signoff/pending` (`wires`).
+The DCO bench, whose cells and bench are unchanged since 01c224d, and the loop bench were not rerun. The loop bench's doubled run was started and stopped for time. Its settling and step runs hold no spine circuit, and its doubled figures from 01c224d and c67afbc stand (lock at every corner, static phase error within 2.5 ps, model agreement within 6.0 %). The spine's supply power with doubled wires is 1.96 / 1.99 / 2.02 mW at tt / ss / ff (spine path bench by hand on 8edefbd), so the power row stays far inside 20 mW. The pending list's `wires` row says so.
 
 ### Crossings
 
