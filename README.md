@@ -66,6 +66,13 @@ The figures come from the clean-clone CI run of f7beecf with an empty HOME on th
 | ripple_jitter | ss | 4.37 | +7.63 | 5.896 | +6.104 |
 | cold_start_lock | ff | 2.882 | +1.118 | 2.886 | +1.114 |
 
+The insertion delay from div2's input to each trunk end, and its change for 1 % of supply, at tt / ss / ff (transistors). Before is line A at 4/0 with the tapped line and 48-fin trunks (model bench in the clean-clone CI run of 2780f26, and the spine path bench by hand on f235be4 with doubled wires, whose run at 1.01 vdd stopped at ff). After is the entry-point line at 0/0 with 190-fin trunks (model bench in the clean-clone CI run of f7beecf, and with `make wires` on 8edefbd).
+
+| wires | end A before, ps | end A after, ps | end B before, ps | end B after, ps | end A before, %/% | end A after, %/% |
+|---|---|---|---|---|---|---|
+| normal | 280.0 / 406.2 / 199.1 | 176.8 / 238.5 / 135.2 | 257.8 / 372.1 / 184.7 | 158.4 / 214.1 / 121.0 | 1.01 / 1.07 / 0.86 | 0.78 / 0.86 / 0.63 |
+| doubled | 417.4 / 628.6 / 282.6 | 233.6 / 326.5 / 170.4 | 379.9 / 569.0 / 259.3 | 208.3 / 291.5 / 152.1 | 1.05 / 1.07 / none | 0.82 / 0.87 / 0.71 |
+
 The DCO bench, whose cells and bench are unchanged since 01c224d, and the loop bench were not rerun. The loop bench's doubled run was started and stopped for time. Its settling and step runs hold no spine circuit, and its doubled figures from 01c224d and c67afbc stand (lock at every corner, static phase error within 2.5 ps, model agreement within 6.0 %). The spine's supply power with doubled wires is 1.96 / 1.99 / 2.02 mW at tt / ss / ff (spine path bench by hand on 8edefbd), so the power row stays far inside 20 mW. The pending list's `wires` row says so.
 
 ### Crossings
