@@ -66,7 +66,7 @@ $(COSIM_BUILD)/pll_logic_cosim.so: $(LOOP_SOURCES) $(COSIM_WRAPPER)
 	test "$$(cat $(addprefix $(COSIM_BUILD)/_obj_dir/,inputs.h outputs.h) | grep '^VL_DATA' | tr '\n' ' ')" = "$(COSIM_PORTS) "
 	mv $(COSIM_BUILD)/.so $@
 
-# Icarus reset test: prints unknown_bits and fails only when the tool does
+# Icarus reset test: prints unknown_bits and state_errors, and fails only when the tool does
 RESET_BUILD := build/reset-test
 IVERILOG ?= iverilog
 VVP ?= vvp

@@ -34,6 +34,8 @@ module tb_reset;
   logic delay_start;
 
   integer unknown_bits = 0;
+  integer state_errors = 0;
+  integer released_cycles = 0;
 
   pll_top dut (
     .ref_clk    (ref_clk),
@@ -70,6 +72,8 @@ module tb_reset;
 
   always #2000 ref_clk = !ref_clk;
   always #400 div4_clk = !div4_clk;
+
+  always @(posedge ref_clk) if (rst_n) released_cycles <= released_cycles + 1;
 
   function automatic integer unknown_in(input logic [31:0] value);
     integer count;
@@ -123,6 +127,15 @@ module tb_reset;
     repeat (6) @(posedge ref_clk);
     count_unknown();
 
+    // the normal start runs on past its 48 RESET cycles into SEARCH, with
+    // div4_clk running; the band search's first trial is still under way
+    while (released_cycles < 64) @(posedge ref_clk);
+    if (state !== 3'd1) begin
+      $display("state reads %b, not SEARCH, %0d reference cycles after release", state, released_cycles);
+      state_errors = state_errors + 1;
+    end
+    count_unknown();
+
     // the deskew register and the start register: ACQUIRE at gear 3, band
     // 20, 30.5 u, after a restart
     apb_access(1'b1, 8'h28, 32'h0000_0051, ignored);
@@ -141,6 +154,7 @@ module tb_reset;
     end
 
     $display("unknown_bits = %0d", unknown_bits);
+    $display("state_errors = %0d", state_errors);
     $finish(0);
   end
 
