@@ -60,6 +60,9 @@ Temperature ramp lost at the smaller gear-5 step
 Lock window restarted by runs in true lock
    With gear 5 at 1/32 u and a run limit of 16 equal decisions, the worst of 900 cold starts took 4.55 µs at tt (model, fitted parameters) and 6.18 µs on the synthetic table, because runs of more than 16 equal decisions occur in true lock and each one restarts the lock window. The run limit now scales with the inverse of the step: 16, 32, 64 and 128 decisions at 1/8, 1/16, 1/32 and 1/64 u. The worst cold start is 2.874 µs at tt again, and the Verilator loss test slips the phase just above and at the limit of every code.
 
+Package names taken as implicit nets in Icarus
+   In Icarus 13.0 the normal start never left RESET: from the RESET-to-SEARCH transition on, pll_core's state read 3'b00z, so the band search never ran (reset test, by hand). Two port connections named package constants bare, ``(state == StateSearch)`` and ``(state_next != StateTrack)``, and Icarus declared those names there as undriven 1-bit implicit nets instead of taking them from the wildcard import, so every use in pll_core read the net. Verilator, the co-simulation and the flow resolved them correctly. The reset test read its outputs inside the 48 RESET cycles and then restarted into ACQUIRE, so it never crossed that transition. The test now runs the normal start 64 reference cycles into SEARCH, checks the state and counts unknown bits there (2 unknown bits and a failed state check before the fix). The two names are written ``pll_pkg::StateSearch`` and ``pll_pkg::StateTrack``, and every RTL file sets ```default_nettype none`` and restores ``wire`` at its end, so an undeclared name is an error in every tool. Each change alone made the Icarus run enter SEARCH with no unknown bit.
+
 Deskew
 ------
 

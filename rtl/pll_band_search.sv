@@ -1,3 +1,5 @@
+`default_nettype none
+
 module pll_band_search
   import pll_pkg::*;
 #(
@@ -233,3 +235,5 @@ module pll_band_search
   end
 
 endmodule
+
+`default_nettype wire

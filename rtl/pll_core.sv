@@ -1,3 +1,5 @@
+`default_nettype none
+
 module pll_core
   import pll_pkg::*;
 (
@@ -116,7 +118,7 @@ module pll_core
   pll_band_search u_search (
     .ref_clk         (ref_clk),
     .rst_n           (ref_rst_n),
-    .enable          (state == StateSearch),
+    .enable          (state == pll_pkg::StateSearch),
     .start           (search_go),
     .count_now       (count_now),
     .target          (target),
@@ -324,7 +326,7 @@ module pll_core
   pll_lock_detect u_lock (
     .ref_clk        (ref_clk),
     .rst_n          (ref_rst_n),
-    .clear          (state_next != StateTrack),
+    .clear          (state_next != pll_pkg::StateTrack),
     .gear           (gear),
     .gear_cycles    (window_cycles),
     .lock_sum       (lock_sum),
@@ -370,3 +372,5 @@ module pll_core
   assign n_sel = cfg.n_sel;
 
 endmodule
+
+`default_nettype wire

@@ -1,3 +1,5 @@
+`default_nettype none
+
 module pll_count_cdc
   import pll_pkg::*;
 (
@@ -39,3 +41,5 @@ module pll_count_cdc
   assign count = gray_to_binary(gray_sync);
 
 endmodule
+
+`default_nettype wire

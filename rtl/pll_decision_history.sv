@@ -1,3 +1,5 @@
+`default_nettype none
+
 module pll_decision_history #(
   parameter int unsigned DepthCycles = 64,
   parameter int unsigned ShiftWindowCycles = 16
@@ -59,3 +61,5 @@ module pll_decision_history #(
   assign lock_sum = $signed(lock_late - lock_early);
 
 endmodule
+
+`default_nettype wire

@@ -1,3 +1,5 @@
+`default_nettype none
+
 module pll_delay_load
   import pll_pkg::*;
 #(
@@ -40,3 +42,5 @@ module pll_delay_load
   end
 
 endmodule
+
+`default_nettype wire

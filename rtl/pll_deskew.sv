@@ -1,3 +1,5 @@
+`default_nettype none
+
 module pll_deskew
   import pll_pkg::*;
 (
@@ -199,3 +201,5 @@ module pll_deskew
   end
 
 endmodule
+
+`default_nettype wire

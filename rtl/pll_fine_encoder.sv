@@ -1,3 +1,5 @@
+`default_nettype none
+
 module pll_fine_encoder
   import pll_pkg::*;
 (
@@ -29,3 +31,5 @@ module pll_fine_encoder
   end
 
 endmodule
+
+`default_nettype wire

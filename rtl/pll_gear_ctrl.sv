@@ -1,3 +1,5 @@
+`default_nettype none
+
 module pll_gear_ctrl
   import pll_pkg::*;
 (
@@ -47,3 +49,5 @@ module pll_gear_ctrl
   end
 
 endmodule
+
+`default_nettype wire

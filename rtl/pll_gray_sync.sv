@@ -1,3 +1,5 @@
+`default_nettype none
+
 module pll_gray_sync #(
   parameter int unsigned Width = 12
 ) (
@@ -22,3 +24,5 @@ module pll_gray_sync #(
   end
 
 endmodule
+
+`default_nettype wire

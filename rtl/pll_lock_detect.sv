@@ -1,3 +1,5 @@
+`default_nettype none
+
 module pll_lock_detect
   import pll_pkg::*;
 (
@@ -33,3 +35,5 @@ module pll_lock_detect
   end
 
 endmodule
+
+`default_nettype wire

@@ -1,3 +1,5 @@
+`default_nettype none
+
 module pll_loss_monitor
   import pll_pkg::*;
 #(
@@ -61,3 +63,5 @@ module pll_loss_monitor
   assign fine_stuck = end_cycles >= 7'(EndCycles);
 
 endmodule
+
+`default_nettype wire

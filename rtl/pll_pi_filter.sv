@@ -1,3 +1,5 @@
+`default_nettype none
+
 module pll_pi_filter
   import pll_pkg::*;
 #(
@@ -79,3 +81,5 @@ module pll_pi_filter
   end
 
 endmodule
+
+`default_nettype wire

@@ -1,3 +1,5 @@
+`default_nettype none
+
 package pll_pkg;
 
   // tuning word in u, 6 integer and 10 fractional bits
@@ -226,3 +228,5 @@ package pll_pkg;
   endfunction
 
 endpackage
+
+`default_nettype wire

@@ -1,3 +1,5 @@
+`default_nettype none
+
 module pll_regs
   import pll_pkg::*;
 (
@@ -152,3 +154,5 @@ module pll_regs
   assign prdata = psel && !pwrite ? read_value : '0;
 
 endmodule
+
+`default_nettype wire

@@ -1,3 +1,5 @@
+`default_nettype none
+
 module pll_reset_sync (
   input  logic clk,
   input  logic rst_n,
@@ -18,3 +20,5 @@ module pll_reset_sync (
   end
 
 endmodule
+
+`default_nettype wire

@@ -1,3 +1,5 @@
+`default_nettype none
+
 module pll_sigma_delta #(
   parameter int unsigned FractionBits = 10
 ) (
@@ -38,3 +40,5 @@ module pll_sigma_delta #(
   end
 
 endmodule
+
+`default_nettype wire

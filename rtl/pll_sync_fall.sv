@@ -1,3 +1,5 @@
+`default_nettype none
+
 module pll_sync_fall #(
   parameter int unsigned Width = 1
 ) (
@@ -15,3 +17,5 @@ module pll_sync_fall #(
   end
 
 endmodule
+
+`default_nettype wire

@@ -1,3 +1,5 @@
+`default_nettype none
+
 module pll_top
   import pll_pkg::*;
 (
@@ -141,3 +143,5 @@ module pll_top
   );
 
 endmodule
+
+`default_nettype wire

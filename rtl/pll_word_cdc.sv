@@ -1,3 +1,5 @@
+`default_nettype none
+
 module pll_word_cdc
   import pll_pkg::*;
 (
@@ -61,3 +63,5 @@ module pll_word_cdc
   assign load = !running || toggle_sync != toggle_seen;
 
 endmodule
+
+`default_nettype wire
