@@ -33,7 +33,7 @@ The IP's pins are those of the analog blocks and of the logic (``pll_top``) that
    * - ``rst_n``
      - input
      - CMOS
-     - asynchronous reset, low active, released synchronously to ``ref_clk``
+     - asynchronous reset, low active, held low until ``vdd`` is within its operating range, released synchronously to ``ref_clk``
    * - ``psel``, ``penable``, ``pwrite``, ``paddr[7:0]``, ``pwdata[31:0]``
      - input
      - CMOS
@@ -91,7 +91,7 @@ Operating conditions
 Operation
 ---------
 
-After ``rst_n`` is released the sequencer holds RESET for 48 reference cycles while the bias starts, then enters SEARCH. The band search counts ``div4_clk`` over 64 reference cycles for each trial of a binary search over the 32 bands, tries the neighbour of the last band, and presets the fine code by interpolating the two counts nearest the target. At band 0 or 31 it takes one more count at the fine end before it declares ``cal_fail``. ACQUIRE then runs gears 1 to 5 of the proportional-integral filter. A gear shifts after its minimum count once the last 16 decisions sum to within ±4, and the integral is loaded with the mean of its last 8 values at the shift. TRACK holds gear 5, with a proportional step of 1/32 u and an integral step of 1/128 u at reset, for a tracking bandwidth of 9.7 to 13.0 MHz at tt, ss and ff (model, clean-clone CI run of a5c959f).
+After ``rst_n`` is released the sequencer holds RESET for 48 reference cycles while the bias starts, then enters SEARCH. ``rst_n`` is released only once the supply is within its range: after a release while the supply is still rising below it, the bias loop cannot yet set the header's gate, the capacitor of the gate's filter, tied to ``vdd``, carries the gate up with the rail and holds the DCO with little or no current for far longer than the search, and the search ends in FAIL with ``cal_fail``, which only a CTRL write clears. The band search counts ``div4_clk`` over 64 reference cycles for each trial of a binary search over the 32 bands, tries the neighbour of the last band, and presets the fine code by interpolating the two counts nearest the target. At band 0 or 31 it takes one more count at the fine end before it declares ``cal_fail``. ACQUIRE then runs gears 1 to 5 of the proportional-integral filter. A gear shifts after its minimum count once the last 16 decisions sum to within ±4, and the integral is loaded with the mean of its last 8 values at the shift. TRACK holds gear 5, with a proportional step of 1/32 u and an integral step of 1/128 u at reset, for a tracking bandwidth of 9.7 to 13.0 MHz at tt, ss and ff (model, clean-clone CI run of a5c959f).
 
 ``lock`` is asserted when the decisions of a 64-cycle window sum within the lock threshold. Lock is dropped, deskew is frozen and SEARCH is rerun (when auto_relock is set) if the fine code sits at an end for 64 cycles or the frequency monitor is off by more than two counts. A decision sum beyond the loss threshold in TRACK sends the loop back to gear 3 with lock held. A write that changes N restarts the search.
 
@@ -384,14 +384,14 @@ Unless noted, the figures come from the clean-clone CI run of a5c959f at tt, ss 
      - mW
      - 1.8 (plan)
      - transistors
-   * - Bias settling from power-up
+   * - Bias settling after bias_en, supply settled
      - 27.6
      - 57.8
      - 122.5
      - ns
      - < 192 (plan)
      - transistors
-   * - Cold-start lock time, worst of 900 starts
+   * - Cold-start lock time from rst_n release with the supply in range, worst of 900 starts
      - 2.874
      - 2.874
      - 2.878

@@ -1,6 +1,6 @@
 # dart-spine
 
-dart-spine is clock-generator IP for ASAP7 LVT FinFETs at 0.7 V ±5% and -40 to 125 °C. A gear-shifted bang-bang digital PLL multiplies a 250 MHz reference to 4.0, 5.0 or 6.0 GHz (N = 16, 20, 24), and a TSPC divider feeds a two-trunk clock spine at half that rate. The DCO is a three-stage current-starved ring on a decoupled virtual rail, whose header current is held against the supply by a replica bias loop through a 1 kHz low-pass. The loop logic starts the PLL by itself: it enables the bias, finds the band by a binary search of frequency counts, presets the fine code and acquires through five gears, with lock and loss-of-lock detection and an APB register block. Each trunk is driven through an entry-point delay line of 16 coarse and 16 fine steps, and a chopped comparator at the trunk ends drives a deskew controller that runs only while the PLL reports lock.
+dart-spine is clock-generator IP for ASAP7 LVT FinFETs at 0.7 V ±5% and -40 to 125 °C. A gear-shifted bang-bang digital PLL multiplies a 250 MHz reference to 4.0, 5.0 or 6.0 GHz (N = 16, 20, 24), and a TSPC divider feeds a two-trunk clock spine at half that rate. The DCO is a three-stage current-starved ring on a decoupled virtual rail, whose header current is held against the supply by a replica bias loop through a 1 kHz low-pass. The loop logic starts the PLL by itself from `rst_n` release with the supply in range: it enables the bias, finds the band by a binary search of frequency counts, presets the fine code and acquires through five gears, with lock and loss-of-lock detection and an APB register block. Each trunk is driven through an entry-point delay line of 16 coarse and 16 fine steps, and a chopped comparator at the trunk ends drives a deskew controller that runs only while the PLL reports lock.
 
 The analog blocks are hand-written SPICE subcircuits simulated in ngspice with the ASAP7 models. Nothing is drawn or extracted. The loop logic is synthesisable SystemVerilog, co-simulated with the transistors through d_cosim and Verilator, and an event-driven C++ model runs the same Verilated logic with DCO, detector and bias parameters fitted at each corner from transistor runs. Pins, registers, operation and every characteristic are given in `doc/datasheet.rst`, and the failures met and the open rows in `doc/design_notes.rst`.
 
